@@ -1,0 +1,45 @@
+# Hoira: the main job and the tests.
+#   make          the loop bench at typical (the whole transistor loop, integer mode, N = 10)
+#   make test     builds from source, runs `signoff run` on each configuration in signoff/,
+#                 prints signoff/pending, and runs the project's own tests
+# Run folders live under build/ and are never committed.
+
+SIGNOFF  ?= signoff
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER   ?= tt
+
+.PHONY: all loop bench build mash-test signoff-run pending test plots clean
+
+all: loop
+
+# The main job: the loop at typical, through signoff's one-bench runner.
+loop:
+	$(SIGNOFF) sim signoff/hoira.toml loop --corner $(CORNER) -j 1 --out build/sim/loop
+
+# Any one bench at one corner: make bench B=vco CORNER=ss_hot
+bench:
+	$(SIGNOFF) sim signoff/hoira.toml $(B) --corner $(CORNER) -j 1 --out build/sim/$(B)
+
+# Everything that is built from source (the SPICE cells and benches need no build).
+build:
+	bash tests/mash/run.sh --build-only
+
+mash-test:
+	bash tests/mash/run.sh
+
+signoff-run:
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit $$?; done
+
+pending:
+	@echo "== signoff/pending (every figure not yet met, and every part not built yet)"; cat signoff/pending
+
+test:
+	bash tests/run.sh
+
+plots:
+	python3 -c 'import matplotlib' 2>/dev/null || pip install matplotlib
+	python3 tools/plot_tuning.py build/sim/vco/spec/vco/tt/tuning.csv docs/tuning.png
+	python3 tools/plot_lock.py build/sim/loop/spec/loop/tt docs/lock.png
+
+clean:
+	rm -rf build

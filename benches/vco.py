@@ -1,0 +1,291 @@
+#!/usr/bin/env python3
+"""Oscillator bench (bench `vco`): the ring loaded by its buffers as in the loop.
+
+Every band (b5..b0 = 0..63) across the control window vd = vf - vr = -0.4 ... +0.4 V in 0.1 V steps
+about vdd/2, at the corner signoff gives. Each band is one short transient: st starts the ring, vd
+holds at -0.4 V, ramps to +0.4 V over about 7 periods and holds there. The ring has no memory
+of vd beyond a cycle, so each period is the period at the vd of its midpoint; a cubic in vd fitted
+to the periods gives f at the nine points (the fit's residual is checked).
+
+Figures: f_low_ghz, f_high_ghz, overlap_pct, max_step_pct, start_fails, k_loaded,
+kvco_mhz_per_v, kvco_ratio_central, vco_power_mw, buf_power_mw; the table goes to
+$SIGNOFF_DIR/tuning.csv. `from vco import tune` gives f (GHz) for a code and vd at the current
+corner, for the loop bench.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicelib as sl  # noqa: E402
+
+NBITS = 6                                   # b5..b0 (spice/vco.sp)
+NCODES = 1 << NBITS
+VD = np.round(np.linspace(-0.4, 0.4, 9), 2)  # the control window, 0.1 V steps
+BAND = (0.40, 0.55)                         # GHz, the product's output range
+RING = "n0p n0n n1p n1n n2p n2n n3p n3n".split()
+C_NET = "20f"       # a net between blocks (architecture, section 4)
+C_OUT = "80f"       # 50 fF (specification, part 3) + the output gate's input (~10 fF) + 20 fF
+C_DIV = "30f"       # the divider's TSPC input (~10 fF) + 20 fF
+HOLD0, RAMP, HOLD1 = 2.0, 7.0, 1.2         # periods: start and hold at -0.4 V, ramp, hold at +0.4 V
+MIN_CYCLES = 7                              # measured periods a band needs for its fit
+STEPS = 40                                  # time steps a period (the fit averages the edges)
+
+
+def circuit(bare=False):
+    """The ring and its buffers with their loads; controls from DC sources the runs alter."""
+    lines = [
+        "* oscillator and buffers",
+        sl.header(),
+        "vvco vddv 0 {vdd}",
+        "vbuf vddb 0 {vdd}",
+        # vd(t): vlo until HOLD0 periods, a ramp over RAMP periods, then vhi; tsc = period estimate, ns
+        "vtsc tsc 0 1",
+        "vlo lo 0 -0.4",
+        "vhi hi 0 0.4",
+        f"Bvd vd 0 V = v(lo) + (v(hi) - v(lo)) * min(1, max(0, (time - {HOLD0}e-9 * v(tsc)) / ({RAMP}e-9 * v(tsc))))",
+        "Bvf vf 0 V = {vdd/2} + v(vd)/2",
+        "Bvr vr 0 V = {vdd/2} - v(vd)/2",
+        "vst st 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
+    ]
+    lines += [f"vb{k} b{k} 0 0" for k in range(NBITS)]
+    bits = " ".join(f"b{k}" for k in range(NBITS))
+    nodes = " ".join(RING)
+    lines.append(f"X1 vf vr {bits} st {nodes} vddv 0 vco" + (" cw=0" if bare else ""))
+    lines.append(f"X2 {nodes} q0 q90 q180 q270 ckdiv vddb 0 vco_buf")
+    if not bare:
+        lines += [f"Cn{i} {n} 0 {C_NET}" for i, n in enumerate(RING)]
+    lines += [f"Cq{i} {q} 0 {C_OUT}" for i, q in enumerate(["q0", "q90", "q180", "q270"])]
+    lines.append(f"Cdv ckdiv 0 {C_DIV}")
+    return "\n".join(lines) + "\n"
+
+
+def _control(runs):
+    """One .control block: each run alters the code and vd, runs a transient and writes its data."""
+    vdd = sl.vdd()
+    out = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for r in runs:
+        t = r["tsc"]
+        out.append(f"alter vtsc dc = {t:.6g}")
+        out.append(f"alter vlo dc = {r['lo']:.6g}")
+        out.append(f"alter vhi dc = {r['hi']:.6g}")
+        for k in range(NBITS):
+            out.append(f"alter vb{k} dc = {vdd * ((r['code'] >> k) & 1):.6g}")
+        tstop = (HOLD0 + RAMP + HOLD1) * t * 1e-9
+        out.append(f"tran {t / STEPS:.4g}n {tstop:.6g} 0 {t / STEPS:.4g}n")
+        out.append(f"wrdata {r['file']} v(n0p) i(vvco) i(vbuf)")
+        out.append("destroy all")
+    out += [".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def _simulate(runs, name, bare=False):
+    sl.run(circuit(bare) + _control(runs), name)
+    folder = sl.workdir()
+    return [_analyse(folder / r["file"], r) for r in runs]
+
+
+def _vd_at(t, r):
+    x = np.clip((t - HOLD0 * r["tsc"] * 1e-9) / (RAMP * r["tsc"] * 1e-9), 0.0, 1.0)
+    return r["lo"] + (r["hi"] - r["lo"]) * x
+
+
+def _analyse(path, r):
+    """Periods of n0p from its rising mid-rail crossings, after the start; power over whole cycles."""
+    vdd = sl.vdd()
+    data = np.loadtxt(path, skiprows=1)
+    t, v, ivco, ibuf = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    rise = sl.crossings(t, v, vdd / 2)
+    rise = rise[rise > 1.5 * r["tsc"] * 1e-9]            # skip the start
+    res = {"code": r["code"], "cycles": max(len(rise) - 1, 0)}
+    if len(rise) < 4:
+        return res
+    per = np.diff(rise)
+    mid = 0.5 * (rise[1:] + rise[:-1])
+    res.update(vd=_vd_at(mid, r), f=1e-9 / per, swing=(v[t > rise[0]].min(), v[t > rise[0]].max()))
+    # supply power over the whole cycles in the last hold (vhi)
+    a, b = rise[-4], rise[-1]
+    sel = (t >= a) & (t <= b)
+    res["p_vco"] = -np.trapezoid(ivco[sel], t[sel]) / (b - a) * vdd * 1e3
+    res["p_buf"] = -np.trapezoid(ibuf[sel], t[sel]) / (b - a) * vdd * 1e3
+    return res
+
+
+def _fit(res, check=None):
+    """f (GHz) at the nine window points from the periods of one ramp run."""
+    vd, f = res["vd"], res["f"]
+    coef = np.polyfit(vd, f, 3)
+    resid = np.sqrt(np.mean((np.polyval(coef, vd) - f) ** 2)) / np.mean(f)
+    if check is not None:
+        check(resid < 3e-3, f"code {res['code']}: cubic fit of f(vd) within 0.3 % rms ({100 * resid:.3f} %)")
+    return np.polyval(coef, VD)
+
+
+def tune_many(pairs, name="tune"):
+    """f in GHz for each (code, vd) at the current corner: one transient each at a fixed vd.
+
+    A run that held fewer than 8 periods (its length comes from an estimate) is run once more with
+    the period it measured."""
+    runs = [dict(code=int(c), lo=float(v), hi=float(v), tsc=1.5 * _guess(c), file=f"{name}_{i}.txt")
+            for i, (c, v) in enumerate(pairs)]
+    res = _simulate(runs, name)
+    again = [i for i, r in enumerate(res) if r["cycles"] < 8]
+    if again:
+        redo = []
+        for i in again:
+            r = dict(runs[i], file=f"{name}_again_{i}.txt")
+            r["tsc"] = 1.3 / np.median(res[i]["f"]) if "f" in res[i] else 3 * r["tsc"]
+            redo.append(r)
+        for i, r in zip(again, _simulate(redo, name + "_again")):
+            res[i] = r
+    out = []
+    for r, x in zip(runs, res):
+        if "f" not in x or x["cycles"] < 8:
+            sys.exit(f"bench: code {r['code']} at vd = {r['lo']} held fewer than 8 periods")
+        out.append(float(np.mean(x["f"][-8:])))
+    return out
+
+
+def tune(code, vd):
+    """f in GHz for one band code and vd = vf - vr at the current corner."""
+    return tune_many([(code, vd)])[0]
+
+
+def _guess(code, t0=1.2, t63=3.9):
+    """A period estimate (ns) for a code; only sets the run's length, not the result."""
+    return t0 + (t63 - t0) * code / (NCODES - 1)
+
+
+def _start_runs(codes, period_ns, with_st=True):
+    """From the equal-pair state (second review, case 1), st high for 1 us (or never), then low."""
+    vdd = sl.vdd()
+    hi = {n: (vdd if n[1] in "02" else 0.0) for n in RING}
+    ic = ".ic " + " ".join(f"v({n})={hi[n]:.4g}" for n in RING)
+    st = "pwl(0 {vdd} 1u {vdd} 1.001u 0)" if with_st else "0"
+    found = []
+    for code in codes:
+        deck = circuit().replace("vst st 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)", f"vst st 0 {st}") + ic + "\n"
+        bits = "".join(f"alter vb{k} dc = {vdd * ((code >> k) & 1):.6g}\n" for k in range(NBITS))
+        name = f"start{'' if with_st else '_nost'}_{code}"
+        tp = period_ns[code] * 1e-9
+        deck += (".control\nset wr_singlescale\nset wr_vecnames\nalter vlo dc = 0\nalter vhi dc = 0\n" + bits
+                 + f"tran 0.1n {1.001e-6 + 14 * tp:.6g} 0 0.5n\n"
+                 + f"wrdata {name}.txt v(n0p) v(n0n)\n.endc\n.end\n")
+        sl.run(deck, name)
+        data = np.loadtxt(sl.workdir() / f"{name}.txt", skiprows=1)
+        t, v0p, v0n = data[:, 0], data[:, 1], data[:, 2]
+        tail = t > 1.001e-6 + 4 * tp                     # the last 10 periods of the run
+        rises = sl.crossings(t[tail], v0p[tail], vdd / 2)
+        full = v0p[tail].min() < 0.1 * vdd and v0p[tail].max() > 0.9 * vdd
+        diff = np.mean(np.abs(v0p[tail] - v0n[tail])) > 0.5 * vdd
+        found.append((code, len(rises), full and diff and len(rises) >= 6))
+    return found
+
+
+def main():
+    check = sl.Checks("vco ")
+    vdd = sl.vdd()
+    # 1. calibrate the period estimate on the end bands, then every band; a band whose run held
+    #    too few cycles (a poor estimate) is run once more with its measured period
+    def ramp(code, tsc, tag):
+        return dict(code=code, lo=-0.4, hi=0.4, tsc=tsc, file=f"band_{code:02d}{tag}.txt")
+
+    def rerun_short(res, tag):
+        short = [c for c, r in res.items() if r["cycles"] < MIN_CYCLES]
+        if short:
+            again = [ramp(c, (1.0 / np.median(res[c]["f"]) if "f" in res[c] else 2.5 * _guess(c)), tag)
+                     for c in short]
+            res.update({r["code"]: r for r in _simulate(again, "bands" + tag)})
+
+    res = {r["code"]: r for r in _simulate([ramp(c, 1.6 * _guess(c), "") for c in (0, NCODES - 1)], "bands_ends")}
+    rerun_short(res, "_ends_again")
+    for c in (0, NCODES - 1):
+        if "f" not in res[c]:
+            sys.exit(f"bench: band {c} does not oscillate")
+    t0 = 1.0 / np.median(res[0]["f"])
+    t63 = 1.0 / np.median(res[NCODES - 1]["f"])
+    res.update({r["code"]: r for r in _simulate([ramp(c, _guess(c, t0, t63), "") for c in range(1, NCODES - 1)],
+                                                "bands")})
+    rerun_short(res, "_again")
+    table = np.zeros((NCODES, len(VD)))
+    for c in range(NCODES):
+        r = res[c]
+        if "f" not in r or r["cycles"] < MIN_CYCLES:
+            check(False, f"code {c}: oscillates with at least {MIN_CYCLES} cycles in the run ({r['cycles']})")
+            table[c] = np.nan
+            continue
+        lo, hi = r["swing"]
+        check(lo < 0.1 * vdd and hi > 0.9 * vdd, f"code {c}: ring node swings rail to rail ({lo:.3f}..{hi:.3f} V)")
+        table[c] = _fit(r, check)
+    with open(sl.workdir() / "tuning.csv", "w") as fh:
+        fh.write("code,vd_v,f_ghz\n")
+        for c in range(NCODES):
+            for j, vd in enumerate(VD):
+                fh.write(f"{c},{vd:.2f},{table[c, j]:.6f}\n")
+    if np.isnan(table).any():
+        sys.exit("bench: some bands could not be measured")
+
+    # 2. figures from the table
+    fmin, fmax = table.min(axis=1), table.max(axis=1)
+    reach = (fmin <= BAND[1]) & (fmax >= BAND[0])
+    centre = table[:, list(VD).index(0.0)]
+    check(bool(np.all(np.diff(centre) < 0)), "frequency falls with every code at vd = 0")
+    check(bool(np.all(np.diff(table, axis=1) > 0)), "frequency rises with vd in every band")
+    overlaps, steps = [], []
+    for c in range(NCODES - 1):
+        if reach[c] or reach[c + 1]:      # a pair at the edge of the range counts too
+            shared = min(fmax[c], fmax[c + 1]) - max(fmin[c], fmin[c + 1])
+            narrow = min(fmax[c] - fmin[c], fmax[c + 1] - fmin[c + 1])
+            overlaps.append(100 * shared / narrow)
+            steps.append(100 * (centre[c] / centre[c + 1] - 1))
+    if not overlaps:
+        sys.exit("bench: no band reaches 0.40-0.55 GHz")
+    slopes = np.diff(table, axis=1) / 0.1                     # GHz/V between window points
+    central = [j for j in range(len(VD) - 1) if -0.2 - 1e-9 <= VD[j] and VD[j + 1] <= 0.2 + 1e-9]
+    ratio_c = max(slopes[c, central].max() / slopes[c, central].min() for c in range(NCODES) if reach[c])
+    ratio_w = max(slopes[c].max() / slopes[c].min() for c in range(NCODES) if reach[c])
+    near = int(np.argmin(np.abs(centre - 0.50)))
+    kvco = 1e3 * (table[near, list(VD).index(0.1)] - table[near, list(VD).index(-0.1)]) / 0.2
+
+    # 3. power at the band nearest 0.50 GHz, vd = 0; loaded against bare at code 0, vd = 0
+    pw = [dict(code=near, lo=0.0, hi=0.0, tsc=1.3 / centre[near], file="power.txt")]
+    pres = _simulate(pw, "power")[0]
+    bare = [dict(code=0, lo=0.0, hi=0.0, tsc=0.9 / centre[0], file="bare.txt")]
+    bres = _simulate(bare, "bare", bare=True)[0]
+    loaded = [dict(code=0, lo=0.0, hi=0.0, tsc=1.3 / centre[0], file="loaded.txt")]
+    lres = _simulate(loaded, "loaded")[0]
+    for r in (pres, bres, lres):
+        if "f" not in r or r["cycles"] < 8:
+            sys.exit(f"bench: fixed-vd run at code {r['code']} held fewer than 8 periods")
+    f_bare = float(np.mean(bres["f"][-8:]))
+    f_loaded = float(np.mean(lres["f"][-8:]))
+    print(f"band nearest 0.50 GHz: code {near}, {np.mean(pres['f'][-8:]):.4f} GHz at vd = 0")
+    print(f"code 0 at vd = 0: bare {f_bare:.4f} GHz, loaded {f_loaded:.4f} GHz")
+
+    # 4. start from the equal-pair state: with st (counted), and without (shown)
+    fails = 0
+    for code, n, ok in _start_runs([0, 16, 31, NCODES - 1], 1.0 / centre):
+        check(ok, f"code {code}: starts from the equal-pair state after st ({n} rising edges in periods 4 to 14 after st)")
+        fails += 0 if ok else 1
+    for code, n, ok in _start_runs([32], 1.0 / centre, with_st=False):
+        print(f"without st, code {code}, from the equal-pair state: {n} rising edges in periods 4 to 14 after st "
+              f"({'oscillates' if ok else 'stays at rest'})")
+
+    sl.figure("f_low_ghz", float(table.min()))
+    sl.figure("f_high_ghz", float(table.max()))
+    sl.figure("overlap_pct", float(min(overlaps)))
+    sl.figure("max_step_pct", float(max(steps)))
+    sl.figure("start_fails", fails)
+    sl.figure("k_loaded", f_loaded / f_bare)
+    sl.figure("kvco_mhz_per_v", kvco)
+    sl.figure("kvco_ratio_central", float(ratio_c))
+    sl.figure("kvco_ratio_window", float(ratio_w))
+    sl.figure("vco_power_mw", float(pres["p_vco"]))
+    sl.figure("buf_power_mw", float(pres["p_buf"]))
+    check.report("check_fails")
+
+
+if __name__ == "__main__":
+    main()

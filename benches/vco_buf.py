@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Buffer bench (bench `vcobuf`): the ring and its eight buffers at the band nearest 0.55 GHz.
+
+The band is found here (benches share no results): the end bands give a period per code, then the
+codes around the estimate are measured and the nearest kept. At that band, vd = 0, a 0 V source in
+each ring node's path to its buffer gives the charge that the buffer draws on each rising edge;
+charge over swing is the node's buffer load, and its spread over the 8 nodes is cin_spread_pct.
+
+Checks (fails): every output (q0 q90 q180 q270 ckdiv) swings within 10 % of both rails; the rising
+edges come in the order q0, q90, q180, q270, each 90 +- 10 degrees after the last (mean over the
+measured cycles, and every single cycle).
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicelib as sl  # noqa: E402
+import vco  # noqa: E402
+
+TARGET = 0.55          # GHz
+OUTS = ["q0", "q90", "q180", "q270"]
+CYCLES = 24            # periods simulated after the start
+SKIP = 6               # periods left for the start
+
+
+def find_band():
+    """Code whose frequency at vd = 0 is nearest TARGET, measured at this corner."""
+    f0, f63 = vco.tune_many([(0, 0.0), (vco.NCODES - 1, 0.0)], name="find_ends")
+    t0, t63 = 1 / f0, 1 / f63
+    guess = int(round((1 / TARGET - t0) / (t63 - t0) * (vco.NCODES - 1)))
+    codes = [c for c in range(guess - 2, guess + 3) if 0 <= c < vco.NCODES]
+    fs = vco.tune_many([(c, 0.0) for c in codes], name="find_near")
+    k = int(np.argmin(np.abs(np.array(fs) - TARGET)))
+    return codes[k], fs[k]
+
+
+def deck(code, f_ghz):
+    """The vco bench circuit with a 0 V sense source between each ring node and its buffer."""
+    vdd = sl.vdd()
+    text = vco.circuit()
+    nodes = " ".join(vco.RING)
+    sensed = " ".join("s_" + n for n in vco.RING)
+    text = text.replace(f"X2 {nodes} q0", f"X2 {sensed} q0")
+    text += "\n".join(f"vs_{n} {n} s_{n} 0" for n in vco.RING) + "\n"
+    tsc = 1.0 / f_ghz
+    tstop = (SKIP + CYCLES) * tsc * 1e-9
+    bits = "".join(f"alter vb{k} dc = {vdd * ((code >> k) & 1):.6g}\n" for k in range(vco.NBITS))
+    vecs = " ".join(f"v({q})" for q in OUTS + ["ckdiv"]) + " " + " ".join(f"v({n}) i(vs_{n})" for n in vco.RING)
+    text += (".control\nset wr_singlescale\nset wr_vecnames\nalter vlo dc = 0\nalter vhi dc = 0\n" + bits
+             + f"tran {tsc / vco.STEPS:.4g}n {tstop:.6g} 0 {tsc / vco.STEPS:.4g}n\n"
+             + f"wrdata outs.txt {vecs}\n.endc\n.end\n")
+    return text
+
+
+def main():
+    check = sl.Checks("vcobuf ")
+    vdd = sl.vdd()
+    code, f = find_band()
+    print(f"band nearest {TARGET} GHz: code {code}, {f:.4f} GHz at vd = 0")
+    sl.run(deck(code, f), "vcobuf")
+    data = np.loadtxt(sl.workdir() / "outs.txt", skiprows=1)
+    t = data[:, 0]
+    outs = {q: data[:, 1 + k] for k, q in enumerate(OUTS + ["ckdiv"])}
+    base = 1 + len(OUTS) + 1
+    node_v = {n: data[:, base + 2 * k] for k, n in enumerate(vco.RING)}
+    node_i = {n: data[:, base + 2 * k + 1] for k, n in enumerate(vco.RING)}
+    start = SKIP / f * 1e-9
+    keep = t > start
+
+    # swing of every output
+    for q, v in outs.items():
+        lo, hi = v[keep].min(), v[keep].max()
+        check(lo < 0.1 * vdd and hi > 0.9 * vdd, f"{q} swings within 10 % of both rails ({lo:.3f}..{hi:.3f} V)")
+
+    # phase order and spacing
+    rises = {q: sl.crossings(t[keep], outs[q][keep], vdd / 2) for q in OUTS}
+    r0 = rises["q0"]
+    if len(r0) < 6:
+        sys.exit("bench: q0 has too few edges")
+    period = float(np.mean(np.diff(r0)))
+    spacing = {}
+    for k in range(4):
+        a, b = OUTS[k], OUTS[(k + 1) % 4]
+        d = []
+        for ta in rises[a][:-1]:
+            nxt = rises[b][rises[b] > ta]
+            if len(nxt):
+                d.append((nxt[0] - ta) / period * 360.0)
+        d = np.array(d[1:-1]) if len(d) > 3 else np.array(d)
+        spacing[(a, b)] = d
+        check(len(d) >= 8 and abs(d.mean() - 90) <= 10 and np.all(np.abs(d - 90) <= 10),
+              f"{a} -> {b}: {d.mean():.2f} deg mean, {d.min():.2f}..{d.max():.2f} deg (90 +- 10)")
+    worst = max(abs(d.mean() - 90) for d in spacing.values())
+    print(f"quadrature: largest deviation of the mean spacing from 90 deg = {worst:.3f} deg")
+
+    # buffer load on each ring node: charge drawn on the node's rising edges over the swing
+    cin = []
+    for n in vco.RING:
+        v, i = node_v[n][keep], node_i[n][keep]
+        tk = t[keep]
+        up = sl.crossings(tk, v, vdd / 2)
+        if len(up) < 4:
+            sys.exit(f"bench: ring node {n} has too few edges")
+        # signed charge over a half period centred on each rising crossing (ringing cancels)
+        qs = []
+        for tc in up[1:-1]:
+            sel = (tk >= tc - 0.25 * period) & (tk <= tc + 0.25 * period)
+            qs.append(np.trapezoid(i[sel], tk[sel]))
+        q = float(np.mean(qs))
+        swing = v.max() - v.min()
+        cin.append(q / swing)
+    cin = np.array(cin)
+    for n, c in zip(vco.RING, cin):
+        print(f"buffer load on {n}: {c * 1e15:.3f} fF")
+    spread = 100 * (cin.max() - cin.min()) / cin.mean()
+    sl.figure("cin_spread_pct", spread)
+    check.report("fails")
+
+
+if __name__ == "__main__":
+    main()

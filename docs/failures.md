@@ -1,0 +1,207 @@
+# Design failures
+
+Each design failure met while building Hoira, with its cause and fix, by block. Where a fix moved a figure, the block's bench prints the figure now.
+
+## mash
+
+- **Spurs at simple fractions.** The undithered MASH 1-1-1 falls into short limit cycles at simple
+  fractions: behind a 2 MHz low-pass, tones of -27 dBc at 6.25 MHz (frac = 1/8) and 3.1 MHz (1/16),
+  -43 dBc at 64/65536 (tests/mash/spurs.py). Fix: a 23-bit LFSR bit added to the first
+  accumulator's LSB as d[n] - d[n-1] (first-order shaped, so the mean stays exact); no bin then
+  stands above the noise floor. The dither is off at frac = 0, where d[n] - d[n-1] = -1 would take
+  the first accumulator below zero and y to -4.
+- **vlnggen named the library `.so`.** ngspice's vlnggen script names its output after the first
+  `.v` file among its arguments; given only `.sv` files it wrote a hidden `.so`. Fix: the d_cosim
+  wrapper (tests/mash/mash_cosim.v) is plain Verilog in a `.v` file.
+- **Two d_cosim instances crash ngspice-45.** A Verilated or Icarus stand-in divider beside the
+  Verilated MASH ended in a segmentation fault after "Duplicate value 1 in cm_irreversible()";
+  with `irreversible=0` on one instance, that instance never produced an output. Fix: one d_cosim
+  a deck; the development stand-in divider was built of XSPICE gates.
+- **Stand-in divider counted 8 for 10.** Its incrementer took !c0 as xnor(c0, c0), which is always
+  1; the bench caught it (197 of 200 periods differ). Fix: an inverter.
+- **The bench assumed no divider latency.** The first bench compared each fb period with the p set
+  at its own start; the transistor divider applies p one fb period later (its header: the ratio
+  set right after fb rise k gives the period from rise k+1 to k+2), and 171 of 200 periods
+  differed. Fix: the bench compares period k with the p set in period k - 1 (nint before the first
+  edge after reset).
+- **Bench too slow.** 200 fb periods (4.3 us) of the 194-device divider took 10.5 min: XSPICE cuts
+  trtol to 1 and the step was held at 40 ps. Fix: `set xtrtol=7` and a 100 ps step limit (about
+  40 points an input period remain); 8.5 min, nearly all in the divider's device evaluation
+  (about 1.1 ms a Newton iteration).
+
+## div
+
+- **First cell's mod path too slow for 1.5 GHz.** In the first divider cell 0 took its mod input
+  from cell 1's M1, which changes on c1 (A0 buffered); the path ck -> A0 -> c1 -> M1 -> !M1 -> M0
+  took 1.07 ns at tt against 0.67 ns available, and 1.5 GHz ratios came out wrong. Cause: in a
+  Vaucher chain the first cell's mod path must settle within one input period ("A Low Phase Noise
+  Ring Oscillator Phase-Locked Loop for Wireless Applications", section 5.4). Fix: fb is made one
+  c1 period ahead of cell 1's window, and cell 0 takes its window from fb sampled on ck
+  (S0+ = !A0 & fb, M0+ = S0): that path has two input periods.
+- **p sampled too early at the pins.** With no latency, p had to be in the register before cell
+  0's decision, 4 input edges after the edge that launches fb; fb reaches its pin about one input
+  period after its launching edge at 1.5 GHz, so p would be taken about 2 periods after fb rises,
+  against DR-2's 3. Fix: a capture register R and a working register W; p applies to the next
+  fb period (one fb period of latency).
+- **R clocked by M1 falling sampled at the next fb rise.** For N = 4 and 5 (p1 = 0, p3 = 0) M1
+  falls on the same c1 edge that launches the next fb rise, a hold race with the modulator's next
+  p. Fix: R is clocked by !M0, launched 4 input periods after fb's launching edge: 3.2 to 3.9 input
+  periods after fb rises at the pins, at every ratio and corner.
+- **TSPC output half-driven at ss_hot, 1.5 GHz.** S0 drove the 9 clock devices of W (about 38 fF)
+  and reached only 0.78 V: a TSPC output is driven only while its clock is high, 333 ps here.
+  Fix: cell 0's outputs drive one small gate each; inverters carry the clock loads.
+- **Range-extension bit stuck mid-rail at ss_hot, 1.5 GHz.** W3, clocked by M0 through two
+  inverters, saw a degraded one-period pulse, and its 0.3 um series pull-down left g3 at 0.57 V;
+  cell 2's gated clock then gave runt edges and fb stopped. Fix: W3 clocked by M0 directly, W
+  stage 3 widened (n 0.5 um).
+- **fb high time 1.85 to 1.98 input periods when measured at the pin.** Not a design fault: at
+  N = 4 high and low are 2 + 2 input periods exactly, and fb's rise and fall delays differ by up
+  to 0.15 input periods (1.5 GHz, ss_hot), so one of them is below 2 at the pin. The bench counts
+  whole input periods and checks that the skew stays under 0.25 of a period.
+
+## outgate
+
+- **Counter timeout over budget.** The first DR-9 timeout carried sel through four ckbyp
+  flip-flops (6-8 ns). That made 234 transistors, over the ~200 budget, with four more flip-flops
+  clocked every cycle. Fix: an RC timer (rhigh 0.5 x 30 um, 150 fF MIM) charged while sel = 1 and
+  emptied when sel falls. It costs 2 transistors and expires 10.1-14.7 ns after sel over the
+  corners; it must exceed 5.3 ns.
+- **Timer too slow at first.** With rhigh 50 um long it expired 21 ns after sel at tt: the NOR's
+  threshold and the resistor heads come on top of the RC estimate. Fix: 30 um, 13 ns at tt.
+- **Slow enables clipped the first bypass pulse.** enb (four AOIs plus wire) came from a 1.2 um
+  C2MOS slave and reached mid-rail 0.67 ns after ckbyp fell, so the first ckbyp pulse on the
+  outputs was 0.90 ns, not 1.0. Fix: wider ena slaves and a two-inverter buffer on enb.
+- **Slow output edges.** 10-90% edges were 93-108 ps into 70 fF (an 8u/3.5u driver behind a 2u/4u
+  AOI). Fix: AOI 5u/12.5u and driver 18u/7.5u, giving 60 ps at tt and about 82 ps at ss_hot.
+- **Pulse width lost at 0.55 GHz.** From 0.909 ns phases the low pulses came out 0.888 ns, because
+  the AOI's PMOS stack made the output fall 20 ps later than it rose. Fix: AOI P/N of 2.5 and a
+  wider driver N; the rise and fall delays now match to within a few ps. About +-15 ps remains from
+  the idle ckbyp input coupling into the AOI (minimum pulse 0.89 ns at 0.55 GHz).
+- **Interlock on the second stages only (found in review, before simulation).** With
+  da = ~sel & ~enb, and the bypass side waiting only for every ena = 0, a sel withdrawn after B1
+  had taken it let a PLL phase restart while B2 was still about to pass a ckbyp pulse (and the
+  reverse), so pulses could overlap. Fix: each side waits for both stages of the other (b1 in da,
+  a1_k in the bypass permission). The bench now withdraws four switches part-way.
+- **Reset released enb asynchronously (found in review).** Only B2 was cleared by rst. If rstb
+  rose while ckbyp was low, enb could rise just before a ckbyp rising edge and clip the first
+  pulse. Fix: B1 is cleared too, so enb rises two ckbyp falls after the release.
+- **Bench mistook the source.** At 0.50 GHz ckbyp lies 0.25 ns from one phase's edges. A median
+  delay over all edges then matched bypass edges to that phase. Fix: take the delays from the
+  settled part of each case only, require the two paths of one output to agree within 80 ps, and
+  find the hand-over as a low level of at least 2 ns.
+
+## vco and vco_buf
+
+- **Tuning ran backwards.** With the latch's pull-down cascodes (NMOS) on vf and pull-up cascodes
+  (PMOS) on vr, raising vf - vr strengthened the latch and slowed the ring (0.58 to 0.50 GHz from
+  vd = 0 to +0.4 V): a latch holds each output against the main inverter. Fix: vf gates the PMOS
+  cascodes and vr the NMOS ones, so vd starves the latch and speed rises with vf - vr, the polarity
+  the pump and filter are built for.
+- **Ring rested instead of oscillating.** With the latch fully starved (cascodes cut off at one end
+  of the window) the eight inverters form an even ring and settle with equal pairs; no edge. Fix: a
+  small always-on device across each cascode keeps a minimum latch at every corner.
+- **Start device lost its fight.** st first pulled n0p low with an NMOS and n0n high with a PMOS;
+  the PMOS (12u) lost to the 8u main NMOS (n0n stayed at 0.45 V) and the ring fell back to equal
+  pairs on release; a 3u NMOS alone held n0p only at 0.69 V. Fix: st pulls n0p and n3p low with 8u
+  NMOS, each fighting only a PMOS driver; cell 0 rests at n0p = 0, n0n = 1. Without st the ring
+  stays at rest from the equal-pair state (shown by the bench).
+- **Five bits were not enough.** The ring spreads about 1.9:1 from ss_hot to ff_cold, so covering
+  every corner needs a 3.4:1 period range; 31 binary steps would be about 7 % each. Fix: a sixth
+  bit b5 (63 steps, 2.7 % largest where the bands reach 0.40-0.55 GHz at tt).
+- **Binary bank not binary in effect.** An off bit leaves its MIM in series with the bottom-plate
+  net (5 fF wire + junction), so the small bits added less than their share (LSB 30 ps of period
+  against 43 ps a unit for b5; code 15 to 16 stepped over two LSBs). Fix: small bits' MIMs enlarged
+  (by C^2/(C+Cp)); measured 42-45 ps a unit for every bit.
+- **Kvco too low and bent.** Cascode as wide as the switch: 58 MHz/V at 0.50 GHz (0.12 f/V) and
+  slopes 2.8:1 across the window, the cascodes cutting off at the weak end. Fix: cascode 3x the
+  switch's width at L = 0.2 um and a smaller minimum latch: 127 MHz/V, slopes 1.12:1 over the
+  central +-0.2 V and 1.74:1 over the window (tt). The bigger cascodes slowed the ring; main
+  inverters went from L = 0.18 to 0.16 um to keep the ss_hot top band at 0.60 GHz.
+- **Bench too slow.** 64 bands x 9 fixed points would take about 40 minutes a corner. Fix: one
+  transient a band with vd ramped across the window in 7 periods (the ring keeps no memory of
+  vd beyond a cycle); a cubic through the cycle-by-cycle frequencies gives the nine points, its
+  residual checked: 5.6 minutes a corner. The first short runs also held too few periods at
+  ss_hot (the run length came from a tt estimate); each run now takes its length from a measured
+  period and reruns once if it held fewer than needed.
+- **Buffer-load spread read 9 %.** Mean |i| through each buffer's sense source was dominated by
+  trapezoidal ringing. Fix: signed charge over a half period centred on each rising edge: 0.04 %.
+
+## pfd
+
+- **Reset pulse of 1.05 ns.** The first cut had minimum devices and two long-channel delay
+  inverters in the reset path; with the wire loads (9-17 fF a net) every gate took 60-300 ps.
+  Fix: upsized the flip-flops, the AND and its driver, and dropped the delay inverters: the loop
+  y, a, rstb, rst, x is five loaded gates, 245 ps (ff_cold) to 475 ps (ss_hot).
+- **80-120 ps between up and upb.** The always-on transmission gate that stands for a's inverter
+  delay was minimum size (0.3/0.3 um) and passed rising edges slowly. Fix: 0.5/1.2 um (PMOS wider,
+  it carries the rising edge); skew 4.5-15.5 ps over corners.
+- **Integer window 3.5 ns instead of 1 ns.** The large MIM's bottom plate, switched to ground by an
+  NMOS, floated in integer mode, clamped on the switch's junction and added most of the large MIM.
+  Fix: a transmission gate on the top plate.
+- **Window detector too slow.** One inverter on the RC ramp switched over 0.4-0.7 ns and its late
+  edge missed the catch. Fix: three inverters (the first at about vdd/2), then calibration.
+- **pe stuck at 1.** The catch flip-flop was clocked by the reset pulse (370 ps high); its slave
+  could not flip within the clock-high time and fell back. Fix: clock it at the end of the up/dn
+  pulse (p), so the slave is open for the whole idle time. This also cancels the reset time against
+  the gate delays of p and the detector; the integer window's spread fell from 0.73-1.28 ns to
+  0.76-1.25 ns.
+- **Bench: "timestep too small" at 962 ns.** With a 20 ps maximum step every source breakpoint
+  (100 ps edges, 9.9 ns levels) lay on the step grid, and one step landed a rounding error short
+  of a breakpoint. Fix: a 23 ps maximum step, and ref and fb as PWL sources with times rounded to
+  0.1 ps.
+
+## cp, lpf, bias
+
+- **Preset gates wired as gate-to-vcm.** The filter's preset transmission gates were written with
+  drain, source, gate in the wrong order (the kit's order is d g s b), so presetb drove vcm's
+  side and ap/an settled at 0.25 V with preset low; it looked like a broken CMFB. Fix: pin order
+  corrected; a DC operating point of pump + filter + bias with preset low is now the first check.
+- **Icp code switch starved.** The 5/10 uA code segments were PMOS mirrors switched by NMOS pass
+  devices into the NMOS diode at ~0.6 V: with the source that high the switch had too little gate
+  drive and code 11 gave 143 uA of 200 at tt. Fix: NMOS segments source-switched at vss (full gate
+  drive), summed into the PMOS diode.
+- **Narrow-width mirror error.** NMOS tails of 6.5-8 um fingers mirrored from a 1.6 um diode gave
+  121 uA instead of 100 uA. Fix: every mirror built of equal fingers, ratios by finger count.
+- **CMFB offset of -35 to -41 mV.** The first CMFB set the CM sources against fixed CM sinks, so
+  it balanced only when its pairs' tails gave their nominal current; the tails sit at 0.2 V drain
+  against their diode's 0.5 V and gave 9 % less. Fix: the sinks mirror the sensing side and the
+  sources the reference side of the same pairs, so the balance is at zero input whatever the
+  tails give; the sink copy trimmed 3.5 % narrow for the remaining drain-voltage error: +1 / +3 /
+  -2 mV at tt / ss_hot / ff_cold.
+- **Bench lines read as figures.** The cp bench printed "  vd = -0.40 V: ..." lines, which signoff
+  read as a figure 'vd'. Fix: only figures are printed as 'name = number'.
+- **Ideal-loop error jitter.** With a 50 ps step, the behavioural loop's phase error wandered by
+  +-5 ps from one reference edge to the next (the adc_bridge quantises edges to the time step).
+  Fix: 10 ps maximum step.
+- **Filter resistors 3 % low.** R1 and R3 were drawn from an rppd sheet figure taken on a
+  10-square test device, whose head resistance weighs more than in the 25-40-square resistors;
+  the crossover fell to 1.9 MHz. Fix: lengths set from an AC run of spice/lpf.sp against the
+  ideal filter; now within 1 % from 0.1 to 50 MHz (fc 2.0 MHz, 63.8 / 56.6 deg).
+- **Cold-start bench too slow, and a lost figure.** 4.25 us of ring, buffers, pump, filter and
+  bias take about 14.5 minutes at tt (the ring's PSP devices are ~80 % of the load time), at the
+  bench's 15-minute limit; signoff stopped the first run. A by-hand run then lost cm_err_mv
+  because v(vdd) was not in .save. Fix: v(vdd) saved; the bench needs minutes = 30 (asked);
+  open until then.
+
+## loop
+
+- **The whole transistor loop is too slow for one run.** A 200 ns slice of the whole loop as
+  transistors (about 700 devices, PSP) ran in 400 s at tt with other simulations on the machine:
+  about 30 ms a time step at about 25 ps a step, so the 4.4 µs that a 2 ns step, its settling and
+  40 locked cycles need would take about 2.5 hours a corner, against the 30 minutes that the Hoira
+  specification, part 2, allows. Cause: the device count (divider 172, output gate 214, detector
+  82, pump 57) and the ring's fine time steps. Fix: the specification's two-run form (loop bench):
+  a settling run with the oscillator and divider behavioural, fitted at the corner, and a short
+  transistor run started in lock (DR-7).
+- **The operating point of the whole loop does not converge.** ngspice's gmin and source stepping
+  fail on the ring and the flip-flops. Fix: the transistor run starts with uic, the ring kicked by
+  st, the filter at the preset control and the bias, pump and filter at their own operating point
+  (from the settling run's circuit at DC with vf and vr forced), so no start-up transient moves vd.
+- **From all-zero nodes the held pump still moved vd.** With uic and only the filter preset, vd
+  drifted from -25 mV to -590 mV during the 200 ns hold while the bias started up. Fix: the
+  start from the operating point above; the drift over the hold is then under 1 mV.
+- **The first compared edge was the wrong one.** The fb edges before the reference starts leave
+  the detector's dn set; the reference's first edge then clears it and the next fb edge is paired
+  with the following reference edge, so a 2.5 ns lead was seen as a 17.5 ns lag. Fix: one short
+  reference pulse 1 ns after an fb edge clears dn before the stepped edge, and hold is released
+  in the quiet time before it.
