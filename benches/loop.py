@@ -341,6 +341,7 @@ def main():
     print(f"run times: oscillator {t_osc:.0f} s, settling run {t_settle_run:.0f} s, transistor edge-finding run "
           f"{t_find:.0f} s, transistor run {t_tr:.0f} s")
     spicelib.figure("transistor_run_min", (t_find + t_tr) / 60)
+    spicelib.figure("transistor_run_ns", (find_stop + stop) * 1e9)   # simulated time of its two decks
 
 
 if __name__ == "__main__":

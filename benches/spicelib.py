@@ -6,13 +6,19 @@ $SIGNOFF_NETLIST (the listed cells), runs them in batch mode, and prints its fig
 'name = number'. A simulation that fails makes the bench exit non-zero.
 """
 
+import atexit
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
+
+_STARTED = time.time()
+# Every bench prints its own wall time as it ends (recorded in the datasheet; DR-7).
+atexit.register(lambda: print(f"bench_minutes = {(time.time() - _STARTED) / 60:.3f}", flush=True))
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent

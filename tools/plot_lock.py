@@ -3,7 +3,7 @@
 Reads a loop run folder (build/sim/loop/spec/loop/CORNER, left by `make loop`): phase_error.csv
 (the detector's phase error at each reference edge of the settling run) and settle_control.txt
 (vf and vr of the settling run, from ngspice's wrdata). Writes a small PNG; the title names the run that made it.
-Usage: python3 tools/plot_lock.py RUN_FOLDER OUT.png
+Usage: python3 tools/plot_lock.py RUN_FOLDER OUT.png [LABEL]
 """
 
 import sys
@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 folder, out = Path(sys.argv[1]), Path(sys.argv[2])
+label = sys.argv[3] if len(sys.argv) > 3 else str(folder)
 err = np.loadtxt(folder / "phase_error.csv", delimiter=",", skiprows=1)
 ctl = np.loadtxt(folder / "settle_control.txt")
 t, vd = ctl[:, 0], ctl[:, 1] - ctl[:, 3]
@@ -29,7 +30,7 @@ a2.plot(t[::step] * 1e6, vd[::step] * 1e3, lw=0.6)
 a2.set_ylabel("vd = vf - vr (mV)")
 a2.set_xlabel("time (us)")
 corner = folder.name
-fig.suptitle(f"Hoira lock from a 2.5 ns phase step, N = 10, {corner}: loop bench, settling run\n"
+fig.suptitle(f"Hoira lock from a 2.5 ns phase step, N = 10, {corner}: loop bench, settling run, {label}\n"
              "(transistor pfd, cp, lpf, bias; oscillator and divider fitted to their transistor benches)", fontsize=8)
 fig.tight_layout()
 fig.savefig(out, dpi=90)

@@ -145,6 +145,19 @@ def main():
             sheet.append(f"| {name} | " + " | ".join(f"{logs[bench][c].get(name, float('nan')):.4g}"
                                                      for c in CORNERS if c in logs[bench]) + " |")
         sheet.append("")
+    # DR-7: the simulation time of the loop, and what one whole transistor run would take
+    sheet += ["## Simulation time (DR-7)", ""]
+    for corner in CORNERS:
+        got = logs.get("loop", {}).get(corner, {})
+        if "transistor_run_ns" in got and "transistor_run_min" in got:
+            rate = got["transistor_run_min"] / got["transistor_run_ns"]
+            sheet.append(f"- {corner}: the transistor run simulated {got['transistor_run_ns']:.0f} ns of the whole "
+                         f"loop in {got['transistor_run_min']:.1f} min ({rate * 60:.2f} s a ns); one whole transistor "
+                         f"run of the 4.4 us that a 2 ns step, its settling and 40 locked cycles need would take "
+                         f"about {rate * 4400:.0f} min, over the 30 min a corner of the specification, part 2, so the "
+                         "two-run form serves.")
+    sheet += ["", "Each bench's own wall time is its bench_minutes above (signoff runs the benches in parallel, "
+              "one ngspice thread each).", ""]
     (ROOT / "docs" / "datasheet.md").write_text("\n".join(sheet))
     print(f"wrote README.md's results table and docs/datasheet.md from {folder}")
 

@@ -43,7 +43,53 @@ not built yet, and every row they carry is on the pending list (`signoff/pending
 
 ## Results
 
-RESULTS_TABLE
+<!-- RESULTS-BEGIN: written by tools/tables.py from the whole signoff run of 2026-12-20, 09:00-09:27 UTC, before the last commit (coldstart at ff_cold timed out at 15 minutes there); do not edit by hand -->
+Figures from the whole signoff run of 2026-12-20, 09:00-09:27 UTC, before the last commit (coldstart at ff_cold timed out at 15 minutes there) (verdict: FAIL). A row's figure is at each corner it is judged at;
+'pending' means the part that measures it is not built yet (the reason is in signoff/pending).
+
+| row | figure | limit | tt | ss_hot | ff_cold | made by |
+|---|---|---|---|---|---|---|
+| band_low | vco.f_low_ghz | ≤ 0.4 GHz | 0.2324 | 0.1542 | 0.347 | vco bench: ring and buffers as transistors, every band at 9 control points |
+| band_high | vco.f_high_ghz | ≥ 0.55 GHz | 0.8504 | 0.604 | 1.165 | vco bench: ring and buffers as transistors, every band at 9 control points |
+| band_overlap | vco.overlap_pct | ≥ 10 % | 88.47 | 86.2 | 90.34 | vco bench: ring and buffers as transistors, every band at 9 control points |
+| quadrature | quad.error_deg | ≤ 3 deg | pending | pending | pending | pending: not built yet: the oscillator-and-buffer mismatch bench (quad) comes with the model issue |
+| ref_spur | spur.ref_spur_dbc | ≤ -35 dBc | pending | pending | pending | pending: not built yet: the detector-and-pump spur bench (spur) comes with the model issue |
+| lock_time | model.lock_time_us | ≤ 20 us | pending | pending | pending | pending: not built yet: the C++ loop model and the sequencer logic come in the next issue |
+| peaking | model.peaking_db | ≤ 2 dB | pending | pending | pending | pending: not built yet: the C++ loop model comes in the next issue |
+| jitter_int | model.jitter_int_ps | ≤ 12 ps | pending | — | — | pending: not built yet: the C++ loop model with its noise sources comes in the next issue |
+| jitter_frac (stretch) | model.jitter_frac_ps | ≤ 40 ps | pending | — | — | pending: not built yet: the C++ loop model with the modulator's noise comes in the next issue |
+| loop_lock | loop.phase_err_ps | ≤ 100 ps | 15.47 | 12.08 | 9.345 | loop bench, settling run: pfd, cp, lpf, bias as transistors; oscillator and divider behavioural, fitted at the corner |
+| model_match | loop.model_err_pct | ≤ 20 % | pending | pending | pending | pending: not built yet: needs the C++ loop model (next issue) |
+| lor_switch | loop.lor_periods | ≤ 4 | pending | pending | pending | pending: not built yet: needs the loss-of-reference detector and sequencer logic (next issue) |
+| min_pulse | loop.min_pulse_ns | ≥ 0.8 ns | pending | pending | pending | pending: not built yet: the loop run's switch to bypass needs the sequencer logic (next issue) |
+| power | loop.power_mw | ≤ 15 mW | 6.26 | — | — | loop bench, transistor run: all eight blocks as transistors, started in lock |
+| logic_bench | logic.failures | ≤ 0 | pending | — | — | pending: not built yet: the self-checking logic bench closed around the model (next issue) |
+| logic_reset | logic.unknown_outputs | ≤ 0 | pending | — | — | pending: not built yet: the Icarus reset test of the whole logic (next issue) |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | pending | — | — | pending: not built yet: the logic's stock OpenROAD flow (issue 4 of the plan) |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | pending | — | — | pending: not built yet: the logic's stock OpenROAD flow (issue 4 of the plan) |
+| flow_route | flow.route_violations | ≤ 0 | pending | — | — | pending: not built yet: the logic's stock OpenROAD flow (issue 4 of the plan) |
+| vco_step (project) | vco.max_step_pct | ≤ 4 % | 2.683 | 3.545 | 1.708 | vco bench: ring and buffers as transistors, every band at 9 control points |
+| vco_start (project) | vco.start_fails | ≤ 0 | 0 | 0 | 0 | vco bench: ring and buffers as transistors, every band at 9 control points |
+| vcobuf_load (project) | vcobuf.cin_spread_pct | ≤ 2 % | 0.04051 | 0.06792 | 0.02781 | vcobuf bench: ring and buffers as transistors |
+| vcobuf_function (project) | vcobuf.fails | ≤ 0 | 0 | 0 | 0 | vcobuf bench: ring and buffers as transistors |
+| div_function (project) | div.fails | ≤ 0 | 0 | 0 | 0 | div bench: divider as transistors |
+| div_fb_high (project) | div.fb_high_min | ≥ 2 | 2 | 2 | 2 | div bench: divider as transistors |
+| div_fb_low (project) | div.fb_low_min | ≥ 2 | 2 | 2 | 2 | div bench: divider as transistors |
+| pfd_function (project) | pfd.fails | ≤ 0 | 0 | 0 | 0 | pfd bench: detector as transistors |
+| pfd_reset (project) | pfd.reset_ps | ≥ 150 ps | 342.5 | 473.1 | 244.5 | pfd bench: detector as transistors |
+| cp_function (project) | cp.fails | ≤ 0 | 0 | 0 | 0 | cp bench: pump, filter and bias as transistors |
+| cp_window (project) | cp.icp_spread_pct | ≤ 10 % | 1.934 | 2.694 | 2.072 | cp bench: pump, filter and bias as transistors |
+| coldstart_cm (project) | coldstart.cm_err_mv | ≤ 20 mV | pending | pending | pending | not measured |
+| coldstart_count (project) | coldstart.count_shift_pct | -1..1 % | pending | pending | pending | not measured |
+| outgate_function (project) | outgate.fails | ≤ 0 | 0 | 0 | 0 | outgate bench: output gate as transistors |
+| outgate_pulse (project) | outgate.min_pulse_ns | ≥ 0.8 ns | 0.8946 | 0.8901 | 0.8965 | outgate bench: output gate as transistors |
+| mashdiv_function (project) | mashdiv.fails | ≤ 0 | 0 | — | — | mashdiv bench: Verilated modulator driving the transistor divider |
+| mashdiv_cycles (project) | mashdiv.cycles | ≥ 200 | 200 | — | — | mashdiv bench: Verilated modulator driving the transistor divider |
+| loop_count (project) | loop.count_fails | ≤ 0 | 0 | 0 | 0 | loop bench, transistor run: all eight blocks as transistors, started in lock |
+| loop_sign (project) | loop.sign_fails | ≤ 0 | 0 | 0 | 0 | loop bench, transistor run: all eight blocks as transistors, started in lock |
+| vco_checks (project) | vco.check_fails | ≤ 0 | 0 | 0 | 0 | vco bench: ring and buffers as transistors, every band at 9 control points |
+| vco_kvco_spread (project) | vco.kvco_ratio_central | ≤ 1.5 | 1.115 | 1.125 | 1.073 | vco bench: ring and buffers as transistors, every band at 9 control points |
+<!-- RESULTS-END -->
 
 ## Commands
 
@@ -52,12 +98,12 @@ The project needs `signoff`, the project's sign-off command (installed on the ma
 `$PDK_ROOT`. Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list, which is not a sign-off.
 
-    make          # the main job: the loop bench at typical (both runs of the loop, about 35 minutes)
+    make          # the main job: the loop bench at typical (both runs of the loop, about 25 minutes)
     make test     # the tests: the modulator's self-check, `signoff run` on each configuration in
                   # signoff/, and the pending list; closes with 'N passed, N failed'
 
-`make bench B=vco CORNER=ss_hot` runs one bench at one corner; `make plots` redraws the PNGs in
-docs/ from the last `make loop` and `make bench B=vco` runs. CI (`.ci/run`) installs what the
+`make bench B=vco CORNER=ss_hot` runs one bench at one corner; `make docs` rewrites the results
+table below, docs/datasheet.md and the PNGs in docs/ from a whole `signoff run`. CI (`.ci/run`) installs what the
 project uses, builds from source and runs `make test`.
 
 ## Documents
