@@ -24,6 +24,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib as sl  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tests" / "mash"))
+from mash_model import mash  # noqa: E402  the modulator's equations
+
 ROOT = sl.ROOT
 NINT, FRAC = 10, 24248          # N = 10 + 24248/65536 = 10.369995
 TIN = 2e-9                      # input period: 0.50 GHz
@@ -102,24 +105,6 @@ quit
 """
 
 
-def mash_reference(frac, count):
-    """The modulator's equations (rtl/hoira_mash.sv), one output y per fb edge after reset."""
-    m = 1 << 16
-    e1 = e2 = e3 = 0
-    c1q, c2q, c3q = [0, 0], [0, 0], [0, 0]
-    lfsr, dq, out = 0x5A5A5A, 0, []
-    for _ in range(count):
-        d = (lfsr & 1) if frac else 0
-        s1, s2, s3 = e1 + frac + d - dq, e2 + e1, e3 + e2
-        c1, c2, c3 = s1 >> 16, s2 >> 16, s3 >> 16
-        out.append(c1q[1] + c2q[0] - c2q[1] + c3 - 2 * c3q[0] + c3q[1])
-        e1, e2, e3 = s1 % m, s2 % m, s3 % m
-        c1q, c2q, c3q = [c1, c1q[0]], [c2, c2q[0]], [c3, c3q[0]]
-        lfsr = ((lfsr << 1) | (((lfsr >> 22) ^ (lfsr >> 17)) & 1)) & 0x7FFFFF
-        dq = d
-    return out
-
-
 def main():
     folder = sl.workdir()
     build_mash(folder)
@@ -156,7 +141,7 @@ def main():
 
     set_in = [p_at(t + T_SAMPLE) for t in edges]
     periods = np.diff(edges) / TIN
-    p_ref = [NINT + y for y in mash_reference(FRAC, len(edges))]
+    p_ref = [NINT + y for y in mash(FRAC, len(edges))]
 
     if not checks(len(periods) - SKIP >= CYCLES, f"at least {CYCLES} fb periods after reset ({len(periods) - SKIP})"):
         bad_data += 1

@@ -6,25 +6,19 @@ phase error phi = 2 pi sum(y - frac/2^16) (rad of the oscillator), weighted by a
 neighbours; the largest from 5 kHz to 10 MHz is printed as a single sideband in dBc. Numbers
 are relative, to decide on the dither; the loop model gives the real jitter.
 """
+import sys
+from pathlib import Path
+
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mash_model  # noqa: E402
 
 M = 1 << 16
 
 
 def mash(frac, count, dither):
-    e1 = e2 = e3 = 0
-    c1q, c2q, c3q = [0, 0], [0, 0], [0, 0]
-    lfsr, dq, out = 0x5A5A5A, 0, []
-    for _ in range(count):
-        d = (lfsr & 1) if (dither and frac) else 0
-        s1, s2, s3 = e1 + frac + d - dq, e2 + e1, e3 + e2
-        c1, c2, c3 = s1 >> 16, s2 >> 16, s3 >> 16
-        out.append(c1q[1] + c2q[0] - c2q[1] + c3 - 2 * c3q[0] + c3q[1])
-        e1, e2, e3 = s1 % M, s2 % M, s3 % M
-        c1q, c2q, c3q = [c1, c1q[0]], [c2, c2q[0]], [c3, c3q[0]]
-        lfsr = ((lfsr << 1) | (((lfsr >> 22) ^ (lfsr >> 17)) & 1)) & 0x7FFFFF
-        dq = d
-    return np.array(out)
+    return np.array(mash_model.mash(frac, count, dither))
 
 
 def worst_line(frac, dither, fs=50e6, n=1 << 17):
