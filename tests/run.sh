@@ -9,8 +9,9 @@ passed=0; failed=0
 step() {
   local name=$1; shift
   echo "== $name: $*"
-  if "$@"; then passed=$((passed + 1)); echo "== $name: passed"
-  else failed=$((failed + 1)); echo "== $name: FAILED (exit $?)"; fi
+  "$@"; local rc=$?
+  if [ "$rc" -eq 0 ]; then passed=$((passed + 1)); echo "== $name: passed"
+  else failed=$((failed + 1)); echo "== $name: FAILED (exit $rc)"; fi
 }
 step mash bash tests/mash/run.sh
 for config in signoff/*.toml; do

@@ -112,7 +112,7 @@ def main():
     for row in rows():
         name = row["name"] + (" (stretch)" if row.get("stretch") else "") + ("" if row["locked"] else " (project)")
         got_any = row["name"] in values
-        why = waiting.get(f"hoira:spec:{row['name']}", "")
+        why = waiting.get(f"hoira:spec:{row['name']}", "") or waiting.get(f"stretch-{row['name']}", "")
         by = made_by(row["figure"]) if got_any else ("pending: " + why if why else "not measured")
         lines.append(f"| {name} | {row['figure']} | {limit(row)} | {cell(row, 'tt')} | {cell(row, 'ss_hot')} | "
                      f"{cell(row, 'ff_cold')} | {by} |")
