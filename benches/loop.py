@@ -1,10 +1,10 @@
 """Hoira loop bench: the closed loop at 0.50 GHz, integer mode (N = 10), in the two-run form.
 
-Bench `loop` of signoff/hoira.toml. The whole loop with every block as transistors needs about
-2.5 hours a corner for the 4.4 us that a 2 ns phase step, its settling and 40 locked cycles take
-(a 200 ns slice ran in 400 s at tt; docs/datasheet.md), well over the 30 minutes a corner that the
-Hoira specification, part 2, allows for one run. So two runs serve in its place, as part 2 says,
-and each figure names its run:
+Bench `loop` of signoff/hoira.toml. The whole loop with every block as transistors runs at 1.0 to
+2 s a simulated ns (this bench's transistor runs, docs/datasheet.md; a 200 ns slice at tt on a busy
+machine), so the 4.4 us that a 2 ns phase step, its settling and 40 locked cycles take would need
+1.2 to 2.5 hours a corner, well over the 30 minutes a corner that the Hoira specification, part 2,
+allows for one run. So two runs serve in its place, as part 2 says, and each figure names its run:
 
   settling run   the detector, pump, filter and bias as transistors; the oscillator and the
                  divider behavioural, fitted at this corner to the oscillator's own transistor

@@ -43,8 +43,8 @@ not built yet, and every row they carry is on the pending list (`signoff/pending
 
 ## Results
 
-<!-- RESULTS-BEGIN: written by tools/tables.py from the whole signoff run of 2026-12-20, 09:00-09:27 UTC, before the last commit (coldstart at ff_cold timed out at 15 minutes there); do not edit by hand -->
-Figures from the whole signoff run of 2026-12-20, 09:00-09:27 UTC, before the last commit (coldstart at ff_cold timed out at 15 minutes there) (verdict: FAIL). A row's figure is at each corner it is judged at;
+<!-- RESULTS-BEGIN: written by tools/tables.py from the CI run of commit 7fb9c9d (.ci/run on a clean clone, 2026-12-20 10:00-10:31 UTC); do not edit by hand -->
+Figures from the CI run of commit 7fb9c9d (.ci/run on a clean clone, 2026-12-20 10:00-10:31 UTC) (verdict: OPEN). A row's figure is at each corner it is judged at;
 'pending' means the part that measures it is not built yet (the reason is in signoff/pending).
 
 | row | figure | limit | tt | ss_hot | ff_cold | made by |
@@ -57,7 +57,7 @@ Figures from the whole signoff run of 2026-12-20, 09:00-09:27 UTC, before the la
 | lock_time | model.lock_time_us | ≤ 20 us | pending | pending | pending | pending: not built yet: the C++ loop model and the sequencer logic come in the next issue |
 | peaking | model.peaking_db | ≤ 2 dB | pending | pending | pending | pending: not built yet: the C++ loop model comes in the next issue |
 | jitter_int | model.jitter_int_ps | ≤ 12 ps | pending | — | — | pending: not built yet: the C++ loop model with its noise sources comes in the next issue |
-| jitter_frac (stretch) | model.jitter_frac_ps | ≤ 40 ps | pending | — | — | pending: not built yet: the C++ loop model with the modulator's noise comes in the next issue |
+| jitter_frac (stretch) | model.jitter_frac_ps | ≤ 40 ps | pending | — | — | pending: not built yet: the stretch row jitter_frac (fractional jitter, C++ loop model with the modulator's noise) comes in the next issue; as a stretch row it fails nothing, so it is listed under this key |
 | loop_lock | loop.phase_err_ps | ≤ 100 ps | 15.47 | 12.08 | 9.345 | loop bench, settling run: pfd, cp, lpf, bias as transistors; oscillator and divider behavioural, fitted at the corner |
 | model_match | loop.model_err_pct | ≤ 20 % | pending | pending | pending | pending: not built yet: needs the C++ loop model (next issue) |
 | lor_switch | loop.lor_periods | ≤ 4 | pending | pending | pending | pending: not built yet: needs the loss-of-reference detector and sequencer logic (next issue) |
@@ -79,8 +79,8 @@ Figures from the whole signoff run of 2026-12-20, 09:00-09:27 UTC, before the la
 | pfd_reset (project) | pfd.reset_ps | ≥ 150 ps | 342.5 | 473.1 | 244.5 | pfd bench: detector as transistors |
 | cp_function (project) | cp.fails | ≤ 0 | 0 | 0 | 0 | cp bench: pump, filter and bias as transistors |
 | cp_window (project) | cp.icp_spread_pct | ≤ 10 % | 1.934 | 2.694 | 2.072 | cp bench: pump, filter and bias as transistors |
-| coldstart_cm (project) | coldstart.cm_err_mv | ≤ 20 mV | pending | pending | pending | not measured |
-| coldstart_count (project) | coldstart.count_shift_pct | -1..1 % | pending | pending | pending | not measured |
+| coldstart_cm (project) | coldstart.cm_err_mv | ≤ 20 mV | 1.831 | 4.181 | 6.368 | coldstart bench: bias, pump, filter, ring and buffers as transistors |
+| coldstart_count (project) | coldstart.count_shift_pct | -1..1 % | -0.003888 | -0.01072 | -0.03791 | coldstart bench: bias, pump, filter, ring and buffers as transistors |
 | outgate_function (project) | outgate.fails | ≤ 0 | 0 | 0 | 0 | outgate bench: output gate as transistors |
 | outgate_pulse (project) | outgate.min_pulse_ns | ≥ 0.8 ns | 0.8946 | 0.8901 | 0.8965 | outgate bench: output gate as transistors |
 | mashdiv_function (project) | mashdiv.fails | ≤ 0 | 0 | — | — | mashdiv bench: Verilated modulator driving the transistor divider |
@@ -90,6 +90,15 @@ Figures from the whole signoff run of 2026-12-20, 09:00-09:27 UTC, before the la
 | vco_checks (project) | vco.check_fails | ≤ 0 | 0 | 0 | 0 | vco bench: ring and buffers as transistors, every band at 9 control points |
 | vco_kvco_spread (project) | vco.kvco_ratio_central | ≤ 1.5 | 1.115 | 1.125 | 1.073 | vco bench: ring and buffers as transistors, every band at 9 control points |
 <!-- RESULTS-END -->
+
+The loop rows come from the loop bench's two runs (the Hoira specification, part 2): the whole
+transistor loop runs at 1.0 to 2 s a simulated ns, so one run of a 2 ns step, its settling and
+40 locked cycles would take 1.2 to 2.5 hours a corner (docs/datasheet.md). The settling run (the
+detector, pump, filter and bias as transistors, the oscillator and divider fitted at the corner to
+their transistor benches) gives loop_lock; the transistor run (all eight blocks, started in lock)
+gives the count, the correction's sign and the power. Rows marked (project) are the project's own.
+
+![Tuning curves at tt](docs/tuning.png) ![Lock from a 2.5 ns phase step at tt](docs/lock.png)
 
 ## Commands
 

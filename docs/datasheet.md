@@ -1,6 +1,6 @@
 # Hoira datasheet
 
-Written by tools/tables.py from the whole signoff run of 2026-12-20, 09:00-09:27 UTC, before the last commit (coldstart at ff_cold timed out at 15 minutes there) (verdict: FAIL); do not edit by hand.
+Written by tools/tables.py from the CI run of commit 7fb9c9d (.ci/run on a clean clone, 2026-12-20 10:00-10:31 UTC) (verdict: OPEN); do not edit by hand.
 Every figure that each bench printed, at each corner, from the bench's own log; the rows
 that judge them are in README.md. Units are in the names (ghz, pct, ps, mw, us, ns, min).
 
@@ -10,8 +10,9 @@ coldstart bench: bias, pump, filter, ring and buffers as transistors
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| cm_err_mv | 1.831 | 4.181 | nan |
-| count_shift_pct | -0.003888 | -0.01072 | nan |
+| cm_err_mv | 1.831 | 4.181 | 6.368 |
+| count_shift_pct | -0.003888 | -0.01072 | -0.03791 |
+| bench_minutes | 16.81 | 13.48 | 20.82 |
 
 ## cp
 
@@ -24,6 +25,7 @@ cp bench: pump, filter and bias as transistors
 | mismatch_pct | 0.008943 | 0.01343 | 0.01204 |
 | icp_ua | 100.8 | 81.44 | 124.7 |
 | cp_power_mw | 0.4211 | 0.3258 | 0.5406 |
+| bench_minutes | 1.274 | 1.023 | 1.111 |
 
 ## div
 
@@ -37,6 +39,7 @@ div bench: divider as transistors
 | fb_high_raw_min | 1.921 | 1.859 | 1.953 |
 | fb_low_raw_min | 2.013 | 2.019 | 2.009 |
 | div_power_mw | 0.08032 | 0.07186 | 0.08989 |
+| bench_minutes | 5.218 | 4.502 | 6.388 |
 
 ## loop
 
@@ -54,7 +57,9 @@ loop bench: the settling run (pfd, cp, lpf, bias as transistors; oscillator and 
 | sign_fails | 0 | 0 | 0 |
 | tr_phase_err_ps | 40.96 | 107.5 | 150.6 |
 | power_mw | 6.26 | nan | nan |
-| transistor_run_min | 22.13 | 7.334 | 11.94 |
+| transistor_run_min | 25.22 | 7.592 | 12.35 |
+| transistor_run_ns | 1062 | 442.5 | 442.2 |
+| bench_minutes | 28.62 | 11.2 | 16.55 |
 
 ## mashdiv
 
@@ -64,6 +69,7 @@ mashdiv bench: Verilated modulator driving the transistor divider
 |---|---|
 | cycles | 200 |
 | fails | 0 |
+| bench_minutes | 7.147 |
 
 ## outgate
 
@@ -75,6 +81,7 @@ outgate bench: output gate as transistors
 | min_pulse_ns | 0.8946 | 0.8901 | 0.8965 |
 | switch_ns | 9.44 | 9.44 | 9.18 |
 | outgate_power_mw | 0.7195 | 0.6444 | 0.8065 |
+| bench_minutes | 4.276 | 3.783 | 4.38 |
 
 ## pfd
 
@@ -91,6 +98,7 @@ pfd bench: detector as transistors
 | edge_ps | 79.81 | 111.3 | 60.45 |
 | updn_offset_ps | 0.4759 | 0.6765 | 0.3503 |
 | pe_delay_ps | 314.6 | 444.7 | 233.1 |
+| bench_minutes | 4.755 | 4.714 | 4.664 |
 
 ## vco
 
@@ -110,6 +118,7 @@ vco bench: ring and buffers as transistors, every band at 9 control points
 | vco_power_mw | 4.36 | 2.798 | 6.811 |
 | buf_power_mw | 0.7009 | 0.6118 | 0.7902 |
 | check_fails | 0 | 0 | 0 |
+| bench_minutes | 5.421 | 5.494 | 5.493 |
 
 ## vcobuf
 
@@ -119,8 +128,12 @@ vcobuf bench: ring and buffers as transistors
 |---|---|---|---|
 | cin_spread_pct | 0.04051 | 0.06792 | 0.02781 |
 | fails | 0 | 0 | 0 |
+| bench_minutes | 1.006 | 0.907 | 1.278 |
 
 ## Simulation time (DR-7)
 
+- tt: the transistor run simulated 1062 ns of the whole loop in 25.2 min (1.42 s a ns); one whole transistor run of the 4.4 us that a 2 ns step, its settling and 40 locked cycles need would take about 104 min, over the 30 min a corner of the specification, part 2, so the two-run form serves.
+- ss_hot: the transistor run simulated 443 ns of the whole loop in 7.6 min (1.03 s a ns); one whole transistor run of the 4.4 us that a 2 ns step, its settling and 40 locked cycles need would take about 75 min, over the 30 min a corner of the specification, part 2, so the two-run form serves.
+- ff_cold: the transistor run simulated 442 ns of the whole loop in 12.4 min (1.68 s a ns); one whole transistor run of the 4.4 us that a 2 ns step, its settling and 40 locked cycles need would take about 123 min, over the 30 min a corner of the specification, part 2, so the two-run form serves.
 
 Each bench's own wall time is its bench_minutes above (signoff runs the benches in parallel, one ngspice thread each).

@@ -188,8 +188,9 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
 - **The whole transistor loop is too slow for one run.** A 200 ns slice of the whole loop as
   transistors (about 700 devices, PSP) ran in 400 s at tt with other simulations on the machine:
   about 30 ms a time step at about 25 ps a step, so the 4.4 µs that a 2 ns step, its settling and
-  40 locked cycles need would take about 2.5 hours a corner, against the 30 minutes that the Hoira
-  specification, part 2, allows. Cause: the device count (divider 172, output gate 214, detector
+  40 locked cycles need would take about 2.5 hours a corner (1.7 hours at the 1.4 s a ns that the
+  tt transistor run of the CI run shows), against the 30 minutes that the Hoira specification,
+  part 2, allows. Cause: the device count (divider 172, output gate 214, detector
   82, pump 57) and the ring's fine time steps. Fix: the specification's two-run form (loop bench):
   a settling run with the oscillator and divider behavioural, fitted at the corner, and a short
   transistor run started in lock (DR-7).
