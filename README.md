@@ -107,7 +107,7 @@ The project needs `signoff`, the project's sign-off command (installed on the ma
 `$PDK_ROOT`. Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list, which is not a sign-off.
 
-    make          # the main job: the loop bench at typical (both runs of the loop, about 25 minutes)
+    make          # the main job: the loop bench at typical (both runs; 26 min in the CI run)
     make test     # the tests: the modulator's self-check, `signoff run` on each configuration in
                   # signoff/, and the pending list; closes with 'N passed, N failed'
 
