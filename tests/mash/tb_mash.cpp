@@ -126,6 +126,9 @@ static void run_case(Bench &b, const char *name, unsigned nint, unsigned frac) {
     std::snprintf(what, sizeof what, "N=%s: boundary term B in -1..2 (2^16 cycles)", name);
     std::snprintf(detail, sizeof detail, "mean - N = %+d / 2^16", int(sum1 - target1));
     check(B1 >= -1 && B1 <= 2, what, detail);
+    // Required of the modulator: the mean ratio over 2^16 cycles equals N within 2^-16.
+    std::snprintf(what, sizeof what, "N=%s: mean ratio over 2^16 cycles within 2^-16 of N", name);
+    check(sum1 - target1 >= -1 && sum1 - target1 <= 1, what, detail);
     const int64_t target16 = 16 * target1;
     std::snprintf(what, sizeof what, "N=%s: sum p over 16 * 2^16 cycles = 16 (2^16 nint + frac) + B", name);
     std::snprintf(detail, sizeof detail, "sum %lld, target %lld, B %d", (long long)sum16,
