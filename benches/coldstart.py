@@ -17,7 +17,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicelib import ROOT, crossings, figure, header, measures, read_wrdata, run, vdd, workdir  # noqa: E402

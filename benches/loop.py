@@ -174,10 +174,9 @@ def operating_point(coef, vd, c_f, c_r):
 
 
 # ----------------------------------------------------------------------------- the transistor run
-def transistor_deck(band, vd, start, stop, ref_start, release, clean=None):
-    """The whole transistor loop. ref_start = None keeps the reference low (the edge-finding run)."""
-    vdd = spicelib.vdd()
-    vf, vr = vdd / 2 + vd / 2, vdd / 2 - vd / 2
+def transistor_deck(band, start, stop, ref_start, release, clean=None):
+    """The whole transistor loop. ref_start = None keeps the reference low (the edge-finding run);
+    start holds the initial node voltages (the filter at the preset control)."""
     bits = {f"b{k}": (band >> k) & 1 for k in range(vco_bench.NBITS)}
     bits |= {f"p{k}": (N_INT >> k) & 1 for k in range(4)}
     ref = reference(ref_start, clean) if ref_start is not None else ["vref ref 0 0"]
@@ -299,7 +298,7 @@ def main():
     # 4. transistor run: find the divider's first edge after 80 ns with the reference still
     clock = time.time()
     find_stop = 110e-9
-    spicelib.run(transistor_deck(band, vd0, start, find_stop, None, find_stop), "loop_find")
+    spicelib.run(transistor_deck(band, start, find_stop, None, find_stop), "loop_find")
     t, v = spicelib.read_wrdata(folder / "tr_edges.txt", 3)
     fb = spicelib.crossings(t, v[1], vdd / 2)
     later = np.nonzero(fb > 80e-9)[0]
@@ -312,7 +311,7 @@ def main():
     stop = ref_start + (cycles + 0.5) * T_REF
     t_find = time.time() - clock
     clock = time.time()
-    spicelib.run(transistor_deck(band, vd0, start, stop, ref_start, release, clean), "loop_transistor")
+    spicelib.run(transistor_deck(band, start, stop, ref_start, release, clean), "loop_transistor")
     t_tr = time.time() - clock
     err, t, v, fb = phase_errors(folder / "tr_edges.txt", release, columns=3)
     ckdiv = spicelib.crossings(t, v[2], vdd / 2)
