@@ -84,7 +84,7 @@ def deck():
 
 def main():
     folder = workdir()
-    log = run(deck(), "coldstart", minutes=28)
+    log = run(deck(), "coldstart")
     m = measures(log)
     missing = [k for k in ("e_vf", "e_vr", "vd_a", "vd_b", "cm_a", "cm_b") if k not in m]
     if missing:

@@ -45,11 +45,7 @@ def build_mash(folder):
     sources = [ROOT / "tests/mash/mash_cosim.v", ROOT / "rtl/hoira_mash.sv"]
     log = folder / "vlnggen.log"
     cmd = ["ngspice", VLNGGEN, "--", "-j", "1", "--top-module", "mash_cosim"] + [str(s) for s in sources]
-    try:
-        done = subprocess.run(cmd, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                              timeout=600)
-    except subprocess.TimeoutExpired:
-        sys.exit("bench: vlnggen ran past 10 minutes")
+    done = subprocess.run(cmd, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     lib = folder / "mash_cosim.so"
     if done.returncode != 0 or not lib.exists():
@@ -110,7 +106,7 @@ def main():
     build_mash(folder)
     n_mean = NINT + FRAC / 65536
     tstop = T_RST + (CYCLES + SKIP + 6) * n_mean * TIN
-    sl.run(deck(tstop), "mashdiv", minutes=15)
+    sl.run(deck(tstop), "mashdiv")
 
     checks = sl.Checks("mashdiv: ")
     bad_data = 0                                # kinds of missing, extra or unreadable data

@@ -112,7 +112,7 @@ def deck(name, f_pll, t_end, sel_changes, rstb_up, frozen=None, power_window=Non
         lines.append(f"meas tran ivdd avg i(vdd) from={a:.4e} to={b:.4e}")
     lines.append(".endc")
     lines.append(".end")
-    text = run("\n".join(lines) + "\n", name, minutes=8)
+    text = run("\n".join(lines) + "\n", name)
     return src, text
 
 

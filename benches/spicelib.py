@@ -51,17 +51,16 @@ _FATAL = re.compile(r"(?i)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep
                     r"unable to open input file|^too (few|many) parameters")
 
 
-def run(deck_text, name, minutes=30):
-    """Run one deck in batch mode in the work folder; return its log. Exit non-zero if it failed."""
+def run(deck_text, name):
+    """Run one deck in batch mode in the work folder; return its log. Exit non-zero if it failed.
+
+    Runs are bounded by their simulated time and step limits; wall time is left to signoff's
+    per-bench `minutes`, so a busy machine can't fail a run that would finish."""
     folder = workdir()
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        sys.exit(f"bench: ngspice on {deck.name} ran past {minutes} minutes")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     bad = [line for line in text.splitlines() if _FATAL.search(line)]
