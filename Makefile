@@ -36,15 +36,15 @@ pending:
 test:
 	bash tests/run.sh
 
-# The README's results table, docs/datasheet.md and the two PNGs, from a whole signoff run
+# The README's results table, doc/datasheet.md and the two PNGs, from a whole signoff run
 # (RUN, default build/signoff/hoira); LABEL names that run in each of them.
 RUN   ?= build/signoff/hoira
 LABEL ?= the signoff run in $(RUN)
 docs:
 	python3 tools/tables.py $(RUN) --label "$(LABEL)"
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
-	python3 tools/plot_tuning.py $(RUN)/spec/vco/tt/tuning.csv docs/tuning.png "vco bench, tt, $(LABEL)"
-	python3 tools/plot_lock.py $(RUN)/spec/loop/tt docs/lock.png "$(LABEL)"
+	python3 tools/plot_tuning.py $(RUN)/spec/vco/tt/tuning.csv doc/tuning.png "vco bench, tt, $(LABEL)"
+	python3 tools/plot_lock.py $(RUN)/spec/loop/tt doc/lock.png "$(LABEL)"
 
 clean:
 	rm -rf build

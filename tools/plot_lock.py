@@ -1,4 +1,4 @@
-"""Plot the loop bench's lock transient: docs/lock.png.
+"""Plot the loop bench's lock transient: doc/lock.png.
 
 Reads a loop run folder (build/sim/loop/spec/loop/CORNER, left by `make loop`): phase_error.csv
 (the detector's phase error at each reference edge of the settling run) and settle_control.txt

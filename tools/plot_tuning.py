@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Tuning curves from a vco bench table (code, vd_v, f_ghz) to a small PNG.
 
-    python3 tools/plot_tuning.py build/sim/vco/spec/vco/tt/tuning.csv docs/tuning.png "vco bench, tt"
+    python3 tools/plot_tuning.py build/sim/vco/spec/vco/tt/tuning.csv doc/tuning.png "vco bench, tt"
 """
 
 import sys

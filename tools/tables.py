@@ -1,4 +1,4 @@
-"""Write the README's results table and docs/datasheet.md from a whole `signoff run`.
+"""Write the README's results table and doc/datasheet.md from a whole `signoff run`.
 
 Usage: python3 tools/tables.py [RUN_FOLDER] [--label TEXT]
 RUN_FOLDER defaults to build/signoff/hoira (what `signoff run signoff/hoira.toml` leaves); the
@@ -6,7 +6,7 @@ label names the run in both documents. Reads the run's spec/values.csv (every ro
 corner), report.json (the verdict), each bench's command.log (all the figures it printed, and the
 loop bench's notes), the rows of signoff/hoira.limits.toml and signoff/hoira.toml, and
 signoff/pending. The README's table sits between the markers RESULTS-BEGIN and RESULTS-END;
-docs/datasheet.md is written whole. Both say that this script made them.
+doc/datasheet.md is written whole. Both say that this script made them.
 """
 
 import csv
@@ -158,8 +158,8 @@ def main():
                          "two-run form serves.")
     sheet += ["", "Each bench's own wall time is its bench_minutes above (signoff runs the benches in parallel, "
               "one ngspice thread each).", ""]
-    (ROOT / "docs" / "datasheet.md").write_text("\n".join(sheet))
-    print(f"wrote README.md's results table and docs/datasheet.md from {folder}")
+    (ROOT / "doc" / "datasheet.md").write_text("\n".join(sheet))
+    print(f"wrote README.md's results table and doc/datasheet.md from {folder}")
 
 
 if __name__ == "__main__":

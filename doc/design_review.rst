@@ -1,0 +1,183 @@
+Design review table
+==================
+
+The plan was reviewed three times before and during the design: a first review of the plan
+(DR-1 to DR-9), a second review with three cases (cases 1 to 3), and a review of the revised plan
+for the logic, model, benches and layout (DR-10 to DR-15). Each reviewer worked concrete cases
+through the plan by hand. This table keeps each finding with its failing case, its severity, the
+fix, and the test or run that covers it. A state of "shown" means that the named test or run
+exists and passed in the run named; "partly shown" and "open" say what is missing.
+
+Severity: *high* is a loop that fails to lock or an output that misbehaves in normal use,
+*medium* is a figure of the specification missed at a corner or in a special case, *low* is a
+cost or margin problem.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 7 24 22 13
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - DR-1
+     - Fractional N = 8.99, 9.99 or 10.99: with the modulator off during the search the band is
+       centred on nint·50 MHz, and the loop must pull 10 to 12 %, beyond the window.
+     - high
+     - The search compares nint·count with W·nint + (W·frac >> 16), so it aims at N·50 MHz with
+       p fixed.
+     - Logic bench, cases ``dr1`` at the three corners' parameter sets; model ``lock_time`` at
+       8.99 and 10.37.
+     - STATE_DR1
+   * - DR-2
+     - End of the loop run, N = 10: loss declared about 4 reference periods after the first
+       missing edge, and the switch takes 0.5 more.
+     - medium
+     - fb high and low for at least 2 oscillator periods; the reference's Gray count sampled on
+       fb's falling edge (L10).
+     - ``div_fb_high``, ``div_fb_low`` (div bench); logic bench loss cases; ``lor_switch`` in
+       the loop's transistor run.
+     - STATE_DR2
+   * - DR-3
+     - ss_hot near 0.55 GHz: 3.6 to 4.9 % band steps, and a last trial checked against ±2 of 64
+       counts sets cal_fail for targets that a band covers.
+     - medium
+     - Band steps of at most 4 % where bands reach 0.40 to 0.55 GHz (a sixth bank bit); the
+       kept code and its neighbours counted with W = 64 and the nearest kept; ±4 counts
+       accepted.
+     - ``vco_step`` (vco bench); logic bench sweep across two band steps near 0.55 GHz.
+     - STATE_DR3
+   * - DR-4
+     - The extracted ring at ss_hot: a ring runs at 0.45 to 0.8 of its schematic once drawn, so
+       the top band falls below 0.55 GHz.
+     - high
+     - Until the ring is drawn each ring node carries the load that slows the fastest band to
+       0.7 of its bare speed; the drawn ring must be no slower (k ≥ 0.7).
+     - vco bench prints ``k_loaded``; the extracted ring in the drawn-ring work.
+     - STATE_DR4
+   * - DR-5
+     - Cold start: vf and vr start near 0 V and the band is chosen at another common mode than
+       the bands were measured at.
+     - medium
+     - Preset ties ap, an, vf and vr to vcm; hold parks only the differential current and the
+       CMFB keeps acting.
+     - ``cp_function``; ``coldstart_cm`` and ``coldstart_count`` (coldstart bench); the vco
+       bench's ±0.2 V common-mode sweep.
+     - STATE_DR5
+   * - DR-6
+     - Reference lost for 10 periods, then back: lock stays high, and sel and hold may drop
+       together on an unlocked loop.
+     - high
+     - lor sticky until the reference domain acknowledges it; lock output is lock_q and not lor;
+       on return the loop reacquires with the band kept and sel clears only after lock.
+     - Logic bench, reference missing 2, 3 and 20 periods.
+     - STATE_DR6
+   * - DR-7
+     - A 2 ns step, its settling and 40 locked cycles on the whole transistor loop: 25 to 45
+       minutes a corner (estimated).
+     - low
+     - Measure first; use the specification's two-run form if it does not fit.
+     - Each bench's run time in the datasheet.
+     - STATE_DR7
+   * - DR-8
+     - Kvco varying 2:1 over the window and ±10 % pump current give 2.2:1 loop-gain spread,
+       more than the peaking budget allows.
+     - medium
+     - Icp from an rppd reference of R1's kind, so Icp·R1 tracks; Kvco within 1.5:1 over the
+       central ±0.2 V.
+     - ``vco_kvco_spread``; model ``peaking`` at every band and lock point at the three corners.
+     - STATE_DR8
+   * - DR-9
+     - A bypass write that stops the oscillator at once: the output gate waits for two falling
+       edges of a stopped phase and never moves to the bypass clock.
+     - high
+     - The oscillator is stopped only after ack shows bypass; the gate's timer drops a phase
+       that stopped.
+     - ``outgate_function``, ``outgate_pulse`` (oscillator stopping 1 ns after sel); logic bench
+       bypass in and out.
+     - STATE_DR9
+   * - DR-10
+     - Fractional N = 8.99 written, then integer N = 8.0 with the fraction left at 0xFD71: the
+       search aims at 449.5 MHz and cal_fail follows.
+     - high
+     - In integer mode the search compares with W·nint and ignores frac.
+     - Logic bench, an integer write after a fractional one at N = 8.0 and 10.0.
+     - STATE_DR10
+   * - DR-11
+     - rst_n rises while the reference is absent: the outputs stay flat while it is missing.
+     - high
+     - The output gate's rstb is rst_n itself and sel resets to 1, so the gate starts the bypass
+       clock on its own.
+     - Logic bench, reset released with no reference; outgate bench reset case.
+     - STATE_DR11
+   * - DR-12
+     - N = 10.0 integer with W = 16: a count of 16 clears a bit for a band 5.6 % fast, and every
+       later trial is faster.
+     - medium
+     - W ≥ 32 on every trial and W = 64 for the final comparison.
+     - Logic bench sweep across two band steps near 0.55 GHz at the three corners' tables.
+     - STATE_DR12
+   * - DR-13
+     - Lock declared at edge k, a bypass write at k + 1: the synchronised ack still shows bypass,
+       and the oscillator stops with the outputs on the PLL.
+     - high
+     - After a change of sel, ack is believed only once the synchronised ack has equalled sel
+       for two cycles, counted from at least three cycles after the change.
+     - Logic bench, a bypass write and a PLL-mode write in each of the four cycles after lock.
+     - STATE_DR13
+   * - DR-14
+     - Reference gone: dn stays on, vd runs to the pump's limit within about 14 ns, and if the
+       ring stops there fb stops and loss is never declared.
+     - high
+     - The ring must oscillate at the pump's limits at every corner; the model's oscillator
+       follows its table there.
+     - vco bench ``vco_compliance``; logic bench loss cases with the model slowing as its table
+       says; ``lor_switch`` on transistors.
+     - STATE_DR14
+   * - DR-15
+     - CI near 190 CPU-minutes before the model, logic and later benches: a 2-core machine
+       reaches the 120-minute cap.
+     - low
+     - All benches within 200 CPU-minutes, the longest within 30 minutes; the coldstart bench
+       made short; the model's block measurements lean.
+     - Each bench's minutes and the CPU total in the datasheet.
+     - STATE_DR15
+   * - case 1
+     - The ring can rest with equal pairs (n0p = n0n) and never start.
+     - high
+     - Start input st pulls n0p and n3p low during the bias wait.
+     - ``vco_start`` (vco bench, codes 0, 16, 31, 63 from the equal-pair state).
+     - STATE_C1
+   * - case 2
+     - An unlock disarmed the loss detector while the outputs could still be on the PLL.
+     - high
+     - Unlock sets sel and reacquires; the loss detector stays armed until the outputs are wholly
+       on bypass.
+     - Logic bench, an unlock by missing edges and then the reference stopping.
+     - STATE_C2
+   * - case 3
+     - Near N = 8 fractional the ratio-sum threshold could need a third divider cycle.
+     - medium
+     - Loss is declared at the second successive unchanged sample, whatever the ratios.
+     - Logic bench loss cases at N = 8.01 and 8.05 fractional.
+     - STATE_C3
+
+Departures from the plan
+------------------------
+
+The oscillator's controls are wired the other way round from the plan's words: vf drives the
+latch's PMOS cascodes and vr its NMOS ones. Starving the latch speeds the ring, so with the plan's
+wiring the speed fell as vf − vr rose (0.58 to 0.50 GHz); with this wiring it rises with vf − vr,
+as the port table and the pump's polarity ask.
+
+The band code has six bits (b5..b0). A five-bit bank stepped by up to about 7 % where bands reach
+0.40 to 0.55 GHz, because the fastest band runs 1.9 times faster at ff_cold than at ss_hot.
+
+The divider applies p one fb period after it is set (p is sampled 3.2 to 3.9 input periods after
+fb rises and applies to the next period), so that the first cell's modulus path has two input
+periods at 1.5 GHz.
+
+The third pole's floating capacitor is 65 fF, not 0.30 pF. The ring's cascode gates load vf and vr
+with 0.36 to 0.63 pF each, which is most of the third pole's capacitance.

@@ -1,0 +1,39 @@
+# corners the specification's ranges allow beyond the three signed-off ones; run by make crossings
+include = "signoff/hoira.toml"
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.14
+temp = -40
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+
+[[corner]]
+name = "ff_hot_low"
+process = "ff"
+vdd = 1.14
+temp = 125
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+
+# passives against transistors
+[[corner]]
+name = "ss_hot_bcs"
+process = "ss"
+vdd = 1.14
+temp = 125
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+
+[[corner]]
+name = "ff_cold_wcs"
+process = "ff"
+vdd = 1.26
+temp = -40
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
