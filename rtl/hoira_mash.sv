@@ -33,7 +33,7 @@
 // y = 0, so p = nint. en, nint and frac are static while the loop runs (the parent synchronises
 // en to fb and changes nint or frac only with the outputs on bypass).
 //
-// p = nint + y_q: y_q is a register, so p changes right after fb's rising edge (the divider
+// p = nint + y, with y a register, so p changes right after fb's rising edge (the divider
 // samples p at least 3 input periods later) and p = nint during and right after reset.
 
 module hoira_mash (
@@ -47,76 +47,65 @@ module hoira_mash (
 
     localparam logic [22:0] LFSR_SEED = 23'h5A5A5A;   // any non-zero state
 
-    // ------------------------------------------------------------------ state
-    logic [15:0] e1_q, e2_q, e3_q;       // residues of the three accumulators, e_k / M in [0, 1)
-    logic        c1_q1, c1_q2;           // c1[n-1], c1[n-2]
-    logic        c2_q1, c2_q2;           // c2[n-1], c2[n-2]
-    logic        c3_q1, c3_q2;           // c3[n-1], c3[n-2]
-    logic [22:0] lfsr_q;                 // dither source, x^23 + x^18 + 1 (maximal length)
-    logic        d_q;                    // d[n-1]
-    logic signed [3:0] y_q;              // modulator output, -3 .. +4
+    // state
+    typedef struct packed {
+        logic [15:0]       e1, e2, e3;   // residues of the three accumulators, e_k / M in [0, 1)
+        logic [1:0]        c1, c2, c3;   // carry history, [0] c_k[n-1] and [1] c_k[n-2]
+        logic [22:0]       lfsr;         // dither source, x^23 + x^18 + 1 (maximal length)
+        logic              d;            // d[n-1]
+        logic signed [3:0] y;            // modulator output, -3 .. +4
+    } state_t;
 
-    // ------------------------------------------------------------------ this cycle
-    // Dither bit d[n], only where there is a fraction to dither.
+    localparam state_t CLEAR = {48'd0, 6'd0, LFSR_SEED, 1'b0, 4'sd0};
+
+    state_t state_q;
+
+    // dither bit d[n], only where there is a fraction to dither
     logic d;
-    assign d = lfsr_q[0] & (frac != 16'd0);
+    assign d = state_q.lfsr[0] & (frac != 16'd0);
 
     // Stage 1: s1 = e1 + x + d[n] - d[n-1]. With frac >= 1 whenever d is on, s1 lies in
     // [0, 2M - 1], so the 17-bit sum is exact and its top bit is the carry c1 in {0, 1}.
     logic [16:0] s1;
-    assign s1 = {1'b0, e1_q} + {1'b0, frac} + {16'd0, d} - {16'd0, d_q};
+    assign s1 = {1'b0, state_q.e1} + {1'b0, frac} + {16'd0, d} - {16'd0, state_q.d};
 
-    // Stages 2 and 3 take the previous stage's registered residue: s_k = e_k + z^-1 e_{k-1}.
+    // stages 2 and 3 on the previous stage's registered residue
     logic [16:0] s2, s3;
-    assign s2 = {1'b0, e2_q} + {1'b0, e1_q};
-    assign s3 = {1'b0, e3_q} + {1'b0, e2_q};
+    assign s2 = {1'b0, state_q.e2} + {1'b0, state_q.e1};
+    assign s3 = {1'b0, state_q.e3} + {1'b0, state_q.e2};
 
-    logic c1, c2, c3;                    // carries c_k[n]: the stages' one-bit quantisers
+    logic c1, c2, c3;
     assign c1 = s1[16];
     assign c2 = s2[16];
     assign c3 = s3[16];
 
-    // Error cancellation: y = z^-2 c1 + z^-1 (1 - z^-1) c2 + (1 - z^-1)^2 c3.
+    // error cancellation
     logic signed [3:0] y;
-    assign y = $signed({3'b000, c1_q2})                                   //  c1[n-2]
-             + $signed({3'b000, c2_q1}) - $signed({3'b000, c2_q2})        // +c2[n-1] - c2[n-2]
-             + $signed({3'b000, c3})                                      // +c3[n]
-             - $signed({2'b00, c3_q1, 1'b0})                              // -2 c3[n-1]
-             + $signed({3'b000, c3_q2});                                  // +c3[n-2]
+    assign y = $signed({3'b000, state_q.c1[1]})                                 //  c1[n-2]
+             + $signed({3'b000, state_q.c2[0]}) - $signed({3'b000, state_q.c2[1]})  // +c2[n-1] - c2[n-2]
+             + $signed({3'b000, c3})                                            // +c3[n]
+             - $signed({2'b00, state_q.c3[0], 1'b0})                            // -2 c3[n-1]
+             + $signed({3'b000, state_q.c3[1]});                                // +c3[n-2]
 
-    // ------------------------------------------------------------------ registers
-    always_ff @(posedge fb or negedge rst_n) begin
-        if (!rst_n) begin
-            e1_q   <= '0;  e2_q  <= '0;  e3_q  <= '0;
-            c1_q1  <= 1'b0; c1_q2 <= 1'b0;
-            c2_q1  <= 1'b0; c2_q2 <= 1'b0;
-            c3_q1  <= 1'b0; c3_q2 <= 1'b0;
-            lfsr_q <= LFSR_SEED;
-            d_q    <= 1'b0;
-            y_q    <= '0;
-        end else if (!en) begin
-            // Integer mode: hold at the reset state, y = 0.
-            e1_q   <= '0;  e2_q  <= '0;  e3_q  <= '0;
-            c1_q1  <= 1'b0; c1_q2 <= 1'b0;
-            c2_q1  <= 1'b0; c2_q2 <= 1'b0;
-            c3_q1  <= 1'b0; c3_q2 <= 1'b0;
-            lfsr_q <= LFSR_SEED;
-            d_q    <= 1'b0;
-            y_q    <= '0;
-        end else begin
-            e1_q   <= s1[15:0];
-            e2_q   <= s2[15:0];
-            e3_q   <= s3[15:0];
-            c1_q1  <= c1;   c1_q2 <= c1_q1;
-            c2_q1  <= c2;   c2_q2 <= c2_q1;
-            c3_q1  <= c3;   c3_q2 <= c3_q1;
-            lfsr_q <= {lfsr_q[21:0], lfsr_q[22] ^ lfsr_q[17]};
-            d_q    <= d;
-            y_q    <= y;
+    // integer mode holds the reset state, so y = 0
+    always_ff @(posedge fb or negedge rst_n)
+        if (!rst_n)
+            state_q <= CLEAR;
+        else if (!en)
+            state_q <= CLEAR;
+        else begin
+            state_q.e1   <= s1[15:0];
+            state_q.e2   <= s2[15:0];
+            state_q.e3   <= s3[15:0];
+            state_q.c1   <= {state_q.c1[0], c1};
+            state_q.c2   <= {state_q.c2[0], c2};
+            state_q.c3   <= {state_q.c3[0], c3};
+            state_q.lfsr <= {state_q.lfsr[21:0], state_q.lfsr[22] ^ state_q.lfsr[17]};
+            state_q.d    <= d;
+            state_q.y    <= y;
         end
-    end
 
     // p = nint + y: 4-bit two's-complement sum, 5 .. 15 for nint = 8 .. 11 and y = -3 .. +4.
-    assign p = nint + y_q;
+    assign p = nint + state_q.y;
 
 endmodule

@@ -1,41 +1,185 @@
-# Hoira control logic: the rules it is built to
+# Hoira control logic
 
-The logic (`rtl/`, top `hoira_ctrl`) follows the Hoira architecture, section 3. This page holds
-the rules added since, so that the next issue builds them in; each is also a row of
-signoff/pending until it is built and shown by its test.
+The control logic (`rtl/`, top `hoira_ctrl`) starts the loop, calibrates the oscillator band,
+detects lock and its loss, drives the output gate and runs the fractional modulator. It is
+synthesisable SystemVerilog, one module a file, in two clock domains. The reference domain,
+clocked by ref, holds the mode register, the sequencer, the band search and the lock detector.
+The divider domain, clocked by fb, holds the modulator, the fb edge counter and the
+loss-of-reference detector. Every flip-flop is reset asynchronously by rst_n, and each domain
+releases its reset through its own two-stage synchroniser, so the outputs are defined with no
+clock running. The output gate's rstb is rst_n itself, outside this block.
 
-Built now: the MASH 1-1-1 (`rtl/hoira_mash.sv`), clocked on fb's rising edge, with its Verilator
-self-check (tests/mash) and its co-simulation with the transistor divider (bench `mashdiv`).
-Not built yet: the mode register, sequencer, band search, lock detector and loss-of-reference
-detector.
+| module | domain | contents |
+|---|---|---|
+| hoira_ctrl | both | top level, wiring and the three output terms that lor forces |
+| hoira_sync | any | two-flop synchroniser, rising or falling edge, also used for reset release |
+| hoira_gray | any | Gray counter with a registered output |
+| hoira_mode | ref | write toggle, input synchronisers, range check, mode register |
+| hoira_sequencer | ref | bias wait, acquisition, lock, unlock, mode changes, bypass, reference return |
+| hoira_search | ref | band search and calibration check |
+| hoira_lock | ref | lock and unlock detection on pe |
+| hoira_mash | fb rising | MASH 1-1-1, p = nint + y |
+| hoira_lor | fb falling | loss-of-reference detector |
 
-## Rules from the second review of the plan
+## Ports
 
-- **Unlock moves the outputs to bypass (case 2).** When the lock detector declares unlock
-  (pe high in 4 of 16 cycles) while the outputs are on the PLL, the sequencer sets sel = 1 and
-  reacquires with the band kept; sel clears only after lock is declared again. The
-  loss-of-reference detector stays armed from lock until ack shows that all four outputs are on
-  bypass, not only while lock is high, so a reference that stops during a relock still moves the
-  outputs to bypass within four reference periods. Test: logic bench, an unlock made by missing
-  reference edges, then the reference stops: sel set, outputs on bypass within 4 T_ref.
-- **Loss at the second unchanged sample (case 3).** The detector declares loss of reference at
-  the second successive fb-falling-edge sample in which the reference's Gray count has not
-  changed, whatever the sum of the applied ratios. In lock two divider cycles span at least
-  2·N − 4 oscillator periods, more than one reference period, so a running reference always
-  changes the count between two samples and this cannot trip falsely. Test: logic bench stopping
-  the reference at random phases at N = 8.05 fractional (the case that needed a third cycle with
-  the ratio-sum threshold), 8, 10, 11 integer and 8.01, 10.37, 10.99 fractional: lor within 3.5
-  T_ref; no false loss in 10^5 locked fractional cycles.
+| port | direction | width | description |
+|---|---|---|---|
+| ref | in | 1 | reference clock, 50 MHz (an escaped identifier, `\ref `, in SystemVerilog) |
+| fb | in | 1 | divider output |
+| rst_n | in | 1 | asynchronous reset, active low |
+| pe | in | 1 | phase-error flag, registered on ref by the detector |
+| ack | in | 1 | output gate acknowledge, asynchronous; equals sel once the switch is complete |
+| cfg_wr | in | 1 | write toggle, asynchronous |
+| cfg_mode | in | 2 | mode of the write |
+| cfg_nint | in | 4 | integer part of N |
+| cfg_frac | in | 16 | fraction of N in units of 2^-16 |
+| cfg_icp | in | 2 | pump current code |
+| band | out | 6 | oscillator band, 0 fastest |
+| p | out | 4 | divider ratio, nint + modulator output |
+| hold | out | 1 | pump differential current parked |
+| preset | out | 1 | filter tied to vcm |
+| win | out | 1 | wide pe window (fractional mode) |
+| sel | out | 1 | output gate select, 1 for the bypass clock |
+| en | out | 1 | bias enable |
+| st | out | 1 | oscillator stopped |
+| icp | out | 2 | pump current code, equal to cfg_icp |
+| lock | out | 1 | loop locked |
+| cal_fail | out | 1 | calibration or acquisition failed |
+| lor | out | 1 | loss of reference, sticky until the reference returns |
+| cfg_err | out | 1 | last write refused |
 
-## Rules from the blocks as built
+## Mode register
 
-- The divider applies p one fb period late: the ratio set just after fb rise k sets the period
-  from fb rise k+1 to k+2 (spice/div.sp). The modulator's sequence is therefore the divider's one
-  period later; the co-simulation compares them so.
-- The oscillator has a start input st (second review, case 1): the sequencer holds st high
-  during the bias wait and after any restart from bypass, and low otherwise.
-- The band code has six bits, b5..b0 (a five-bit bank stepped over 4 %, DR-3); frequency falls
-  as the code rises. The band search is a 6-bit successive approximation (one more 72-cycle step,
-  1.44 µs, inside the 20 µs lock budget).
-- The modulator's enable, nint and frac change only while the outputs are on bypass, and enable
-  is synchronised to fb (rtl/hoira_mash.sv).
+A write is made by setting cfg_mode, cfg_nint and cfg_frac and then toggling cfg_wr. The data
+must be valid no later than the toggle and held for four reference cycles after it. The toggle
+and the data pass through two-flop synchronisers, and the data are taken one cycle after the
+toggle is seen, about five reference cycles after the toggle.
+
+| cfg_mode | mode | valid N |
+|---|---|---|
+| 00 | integer | nint 8 to 11, frac ignored |
+| 01 | fractional | nint 8 to 10, or nint 11 with frac 0 |
+| 10 | bypass | any, only the mode is stored |
+| 11 | refused | none |
+
+A refused write leaves the register unchanged and sets cfg_err, which stays set until the next
+valid write. The register resets to integer mode, nint 10, frac 0. Reset leaves one write pending,
+so the cfg inputs present when rst_n rises are taken as the first write during the bias wait. A
+cold start at N therefore needs only the cfg inputs set and rst_n released.
+
+The settings that the search and the modulator use are a second copy, loaded from the register
+only once the outputs are on bypass.
+
+## Status outputs
+
+| output | set | cleared |
+|---|---|---|
+| lock | 32 consecutive reference cycles with pe low during acquisition | unlock, loss of reference, a mode write, reset |
+| cal_fail | calibration outside tolerance, or a second acquisition timeout | a valid mode write, reset |
+| lor | two successive unchanged samples of the reference count | the reference domain's acknowledge after the reference returns, reset |
+| cfg_err | a refused write | a valid write, reset |
+
+## Sequence
+
+| state | en | st | preset | hold | sel | modulator, win | leaves when |
+|---|---|---|---|---|---|---|---|
+| reset | 0 | 1 | 1 | 1 | 1 | 0 | rst_n rises |
+| bias wait | 1 | 1 | 1 | 1 | 1 | 0 | 50 cycles with en = 1 |
+| band search | 1 | 0 | 1 | 1 | 1 | 0 | search done |
+| acquire | 1 | 0 | 0 | 0 | 1 | fractional | lock found, or 512 cycles |
+| locked | 1 | 0 | 0 | 0 | 0 | fractional | 4 of the last 16 cycles with pe high |
+| failed | 1 | 1 once on bypass | 1 | 1 | 1 | 0 | a valid write |
+| bypass | 0 once on bypass | 1 once on bypass | 1 | 1 | 1 | 0 | a valid write |
+| switch | held | held | held | held | 1 | held | ack shows bypass |
+| return | held | held | held | 1 | 1 | held | lor cleared |
+
+After reset the sequencer waits 50 reference cycles (1 µs) with the bias on and the oscillator
+stopped. It then starts the oscillator and searches for the band.
+
+The band search is a 6-bit successive approximation, most significant bit first, from code 32.
+Each trial sets the code, waits, and counts fb edges over 32 reference cycles with the modulator
+off, so p = nint. In integer mode the count is compared with 32. In fractional mode nint times the
+count is compared with 32·nint + (32·frac >> 16), so the search aims at N·50 MHz with the ratio
+fixed at nint. A count at or above the target keeps the bit (the slower code). The fb count is a
+Gray counter on fb read through a synchroniser in the reference domain, so a trial waits two
+cycles after the code changes before its window opens, and the first trial waits eight cycles
+for the ring to start.
+
+A count equal to the target can come from a band up to one count slower than the target, never
+faster, so the kept code is the last band faster than the target or the one after it. The kept
+code and its two neighbours are then each counted over 64 reference cycles and compared with
+64·nint + (64·frac >> 16), and the nearest is kept. The last trial's window is extended to 64
+cycles, because its code is the kept code or its slower neighbour. If the nearest count is more
+than 4 counts from the target, cal_fail is set and the outputs stay on bypass.
+
+| search step | reference cycles |
+|---|---|
+| first trial, start wait and window | 8 + 32 |
+| five further trials | 5 × (2 + 32) |
+| extension of the last trial to 64 | 32 |
+| two further codes | 2 × (2 + 64) |
+| start of the search and hand-over to acquisition | 2 |
+| whole search, oscillator start to acquisition | 376 (7.5 µs) |
+
+With the kept code at 0 or 63 only one neighbour is counted and the search takes 310 cycles.
+With the reset release and the bias wait, acquisition starts 429 cycles (8.6 µs) after rst_n rises.
+
+During acquisition preset and hold are released and, in fractional mode, the modulator runs (its
+enable synchronised to fb) and win is set. Lock is declared after 32 consecutive cycles with pe
+low, and sel then falls. Without lock within 512 cycles the search is repeated once, and a second
+timeout sets cal_fail. When 4 of the last 16 cycles show pe high, lock falls, sel rises and the
+loop reacquires with the band kept. sel falls again only when lock is declared again.
+
+## Mode changes and bypass
+
+A valid write in integer or fractional mode sets sel and waits for ack to show bypass, then loads
+the new setting, turns the modulator off and searches again, after the rest of the bias wait if
+the bias was off. A bypass write sets sel and, once ack shows bypass, stops the oscillator and
+then the bias (st = 1, en = 0). Leaving bypass starts again at the bias wait. A write that
+arrives during a search restarts it with the new setting.
+
+ack is asynchronous and lags sel. After any change of sel the sequencer acts on ack only once the
+synchronised ack has equalled the new sel at two successive cycles, the first of them at least
+three cycles after the change. A stale ack from the previous switch therefore can't stop the
+oscillator while the outputs are still on the loop.
+
+## Loss of reference
+
+A 2-bit Gray count of reference edges is sampled on fb's falling edge by one flip-flop and
+compared one fb period later, which resolves the sample. Loss is declared at the second
+successive sample equal to the one before it. The detector is armed whenever the outputs are not
+wholly on bypass (armed = not (sel and ack)), so it stays armed through an unlock until the gate has
+switched. Two divider cycles span at least 1.44 reference periods, so a running reference always
+moves the count between two samples.
+
+On loss, lor is set and forces sel and hold at once through two OR gates, since the reference
+domain has stopped, and lock falls with it. When the reference returns, the reference domain sees
+lor, sets its own sel and hold, acknowledges lor and waits for it to clear. It then reacquires
+with the band kept, or searches again if the search had not finished. sel falls only when lock
+is declared again. With the oscillator stopped fb can't clear lor, so the handshake runs only in
+states where the oscillator runs.
+
+## Clock-domain crossings
+
+| signal | from | to | method |
+|---|---|---|---|
+| cfg_wr, cfg_mode, cfg_nint, cfg_frac | pins | ref | two-flop synchronisers, data taken one cycle after the toggle |
+| ack | gate | ref | two-flop synchroniser, qualified after sel changes |
+| fb edge count | fb | ref | 8-bit Gray counter, two-flop synchroniser |
+| lor | fb | ref | two-flop synchroniser |
+| modulator enable | ref | fb | two-flop synchroniser |
+| active nint, frac | ref | fb | static while the outputs are on the loop, changed only on bypass |
+| reference count | ref | fb | 2-bit Gray counter, one flip-flop resolved over an fb period |
+| sel, ack, lor acknowledge | ref, gate | fb | two-flop synchronisers on fb's falling edge |
+| cfg_icp | pins | icp | wire |
+
+fb runs at up to 150 MHz before lock and 110 MHz after it, and ref at 50 MHz.
+
+## Checks
+
+`verilator --lint-only -Wall --top-module hoira_ctrl rtl/*.sv` gives no warning, Yosys reads and
+synthesises the design with `read_slang`, and Icarus compiles it with `-g2012`. The reset test
+(`tests/logic/reset.sh`) runs `hoira_ctrl` in Icarus from unknown flip-flop states with the
+reference and fb running and with both held low. It checks every output bit in reset, 0.1 µs and
+3 µs after release, and prints the total as `unknown_outputs`, which must be 0.
