@@ -1,0 +1,164 @@
+#include "filter.h"
+
+#include <algorithm>
+#include <cmath>
+
+#include <Eigen/Dense>
+
+namespace hoira {
+
+namespace {
+
+// (1 - exp(-lambda t)) / lambda, t at lambda = 0
+double charge_gain(double lambda, double t) {
+    return lambda == 0 ? t : -std::expm1(-lambda * t) / lambda;
+}
+
+}
+
+Filter::Filter(const Params &params)
+    : r1(params.lpf_r1_ohm), c1(params.lpf_c1_f), c2(params.lpf_c2_f), r3(params.lpf_r3_ohm),
+      c3(params.lpf_c3_f), v_min(params.cp_vd_min_v), v_max(params.cp_vd_max_v) {
+    double g1 = 1 / r1, g3 = 1 / r3;
+    Eigen::Matrix3d g;
+    g << g1, -g1, 0,
+         -g1, g1 + g3, -g3,
+         0, -g3, g3;
+    Eigen::Vector3d root(std::sqrt(c1), std::sqrt(c2), std::sqrt(c3));
+    Eigen::Matrix3d m = root.cwiseInverse().asDiagonal() * g * root.cwiseInverse().asDiagonal();
+    Eigen::SelfAdjointEigenSolver<Eigen::Matrix3d> modes(m);
+    Eigen::Vector3d lambda = modes.eigenvalues();
+    Eigen::Matrix3d u = modes.eigenvectors();
+
+    // the charge mode has no loss: its rate is 0 exactly
+    lambda(0) = 0;
+    for (int i = 0; i < 3; ++i) {
+        lambda_[i] = lambda(i);
+        beta_[i] = u(1, i) / root(1);
+        for (int k = 0; k < 3; ++k) {
+            w_[k][i] = u(k, i) / root(k);
+            w_inv_[i][k] = u(k, i) * root(k);
+        }
+    }
+    tau_min_ = 1 / lambda_[2];
+}
+
+void Filter::set_state(const FilterState &x) {
+    x_ = x;
+    mode_ = FilterMode::linear;
+}
+
+void Filter::begin(double current_a, bool preset) {
+    current_ = current_a;
+    if (preset) {
+        mode_ = FilterMode::preset;
+        x_.v2 = x_.v3 = 0;
+        return;
+    }
+
+    // the pump stays at its limit while it can push the current the filter draws there
+    auto drawn = [&](double v) { return (v - x_.v1) / r1 + (v - x_.v3) / r3; };
+    const double margin = 1e-9;
+    if (x_.v2 >= v_max - margin && current_ >= drawn(v_max)) {
+        mode_ = FilterMode::clamped;
+        clamp_v_ = v_max;
+        x_.v2 = v_max;
+        return;
+    }
+    if (x_.v2 <= v_min + margin && current_ <= drawn(v_min)) {
+        mode_ = FilterMode::clamped;
+        clamp_v_ = v_min;
+        x_.v2 = v_min;
+        return;
+    }
+
+    mode_ = FilterMode::linear;
+    double x[3] = {x_.v1, x_.v2, x_.v3};
+    for (int i = 0; i < 3; ++i)
+        z0_[i] = w_inv_[i][0] * x[0] + w_inv_[i][1] * x[1] + w_inv_[i][2] * x[2];
+}
+
+double Filter::node_at(int node, double dt) const {
+    switch (mode_) {
+    case FilterMode::preset:
+        return node == 0 ? x_.v1 * std::exp(-dt / (r1 * c1)) : 0.0;
+    case FilterMode::clamped:
+        if (node == 1)
+            return clamp_v_;
+        if (node == 0)
+            return clamp_v_ + (x_.v1 - clamp_v_) * std::exp(-dt / (r1 * c1));
+        return clamp_v_ + (x_.v3 - clamp_v_) * std::exp(-dt / (r3 * c3));
+    case FilterMode::linear:
+        break;
+    }
+    double v = w_[node][0] * (z0_[0] + beta_[0] * current_ * dt);
+    for (int i = 1; i < 3; ++i) {
+        double fall = std::expm1(-lambda_[i] * dt);
+        v += w_[node][i] * ((1 + fall) * z0_[i] - beta_[i] * current_ * fall / lambda_[i]);
+    }
+    return v;
+}
+
+FilterState Filter::at(double dt) const {
+    return {node_at(0, dt), node_at(1, dt), node_at(2, dt)};
+}
+
+double Filter::vd_at(double dt) const { return node_at(2, dt); }
+
+void Filter::advance(double dt) {
+    FilterState next = at(dt);
+    FilterMode mode = mode_;
+    x_ = next;
+    if (mode == FilterMode::linear)
+        begin(current_, false);
+}
+
+double Filter::compliance_crossing(double h) const {
+    if (mode_ != FilterMode::linear || h <= 0)
+        return -1;
+    auto outside = [&](double v) { return v > v_max || v < v_min; };
+    int n = std::clamp(int(std::ceil(h / (0.5 * tau_min_))), 1, 256);
+    double t0 = 0;
+    for (int j = 1; j <= n; ++j) {
+        double t1 = h * j / n;
+        if (outside(node_at(1, t1))) {
+            double limit = node_at(1, t1) > v_max ? v_max : v_min;
+            double sign = limit == v_max ? 1 : -1;
+            for (int i = 0; i < 100 && t1 - t0 > 1e-18; ++i) {
+                double mid = 0.5 * (t0 + t1);
+                if (sign * (node_at(1, mid) - limit) >= 0)
+                    t1 = mid;
+                else
+                    t0 = mid;
+            }
+            return t1;
+        }
+        t0 = t1;
+    }
+    return -1;
+}
+
+void Filter::clamp() {
+    double limit = x_.v2 >= 0.5 * (v_max + v_min) ? v_max : v_min;
+    x_.v2 = limit;
+    clamp_v_ = limit;
+    mode_ = FilterMode::clamped;
+}
+
+void Filter::transition(double t, double phi[3][3], double vd_integral[3]) const {
+    for (int k = 0; k < 3; ++k) {
+        vd_integral[k] = 0;
+        for (int m = 0; m < 3; ++m)
+            phi[k][m] = 0;
+    }
+    for (int i = 0; i < 3; ++i) {
+        double decay = std::exp(-lambda_[i] * t), gain = charge_gain(lambda_[i], t);
+        for (int k = 0; k < 3; ++k) {
+            vd_integral[k] += w_[2][i] * gain * w_inv_[i][k];
+            for (int m = 0; m < 3; ++m)
+                phi[k][m] += w_[k][i] * decay * w_inv_[i][m];
+        }
+    }
+}
+
+}
