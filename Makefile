@@ -8,7 +8,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all loop bench build mash-test signoff-run pending test docs clean
+.PHONY: all loop bench build model mash-test signoff-run pending test docs crossings clean
 
 all: loop
 
@@ -21,8 +21,11 @@ bench:
 	$(SIGNOFF) sim signoff/hoira.toml $(B) --corner $(CORNER) -j 1 --out build/sim/$(B)
 
 # Everything that is built from source (the SPICE cells and benches need no build).
-build:
+build: model
 	bash tests/mash/run.sh --build-only
+
+model:
+	$(MAKE) --no-print-directory -C model
 
 mash-test:
 	bash tests/mash/run.sh

@@ -14,6 +14,7 @@ step() {
   else failed=$((failed + 1)); echo "== $name: FAILED (exit $rc)"; fi
 }
 step mash bash tests/mash/run.sh
+step model make --no-print-directory -C model test
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue;; esac
   step "signoff $(basename "$config" .toml)" signoff run "$config"
