@@ -7,8 +7,12 @@ holds at -0.4 V, ramps to +0.4 V over about 7 periods and holds there. The ring 
 of vd beyond a cycle, so each period is the period at the vd of its midpoint; a cubic in vd fitted
 to the periods gives f at the nine points (the fit's residual is checked).
 
+The band nearest 0.50 GHz is also run with the common mode of vf and vr moved about vdd/2 (DR-5),
+and bands 0, 63 and that band with vf and vr at the rails, as far as the pump can drive them (DR-14).
+
 Figures: f_low_ghz, f_high_ghz, overlap_pct, max_step_pct, start_fails, k_loaded,
-kvco_mhz_per_v, kvco_ratio_central, vco_power_mw, buf_power_mw; the table goes to
+kvco_mhz_per_v, kvco_ratio_central, vco_power_mw, buf_power_mw, cm_shift_pct, compliance_fails,
+f_limit_ratio_min; the table goes to
 $SIGNOFF_DIR/tuning.csv. `from vco import tune` gives f (GHz) for a code and vd at the current
 corner, for the loop bench.
 """
@@ -32,6 +36,7 @@ C_DIV = "30f"       # the divider's TSPC input (~10 fF) + 20 fF
 HOLD0, RAMP, HOLD1 = 2.0, 7.0, 1.2         # periods: start and hold at -0.4 V, ramp, hold at +0.4 V
 MIN_CYCLES = 7                              # measured periods a band needs for its fit
 STEPS = 40                                  # time steps a period (the fit averages the edges)
+CM_SHIFTS = (-0.2, -0.02, 0.0, 0.02, 0.2)   # V, common mode of vf and vr about vdd/2 (DR-5)
 
 
 def circuit(bare=False):
@@ -46,8 +51,9 @@ def circuit(bare=False):
         "vlo lo 0 -0.4",
         "vhi hi 0 0.4",
         f"Bvd vd 0 V = v(lo) + (v(hi) - v(lo)) * min(1, max(0, (time - {HOLD0}e-9 * v(tsc)) / ({RAMP}e-9 * v(tsc))))",
-        "Bvf vf 0 V = {vdd/2} + v(vd)/2",
-        "Bvr vr 0 V = {vdd/2} - v(vd)/2",
+        "vcm cm 0 0",
+        "Bvf vf 0 V = {vdd/2} + v(cm) + v(vd)/2",
+        "Bvr vr 0 V = {vdd/2} + v(cm) - v(vd)/2",
         "vst st 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
     ]
     lines += [f"vb{k} b{k} 0 0" for k in range(NBITS)]
@@ -71,11 +77,12 @@ def _control(runs):
         out.append(f"alter vtsc dc = {t:.6g}")
         out.append(f"alter vlo dc = {r['lo']:.6g}")
         out.append(f"alter vhi dc = {r['hi']:.6g}")
+        out.append(f"alter vcm dc = {r.get('cm', 0.0):.6g}")
         for k in range(NBITS):
             out.append(f"alter vb{k} dc = {vdd * ((r['code'] >> k) & 1):.6g}")
         tstop = (HOLD0 + RAMP + HOLD1) * t * 1e-9
         out.append(f"tran {t / STEPS:.4g}n {tstop:.6g} 0 {t / STEPS:.4g}n")
-        out.append(f"wrdata {r['file']} v(n0p) i(vvco) i(vbuf)")
+        out.append(f"wrdata {r['file']} v(n0p) i(vvco) i(vbuf) v(n0n)")
         out.append("destroy all")
     out += [".endc", ".end"]
     return "\n".join(out) + "\n"
@@ -96,7 +103,7 @@ def _analyse(path, r):
     """Periods of n0p from its rising mid-rail crossings, after the start; power over whole cycles."""
     vdd = sl.vdd()
     data = np.loadtxt(path, skiprows=1)
-    t, v, ivco, ibuf = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    t, v, ivco, ibuf, vn = data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
     rise = sl.crossings(t, v, vdd / 2)
     rise = rise[rise > 1.5 * r["tsc"] * 1e-9]            # skip the start
     res = {"code": r["code"], "cycles": max(len(rise) - 1, 0)}
@@ -104,7 +111,9 @@ def _analyse(path, r):
         return res
     per = np.diff(rise)
     mid = 0.5 * (rise[1:] + rise[:-1])
-    res.update(vd=_vd_at(mid, r), f=1e-9 / per, swing=(v[t > rise[0]].min(), v[t > rise[0]].max()))
+    late = t > rise[0]
+    res.update(vd=_vd_at(mid, r), f=1e-9 / per, swing=(v[late].min(), v[late].max()),
+               pair=float(np.mean(np.abs(v[late] - vn[late]))))
     # supply power over the whole cycles in the last hold (vhi)
     a, b = rise[-4], rise[-1]
     sel = (t >= a) & (t <= b)
@@ -182,6 +191,35 @@ def _start_runs(codes, period_ns, with_st=True):
         diff = np.mean(np.abs(v0p[tail] - v0n[tail])) > 0.5 * vdd
         found.append((code, len(rises), full and diff and len(rises) >= 6))
     return found
+
+
+def cm_shift_pct(freqs):
+    """Largest |f(cm) - f(0)| / f(0) in %, from {common-mode offset: f}."""
+    if 0.0 not in freqs or len(freqs) < 2 or not all(np.isfinite(f) and f > 0 for f in freqs.values()):
+        raise ValueError(f"a common-mode sweep needs f > 0 at 0 and at another point: {freqs}")
+    f0 = freqs[0.0]
+    return max(abs(f - f0) for f in freqs.values()) / f0 * 100
+
+
+def running(res, vdd):
+    """A fixed-vd run oscillates: 8 periods or more, rail to rail, with the pairs complementary."""
+    if "f" not in res or res["cycles"] < 8:
+        return False
+    lo, hi = res["swing"]
+    return bool(lo < 0.1 * vdd and hi > 0.9 * vdd and res["pair"] > 0.5 * vdd)
+
+
+def _fixed(cases, name, tsc):
+    """Fixed-vd runs that may stop; a run with fewer than 8 periods is run once more, longer."""
+    runs = [dict(case, tsc=tsc(case), file=f"{name}_{i}.txt") for i, case in enumerate(cases)]
+    res = _simulate(runs, name)
+    again = [i for i, x in enumerate(res) if x["cycles"] < 8]
+    if again:
+        redo = [dict(runs[i], tsc=1.3 / np.median(res[i]["f"]) if "f" in res[i] else 3 * runs[i]["tsc"],
+                     file=f"{name}_again_{i}.txt") for i in again]
+        for i, x in zip(again, _simulate(redo, name + "_again")):
+            res[i] = x
+    return res
 
 
 def main():
@@ -273,6 +311,31 @@ def main():
         print(f"without st, code {code}, from the equal-pair state: {n} rising edges in periods 4 to 14 after st "
               f"({'oscillates' if ok else 'stays at rest'})")
 
+    # 5. common mode of vf and vr moved about vdd/2 at vd = 0 (band nearest 0.50 GHz); bands 0, 63
+    #    and that band with vf and vr at the rails, the furthest the pump can drive them
+    bands = sorted({0, near, NCODES - 1})
+    cases = [dict(code=near, lo=0.0, hi=0.0, cm=cm) for cm in CM_SHIFTS]
+    cases += [dict(code=c, lo=vd, hi=vd) for c in bands for vd in (-vdd, vdd)]
+    # with vf at vss the ring runs at about 0.7 of its speed, so those runs are made longer
+    res_cm = _fixed(cases, "cm_limits", lambda r: 1.3 / centre[r["code"]] / (0.7 if r["lo"] < 0 else 1.0))
+    res_limits = res_cm[len(CM_SHIFTS):]
+    if not all(running(r, vdd) for r in res_cm[:len(CM_SHIFTS)]):
+        sys.exit(f"bench: code {near} stopped in the common-mode sweep")
+    f_cm = {cm: float(np.mean(r["f"][-8:])) for cm, r in zip(CM_SHIFTS, res_cm)}
+    print(f"code {near} at vd = 0, common mode from vdd/2: "
+          + ", ".join(f"{cm:+.2f} V {f:.4f} GHz" for cm, f in f_cm.items())
+          + f"; {100 * (f_cm[0.02] - f_cm[-0.02]) / f_cm[0.0] / 4:+.3f} % per 10 mV about vdd/2")
+    limits = sl.Checks("vco limit ")
+    ratios = []
+    for case, r in zip(cases[len(CM_SHIFTS):], res_limits):
+        c, vd = case["code"], case["lo"]
+        ok = running(r, vdd)
+        f = float(np.mean(r["f"][-8:])) if ok else 0.0
+        what = (f"{f:.4f} GHz, {f / centre[c]:.3f} of vd = 0, swing {r['swing'][0]:.3f}..{r['swing'][1]:.3f} V"
+                if ok else f"{r['cycles']} periods")
+        limits(ok, f"code {c} at vd = {vd:+.2f} V (vf, vr at the rails) oscillates rail to rail ({what})")
+        ratios.append(f / centre[c])
+
     sl.figure("f_low_ghz", float(table.min()))
     sl.figure("f_high_ghz", float(table.max()))
     sl.figure("overlap_pct", float(min(overlaps)))
@@ -284,7 +347,10 @@ def main():
     sl.figure("kvco_ratio_window", float(ratio_w))
     sl.figure("vco_power_mw", float(pres["p_vco"]))
     sl.figure("buf_power_mw", float(pres["p_buf"]))
+    sl.figure("cm_shift_pct", cm_shift_pct(f_cm))
+    sl.figure("f_limit_ratio_min", min(ratios))
     check.report("check_fails")
+    limits.report("compliance_fails")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@
 * For speed to rise with vd = vf - vr (the loop's polarity), the latch pull-up cascodes (PMOS) take
 * their gate from vf and the pull-down cascodes (NMOS) from vr: raising vf and lowering vr both
 * starve the latch. A small always-on device across each cascode keeps a minimum latch, so the cell
-* never loses its differential mode at the weak end of the window (vd = +0.4 V). Starved lightly:
+* never loses its differential mode, even with vf and vr at the rails. Starved lightly:
 * the window spans about +-9 % of f; the range is set by the band bank.
 *
 * Ring: cells 1..3 take the previous pair straight, cell 0 takes cell 3's pair crossed (one
@@ -29,7 +29,7 @@
 *
 * Wire load (architecture, section 4, DR-4): cw on every ring node, with the 20 fF that the top puts
 * on each ring node (a net between blocks), slows the fastest band to 0.7 of its bare speed (94 fF:
-* bare 1.091 GHz, loaded 0.763 GHz at code 0, vd = 0, tt); .param cw so a bench can set cw=0 for the
+* bare 1.071 GHz, loaded 0.751 GHz at code 0, vd = 0, tt); .param cw so a bench can set cw=0 for the
 * bare ring.
 
 .subckt vco vf vr b0 b1 b2 b3 b4 b5 st n0p n0n n1p n1n n2p n2n n3p n3n vdd vss cw=94f
@@ -55,12 +55,14 @@ XMPsp xpp on vdd vdd sg13_lv_pmos w=20u l=0.18u ng=4
 XMPcp op vf xpp vdd sg13_lv_pmos w=60u l=0.2u ng=12
 XMPsn xpn op vdd vdd sg13_lv_pmos w=20u l=0.18u ng=4
 XMPcn on vf xpn vdd sg13_lv_pmos w=60u l=0.2u ng=12
-* minimum latch: always-on devices across the cascodes (1 % of the cascode width), enough to keep
-* the pairs complementary when both cascodes are starved (vd = +0.4 V) at every corner
-XMFnp op vdd xnp vss sg13_lv_nmos w=0.3u l=0.18u
-XMFnn on vdd xnn vss sg13_lv_nmos w=0.3u l=0.18u
-XMFpp op vss xpp vdd sg13_lv_pmos w=0.6u l=0.18u
-XMFpn on vss xpn vdd sg13_lv_pmos w=0.6u l=0.18u
+* minimum latch: always-on devices across the cascodes (2 % of the cascode width), enough to keep
+* the pairs complementary with both cascodes off (vf at vdd, vr at vss, where a pump stuck on up
+* drives them) at every corner. At 1 % the fastest bands fell to equal pairs there and stopped
+* (bands 0, 2 and 4 at ss_hot).
+XMFnp op vdd xnp vss sg13_lv_nmos w=0.6u l=0.18u
+XMFnn on vdd xnn vss sg13_lv_nmos w=0.6u l=0.18u
+XMFpp op vss xpp vdd sg13_lv_pmos w=1.2u l=0.18u
+XMFpn on vss xpn vdd sg13_lv_pmos w=1.2u l=0.18u
 * wire load: latch internal nets (5 fF, no gates driven)
 Cw1 xnp vss 5f
 Cw2 xnn vss 5f

@@ -15,6 +15,7 @@ step() {
 }
 step mash bash tests/mash/run.sh
 step model make --no-print-directory -C model test
+step benches bash tests/benches/run.sh
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue;; esac
   step "signoff $(basename "$config" .toml)" signoff run "$config"

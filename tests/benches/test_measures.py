@@ -1,0 +1,128 @@
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+os.environ.setdefault("SIGNOFF_VDD", "1.2")
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import coldstart  # noqa: E402
+import vco  # noqa: E402
+
+RESULTS = []
+
+
+def case(function):
+    try:
+        function()
+        RESULTS.append((function.__name__, None))
+    except Exception as e:  # noqa: BLE001
+        RESULTS.append((function.__name__, f"{type(e).__name__}: {e}"))
+    return function
+
+
+def raises(function, *args):
+    try:
+        function(*args)
+    except ValueError:
+        return
+    raise AssertionError(f"{function.__name__} took a bad input")
+
+
+def near(a, b, tol):
+    assert abs(a - b) <= tol, f"{a!r} is not {b!r}"
+
+
+def edges(period, count=60, first=1.3e-6):
+    return first + period * np.arange(count)
+
+
+# coldstart: rate and count shift
+@case
+def rate_of_a_known_clock():
+    near(coldstart.rate(edges(2.5e-9)), 4e8, 1e-3)
+    jitter = np.random.default_rng(7).normal(0, 5e-12, 60)
+    near(coldstart.rate(edges(2.5e-9) + jitter), 4e8, 4e8 * 2e-4)
+
+
+@case
+def count_shift_sign_and_size():
+    slow, fast = edges(2.5e-9), edges(2.5e-9 / 1.001)
+    near(coldstart.count_shift_pct(slow, fast), 0.1, 1e-9)
+    near(coldstart.count_shift_pct(fast, slow), -100 * (1 - 1 / 1.001), 1e-9)
+    near(coldstart.count_shift_pct(slow, slow + 1e-6), 0.0, 1e-9)
+
+
+@case
+def rate_refuses_bad_edges():
+    good = edges(2.5e-9)
+    raises(coldstart.rate, np.delete(good, 30))
+    raises(coldstart.rate, np.sort(np.append(good, good[30] + 1.2e-9)))
+    raises(coldstart.rate, good[:10])
+    raises(coldstart.rate, np.where(np.arange(60) == 5, np.nan, good))
+    raises(coldstart.rate, good[::-1])
+
+
+# vco: common-mode sweep and compliance
+@case
+def cm_shift_picks_the_larger_side():
+    near(vco.cm_shift_pct({-0.2: 0.52, 0.0: 0.50, 0.2: 0.48}), 4.0, 1e-9)
+    near(vco.cm_shift_pct({-0.2: 0.53, 0.0: 0.50, 0.2: 0.49}), 6.0, 1e-9)
+    near(vco.cm_shift_pct({-0.2: 0.51, 0.0: 0.50, 0.2: 0.47}), 6.0, 1e-9)
+
+
+@case
+def cm_shift_refuses_bad_sweeps():
+    raises(vco.cm_shift_pct, {-0.2: 0.52, 0.2: 0.48})
+    raises(vco.cm_shift_pct, {0.0: 0.50})
+    raises(vco.cm_shift_pct, {-0.2: 0.0, 0.0: 0.50})
+    raises(vco.cm_shift_pct, {-0.2: float("nan"), 0.0: 0.50})
+
+
+def ring_file(folder, period, pairs=True, low=0.0, high=1.2, stop=None):
+    """n0p and n0n as trapezoids of the given period, 2 ps steps, with the columns of _control."""
+    t = np.arange(0, 12 * period, 2e-12)
+    phase = (t / period) % 1.0
+    wave = np.clip(4 * np.minimum(phase, 1 - phase) * 2 - 1.5, 0, 1)
+    if stop is not None:
+        wave[t > stop] = 1.0
+    p = low + (high - low) * wave
+    n = low + (high - low) * (1 - wave) if pairs else p
+    path = Path(folder) / "ring.txt"
+    np.savetxt(path, np.column_stack([t, p, -1e-3 * np.ones_like(t), -1e-4 * np.ones_like(t), n]),
+               header="time v(n0p) i(vvco) i(vbuf) v(n0n)", comments="")
+    return path
+
+
+@case
+def fixed_run_reads_its_frequency_and_pairs():
+    with tempfile.TemporaryDirectory() as folder:
+        r = dict(code=5, lo=0.0, hi=0.0, tsc=2.0)
+        res = vco._analyse(ring_file(folder, 2e-9), r)
+        near(np.mean(res["f"][-8:]), 0.5, 1e-4)
+        assert vco.running(res, 1.2), res
+        res = vco._analyse(ring_file(folder, 2e-9, pairs=False), r)
+        assert not vco.running(res, 1.2), "equal pairs counted as running"
+        res = vco._analyse(ring_file(folder, 2e-9, low=0.4), r)
+        assert not vco.running(res, 1.2), "a swing short of the rail counted as running"
+        res = vco._analyse(ring_file(folder, 2e-9, stop=9e-9), r)
+        assert not vco.running(res, 1.2), "a ring that stopped counted as running"
+
+
+@case
+def running_needs_every_part():
+    good = dict(f=np.full(9, 0.5), cycles=9, swing=(0.01, 1.19), pair=0.9)
+    assert vco.running(good, 1.2)
+    assert not vco.running(dict(good, cycles=5), 1.2)
+    assert not vco.running(dict(good, pair=0.3), 1.2)
+    assert not vco.running(dict(good, swing=(0.2, 1.19)), 1.2)
+    assert not vco.running(dict(cycles=0), 1.2)
+
+
+for name, problem in RESULTS:
+    print(f"{name}: {'ok' if problem is None else 'FAILED ' + problem}")
+failed = sum(problem is not None for _, problem in RESULTS)
+print(f"{len(RESULTS) - failed} passed, {failed} failed", flush=True)
+# os._exit skips the bench library's exit hook, which would print its minutes after the count
+os._exit(1 if failed else 0)
