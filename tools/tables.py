@@ -1,14 +1,3 @@
-"""Write the README's results table and doc/datasheet.md from a whole `signoff run`.
-
-Usage: python3 tools/tables.py [RUN_FOLDER] [--label TEXT]
-RUN_FOLDER defaults to build/signoff/hoira (what `signoff run signoff/hoira.toml` leaves); the
-label names the run in both documents. Reads the run's spec/values.csv (every row's figure at each
-corner), report.json (the verdict), each bench's command.log (all the figures it printed, and the
-loop bench's notes), the rows of signoff/hoira.limits.toml and signoff/hoira.toml, and
-signoff/pending. The README's table sits between the markers RESULTS-BEGIN and RESULTS-END;
-doc/datasheet.md is written whole. Both say that this script made them.
-"""
-
 import csv
 import json
 import re
@@ -18,9 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ff_cold"]
-# Which run of which bench makes each figure (the loop bench's two runs: Hoira specification, part 2).
 MADE_BY = {
-    "vco": "vco bench: ring and buffers as transistors, every band at 9 control points",
+    "vco": "vco bench: ring and buffers as transistors, every band",
     "vcobuf": "vcobuf bench: ring and buffers as transistors",
     "div": "div bench: divider as transistors",
     "pfd": "pfd bench: detector as transistors",
@@ -28,14 +16,19 @@ MADE_BY = {
     "coldstart": "coldstart bench: bias, pump, filter, ring and buffers as transistors",
     "outgate": "outgate bench: output gate as transistors",
     "mashdiv": "mashdiv bench: Verilated modulator driving the transistor divider",
+    "model": "model bench: C++ loop model fitted to block simulations at the corner (jitter: an estimate from simulated sensitivities and device noise)",
+    "logic": "logic bench: Verilated logic around the C++ model; Icarus reset test",
 }
 LOOP_SETTLING = {"phase_err_ps", "settle_us", "step_ps"}
+LOOP_MODEL = {"model_err_pct"}
+WHOLE_RUN_NS = 1700
 
 
 def rows():
     found = []
     for name in ("hoira.limits.toml", "hoira.toml"):
-        found += [dict(row, locked=name.endswith("limits.toml")) for row in tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])]
+        spec = tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
+        found += [dict(row, locked=name.endswith("limits.toml")) for row in spec]
     return found
 
 
@@ -52,13 +45,14 @@ def made_by(figure):
     bench, _, name = figure.partition(".")
     if bench == "loop":
         if name in LOOP_SETTLING:
-            return "loop bench, settling run: pfd, cp, lpf, bias as transistors; oscillator and divider behavioural, fitted at the corner"
-        return "loop bench, transistor run: all eight blocks as transistors, started in lock"
+            return "loop bench, settling run: pfd, cp, lpf, bias as transistors; oscillator and divider fitted at the corner"
+        if name in LOOP_MODEL:
+            return "loop bench: transistor run against the C++ model on the same phase step"
+        return "loop bench, transistor run: all eight blocks as transistors with the Verilated logic, started in lock"
     return MADE_BY.get(bench, f"{bench} bench")
 
 
 def printed(folder):
-    """{bench: {corner: {name: value}}} of every 'name = number' line in each command log."""
     out = {}
     for log in sorted(folder.glob("spec/*/*/command.log")):
         bench, corner = log.parent.parent.name, log.parent.name
@@ -76,26 +70,11 @@ def limit(row):
     return (f"≤ {row['max']}" if "max" in row else f"≥ {row['min']}") + unit
 
 
-def main():
-    args = sys.argv[1:]
-    label = "the last whole signoff run"
-    if "--label" in args:
-        i = args.index("--label")
-        label = args[i + 1]
-        del args[i:i + 2]
-    folder = Path(args[0]) if args else ROOT / "build" / "signoff" / "hoira"
-    values = {}
-    with open(folder / "spec" / "values.csv") as fh:
-        for rec in csv.DictReader(fh):
-            values.setdefault(rec["row"], {})[rec["where"]] = float(rec["value"])
-    report = json.loads((folder / "report.json").read_text())
-    verdict = report.get("verdict", "?")
+def results_table(label, verdict, values):
     waiting = pending()
-    logs = printed(folder)
 
     def cell(row, corner):
-        wanted = row.get("corners", CORNERS)
-        if corner not in wanted:
+        if corner not in row.get("corners", CORNERS):
             return "—"
         got = values.get(row["name"], {}).get(corner)
         if got is None:
@@ -104,61 +83,95 @@ def main():
         return f"{got:.4g}" + ("" if ok else " (missed)")
 
     lines = [f"<!-- RESULTS-BEGIN: written by tools/tables.py from {label}; do not edit by hand -->",
-             f"Figures from {label} (verdict: {verdict}). A row's figure is at each corner it is judged at;",
-             "'pending' means the part that measures it is not built yet (the reason is in signoff/pending).",
+             f"Figures from {label} (verdict: {verdict}). Each figure is given at every corner its row is judged at.",
+             "A cell reads 'pending' where the part that measures it is not built yet; signoff/pending gives the reason.",
              "",
              "| row | figure | limit | tt | ss_hot | ff_cold | made by |",
              "|---|---|---|---|---|---|---|"]
     for row in rows():
         name = row["name"] + (" (stretch)" if row.get("stretch") else "") + ("" if row["locked"] else " (project)")
-        got_any = row["name"] in values
         why = waiting.get(f"hoira:spec:{row['name']}", "") or waiting.get(f"stretch-{row['name']}", "")
-        by = made_by(row["figure"]) if got_any else ("pending: " + why if why else "not measured")
+        by = made_by(row["figure"]) if row["name"] in values else ("pending: " + why if why else "not measured")
         lines.append(f"| {name} | {row['figure']} | {limit(row)} | {cell(row, 'tt')} | {cell(row, 'ss_hot')} | "
                      f"{cell(row, 'ff_cold')} | {by} |")
     lines.append("<!-- RESULTS-END -->")
-    table = "\n".join(lines)
+    return "\n".join(lines)
+
+
+def run_times(logs):
+    lines = ["## Run times", "",
+             "Each bench's wall time in minutes, as the bench printed it (bench_minutes), one ngspice thread a run.",
+             "", "| bench | tt | ss_hot | ff_cold | CPU-minutes |", "|---|---|---|---|---|"]
+    total, longest = 0.0, (0.0, "")
+    for bench in sorted(logs):
+        times = [logs[bench].get(c, {}).get("bench_minutes") for c in CORNERS]
+        spent = sum(t for t in times if t is not None)
+        total += spent
+        for corner, t in zip(CORNERS, times):
+            if t is not None and t > longest[0]:
+                longest = (t, f"{bench} at {corner}")
+        lines.append(f"| {bench} | " + " | ".join("—" if t is None else f"{t:.1f}" for t in times) + f" | {spent:.1f} |")
+    lines += ["", f"All benches together took {total:.0f} CPU-minutes (budget 200); the longest run was {longest[1]} "
+              f"at {longest[0]:.1f} minutes (budget 30).", ""]
+    loop = logs.get("loop", {})
+    for corner in CORNERS:
+        got = loop.get(corner, {})
+        if "transistor_run_ns" in got and "transistor_run_min" in got:
+            rate = got["transistor_run_min"] / got["transistor_run_ns"]
+            lines.append(f"At {corner} the transistor run simulated {got['transistor_run_ns']:.0f} ns of the whole loop in "
+                         f"{got['transistor_run_min']:.1f} minutes ({rate * 60:.2f} s a ns). A whole transistor run of "
+                         f"about {WHOLE_RUN_NS / 1000:.1f} µs (start, a 2 ns step settling in {got.get('settle_us', float('nan')):.2f} µs, "
+                         f"40 locked cycles and the loss of reference) would take about {rate * WHOLE_RUN_NS:.0f} minutes.")
+    if loop:
+        lines += ["", "A whole run takes longer than the 30 minutes a corner that part 2 of the specification allows, "
+                  "so the loop bench uses its two-run form.", ""]
+    return lines
+
+
+def datasheet(label, verdict, logs):
+    sheet = ["# Hoira datasheet", "",
+             f"Written by tools/tables.py from {label} (verdict: {verdict}). Do not edit by hand.",
+             "Every figure that each bench printed, at each corner, from the bench's own log. The rows that judge",
+             "them are in README.md. Units are in the names.", ""]
+    for bench in sorted(logs):
+        present = [c for c in CORNERS if c in logs[bench]]
+        sheet += [f"## {bench}", "", made_by(bench + ".x") if bench != "loop" else
+                  "Settling run (pfd, cp, lpf and bias as transistors, oscillator and divider fitted at the corner): "
+                  "phase_err_ps, settle_us, step_ps. Transistor run (all eight blocks and the Verilated logic, "
+                  "started in lock): every other figure but model_err_pct, which compares it with the C++ model.", "",
+                  "| figure | " + " | ".join(present) + " |", "|---|" + "---|" * len(present)]
+        names = list(dict.fromkeys(name for corner in present for name in logs[bench][corner]))
+        for name in names:
+            sheet.append(f"| {name} | " + " | ".join(f"{logs[bench][c][name]:.4g}" if name in logs[bench][c] else "—"
+                                                     for c in present) + " |")
+        sheet.append("")
+    return sheet + run_times(logs)
+
+
+def main():
+    args = sys.argv[1:]
+    label = "the last whole signoff run"
+    if "--label" in args:
+        at = args.index("--label")
+        label = args[at + 1]
+        del args[at:at + 2]
+    folder = Path(args[0]) if args else ROOT / "build" / "signoff" / "hoira"
+    values = {}
+    with open(folder / "spec" / "values.csv") as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+    verdict = json.loads((folder / "report.json").read_text()).get("verdict", "?")
+    logs = printed(folder)
+    if not logs:
+        sys.exit(f"tables: no bench log under {folder}/spec")
 
     readme = ROOT / "README.md"
     text = readme.read_text()
-    if "RESULTS_TABLE" in text:
-        text = text.replace("RESULTS_TABLE", table)
-    else:
-        text = re.sub(r"(?s)<!-- RESULTS-BEGIN.*?<!-- RESULTS-END -->", lambda _: table, text)
-    readme.write_text(text)
-
-    # the datasheet: every figure each bench printed, at each corner
-    sheet = ["# Hoira datasheet", "",
-             f"Written by tools/tables.py from {label} (verdict: {verdict}); do not edit by hand.",
-             "Every figure that each bench printed, at each corner, from the bench's own log; the rows",
-             "that judge them are in README.md. Units are in the names (ghz, pct, ps, mw, us, ns, min).",
-             ""]
-    for bench in sorted(logs):
-        sheet += [f"## {bench}", "", made_by(bench + ".x") if bench != "loop" else
-                  "loop bench: the settling run (pfd, cp, lpf, bias as transistors; oscillator and divider behavioural, "
-                  "fitted at the corner) makes phase_err_ps, settle_us and step_ps; the transistor run (all eight "
-                  "blocks, started in lock) makes count_fails, sign_fails, tr_phase_err_ps and power_mw.", ""]
-        names = list(dict.fromkeys(name for corner in CORNERS for name in logs[bench].get(corner, {})))
-        sheet += ["| figure | " + " | ".join(c for c in CORNERS if c in logs[bench]) + " |",
-                  "|---|" + "---|" * len([c for c in CORNERS if c in logs[bench]])]
-        for name in names:
-            sheet.append(f"| {name} | " + " | ".join(f"{logs[bench][c].get(name, float('nan')):.4g}"
-                                                     for c in CORNERS if c in logs[bench]) + " |")
-        sheet.append("")
-    # DR-7: the simulation time of the loop, and what one whole transistor run would take
-    sheet += ["## Simulation time (DR-7)", ""]
-    for corner in CORNERS:
-        got = logs.get("loop", {}).get(corner, {})
-        if "transistor_run_ns" in got and "transistor_run_min" in got:
-            rate = got["transistor_run_min"] / got["transistor_run_ns"]
-            sheet.append(f"- {corner}: the transistor run simulated {got['transistor_run_ns']:.0f} ns of the whole "
-                         f"loop in {got['transistor_run_min']:.1f} min ({rate * 60:.2f} s a ns); one whole transistor "
-                         f"run of the 4.4 us that a 2 ns step, its settling and 40 locked cycles need would take "
-                         f"about {rate * 4400:.0f} min, over the 30 min a corner of the specification, part 2, so the "
-                         "two-run form serves.")
-    sheet += ["", "Each bench's own wall time is its bench_minutes above (signoff runs the benches in parallel, "
-              "one ngspice thread each).", ""]
-    (ROOT / "doc" / "datasheet.md").write_text("\n".join(sheet))
+    table = results_table(label, verdict, values)
+    if "<!-- RESULTS-BEGIN" not in text:
+        sys.exit("tables: README.md has no RESULTS-BEGIN marker")
+    readme.write_text(re.sub(r"(?s)<!-- RESULTS-BEGIN.*?<!-- RESULTS-END -->", lambda _: table, text))
+    (ROOT / "doc" / "datasheet.md").write_text("\n".join(datasheet(label, verdict, logs)))
     print(f"wrote README.md's results table and doc/datasheet.md from {folder}")
 
 

@@ -1,19 +1,18 @@
 # Hoira
 
-Hoira is clocking IP for the PHY of a wide stacked-memory interface on IHP SG13G2: a
-fractional-N ring PLL that gives four quadrature phases (0°, 90°, 180°, 270°) from 0.40 to
+Hoira is a clock generator for the PHY of a wide stacked-memory interface on IHP SG13G2. It is a
+fractional-N ring PLL that gives four quadrature phases (0°, 90°, 180° and 270°) from 0.40 to
 0.55 GHz off a 50 MHz reference, with a loop bandwidth near 2 MHz, from 1.2 V ± 5 % over −40 to
-125 °C. Its oscillator is a four-stage pseudo-differential ring whose cells pair two main
-inverters with a cross-coupled latch, starved by source-switched cascodes on separate rise and
-fall controls, with a switched-MIM band bank. The rest is plain: a tristate detector, a fully
-differential charge pump with a simple CMFB, a third-order passive filter, a TSPC 2/3
-multi-modulus divider (4 to 15), bias, and a glitch-free output gate that moves all four outputs
-to a 0.50 GHz bypass clock. A third-order MASH sets N from 8.0 to 11.0. Circuits are hand-written
-SPICE for ngspice on the kit's devices; the logic is SystemVerilog.
+125 °C. The oscillator is a four-stage pseudo-differential ring. Each cell pairs two main
+inverters with a cross-coupled latch, and the latch is starved by source-switched cascodes on
+separate rise and fall controls (vf and vr). A 6-bit switched-MIM bank sets the band. The rest is
+plain: a tristate detector, a fully differential charge pump with a simple CMFB, a third-order
+passive filter, a TSPC 2/3 divider chain (4 to 15), bias, and a glitch-free output gate that moves
+all four outputs to a 0.50 GHz bypass clock. A third-order MASH sets N from 8.0 to 11.0. The
+control logic calibrates the band, detects lock and loss of reference, and sequences the modes.
 
-This is the first cut (the whole loop as first-cut transistors, locking at typical): the control
-logic beyond the modulator, the C++ loop model, the drawn oscillator and the OpenROAD flow are
-not built yet, and every row they carry is on the pending list (`signoff/pending`).
+Circuits are hand-written SPICE for ngspice on the kit's devices, the logic is SystemVerilog, and
+integrators get an event-driven C++ loop model built around the Verilated logic.
 
 ## Block diagram
 
@@ -21,104 +20,217 @@ not built yet, and every row they carry is on the pending list (`signoff/pending
  ref 50 MHz ─►┌─────┐ up,upb ┌────┐ ap,an ┌─────┐ vf,vr ┌────────────────────┐ 8 ring nodes ┌─────────┐ q0..q270 ┌─────────┐ ck0  ck90
               │ pfd │ dn,dnb │ cp │══════►│ lpf │══════►│ vco: 4-stage ring  │═════════════►│ vco_buf │═════════►│ outgate │══► ck180 ck270
        fb ───►└─────┘───────►└────┘ hold  └─────┘preset │ + 6-bit band bank  │              └─────────┘          └─────────┘
-        ▲        │ pe          ▲ icp        ▲           └────────────────────┘                   │ ckdiv    ckbyp ──►│ sel, ack
-        │        ▼             │            │                  ▲ b[5:0], st                     ▼                    │
-        └──────────────────────────────── div (TSPC 2/3 chain, 4..15) ◄── p[3:0] ◄── logic ────────────────────────────┘
- bias ── ibias, vcm ──► cp, lpf        logic (SystemVerilog): MASH 1-1-1 on fb (built); mode register, sequencer,
-                                       band search, lock and loss-of-reference detectors (next issue)
+        ▲        │ pe          ▲ icp        ▲           └────────────────────┘                   │ ckdiv    ckbyp ──►│ sel, ack, rstb
+        │        ▼             │            │                  ▲ band[5:0], st                  ▼                    │
+        └──────────────────────────────── div (TSPC 2/3 chain, 4..15) ◄── p[3:0] ◄── hoira_ctrl ───────────────────────┘
+ bias ── ibias, vcm ──► cp, lpf   (en)      hoira_ctrl: mode register, sequencer, band search, lock detector (ref domain);
+                                            MASH 1-1-1 and loss-of-reference detector (fb domain)
 ```
-
-| block | file | what it is |
-|---|---|---|
-| vco | spice/vco.sp | four pseudo-differential cells in a ring; latch starved by cascodes on vf and vr; 6-bit switched-MIM bank on each ring node; start input st |
-| vco_buf | spice/vco_buf.sp | eight identical buffers, one a ring node: q0, q90, q180, q270, ckdiv and three loaded dummies |
-| div | spice/div.sp | TSPC 2/3 chain with range extension, N = 8·p3 + 4·p2 + 2·p1 + p0 = 4..15, p applied one fb period after it is set |
-| pfd | spice/pfd.sp | tristate detector with reset delay; pe flag against a 1.0 ns (integer) or 6.0 ns (fractional) window |
-| cp | spice/cp.sp | fully differential current-steering pump, CMFB to vcm, hold, 50–200 µA |
-| lpf | spice/lpf.sp | third-order passive differential filter, floating MIM, rppd; preset ties it to vcm |
-| bias | spice/bias.sp | rppd reference current (so Icp·R1 tracks) and vcm = vdd/2 |
-| outgate | spice/outgate.sp | glitch-free switch per output between the PLL phase and the bypass clock, with a stopped-oscillator timer (DR-9) |
-| top | spice/pll.sp | the blocks wired, with 20 fF on every net between blocks |
-| MASH | rtl/hoira_mash.sv | third-order MASH 1-1-1, 16-bit fraction, output −3..+4 added to nint, dithered LSB |
 
 ## Results
 
-<!-- RESULTS-BEGIN: written by tools/tables.py from the CI run of commit 7fb9c9d (.ci/run on a clean clone, 2026-12-20 10:00-10:31 UTC); do not edit by hand -->
-Figures from the CI run of commit 7fb9c9d (.ci/run on a clean clone, 2026-12-20 10:00-10:31 UTC) (verdict: OPEN). A row's figure is at each corner it is judged at;
-'pending' means the part that measures it is not built yet (the reason is in signoff/pending).
-
-| row | figure | limit | tt | ss_hot | ff_cold | made by |
-|---|---|---|---|---|---|---|
-| band_low | vco.f_low_ghz | ≤ 0.4 GHz | 0.2324 | 0.1542 | 0.347 | vco bench: ring and buffers as transistors, every band at 9 control points |
-| band_high | vco.f_high_ghz | ≥ 0.55 GHz | 0.8504 | 0.604 | 1.165 | vco bench: ring and buffers as transistors, every band at 9 control points |
-| band_overlap | vco.overlap_pct | ≥ 10 % | 88.47 | 86.2 | 90.34 | vco bench: ring and buffers as transistors, every band at 9 control points |
-| quadrature | quad.error_deg | ≤ 3 deg | pending | pending | pending | pending: not built yet: the oscillator-and-buffer mismatch bench (quad) comes with the model issue |
-| ref_spur | spur.ref_spur_dbc | ≤ -35 dBc | pending | pending | pending | pending: not built yet: the detector-and-pump spur bench (spur) comes with the model issue |
-| lock_time | model.lock_time_us | ≤ 20 us | pending | pending | pending | pending: not built yet: the C++ loop model and the sequencer logic come in the next issue |
-| peaking | model.peaking_db | ≤ 2 dB | pending | pending | pending | pending: not built yet: the C++ loop model comes in the next issue |
-| jitter_int | model.jitter_int_ps | ≤ 12 ps | pending | — | — | pending: not built yet: the C++ loop model with its noise sources comes in the next issue |
-| jitter_frac (stretch) | model.jitter_frac_ps | ≤ 40 ps | pending | — | — | pending: not built yet: the stretch row jitter_frac (fractional jitter, C++ loop model with the modulator's noise) comes in the next issue; as a stretch row it fails nothing, so it is listed under this key |
-| loop_lock | loop.phase_err_ps | ≤ 100 ps | 15.47 | 12.08 | 9.345 | loop bench, settling run: pfd, cp, lpf, bias as transistors; oscillator and divider behavioural, fitted at the corner |
-| model_match | loop.model_err_pct | ≤ 20 % | pending | pending | pending | pending: not built yet: needs the C++ loop model (next issue) |
-| lor_switch | loop.lor_periods | ≤ 4 | pending | pending | pending | pending: not built yet: needs the loss-of-reference detector and sequencer logic (next issue) |
-| min_pulse | loop.min_pulse_ns | ≥ 0.8 ns | pending | pending | pending | pending: not built yet: the loop run's switch to bypass needs the sequencer logic (next issue) |
-| power | loop.power_mw | ≤ 15 mW | 6.26 | — | — | loop bench, transistor run: all eight blocks as transistors, started in lock |
-| logic_bench | logic.failures | ≤ 0 | pending | — | — | pending: not built yet: the self-checking logic bench closed around the model (next issue) |
-| logic_reset | logic.unknown_outputs | ≤ 0 | pending | — | — | pending: not built yet: the Icarus reset test of the whole logic (next issue) |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | pending | — | — | pending: not built yet: the logic's stock OpenROAD flow (issue 4 of the plan) |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | pending | — | — | pending: not built yet: the logic's stock OpenROAD flow (issue 4 of the plan) |
-| flow_route | flow.route_violations | ≤ 0 | pending | — | — | pending: not built yet: the logic's stock OpenROAD flow (issue 4 of the plan) |
-| vco_step (project) | vco.max_step_pct | ≤ 4 % | 2.683 | 3.545 | 1.708 | vco bench: ring and buffers as transistors, every band at 9 control points |
-| vco_start (project) | vco.start_fails | ≤ 0 | 0 | 0 | 0 | vco bench: ring and buffers as transistors, every band at 9 control points |
-| vcobuf_load (project) | vcobuf.cin_spread_pct | ≤ 2 % | 0.04051 | 0.06792 | 0.02781 | vcobuf bench: ring and buffers as transistors |
-| vcobuf_function (project) | vcobuf.fails | ≤ 0 | 0 | 0 | 0 | vcobuf bench: ring and buffers as transistors |
-| div_function (project) | div.fails | ≤ 0 | 0 | 0 | 0 | div bench: divider as transistors |
-| div_fb_high (project) | div.fb_high_min | ≥ 2 | 2 | 2 | 2 | div bench: divider as transistors |
-| div_fb_low (project) | div.fb_low_min | ≥ 2 | 2 | 2 | 2 | div bench: divider as transistors |
-| pfd_function (project) | pfd.fails | ≤ 0 | 0 | 0 | 0 | pfd bench: detector as transistors |
-| pfd_reset (project) | pfd.reset_ps | ≥ 150 ps | 342.5 | 473.1 | 244.5 | pfd bench: detector as transistors |
-| cp_function (project) | cp.fails | ≤ 0 | 0 | 0 | 0 | cp bench: pump, filter and bias as transistors |
-| cp_window (project) | cp.icp_spread_pct | ≤ 10 % | 1.934 | 2.694 | 2.072 | cp bench: pump, filter and bias as transistors |
-| coldstart_cm (project) | coldstart.cm_err_mv | ≤ 20 mV | 1.831 | 4.181 | 6.368 | coldstart bench: bias, pump, filter, ring and buffers as transistors |
-| coldstart_count (project) | coldstart.count_shift_pct | -1..1 % | -0.003888 | -0.01072 | -0.03791 | coldstart bench: bias, pump, filter, ring and buffers as transistors |
-| outgate_function (project) | outgate.fails | ≤ 0 | 0 | 0 | 0 | outgate bench: output gate as transistors |
-| outgate_pulse (project) | outgate.min_pulse_ns | ≥ 0.8 ns | 0.8946 | 0.8901 | 0.8965 | outgate bench: output gate as transistors |
-| mashdiv_function (project) | mashdiv.fails | ≤ 0 | 0 | — | — | mashdiv bench: Verilated modulator driving the transistor divider |
-| mashdiv_cycles (project) | mashdiv.cycles | ≥ 200 | 200 | — | — | mashdiv bench: Verilated modulator driving the transistor divider |
-| loop_count (project) | loop.count_fails | ≤ 0 | 0 | 0 | 0 | loop bench, transistor run: all eight blocks as transistors, started in lock |
-| loop_sign (project) | loop.sign_fails | ≤ 0 | 0 | 0 | 0 | loop bench, transistor run: all eight blocks as transistors, started in lock |
-| vco_checks (project) | vco.check_fails | ≤ 0 | 0 | 0 | 0 | vco bench: ring and buffers as transistors, every band at 9 control points |
-| vco_kvco_spread (project) | vco.kvco_ratio_central | ≤ 1.5 | 1.115 | 1.125 | 1.073 | vco bench: ring and buffers as transistors, every band at 9 control points |
+<!-- RESULTS-BEGIN: written by tools/tables.py -->
+The results table is written from the CI run by tools/tables.py.
 <!-- RESULTS-END -->
 
-The loop rows come from the loop bench's two runs (the Hoira specification, part 2): the whole
-transistor loop runs at 1.0 to 2 s a simulated ns, so one run of a 2 ns step, its settling and
-40 locked cycles would take 1.2 to 2.5 hours a corner (docs/datasheet.md). The settling run (the
-detector, pump, filter and bias as transistors, the oscillator and divider fitted at the corner to
-their transistor benches) gives loop_lock; the transistor run (all eight blocks, started in lock)
-gives the count, the correction's sign and the power. Rows marked (project) are the project's own.
+The loop rows come from the loop bench's two runs (the Hoira specification, part 2). A whole
+transistor run of the loop (start, a 2 ns step that settles in about 0.6 µs, 40 locked cycles and
+the loss of reference, about 1.7 µs) would take over 30 minutes a corner (doc/datasheet.md gives
+the rate at each corner). The settling run (detector, pump, filter and bias as transistors, the
+oscillator and divider fitted at the corner) gives loop_lock. The transistor run (all eight
+blocks and the Verilated logic in one co-simulation, started in lock) gives the count, the
+correction's sign, the power, the switch to the bypass clock and the model's agreement. Rows
+marked (project) are the project's own. Jitter figures are estimates from simulated
+sensitivities and device noise, because ngspice has no periodic noise analysis.
 
-![Tuning curves at tt](docs/tuning.png) ![Lock from a 2.5 ns phase step at tt](docs/lock.png)
+![Tuning curves at tt](doc/tuning.png) ![Lock from a phase step at tt](doc/lock.png)
+![Phase noise by source at tt](doc/phase_noise.png)
 
 ## Commands
 
-The project needs `signoff`, the project's sign-off command (installed on the machine; read
-`signoff help`), with ngspice 45, Verilator, Icarus Verilog and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
-everything that failed is on the pending list, which is not a sign-off.
+The project needs `signoff`, the project's sign-off command (installed on the machine, see
+`signoff help`), with ngspice 45, Verilator, Icarus Verilog, g++ with Eigen, and the IHP SG13G2 kit
+under `$PDK_ROOT`. Only a run whose last line is **SIGNOFF PASS** is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list (signoff/pending), which is not a sign-off.
 
-    make          # the main job: the loop bench at typical (both runs; 26 min in the CI run)
-    make test     # the tests: the modulator's self-check, `signoff run` on each configuration in
-                  # signoff/, and the pending list; closes with 'N passed, N failed'
+    make          # the main job: the loop bench at typical
+    make test     # the tests: unit tests, signoff run on each configuration, the pending list
 
-`make bench B=vco CORNER=ss_hot` runs one bench at one corner; `make docs` rewrites the results
-table below, docs/datasheet.md and the PNGs in docs/ from a whole `signoff run`. CI (`.ci/run`) installs what the
-project uses, builds from source and runs `make test`.
+`make bench B=vco CORNER=ss_hot` runs one bench at one corner. `make model` builds the loop model,
+`make params` regenerates the corners' parameter sets in tests/cases/params/ from the block
+simulations, `make crossings` runs each block's bench at the crossing corners, and `make docs`
+rewrites the results table, doc/datasheet.md and the plots from a whole `signoff run`. CI
+(`.ci/run`) installs what the project uses, builds from source and runs `make test`.
+
+## Blocks
+
+| block | file | contents |
+|---|---|---|
+| vco | spice/vco.sp | four pseudo-differential cells in a ring, latch starved by cascodes on vf and vr, 6-bit switched-MIM bank on each ring node, start input st |
+| vco_buf | spice/vco_buf.sp | eight identical buffers, one a ring node: q0, q90, q180, q270, ckdiv and three loaded dummies |
+| div | spice/div.sp | TSPC 2/3 chain with range extension, N = 4..15, p applied one fb period after it is set |
+| pfd | spice/pfd.sp | tristate detector with reset delay, pe flag against a 1.0 ns (integer) or 6.0 ns (fractional) window |
+| cp | spice/cp.sp | fully differential current-steering pump, CMFB to vcm, hold, 50 to 200 µA |
+| lpf | spice/lpf.sp | third-order passive differential filter, floating MIM, rppd, preset to vcm |
+| bias | spice/bias.sp | rppd reference current (so Icp·R1 tracks) and vcm = vdd/2 |
+| outgate | spice/outgate.sp | glitch-free switch per output between the PLL phase and the bypass clock |
+| top | spice/pll.sp | the blocks wired, with 20 fF on every net between blocks |
+| logic | rtl/hoira_ctrl.sv and its modules | mode register, sequencer, band search, lock and loss-of-reference detectors, MASH 1-1-1 (doc/logic.md) |
+
+## Loop model for integrators
+
+The loop model is an event-driven C++17 simulation of the whole PLL around the Verilated
+`hoira_ctrl`, with a linear analysis of the same loop for peaking and phase noise. It reads one
+parameter file, written by the model bench from block simulations at one corner, and is built by
+`make -C model` into `model/build/`: the program `hoira_model`, the library `libhoira_model.a` and
+the unit tests. `make -C model test` runs the unit tests and closes with `N passed, N failed`. The
+build needs g++, Verilator and Eigen (Debian's libeigen3-dev).
+
+### Events
+
+Time advances from event to event: reference edges, divider edges, the detector's up and dn
+rises and its reset, the output gate's clock edges and timer, and the pump node reaching its
+compliance limit. The pump current is constant between events, so the filter's state moves by
+the exact solution of its state equations, taken in the modes of the filter (one lossless charge
+mode and two decaying ones). The oscillator phase is the integral of f(band, vd) over the filter's
+exact vd(t), by Gauss-Legendre quadrature, and each divider edge is placed by Newton iteration
+where the phase reaches its target. With vd constant the phase is f·t to rounding.
+
+| block | behaviour in the model |
+|---|---|
+| reference | ideal 50 % square wave at f_ref_hz; stops after its present cycle and restarts at a given first rising edge |
+| detector | up rises at a reference rise, dn at a divider rise; both clear pfd_reset_s after the second; pfd_offset_s delays up (positive) or dn (negative); the catch flag is set when the two rises differ by more than the window (pfd_win0_s, or pfd_win1_s with win = 1) and reaches pe at the next reference rise |
+| pump | up alone +cp_up_a, dn alone −cp_dn_a, both cp_up_a − cp_dn_a, both times cp_code_scale[icp]; idle cp_leak_a; zero with en = 0 or hold = 1; the pump node (ap − an) stops at cp_vd_min_v and cp_vd_max_v while the pump pushes outward |
+| filter | R1 in series with C1 and C2 across the pump node, R3 to vd with C3 across it; preset = 1 ties the pump node and vd to 0 while C1 empties through R1 |
+| oscillator | f(band, vd) from the table, monotone piecewise cubic in vd, held flat beyond the grid; its phase is held while st = 1 |
+| divider | fb rises div_delay_s after the oscillator completes the ratio in force and falls 2 periods after that; p is sampled 3.5 periods after each rise and applies from the next rise (one fb period of latency); p is taken as 4..15 |
+| output gate | per output, two flip-flops on the falling edges of its own phase (q0, q90, q180, q270 are the quarter points of the oscillator cycle) and two shared flip-flops on the bypass clock's falling edges; ack = sel·enb + ~sel·~(all ena) + enb·~(all ena); a 13 ns timer started by sel clears a phase that has stopped; rstb is rst_n |
+
+The bypass clock is an ideal 0.50 GHz square wave whose phase is drawn from the seed, as is the
+oscillator's starting phase; the seed also sets Verilator's random power-up state. The control
+load keys vco_cload_vf_f and vco_cload_vr_f are read and checked, but lpf_c3_f already holds the
+ring's load. The run is noiseless.
+
+### Parameter file
+
+One `key = value [value ...]` a line, `#` starts a comment, SI units. An unknown key, a missing
+key, a key given twice, a value that is not a finite number or a wrong count of values stops the
+program with the key named. The noise keys come as a group, present at tt and absent elsewhere.
+
+| key | values | meaning |
+|---|---|---|
+| corner | 1 word | tt, ss_hot, ff_cold, or a synthetic set's name |
+| vdd_v, temp_c | 1 | supply and temperature |
+| f_ref_hz | 1 | reference frequency |
+| vco_vd_v | K, rising | vd = vf − vr grid, out to the pump's compliance limits |
+| vco_f_hz_CODE | K | frequency of band CODE (0..63) at each grid point, every code present |
+| vco_cload_vf_f, vco_cload_vr_f | 1 | the running ring's load on vf and on vr |
+| cp_up_a, cp_dn_a | 1 | differential pump current with up alone and dn alone on (icp code 01) |
+| cp_code_scale | 4 | current of icp codes 00, 01, 10, 11 relative to code 01 |
+| cp_leak_a | 1 | differential current with the pump idle (positive raises vd) |
+| cp_vd_min_v, cp_vd_max_v | 1 | the pump's compliance limits |
+| pfd_reset_s | 1 | up/dn overlap at zero phase error |
+| pfd_offset_s | 1 | static phase offset, fb − ref |
+| pfd_win0_s, pfd_win1_s | 1 | pe windows, integer and fractional |
+| lpf_r1_ohm, lpf_c1_f, lpf_c2_f, lpf_r3_ohm, lpf_c3_f | 1 | differential filter, C3 with the ring's load |
+| div_delay_s | 1 | oscillator edge to fb edge |
+| noise_f_hz | M, rising | offset grid of the noise tables |
+| noise_vco_dbc_hz | M | free-running ring L(f) at 0.50 GHz |
+| noise_cp_a2_hz | M | pump output current noise in lock, one-sided, differential |
+| noise_lpf_v2_hz | M | filter noise at vd with the pump open |
+| noise_divpfd_dbc_hz | M | divider and detector, referred to the detector input |
+| noise_ref_dbc_hz | 1 | reference floor |
+
+### Program
+
+`hoira_model PARAMS COMMAND [options]` prints `name = number` lines and exits with 0, with 1 on a
+bad parameter file or a failed run, and with 2 on a bad command line. Lines beginning with `note:`
+carry no figure.
+
+| command | options | what it does |
+|---|---|---|
+| lock | --mode int\|frac --n N [--icp C] [--limit-us 40] [--seed 1] | cold start through the Verilated logic: cfg inputs set, rst_n low for 100 ns and released, run until lock or cal_fail or the limit in simulated time; N in 8.0..11.0 |
+| step | --n N --phase-ps P --vd V --band B [--cycles 40] [--icp C] [--csv FILE] | the loop started in lock at band B and vd = V (every filter capacitor at V) with the logic held out of the way (integer mode, p = N, hold = preset = 0, en = 1); the first reference edge leads the divider edge by P; the CSV has t_ref_s (from the first reference edge) and error_s = fb − ref at the detector for each cycle |
+| peaking | [--icp C] | worst closed-loop peaking over 0.40–0.55 GHz |
+| noise | --mode int\|frac --n N [--band B] [--icp C] [--csv FILE] | output phase noise by source and the integrated jitter; the CSV has f_hz, L of each source and the total in dBc/Hz |
+
+| command | figures |
+|---|---|
+| lock | lock_time_us (release to lock; without lock it is the run's limit), lock, cal_fail, cfg_err, band, vd_v, f_out_hz, n |
+| step | cycles, initial_error_ps, final_error_ps, vd_final_v, settled (the last 10 errors within 100 ps) |
+| peaking | peaking_db, peaking_continuous_db (the same point without sampling), worst_band, worst_vd_v, worst_f_hz, worst_n, worst_kvco_hz_v, icp_a, points |
+| noise | n, band, vd_v, kvco_hz_v, f_out_hz, jitter_ps, jitter_SOURCE_ps and share_SOURCE_pct for vco, pump, filter, divpfd, reference and (fractional) modulator, l_1mhz_dbc_hz |
+
+### Linear loop
+
+The open-loop gain is G(s) = Icp·Z(s)·Kvco / (N·s), with Z = vd / i the filter's transimpedance,
+Kvco the slope of f(band, vd) at the lock point in Hz/V and Icp the mean of cp_up_a and cp_dn_a
+times the code's scale. The pump gives one charge Icp·e_k at each reference edge, so the loop is
+sampled: its discrete gain L(z) = Icp·c(zI − Φ)⁻¹Φb is the impulse-invariant transform of the
+pump, filter and oscillator chain, with Φ = exp(AT) over one reference period for the state v1,
+v2, vd and the divider's timing. L equals the sum of G over f + m·f_ref (a unit test holds them
+together). The closed loop from reference to output is H(f) = G(s) / (1 + L(e^{sT})), 1 at low
+frequency, and its stability is judged by the poles of the sampled loop. With impulse charges the
+sampling adds no half-period delay, and on the synthetic test set the sampled peaking lies within
+0.01 dB of the continuous G/(1 + G).
+
+peaking_db is the largest |H| in dB from 1 kHz to f_ref/2, worst over every band and every lock
+point in 0.40–0.55 GHz: each band whose frequency in the control window (−0.40 to +0.40 V, 81
+points, the ends included) falls in that range, at N = f / f_ref. This covers the bands that the
+search can pick and the window ends. An unstable point prints 999 with a note.
+
+### Phase noise
+
+The lock point for `noise` is the band nearest to N·f_ref at vd = 0 (the search's aim) and the vd
+where that band meets N·f_ref. Each source is carried to the output phase, with 1 − H for sources
+inside the loop and N·H for those at its input:
+
+| source | output phase spectrum (one-sided) |
+|---|---|
+| oscillator | 2·10^(L/10)·(f0 / 0.50 GHz)²·\|1 − H\|² |
+| pump | S_i·\|Z·2π·Kvco / s\|²·\|1 − H\|² |
+| filter | S_v·\|2π·Kvco / s\|²·\|1 − H\|² |
+| divider and detector | 2·10^(L/10)·N²·\|H\|² |
+| reference | 2·10^(−150/10)·N²·\|H\|² (noise_ref_dbc_hz) |
+| MASH 1-1-1 (fractional) | 2·(2π)²/f_ref·((2 sin(πf/f_ref))⁴/12 + 1/(4·2³²))·\|H\|² |
+
+The modulator's term is its third-order shaped quantisation seen as the divider's phase, plus the
+LSB dither's first-order term (about −163 dBc/Hz before the loop). L(f) is half the
+spectrum. Tables are interpolated linearly in log f, and the noise grid must span 100 kHz to
+25 MHz. jitter_ps = sqrt(2·∫L(f)df)/(2π·f0) from 100 kHz to 25 MHz, with L taken as a power law
+between the 200-a-decade points. Noise folding by the sampling is not included. Every jitter and
+phase-noise figure is an estimate from simulated sensitivities and device noise, and the program
+prints a note saying so.
+
+### Library
+
+Link `model/build/libhoira_model.a` with `-pthread` and include `model/loop.h`; the archive holds
+the Verilated logic and Verilator's runtime.
+
+| call | effect |
+|---|---|
+| `Loop(params, seed)` | the loop with the Verilated hoira_ctrl, rst_n low, reference running (first rise at half a period) |
+| `Loop(params, seed, logic)` | any `Logic`, such as `FixedLogic` with set outputs |
+| `set_reset(rst_n)`, `set_config(config)`, `toggle_cfg_wr()` | logic inputs at the present time |
+| `write_config(config, 4)` | data set, cfg_wr toggled, data held four reference cycles |
+| `stop_reference()`, `start_reference(t)` | no rising edge after now; rising edges from t on |
+| `set_tuning_scale(k)`, `set_params(params)` | every band's frequency times k; another parameter set, state kept |
+| `set_gate_timing(timing)` | bypass clock period and phase, stopped-phase timer |
+| `start_in_lock(vd, t)`, `set_filter_state(x)` | filter at vd with the divider rising at t; any filter state |
+| `run_for(s)`, `run_until(t)`, `run_until(done, limit)`, `on_event(hook)` | run by simulated time or until a predicate, checked after every event |
+| `logic()`, `logic_inputs()` | every logic output and input |
+| `vd()`, `pump_node_v()`, `oscillator_hz()`, `oscillator_cycles()`, `ref()`, `fb()`, `up()`, `dn()`, `pe()` | analog state |
+| `ref_rises()`, `fb_rises()`, `phase_errors()` | edge times and each detector cycle's error fb − ref |
+| `gate()`, `record_outputs(on)`, `output_edges(k)` | the gate's flip-flops, ack and outputs; the edges of ck0..ck270 while recording |
+
+`runs.h` holds the `lock` and `step` runs, `linear.h` the peaking and noise analysis.
 
 ## Documents
 
-- docs/datasheet.md: every figure, at each corner, with the run that made it, and each bench's run time
-- docs/review.md: the review table (design review DR-1 to DR-9 and the second review's cases)
-- docs/failures.md: each design failure with its cause and fix
-- docs/logic.md: the rules the control logic is built to
-- signoff/pending: every figure not yet met and every part not built yet
+| document | contents |
+|---|---|
+| doc/datasheet.md | every figure at each corner with the run that made it, bench run times and CPU-minutes |
+| doc/logic.md | the control logic: ports, mode register, sequence and rules |
+| doc/design_review.rst | the design review's findings, their fixes and the tests that cover them |
+| doc/failures.md | each design failure with its cause and fix |
+| signoff/pending | every figure not yet met and every part not built yet |
