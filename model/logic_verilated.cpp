@@ -15,6 +15,16 @@ public:
         context_->randReset(2);
         context_->randSeed(int(seed % 2147483647u) + 1);
         top_.reset(new Vhoira_ctrl{context_.get()});
+
+        // Verilator applies an asynchronous reset only at an edge, so a reset held low from the
+        // first evaluation would leave the random power-up state in place: start with rst_n high
+        // and two clock edges a domain, so the loop's first rst_n = 0 is a falling edge.
+        top_->rst_n = 1;
+        for (int edge = 0; edge < 4; edge++) {
+            top_->ref = edge & 1;
+            top_->fb = edge & 1;
+            top_->eval();
+        }
     }
 
     ~VerilatedLogic() override { top_->final(); }
