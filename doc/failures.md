@@ -123,6 +123,14 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
   residual checked: 5.6 minutes a corner. The first short runs also held too few periods at
   ss_hot (the run length came from a tt estimate); each run now takes its length from a measured
   period and reruns once if it held fewer than needed.
+- **The fastest bands stopped with vf and vr at the rails.** With vf at vdd and vr at vss, where a
+  pump left on up drives them (DR-14), both latch cascodes are off and only the minimum-latch
+  devices (1 % of the cascode width) held the pairs complementary. The fastest bands fell into
+  the equal-pair rest state and stopped: bands 0 and 2 from vd = +0.6 V and band 4 at +vdd at
+  ss_hot, band 0 from +0.6 V at tt, band 0 at +vdd at ff_cold. A stopped ring stops fb, so up
+  stays on and the loop can't recover. Fix: minimum-latch devices at 2 % (NMOS 0.6 µm, PMOS
+  1.2 µm); every corner now runs with vf and vr at either rail (row vco_compliance). It costs
+  2 to 3 % off the top of the window and 2 to 7 % of Kvco at the centre.
 - **Buffer-load spread read 9 %.** Mean |i| through each buffer's sense source was dominated by
   trapezoidal ringing. Fix: signed charge over a half period centred on each rising edge: 0.04 %.
 
@@ -177,11 +185,18 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
   10-square test device, whose head resistance weighs more than in the 25-40-square resistors;
   the crossover fell to 1.9 MHz. Fix: lengths set from an AC run of spice/lpf.sp against the
   ideal filter; now within 1 % from 0.1 to 50 MHz (fc 2.0 MHz, 63.8 / 56.6 deg).
-- **Cold-start bench too slow, and a lost figure.** 4.25 us of ring, buffers, pump, filter and
-  bias take about 14.5 minutes at tt (the ring's PSP devices are ~80 % of the load time), at the
-  bench's 15-minute limit; signoff stopped the first run. A by-hand run then lost cm_err_mv
-  because v(vdd) was not in .save. Fix: v(vdd) saved; the bench needs minutes = 30 (asked);
-  open until then.
+- **Cold-start bench too slow.** The first bench ran the ring for 4 µs at the error control's
+  step of about 38 ps, 51 CPU-minutes over three corners for two figures. Fix: st held through
+  the bias wait as the sequencer does, 0.2 µs count windows, a fixed 175 ps step in the slowest
+  band, and the rate from a line fitted through every edge: about 3 minutes a corner.
+- **Count shift from the step pattern.** With an adaptive step the count moved by up to 0.24 %
+  from the changing step pattern alone (0.075 % at ff_cold). Fix: the fixed step above, with the
+  error control's truncation check relaxed so it never shortens the step.
+- **Peaking over 2 dB at the fast end of the window.** With the first cut's filter the loop model
+  found 2.16 dB (tt) and 2.15 dB (ff_cold), worst at N = 8.1 with vd = +0.4 V, the largest loop
+  gain. Raising the second and third poles barely helped (2.04 dB with C2 at 0.6 and R3 at 0.5 of
+  their values), which showed that the zero set it. Fix: R1 10 % and C1 20 % larger (14.5 kOhm,
+  43 pF), which lowers the zero and raises the damping.
 
 ## loop
 
@@ -206,3 +221,21 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
   with the following reference edge, so a 2.5 ns lead was seen as a 17.5 ns lag. Fix: one short
   reference pulse 1 ns after an fb edge clears dn before the stepped edge, and hold is released
   in the quiet time before it.
+
+## logic
+
+- **Band search kept a band one step fast.** With a count above the target keeping the bit, the
+  search ended on the last code read as fast. A band up to one count fast can read as not above,
+  so at N = 10 a self-test kept a band 2.4 % fast and never counted the one 0.1 % slow. Fix: a
+  count at or above the target keeps the bit, so the kept code's neighbours include both bands
+  around the target.
+- **Icarus rejected an enum assigned from a ternary.** Icarus 13 asks for an explicit cast there
+  and rejects named struct patterns in a localparam. Fix: if/else assignments.
+
+## model
+
+- **The Verilated logic kept its power-up state.** Verilator applies an asynchronous reset only
+  at an edge of rst_n or of a clock while it is low. The model evaluated hoira_ctrl with rst_n low
+  from the first call, so the fb-domain flip-flops kept random values while the ring was stopped
+  (lor = 1 in up to 12 of 20 power-ups, p random). Fix: the wrapper starts with rst_n high and two
+  clock edges a domain, so the first reset is a falling edge.
