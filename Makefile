@@ -8,7 +8,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all loop bench build model mash-test signoff-run pending test docs crossings clean
+.PHONY: all loop bench build model params mash-test signoff-run pending test docs crossings clean
 
 all: loop
 
@@ -26,6 +26,9 @@ build: model
 
 model:
 	$(MAKE) --no-print-directory -C model
+
+params:
+	@for c in tt ss_hot ff_cold; do python3 benches/model.py --write-params tests/cases/params/$$c.txt || exit $$?; done
 
 mash-test:
 	bash tests/mash/run.sh
@@ -48,6 +51,7 @@ docs:
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
 	python3 tools/plot_tuning.py $(RUN)/spec/vco/tt/tuning.csv doc/tuning.png "vco bench, tt, $(LABEL)"
 	python3 tools/plot_lock.py $(RUN)/spec/loop/tt doc/lock.png "$(LABEL)"
+	python3 tools/plot_noise.py $(RUN)/spec/model/tt/pn_by_source.csv doc/phase_noise.png "$(LABEL)"
 
 clean:
 	rm -rf build

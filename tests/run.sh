@@ -16,6 +16,7 @@ step() {
 step mash bash tests/mash/run.sh
 step model make --no-print-directory -C model test
 step benches bash tests/benches/run.sh
+step model-bench python3 benches/model.py --self-test
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue;; esac
   step "signoff $(basename "$config" .toml)" signoff run "$config"

@@ -1,0 +1,694 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicelib as sl  # noqa: E402
+import modelfit  # noqa: E402
+import vco as vco_bench  # noqa: E402
+import pfd as pfd_bench  # noqa: E402
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+F_LOCK = 0.50e9
+WINDOW = 0.4
+NOISE_F = np.logspace(3, 8, 26)     # ngspice's noise grid at 5 points a decade
+REF_FLOOR_DBC = -150.0
+# divider and detector: a stated floor, not simulated. kT/C of their edge nodes (about ten gates
+# of 20 fF with 80 ps edges on the ref and fb paths) gives about -167 dBc/Hz at the detector input;
+# the floor keeps 7 dB above that
+DIVPFD_FLOOR_DBC = -160.0
+MODEL = sl.ROOT / "model" / "build" / "hoira_model"
+LOCK_CASES = [("int", 8.0), ("frac", 8.99), ("int", 10.0), ("frac", 10.37), ("int", 11.0)]
+STAGE = {}
+
+
+def timed(name):
+    def wrap(step):
+        def run(*args, **kwargs):
+            start = time.process_time() + _children()
+            out = step(*args, **kwargs)
+            STAGE[name] = time.process_time() + _children() - start
+            return out
+        return run
+    return wrap
+
+
+def _children():
+    t = os.times()
+    return t.children_user + t.children_system
+
+
+# pump
+def pump_deck(sweep):
+    import cp as cp_bench     # reads the corner's supply as it loads
+    text = sl.header() + cp_bench.CELLS + cp_bench.FILTER
+    text += "Ven en 0 {vdd}\nVh hold 0 0\nVpre preset 0 0\n"
+    text += cp_bench.logic("i0", 1) + cp_bench.logic("i1", 0) + cp_bench.logic("up") + cp_bench.logic("dn")
+    # a floating source holds vd and leaves the common mode to the CMFB, as the filter does
+    text += "Vd ap an 0\n.control\nset wr_singlescale\n"
+    for code in range(4):
+        text += f"alter vi0_c dc={code & 1}\nalter vi1_c dc={code >> 1}\n"
+        for state, (up, dn) in {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}.items():
+            span = sweep if code == 1 else 0.02
+            text += f"alter vup_c dc={up}\nalter vdn_c dc={dn}\n"
+            text += f"dc vd {-span:.4f} {span:.4f} 0.02\nwrdata pump_{code}_{state}.txt i(vd)\n"
+    return text + ".endc\n.end\n"
+
+
+@timed("pump")
+def pump(check):
+    vdd = sl.vdd()
+    sweep = round(vdd / 0.02) * 0.02
+    sl.run(pump_deck(sweep), "model_pump")
+    data = {}
+    for code in range(4):
+        for state in ("idle", "up", "dn"):
+            d = np.loadtxt(sl.workdir() / f"pump_{code}_{state}.txt")
+            data[code, state] = (d[:, 0], d[:, 1])     # i(vd): current pushed into ap through the source
+    vd, idle = data[1, "idle"]
+    up, dn = data[1, "up"][1], data[1, "dn"][1]
+    at0 = lambda v, i: float(np.interp(0.0, v, i))
+    i_up, i_dn, leak = at0(vd, up), -at0(vd, dn), at0(vd, idle)
+    scale = []
+    for code in range(4):
+        v = data[code, "up"][0]
+        scale.append((at0(v, data[code, "up"][1]) - at0(v, data[code, "dn"][1])) / (i_up + i_dn))
+    vd_max, vd_min = modelfit.half_point(vd, up, +1), modelfit.half_point(vd, dn, -1)
+    print(f"pump, code 01, held at vd by a floating source: up {i_up * 1e6:.2f} uA, dn {i_dn * 1e6:.2f} uA, "
+          f"idle {leak * 1e9:+.2f} nA at vd = 0; codes 00..11 scale {' '.join(f'{s:.3f}' for s in scale)}")
+    for v in (-0.4, 0.4):
+        print(f"  at vd {v:+.1f} V: up {np.interp(v, vd, up) * 1e6:.2f} uA, dn {-np.interp(v, vd, dn) * 1e6:.2f} uA, "
+              f"idle {np.interp(v, vd, idle) * 1e9:+.1f} nA")
+    check(i_up > 0 and i_dn > 0, f"pump: up raises and dn lowers vd ({i_up * 1e6:+.2f}, {-i_dn * 1e6:+.2f} uA)")
+    check(abs(i_up / i_dn - 1) < 0.05, f"pump: up and dn currents within 5 % ({100 * (i_up / i_dn - 1):+.2f} %)")
+    # the codes' own accuracy is the pump bench's row; here a swapped code or a lost segment is caught
+    want = [0.5, 1.0, 1.5, 2.0]
+    check(all(np.diff(scale) > 0) and all(abs(s / w - 1) < 0.2 for s, w in zip(scale, want)),
+          "pump: the icp codes rise in order, each within 20 % of 0.5, 1, 1.5, 2")
+    check(abs(leak) < 0.02 * i_up, f"pump: idle differential current under 2 % of Icp ({leak * 1e9:+.2f} nA)")
+    if vd_max is None:
+        print(f"pump: up keeps over half its current up to vd = {vd[-1]:+.2f} V; the rail bounds the range")
+        vd_max = float(vd[-1])
+    if vd_min is None:
+        print(f"pump: dn keeps over half its current down to vd = {vd[0]:+.2f} V; the rail bounds the range")
+        vd_min = float(vd[0])
+    print(f"pump compliance (differential current at half its value at vd = 0): {vd_min:+.3f} V, {vd_max:+.3f} V")
+    check(vd_min < -WINDOW and vd_max > WINDOW, "pump: compliance limits outside the control window")
+    return dict(up=i_up, dn=i_dn, scale=scale, leak=leak, vd_min=vd_min, vd_max=vd_max)
+
+
+# oscillator tuning
+def vd_grid(vd_min, vd_max):
+    inner = list(np.round(np.linspace(-WINDOW, WINDOW, 9), 2))
+    outer_hi = [v for v in np.arange(WINDOW + 0.2, vd_max - 0.1 + 1e-9, 0.2)] + [vd_max]
+    outer_lo = [-v for v in np.arange(WINDOW + 0.2, -vd_min - 0.1 + 1e-9, 0.2)] + [vd_min]
+    return np.array(sorted(outer_lo) + inner + outer_hi)
+
+
+def knots(vd_min, vd_max):
+    hi = [0.45, (0.45 + vd_max) / 2] if vd_max > 0.75 else [0.45] if vd_max > 0.6 else []
+    lo = [(vd_min - 0.4) / 2, -0.4] if vd_min < -0.75 else [-0.4] if vd_min < -0.55 else []
+    return [vd_min] + lo + [-0.1, 0.2] + hi + [vd_max]
+
+
+def profile(vd_min, vd_max, longer=0.0):
+    """vd against time in units of the band's period at vd = 0: start and hold at vd_min, then a
+    ramp through the window, slower inside it, to vd_max and a hold there."""
+    a, b = 2.2 + longer, 0.8 + longer
+    return [(0, vd_min), (a, vd_min), (a + 1.2, -WINDOW), (a + 6.2, WINDOW), (a + 7.2, vd_max), (a + 7.2 + b, vd_max)]
+
+
+SKIP = 1.4      # periods at vd = 0 after st falls: the ring's first cycle runs long
+
+
+def tuning_deck(points, runs):
+    text = vco_bench.circuit()
+    pwl = ", ".join(f"{p:.4g}, {v:.5g}" for p, v in points)
+    text = re.sub(r"(?m)^Bvd .*$", f"Bvd vd 0 V = pwl(time / (v(tsc) * 1e-9), {pwl})", text)
+    vdd = sl.vdd()
+    # reltol 3e-3 halves the run; bands 0, 32 and 63 at tt then lie within 0.5 % of a slow ramp at the
+    # default 1e-3, their slopes at vd = 0 within 1.1 %
+    out = [".option reltol=3e-3", ".control", "set wr_singlescale"]
+    for r in runs:
+        t = r["tsc"]
+        out.append(f"alter vtsc dc = {t:.6g}")
+        out += [f"alter vb{k} dc = {vdd * ((r['code'] >> k) & 1):.6g}" for k in range(vco_bench.NBITS)]
+        out.append(f"tran {t / vco_bench.STEPS:.4g}n {points[-1][0] * t * 1e-9:.6g} 0 {t / vco_bench.STEPS:.4g}n")
+        out.append(f"wrdata {r['file']} {' '.join(f'v({n})' for n in vco_bench.RING)}")
+        out.append("destroy all")
+    return text + "\n".join(out + [".endc", ".end"]) + "\n"
+
+
+def tuning_runs(codes, tsc, points, ks, grid, name):
+    runs = [dict(code=c, tsc=tsc[c], file=f"{name}_{c:02d}.txt") for c in codes]
+    sl.run(tuning_deck(points, runs), name)
+    vdd = sl.vdd()
+    out = {}
+    for r in runs:
+        d = np.loadtxt(sl.workdir() / r["file"])
+        t, nodes = d[:, 0], d[:, 1:].T
+        scale = r["tsc"] * 1e-9
+        sets = []
+        for v in nodes:
+            for rising in (True, False):
+                e = sl.crossings(t, v, vdd / 2, rising)
+                sets.append(e[e > SKIP * scale])
+        after = t > SKIP * scale
+        res = dict(code=r["code"], tsc=r["tsc"], periods=max(len(sets[0]) - 1, 0), t_end=t[-1], edges=sets[0],
+                   swing=(float(nodes[:, after].min()), float(nodes[:, after].max())))
+        if min(len(e) for e in sets) > 4:
+            tp = np.array([p for p, _ in points]) * scale
+            vp = [q for _, q in points]
+            f, resid, error = modelfit.fit_periods(sets, lambda s: np.interp(s, tp, vp), ks, grid)
+            res.update(f=f, resid=resid, error=error)
+        out[r["code"]] = res
+    return out
+
+
+@timed("tuning")
+def tuning(check, vd_min, vd_max):
+    grid = vd_grid(vd_min, vd_max)
+    ks = knots(vd_min, vd_max)
+    points = profile(vd_min, vd_max)
+    vdd = sl.vdd()
+    ncodes = vco_bench.NCODES
+    at0 = list(grid).index(0.0)
+    guess = {c: 1.3 * vco_bench._guess(c) for c in (0, ncodes - 1)}
+    res = tuning_runs([0, ncodes - 1], guess, points, ks, grid, "tune_ends")
+    for c in (0, ncodes - 1):
+        if "f" not in res[c]:
+            res.update(tuning_runs([c], {c: 3 * guess[c]}, points, ks, grid, f"tune_end_{c}"))
+        if "f" not in res[c]:
+            sys.exit(f"bench: band {c} gave {res[c]['periods']} periods over vd {vd_min:+.2f}..{vd_max:+.2f} V")
+    t0, t63 = 1e9 / res[0]["f"][at0], 1e9 / res[ncodes - 1]["f"][at0]
+    guess = {c: 1.05 * (t0 + (t63 - t0) * c / (ncodes - 1)) for c in range(ncodes)}
+    res.update(tuning_runs(range(1, ncodes - 1), guess, points, ks, grid, "tune"))
+    # a band whose edges fell so that its run left a grid point barely reached runs again, longer
+    again = [c for c, r in res.items() if r["periods"] > 0 and ("f" not in r or r["error"].max() > 3e-3)]
+    if again:
+        tsc = {c: 1e9 / res[c]["f"][at0] if "f" in res[c] else 1.5 * guess[c] for c in again}
+        print(f"tuning: bands {again} run again with longer holds")
+        res.update(tuning_runs(again, tsc, profile(vd_min, vd_max, longer=1.0), ks, grid, "tune_again"))
+
+    table = np.zeros((ncodes, len(grid)))
+    dead = []
+    for c in range(ncodes):
+        r = res[c]
+        lo, hi = r["swing"]
+        rail = lo < 0.1 * vdd and hi > 0.9 * vdd
+        steady = "f" in r
+        if steady:
+            per = np.diff(r["edges"])
+            # a band that stops somewhere on the ramp leaves a gap among its periods
+            steady = per.max() < 2.5 * np.median(per) and r["edges"][-1] > r["t_end"] - 3 * per.max()
+        if not (rail and steady):
+            dead.append(c)
+            print(f"band {c}: does not oscillate over the whole grid ({r['periods']} periods, swing "
+                  f"{lo:.2f}..{hi:.2f} V)")
+            continue
+        rms = float(np.sqrt(np.mean(r["resid"] ** 2)))
+        if rms > 3e-3:
+            check(False, f"tuning: band {c} fit reproduces its periods within 0.3 % rms ({100 * rms:.3f} %)")
+        if r["error"].max() > 5e-3:
+            check(False, f"tuning: band {c} has every grid point within 0.5 % ({100 * r['error'].max():.2f} %)")
+        table[c] = r["f"]
+    check(not dead, f"tuning: every band oscillates rail to rail from vd {vd_min:+.2f} to {vd_max:+.2f} V"
+          + (f" (not bands {dead})" if dead else ""))
+    if dead:
+        sys.exit("bench: the tuning table is incomplete, so the model can't run")
+    worst = max(float(np.sqrt(np.mean(res[c]["resid"] ** 2))) for c in range(ncodes))
+    spread = max(float(res[c]["error"].max()) for c in range(ncodes))
+    print(f"tuning: {ncodes} bands, {sum(r['periods'] for r in res.values())} periods, worst fit "
+          f"{100 * worst:.3f} % rms, largest standard error at a grid point {100 * spread:.3f} %")
+    inside = (grid >= -WINDOW - 1e-9) & (grid <= WINDOW + 1e-9)
+    check(bool(np.all(np.diff(table[:, inside], axis=0) < 0)), "tuning: frequency falls with every code inside the window")
+    check(bool(np.all(np.diff(table[:, inside], axis=1) > 0)), "tuning: frequency rises with vd in every band inside the window")
+    drops = np.diff(table, axis=1) / table[:, 1:]
+    if np.any(drops <= 0):
+        print(f"tuning: outside the window {int(np.sum(drops <= 0))} grid steps do not rise with vd "
+              f"(largest fall {-100 * drops.min():.3f} %), where the latch's cascodes are cut off")
+    return grid, table
+
+
+def lock_point(grid, table, f=F_LOCK):
+    """The band nearest f at vd = 0, and the vd (by the table) where it runs at f."""
+    centre = np.array([np.interp(0.0, grid, row) for row in table])
+    band = int(np.argmin(np.abs(centre - f)))
+    fine = np.linspace(-WINDOW, WINDOW, 801)
+    row = np.interp(fine, grid, table[band])
+    return band, float(np.interp(f, row, fine))
+
+
+def kvco(grid, table, band, vd):
+    h = 0.05
+    return float((np.interp(vd + h, grid, table[band]) - np.interp(vd - h, grid, table[band])) / (2 * h))
+
+
+# filter
+def filter_deck(c_f, c_r, analysis):
+    lines = [
+        "* filter with the ring's control load",
+        sl.header(),
+        "Vdd vdd 0 {vdd}",
+        "Vcm vcm 0 {vdd/2}",
+        "Vpre preset 0 0",
+        "Xf ap an vf vr preset vcm vdd 0 lpf",
+        *[f"Cw_{n} {n} 0 20f" for n in ("ap", "an", "vf", "vr")],
+        f"Cload_vf vf 0 {c_f:.5e}",
+        f"Cload_vr vr 0 {c_r:.5e}",
+        # the pump's high output resistance, noiseless: the filter alone has no DC path
+        "Rdc_ap ap vcm 1e12 noisy=0",
+        "Rdc_an an vcm 1e12 noisy=0",
+        "Iac an ap dc 0 ac 1",
+        ".control",
+        "set wr_singlescale",
+        *analysis,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+@timed("filter")
+def filter_fit(check, c_f, c_r):
+    f_lo, f_hi = 1e4, 2e8
+    sl.run(filter_deck(c_f, c_r, [f"ac dec 10 {f_lo:g} {f_hi:g}", "let zin = v(ap) - v(an)",
+                                  "let zvd = v(vf) - v(vr)", "wrdata filter_ac.txt zin zvd"]), "model_filter")
+    d = np.loadtxt(sl.workdir() / "filter_ac.txt")
+    f = d[:, 0]
+    z_in, z_vd = d[:, 1] + 1j * d[:, 2], d[:, 3] + 1j * d[:, 4]
+    # a start from the low-frequency capacitance alone; the fit is checked, not the start
+    c_total = float(np.mean(-1 / (2 * np.pi * f[:3] * z_in[:3].imag)))
+    start = [1e-6 / (0.95 * c_total), 0.95 * c_total, 0.03 * c_total, 1e-6 / (0.95 * c_total), 0.01 * c_total]
+    values, worst = modelfit.fit_filter(f, z_in, z_vd, start)
+    r1, c1, c2, r3, c3 = values
+    print(f"filter fit ({f_lo:.0e}..{f_hi:.0e} Hz): R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, "
+          f"R3 {r3 / 1e3:.2f} kOhm, C3 {c3 * 1e12:.3f} pF (with the ring's load); worst error {100 * worst:.2f} %")
+    check(worst < 0.02, f"filter: the fitted network reproduces both AC responses within 2 % ({100 * worst:.2f} %)")
+    return dict(r1=r1, c1=c1, c2=c2, r3=r3, c3=c3)
+
+
+# detector
+FB_HIGH = 4e-9          # fb is high for two oscillator periods at 0.50 GHz
+DET_SMALL = [0.0, 0.0, 0.1, -0.1, 0.2, -0.2]
+DET_WIN0 = [s * e for e in np.round(np.arange(0.65, 1.351, 0.05), 3) for s in (1, -1)]
+DET_WIN1 = list(np.round(np.arange(4.0, 8.01, 0.5), 3)) + [0.0] + list(-np.round(np.arange(4.0, 8.01, 0.5), 3))
+
+
+def square(rises, high, v):
+    edge = pfd_bench.EDGE
+    pts = [(0.0, 0.0)]
+    for r in rises:
+        pts += [(r - edge / 2, 0.0), (r + edge / 2, v), (r + high - edge / 2, v), (r + high + edge / 2, 0.0)]
+    return " ".join(f"{t * 1e9:.4f}n {x:g}" for t, x in pts)
+
+
+def detector_deck(cycles, v, tmax, name):
+    """ref and an fb of the divider's shape, fb's rising edge placed cycle by cycle at a phase error
+    (positive: ref ahead). The outputs carry the pump's switches and their wire."""
+    t0, period = pfd_bench.T0, pfd_bench.T
+    ref = [t0 + k * period for k in range(len(cycles) + 1)]
+    fb = [t0 + k * period + e for k, (e, _, _) in enumerate(cycles)]
+    switch = next((k for k, c in enumerate(cycles) if c[1] == 1), len(cycles) + 1)
+    t_win = t0 + switch * period + period / 2
+    return "\n".join([
+        "* detector: reset, offset and both windows",
+        sl.header(),
+        # the supply rises from 0 V: with ref and fb low the flip-flops' x nodes have no DC path
+        "vdd vdd 0 pwl(0 0 1n {vdd})",
+        f"vref ref 0 pwl({square(ref, period / 2, v)})",
+        f"vfb fb 0 pwl({square(fb, FB_HIGH, v)})",
+        f"vwin win 0 pwl(0 0 {t_win:.6e} 0 {t_win + pfd_bench.EDGE:.6e} {{vdd}})",
+        "xpfd ref fb up upb dn dnb pe win vdd 0 pfd",
+        "cref ref 0 20f",
+        "cfb fb 0 20f",
+        *[f"c{n} {n} 0 {pfd_bench.LOAD_OUT}" for n in ("up", "upb", "dn", "dnb")],
+        f"cpe pe 0 {pfd_bench.LOAD_PE}",
+        # the pfd bench's odd step limit, so that no step lands a rounding error short of an edge
+        f".tran 5p {ref[-1] + period / 2:.6e} 0 {tmax}",
+        ".control",
+        "run",
+        f"wrdata {name}.txt v(up) v(dn) v(pe)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def detector_run(cycles, tmax, name):
+    v = sl.vdd()
+    sl.run(detector_deck(cycles, v, tmax, name), name)
+    t, (up, dn, pe) = sl.read_wrdata(sl.workdir() / f"{name}.txt", 3)
+    t0, period = pfd_bench.T0, pfd_bench.T
+
+    def widths(k):
+        e = cycles[k][0]
+        lo, hi = t0 + k * period + min(e, 0.0) - 1e-9, t0 + k * period + max(e, 0.0) + 1e-9
+        pu, pd = pfd_bench.pulses(t, up, v / 2, lo, hi), pfd_bench.pulses(t, dn, v / 2, lo, hi)
+        if len(pu) != 1 or len(pd) != 1:
+            return None
+        return pu[0][1] - pu[0][0], pd[0][1] - pd[0][0]
+
+    def flag(k):
+        """pe during cycle k + 1, which reports the pulse of cycle k."""
+        a, b = t0 + (k + 1) * period + 1.5e-9, t0 + (k + 2) * period - 0.1e-9
+        seg = pe[(t >= a) & (t <= b)]
+        if len(seg) == 0:
+            return None
+        return 1 if np.all(seg > 0.9 * v) else 0 if np.all(seg < 0.1 * v) else None
+
+    return widths, flag
+
+
+@timed("detector")
+def detector(check):
+    # widths need a fine step (a 97 ps limit reads the reset 3 % long); the windows do not
+    small = [(0.0, 0, "start")] * 3 + [(e * 1e-9, 0, "small") for e in DET_SMALL]
+    widths, _ = detector_run(small, "23p", "det_small")
+    got = [(c[0], widths(k)) for k, c in enumerate(small) if c[2] == "small"]
+    if any(w is None for _, w in got):
+        sys.exit("bench: the detector gave no single up and dn pulse at a small phase error")
+    errors = np.array([e for e, _ in got])
+    diff = np.array([w[0] - w[1] for _, w in got])
+    slope, intercept = np.polyfit(errors, diff, 1)
+    reset = float(np.mean([x for e, w in got if e == 0.0 for x in w]))
+    offset = -intercept / slope
+    check(abs(slope - 1) < 0.05, f"detector: up width minus dn width follows the phase error with slope {slope:.3f} (1 within 5 %)")
+    check(reset > 100e-12, f"detector: both up and dn pulse at zero error ({reset * 1e12:.0f} ps)")
+
+    cycles = [(0.0, 0, "start")] * 3 + [(e * 1e-9, 0, "win0") for e in DET_WIN0] + [(0.0, 0, "idle"), (0.0, 1, "idle")]
+    cycles += [(e * 1e-9, 1, "win1") for e in DET_WIN1] + [(0.0, 1, "idle")] * 2
+    _, flag = detector_run(cycles, "97p", "det_windows")
+    windows = {}
+    for win, label in ((0, "win0"), (1, "win1")):
+        found = []
+        for sign in (1, -1):
+            ks = [k for k, c in enumerate(cycles) if c[2] == label and np.sign(c[0]) == sign]
+            flags = [flag(k) for k in ks]
+            if None in flags or flags[0] != 0 or flags[-1] != 1 or 0 in flags[flags.index(1):]:
+                check(False, f"detector: win = {win}, sign {sign:+d}: pe steps once from 0 to 1 "
+                             f"({''.join(str(g) for g in flags)})")
+                continue
+            i = flags.index(1)
+            found.append((abs(cycles[ks[i - 1]][0]) + abs(cycles[ks[i]][0])) / 2)
+        if len(found) == 2:
+            windows[win] = float(np.mean(found))
+            print(f"detector window {win}: {found[0] * 1e9:.3f} ns (ref ahead), {found[1] * 1e9:.3f} ns (fb ahead)")
+    if len(windows) != 2:
+        sys.exit("bench: a detector window was not found in its sweep")
+    check(windows[1] > 3 * windows[0], "detector: the fractional window is wider than the integer one")
+    print(f"detector: reset {reset * 1e12:.1f} ps, offset {offset * 1e12:+.2f} ps (fb - ref at equal up and dn widths), "
+          f"windows {windows[0] * 1e9:.3f} / {windows[1] * 1e9:.3f} ns")
+    return dict(reset=reset, offset=offset, win0=windows[0], win1=windows[1])
+
+
+# divider
+@timed("divider")
+def divider_delay(check):
+    """fb's rising edge after the ckdiv rising edge that launches it, at two input rates."""
+    import div as div_bench   # reads the corner's supply as it loads
+    delays = {}
+    for f_in in (0.40e9, 0.55e9):
+        name = f"divdelay_{int(f_in / 1e6)}"
+        text = div_bench.deck(name, f_in, 100e-12, static=10, tstop=32 / f_in)
+        text = text.replace(f"wrdata {name}.txt ", f"wrdata {name}.txt v(ck) ", 1)
+        sl.run(text, name)
+        t, (ck, fb, *_) = sl.read_wrdata(sl.workdir() / f"{name}.txt", 7)
+        clock = sl.crossings(t, ck, sl.vdd() / 2)
+        rises = sl.crossings(t, fb, sl.vdd() / 2)
+        rises = rises[rises > clock[2]] if len(clock) > 2 else []
+        if len(rises) < 2:
+            sys.exit(f"bench: the divider gave {len(rises)} fb edges at {f_in / 1e9:.2f} GHz")
+        delays[f_in] = np.array([r - clock[clock < r][-1] for r in rises])
+    spread = max(float(np.ptp(a)) for a in delays.values())
+    a, b = (float(np.mean(x)) for x in delays.values())
+    check(spread < 5e-12, f"divider: every fb edge has the same delay ({spread * 1e12:.2f} ps spread)")
+    check(abs(a - b) < 0.1 * max(a, b), f"divider: the delay is a delay, not a share of the period "
+                                         f"({a * 1e12:.0f} ps at 0.40 GHz, {b * 1e12:.0f} ps at 0.55 GHz)")
+    delay = (a + b) / 2
+    print(f"divider delay, ckdiv rising edge to fb rising edge: {delay * 1e12:.1f} ps")
+    return delay
+
+
+@timed("control load")
+def control_load(check, band, vd):
+    import loop as loop_bench     # imported here: the loop bench imports this file
+    c_f, c_r = loop_bench.control_load(band, vd)
+    print(f"ring's control load at band {band}, vd {vd:+.3f} V: vf {c_f * 1e15:.0f} fF, vr {c_r * 1e15:.0f} fF")
+    check(0 < c_f < 5e-12 and 0 < c_r < 5e-12, "control load: both positive and under 5 pF")
+    return c_f, c_r
+
+
+# noise sources, at tt only
+@timed("noise")
+def noise(check, band, vd, f_lock, reset, filt, c_f, c_r):
+    import modelnoise
+    ring, isf = modelnoise.ring_noise(check, band, vd, f_lock, NOISE_F)
+    pump = modelnoise.pump_noise(check, reset, NOISE_F)
+    lpf = modelnoise.filter_noise(check, lambda analysis: filter_deck(c_f, c_r, analysis), filt["c3"], NOISE_F)
+    print(f"divider and detector: a stated floor of {DIVPFD_FLOOR_DBC:.0f} dBc/Hz at the detector input "
+          "(an estimate from kT/C of their edge nodes, not simulated)")
+    return dict(vco=ring, cp=pump, lpf=lpf, divpfd=np.full(len(NOISE_F), DIVPFD_FLOOR_DBC),
+                isf_rms=isf["gamma_rms"], isf_dc=isf["gamma_dc"])
+
+
+# the parameter file
+def numbers(values, digits=6):
+    return " ".join(f"{v:.{digits}e}" for v in values)
+
+
+def write_params(path, found, source):
+    lines = [f"# generated by {source}",
+             f"corner = {found['corner']}",
+             f"vdd_v = {sl.vdd():g}",
+             f"temp_c = {float(sl.env('SIGNOFF_TEMP')):g}",
+             f"f_ref_hz = {F_REF:g}",
+             f"vco_vd_v = {' '.join(f'{v:.4f}' for v in found['grid'])}"]
+    lines += [f"vco_f_hz_{c} = {numbers(row)}" for c, row in enumerate(found["table"])]
+    p, d, flt = found["pump"], found["detector"], found["filter"]
+    lines += [f"vco_cload_vf_f = {found['c_f']:.4e}",
+              f"vco_cload_vr_f = {found['c_r']:.4e}",
+              f"cp_up_a = {p['up']:.5e}",
+              f"cp_dn_a = {p['dn']:.5e}",
+              f"cp_code_scale = {' '.join(f'{s:.4f}' for s in p['scale'])}",
+              f"cp_leak_a = {p['leak']:.4e}",
+              f"cp_vd_min_v = {p['vd_min']:.4f}",
+              f"cp_vd_max_v = {p['vd_max']:.4f}",
+              f"pfd_reset_s = {d['reset']:.4e}",
+              f"pfd_offset_s = {d['offset']:.4e}",
+              f"pfd_win0_s = {d['win0']:.4e}",
+              f"pfd_win1_s = {d['win1']:.4e}",
+              f"lpf_r1_ohm = {flt['r1']:.5e}",
+              f"lpf_c1_f = {flt['c1']:.5e}",
+              f"lpf_c2_f = {flt['c2']:.5e}",
+              f"lpf_r3_ohm = {flt['r3']:.5e}",
+              f"lpf_c3_f = {flt['c3']:.5e}",
+              f"div_delay_s = {found['div_delay']:.4e}"]
+    if "noise" in found:
+        n = found["noise"]
+        lines += [f"noise_f_hz = {numbers(NOISE_F, 4)}",
+                  f"noise_vco_dbc_hz = {' '.join(f'{v:.2f}' for v in n['vco'])}",
+                  f"noise_cp_a2_hz = {numbers(n['cp'], 4)}",
+                  f"noise_lpf_v2_hz = {numbers(n['lpf'], 4)}",
+                  f"noise_divpfd_dbc_hz = {' '.join(f'{v:.2f}' for v in n['divpfd'])}",
+                  f"noise_ref_dbc_hz = {REF_FLOOR_DBC:g}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def measure(folder):
+    """Every block measurement at this corner, written to folder/params.txt for the C++ model.
+    Exits non-zero when a measurement fails its check."""
+    folder = Path(folder)
+    corner = sl.env("SIGNOFF_CORNER")
+    check = sl.Checks("model ")
+    modelfit.self_test(check)
+    self_test(check)
+    found = {"corner": corner}
+    found["pump"] = pump(check)
+    grid, table = tuning(check, found["pump"]["vd_min"], found["pump"]["vd_max"])
+    found["grid"], found["table"] = grid, table
+    band, vd = lock_point(grid, table)
+    f_lock = float(np.interp(vd, grid, table[band]))
+    print(f"lock point for {F_LOCK / 1e9:.2f} GHz by the table: band {band}, vd {vd:+.4f} V, "
+          f"Kvco {kvco(grid, table, band, vd) / 1e6:.1f} MHz/V")
+    found["c_f"], found["c_r"] = control_load(check, band, vd)
+    found["filter"] = filter_fit(check, found["c_f"], found["c_r"])
+    found["detector"] = detector(check)
+    found["div_delay"] = divider_delay(check)
+    if corner == "tt":
+        found["noise"] = noise(check, band, vd, f_lock, found["detector"]["reset"], found["filter"],
+                               found["c_f"], found["c_r"])
+    source = (f"benches/model.py at corner {corner} ({sl.env('SIGNOFF_PROCESS', corner)}, {sl.vdd():g} V, "
+              f"{float(sl.env('SIGNOFF_TEMP')):g} C)")
+    p, d, flt = found["pump"], found["detector"], found["filter"]
+    figures = dict(icp_up_ua=p["up"] * 1e6, icp_dn_ua=p["dn"] * 1e6, icp_leak_na=p["leak"] * 1e9,
+                   **{f"icp_scale_{code:02b}": x for code, x in enumerate(p["scale"])},
+                   cp_vd_min_v=p["vd_min"], cp_vd_max_v=p["vd_max"],
+                   table_f_low_ghz=table.min() / 1e9, table_f_high_ghz=table.max() / 1e9,
+                   lock_band=band, lock_vd_v=vd, kvco_mhz_per_v=kvco(grid, table, band, vd) / 1e6,
+                   cload_vf_ff=found["c_f"] * 1e15, cload_vr_ff=found["c_r"] * 1e15,
+                   r1_kohm=flt["r1"] / 1e3, c1_pf=flt["c1"] * 1e12, c2_pf=flt["c2"] * 1e12,
+                   r3_kohm=flt["r3"] / 1e3, c3_pf=flt["c3"] * 1e12,
+                   pfd_reset_ps=d["reset"] * 1e12, pfd_offset_ps=d["offset"] * 1e12,
+                   pfd_win0_ns=d["win0"] * 1e9, pfd_win1_ns=d["win1"] * 1e9, div_delay_ps=found["div_delay"] * 1e12)
+    if "noise" in found:
+        k = int(np.argmin(np.abs(NOISE_F - 1e6)))
+        figures.update(vco_l_1mhz_dbc_hz=found["noise"]["vco"][k], cp_noise_1mhz_a2_hz=found["noise"]["cp"][k],
+                       lpf_noise_1mhz_v2_hz=found["noise"]["lpf"][k], isf_rms=found["noise"]["isf_rms"],
+                       isf_dc=found["noise"]["isf_dc"])
+    for name, value in figures.items():
+        sl.figure(name, value)
+    cpu = " ".join(f"{name} {seconds / 60:.2f}" for name, seconds in STAGE.items())
+    print(f"measurement CPU minutes: {cpu}; total {sum(STAGE.values()) / 60:.2f}")
+    sl.figure("measure_cpu_minutes", sum(STAGE.values()) / 60)
+    if check.failed:
+        # kept for reading, under a name that nothing loads
+        write_params(folder / "params.rejected.txt", found, source)
+        sys.exit(f"bench: {check.failed} measurement checks missed; no parameter file written")
+    return write_params(folder / "params.txt", found, source)
+
+
+# the model at this corner
+def model(params, name, *args):
+    if not MODEL.exists():
+        done = subprocess.run(["make", "-C", str(MODEL.parents[1])], capture_output=True, text=True)
+        if done.returncode != 0 or not MODEL.exists():
+            sys.exit(f"bench: the model could not be built (make -C model):\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    cmd = [str(MODEL), str(params), *args]
+    done = subprocess.run(cmd, capture_output=True, text=True)
+    (params.parent / f"model_{name}.log").write_text(" ".join(cmd) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0:
+        sys.exit(f"bench: the model failed on '{' '.join(args)}' (exit {done.returncode}): {done.stderr.strip()[:300]}")
+    values = sl.measures(done.stdout)
+    for line in done.stdout.splitlines():
+        if line.startswith("note:"):
+            print(f"model {name}: {line[5:].strip()}")
+    return values
+
+
+def need(values, *names):
+    missing = [n for n in names if n not in values]
+    if missing:
+        sys.exit(f"bench: the model printed no {', '.join(missing)}")
+    return [values[n] for n in names]
+
+
+def write_params_file(dest):
+    """Runs the measurement at the corner that dest names (tests/cases/params/CORNER.txt) through
+    signoff and copies its parameter file there, marked as generated."""
+    dest = Path(dest)
+    corner = dest.stem
+    out = Path("build") / "sim" / f"params-{corner}"
+    cmd = ["signoff", "sim", "signoff/hoira.toml", "model", "--corner", corner, "-j", "1", "--out", str(out)]
+    done = subprocess.run(cmd, cwd=sl.ROOT, env={**os.environ, "HOIRA_MEASURE_ONLY": "1"},
+                          capture_output=True, text=True)
+    made = sl.ROOT / out / "spec" / "model" / corner / "params.txt"
+    if not made.exists():
+        sys.exit(f"{' '.join(cmd)} wrote no parameter file (exit {done.returncode}); see {out}\n{done.stdout[-1500:]}")
+    body = [line for line in made.read_text().splitlines() if not line.startswith("#")]
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    dest.write_text(f"# generated by python3 benches/model.py --write-params {dest}, from the run "
+                    f"'{' '.join(cmd)}'; do not edit\n" + "\n".join(body) + "\n")
+    print(f"{dest}: {len(body)} lines from {made}")
+
+
+def self_test(check):
+    """Known answers for the bench's own parts: a worst taken in either order, a missing figure, the
+    tuning ramp and fit, the lock point."""
+    for order in (1, -1):
+        cases = [(9.5, 1, 0), (12.25, 1, 0), (9.9, 1, 0)][::order]
+        check(worst_lock(cases) == 12.25, f"plumbing check: the worst lock time in {'given' if order > 0 else 'reverse'} order")
+    try:
+        need({"lock_time_us": 1.0}, "lock_time_us", "cal_fail")
+        check(False, "plumbing check: a figure the model did not print stops the bench")
+    except SystemExit:
+        check(True, "plumbing check: a figure the model did not print stops the bench")
+    # the tuning fit on this bench's own ramp and knots, for a ring of known f(vd) whose 16 kinds of
+    # edge start at three phases, with the normal holds and the longer ones of a second run
+    f_true = lambda v: 5e8 * (0.943 + 0.216 * np.tanh(1.6 * (v + 0.2)))     # band 0 at tt, roughly
+    vd_min, vd_max, period = -1.0, 1.0, 2e-9
+    ks, grid = knots(vd_min, vd_max), vd_grid(vd_min, vd_max)
+    for longer in (0.0, 1.0):
+        points = profile(vd_min, vd_max, longer)
+        tp = np.array([p for p, _ in points]) * period
+        vd_of_t = lambda t: np.interp(t, tp, [v for _, v in points])
+        fine = np.linspace(0, tp[-1], 200001)
+        phase = np.concatenate([[0], np.cumsum(f_true(vd_of_t(fine[1:])) * np.diff(fine))])
+        for start in (0.0, 0.37, 0.75):
+            sets = []
+            for k in range(16):
+                edges = np.interp(np.arange(1, int(phase[-1] - start - k / 16)) + start + k / 16, phase, fine)
+                sets.append(edges[edges > SKIP * period])
+            got, _, error = modelfit.fit_periods(sets, vd_of_t, ks, grid)
+            err = np.abs(got / f_true(grid) - 1)
+            inside = np.abs(grid) <= WINDOW + 1e-9
+            good = err[inside].max() < 2e-3 and err.max() < 5e-3 and error.max() < 3e-3
+            check(good, f"plumbing check: tuning fit, holds {longer:+.0f} period, edges at phase {start}: within 0.2 % "
+                        f"in the window and 0.5 % outside ({100 * err[inside].max():.3f}, {100 * err.max():.3f} %), "
+                        f"standard error {100 * error.max():.2f} %")
+
+    grid, table = np.array([-0.4, 0.0, 0.4]), np.array([[6.0e8, 6.5e8, 7.0e8], [4.6e8, 5.0e8, 5.4e8]])
+    band, vd = lock_point(grid, table)
+    check(band == 1 and abs(vd) < 1e-3, f"plumbing check: the lock point by the table (band {band}, vd {vd:+.4f} V)")
+
+
+def worst_lock(cases):
+    """The lock_time row's figure: the longest cold start; one that never locks counts with the
+    model's run limit, which the model prints as its time."""
+    return max(t for t, _, _ in cases)
+
+
+def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "--write-params":
+        return write_params_file(sys.argv[2])
+    if sys.argv[1:] == ["--self-test"]:
+        check = sl.Checks("model ")
+        modelfit.self_test(check)
+        self_test(check)
+        check.report()
+        sys.exit(1 if check.failed else 0)
+    folder = sl.workdir()
+    corner = sl.env("SIGNOFF_CORNER")
+    params = measure(folder)
+    if sl.env("HOIRA_MEASURE_ONLY", "") == "1":
+        print("the model was not run (measurement only)")
+        return
+
+    cases = []
+    for mode, n in LOCK_CASES:
+        v = model(params, f"lock_{mode}_{n:g}", "lock", "--mode", mode, "--n", f"{n:g}")
+        t, locked, cal_fail, band, vd = need(v, "lock_time_us", "lock", "cal_fail", "band", "vd_v")
+        print(f"cold start, {'integer' if mode == 'int' else 'fractional'} N = {n:g}: "
+              f"{'lock' if locked else 'NO LOCK'} after {t:.2f} us, band {band:.0f}, vd at lock {vd:+.3f} V, "
+              f"cal_fail {cal_fail:.0f}")
+        cases.append((t, locked, cal_fail))
+    worst = worst_lock(cases)
+    sl.figure("lock_time_us", worst)
+
+    v = model(params, "peaking", "peaking")
+    peak, band, vd, n_worst, points = need(v, "peaking_db", "worst_band", "worst_vd_v", "worst_n", "points")
+    print(f"peaking: worst at band {band:.0f}, vd {vd:+.3f} V, N = {n_worst:g}, over {points:.0f} lock points")
+    sl.figure("peaking_db", peak)
+
+    if corner == "tt":
+        for mode, n, name in (("int", 10.0, "jitter_int_ps"), ("frac", 10.37, "jitter_frac_ps")):
+            csv = folder / ("pn_by_source.csv" if mode == "int" else "pn_by_source_frac.csv")
+            v = model(params, f"noise_{mode}", "noise", "--mode", mode, "--n", f"{n:g}", "--csv", str(csv))
+            jitter, band, vd = need(v, "jitter_ps", "band", "vd_v")
+            shares = ", ".join(f"{k[6:-4]} {x:.0f} %" for k, x in v.items() if k.startswith("share_"))
+            print(f"{name} is an estimate from simulated sensitivities and device noise (impulse sensitivity "
+                  f"function and .noise of the ring, .noise of the pump and filter, a stated divider and detector "
+                  f"floor, a -150 dBc/Hz reference), 100 kHz to 25 MHz, N = {n:g} at band {band:.0f}, "
+                  f"vd {vd:+.3f} V; shares of the variance: {shares}")
+            sl.figure(name, jitter)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,234 @@
+import numpy as np
+
+
+def spline_basis(knots, x):
+    """Natural cubic spline through values at knots, as a matrix: f(x) = basis @ values."""
+    k = np.asarray(knots, float)
+    n, h = len(k), np.diff(k)
+    lhs, rhs = np.zeros((n, n)), np.zeros((n, n))
+    lhs[0, 0] = lhs[-1, -1] = 1
+    for i in range(1, n - 1):
+        lhs[i, i - 1:i + 2] = h[i - 1] / 6, (h[i - 1] + h[i]) / 3, h[i] / 6
+        rhs[i, i - 1:i + 2] = 1 / h[i - 1], -1 / h[i - 1] - 1 / h[i], 1 / h[i]
+    curvature = np.linalg.solve(lhs, rhs)
+    x = np.clip(np.atleast_1d(np.asarray(x, float)), k[0], k[-1])
+    j = np.clip(np.searchsorted(k, x) - 1, 0, n - 2)
+    a = (k[j + 1] - x) / h[j]
+    b = 1 - a
+    out = np.zeros((len(x), n))
+    rows = np.arange(len(x))
+    out[rows, j] += a
+    out[rows, j + 1] += b
+    out += ((a ** 3 - a) * h[j] ** 2 / 6)[:, None] * curvature[j]
+    out += ((b ** 3 - b) * h[j] ** 2 / 6)[:, None] * curvature[j + 1]
+    return out
+
+
+def fit_periods(edge_sets, vd_of_t, knots, at, samples=64):
+    """f(vd) at the points `at` from a ring whose control follows vd_of_t.
+
+    edge_sets holds the times of each kind of edge (every ring node's rising and falling crossing).
+    The ring keeps no memory of vd beyond a cycle, so from one edge to the next of its kind exactly
+    one cycle of the instantaneous frequency passes: the integral of f(vd(t)) over it is 1. That is
+    linear in the values of a spline at the knots, and the kinds' windows overlap, so the run's
+    ends are reached too. Returns f at `at`, each window's relative residual, and the relative
+    standard error of f at `at` (a point that no window reaches has a large one)."""
+    rows = []
+    for edges in edge_sets:
+        for a, b in zip(edges[:-1], edges[1:]):
+            s = np.linspace(a, b, samples + 1)
+            w = np.full(samples + 1, (b - a) / samples)
+            w[[0, -1]] /= 2
+            rows.append(w @ spline_basis(knots, vd_of_t(s)))
+    rows = np.array(rows)
+    values, *_ = np.linalg.lstsq(rows, np.ones(len(rows)), rcond=None)
+    resid = rows @ values - 1
+    spare = max(len(rows) - len(knots), 1)
+    sigma = max(float(np.sqrt(resid @ resid / spare)), 1e-4)
+    basis = spline_basis(knots, at)
+    cov = np.linalg.pinv(rows.T @ rows)
+    f = basis @ values
+    error = sigma * np.sqrt(np.maximum(np.einsum("ij,jk,ik->i", basis, cov, basis), 0)) / np.abs(f)
+    return f, resid, error
+
+
+def half_point(vd, current, outward):
+    """Where |current| first falls to half of its value at vd = 0, going outward (+1 or -1) from 0.
+    None if it never does within the sweep."""
+    vd, current = np.asarray(vd, float), np.abs(np.asarray(current, float))
+    centre = np.interp(0.0, vd, current)
+    order = np.argsort(outward * vd)
+    x, y = outward * vd[order], current[order]
+    keep = x >= 0
+    x, y = x[keep], y[keep]
+    below = np.nonzero(y <= centre / 2)[0]
+    if not len(below) or below[0] == 0:
+        return None
+    i = below[0]
+    x0 = x[i - 1] + (centre / 2 - y[i - 1]) * (x[i] - x[i - 1]) / (y[i] - y[i - 1])
+    return outward * x0
+
+
+def filter_response(params, f):
+    """Differential third-order filter: (impedance at the pump, transimpedance to vd)."""
+    r1, c1, c2, r3, c3 = params
+    s = 2j * np.pi * np.asarray(f, float)
+    y_in = s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3)
+    z_in = 1 / y_in
+    return z_in, z_in / (1 + s * r3 * c3)
+
+
+def fit_filter(f, z_in, z_vd, start):
+    """R1, C1, C2, R3, C3 by Levenberg-Marquardt on the log of each, matching both responses."""
+    def residual(p):
+        z, h = filter_response(np.exp(p), f)
+        e = np.concatenate([z / z_in - 1, h / z_vd - 1])
+        return np.concatenate([e.real, e.imag])
+
+    p = np.log(np.asarray(start, float))
+    err = residual(p)
+    damping = 1e-3
+    for _ in range(200):
+        jac = np.empty((len(err), len(p)))
+        for i in range(len(p)):
+            dp = np.zeros(len(p))
+            dp[i] = 1e-6
+            jac[:, i] = (residual(p + dp) - err) / 1e-6
+        grad = jac.T @ err
+        normal = jac.T @ jac
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -grad)
+        trial = residual(p + step)
+        if trial @ trial < err @ err:
+            p, err, damping = p + step, trial, max(damping / 3, 1e-9)
+            if np.max(np.abs(step)) < 1e-10:
+                break
+        else:
+            damping *= 4
+            if damping > 1e8:
+                break
+    z, h = filter_response(np.exp(p), f)
+    worst = max(np.max(np.abs(z / z_in - 1)), np.max(np.abs(h / z_vd - 1)))
+    return np.exp(p), worst
+
+
+def fit_jumps(edge_sets, kicks, guard):
+    """Phase jumps of a ring from its edge times.
+
+    edge_sets: arrays of edge times, one a kind of edge (a node's rising or falling crossing);
+    kicks: times of the charge kicks. Every edge is t = offset(kind) + i T + drift(i) + (sum of
+    the jumps of the kicks before it); edges less than guard after a kick are left out while the
+    ring settles. The drift, a cubic in i, takes up the ring's slow settling over the run (its
+    bank's floating plates); kicks in a shuffled order keep the jumps apart from it. Returns the
+    period, the jumps (seconds, positive for a delay) and the rms residual."""
+    kicks = np.asarray(kicks, float)
+    rows, times = [], []
+    start = min(e[0] for e in edge_sets)
+    period = np.median(np.diff(edge_sets[0]))
+    for m, edges in enumerate(edge_sets):
+        index = np.round((edges - edges[0]) / period)
+        for i, t in zip(index, edges):
+            since = t - kicks
+            if np.any((since > 0) & (since < guard)):
+                continue
+            row = np.zeros(len(edge_sets) + 3 + len(kicks))
+            row[m] = 1
+            row[len(edge_sets)] = i
+            row[len(edge_sets) + 1] = (i / 100) ** 2
+            row[len(edge_sets) + 2] = (i / 100) ** 3
+            row[len(edge_sets) + 3:] = since >= guard
+            rows.append(row)
+            times.append(t - start)
+    rows, times = np.array(rows), np.array(times)
+    solution, *_ = np.linalg.lstsq(rows, times, rcond=None)
+    rms = float(np.sqrt(np.mean((rows @ solution - times) ** 2)))
+    return solution[len(edge_sets)], solution[len(edge_sets) + 3:], rms
+
+
+def periodic_mean(x, values):
+    """Mean over one cycle of samples at phases x (0..1, any order), trapezoidal and periodic."""
+    order = np.argsort(np.mod(x, 1.0))
+    x = np.mod(np.asarray(x, float), 1.0)[order]
+    v = np.asarray(values, float)[order]
+    xs = np.concatenate([x, [x[0] + 1]])
+    vs = np.concatenate([v, [v[0]]])
+    return float(np.sum((vs[1:] + vs[:-1]) / 2 * np.diff(xs)))
+
+
+def ring_phase_noise(f, x, sensitivity, white, flicker, nodes):
+    """L(f) (1/Hz) of a ring from one node's impulse sensitivity (rad/C at phases x) and the noise
+    current into that node at the same phases: white (A^2/Hz, x by f) and flicker (A/sqrt(Hz),
+    one array x by f for each device, since each device's slow noise is its own process)."""
+    f = np.asarray(f, float)
+    lam = np.asarray(sensitivity, float)
+    white_part = np.array([periodic_mean(x, lam ** 2 * white[:, k]) for k in range(len(f))])
+    flicker_part = np.zeros(len(f))
+    for density in flicker:
+        flicker_part += np.array([periodic_mean(x, lam * density[:, k]) ** 2 for k in range(len(f))])
+    return nodes * (white_part + flicker_part) / (8 * np.pi ** 2 * f ** 2), white_part, flicker_part
+
+
+def self_test(check):
+    """Known answers for every fit above; a wrong sign, edge or factor of 2 fails here."""
+    # tuning: a ring whose f(vd) is known, its control ramped as in the bench
+    f_true = lambda v: 5e8 * (1 + 0.1 * np.tanh(2 * v))
+    knots = [-1.0, -0.4, -0.1, 0.2, 0.45, 0.75, 1.0]
+    t_profile = np.array([0, 5, 9, 21, 24, 26.4]) * 1e-9
+    v_profile = [-1.0, -1.0, -0.4, 0.4, 1.0, 1.0]
+    vd_of_t = lambda t: np.interp(t, t_profile, v_profile)
+    fine = np.linspace(0, t_profile[-1], 200001)
+    phase = np.concatenate([[0], np.cumsum(f_true(vd_of_t(fine[1:])) * np.diff(fine))])
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, fine)
+    grid = np.array([-1.0, -0.4, -0.2, 0, 0.2, 0.4, 1.0])
+    got, _, _ = fit_periods([edges], vd_of_t, knots, grid)
+    err = np.max(np.abs(got / f_true(grid) - 1))
+    check(err < 2e-3, f"fit check: tuning fit recovers a known f(vd) within 0.2 % ({100 * err:.3f} %)")
+
+    # compliance: a current that halves at +0.9 V and -0.8 V
+    v = np.linspace(-1.2, 1.2, 97)
+    current = 1e-4 / (1 + np.exp((v - 0.9) / 0.03)) / (1 + np.exp(-(v + 0.8) / 0.03))
+    hi, lo = half_point(v, current, +1), half_point(v, current, -1)
+    check(hi is not None and lo is not None and abs(hi - 0.9) < 0.01 and abs(lo + 0.8) < 0.01,
+          f"fit check: compliance finder gives +0.90 and -0.80 V ({hi if hi is None else round(hi, 4)}, "
+          f"{lo if lo is None else round(lo, 4)})")
+
+    # filter: a known network, starting a factor of 2 off in every value
+    true = np.array([13.2e3, 36e-12, 1.03e-12, 21e3, 0.30e-12])
+    f = np.logspace(4, 8.3, 40)
+    z, h = filter_response(true, f)
+    got, worst = fit_filter(f, z, h, true * np.array([2, 0.5, 2, 0.5, 2]))
+    err = np.max(np.abs(got / true - 1))
+    check(err < 1e-3 and worst < 1e-3, f"fit check: filter fit recovers R1, C1, C2, R3, C3 within 0.1 % ({100 * err:.4f} %)")
+
+    # phase jumps: a 2 ns ring that drifts slowly, delayed by 3 ps and advanced by 5 ps by two kicks
+    kicks = [20.3e-9, 60.7e-9]
+    ring = lambda t: t + 3e-12 * (t > kicks[0]) - 5e-12 * (t > kicks[1]) + 2e-12 * (t / 120e-9) ** 2
+    t = 1e-9 + 2e-9 * np.arange(60)
+    period, jumps, _ = fit_jumps([ring(t), ring(t + 1e-9)], kicks, 3e-9)
+    check(abs(period - 2e-9) < 1e-15 and np.allclose(jumps, [3e-12, -5e-12], atol=1e-15),
+          f"fit check: phase jumps recovered with their signs under a drift ({jumps[0] * 1e12:+.3f}, "
+          f"{jumps[1] * 1e12:+.3f} ps)")
+
+    # ring noise: a constant sensitivity and white noise give L = 8 lam^2 S / (8 pi^2 f^2)
+    x = np.linspace(0, 1, 24, endpoint=False)
+    lam = np.full(24, 1e10)
+    white = np.full((24, 1), 1e-22)
+    got, *_ = ring_phase_noise([1e6], x, lam, white, [np.zeros((24, 1))], 8)
+    want = 8 * 1e20 * 1e-22 / (8 * np.pi ** 2 * 1e12)
+    # flicker of two devices on in opposite halves of an odd sensitivity: their own processes add
+    odd = 1e10 * np.sign(np.sin(2 * np.pi * (x + 0.5 / 24)))
+    halves = [np.where(odd > 0, 1e-11, 0)[:, None], np.where(odd < 0, 1e-11, 0)[:, None]]
+    _, _, fl = ring_phase_noise([1e6], x, odd, np.zeros((24, 1)), halves, 8)
+    check(abs(got[0] / want - 1) < 1e-9 and abs(fl[0] / (2 * (0.5 * 1e10 * 1e-11) ** 2) - 1) < 1e-9,
+          "fit check: ring phase noise from a known sensitivity and noise")
+
+
+if __name__ == "__main__":
+    failed = []
+
+    def check(ok, what):
+        print(f"check {what}: {'ok' if ok else 'MISSED'}")
+        if not ok:
+            failed.append(what)
+
+    self_test(check)
+    raise SystemExit(1 if failed else 0)

@@ -1,0 +1,234 @@
+import re
+import sys
+
+import numpy as np
+
+import spicelib as sl
+import modelfit
+import vco as vco_bench
+import cp as cp_bench
+
+RING = vco_bench.RING
+KICK_WIDTH = 20e-12     # triangle, short against the ring's 0.1-0.2 ns edges
+KICK_Q = 20e-15         # about 3 % of a ring node's charge swing: 20 times the simulator's own phase error
+PHASES = 24
+DOUBLED = 6             # every fourth phase again at twice the charge
+NULLS = 4               # kicks of no charge: the simulator's own phase error
+SPACING = 3             # ring cycles from one kick to the next
+GUARD = 1.5             # cycles after a kick that are left out while the ring settles
+WARM = 8
+
+
+def ring_deck(band, vd):
+    """The ring and its buffers at a fixed band and control, st low from the start."""
+    vdd = sl.vdd()
+    text = vco_bench.circuit()
+    text = re.sub(r"(?m)^Bvd .*$", f"Bvd vd 0 V = {vd:.6f}", text)
+    for k in range(vco_bench.NBITS):
+        text = re.sub(rf"(?m)^vb{k} b{k} 0 0$", f"vb{k} b{k} 0 {vdd * ((band >> k) & 1):.6g}", text)
+    return text
+
+
+def kick_plan(period):
+    kicks = []
+    for j in range(PHASES):
+        kicks.append((j / PHASES, KICK_Q))
+    for j in range(DOUBLED):
+        kicks.append((j * PHASES // DOUBLED / PHASES, 2 * KICK_Q))
+    for j in range(NULLS):
+        kicks.append(((j + 0.5) / NULLS, 0.0))
+    # a fixed shuffle, so that the jumps do not follow the ring's slow drift over the run
+    order = np.random.default_rng(3).permutation(len(kicks))
+    kicks = [kicks[i] for i in order]
+    times = [(WARM + SPACING * i + x) * period for i, (x, _) in enumerate(kicks)]
+    return [(t, x, q) for t, (x, q) in zip(times, kicks)], order
+
+
+def isf(check, band, vd, f):
+    """One node's impulse sensitivity (rad/C) at the kick phases, from one transient."""
+    period = 1 / f
+    plan, order = kick_plan(period)
+    points = ["0 0"]
+    for t, _, q in plan:
+        peak = 2 * q / KICK_WIDTH
+        points += [f"{t:.6e} 0", f"{t + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{t + KICK_WIDTH:.6e} 0"]
+    stop = plan[-1][0] + (SPACING + 1) * period
+    step = period / 100
+    text = ring_deck(band, vd)
+    text += f"Ikick 0 n0p pwl({' '.join(points)})\n"
+    text += (f".tran {step:.4e} {stop:.6e} 0 {step:.4e}\n.control\nrun\nset wr_singlescale\n"
+             f"wrdata isf_ring.txt {' '.join(f'v({n})' for n in RING)}\n.endc\n.end\n")
+    sl.run(text, "model_isf")
+    data = np.loadtxt(sl.workdir() / "isf_ring.txt")
+    t, nodes = data[:, 0], list(data[:, 1:].T)
+    vdd = sl.vdd()
+    v0p, v0n = nodes[0], nodes[1]
+    sets = []
+    for v in (v0p, v0n):
+        for rising in (True, False):
+            e = sl.crossings(t, v, vdd / 2, rising)
+            sets.append(e[e > 3 * period])
+    kick_t = np.array([k[0] for k in plan])
+    measured, jumps, rms = modelfit.fit_jumps(sets, kick_t, GUARD * period)
+    check(abs(measured * f - 1) < 5e-3, f"isf: the ring runs at {1e-9 / measured:.4f} GHz at band {band}, "
+                                         f"vd {vd:+.3f} V (the table says {f / 1e9:.4f})")
+    # each kick's phase within the cycle of n0p's rising edge, the earlier jumps included
+    rise0 = sets[0][0]
+    shift = np.concatenate([[0], np.cumsum(jumps)[:-1]])
+    x = np.mod((kick_t - rise0 - shift) / measured, 1.0)
+    # back to the plan's own order: the phases, the doubled ones, the nulls
+    back = np.empty(len(plan), int)
+    back[order] = np.arange(len(plan))
+    x, jumps = x[back], jumps[back]
+    q = np.array([plan[i][2] for i in back])
+    phi = -2 * np.pi * jumps / measured
+    base = slice(0, PHASES)
+    nulls = slice(PHASES + DOUBLED, None)
+    lam = phi[base] / q[base]
+    big = np.max(np.abs(phi[base]))
+    floor = float(np.max(np.abs(phi[nulls])))
+    check(floor < 0.05 * big, f"isf: kicks of no charge move the phase by {floor * 1e3:.3f} mrad, under 5 % "
+                              f"of the largest ({big * 1e3:.2f} mrad)")
+    rising, falling = np.argmin(np.abs(np.mod(x[base] + 0.5, 1) - 0.5)), np.argmin(np.abs(x[base] - 0.5))
+    check(lam[rising] > 0 > lam[falling], f"isf: charge into n0p on its rising edge advances the ring and on its "
+                                          f"falling edge delays it ({lam[rising]:+.2e}, {lam[falling]:+.2e} rad/C)")
+    pairs = [(phi[PHASES + i], phi[i * PHASES // DOUBLED]) for i in range(DOUBLED)]
+    judged = [(a, b) for a, b in pairs if abs(b) > 0.3 * big]
+    ratios = [a / b for a, b in judged]
+    check(len(judged) >= 2 and all(abs(r - 2) < 0.2 for r in ratios),
+          f"isf: twice the charge gives twice the phase within 10 % ({', '.join(f'{r:.2f}' for r in ratios)})")
+    print(f"isf: {PHASES} kicks of {KICK_Q * 1e15:.1f} fC into n0p at band {band}, vd {vd:+.3f} V; largest phase "
+          f"step {big * 1e3:.2f} mrad; fit rms {rms * 1e15:.1f} fs; null kicks {floor * 1e3:.3f} mrad")
+    return x[base], lam, (t, nodes, sets[0], measured)
+
+
+def frozen_deck(band, vd, states):
+    """The ring held at its node voltages at each phase; the noise current into n0p, per device."""
+    text = ring_deck(band, vd)
+    text = re.sub(r"(?m)^vst st 0 .*$", "vst st 0 0", text)
+    text += "".join(f"vh_{n} {n} 0 0{' ac 1' if n == 'n0p' else ''}\n" for n in RING)
+    text += "hsense sense 0 vh_n0p 1\nvnin nin 0 dc 0 ac 1\nrnin nin 0 1k noisy=0\n"
+    text += ".control\nset wr_singlescale\nset wr_vecnames\n"
+    for i, volts in enumerate(states):
+        text += "".join(f"alter vh_{n} dc = {v:.6f}\n" for n, v in zip(RING, volts))
+        text += (f"noise v(sense) vnin dec 5 1k 100meg 1\nsetplot noise1\n"
+                 f"wrdata frozen_{i:02d}.txt all\ndestroy all\n"
+                 f"ac lin 1 100meg 100meg\nlet cnode = -imag(i(vh_n0p)) / (2 * pi * 100e6)\n"
+                 f"print cnode\ndestroy all\n")
+    return text + ".endc\n.end\n"
+
+
+def read_noise(path):
+    """(frequency, {device: (white A^2/Hz, flicker A/sqrt(Hz))}, total A^2/Hz) from one frozen
+    point's noise plot. ngspice gives each device's total and each of its sources (as densities);
+    only the sources are summed."""
+    names = open(path).readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    f = data[:, 0]
+    columns = dict(zip(names[1:], data[:, 1:].T))
+    vectors = {n: c for n, c in columns.items() if n.startswith("onoise_") and n != "onoise_spectrum"}
+
+    def owner(name):
+        cuts = [i for i, ch in enumerate(name) if ch == "_" and i > len("onoise_")]
+        return next((name[:i] for i in reversed(cuts) if name[:i] in vectors), None)
+
+    owners = {n: owner(n) for n in vectors}
+    totals = set(owners.values())
+    devices = {}
+    for name, column in vectors.items():
+        if name in totals:
+            continue
+        device = owners[name] or name
+        white, flicker = devices.setdefault(device[len("onoise_"):], [np.zeros(len(f)), np.zeros(len(f))])
+        if owners[name] and name[len(device) + 1:] == "flicker":
+            flicker += column ** 2
+        else:
+            white += column ** 2
+    total = columns["onoise_spectrum"] ** 2
+    return f, {d: (w, np.sqrt(fl)) for d, (w, fl) in devices.items()}, total
+
+
+def ring_noise(check, band, vd, f_lock, grid):
+    x, lam, (t, nodes, rises, period) = isf(check, band, vd, f_lock)
+    # node voltages at each kick phase, in a cycle before the first kick
+    rise = rises[rises < (WARM - 1) / f_lock][-2]
+    states = [[float(np.interp(rise + xi * period, t, v)) for v in nodes] for xi in x]
+    log = sl.run(frozen_deck(band, vd, states), "model_frozen")
+    c_node = [float(v) for v in re.findall(r"(?m)^cnode\s*=\s*([-+0-9.eE]+)", log)]
+    if len(c_node) != len(x):
+        sys.exit(f"bench: the frozen ring gave {len(c_node)} node capacitances for {len(x)} points")
+    white = np.zeros((len(x), len(grid)))
+    flicker = {}
+    for i in range(len(x)):
+        f, devices, total = read_noise(sl.workdir() / f"frozen_{i:02d}.txt")
+        if len(f) != len(grid) or not np.allclose(f, grid, rtol=1e-6):
+            sys.exit("bench: the frozen ring's noise analysis is not on the noise grid")
+        summed = sum(w + fl ** 2 for w, fl in devices.values())
+        if not np.allclose(summed, total, rtol=1e-3, atol=0):
+            sys.exit("bench: the frozen ring's device noise does not add up to its total")
+        for name, (w, fl) in devices.items():
+            white[i] += w
+            flicker.setdefault(name, np.zeros((len(x), len(grid))))[i] = fl
+    loud = [d for d in flicker.values() if d.max() > 1e-6 * max(v.max() for v in flicker.values())]
+    l_ring, white_part, flicker_part = modelfit.ring_phase_noise(grid, x, lam, white, loud, len(RING))
+    lam_rms = np.sqrt(modelfit.periodic_mean(x, lam ** 2))
+    lam_dc = modelfit.periodic_mean(x, lam)
+    k1 = int(np.argmin(np.abs(grid - 1e6)))
+    print(f"ring noise: sensitivity rms {lam_rms:.3e} rad/C, mean {lam_dc:+.3e} rad/C; white noise into n0p "
+          f"{modelfit.periodic_mean(x, white[:, -1]):.3e} A^2/Hz over the cycle; L(1 MHz) "
+          f"{10 * np.log10(l_ring[k1]):.1f} dBc/Hz, flicker share there {flicker_part[k1] / (white_part[k1] + flicker_part[k1]):.2f}")
+    check(bool(np.all(np.isfinite(l_ring)) and np.all(l_ring > 0)), "ring noise: L(f) positive and finite")
+    q_max = float(np.mean(c_node)) * sl.vdd()
+    gamma_rms, gamma_dc = lam_rms * q_max, lam_dc * q_max
+    print(f"ring node n0p: {np.mean(c_node) * 1e15:.0f} fF mean ({min(c_node) * 1e15:.0f}..{max(c_node) * 1e15:.0f}), "
+          f"q_max {q_max * 1e15:.0f} fC; ISF rms {gamma_rms:.3f}, dc {gamma_dc:+.3f}")
+    check(0.05 < gamma_rms < 2, f"ring noise: the normalised ISF's rms is that of a ring ({gamma_rms:.3f})")
+    return 10 * np.log10(l_ring), dict(x=x, lam=lam, white=white[:, -1], gamma_rms=gamma_rms, gamma_dc=gamma_dc)
+
+
+def pump_noise_deck():
+    text = sl.header() + cp_bench.CELLS
+    text += "Ven en 0 {vdd}\nVh hold 0 0\n" + cp_bench.logic("i0", 1) + cp_bench.logic("i1", 0)
+    text += cp_bench.logic("up") + cp_bench.logic("dn")
+    text += "Vcm0 cm0 0 {vdd/2}\nVmap ap cm0 0\nVman an cm0 0\n"
+    text += "hd d 0 poly(2) vmap vman 0 0.5 -0.5\nvnin nin 0 dc 0 ac 1\nrnin nin 0 1k noisy=0\n"
+    text += ".control\nset wr_singlescale\n"
+    for state, level in (("on", 1), ("idle", 0)):
+        text += f"alter vup_c dc={level}\nalter vdn_c dc={level}\n"
+        text += f"noise v(d) vnin dec 5 1k 100meg\nsetplot noise1\nwrdata pump_noise_{state}.txt onoise_spectrum\ndestroy all\n"
+    return text + ".endc\n.end\n"
+
+
+def pump_noise(check, reset, grid):
+    """Differential output current noise in lock: both switches on for the reset time, idle otherwise."""
+    sl.run(pump_noise_deck(), "model_pump_noise")
+    spectra = {}
+    for state in ("on", "idle"):
+        d = np.loadtxt(sl.workdir() / f"pump_noise_{state}.txt")
+        if len(d) != len(grid) or not np.allclose(d[:, 0], grid, rtol=1e-6):
+            sys.exit("bench: the pump's noise analysis is not on the noise grid")
+        spectra[state] = d[:, 1] ** 2
+    duty = reset * 50e6
+    total = duty * spectra["on"] + (1 - duty) * spectra["idle"]
+    k = int(np.argmin(np.abs(grid - 1e6)))
+    print(f"pump noise at 1 MHz: {spectra['on'][k]:.3e} A^2/Hz with up and dn on, {spectra['idle'][k]:.3e} idle; "
+          f"in lock (on for {100 * duty:.2f} % of the reference period) {total[k]:.3e} A^2/Hz")
+    check(bool(np.all(spectra["on"] > spectra["idle"])), "pump noise: more noise with the switches on than idle")
+    return total
+
+
+def filter_noise(check, deck, c3, grid):
+    """The filter's own noise at vd with the pump open, and kT/C at vd as its total."""
+    sl.run(deck([f"noise v(vf,vr) iac dec 5 1k 100meg", "setplot noise1",
+                 "wrdata filter_noise.txt onoise_spectrum", "destroy all",
+                 "noise v(vf,vr) iac dec 20 1k 1000g", "setplot noise1",
+                 "wrdata filter_noise_wide.txt onoise_spectrum"]), "model_filter_noise")
+    d = np.loadtxt(sl.workdir() / "filter_noise.txt")
+    if len(d) != len(grid) or not np.allclose(d[:, 0], grid, rtol=1e-6):
+        sys.exit("bench: the filter's noise analysis is not on the noise grid")
+    wide = np.loadtxt(sl.workdir() / "filter_noise_wide.txt")
+    total = float(np.trapezoid(wide[:, 1] ** 2, wide[:, 0]))
+    ktc = 1.380649e-23 * (273.15 + float(sl.env("SIGNOFF_TEMP"))) / c3
+    check(abs(total / ktc - 1) < 0.15, f"filter noise: total at vd {np.sqrt(total) * 1e6:.1f} uV rms, kT/C3 "
+                                       f"{np.sqrt(ktc) * 1e6:.1f} uV (within 15 %)")
+    return d[:, 1] ** 2
