@@ -30,6 +30,13 @@ model:
 params:
 	@for c in tt ss_hot ff_cold; do python3 benches/model.py --write-params tests/cases/params/$$c.txt || exit $$?; done
 
+# each block's bench at the crossings of the specification's ranges, outside CI; the table of every
+# figure, miss and failure goes to build/crossings/crossings.md
+JOBS ?= 4
+crossings:
+	-$(SIGNOFF) sim tests/cases/crossings.toml vco vcobuf div pfd cp outgate --corner ss_cold,ff_hot_low,ss_hot_bcs,ff_cold_wcs -j $(JOBS) --out build/crossings
+	python3 tools/crossings.py build/crossings > build/crossings/crossings.md; cat build/crossings/crossings.md
+
 mash-test:
 	bash tests/mash/run.sh
 

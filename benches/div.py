@@ -30,6 +30,9 @@ import spicelib as sl  # noqa: E402
 VDD = sl.vdd()
 RAW = []   # (fb high, fb low) in input periods as measured, before the count is rounded
 WARM = 2          # fb periods after power-up that are not judged
+# The supply ramps up from 0 V before the clock starts. With the clock parked, many TSPC nodes have
+# no DC path, and the operating point at full supply does not converge at ss, -40 C.
+TPWR = 2e-9
 PATTERN = [5, 15, 9, 12, 7, 15, 5, 11]
 
 
@@ -53,11 +56,11 @@ def state_file(name, seq):
 def deck(name, f_in, edge, seq=None, static=None, tstop=None, power=None):
     period = 1.0 / f_in
     lines = [f"* div bench run '{name}'", sl.header().rstrip(),
-             f".param tin={period:.6e} tedge={edge:.3e}",
-             "Vdd vdd 0 {vdd}",
+             f".param tin={period:.6e} tedge={edge:.3e} tpwr={TPWR:.3e}",
+             "Vdd vdd 0 pwl(0 0 {tpwr} {vdd})",
              "Vss vss 0 0",
              "* input: ideal square wave",
-             "Vck ck 0 pulse(0 {vdd} 0 {tedge} {tedge} {tin/2-tedge} {tin})",
+             "Vck ck 0 pulse(0 {vdd} {tpwr} {tedge} {tedge} {tin/2-tedge} {tin})",
              "Cck ck 0 20f      $ wire between blocks",
              "Xdut ck p0 p1 p2 p3 fb vdd vss div",
              "Cfb fb 0 30f      $ 20 fF wire between blocks + detector and logic inputs (10 fF)"]
@@ -77,9 +80,9 @@ def deck(name, f_in, edge, seq=None, static=None, tstop=None, power=None):
             f".model toana dac_bridge(out_low=0 out_high={VDD:.4f} out_undef={VDD / 2:.4f} t_rise=100p t_fall=100p)",
             "Cp0 p0 0 20f", "Cp1 p1 0 20f", "Cp2 p2 0 20f", "Cp3 p3 0 20f"]
     step = period / 50
-    lines += [f".tran {step:.4e} {tstop:.4e}", ".control", "run"]
+    lines += [f".tran {step:.4e} {TPWR + tstop:.4e}", ".control", "run"]
     if power:
-        t0, t1 = power
+        t0, t1 = TPWR + power[0], TPWR + power[1]
         lines += [f"meas tran ivdd avg i(vdd) from={t0:.4e} to={t1:.4e}"]
     lines += [f"wrdata {name}.txt v(fb) v(xdut.m0b) v(p0) v(p1) v(p2) v(p3)", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -502,7 +502,7 @@ def write_params(path, found, source):
     return path
 
 
-def measure(folder):
+def measure(folder, with_noise=True):
     """Every block measurement at this corner, written to folder/params.txt for the C++ model.
     Exits non-zero when a measurement fails its check."""
     folder = Path(folder)
@@ -522,7 +522,7 @@ def measure(folder):
     found["filter"] = filter_fit(check, found["c_f"], found["c_r"])
     found["detector"] = detector(check)
     found["div_delay"] = divider_delay(check)
-    if corner == "tt":
+    if corner == "tt" and with_noise:
         found["noise"] = noise(check, band, vd, f_lock, found["detector"]["reset"], found["filter"],
                                found["c_f"], found["c_r"])
     source = (f"benches/model.py at corner {corner} ({sl.env('SIGNOFF_PROCESS', corner)}, {sl.vdd():g} V, "

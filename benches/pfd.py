@@ -30,6 +30,7 @@ from spicelib import Checks, crossings, figure, header, read_wrdata, run, vdd, w
 T = 20e-9          # reference period, 50 MHz
 EDGE = 100e-12     # 0-100 % edge of the ideal sources
 T0 = 2e-9          # first reference rising edge starts here
+TPWR = 1e-9        # supply ramp from 0 V, done before T0
 TMAX = "23p"       # no common divisor with the 100 ps edges: a step never lands a rounding error
                    # short of a source breakpoint (that stops ngspice with "timestep too small")
 LOAD_OUT = "30f"   # each of up, upb, dn, dnb: 20 fF of wire and the pump's switch pair
@@ -103,7 +104,9 @@ def deck(rises, v):
     win_t = T0 + WIN1_AT * T + T / 2
     return f"""* pfd bench: phase errors, both windows, frequency detection
 {header()}
-vdd vdd 0 {{vdd}}
+* the supply ramps up from 0 V, where the operating point is trivial: at full supply it does not
+* converge at ss, -40 C
+vdd vdd 0 pwl(0 0 {TPWR:.3e} {{vdd}})
 vss vss 0 0
 * ideal reference: 50 MHz, 100 ps edges (specification, part 3)
 vref ref 0 pwl({pwl(REF_RISES, v)})
@@ -222,7 +225,7 @@ def main():
 
     # steadiness over the whole sequence: no crossing of vdd/2 outside [ref rise, ref rise + settle]
     pc = np.concatenate([crossings(t, pe, half, True), crossings(t, pe, half, False)])
-    pc = pc[pc < FREQ_START]
+    pc = pc[(pc > T0) & (pc < FREQ_START)]       # the level pe powers up to is not judged
     since = (pc - T0) % T
     bad = pc[since > settle]
     clk_q = since[since <= settle]

@@ -35,7 +35,7 @@
 * every wired net; series nodes inside a stack are shared diffusion and carry none.
 *
 * Ports (architecture, section 2): ck p0 p1 p2 p3 fb vdd vss. ck: rail-to-rail, about 12 fF of
-* gate (6 clocked stages of cell 0). fb: drives about 35 fF. 172 devices, 0.08 mW at 0.5 GHz (tt).
+* gate (6 clocked stages of cell 0). fb: drives about 35 fF. 174 devices, 0.08 mW at 0.5 GHz (tt).
 
 .subckt div ck p0 p1 p2 p3 fb vdd vss
 
@@ -135,13 +135,13 @@ XFp1 fu1 a1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1      $ 4-high p stack: 1.6 
 XFp2 fu2 m1 fu1 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 XFp3 fu2 w1 fu1 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 XFp4 fu3 a2b fu2 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
-XFp5 fu3 g3 fu2 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
+XFp5 fu3 g3r fu2 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 XFp6 fx c1 fu3 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 XFn1 fx a1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XFn2 fx m1 fd1 vss sg13_lv_nmos w=0.45u l=0.13u ng=1
 XFn3 fd1 w1 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1
 XFn4 fx a2b fd4 vss sg13_lv_nmos w=0.45u l=0.13u ng=1
-XFn5 fd4 g3 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1
+XFn5 fd4 g3r vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1
 XFp7 fy c1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
 XFn6 fy fx fd2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XFn7 fd2 c1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -180,7 +180,7 @@ XM2n5 m2d2 c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XM2p6 m2 m2y vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XM2n6 m2 m2y m2d3 vss sg13_lv_nmos w=0.45u l=0.13u ng=1
 XM2n7 m2d3 c2 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1
-XM2f m2 g3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1        $ holds M2 = 1 while p3 = 0
+XM2f m2 g3r vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1       $ holds M2 = 1 while p3 = 0
 XI7p a2b a2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XI7n a2b a2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
@@ -242,12 +242,17 @@ XW2n2 w2 s0d w2d vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 XW2n1 w2d r2b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 * W3: the same, transparent while M0 is high, one input period later, while A1 is low (g3 gates
 * the clock of cell 2). R changes only after M0 has fallen (M0 -> !M0 -> R).
-XW3p1 w3u r3b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1    $ g3 carries about 20 fF
+XW3p1 w3u r3b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1    $ g3 carries about 10 fF
 XW3p2 g3 m0b w3u vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 XW3n2 g3 m0 w3d vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XW3n1 w3d r3b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XI8p g3b g3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XI8n g3b g3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Every user of g3 reads it through I8. W3 holds g3 on its node only, and a level that powered up
+* between the rails was read as 1 by the fb stage and as 0 by the clock gate of cell 2, which
+* stopped fb for good (ss, 1.14 V, 125 C, 1.5 GHz); W3 is written only after an fb rise.
+XI10p g3r g3b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XI10n g3r g3b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ================================================================ wire loads (5 fF + 2 fF per gate driven)
 * Stage-internal nodes X and Y of every flip-flop drive one gate: 7 fF each.
@@ -300,6 +305,7 @@ Cw_r3b r3b vss 7f
 Cw_w0 w0 vss 7f       $ A0 stage 1
 Cw_w1 w1 vss 9f       $ A1 and fb stage 1
 Cw_w2 w2 vss 7f       $ A2 stage 1
-Cw_g3 g3 vss 11f      $ fb stage 1, M2 force, inverter I8
-Cw_g3b g3b vss 9f     $ clock gate, A2 force
+Cw_g3 g3 vss 7f       $ inverter I8
+Cw_g3b g3b vss 11f    $ clock gate, A2 force, inverter I10
+Cw_g3r g3r vss 11f    $ fb stage 1, M2 force
 .ends div

@@ -37,7 +37,7 @@ XMNAU au  yu  vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMPKU yu  au  vdd vdd sg13_lv_pmos w=0.3u l=1.0u  ng=1   ; keeper, long: the stack overrides it
 XMNKU yu  au  vss vss sg13_lv_nmos w=0.3u l=1.0u  ng=1   ; keeper, long: MP3U overrides it
 * outputs: up through a transmission gate that stands for au's inverter delay, upb from au
-XMTNU yu  vdd ydu vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; always-on gate: matches a's delay
+XMTNU yu  vdd ydu vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; always-on gate: matches a's delay, 0.5 um lags 27 ps at ss, -40 C
 XMTPU yu  vss ydu vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XMPOU up  ydu vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1   ; drivers: 50-80 ps edges into 30 fF
 XMNOU up  ydu vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1
@@ -59,7 +59,7 @@ XMPAD ad  yd  vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1
 XMNAD ad  yd  vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMPKD yd  ad  vdd vdd sg13_lv_pmos w=0.3u l=1.0u  ng=1
 XMNKD yd  ad  vss vss sg13_lv_nmos w=0.3u l=1.0u  ng=1
-XMTND yd  vdd ydd vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMTND yd  vdd ydd vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMTPD yd  vss ydd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XMPOD dn  ydd vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1
 XMNOD dn  ydd vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1

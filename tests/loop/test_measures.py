@@ -1,0 +1,226 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import loop  # noqa: E402
+
+T = loop.T_REF
+BYPASS = 2e-9
+RESULTS = []
+
+
+def case(function):
+    try:
+        function()
+        RESULTS.append((function.__name__, None))
+    except Exception as e:  # noqa: BLE001
+        RESULTS.append((function.__name__, f"{type(e).__name__}: {e}"))
+    return function
+
+
+def raises(function, *args):
+    try:
+        function(*args)
+    except ValueError:
+        return
+    raise AssertionError(f"{function.__name__} took a bad input")
+
+
+def near(a, b, tol):
+    assert abs(a - b) <= tol, f"{a!r} is not {b!r}"
+
+
+def clock(first, period, high, end):
+    rises = np.arange(first, end, period)
+    return rises, rises + high
+
+
+def bypass_clock(end=200e-9):
+    return clock(0.3e-9, BYPASS, BYPASS / 2, end)
+
+
+def switched(phase, stop, first_bypass, rise_delay=90e-12, fall_delay=110e-12, end=200e-9):
+    """A 0.50 GHz PLL output that stops low after `stop` and then follows the bypass clock from its
+    period `first_bypass` on, with the gate's delays."""
+    pll_r, pll_f = clock(phase, 2e-9, 1e-9, stop)
+    byp_r, byp_f = bypass_clock(end)
+    return (np.concatenate([pll_r, byp_r[first_bypass:] + rise_delay]),
+            np.concatenate([pll_f, byp_f[first_bypass:] + fall_delay]))
+
+
+# lor_periods
+@case
+def lor_known_answer():
+    missing = 100e-9
+    outs = {o: switched(0.1e-9 + k * 0.5e-9, 148e-9, 78) for k, o in enumerate(loop.OUTPUTS)}
+    periods, _ = loop.lor_periods(missing, outs, *bypass_clock())
+    near(periods, (0.3e-9 + 78 * BYPASS + 1e-9 + 110e-12 - missing) / T, 1e-9)
+
+
+@case
+def lor_takes_the_latest_output_either_way():
+    missing = 100e-9
+    byp = bypass_clock()
+    for late in (loop.OUTPUTS[0], loop.OUTPUTS[-1]):
+        outs = {o: switched(0.2e-9 + k * 0.5e-9, 150e-9, 90 if o == late else 78) for k, o in enumerate(loop.OUTPUTS)}
+        periods, name = loop.lor_periods(missing, outs, *byp)
+        assert name == late, name
+        near(periods, (0.3e-9 + 90 * BYPASS + 1e-9 + 110e-12 - missing) / T, 1e-9)
+
+
+@case
+def lor_scales_with_time():
+    byp = bypass_clock()
+    outs = {o: switched(0.2e-9, 120e-9, 62) for o in loop.OUTPUTS}
+    a, _ = loop.lor_periods(100e-9, outs, *byp)
+    b, _ = loop.lor_periods(80e-9, outs, *byp)
+    near(b - a, 1.0, 1e-9)
+    near(a, (0.3e-9 + 62 * BYPASS + 1e-9 + 110e-12 - 100e-9) / T, 1e-9)
+
+
+@case
+def lor_pll_pulses_in_step_with_the_bypass_clock_are_not_taken():
+    # the PLL output runs exactly on the bypass clock's edges with the gate's delay, stops, and
+    # the bypass clock starts two periods later: the gap, not the first PLL pulse, marks the switch
+    byp_r, byp_f = bypass_clock()
+    stop_at = 60
+    rises = np.concatenate([byp_r[:stop_at] + 90e-12, byp_r[stop_at + 2:] + 90e-12])
+    falls = np.concatenate([byp_f[:stop_at] + 110e-12, byp_f[stop_at + 2:] + 110e-12])
+    periods, _ = loop.lor_periods(100e-9, {"ck0": (rises, falls)}, byp_r, byp_f)
+    near(periods, (byp_f[stop_at + 2] + 110e-12 - 100e-9) / T, 1e-9)
+
+
+@case
+def lor_output_never_on_bypass_fails():
+    outs = {o: switched(0.2e-9, 150e-9, 78) for o in loop.OUTPUTS}
+    outs["ck180"] = clock(0.4e-9, 2.2e-9, 1.1e-9, 200e-9)
+    raises(loop.lor_periods, 100e-9, outs, *bypass_clock())
+
+
+@case
+def lor_switch_before_the_loss_fails():
+    outs = {o: switched(0.2e-9, 60e-9, 35) for o in loop.OUTPUTS}
+    raises(loop.lor_periods, 100e-9, outs, *bypass_clock())
+
+
+@case
+def lor_swapped_edges_fail():
+    rises, falls = switched(0.2e-9, 150e-9, 78)
+    raises(loop.lor_periods, 100e-9, {"ck0": (falls, rises)}, *bypass_clock())
+
+
+@case
+def lor_missing_data_fails():
+    raises(loop.lor_periods, 100e-9, {}, *bypass_clock())
+    raises(loop.lor_periods, 100e-9, {"ck0": (np.array([]), np.array([]))}, *bypass_clock())
+    rises, falls = switched(0.2e-9, 150e-9, 78)
+    raises(loop.lor_periods, 100e-9, {"ck0": (rises, falls[:-5])}, *bypass_clock())
+    raises(loop.lor_periods, 100e-9, {"ck0": (rises, falls)}, np.array([]), np.array([]))
+
+
+# min_pulse
+@case
+def min_pulse_of_a_clean_clock():
+    outs = {o: clock(0.1e-9 + k * 0.5e-9, 2e-9, 1e-9, 100e-9) for k, o in enumerate(loop.OUTPUTS)}
+    width, _ = loop.min_pulse(outs, 10e-9, 90e-9)
+    near(width, 1e-9, 1e-15)
+
+
+@case
+def min_pulse_finds_a_short_pulse_on_either_output():
+    for short in (loop.OUTPUTS[0], loop.OUTPUTS[-1]):
+        outs = {}
+        for k, o in enumerate(loop.OUTPUTS):
+            rises, falls = clock(0.1e-9 + k * 0.5e-9, 2e-9, 1e-9, 100e-9)
+            if o == short:
+                falls = falls.copy()
+                falls[20] = rises[20] + 0.6e-9
+            outs[o] = (rises, falls)
+        width, name = loop.min_pulse(outs, 10e-9, 90e-9)
+        assert name == short, name
+        near(width, 0.6e-9, 1e-15)
+
+
+@case
+def min_pulse_finds_a_short_low_pulse():
+    rises, falls = clock(0.1e-9, 2e-9, 1e-9, 100e-9)
+    rises = rises.copy()
+    rises[30] = falls[29] + 0.7e-9
+    width, _ = loop.min_pulse({"ck90": (rises, falls)}, 10e-9, 90e-9)
+    near(width, 0.7e-9, 1e-15)
+
+
+@case
+def min_pulse_keeps_to_its_window():
+    rises, falls = clock(0.1e-9, 2e-9, 1e-9, 100e-9)
+    falls = falls.copy()
+    falls[2] = rises[2] + 0.3e-9        # wholly before the window
+    falls[5] = rises[5] + 0.4e-9        # across its start, at 10.1 ns
+    width, _ = loop.min_pulse({"ck0": (rises, falls)}, 10.3e-9, 90e-9)
+    near(width, 1e-9, 1e-15)
+    width, _ = loop.min_pulse({"ck0": (rises, falls)}, 10.0e-9, 90e-9)
+    near(width, 0.4e-9, 1e-15)
+
+
+@case
+def min_pulse_garbled_input_fails():
+    rises, falls = clock(0.1e-9, 2e-9, 1e-9, 100e-9)
+    raises(loop.min_pulse, {}, 0, 1e-6)
+    raises(loop.min_pulse, {"ck0": (rises, np.array([]))}, 0, 1e-6)
+    raises(loop.min_pulse, {"ck0": (rises, falls[::-1])}, 0, 1e-6)
+    raises(loop.min_pulse, {"ck0": (np.sort(np.concatenate([rises, [5.05e-9]])), falls)}, 0, 1e-6)
+    raises(loop.min_pulse, {"ck0": (rises, falls)}, 50e-9, 50.5e-9)
+
+
+# model_err_pct
+@case
+def model_err_known_answers():
+    k = np.arange(41)
+    tr = 350e-12 * np.exp(-k / 8)
+    near(loop.model_err_pct(tr, tr, 350e-12), 0.0, 1e-12)
+    near(loop.model_err_pct(tr, tr + 35e-12, 350e-12), 10.0, 1e-9)
+    near(loop.model_err_pct(tr + 35e-12, tr, -350e-12), 10.0, 1e-9)
+    half = np.sqrt(np.mean((tr / 2) ** 2)) / 350e-12 * 100
+    near(loop.model_err_pct(tr, tr / 2, 350e-12), half, 1e-9)
+    near(loop.model_err_pct(tr, -tr, 350e-12), 4 * half, 1e-9)
+
+
+@case
+def model_err_garbled_input_fails():
+    tr = np.linspace(350e-12, 0, 21)
+    raises(loop.model_err_pct, tr, tr[:-1], 350e-12)
+    raises(loop.model_err_pct, [], [], 350e-12)
+    raises(loop.model_err_pct, tr, np.where(tr > 100e-12, tr, np.nan), 350e-12)
+    raises(loop.model_err_pct, tr, tr, 0.0)
+
+
+# phase errors and divider counts
+@case
+def phase_error_sign_and_pairing():
+    ref = np.arange(10) * T + 41e-9
+    err = loop.phase_errors(ref, ref + 350e-12, 40e-9)
+    assert len(err) == 10
+    near(err[0, 1], 350e-12, 1e-18)
+    err = loop.phase_errors(ref + 350e-12, ref, 40e-9)
+    near(err[0, 1], -350e-12, 1e-18)
+    err = loop.phase_errors(ref, ref + 350e-12, 42e-9)
+    assert len(err) == 9
+    raises(loop.phase_errors, ref, [], 0)
+
+
+@case
+def divider_counts_find_a_short_period():
+    ck = np.arange(1, 400) * 2e-9
+    fb = np.array([0, 20, 40, 58, 78]) * 1e-9 + 1e-12
+    assert loop.divider_counts(fb, ck) == [10, 10, 9, 10], loop.divider_counts(fb, ck)
+
+
+for name, problem in RESULTS:
+    print(f"{name}: {'ok' if problem is None else 'FAILED ' + problem}")
+failed = sum(problem is not None for _, problem in RESULTS)
+print(f"{len(RESULTS) - failed} passed, {failed} failed", flush=True)
+# os._exit skips the bench library's exit hook, which would print its minutes after the count
+os._exit(1 if failed else 0)
