@@ -30,7 +30,7 @@ cost or margin problem.
        p fixed.
      - Logic bench, cases ``dr1`` at the three corners' parameter sets; model ``lock_time`` at
        8.99 and 10.37.
-     - STATE_DR1
+     - Shown: logic bench ``dr1`` cases pass at the three corners and the 4 % set (lock, no cal_fail, \|vd\| ≤ 0.13 V); the model locks at 8.99 and 10.37 in under 10 µs.
    * - DR-2
      - End of the loop run, N = 10: loss declared about 4 reference periods after the first
        missing edge, and the switch takes 0.5 more.
@@ -39,7 +39,7 @@ cost or margin problem.
        fb's falling edge (L10).
      - ``div_fb_high``, ``div_fb_low`` (div bench); logic bench loss cases; ``lor_switch`` in
        the loop's transistor run.
-     - STATE_DR2
+     - Shown: ``div_fb_high`` and ``div_fb_low`` met; logic bench loss cases reach bypass within 3.3 reference periods; ``lor_switch`` on transistors, about 3.0 to 3.1 periods.
    * - DR-3
      - ss_hot near 0.55 GHz: 3.6 to 4.9 % band steps, and a last trial checked against ±2 of 64
        counts sets cal_fail for targets that a band covers.
@@ -48,7 +48,7 @@ cost or margin problem.
        kept code and its neighbours counted with W = 64 and the nearest kept; ±4 counts
        accepted.
      - ``vco_step`` (vco bench); logic bench sweep across two band steps near 0.55 GHz.
-     - STATE_DR3
+     - Shown: ``vco_step`` met at every corner; the logic bench sweep locks every covered target with no cal_fail.
    * - DR-4
      - The extracted ring at ss_hot: a ring runs at 0.45 to 0.8 of its schematic once drawn, so
        the top band falls below 0.55 GHz.
@@ -56,7 +56,7 @@ cost or margin problem.
      - Until the ring is drawn each ring node carries the load that slows the fastest band to
        0.7 of its bare speed; the drawn ring must be no slower (k ≥ 0.7).
      - vco bench prints ``k_loaded``; the extracted ring in the drawn-ring work.
-     - STATE_DR4
+     - Partly shown: the loaded schematic at every corner (``k_loaded`` near 0.70). The extracted ring comes with the drawn ring.
    * - DR-5
      - Cold start: vf and vr start near 0 V and the band is chosen at another common mode than
        the bands were measured at.
@@ -65,7 +65,7 @@ cost or margin problem.
        CMFB keeps acting.
      - ``cp_function``; ``coldstart_cm`` and ``coldstart_count`` (coldstart bench); the vco
        bench's ±0.2 V common-mode sweep.
-     - STATE_DR5
+     - Shown: ``cp_function``, ``coldstart_cm``, ``coldstart_count`` and ``vco_cm`` met at every corner; ``cp_function_cold`` at the slow and cold crossing, where the preset once missed.
    * - DR-6
      - Reference lost for 10 periods, then back: lock stays high, and sel and hold may drop
        together on an unlocked loop.
@@ -73,14 +73,14 @@ cost or margin problem.
      - lor sticky until the reference domain acknowledges it; lock output is lock_q and not lor;
        on return the loop reacquires with the band kept and sel clears only after lock.
      - Logic bench, reference missing 2, 3 and 20 periods.
-     - STATE_DR6
+     - Shown: logic bench ``dr6`` cases pass at the three corners (lor within 2.7 periods, relock in 0.8 to 1.7 µs, frequency within 0.42 % when sel clears).
    * - DR-7
      - A 2 ns step, its settling and 40 locked cycles on the whole transistor loop: 25 to 45
        minutes a corner (estimated).
      - low
      - Measure first; use the specification's two-run form if it does not fit.
      - Each bench's run time in the datasheet.
-     - STATE_DR7
+     - Shown: the whole transistor loop runs at 1.4 to 1.7 s a simulated ns, so one 1.7 µs run takes over 30 minutes a corner; the loop bench uses the two-run form (doc/datasheet.md).
    * - DR-8
      - Kvco varying 2:1 over the window and ±10 % pump current give 2.2:1 loop-gain spread,
        more than the peaking budget allows.
@@ -88,7 +88,7 @@ cost or margin problem.
      - Icp from an rppd reference of R1's kind, so Icp·R1 tracks; Kvco within 1.5:1 over the
        central ±0.2 V.
      - ``vco_kvco_spread``; model ``peaking`` at every band and lock point at the three corners.
-     - STATE_DR8
+     - Shown: ``peaking`` met at the three corners (1.33 to 1.62 dB, worst at vd = +0.4 V near N = 8) after R1 and C1 were raised; ``vco_kvco_spread`` met. At the slow and cold crossing the tuning flattens above +0.3 V (listed in signoff/pending).
    * - DR-9
      - A bypass write that stops the oscillator at once: the output gate waits for two falling
        edges of a stopped phase and never moves to the bypass clock.
@@ -97,28 +97,28 @@ cost or margin problem.
        that stopped.
      - ``outgate_function``, ``outgate_pulse`` (oscillator stopping 1 ns after sel); logic bench
        bypass in and out.
-     - STATE_DR9
+     - Shown: ``outgate_function`` and ``outgate_pulse`` met at every corner; logic bench ``dr9`` cases pass (ring stopped only after ack).
    * - DR-10
      - Fractional N = 8.99 written, then integer N = 8.0 with the fraction left at 0xFD71: the
        search aims at 449.5 MHz and cal_fail follows.
      - high
      - In integer mode the search compares with W·nint and ignores frac.
      - Logic bench, an integer write after a fractional one at N = 8.0 and 10.0.
-     - STATE_DR10
+     - Shown: logic bench ``dr10`` cases pass; the logic fault plants this slip and the bench catches it.
    * - DR-11
      - rst_n rises while the reference is absent: the outputs stay flat while it is missing.
      - high
      - The output gate's rstb is rst_n itself and sel resets to 1, so the gate starts the bypass
        clock on its own.
      - Logic bench, reset released with no reference; outgate bench reset case.
-     - STATE_DR11
+     - Shown: logic bench ``dr11`` cases pass (bypass clock on every output within 2.6 of its periods).
    * - DR-12
      - N = 10.0 integer with W = 16: a count of 16 clears a bit for a band 5.6 % fast, and every
        later trial is faster.
      - medium
      - W ≥ 32 on every trial and W = 64 for the final comparison.
      - Logic bench sweep across two band steps near 0.55 GHz at the three corners' tables.
-     - STATE_DR12
+     - Shown: the logic bench sweep at the three corners' tables and the 4 % set.
    * - DR-13
      - Lock declared at edge k, a bypass write at k + 1: the synchronised ack still shows bypass,
        and the oscillator stops with the outputs on the PLL.
@@ -126,7 +126,7 @@ cost or margin problem.
      - After a change of sel, ack is believed only once the synchronised ack has equalled sel
        for two cycles, counted from at least three cycles after the change.
      - Logic bench, a bypass write and a PLL-mode write in each of the four cycles after lock.
-     - STATE_DR13
+     - Partly shown: logic bench ``dr13`` cases pass, but the model's output gate finishes a switch in under 10 ns, so the stale-ack race can't appear there (the cases pass with the qualification removed). The transistor output gate's version of the case is not built.
    * - DR-14
      - Reference gone: dn stays on, vd runs to the pump's limit within about 14 ns, and if the
        ring stops there fb stops and loss is never declared.
@@ -135,7 +135,7 @@ cost or margin problem.
        follows its table there.
      - vco bench ``vco_compliance``; logic bench loss cases with the model slowing as its table
        says; ``lor_switch`` on transistors.
-     - STATE_DR14
+     - Shown: ``vco_compliance`` met (every band tried oscillates with vf and vr at the rails, after the minimum latch was doubled); logic bench loss cases with the model following its table to the pump's limits; ``lor_switch`` on transistors.
    * - DR-15
      - CI near 190 CPU-minutes before the model, logic and later benches: a 2-core machine
        reaches the 120-minute cap.
@@ -143,26 +143,26 @@ cost or margin problem.
      - All benches within 200 CPU-minutes, the longest within 30 minutes; the coldstart bench
        made short; the model's block measurements lean.
      - Each bench's minutes and the CPU total in the datasheet.
-     - STATE_DR15
+     - Shown in the CI run: each bench's minutes and the CPU total are in doc/datasheet.md; coldstart went from 51 to about 11 CPU-minutes.
    * - case 1
      - The ring can rest with equal pairs (n0p = n0n) and never start.
      - high
      - Start input st pulls n0p and n3p low during the bias wait.
      - ``vco_start`` (vco bench, codes 0, 16, 31, 63 from the equal-pair state).
-     - STATE_C1
+     - Shown: ``vco_start`` met at every corner; without st the ring stays at rest.
    * - case 2
      - An unlock disarmed the loss detector while the outputs could still be on the PLL.
      - high
      - Unlock sets sel and reacquires; the loss detector stays armed until the outputs are wholly
        on bypass.
      - Logic bench, an unlock by missing edges and then the reference stopping.
-     - STATE_C2
+     - Shown: logic bench ``unlock_stop`` cases pass. Note that sel rises on the unlock edge, so the outputs are on bypass before the reference stops in every case tried.
    * - case 3
      - Near N = 8 fractional the ratio-sum threshold could need a third divider cycle.
      - medium
      - Loss is declared at the second successive unchanged sample, whatever the ratios.
      - Logic bench loss cases at N = 8.01 and 8.05 fractional.
-     - STATE_C3
+     - Shown: logic bench loss cases at N = 8.01 and 8.05 fractional reach bypass within 3.3 periods.
 
 Departures from the plan
 ------------------------
@@ -178,6 +178,13 @@ The band code has six bits (b5..b0). A five-bit bank stepped by up to about 7 % 
 The divider applies p one fb period after it is set (p is sampled 3.2 to 3.9 input periods after
 fb rises and applies to the next period), so that the first cell's modulus path has two input
 periods at 1.5 GHz.
+
+In the band search a count at or above its target keeps the bit, not only a count above it. A
+band up to one count fast can read as equal, and the search then ended one band fast without
+counting the band just below the target.
+
+The filter's R1 is 14.5 kOhm and C1 43 pF, 10 % and 20 % above the first design, because the
+loop model's peaking reached 2.16 dB at the fast end of the window near N = 8.
 
 The third pole's floating capacitor is 65 fF, not 0.30 pF. The ring's cascode gates load vf and vr
 with 0.36 to 0.63 pF each, which is most of the third pole's capacitance.

@@ -58,6 +58,13 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
   N = 4 high and low are 2 + 2 input periods exactly, and fb's rise and fall delays differ by up
   to 0.15 input periods (1.5 GHz, ss_hot), so one of them is below 2 at the pin. The bench counts
   whole input periods and checks that the skew stays under 0.25 of a period.
+- **Operating point failed at slow and cold.** With the clock parked, many TSPC nodes have no DC
+  path, and ngspice's operating point at full supply did not converge at ss, 1.14 V, -40 C
+  (div and pfd benches). Fix: both benches ramp the supply up from 0 V before the clock starts.
+- **W latches could power up between the rails.** W is written only after an fb rise, so a level
+  that powered up mid-rail could stop fb for good, seen once the supply ramped up at ss, 1.14 V,
+  125 C and 1.5 GHz. Fix: a weak long-channel keeper on each W latch takes it to a rail, and the
+  latches were widened so they still write within S0's pulse.
 
 ## outgate
 
@@ -131,6 +138,9 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
   stays on and the loop can't recover. Fix: minimum-latch devices at 2 % (NMOS 0.6 µm, PMOS
   1.2 µm); every corner now runs with vf and vr at either rail (row vco_compliance). It costs
   2 to 3 % off the top of the window and 2 to 7 % of Kvco at the centre.
+- **Tuning flat at slow and cold.** At ss, 1.14 V, -40 C the latch's cascodes cut off above
+  vd = +0.3 V, so every band's frequency stops rising there (band 7: 0.5216 GHz at +0.3 V,
+  0.5219 at +0.4 V) and the central slope ratio is 1.91. Not mended yet; listed.
 - **Buffer-load spread read 9 %.** Mean |i| through each buffer's sense source was dominated by
   trapezoidal ringing. Fix: signed charge over a half period centred on each rising edge: 0.04 %.
 
@@ -192,6 +202,11 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
 - **Count shift from the step pattern.** With an adaptive step the count moved by up to 0.24 %
   from the changing step pattern alone (0.075 % at ff_cold). Fix: the fixed step above, with the
   error control's truncation check relaxed so it never shortens the step.
+- **Preset too slow at slow and cold.** At ss, 1.14 V, -40 C the filter's preset transmission
+  gates sit at mid-rail (vcm = 0.57 V) and conduct little, and C1 emptied through R1 and them
+  too slowly: from vd = +38 mV the control was still 12 mV off vcm after 1 us. Fix: a wide
+  transmission gate across C1 during preset, so C1 empties in about 0.2 us there (row
+  cp_function_cold).
 - **Peaking over 2 dB at the fast end of the window.** With the first cut's filter the loop model
   found 2.16 dB (tt) and 2.15 dB (ff_cold), worst at N = 8.1 with vd = +0.4 V, the largest loop
   gain. Raising the second and third poles barely helped (2.04 dB with C2 at 0.6 and R3 at 0.5 of
@@ -221,6 +236,17 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
   with the following reference edge, so a 2.5 ns lead was seen as a 17.5 ns lag. Fix: one short
   reference pulse 1 ns after an fb edge clears dn before the stepped edge, and hold is released
   in the quiet time before it.
+- **The transistor run started with a frequency step.** After a uic start the starting ring
+  kicked vd by 150 to 175 mV through its gate load, and vd was still 10 to 14 mV off the preset
+  when hold was released, so the ring ran 0.3 to 0.4 % fast and the run began with a 1.4 to
+  2 MHz frequency step. Fix: the run starts with the control held while the ring starts, and the
+  lock point's vd comes from two short runs of the ring in the loop's own loads.
+- **The ring in the loop runs faster than its tuning table.** At the same vd the ring in the
+  whole loop runs 0.20 to 0.37 % faster than the tuning table says, where the table was taken
+  with vf and vr from ideal sources. The model, started at the transistor run's vd, therefore
+  sees a 1 to 2 MHz frequency step, and model_match misses (27 to 57 %); started at its own lock
+  point it agrees within 2 to 10 %. Open: the table is to be taken with the filter's R3 and C3
+  between the control source and the ring.
 
 ## logic
 
@@ -239,3 +265,9 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
   from the first call, so the fb-domain flip-flops kept random values while the ring was stopped
   (lor = 1 in up to 12 of 20 power-ups, p random). Fix: the wrapper starts with rst_n high and two
   clock edges a domain, so the first reset is a falling edge.
+- **Fractional jitter far over the stretch limit.** At N = 10.37 the model gives 108.6 ps rms
+  from 100 kHz to 25 MHz against the stretch row's 40 ps, and 99.96 % of it is the MASH 1-1-1's
+  quantisation noise. Its third-order shaping puts the noise between about 3 and 25 MHz, where a
+  2 MHz loop with poles at 12 and 25 MHz attenuates it by only 20 to 40 dB. Not mended: it needs
+  a lower third pole or a narrower loop in fractional mode, which the peaking row bounds. Listed
+  as an unmet stretch row.
