@@ -163,6 +163,10 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
   pulse (p), so the slave is open for the whole idle time. This also cancels the reset time against
   the gate delays of p and the detector; the integer window's spread fell from 0.73-1.28 ns to
   0.76-1.25 ns.
+- **Integer window too wide at slow and cold.** At ss, 1.14 V, -40 C the integer pe window came
+  out 1.44 ns against 1.0 ns and the bench's integer-window sweep never raised pe. The RC ramp
+  (rppd into MIM) and the threshold of the first inverter after it move apart at -40 C. Not mended
+  yet; listed.
 - **Bench: "timestep too small" at 962 ns.** With a 20 ps maximum step every source breakpoint
   (100 ps edges, 9.9 ns levels) lay on the step grid, and one step landed a rounding error short
   of a breakpoint. Fix: a 23 ps maximum step, and ref and fb as PWL sources with times rounded to
