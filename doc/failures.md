@@ -58,13 +58,17 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
   N = 4 high and low are 2 + 2 input periods exactly, and fb's rise and fall delays differ by up
   to 0.15 input periods (1.5 GHz, ss_hot), so one of them is below 2 at the pin. The bench counts
   whole input periods and checks that the skew stays under 0.25 of a period.
-- **Operating point failed at slow and cold.** With the clock parked, many TSPC nodes have no DC
-  path, and ngspice's operating point at full supply did not converge at ss, 1.14 V, -40 C
-  (div and pfd benches). Fix: both benches ramp the supply up from 0 V before the clock starts.
-- **W latches could power up between the rails.** W is written only after an fb rise, so a level
-  that powered up mid-rail could stop fb for good, seen once the supply ramped up at ss, 1.14 V,
-  125 C and 1.5 GHz. Fix: a weak long-channel keeper on each W latch takes it to a rail, and the
-  latches were widened so they still write within S0's pulse.
+- **Operating point failed at slow and cold.** With the clock parked, many TSPC nodes (div) and
+  the keeper latches (pfd) have no firm DC level, and ngspice's operating point at full supply
+  ended in NaN at ss, 1.14 V, -40 C (also at ss, 0 C and 60 C). gmin, source stepping and gear
+  did not help, and only a 1e11 rshunt did, which loads these nodes too much. Fix: both benches
+  ramp the supply up from 0 V before the clock starts.
+- **Divider stopped for good after power-up.** W3 holds g3 on its node and is written only after
+  an fb rise. Powered up at 0.50 V (ss, 1.14 V, 125 C, 1.5 GHz, supply ramped), g3 was read as 0
+  by I8 (cell 2's clock stopped, A2 held at 0) and as 1 by the fb stage, which then waited for A2.
+  Fix: every user of g3 reads it through I8 (a new inverter gives g3r to the fb stage and to M2's
+  force device). Keepers on W were tried and dropped, because at 1.5 GHz and ss hot W3's
+  m0b-clocked write is partial and a keeper undid it.
 
 ## outgate
 
@@ -163,10 +167,13 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
   pulse (p), so the slave is open for the whole idle time. This also cancels the reset time against
   the gate delays of p and the detector; the integer window's spread fell from 0.73-1.28 ns to
   0.76-1.25 ns.
-- **Integer window too wide at slow and cold.** At ss, 1.14 V, -40 C the integer pe window came
-  out 1.44 ns against 1.0 ns and the bench's integer-window sweep never raised pe. The RC ramp
-  (rppd into MIM) and the threshold of the first inverter after it move apart at -40 C. Not mended
-  yet; listed.
+- **up and upb 27 ps apart at slow and cold.** The always-on transmission gate in up's path
+  conducts least at mid-swing and lagged a's inverter at ss, 1.14 V, -40 C (limit 20 ps). Fix: its
+  NMOS from 0.5 to 0.6 um; 6.7 to 10.6 ps over the seven corners run.
+- **Integer window 1.45 ns at slow and cold.** The threshold chain driven by the RC ramp takes
+  815 ps there against 528 ps at tt, and the reset time cancels only part of it. That is against
+  0.7 to 1.3 ns, and the fast and hot end (0.76 ns) rules out re-centring: the detector needs a
+  window that tracks. Not mended; listed.
 - **Bench: "timestep too small" at 962 ns.** With a 20 ps maximum step every source breakpoint
   (100 ps edges, 9.9 ns levels) lay on the step grid, and one step landed a rounding error short
   of a breakpoint. Fix: a 23 ps maximum step, and ref and fb as PWL sources with times rounded to
@@ -209,7 +216,7 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
 - **Preset too slow at slow and cold.** At ss, 1.14 V, -40 C the filter's preset transmission
   gates sit at mid-rail (vcm = 0.57 V) and conduct little, and C1 emptied through R1 and them
   too slowly: from vd = +38 mV the control was still 12 mV off vcm after 1 us. Fix: a wide
-  transmission gate across C1 during preset, so C1 empties in about 0.2 us there (row
+  transmission gate across C1 during preset, so C1 empties in about 0.25 us there with the 43 pF C1 (row
   cp_function_cold).
 - **Peaking over 2 dB at the fast end of the window.** With the first cut's filter the loop model
   found 2.16 dB (tt) and 2.15 dB (ff_cold), worst at N = 8.1 with vd = +0.4 V, the largest loop
