@@ -80,7 +80,7 @@ cost or margin problem.
      - low
      - Measure first; use the specification's two-run form if it does not fit.
      - Each bench's run time in the datasheet.
-     - Shown: the whole transistor loop runs at 1.4 to 1.7 s a simulated ns, so one 1.7 µs run takes over 30 minutes a corner; the loop bench uses the two-run form (doc/datasheet.md).
+     - Shown: in the CI run of commit e0132bb the whole transistor loop ran at 1.6 to 2.1 s a simulated ns, so one 1.7 µs run would take 46 to 59 minutes a corner; the loop bench uses the two-run form (doc/datasheet.md).
    * - DR-8
      - Kvco varying 2:1 over the window and ±10 % pump current give 2.2:1 loop-gain spread,
        more than the peaking budget allows.
@@ -143,7 +143,7 @@ cost or margin problem.
      - All benches within 200 CPU-minutes, the longest within 30 minutes; the coldstart bench
        made short; the model's block measurements lean.
      - Each bench's minutes and the CPU total in the datasheet.
-     - Shown in the CI run: each bench's minutes and the CPU total are in doc/datasheet.md; coldstart went from 51 to about 11 CPU-minutes.
+     - Not met: in the CI run of commit e0132bb the benches took 252 CPU-minutes and the longest run (loop at tt) 42.8 minutes (doc/datasheet.md, listed in signoff/pending as budget-time). The coldstart bench went from 51 to 12 CPU-minutes.
    * - case 1
      - The ring can rest with equal pairs (n0p = n0n) and never start.
      - high

@@ -76,7 +76,8 @@ def results_table(label, verdict, values):
     def cell(row, corner):
         if corner not in row.get("corners", CORNERS):
             return "—"
-        got = values.get(row["name"], {}).get(corner)
+        found = values.get(row["name"], {})
+        got = found.get(corner, next((v for where, v in found.items() if where.startswith(corner + " ")), None))
         if got is None:
             return "pending"
         ok = (got <= row["max"] if "max" in row else True) and (got >= row["min"] if "min" in row else True)
