@@ -247,17 +247,23 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
   with the following reference edge, so a 2.5 ns lead was seen as a 17.5 ns lag. Fix: one short
   reference pulse 1 ns after an fb edge clears dn before the stepped edge, and hold is released
   in the quiet time before it.
-- **The transistor run started with a frequency step.** After a uic start the starting ring
-  kicked vd by 150 to 175 mV through its gate load, and vd was still 10 to 14 mV off the preset
-  when hold was released, so the ring ran 0.3 to 0.4 % fast and the run began with a 1.4 to
-  2 MHz frequency step. Fix: the run starts with the control held while the ring starts, and the
-  lock point's vd comes from two short runs of the ring in the loop's own loads.
-- **The ring in the loop runs faster than its tuning table.** At the same vd the ring in the
-  whole loop runs 0.20 to 0.37 % faster than the tuning table says, where the table was taken
-  with vf and vr from ideal sources. The model, started at the transistor run's vd, therefore
-  sees a 1 to 2 MHz frequency step, and model_match misses (27 to 57 %); started at its own lock
-  point it agrees within 2 to 10 %. Open: the table is to be taken with the filter's R3 and C3
-  between the control source and the ring.
+- **The transistor run started with a frequency step.** uic starts every node without an initial
+  value at 0 V, the inner node behind each kit MIM's series resistor and the ring's latch nodes
+  among them. They snap to their neighbours in the first picosecond and the charge moved pulls
+  vf and vr (common mode by about 160 mV), which the filter keeps for hundreds of ns (R1·C1 =
+  475 ns), so the ring ran 0.3 to 0.4 % fast. Fix: every filter node, MIM inner nodes included,
+  starts at the lock point, the ring starts on a running wave, four clamps hold vf, vr, ap and an
+  for 16 ns and let go over 2 ns, and the lock vd is measured in the loop's own deck by short
+  start runs. The runs now start within 11 to 36 ppm of 0.50 GHz.
+- **The control-load measurement read 400 fF for 700 fF.** The mean control current was
+  integrated between the time points nearest the ring's edges, and the cut part of a cycle of the
+  cascode gates' large current reads as hundreds of fF on the 1 V/us ramp. Fix: the charge is
+  integrated up to the edges themselves; vf reads 657 to 755 fF and vr 327 to 365 fF.
+- **The model's tuning table reads the ring slow.** At the transistor run's lock vd the table puts
+  the ring 0.24 to 0.37 % slow, because its runs take 40 time steps a period (fixed-vd runs read
+  0.11 % slow at tt and 0.25 % at ss_hot against 160 steps) and the ramp fit adds 0.14 % at tt.
+  The model then sees a 1.2 to 1.9 MHz frequency step and model_match misses (27 to 57 %);
+  started at its own lock point it agrees within 2 to 10 %. Open: the table at 160 steps a period.
 
 ## logic
 
