@@ -5,10 +5,11 @@
 # Run folders live under build/ and are never committed.
 
 SIGNOFF  ?= signoff
+PYTHON_EXE ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all loop bench build model params mash-test signoff-run pending test docs crossings clean
+.PHONY: all loop bench build layout model params mash-test signoff-run pending test docs crossings clean
 
 all: loop
 
@@ -21,8 +22,23 @@ bench:
 	$(SIGNOFF) sim signoff/hoira.toml $(B) --corner $(CORNER) -j 1 --out build/sim/$(B)
 
 # Everything that is built from source (the SPICE cells and benches need no build).
-build: model
+build: model layout
 	bash tests/mash/run.sh --build-only
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/vco.gds build/layout/vco.spice
+
+build/layout/vco.gds: layout/vco.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco.tcl </dev/null
+	test -s $@
+
+# magic's netlist has a device a finger; the benches simulate it with parallel fingers merged
+build/layout/vco.spice: build/layout/vco.gds tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/vco.toml vco
+	python3 tools/merge_fingers.py build/extracted/vco.spice > $@
 
 model:
 	$(MAKE) --no-print-directory -C model
@@ -59,6 +75,7 @@ docs:
 	python3 tools/plot_tuning.py $(RUN)/spec/vco/tt/tuning.csv doc/tuning.png "vco bench, tt, $(LABEL)"
 	python3 tools/plot_lock.py $(RUN)/spec/loop/tt doc/lock.png "$(LABEL)"
 	python3 tools/plot_noise.py $(RUN)/spec/model/tt/pn_by_source.csv doc/phase_noise.png "$(LABEL)"
+	$(PYTHON_EXE) tools/plot_layout.py build/layout/vco.gds doc/layout.png
 
 clean:
 	rm -rf build

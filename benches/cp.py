@@ -147,7 +147,11 @@ def tr_deck():
              f"{T_KICK + 101e-9:.4e} 0)\n")
     text += (f"Ikan 0 an PWL(0 0 {T_KICK:.4e} 0 {T_KICK + 1e-9:.4e} 3u {T_KICK + 100e-9:.4e} 3u "
              f"{T_KICK + 101e-9:.4e} 0)\n")
-    text += f".tran 100p {T_END:.4e}\n.control\nrun\n"
+    # trtol 1 (ngspice's default is 7) keeps the step short on every edge of the pulses, so the step
+    # may grow to 1 ns through the microsecond holds, where only the filter and the CMFB move. The
+    # charge deck keeps its 5 ps step because its mismatch is the difference of two charges that
+    # agree within 0.01 %.
+    text += f".option trtol=1\n.tran 100p {T_END:.4e} 0 1n\n.control\nrun\n"
     text += "let vd = v(vf) - v(vr)\nlet cm = (v(ap) + v(an)) / 2 - v(vcm)\n"
     text += "let psup = -i(vdd) * v(vdd)\n"
     marks = {"vd_rel": T_RELEASE + 80e-9, "vd_up": UP_TRAIN[0] + 0.25e-6,

@@ -1,11 +1,11 @@
 """Bench `div`: the feedback divider (spice/div.sp) at the corner that signoff gives.
 
 Runs (each a plain ngspice deck on $SIGNOFF_HEADER and $SIGNOFF_NETLIST):
-  ratios  0.55 GHz input, 50 ps edges: every ratio 4..15 held for 3 fb periods in turn (static),
+  ratios  0.55 GHz input, 50 ps edges: every ratio 4..15 held for 2 fb periods in turn (static),
           then the modulator-like pattern 5 15 9 12 7 15 5 11, twice; p is set by a clocked state
           machine in the bench 0.5 ns after each fb rising edge, as the modulator does.
-  fast    1.5 GHz input: 5 held for 4 periods, then 15 for 4.
-  slow    0.25 GHz input (below the lowest band): 15 held for 3 periods, then 4 for 3; the TSPC
+  fast    1.5 GHz input: 5 held for 3 periods, then 15 for 3.
+  slow    0.25 GHz input (below the lowest band): 15 held for 2 periods, then 4 for 2; the TSPC
           nodes hold their state for up to 15 input periods (60 ns).
   power   0.50 GHz input, N = 10 (static p): mean supply power over 3 fb periods.
 Checks: every fb period (after the first two, which follow power-up) equals, in input periods,
@@ -79,8 +79,11 @@ def deck(name, f_in, edge, seq=None, static=None, tstop=None, power=None):
             "Ada [d0 d1 d2 d3] [p0 p1 p2 p3] toana",
             f".model toana dac_bridge(out_low=0 out_high={VDD:.4f} out_undef={VDD / 2:.4f} t_rise=100p t_fall=100p)",
             "Cp0 p0 0 20f", "Cp1 p1 0 20f", "Cp2 p2 0 20f", "Cp3 p3 0 20f"]
+    # The A devices of the state machine would cut trtol from 7 to 1, which costs up to 40 % more
+    # time points and moves the fb edges by less than 0.003 input periods, so xtrtol keeps the
+    # usual 7 (as in the power run, which has no A device).
     step = period / 50
-    lines += [f".tran {step:.4e} {TPWR + tstop:.4e}", ".control", "run"]
+    lines += [f".tran {step:.4e} {TPWR + tstop:.4e}", ".control", "set xtrtol=7", "run"]
     if power:
         t0, t1 = TPWR + power[0], TPWR + power[1]
         lines += [f"meas tran ivdd avg i(vdd) from={t0:.4e} to={t1:.4e}"]
@@ -142,7 +145,9 @@ def main():
 
     # (a) + (c): every ratio statically, then the modulator pattern, at 0.55 GHz.
     f1 = 0.55e9
-    stair = [n for n in range(4, 16) for _ in range(3)]
+    # two fb periods a ratio: the first follows the ratio before, the second repeats the counter's
+    # static state (a third is the same state again)
+    stair = [n for n in range(4, 16) for _ in range(2)]
     seq = [10] * (WARM + 1) + stair + PATTERN * 2 + [10]
     tstop = (sum(seq) + 6) / f1
     sl.run(deck("ratios", f1, 50e-12, seq=seq, tstop=tstop), "ratios")
@@ -154,14 +159,14 @@ def main():
 
     # (b): 5 and 15 at 1.5 GHz.
     f2 = 1.5e9
-    seq = [10] * (WARM + 1) + [5] * 4 + [15] * 4 + [10]
+    seq = [10] * (WARM + 1) + [5] * 3 + [15] * 3 + [10]
     sl.run(deck("fast", f2, 50e-12, seq=seq, tstop=(sum(seq) + 6) / f2), "fast")
     seen = analyse("fast", f2, check, highs, lows, sampled)
     check(seen.count(5) >= 3 and seen.count(15) >= 3, "fast: ratios 5 and 15 at 1.5 GHz, 3 or more periods each")
 
     # slow input: the dynamic nodes hold for the longest time.
     f4 = 0.25e9
-    seq = [10] * (WARM + 1) + [15] * 3 + [4] * 3 + [10]
+    seq = [10] * (WARM + 1) + [15] * 2 + [4] * 2 + [10]
     sl.run(deck("slow", f4, 50e-12, seq=seq, tstop=(sum(seq) + 6) / f4), "slow")
     seen = analyse("slow", f4, check, highs, lows, sampled)
     check(seen.count(15) >= 2 and seen.count(4) >= 2, "slow: ratios 15 and 4 at 0.25 GHz, 2 or more periods each")

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 import sys
@@ -8,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import modelfit  # noqa: E402
 import spicelib  # noqa: E402
 import vco as vco_bench  # noqa: E402
 
@@ -21,6 +23,15 @@ STEP = 2.5e-9
 SETTLE_RUN = 2.4e-6          # settles within about 0.6 us
 VD_WINDOW = np.round(np.linspace(-0.4, 0.4, 9), 2)
 
+# oscillator for the model's step: a staircase of vd at a step fine enough that f is within about
+# 0.03 % of its limit (at tt a 40 ps limit reads 0.18 % below a 1 ps one, 10 ps 0.03 %; the
+# transistor run reads 0.1 % below this). The band nearest F_OUT at vd = 0 locks within 0.1 V of it
+# (bands 4 % apart), and the settling run's vd rises up to 0.2 V above its lock point.
+STAIR = np.round(np.linspace(-0.2, 0.4, 7), 2)
+FINE_STEP = (5e-12, 10e-12)
+WARM_PERIODS, SETTLE_PERIODS, HOLD_PERIODS = 3, 1, 2
+SEARCH_RUN = 10e-9
+
 # transistor run
 LEAD = 0.35e-9               # inside the smallest pe window (0.76 ns at ff_cold)
 STEP_RANGE = (0.30e-9, 0.40e-9)
@@ -32,6 +43,7 @@ PREP_STOP = 62e-9
 AFTER_STOP = 5 * T_REF
 PULSE_FROM = 5 * T_REF       # min_pulse looks from this long before the first missing edge
 CLAMP_GM = 0.01
+TRAN_STEP = (20e-12, 40e-12)
 R_SOURCE = 50
 VLNGGEN = "/usr/local/share/ngspice/scripts/vlnggen"
 COSIM = spicelib.HERE / "cosim" / "loop_ctrl.v"
@@ -156,25 +168,176 @@ def model_err_pct(transistor, model, step):
 
 
 # block measurements
-def read_params(path):
-    keys = {}
-    for line in Path(path).read_text().splitlines():
-        key, _, value = line.split("#")[0].partition("=")
-        if value.strip():
-            keys[key.strip()] = value.split()
-    return keys
+def knot_slopes(x, y):
+    """Slopes at the grid points of the model's monotone cubic (Fritsch and Carlson, weighted
+    harmonic mean, three-point ends kept to the data's shape), as model/tuning.cpp has them."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    h = np.diff(x)
+    delta = np.diff(y) / h
+    if len(x) == 2:
+        return np.full(2, delta[0])
+    d = np.zeros(len(x))
+    for k in range(1, len(x) - 1):
+        if delta[k - 1] * delta[k] > 0:
+            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+            d[k] = (w1 + w2) / (w1 / delta[k - 1] + w2 / delta[k])
+
+    def end(h0, h1, d0, d1):
+        s = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1)
+        if s * d0 <= 0:
+            return 0.0
+        if d0 * d1 <= 0 and abs(s) > abs(3 * d0):
+            return 3 * d0
+        return s
+
+    d[0] = end(h[0], h[1], delta[0], delta[1])
+    d[-1] = end(h[-1], h[-2], delta[-1], delta[-2])
+    return d
 
 
-def oscillator(keys):
-    """The band nearest F_OUT at vd = 0 by the tuning table, fitted as fit_band does."""
+def table_f(grid, f, vd):
+    """f at vd as the model reads one band of its table: the monotone cubic, flat beyond the ends."""
+    x, y = np.asarray(grid, float), np.asarray(f, float)
+    if vd <= x[0]:
+        return float(y[0])
+    if vd >= x[-1]:
+        return float(y[-1])
+    d = knot_slopes(x, y)
+    k = min(int(np.searchsorted(x, vd, side="right")) - 1, len(x) - 2)
+    h = x[k + 1] - x[k]
+    s = (vd - x[k]) / h
+    return float((2 * s ** 3 - 3 * s ** 2 + 1) * y[k] + (s ** 3 - 2 * s ** 2 + s) * h * d[k]
+                 + (-2 * s ** 3 + 3 * s ** 2) * y[k + 1] + (s ** 3 - s ** 2) * h * d[k + 1])
+
+
+def table_lock(grid, f, target=F_OUT):
+    """The vd where the model's curve gives target, and its slope there. The curve must rise through
+    target between two grid points; otherwise ValueError."""
+    x, y = np.asarray(grid, float), np.asarray(f, float)
+    k = [i for i in range(len(x) - 1) if y[i] <= target < y[i + 1]]
+    if len(k) != 1:
+        raise ValueError(f"the curve rises through {target / 1e9:.3f} GHz {len(k)} times")
+    lo, hi = x[k[0]], x[k[0] + 1]
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if table_f(x, y, mid) < target else (lo, mid)
+    vd = (lo + hi) / 2
+    slope = (table_f(x, y, vd + 1e-3) - table_f(x, y, vd - 1e-3)) / 2e-3
+    return vd, slope
+
+
+def staircase(points, period):
+    """vd against time: a warm-up at the first point, then each point held, with 0.2 ns between
+    holds. Returns the (t, vd) corners, the window read in each hold and the run's length."""
+    ramp = 0.2e-9
+    corners, windows, t = [(0.0, points[0])], [], WARM_PERIODS * period
+    for i, v in enumerate(points):
+        if i:
+            corners += [(t, points[i - 1]), (t + ramp, v)]
+            t += ramp
+        a = t + SETTLE_PERIODS * period
+        windows.append((a, a + HOLD_PERIODS * period))
+        t = a + HOLD_PERIODS * period
+    corners.append((t + period, points[-1]))
+    return corners, windows, t + period / 2
+
+
+def hold_frequencies(edge_sets, windows, least=3):
+    """Mean frequency in each window: whole periods between the first and last edge of each kind
+    (every ring node, rising and falling) inside it, averaged over the kinds. Every kind needs at
+    least `least` edges in every window."""
+    if not edge_sets:
+        raise ValueError("no edges")
+    out = []
+    for a, b in windows:
+        per_kind = []
+        for edges in edge_sets:
+            e = np.asarray(edges, float)
+            e = e[(e >= a) & (e <= b)]
+            if len(e) < max(least, 2):
+                raise ValueError(f"{len(e)} edges of a kind between {a * 1e9:.2f} and {b * 1e9:.2f} ns")
+            per_kind.append((len(e) - 1) / (e[-1] - e[0]))
+        out.append(float(np.mean(per_kind)))
+    return np.array(out)
+
+
+def ring_runs(codes, corners, stop, step, name):
+    """The ring and its buffers at each band code in turn, vd following the (t, vd) corners, from
+    the start by st: one deck. Returns, for each code, every ring node's rising and falling edges."""
+    vdd = spicelib.vdd()
+    text = vco_bench.circuit()
+    if len(re.findall(r"(?m)^Bvd ", text)) != 1:
+        sys.exit("bench: the oscillator deck has no single Bvd line to drive")
+    pwl = ", ".join(f"{t:.6e}, {v:.5f}" for t, v in corners)
+    text = re.sub(r"(?m)^Bvd .*$", f"Bvd vd 0 V = pwl(time, {pwl})", text)
+    lines = [".control", "set wr_singlescale"]
+    for code in codes:
+        lines += [f"alter vb{b} dc = {vdd * ((code >> b) & 1):.6g}" for b in range(vco_bench.NBITS)]
+        lines += [f"tran {step[0]:.4g} {stop:.6g} 0 {step[1]:.4g}",
+                  f"wrdata {name}_{code:02d}.txt {' '.join(f'v({n})' for n in vco_bench.RING)}", "destroy all"]
+    spicelib.run(text + "\n".join(lines + [".endc", ".end"]) + "\n", name)
+    out = []
+    for code in codes:
+        d = np.loadtxt(spicelib.workdir() / f"{name}_{code:02d}.txt")
+        if d.ndim != 2 or d.shape[1] != len(vco_bench.RING) + 1:
+            sys.exit(f"bench: {name}_{code:02d}.txt has an unexpected layout")
+        out.append([spicelib.crossings(d[:, 0], d[:, j + 1], vdd / 2, rising)
+                    for j in range(len(vco_bench.RING)) for rising in (True, False)])
+    return out
+
+
+def pick_band():
+    """The band nearest F_OUT at vd = 0, and its frequency there. Short runs at the transistor run's
+    step, enough to tell the bands apart: the end codes first, then codes about where the period
+    (about linear in the bank's code) puts F_OUT, until two adjacent codes straddle it."""
+    window = [(SEARCH_RUN / 4, SEARCH_RUN)]
+    found = {}
+
+    def measure(codes, name):
+        for code, edges in zip(codes, ring_runs(codes, [(0.0, 0.0), (SEARCH_RUN, 0.0)], SEARCH_RUN, TRAN_STEP, name)):
+            try:
+                found[code] = hold_frequencies(edges, window, least=2)[0]
+            except ValueError:
+                # under a period in the window is far below F_OUT, which is all the search needs
+                if min(len(e[e > window[0][0]]) for e in edges) < 1:
+                    sys.exit(f"bench: band {code} did not oscillate at vd = 0")
+                found[code] = 1 / (window[0][1] - window[0][0])
+
+    measure([0, vco_bench.NCODES - 1], "loop_search_ends")
+    for attempt in range(8):
+        fast = max(c for c, f in found.items() if f > F_OUT) if found[0] > F_OUT else None
+        slow = min(c for c, f in found.items() if f <= F_OUT) if found[vco_bench.NCODES - 1] <= F_OUT else None
+        if fast is None or slow is None:
+            sys.exit(f"bench: no band code reaches {F_OUT / 1e9:.2f} GHz at vd = 0 "
+                     f"({found[0] / 1e9:.3f} to {found[vco_bench.NCODES - 1] / 1e9:.3f} GHz)")
+        if fast > slow:
+            sys.exit(f"bench: band {fast} runs faster than band {slow} at vd = 0")
+        if slow - fast == 1:
+            band = min((fast, slow), key=lambda c: abs(found[c] - F_OUT))
+            return band, found[band]
+        share = (1 / F_OUT - 1 / found[fast]) / (1 / found[slow] - 1 / found[fast])
+        guess = fast + int(round(share * (slow - fast)))
+        codes = sorted({min(max(c, fast + 1), slow - 1) for c in (guess - 1, guess, guess + 1)} - set(found))
+        measure(codes, f"loop_search_{attempt}")
+    sys.exit("bench: the band search did not end")
+
+
+def oscillator():
+    """The band for the loop, its tuning over the staircase at FINE_STEP, the model's lock point on
+    it and the ring's control load there."""
+    band, f0 = pick_band()
+    # the period at vd = 0 with a margin for the slower end of the staircase
+    corners, windows, stop = staircase(list(STAIR), 1.2 / f0)
+    edges = ring_runs([band], corners, stop, FINE_STEP, "loop_tune")[0]
     try:
-        grid = np.array(keys["vco_vd_v"], float)
-        table = np.array([keys[f"vco_f_hz_{c}"] for c in range(vco_bench.NCODES)], float)
-        c_f, c_r = float(keys["vco_cload_vf_f"][0]), float(keys["vco_cload_vr_f"][0])
-    except (KeyError, ValueError) as e:
-        sys.exit(f"bench: the parameter file has no usable oscillator entry ({e})")
-    band = int(np.argmin([abs(np.interp(0.0, grid, row) - F_OUT) for row in table]))
-    return fit_band(band, grid, table[band], c_f, c_r)
+        f = hold_frequencies(edges, windows, least=2)
+        vd, slope = table_lock(STAIR, f)
+    except ValueError as e:
+        sys.exit(f"bench: band {band}'s tuning: {e}")
+    if not np.all(np.diff(f) > 0):
+        sys.exit(f"bench: band {band}'s frequency does not rise with vd over the window")
+    c_f, c_r = control_load(band, vd)
+    return dict(band=band, grid=STAIR.copy(), f=f, vd=vd, kvco=slope, c_f=c_f, c_r=c_r)
 
 
 def fit_band(band, grid, f, c_f, c_r):
@@ -193,28 +356,6 @@ def fit_band(band, grid, f, c_f, c_r):
     if min(c_f, c_r) <= 0:
         sys.exit("bench: the ring's control load is not positive")
     return band, coef, vd, float(np.polyval(np.polyder(coef), vd)), resid, c_f, c_r
-
-
-def pick_band():
-    """The band nearest F_OUT at vd = 0, by a binary search over the codes."""
-    lo, hi, f = 0, vco_bench.NCODES - 1, {}
-
-    def f0(code):
-        if code not in f:
-            f[code] = vco_bench.tune(code, 0.0) * 1e9
-        return f[code]
-
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        lo, hi = (mid, hi) if f0(mid) > F_OUT else (lo, mid)
-    return min((lo, hi), key=lambda code: abs(f0(code) - F_OUT))
-
-
-def own_oscillator():
-    """The oscillator measured here, for when the block measurements stop."""
-    band = pick_band()
-    fs = np.array(vco_bench.tune_many([(band, vd) for vd in VD_WINDOW], name="loop_tune")) * 1e9
-    return fit_band(band, VD_WINDOW, fs, *control_load(band, 0.0))
 
 
 def control_load(band, vd):
@@ -384,9 +525,11 @@ def loop_deck(band, start, lock, stop, ref_edges, go, name):
         "* start clamps",
         *[f"bcl{k} 0 {n} I = {CLAMP_GM}*({v:.6f} - v({n})) * {release}" for k, (n, v) in enumerate(clamps)],
         ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in ic.items()),
-        ".option method=trap",
+        # KLU gives Sparse 1.3's solution about 10 % sooner. reltol 3e-3 takes a quarter off the run;
+        # at ss_hot it moved the transistor run's phase errors by 2.3 ps rms (0.7 % of the step)
+        ".option method=trap klu reltol=3e-3",
         # uic: the ring and the flip-flops have no operating point to find
-        f".tran 20p {stop:.6e} 0 40p uic",
+        f".tran {TRAN_STEP[0]:.4g} {stop:.6e} 0 {TRAN_STEP[1]:.4g} uic",
         ".control",
         "set xtrtol=7",
         "set wr_singlescale",
@@ -425,12 +568,6 @@ def lock_state(t, w, a, b):
 
 
 # the model on the same step
-def table_point(keys, band):
-    """The model's tuning curve of one band: f(vd), and the vd where it gives F_OUT."""
-    grid, f = np.array(keys["vco_vd_v"], float), np.array(keys[f"vco_f_hz_{band}"], float)
-    return (lambda vd: float(np.interp(vd, grid, f))), float(np.interp(F_OUT, f, grid))
-
-
 def model_errors(params, band, vd, step, cycles, name):
     """The model's detector errors (fb - ref at each reference edge) for the same step."""
     folder = spicelib.workdir()
@@ -459,22 +596,23 @@ def start_run(folder, band, start, vd, cm, name):
     return f, vd_mean, fb
 
 
-def transistor_run(folder, band, start, vd0, kvco, corner):
+def transistor_run(folder, osc, start, corner):
     vdd = spicelib.vdd()
+    band = osc["band"]
     clock = time.time()
     cm = (start["vf"] + start["vr"]) / 2
     build_logic(folder, band)
 
-    # lock point: two start runs, the second at the vd that the first gives by the tuning curve's
-    # slope; the slope between the two then gives the lock point
-    f_1, vd_1, _ = start_run(folder, band, start, vd0, cm, "loop_start1")
-    f_2, vd_2, fb = start_run(folder, band, start, vd_1 + (F_OUT - f_1) / kvco, cm, "loop_start2")
-    slope = (f_2 - f_1) / (vd_2 - vd_1) if abs(vd_2 - vd_1) > 0.5e-3 else kvco
-    if not 0.5 * kvco < slope < 2 * kvco:
-        slope = kvco
-    vd_lock = vd_2 + (F_OUT - f_2) / slope
-    print(f"lock point: vd = {vd_lock * 1e3:+.2f} mV, by a slope of {slope / 1e6:.1f} MHz/V in the loop "
-          f"({kvco / 1e6:.1f} by the tuning curve)")
+    # lock point: a start run at the table's lock point, then the table's slope for the rest. The
+    # start run also shows how well the table reads the ring in the loop.
+    f_2, vd_2, fb = start_run(folder, band, start, osc["vd"], cm, "loop_start")
+    table_err = table_f(osc["grid"], osc["f"], vd_2) / f_2 - 1
+    vd_lock = vd_2 + (F_OUT - f_2) / osc["kvco"]
+    print(f"tuning table against the ring in the loop: at vd = {vd_2 * 1e3:+.2f} mV the table reads "
+          f"{table_err * 1e6:+.0f} ppm from the start run (table_err_ppm)")
+    print(f"lock point: vd = {vd_lock * 1e3:+.2f} mV in the loop, by the table's slope of {osc['kvco'] / 1e6:.1f} MHz/V; "
+          f"{osc['vd'] * 1e3:+.2f} mV by the table")
+    spicelib.figure("table_err_ppm", table_err * 1e6)
     later = fb[fb > FIRST_EDGE][0]
 
     # transistor run: the same start at the lock point, the stepped reference, the loss of
@@ -567,39 +705,138 @@ def transistor_run(folder, band, start, vd0, kvco, corner):
 
     print("made by: count_fails, sign_fails, tr_step_ps, tr_phase_err_ps, power_mw, lor_periods, min_pulse_ns: "
           "the transistor run (all eight blocks as transistors, hoira_ctrl in d_cosim)")
-    simulated = 2 * PREP_STOP + stop
+    simulated = PREP_STOP + stop
     print(f"transistor runs: {simulated * 1e9:.0f} ns simulated in {(t_prep + t_tr) / 60:.1f} min "
-          f"(start runs {t_prep:.0f} s, transistor run {t_tr:.0f} s, {(t_prep + t_tr) / (simulated * 1e9):.2f} s a ns)")
+          f"(start run {t_prep:.0f} s, transistor run {t_tr:.0f} s, {(t_prep + t_tr) / (simulated * 1e9):.2f} s a ns)")
     spicelib.figure("transistor_run_min", (t_prep + t_tr) / 60)
     spicelib.figure("transistor_run_ns", simulated * 1e9)
     return err, tr_step, vd_start, edges
 
 
+def _children():
+    done = os.times()
+    return done.children_user + done.children_system
+
+
+def self_test(check):
+    """Known answers for the oscillator's measurement: the model's curve, its lock point, and the
+    staircase read back from a ring of known f(vd)."""
+    grid = np.array([-0.4, -0.2, 0.0, 0.1, 0.4])
+    line = 5e8 + 1e8 * grid
+    got = [table_f(grid, line, v) for v in (-0.5, -0.3, 0.05, 0.25, 0.5)]
+    want = [line[0], 4.7e8, 5.05e8, 5.25e8, line[-1]]
+    check(max(abs(g / w - 1) for g, w in zip(got, want)) < 1e-12,
+          "plumbing check: the model's curve through a straight line is the line, flat beyond the ends")
+    vd, slope = table_lock(grid, line, 5.2e8)
+    check(abs(vd - 0.2) < 1e-9 and abs(slope / 1e8 - 1) < 1e-6,
+          f"plumbing check: the lock point on a straight line ({vd:+.6f} V, {slope / 1e6:.3f} MHz/V)")
+    for target in (4.0e8, 6.0e8):
+        try:
+            table_lock(grid, line, target)
+            check(False, f"plumbing check: a target of {target / 1e9:.2f} GHz outside the curve stops the bench")
+        except ValueError:
+            check(True, f"plumbing check: a target of {target / 1e9:.2f} GHz outside the curve stops the bench")
+    try:
+        table_lock(grid, line[::-1], 5.0e8)
+        check(False, "plumbing check: a curve that falls with vd stops the bench")
+    except ValueError:
+        check(True, "plumbing check: a curve that falls with vd stops the bench")
+
+    # a curved f(vd) on the bench's own grid: the model's curve and lock point near lock
+    f_true = lambda v: 5e8 * (1 + 0.2 * np.tanh(1.5 * (v - 0.03)))
+    fs = f_true(STAIR)
+    worst = max(abs(table_f(STAIR, fs, v) / f_true(v) - 1) for v in np.linspace(-0.05, 0.11, 33))
+    vd, slope = table_lock(STAIR, fs)
+    check(worst < 5e-5 and abs(vd - 0.03) < 0.2e-3 and abs(slope / 1.5e8 - 1) < 0.01,
+          f"plumbing check: the model's curve within 50 ppm of a tanh near lock ({worst * 1e6:.1f} ppm), lock point "
+          f"{vd * 1e3:+.3f} mV (+30), slope {slope / 1e6:.1f} MHz/V (150)")
+
+    # the staircase read back: a ring of 16 kinds of edge whose f follows vd at once
+    corners, windows, stop = staircase(list(STAIR), 1.2 / f_true(0.0))
+    fine = np.linspace(0, stop + 5e-9, 400001)
+    vd_t = np.interp(fine, [c for c, _ in corners], [v for _, v in corners])
+    phase = np.concatenate([[0], np.cumsum(f_true(vd_t[1:]) * np.diff(fine))])
+    edge_sets = [np.interp(np.arange(1, int(phase[-1] - k / 16)) + k / 16, phase, fine) for k in range(16)]
+    got = hold_frequencies(edge_sets, windows, least=2)
+    err = np.max(np.abs(got / f_true(STAIR) - 1))
+    check(len(got) == len(STAIR) and err < 2e-5,
+          f"plumbing check: the staircase gives f at each point within 20 ppm ({err * 1e6:.2f} ppm)")
+    for name, sets in (("no edges", []), ("a kind with too few edges", edge_sets[:-1] + [edge_sets[-1][:8]])):
+        try:
+            hold_frequencies(sets, windows, least=2)
+            check(False, f"plumbing check: {name} stops the bench")
+        except ValueError:
+            check(True, f"plumbing check: {name} stops the bench")
+
+
+def step_params(folder, osc, corner):
+    """The parameter file of the model's step run: the oscillator above, and the pump, detector,
+    divider and filter measured here by the model bench's own runs. Only the band that the step
+    holds is measured, so its line stands for every band in the file."""
+    import model as model_bench
+    check = spicelib.Checks("model ")
+    modelfit.self_test(check)
+    found = dict(corner=corner, grid=osc["grid"], table=np.tile(osc["f"], (vco_bench.NCODES, 1)),
+                 c_f=osc["c_f"], c_r=osc["c_r"])
+    check(0 < osc["c_f"] < 5e-12 and 0 < osc["c_r"] < 5e-12, "control load: both positive and under 5 pF")
+    found["pump"] = model_bench.pump(check)
+    found["filter"] = model_bench.filter_fit(check, osc["c_f"], osc["c_r"])
+    found["detector"] = model_bench.detector(check)
+    found["div_delay"] = model_bench.divider_delay(check)
+    if check.failed:
+        sys.exit(f"bench: {check.failed} measurement checks missed")
+    p, d, flt = found["pump"], found["detector"], found["filter"]
+    figures = dict(icp_up_ua=p["up"] * 1e6, icp_dn_ua=p["dn"] * 1e6, icp_leak_na=p["leak"] * 1e9,
+                   kvco_mhz_per_v=osc["kvco"] / 1e6, lock_vd_v=osc["vd"],
+                   cload_vf_ff=osc["c_f"] * 1e15, cload_vr_ff=osc["c_r"] * 1e15,
+                   r1_kohm=flt["r1"] / 1e3, c1_pf=flt["c1"] * 1e12, c2_pf=flt["c2"] * 1e12,
+                   r3_kohm=flt["r3"] / 1e3, c3_pf=flt["c3"] * 1e12,
+                   pfd_reset_ps=d["reset"] * 1e12, pfd_offset_ps=d["offset"] * 1e12, div_delay_ps=found["div_delay"] * 1e12)
+    for name, value in figures.items():
+        spicelib.figure(name, value)
+    source = (f"benches/loop.py at corner {corner} for the model's step run: band {osc['band']} alone, measured "
+              f"with a {FINE_STEP[1] * 1e12:.0f} ps step limit from {STAIR[0]:+.1f} to {STAIR[-1]:+.1f} V; every band's line repeats it "
+              "so that the file is complete, and the step holds that band")
+    return model_bench.write_params(folder / "params_step.txt", found, source)
+
+
 def main():
+    if sys.argv[1:] == ["--self-test"]:
+        check = spicelib.Checks("loop ")
+        self_test(check)
+        check.report()
+        sys.exit(1 if check.failed else 0)
     folder = spicelib.workdir()
     vdd = spicelib.vdd()
     corner = spicelib.env("SIGNOFF_CORNER")
-    clock = time.time()
+    check = spicelib.Checks("loop ")
+    self_test(check)
+    if check.failed:
+        sys.exit(f"bench: {check.failed} of the bench's own checks missed")
+    cpu = time.process_time() + _children()
 
-    # block measurements at this corner, by the model bench. Should they stop, the oscillator is
-    # measured here, so that the transistor rows still get their runs, and model_match has none.
-    import model as model_bench
-    try:
-        params, stopped = Path(model_bench.measure(folder, with_noise=False)), None
-        keys = read_params(params)
-        band, coef, vd0, kvco, resid, c_f, c_r = oscillator(keys)
-    except SystemExit as e:
-        params, stopped = None, str(e)
-        print(f"the block measurements stopped ({stopped}); the oscillator is measured here instead")
-        band, coef, vd0, kvco, resid, c_f, c_r = own_oscillator()
-    t_measure = time.time() - clock
-    print(f"oscillator at {corner}: band {band}; vd = {vd0:+.4f} V for {F_OUT / 1e9:.2f} GHz by its tuning "
-          f"curve; Kvco there {kvco / 1e6:.1f} MHz/V; cubic through the window's points within {resid * 100:.2f} % "
-          f"of f; control load vf {c_f * 1e15:.0f} fF, vr {c_r * 1e15:.0f} fF ({t_measure:.0f} s)")
-    print("made by: band, vd_preset_v: the oscillator's tuning runs (oscillator and buffers as transistors, "
-          "controls from ideal sources)")
+    # oscillator: the band, its tuning and the ring's control load, measured here for this bench's
+    # model run. The other blocks follow; should they stop, the transistor rows still get their runs
+    # and model_match has none.
+    osc = oscillator()
+    band, coef, vd0, kvco, resid, c_f, c_r = fit_band(osc["band"], osc["grid"], osc["f"], osc["c_f"], osc["c_r"])
+    print(f"oscillator at {corner}: band {band}; f at a {FINE_STEP[1] * 1e12:.0f} ps step limit "
+          f"{' '.join(f'{f / 1e6:.2f}' for f in osc['f'])} MHz at vd {' '.join(f'{v:+.2f}' for v in osc['grid'])} V; "
+          f"{F_OUT / 1e9:.2f} GHz at vd = {osc['vd'] * 1e3:+.2f} mV by the model's curve, Kvco there "
+          f"{osc['kvco'] / 1e6:.1f} MHz/V; control load vf {c_f * 1e15:.0f} fF, vr {c_r * 1e15:.0f} fF")
+    print(f"settling run's oscillator: a cubic through those points, within {resid * 100:.2f} % of f, "
+          f"{F_OUT / 1e9:.2f} GHz at vd = {vd0 * 1e3:+.2f} mV")
+    print("made by: band, vd_preset_v, lock_vd_v, kvco_mhz_per_v: the oscillator's tuning runs (oscillator and "
+          "buffers as transistors, controls from ideal sources)")
     spicelib.figure("band", band)
     spicelib.figure("vd_preset_v", vd0)
+    try:
+        params, stopped = step_params(folder, osc, corner), None
+    except SystemExit as e:
+        params, stopped = None, str(e)
+        print(f"the block measurements stopped ({stopped})")
+    t_measure = time.process_time() + _children() - cpu
+    spicelib.figure("measure_cpu_minutes", t_measure / 60)
 
     # settling run: fb edges at k * 20 ns, since vd0 gives F_OUT by the cubic
     clock = time.time()
@@ -632,10 +869,10 @@ def main():
     if abs(step) < 2e-9:
         sys.exit(f"bench: the phase step was {abs(step) * 1e12:.0f} ps, under the 2 ns that the row asks")
 
-    err, tr_step, vd_start, edges = transistor_run(folder, band, bias_point(coef, vd0, c_f, c_r), vd0, kvco, corner)
-    print(f"run times: block measurements {t_measure:.0f} s, settling run {t_settle_run:.0f} s")
+    err, tr_step, vd_start, edges = transistor_run(folder, osc, bias_point(coef, vd0, c_f, c_r), corner)
+    print(f"run times: block measurements {t_measure:.0f} s of CPU, settling run {t_settle_run:.0f} s")
 
-    # the model on the same step from the same state
+    # the model on the same step, started in lock at its own lock point
     clock = time.time()
     if params is None:
         print(f"model_err_pct not measured: the block measurements stopped ({stopped})")
@@ -645,18 +882,17 @@ def main():
         if done.returncode != 0 or not MODEL.exists():
             print(f"model_err_pct not measured: the model could not be built (make -C model, exit {done.returncode})")
             return
-    f_table, vd_table = table_point(keys, band)
-    print(f"model: its tuning table puts band {band} at vd = {vd_start * 1e3:+.2f} mV "
-          f"{(f_table(vd_start) / F_OUT - 1) * 1e6:+.0f} ppm from {F_OUT / 1e9:.2f} GHz, and at {F_OUT / 1e9:.2f} GHz "
-          f"at vd = {vd_table * 1e3:+.2f} mV")
+    print(f"model: started in lock at vd = {osc['vd'] * 1e3:+.2f} mV, where its table gives {F_OUT / 1e9:.2f} GHz; "
+          f"at the transistor run's {vd_start * 1e3:+.2f} mV the table reads "
+          f"{(table_f(osc['grid'], osc['f'], vd_start) / F_OUT - 1) * 1e6:+.0f} ppm from it")
     try:
-        pct = model_err_pct(err[:, 1], model_errors(params, band, vd_start, tr_step, edges, "model_step"), tr_step)
-        own = model_err_pct(err[:, 1], model_errors(params, band, vd_table, tr_step, edges, "model_step_own"), tr_step)
+        pct = model_err_pct(err[:, 1], model_errors(params, band, osc["vd"], tr_step, edges, "model_step"), tr_step)
+        other = model_err_pct(err[:, 1], model_errors(params, band, vd_start, tr_step, edges, "model_step_tr_vd"), tr_step)
     except ValueError as e:
         sys.exit(f"bench: model_err_pct: {e}")
     print(f"model against the transistor run over {edges} reference edges: rms difference {pct:.1f} % of the "
-          f"step; {own:.1f} % with the model started at its own lock point ({time.time() - clock:.0f} s)")
-    print("made by: model_err_pct: the C++ model and the transistor run, the same step from the same band and vd")
+          f"step; {other:.1f} % with the model started at the transistor run's vd instead ({time.time() - clock:.0f} s)")
+    print("made by: model_err_pct: the C++ model and the transistor run, the same step from lock in the same band")
     spicelib.figure("model_err_pct", pct)
 
 

@@ -56,10 +56,11 @@ def build_mash(folder):
 def deck(tstop):
     frac_bits = " ".join("vdd" if (FRAC >> b) & 1 else "vss" for b in range(15, -1, -1))
     nint_bits = " ".join("vdd" if (NINT >> b) & 1 else "vss" for b in range(3, -1, -1))
-    # The check is of whole input periods, so 20 points an input period at most (the step control
-    # puts about 40 there); the A devices would cut trtol from 7 to 1, which costs a quarter more
-    # time points and buys nothing here, so xtrtol keeps the usual 7.
-    tmax = TIN / 20
+    # The check is of whole input periods, so the step may grow to 0.2 ns between the input's edges
+    # (the step control puts about 35 points an input period, most of them on the edges); the A
+    # devices would cut trtol from 7 to 1, which costs a quarter more time points and buys nothing
+    # here, so xtrtol keeps the usual 7.
+    tmax = TIN / 10
     return f"""* mashdiv: Verilated MASH 1-1-1 clocked by the transistor divider, N = {NINT} + {FRAC}/65536
 {sl.header()}
 Vdd vdd 0 {{vdd}}

@@ -418,6 +418,11 @@ def divider_delay(check):
         name = f"divdelay_{int(f_in / 1e6)}"
         text = div_bench.deck(name, f_in, 100e-12, static=10, tstop=32 / f_in)
         text = text.replace(f"wrdata {name}.txt ", f"wrdata {name}.txt v(ck) ", 1)
+        # 50 steps an input period: the edges' times must agree to 5 ps, which the div bench's
+        # coarser step for its own checks does not give
+        text, count = re.subn(r"(?m)^\.tran \S+ ", f".tran {1 / f_in / 50:.4e} ", text)
+        if count != 1:
+            sys.exit("bench: the divider deck has no single .tran line")
         sl.run(text, name)
         t, (ck, fb, *_) = sl.read_wrdata(sl.workdir() / f"{name}.txt", 7)
         clock = sl.crossings(t, ck, sl.vdd() / 2)

@@ -44,9 +44,26 @@ def kick_plan(period):
     return [(t, x, q) for t, (x, q) in zip(times, kicks)], order
 
 
+def ring_period(band, vd, f):
+    """The ring's period in the kick deck itself, at its time step, from a short run without kicks."""
+    step = 1 / f / 100
+    text = ring_deck(band, vd)
+    text += (f".tran {step:.4e} {(WARM + 16) / f:.6e} 0 {step:.4e}\n.control\nrun\nset wr_singlescale\n"
+             f"wrdata isf_period.txt v(n0p)\n.endc\n.end\n")
+    sl.run(text, "model_isf_period")
+    data = np.loadtxt(sl.workdir() / "isf_period.txt")
+    edges = sl.crossings(data[:, 0], data[:, 1], sl.vdd() / 2)
+    edges = edges[edges > 3 / f]
+    if len(edges) < 8:
+        sys.exit(f"bench: the ring gave {len(edges)} edges in its period run at band {band}")
+    return float(np.polyfit(np.arange(len(edges)), edges, 1)[0])
+
+
 def isf(check, band, vd, f):
-    """One node's impulse sensitivity (rad/C) at the kick phases, from one transient."""
-    period = 1 / f
+    """One node's impulse sensitivity (rad/C) at the kick phases, from one transient. The kicks are
+    timed by the ring's own period: timed by the table's, 0.2 % off, they drift a fifth of a cycle
+    from their planned phases over the run."""
+    period = ring_period(band, vd, f)
     plan, order = kick_plan(period)
     points = ["0 0"]
     for t, _, q in plan:

@@ -10,8 +10,8 @@ Runs (one deck each):
          power measured on the PLL; (e) eight more toggles at eight offsets to ckbyp and the phases
   f400   as f500 with the phases at 0.40 GHz (fewer toggles)
   f550   the same at 0.55 GHz
-  dr9hi  (d) sel = 1 and the phases stop 1 ns later with q0 high; they run again later, then sel = 0
-  dr9lo  the same with q0 low when they stop
+  dr9    (d) sel = 1 and the phases stop 1 ns later with q0 high; they run again later, then sel = 0;
+         then the same with q0 low when they stop
 f500 ends with four switches that sel withdraws part-way (sel back after 3.7 to 5.6 ns): the
 output may pass whole pulses of either source, none short, and must carry sel's source within
 14 ns of the withdrawal; ack ends at sel's value.
@@ -54,13 +54,13 @@ OUTS = ["ck0", "ck90", "ck180", "ck270"]
 PHASES = ["q0", "q90", "q180", "q270"]
 
 
-def clock_edges(period, first_rise, t_end, frozen=None):
+def clock_edges(period, first_rise, t_end, frozen=()):
     """50% edge times and directions (+1 rising, -1 falling) of an ideal 50% clock.
-    frozen = (t_stop, t_go): no edge in between (t_go - t_stop is a whole number of periods, so
-    the clock resumes where it stopped)."""
+    frozen = [(t_stop, t_go), ...]: no edge in between (t_go - t_stop is a whole number of periods,
+    so the clock resumes where it stopped)."""
     edges, t, rising = [], first_rise, True
     while t < t_end:
-        if t > 0 and not (frozen and frozen[0] <= t < frozen[1]):
+        if t > 0 and not any(stop <= t < go for stop, go in frozen):
             edges.append((t, 1 if rising else -1))
         t += period / 2
         rising = not rising
@@ -83,7 +83,7 @@ def level_edges(changes):
     return [(t, 1 if lv else -1) for t, lv in changes]
 
 
-def deck(name, f_pll, t_end, sel_changes, rstb_up, frozen=None, power_window=None):
+def deck(name, f_pll, t_end, sel_changes, rstb_up, frozen=(), power_window=None):
     v = vdd()
     tp = 1.0 / f_pll
     src = {}
@@ -309,7 +309,7 @@ def main():
     minpulse, switch, first = np.inf, [], []
     rstb_up = 5.03e-9
 
-    def one(name, f_pll, t_end, ev, frozen=None, power_window=None):
+    def one(name, f_pll, t_end, ev, frozen=(), power_window=None):
         """ev: [(time, sel level, label, kind)] after the reset release (sel = 1 before)."""
         nonlocal minpulse, switch, first
         src, text = deck(name, f_pll, t_end, [(t, lv) for t, lv, _, _ in ev], rstb_up, frozen, power_window)
@@ -343,12 +343,16 @@ def main():
               (70.37e-9, 1, "e0"), (90.61e-9, 0, "e1")]
         one(name, f, 110e-9, [(t, lv, lab, "normal") for t, lv, lab in ev])
 
-    # DR-9: the phases stop 1 ns after sel rises and run again 34 ns (17 periods) later
-    for name, t_sel in (("dr9hi", 24.0e-9), ("dr9lo", 23.0e-9)):
-        # q0 rises at 0.3 + 2k ns: at t_sel + 1 ns it is high in dr9hi (25.0) and low in dr9lo (24.0)
+    # DR-9: the phases stop 1 ns after sel rises and run again 34 ns (17 periods) later, twice.
+    # q0 rises at 0.3 + 2k ns: when the phases stop it is high the first time (25.0 ns) and low the
+    # second (92.0 ns)
+    ev, frozen, t_sel = [(10.07e-9, 0, "a", "normal")], [], 24.0e-9
+    for level in ("hi", "lo"):
         stop, go = t_sel + 1.0e-9, t_sel + 1.0e-9 + 34e-9
-        ev = [(10.07e-9, 0, "a", "normal"), (t_sel, 1, "d", "dr9"), (go + 16e-9, 0, "back", "normal")]
-        one(name, 0.50e9, go + 32e-9, ev, frozen=(stop, go))
+        ev += [(t_sel, 1, f"d{level}", "dr9"), (go + 16e-9, 0, f"back{level}", "normal")]
+        frozen.append((stop, go))
+        t_sel = go + 32e-9
+    one("dr9", 0.50e9, go + 32e-9, ev, frozen=frozen)
 
     chk(minpulse >= MIN_PULSE, f"shortest output pulse {minpulse*1e9:.3f} ns (limit 0.8 ns)")
     if first:

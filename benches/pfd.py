@@ -31,8 +31,11 @@ T = 20e-9          # reference period, 50 MHz
 EDGE = 100e-12     # 0-100 % edge of the ideal sources
 T0 = 2e-9          # first reference rising edge starts here
 TPWR = 1e-9        # supply ramp from 0 V, done before T0
-TMAX = "23p"       # no common divisor with the 100 ps edges: a step never lands a rounding error
-                   # short of a source breakpoint (that stops ngspice with "timestep too small")
+# The step follows the truncation error closely (trtol 1, not ngspice's 7), so it resolves every
+# output edge and the RC ramp by itself and may grow to TMAX between edges, where nothing moves.
+# TMAX has no common divisor with the 100 ps edges: a step never lands a rounding error short of a
+# source breakpoint (that stops ngspice with "timestep too small").
+TMAX = "97p"
 LOAD_OUT = "30f"   # each of up, upb, dn, dnb: 20 fF of wire and the pump's switch pair
 LOAD_PE = "20f"    # wire to the logic
 WIN = {0: 1.0e-9, 1: 6.0e-9}
@@ -121,6 +124,7 @@ cupb upb 0 {LOAD_OUT}
 cdn dn 0 {LOAD_OUT}
 cdnb dnb 0 {LOAD_OUT}
 cpe pe 0 {LOAD_PE}
+.option trtol=1
 .tran 5p {T_END:.6e} 0 {TMAX}
 .control
 run

@@ -10,13 +10,14 @@ to the periods gives f at the nine points (the fit's residual is checked).
 The band nearest 0.50 GHz is also run with the common mode of vf and vr moved about vdd/2 (DR-5),
 and bands 0, 63 and that band with vf and vr at the rails, as far as the pump can drive them (DR-14).
 
-Figures: f_low_ghz, f_high_ghz, overlap_pct, max_step_pct, start_fails, k_loaded,
+Figures: f_low_ghz, f_high_ghz, overlap_pct, max_step_pct, start_fails, k_drawn,
 kvco_mhz_per_v, kvco_ratio_central, vco_power_mw, buf_power_mw, cm_shift_pct, compliance_fails,
 f_limit_ratio_min; the table goes to
 $SIGNOFF_DIR/tuning.csv. `from vco import tune` gives f (GHz) for a code and vd at the current
 corner, for the loop bench.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -36,14 +37,27 @@ C_DIV = "30f"       # the divider's TSPC input (~10 fF) + 20 fF
 HOLD0, RAMP, HOLD1 = 2.0, 7.0, 1.2         # periods: start and hold at -0.4 V, ramp, hold at +0.4 V
 MIN_CYCLES = 7                              # measured periods a band needs for its fit
 STEPS = 40                                  # time steps a period (the fit averages the edges)
-CM_SHIFTS = (-0.2, -0.02, 0.0, 0.02, 0.2)   # V, common mode of vf and vr about vdd/2 (DR-5)
+# st high from the equal-pair state: the edges after st fall agree within 3 ps over 14 periods with
+# 1 us (codes 0 and 63, tt), although the floating bottom plates of off bits still drift
+ST_HIGH = 0.1e-6
+CM_SHIFTS = (-0.2, 0.0, 0.2)                # V, common mode of vf and vr about vdd/2 (DR-5)
+BARE_NAMES = re.compile(r"(?i)\b(vco|vco_cell|vco_bank)\b")
 
 
 def circuit(bare=False):
-    """The ring and its buffers with their loads; controls from DC sources the runs alter."""
+    """The ring and its buffers with their loads; controls from DC sources the runs alter.
+
+    bare: spice/vco.sp's ring under new names (bare_ring) with the same buffers and output loads,
+    but no wire on the ring nodes, as DR-4 defines the bare speed."""
     lines = [
         "* oscillator and buffers",
         sl.header(),
+    ]
+    if not _defines(Path(sl.env("SIGNOFF_NETLIST")).read_text(), "vco_buf"):
+        lines.append(f'.include "{sl.ROOT / "spice/vco_buf.sp"}"')
+    if bare:
+        lines.append(f'.include "{bare_ring()}"')
+    lines += [
         "vvco vddv 0 {vdd}",
         "vbuf vddb 0 {vdd}",
         # vd(t): vlo until HOLD0 periods, a ramp over RAMP periods, then vhi; tsc = period estimate, ns
@@ -59,13 +73,42 @@ def circuit(bare=False):
     lines += [f"vb{k} b{k} 0 0" for k in range(NBITS)]
     bits = " ".join(f"b{k}" for k in range(NBITS))
     nodes = " ".join(RING)
-    lines.append(f"X1 vf vr {bits} st {nodes} vddv 0 vco" + (" cw=0" if bare else ""))
+    lines.append(f"X1 vf vr {bits} st {nodes} vddv 0 " + ("bare_vco" if bare else "vco"))
     lines.append(f"X2 {nodes} q0 q90 q180 q270 ckdiv vddb 0 vco_buf")
     if not bare:
         lines += [f"Cn{i} {n} 0 {C_NET}" for i, n in enumerate(RING)]
     lines += [f"Cq{i} {q} 0 {C_OUT}" for i, q in enumerate(["q0", "q90", "q180", "q270"])]
     lines.append(f"Cdv ckdiv 0 {C_DIV}")
     return "\n".join(lines) + "\n"
+
+
+def _defines(text, name):
+    return re.search(rf"(?im)^\s*\.subckt\s+{name}\s", text) is not None
+
+
+def rename_ring(text):
+    """spice/vco.sp's subcircuits as bare_vco, bare_vco_cell and bare_vco_bank."""
+    out = []
+    for line in text.splitlines():
+        if not line.lstrip().startswith("*"):
+            line = BARE_NAMES.sub(r"bare_\1", line)
+        out.append(line)
+    text = "\n".join(out) + "\n"
+    left = [line for line in text.splitlines() if not line.lstrip().startswith("*") and BARE_NAMES.search(line)]
+    if left or not all(_defines(text, "bare_" + n) for n in ("vco", "vco_cell", "vco_bank")):
+        raise ValueError(f"spice/vco.sp: the ring's three subcircuits were not all renamed ({left[:2]})")
+    return text
+
+
+def bare_ring():
+    """The bare schematic ring, kept apart from the vco in $SIGNOFF_NETLIST (the extracted one once
+    the layout is in)."""
+    path = sl.workdir() / "bare_vco.sp"
+    try:
+        path.write_text(rename_ring((sl.ROOT / "spice/vco.sp").read_text()))
+    except ValueError as e:
+        sys.exit(f"bench: {e}")
+    return path
 
 
 def _control(runs):
@@ -132,6 +175,17 @@ def _fit(res, check=None):
     return np.polyval(coef, VD)
 
 
+def band_curve(r, check):
+    """f (GHz) at the window points from a ramp run, nan where it held too few cycles."""
+    c, vdd = r["code"], sl.vdd()
+    if "f" not in r or r["cycles"] < MIN_CYCLES:
+        check(False, f"code {c}: oscillates with at least {MIN_CYCLES} cycles in the run ({r['cycles']})")
+        return np.full(len(VD), np.nan)
+    lo, hi = r["swing"]
+    check(lo < 0.1 * vdd and hi > 0.9 * vdd, f"code {c}: ring node swings rail to rail ({lo:.3f}..{hi:.3f} V)")
+    return _fit(r, check)
+
+
 def tune_many(pairs, name="tune"):
     """f in GHz for each (code, vd) at the current corner: one transient each at a fixed vd.
 
@@ -162,17 +216,33 @@ def tune(code, vd):
     return tune_many([(code, vd)])[0]
 
 
+def ramps(periods, name):
+    """Ramp runs over the window for {code: period estimate in ns}; a run that held too few cycles
+    (a poor estimate) is run once more with the period it measured."""
+    def ramp(code, tsc, tag):
+        return dict(code=code, lo=-0.4, hi=0.4, tsc=tsc, file=f"band_{code:02d}{tag}.txt")
+
+    res = {r["code"]: r for r in _simulate([ramp(c, t, "") for c, t in periods.items()], name)}
+    short = [c for c, r in res.items() if r["cycles"] < MIN_CYCLES]
+    if short:
+        again = [ramp(c, (1.0 / np.median(res[c]["f"]) if "f" in res[c] else 2.5 * periods[c]), "_again")
+                 for c in short]
+        res.update({r["code"]: r for r in _simulate(again, name + "_again")})
+    return res
+
+
 def _guess(code, t0=1.2, t63=3.9):
     """A period estimate (ns) for a code; only sets the run's length, not the result."""
     return t0 + (t63 - t0) * code / (NCODES - 1)
 
 
 def _start_runs(codes, period_ns, with_st=True):
-    """From the equal-pair state (second review, case 1), st high for 1 us (or never), then low."""
+    """From the equal-pair state (second review, case 1), st high for ST_HIGH (or never), then low."""
     vdd = sl.vdd()
     hi = {n: (vdd if n[1] in "02" else 0.0) for n in RING}
     ic = ".ic " + " ".join(f"v({n})={hi[n]:.4g}" for n in RING)
-    st = "pwl(0 {vdd} 1u {vdd} 1.001u 0)" if with_st else "0"
+    release = ST_HIGH + 1e-9
+    st = f"pwl(0 {{vdd}} {ST_HIGH:.4g} {{vdd}} {release:.4g} 0)" if with_st else "0"
     found = []
     for code in codes:
         deck = circuit().replace("vst st 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)", f"vst st 0 {st}") + ic + "\n"
@@ -180,12 +250,12 @@ def _start_runs(codes, period_ns, with_st=True):
         name = f"start{'' if with_st else '_nost'}_{code}"
         tp = period_ns[code] * 1e-9
         deck += (".control\nset wr_singlescale\nset wr_vecnames\nalter vlo dc = 0\nalter vhi dc = 0\n" + bits
-                 + f"tran 0.1n {1.001e-6 + 14 * tp:.6g} 0 0.5n\n"
+                 + f"tran 0.1n {release + 14 * tp:.6g} 0 0.5n\n"
                  + f"wrdata {name}.txt v(n0p) v(n0n)\n.endc\n.end\n")
         sl.run(deck, name)
         data = np.loadtxt(sl.workdir() / f"{name}.txt", skiprows=1)
         t, v0p, v0n = data[:, 0], data[:, 1], data[:, 2]
-        tail = t > 1.001e-6 + 4 * tp                     # the last 10 periods of the run
+        tail = t > release + 4 * tp                      # the last 10 periods of the run
         rises = sl.crossings(t[tail], v0p[tail], vdd / 2)
         full = v0p[tail].min() < 0.1 * vdd and v0p[tail].max() > 0.9 * vdd
         diff = np.mean(np.abs(v0p[tail] - v0n[tail])) > 0.5 * vdd
@@ -209,15 +279,15 @@ def running(res, vdd):
     return bool(lo < 0.1 * vdd and hi > 0.9 * vdd and res["pair"] > 0.5 * vdd)
 
 
-def _fixed(cases, name, tsc):
+def _fixed(cases, name, tsc, bare=False):
     """Fixed-vd runs that may stop; a run with fewer than 8 periods is run once more, longer."""
     runs = [dict(case, tsc=tsc(case), file=f"{name}_{i}.txt") for i, case in enumerate(cases)]
-    res = _simulate(runs, name)
+    res = _simulate(runs, name, bare)
     again = [i for i, x in enumerate(res) if x["cycles"] < 8]
     if again:
         redo = [dict(runs[i], tsc=1.3 / np.median(res[i]["f"]) if "f" in res[i] else 3 * runs[i]["tsc"],
                      file=f"{name}_again_{i}.txt") for i in again]
-        for i, x in zip(again, _simulate(redo, name + "_again")):
+        for i, x in zip(again, _simulate(redo, name + "_again", bare)):
             res[i] = x
     return res
 
@@ -225,38 +295,17 @@ def _fixed(cases, name, tsc):
 def main():
     check = sl.Checks("vco ")
     vdd = sl.vdd()
-    # 1. calibrate the period estimate on the end bands, then every band; a band whose run held
-    #    too few cycles (a poor estimate) is run once more with its measured period
-    def ramp(code, tsc, tag):
-        return dict(code=code, lo=-0.4, hi=0.4, tsc=tsc, file=f"band_{code:02d}{tag}.txt")
-
-    def rerun_short(res, tag):
-        short = [c for c, r in res.items() if r["cycles"] < MIN_CYCLES]
-        if short:
-            again = [ramp(c, (1.0 / np.median(res[c]["f"]) if "f" in res[c] else 2.5 * _guess(c)), tag)
-                     for c in short]
-            res.update({r["code"]: r for r in _simulate(again, "bands" + tag)})
-
-    res = {r["code"]: r for r in _simulate([ramp(c, 1.6 * _guess(c), "") for c in (0, NCODES - 1)], "bands_ends")}
-    rerun_short(res, "_ends_again")
+    # 1. calibrate the period estimate on the end bands, then every band
+    res = ramps({c: 1.6 * _guess(c) for c in (0, NCODES - 1)}, "bands_ends")
     for c in (0, NCODES - 1):
         if "f" not in res[c]:
             sys.exit(f"bench: band {c} does not oscillate")
     t0 = 1.0 / np.median(res[0]["f"])
     t63 = 1.0 / np.median(res[NCODES - 1]["f"])
-    res.update({r["code"]: r for r in _simulate([ramp(c, _guess(c, t0, t63), "") for c in range(1, NCODES - 1)],
-                                                "bands")})
-    rerun_short(res, "_again")
+    res.update(ramps({c: _guess(c, t0, t63) for c in range(1, NCODES - 1)}, "bands"))
     table = np.zeros((NCODES, len(VD)))
     for c in range(NCODES):
-        r = res[c]
-        if "f" not in r or r["cycles"] < MIN_CYCLES:
-            check(False, f"code {c}: oscillates with at least {MIN_CYCLES} cycles in the run ({r['cycles']})")
-            table[c] = np.nan
-            continue
-        lo, hi = r["swing"]
-        check(lo < 0.1 * vdd and hi > 0.9 * vdd, f"code {c}: ring node swings rail to rail ({lo:.3f}..{hi:.3f} V)")
-        table[c] = _fit(r, check)
+        table[c] = band_curve(res[c], check)
     with open(sl.workdir() / "tuning.csv", "w") as fh:
         fh.write("code,vd_v,f_ghz\n")
         for c in range(NCODES):
@@ -287,22 +336,7 @@ def main():
     near = int(np.argmin(np.abs(centre - 0.50)))
     kvco = 1e3 * (table[near, list(VD).index(0.1)] - table[near, list(VD).index(-0.1)]) / 0.2
 
-    # 3. power at the band nearest 0.50 GHz, vd = 0; loaded against bare at code 0, vd = 0
-    pw = [dict(code=near, lo=0.0, hi=0.0, tsc=1.3 / centre[near], file="power.txt")]
-    pres = _simulate(pw, "power")[0]
-    bare = [dict(code=0, lo=0.0, hi=0.0, tsc=0.9 / centre[0], file="bare.txt")]
-    bres = _simulate(bare, "bare", bare=True)[0]
-    loaded = [dict(code=0, lo=0.0, hi=0.0, tsc=1.3 / centre[0], file="loaded.txt")]
-    lres = _simulate(loaded, "loaded")[0]
-    for r in (pres, bres, lres):
-        if "f" not in r or r["cycles"] < 8:
-            sys.exit(f"bench: fixed-vd run at code {r['code']} held fewer than 8 periods")
-    f_bare = float(np.mean(bres["f"][-8:]))
-    f_loaded = float(np.mean(lres["f"][-8:]))
-    print(f"band nearest 0.50 GHz: code {near}, {np.mean(pres['f'][-8:]):.4f} GHz at vd = 0")
-    print(f"code 0 at vd = 0: bare {f_bare:.4f} GHz, loaded {f_loaded:.4f} GHz")
-
-    # 4. start from the equal-pair state: with st (counted), and without (shown)
+    # 3. start from the equal-pair state: with st (counted), and without (shown)
     fails = 0
     for code, n, ok in _start_runs([0, 16, 31, NCODES - 1], 1.0 / centre):
         check(ok, f"code {code}: starts from the equal-pair state after st ({n} rising edges in periods 4 to 14 after st)")
@@ -311,23 +345,37 @@ def main():
         print(f"without st, code {code}, from the equal-pair state: {n} rising edges in periods 4 to 14 after st "
               f"({'oscillates' if ok else 'stays at rest'})")
 
-    # 5. common mode of vf and vr moved about vdd/2 at vd = 0 (band nearest 0.50 GHz); bands 0, 63
-    #    and that band with vf and vr at the rails, the furthest the pump can drive them
+    # 4. fixed vd: the bare schematic ring and the ring in the netlist at code 0, vd = 0; the common
+    #    mode of vf and vr moved about vdd/2 at vd = 0 in the band nearest 0.50 GHz, whose run at
+    #    vdd/2 also gives the power; bands 0, 63 and that band with vf and vr at the rails, the
+    #    furthest the pump can drive them
+    def period(r):
+        # with vf at vss the ring runs at about 0.7 of its speed, so those runs are made longer
+        return 1.3 / centre[r["code"]] / (0.7 if r["lo"] < 0 else 1.0)
+
+    bres = _fixed([dict(code=0, lo=0.0, hi=0.0)], "bare", period, bare=True)[0]
     bands = sorted({0, near, NCODES - 1})
-    cases = [dict(code=near, lo=0.0, hi=0.0, cm=cm) for cm in CM_SHIFTS]
+    cases = [dict(code=0, lo=0.0, hi=0.0)]
+    cases += [dict(code=near, lo=0.0, hi=0.0, cm=cm) for cm in CM_SHIFTS]
     cases += [dict(code=c, lo=vd, hi=vd) for c in bands for vd in (-vdd, vdd)]
-    # with vf at vss the ring runs at about 0.7 of its speed, so those runs are made longer
-    res_cm = _fixed(cases, "cm_limits", lambda r: 1.3 / centre[r["code"]] / (0.7 if r["lo"] < 0 else 1.0))
-    res_limits = res_cm[len(CM_SHIFTS):]
-    if not all(running(r, vdd) for r in res_cm[:len(CM_SHIFTS)]):
+    res = _fixed(cases, "fixed", period)
+    lres, res_cm, res_limits = res[0], res[1:1 + len(CM_SHIFTS)], res[1 + len(CM_SHIFTS):]
+    for r in (bres, lres):
+        if "f" not in r or r["cycles"] < 8:
+            sys.exit(f"bench: fixed-vd run at code {r['code']} held fewer than 8 periods")
+    if not all(running(r, vdd) for r in res_cm):
         sys.exit(f"bench: code {near} stopped in the common-mode sweep")
+    f_bare = float(np.mean(bres["f"][-8:]))
+    f_loaded = float(np.mean(lres["f"][-8:]))
     f_cm = {cm: float(np.mean(r["f"][-8:])) for cm, r in zip(CM_SHIFTS, res_cm)}
+    pres = res_cm[CM_SHIFTS.index(0.0)]
+    print(f"code 0 at vd = 0: bare schematic {f_bare:.4f} GHz, netlist with its loads {f_loaded:.4f} GHz")
+    print(f"band nearest 0.50 GHz: code {near}, {f_cm[0.0]:.4f} GHz at vd = 0")
     print(f"code {near} at vd = 0, common mode from vdd/2: "
-          + ", ".join(f"{cm:+.2f} V {f:.4f} GHz" for cm, f in f_cm.items())
-          + f"; {100 * (f_cm[0.02] - f_cm[-0.02]) / f_cm[0.0] / 4:+.3f} % per 10 mV about vdd/2")
+          + ", ".join(f"{cm:+.2f} V {f:.4f} GHz" for cm, f in f_cm.items()))
     limits = sl.Checks("vco limit ")
     ratios = []
-    for case, r in zip(cases[len(CM_SHIFTS):], res_limits):
+    for case, r in zip(cases[1 + len(CM_SHIFTS):], res_limits):
         c, vd = case["code"], case["lo"]
         ok = running(r, vdd)
         f = float(np.mean(r["f"][-8:])) if ok else 0.0
@@ -341,7 +389,8 @@ def main():
     sl.figure("overlap_pct", float(min(overlaps)))
     sl.figure("max_step_pct", float(max(steps)))
     sl.figure("start_fails", fails)
-    sl.figure("k_loaded", f_loaded / f_bare)
+    # k_loaded was the schematic with 94 fF of wire on each ring node over bare (0.70 at tt)
+    sl.figure("k_drawn", f_loaded / f_bare)
     sl.figure("kvco_mhz_per_v", kvco)
     sl.figure("kvco_ratio_central", float(ratio_c))
     sl.figure("kvco_ratio_window", float(ratio_w))

@@ -4,8 +4,8 @@
 *   ap ==C2f== an, Ccm from ap and from an to vss   (C2 = C2f + Ccm/2 differential)
 *   ap --R3/2-- vf, an --R3/2-- vr, vf ==C3f== vr   third pole; vf, vr carry the oscillator's
 *                                                   cascode gates and 20 fF of wire each
-* Differential totals: R1 = 14.5 kOhm, C1 = 43 pF, C2 = 1.03 pF, R3 = 21 kOhm, C3 = 0.30 pF with
-* the ring's load (crossover near 2.2 MHz, zero near 0.26 MHz, third pole near 25 MHz).
+* Differential totals: R1 = 14.5 kOhm, C1 = 43 pF, C2 = 1.03 pF, R3 = 21 kOhm, C3 = 0.32 pF with
+* the ring's load (crossover near 2.2 MHz, zero near 0.26 MHz, third pole near 24 MHz).
 * Floating MIM for C1, C2, C3: a floating C1 is a quarter of the area of two grounded ones.
 * rppd for R1 and R3, of the kind of the bias's reference resistor, so Icp*R1 tracks (DR-8).
 * preset = 1 ties ap, an, vf and vr to vcm through transmission gates (DR-5); the gates are alike
@@ -26,9 +26,10 @@ XC2  ap an cap_cmim w=22.7u l=22.7u             ; 0.78 pF floating
 XCMA ap vss cap_cmim w=18.2u l=18.2u            ; 0.5 pF common-mode, ap side
 XCMB an vss cap_cmim w=18.2u l=18.2u            ; 0.5 pF common-mode, an side
 
-* third pole: R3 = 2 x 10.5 kOhm, C3 = 0.30 pF differential in all. The ring's cascode gates load
-* vf and vr with 0.36-0.63 pF each (0.22 pF differential with the 20 fF of wire), so the floating
-* MIM makes up only the rest.
+* third pole: R3 = 2 x 10.5 kOhm, C3 = 0.32 pF differential in all. The drawn ring loads vf with
+* 0.63-0.69 pF and vr with 0.39-0.43 pF over the corners, 0.26 pF differential in series with the
+* 20 fF of wire on each, so the floating MIM makes up only the rest. It was sized for about 0.4 pF
+* a side; trimming it to 0.30 pF in all would move peaking by under 0.01 dB, so it stays.
 XR3A ap vf vss rppd w=1u l=40.4u                ; 10.5 kOhm
 XR3B an vr vss rppd w=1u l=40.4u                ; 10.5 kOhm
 XC3  vf vr cap_cmim w=6.6u l=6.6u               ; 65 fF floating

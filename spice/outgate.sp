@@ -13,7 +13,10 @@
 *                     So ack = sel exactly when the switch that sel asks for has finished. Its
 *                     gate has a consensus term, so it does not glitch when sel moves.
 *
-* Each switch k:  ck_k = q_k & ena_k  |  ckbyp & enb
+* Each switch k:  ck_k = q_k & ena_k  |  ckbyp & enb, as two NAND levels: qn_k = ~(q_k & ena_k),
+*   gn_k = ~(ckbyp & enb), ck_k = ~(qn_k & gn_k). ckbyp is gated on its own so that, while enb = 0,
+*   gn_k is held high and the bypass clock's level and edges cannot move the PLL edges (sharing an
+*   AOI22 with q_k, they moved them by up to 28 ps). Both paths have the same two stages.
 *   ena_k: da = ~sel & ~b1 & ~enb through two flip-flops clocked on q_k's falling edges (FA1_k
 *          giving a1_k, FA2_k giving ena_k): it changes only just after q_k falls, while q_k is
 *          low, so no q_k pulse is cut.
@@ -62,7 +65,7 @@
 *   it drives (a clocked inverter counts as one gate), as plain capacitors marked 'wire load'.
 *   Nets at the ports are between blocks: their 20 fF live in the bench and the top.
 *
-* Devices: 4 x 32 (switch) + 30 (ckbyp flip-flops, enb buffer) + 56 (shared logic) = 214 transistors,
+* Devices: 4 x 34 (switch) + 30 (ckbyp flip-flops, enb buffer) + 56 (shared logic) = 222 transistors,
 *   one rhigh and one MIM capacitor.
 
 .subckt outgate q0 q90 q180 q270 ckbyp sel ack ck0 ck90 ck180 ck270 rstb vdd vss
@@ -195,14 +198,14 @@ XMb2sN2 enb0 ckb b2s2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMb2sN1 b2s2 mb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMb2sNr enb0 rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Cw_enb0 enb0 vss 7f   $ wire load: enb buffer
-* enb buffer: enb carries about 110 fF (four AOIs at 17.5u of gate, da, ack, wire); two inverters
+* enb buffer: enb carries about 100 fF (four gn NANDs at 15u of gate, da, ack, wire); two inverters
 * (1u/2u, then 4u/8u) settle it within 0.25 ns of ckbyp's fall, well inside its 1 ns low level
 XMebP1 enbb enb0 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
 XMebN1 enbb enb0 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 Cw_enbb enbb vss 7f   $ wire load: enb driver
 XMebP2 enb enbb vdd vdd sg13_lv_pmos w=8.0u l=0.13u ng=1
 XMebN2 enb enbb vss vss sg13_lv_nmos w=4.0u l=0.13u ng=1
-Cw_enb enb vss 19f   $ wire load: four AOIs, da, ack gate (two inputs)
+Cw_enb enb vss 19f   $ wire load: four gn NANDs, da, ack gate (two inputs)
 
 * ---------------------------------------------------------------- switch 0: q0 -> ck0
 * qb0 = ~q0, clock-bar of FA1/FA2 (4 clocked inverters); small, to load vco_buf little
@@ -222,7 +225,7 @@ XMf10sN2 a10 qb0 f10s2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMf10sN1 f10s2 m10 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMf10sNr a10 rsta vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Cw_a10 a10 vss 9f   $ wire load: FA2 master, none1
-* FA2: a10 -> ena0 at the next fall of q0; slave cleared by rsta; ena0 carries about 40 fF:
+* FA2: a10 -> ena0 at the next fall of q0; slave cleared by rsta; ena0 carries about 30 fF:
 * slave P 4.8u (3 series), N 2u, to settle well inside the 0.9 ns low level
 XMf20mP1 f20m1 a10 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 XMf20mP2 m20 qb0 f20m1 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
@@ -235,23 +238,30 @@ XMf20sP2 ena0 q0 f20s3 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
 XMf20sN2 ena0 qb0 f20s2 vss sg13_lv_nmos w=2.0u l=0.13u ng=1
 XMf20sN1 f20s2 m20 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1
 XMf20sNr ena0 rsta vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
-Cw_ena0 ena0 vss 11f   $ wire load: AOI, NOR4, NAND4
-* AOI22: ob0 = ~(q0.ena0 | ckbyp.enb); clocks next to the output node; 2-series stacks N 5u,
-* P 12.5u (P 2.5x: the output's rise and fall delays within a few ps, so pulses keep their
-* width) drive the 27 fF driver input + 7 fF wire
-XMao0N1 ob0 q0 ao0n1 vss sg13_lv_nmos w=5.0u l=0.13u ng=1
-XMao0N2 ao0n1 ena0 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=1
-XMao0N3 ob0 ckbyp ao0n2 vss sg13_lv_nmos w=5.0u l=0.13u ng=1
-XMao0N4 ao0n2 enb vss vss sg13_lv_nmos w=5.0u l=0.13u ng=1
-XMao0P1 ao0p1 q0 vdd vdd sg13_lv_pmos w=12.5u l=0.13u ng=1
-XMao0P2 ao0p1 ena0 vdd vdd sg13_lv_pmos w=12.5u l=0.13u ng=1
-XMao0P3 ob0 ckbyp ao0p1 vdd sg13_lv_pmos w=12.5u l=0.13u ng=1
-XMao0P4 ob0 enb ao0p1 vdd sg13_lv_pmos w=12.5u l=0.13u ng=1
-Cw_ob0 ob0 vss 7f   $ wire load: output driver
-* output driver: P 18u / N 7.5u (2 fingers each): 10-90% edges of about 60 ps into 50 fF + 20 fF
-* wire at tt, under 90 ps at ss_hot
-XMdr0P ck0 ob0 vdd vdd sg13_lv_pmos w=18.0u l=0.13u ng=2
-XMdr0N ck0 ob0 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=2
+Cw_ena0 ena0 vss 11f   $ wire load: qn NAND, NOR4, NAND4
+* qn0 = ~(q0 & ena0): N 5u (2 series), P 6u, for the output NAND's 33u of gate + 7 fF wire; q0
+* sits next to qn0 for speed
+XMqn0N1 qn0 q0 qn0n vss sg13_lv_nmos w=5.0u l=0.13u ng=1
+XMqn0N2 qn0n ena0 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=1
+XMqn0P1 qn0 q0 vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=1
+XMqn0P2 qn0 ena0 vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=1
+Cw_qn0 qn0 vss 7f   $ wire load: output NAND
+* gn0 = ~(ckbyp & enb): N 7u (2 series), P 8u. In bypass the output's rise also charges the
+* output NAND's stack node through the qn0 device, so gn0 and its PMOS there are wider than on the
+* PLL side to keep the bypass edges as fast. enb sits next to gn0, so while enb = 0 the ckbyp
+* stack node never reaches gn0
+XMgn0N1 gn0 enb gn0n vss sg13_lv_nmos w=7.0u l=0.13u ng=1
+XMgn0N2 gn0n ckbyp vss vss sg13_lv_nmos w=7.0u l=0.13u ng=1
+XMgn0P1 gn0 ckbyp vdd vdd sg13_lv_pmos w=8.0u l=0.13u ng=1
+XMgn0P2 gn0 enb vdd vdd sg13_lv_pmos w=8.0u l=0.13u ng=1
+Cw_gn0 gn0 vss 7f   $ wire load: output NAND
+* ck0 = ~(qn0 & gn0): P 18u (qn0) and 22u (gn0), N 15u (2 series), 2 fingers each: 10-90%
+* edges of about 60 ps into 50 fF + 20 fF wire at tt, 80 ps at ss_hot; rise and fall delays agree
+* within a few ps, so pulses keep their width
+XMdr0P1 ck0 qn0 vdd vdd sg13_lv_pmos w=18.0u l=0.13u ng=2
+XMdr0P2 ck0 gn0 vdd vdd sg13_lv_pmos w=22.0u l=0.13u ng=2
+XMdr0N1 ck0 qn0 dr0n vss sg13_lv_nmos w=15.0u l=0.13u ng=2
+XMdr0N2 dr0n gn0 vss vss sg13_lv_nmos w=15.0u l=0.13u ng=2
 
 * ---------------------------------------------------------------- switch 90: q90 -> ck90
 * qb90 = ~q90, clock-bar of FA1/FA2 (4 clocked inverters); small, to load vco_buf little
@@ -271,7 +281,7 @@ XMf190sN2 a190 qb90 f190s2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMf190sN1 f190s2 m190 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMf190sNr a190 rsta vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Cw_a190 a190 vss 9f   $ wire load: FA2 master, none1
-* FA2: a190 -> ena90 at the next fall of q90; slave cleared by rsta; ena90 carries about 40 fF:
+* FA2: a190 -> ena90 at the next fall of q90; slave cleared by rsta; ena90 carries about 30 fF:
 * slave P 4.8u (3 series), N 2u, to settle well inside the 0.9 ns low level
 XMf290mP1 f290m1 a190 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 XMf290mP2 m290 qb90 f290m1 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
@@ -284,23 +294,30 @@ XMf290sP2 ena90 q90 f290s3 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
 XMf290sN2 ena90 qb90 f290s2 vss sg13_lv_nmos w=2.0u l=0.13u ng=1
 XMf290sN1 f290s2 m290 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1
 XMf290sNr ena90 rsta vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
-Cw_ena90 ena90 vss 11f   $ wire load: AOI, NOR4, NAND4
-* AOI22: ob90 = ~(q90.ena90 | ckbyp.enb); clocks next to the output node; 2-series stacks N 5u,
-* P 12.5u (P 2.5x: the output's rise and fall delays within a few ps, so pulses keep their
-* width) drive the 27 fF driver input + 7 fF wire
-XMao90N1 ob90 q90 ao90n1 vss sg13_lv_nmos w=5.0u l=0.13u ng=1
-XMao90N2 ao90n1 ena90 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=1
-XMao90N3 ob90 ckbyp ao90n2 vss sg13_lv_nmos w=5.0u l=0.13u ng=1
-XMao90N4 ao90n2 enb vss vss sg13_lv_nmos w=5.0u l=0.13u ng=1
-XMao90P1 ao90p1 q90 vdd vdd sg13_lv_pmos w=12.5u l=0.13u ng=1
-XMao90P2 ao90p1 ena90 vdd vdd sg13_lv_pmos w=12.5u l=0.13u ng=1
-XMao90P3 ob90 ckbyp ao90p1 vdd sg13_lv_pmos w=12.5u l=0.13u ng=1
-XMao90P4 ob90 enb ao90p1 vdd sg13_lv_pmos w=12.5u l=0.13u ng=1
-Cw_ob90 ob90 vss 7f   $ wire load: output driver
-* output driver: P 18u / N 7.5u (2 fingers each): 10-90% edges of about 60 ps into 50 fF + 20 fF
-* wire at tt, under 90 ps at ss_hot
-XMdr90P ck90 ob90 vdd vdd sg13_lv_pmos w=18.0u l=0.13u ng=2
-XMdr90N ck90 ob90 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=2
+Cw_ena90 ena90 vss 11f   $ wire load: qn NAND, NOR4, NAND4
+* qn90 = ~(q90 & ena90): N 5u (2 series), P 6u, for the output NAND's 33u of gate + 7 fF wire; q90
+* sits next to qn90 for speed
+XMqn90N1 qn90 q90 qn90n vss sg13_lv_nmos w=5.0u l=0.13u ng=1
+XMqn90N2 qn90n ena90 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=1
+XMqn90P1 qn90 q90 vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=1
+XMqn90P2 qn90 ena90 vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=1
+Cw_qn90 qn90 vss 7f   $ wire load: output NAND
+* gn90 = ~(ckbyp & enb): N 7u (2 series), P 8u. In bypass the output's rise also charges the
+* output NAND's stack node through the qn90 device, so gn90 and its PMOS there are wider than on the
+* PLL side to keep the bypass edges as fast. enb sits next to gn90, so while enb = 0 the ckbyp
+* stack node never reaches gn90
+XMgn90N1 gn90 enb gn90n vss sg13_lv_nmos w=7.0u l=0.13u ng=1
+XMgn90N2 gn90n ckbyp vss vss sg13_lv_nmos w=7.0u l=0.13u ng=1
+XMgn90P1 gn90 ckbyp vdd vdd sg13_lv_pmos w=8.0u l=0.13u ng=1
+XMgn90P2 gn90 enb vdd vdd sg13_lv_pmos w=8.0u l=0.13u ng=1
+Cw_gn90 gn90 vss 7f   $ wire load: output NAND
+* ck90 = ~(qn90 & gn90): P 18u (qn90) and 22u (gn90), N 15u (2 series), 2 fingers each: 10-90%
+* edges of about 60 ps into 50 fF + 20 fF wire at tt, 80 ps at ss_hot; rise and fall delays agree
+* within a few ps, so pulses keep their width
+XMdr90P1 ck90 qn90 vdd vdd sg13_lv_pmos w=18.0u l=0.13u ng=2
+XMdr90P2 ck90 gn90 vdd vdd sg13_lv_pmos w=22.0u l=0.13u ng=2
+XMdr90N1 ck90 qn90 dr90n vss sg13_lv_nmos w=15.0u l=0.13u ng=2
+XMdr90N2 dr90n gn90 vss vss sg13_lv_nmos w=15.0u l=0.13u ng=2
 
 * ---------------------------------------------------------------- switch 180: q180 -> ck180
 * qb180 = ~q180, clock-bar of FA1/FA2 (4 clocked inverters); small, to load vco_buf little
@@ -320,7 +337,7 @@ XMf1180sN2 a1180 qb180 f1180s2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMf1180sN1 f1180s2 m1180 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMf1180sNr a1180 rsta vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Cw_a1180 a1180 vss 9f   $ wire load: FA2 master, none1
-* FA2: a1180 -> ena180 at the next fall of q180; slave cleared by rsta; ena180 carries about 40 fF:
+* FA2: a1180 -> ena180 at the next fall of q180; slave cleared by rsta; ena180 carries about 30 fF:
 * slave P 4.8u (3 series), N 2u, to settle well inside the 0.9 ns low level
 XMf2180mP1 f2180m1 a1180 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 XMf2180mP2 m2180 qb180 f2180m1 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
@@ -333,23 +350,30 @@ XMf2180sP2 ena180 q180 f2180s3 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
 XMf2180sN2 ena180 qb180 f2180s2 vss sg13_lv_nmos w=2.0u l=0.13u ng=1
 XMf2180sN1 f2180s2 m2180 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1
 XMf2180sNr ena180 rsta vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
-Cw_ena180 ena180 vss 11f   $ wire load: AOI, NOR4, NAND4
-* AOI22: ob180 = ~(q180.ena180 | ckbyp.enb); clocks next to the output node; 2-series stacks N 5u,
-* P 12.5u (P 2.5x: the output's rise and fall delays within a few ps, so pulses keep their
-* width) drive the 27 fF driver input + 7 fF wire
-XMao180N1 ob180 q180 ao180n1 vss sg13_lv_nmos w=5.0u l=0.13u ng=1
-XMao180N2 ao180n1 ena180 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=1
-XMao180N3 ob180 ckbyp ao180n2 vss sg13_lv_nmos w=5.0u l=0.13u ng=1
-XMao180N4 ao180n2 enb vss vss sg13_lv_nmos w=5.0u l=0.13u ng=1
-XMao180P1 ao180p1 q180 vdd vdd sg13_lv_pmos w=12.5u l=0.13u ng=1
-XMao180P2 ao180p1 ena180 vdd vdd sg13_lv_pmos w=12.5u l=0.13u ng=1
-XMao180P3 ob180 ckbyp ao180p1 vdd sg13_lv_pmos w=12.5u l=0.13u ng=1
-XMao180P4 ob180 enb ao180p1 vdd sg13_lv_pmos w=12.5u l=0.13u ng=1
-Cw_ob180 ob180 vss 7f   $ wire load: output driver
-* output driver: P 18u / N 7.5u (2 fingers each): 10-90% edges of about 60 ps into 50 fF + 20 fF
-* wire at tt, under 90 ps at ss_hot
-XMdr180P ck180 ob180 vdd vdd sg13_lv_pmos w=18.0u l=0.13u ng=2
-XMdr180N ck180 ob180 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=2
+Cw_ena180 ena180 vss 11f   $ wire load: qn NAND, NOR4, NAND4
+* qn180 = ~(q180 & ena180): N 5u (2 series), P 6u, for the output NAND's 33u of gate + 7 fF wire; q180
+* sits next to qn180 for speed
+XMqn180N1 qn180 q180 qn180n vss sg13_lv_nmos w=5.0u l=0.13u ng=1
+XMqn180N2 qn180n ena180 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=1
+XMqn180P1 qn180 q180 vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=1
+XMqn180P2 qn180 ena180 vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=1
+Cw_qn180 qn180 vss 7f   $ wire load: output NAND
+* gn180 = ~(ckbyp & enb): N 7u (2 series), P 8u. In bypass the output's rise also charges the
+* output NAND's stack node through the qn180 device, so gn180 and its PMOS there are wider than on the
+* PLL side to keep the bypass edges as fast. enb sits next to gn180, so while enb = 0 the ckbyp
+* stack node never reaches gn180
+XMgn180N1 gn180 enb gn180n vss sg13_lv_nmos w=7.0u l=0.13u ng=1
+XMgn180N2 gn180n ckbyp vss vss sg13_lv_nmos w=7.0u l=0.13u ng=1
+XMgn180P1 gn180 ckbyp vdd vdd sg13_lv_pmos w=8.0u l=0.13u ng=1
+XMgn180P2 gn180 enb vdd vdd sg13_lv_pmos w=8.0u l=0.13u ng=1
+Cw_gn180 gn180 vss 7f   $ wire load: output NAND
+* ck180 = ~(qn180 & gn180): P 18u (qn180) and 22u (gn180), N 15u (2 series), 2 fingers each: 10-90%
+* edges of about 60 ps into 50 fF + 20 fF wire at tt, 80 ps at ss_hot; rise and fall delays agree
+* within a few ps, so pulses keep their width
+XMdr180P1 ck180 qn180 vdd vdd sg13_lv_pmos w=18.0u l=0.13u ng=2
+XMdr180P2 ck180 gn180 vdd vdd sg13_lv_pmos w=22.0u l=0.13u ng=2
+XMdr180N1 ck180 qn180 dr180n vss sg13_lv_nmos w=15.0u l=0.13u ng=2
+XMdr180N2 dr180n gn180 vss vss sg13_lv_nmos w=15.0u l=0.13u ng=2
 
 * ---------------------------------------------------------------- switch 270: q270 -> ck270
 * qb270 = ~q270, clock-bar of FA1/FA2 (4 clocked inverters); small, to load vco_buf little
@@ -369,7 +393,7 @@ XMf1270sN2 a1270 qb270 f1270s2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMf1270sN1 f1270s2 m1270 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMf1270sNr a1270 rsta vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Cw_a1270 a1270 vss 9f   $ wire load: FA2 master, none1
-* FA2: a1270 -> ena270 at the next fall of q270; slave cleared by rsta; ena270 carries about 40 fF:
+* FA2: a1270 -> ena270 at the next fall of q270; slave cleared by rsta; ena270 carries about 30 fF:
 * slave P 4.8u (3 series), N 2u, to settle well inside the 0.9 ns low level
 XMf2270mP1 f2270m1 a1270 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 XMf2270mP2 m2270 qb270 f2270m1 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
@@ -382,22 +406,29 @@ XMf2270sP2 ena270 q270 f2270s3 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
 XMf2270sN2 ena270 qb270 f2270s2 vss sg13_lv_nmos w=2.0u l=0.13u ng=1
 XMf2270sN1 f2270s2 m2270 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1
 XMf2270sNr ena270 rsta vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
-Cw_ena270 ena270 vss 11f   $ wire load: AOI, NOR4, NAND4
-* AOI22: ob270 = ~(q270.ena270 | ckbyp.enb); clocks next to the output node; 2-series stacks N 5u,
-* P 12.5u (P 2.5x: the output's rise and fall delays within a few ps, so pulses keep their
-* width) drive the 27 fF driver input + 7 fF wire
-XMao270N1 ob270 q270 ao270n1 vss sg13_lv_nmos w=5.0u l=0.13u ng=1
-XMao270N2 ao270n1 ena270 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=1
-XMao270N3 ob270 ckbyp ao270n2 vss sg13_lv_nmos w=5.0u l=0.13u ng=1
-XMao270N4 ao270n2 enb vss vss sg13_lv_nmos w=5.0u l=0.13u ng=1
-XMao270P1 ao270p1 q270 vdd vdd sg13_lv_pmos w=12.5u l=0.13u ng=1
-XMao270P2 ao270p1 ena270 vdd vdd sg13_lv_pmos w=12.5u l=0.13u ng=1
-XMao270P3 ob270 ckbyp ao270p1 vdd sg13_lv_pmos w=12.5u l=0.13u ng=1
-XMao270P4 ob270 enb ao270p1 vdd sg13_lv_pmos w=12.5u l=0.13u ng=1
-Cw_ob270 ob270 vss 7f   $ wire load: output driver
-* output driver: P 18u / N 7.5u (2 fingers each): 10-90% edges of about 60 ps into 50 fF + 20 fF
-* wire at tt, under 90 ps at ss_hot
-XMdr270P ck270 ob270 vdd vdd sg13_lv_pmos w=18.0u l=0.13u ng=2
-XMdr270N ck270 ob270 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=2
+Cw_ena270 ena270 vss 11f   $ wire load: qn NAND, NOR4, NAND4
+* qn270 = ~(q270 & ena270): N 5u (2 series), P 6u, for the output NAND's 33u of gate + 7 fF wire; q270
+* sits next to qn270 for speed
+XMqn270N1 qn270 q270 qn270n vss sg13_lv_nmos w=5.0u l=0.13u ng=1
+XMqn270N2 qn270n ena270 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=1
+XMqn270P1 qn270 q270 vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=1
+XMqn270P2 qn270 ena270 vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=1
+Cw_qn270 qn270 vss 7f   $ wire load: output NAND
+* gn270 = ~(ckbyp & enb): N 7u (2 series), P 8u. In bypass the output's rise also charges the
+* output NAND's stack node through the qn270 device, so gn270 and its PMOS there are wider than on the
+* PLL side to keep the bypass edges as fast. enb sits next to gn270, so while enb = 0 the ckbyp
+* stack node never reaches gn270
+XMgn270N1 gn270 enb gn270n vss sg13_lv_nmos w=7.0u l=0.13u ng=1
+XMgn270N2 gn270n ckbyp vss vss sg13_lv_nmos w=7.0u l=0.13u ng=1
+XMgn270P1 gn270 ckbyp vdd vdd sg13_lv_pmos w=8.0u l=0.13u ng=1
+XMgn270P2 gn270 enb vdd vdd sg13_lv_pmos w=8.0u l=0.13u ng=1
+Cw_gn270 gn270 vss 7f   $ wire load: output NAND
+* ck270 = ~(qn270 & gn270): P 18u (qn270) and 22u (gn270), N 15u (2 series), 2 fingers each: 10-90%
+* edges of about 60 ps into 50 fF + 20 fF wire at tt, 80 ps at ss_hot; rise and fall delays agree
+* within a few ps, so pulses keep their width
+XMdr270P1 ck270 qn270 vdd vdd sg13_lv_pmos w=18.0u l=0.13u ng=2
+XMdr270P2 ck270 gn270 vdd vdd sg13_lv_pmos w=22.0u l=0.13u ng=2
+XMdr270N1 ck270 qn270 dr270n vss sg13_lv_nmos w=15.0u l=0.13u ng=2
+XMdr270N2 dr270n gn270 vss vss sg13_lv_nmos w=15.0u l=0.13u ng=2
 
 .ends outgate

@@ -26,13 +26,8 @@
 * falls as the code rises (code 0 is the fastest band). Six bits, not five: the ring's frequency
 * spreads about 1.9:1 from ss_hot to ff_cold, so a 5-bit binary bank covering every corner steps by
 * more than 4 % at its fast end (architecture, DR-3).
-*
-* Wire load (architecture, section 4, DR-4): cw on every ring node, with the 20 fF that the top puts
-* on each ring node (a net between blocks), slows the fastest band to 0.7 of its bare speed (94 fF:
-* bare 1.071 GHz, loaded 0.751 GHz at code 0, vd = 0, tt); .param cw so a bench can set cw=0 for the
-* bare ring.
 
-.subckt vco vf vr b0 b1 b2 b3 b4 b5 st n0p n0n n1p n1n n2p n2n n3p n3n vdd vss cw=94f
+.subckt vco vf vr b0 b1 b2 b3 b4 b5 st n0p n0n n1p n1n n2p n2n n3p n3n vdd vss
 
 * --- one delay cell: inputs ip, in; outputs op = not ip, on = not in
 .subckt vco_cell ip in op on vf vr vdd vss
@@ -63,38 +58,29 @@ XMFnp op vdd xnp vss sg13_lv_nmos w=0.6u l=0.18u
 XMFnn on vdd xnn vss sg13_lv_nmos w=0.6u l=0.18u
 XMFpp op vss xpp vdd sg13_lv_pmos w=1.2u l=0.18u
 XMFpn on vss xpn vdd sg13_lv_pmos w=1.2u l=0.18u
-* wire load: latch internal nets (5 fF, no gates driven)
-Cw1 xnp vss 5f
-Cw2 xnn vss 5f
-Cw3 xpp vss 5f
-Cw4 xpn vss 5f
 .ends vco_cell
 
 * --- band bank on one ring node: binary in effect, unit step about 12.6 fF. An off bit still hangs
-* its MIM in series with the bottom-plate net (5 fF wire + switch junction), so each bit adds its MIM
-* less that off-state part: the small bits' MIMs are enlarged to keep every bit's step binary
-* (otherwise code 15 -> 16 steps over two units). Switch 0.5 um per unit at L = 0.13 um: Ron x C
-* about 15 ps, small against the 1.2 ns fastest period, with a small off-state junction.
+* its MIM in series with the drawn bottom-plate net (its metal5 plate and via stack, 2-11 fF, and the
+* switch junction), so each bit adds its MIM less that off-state part: the MIMs are sized on the
+* extracted bank to keep every step binary within 1 % (otherwise code 15 -> 16 steps backwards).
+* Switch 0.5 um per unit at L = 0.13 um: Ron x C about 15 ps, small against the 1.2 ns fastest
+* period, with a small off-state junction.
 .subckt vco_bank n b0 b1 b2 b3 b4 b5 vss
-XC0 n x0 cap_cmim w=3.44u l=3.44u
-XC1 n x1 cap_cmim w=3.37u l=6.15u
-XC2 n x2 cap_cmim w=6.2u l=6.2u
-XC3 n x3 cap_cmim w=6.0u l=12.2u
-XC4 n x4 cap_cmim w=11.9u l=11.98u
+XC0 n x0 cap_cmim w=2.94u l=2.94u
+XC1 n x1 cap_cmim w=3.37u l=5.01u
+XC2 n x2 cap_cmim w=5.85u l=5.85u
+XC3 n x3 cap_cmim w=6.0u l=11.43u
+XC4 n x4 cap_cmim w=11.9u l=11.64u
 XC5 n x5 cap_cmim w=11.9u l=23.55u
+* fixed load keeps the fast-end band step under 4 % on the drawn ring
+XCf n vss cap_cmim w=4.4u l=4.4u
 XM0 x0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XM1 x1 b1 vss vss sg13_lv_nmos w=1u l=0.13u
 XM2 x2 b2 vss vss sg13_lv_nmos w=2u l=0.13u
 XM3 x3 b3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM4 x4 b4 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM5 x5 b5 vss vss sg13_lv_nmos w=16u l=0.13u ng=8
-* wire load: bottom-plate nets (5 fF each)
-Cx0 x0 vss 5f
-Cx1 x1 vss 5f
-Cx2 x2 vss 5f
-Cx3 x3 vss 5f
-Cx4 x4 vss 5f
-Cx5 x5 vss 5f
 .ends vco_bank
 
 * --- the ring: one crossing at cell 0's input
@@ -124,13 +110,4 @@ XMd4 n2p vss vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMd5 n2n vss vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMd7 n3n vss vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
-* --- wire load on the ring nodes (DR-4): slows the fastest band to 0.7 of its bare speed
-Cl0 n0p vss {cw}
-Cl1 n0n vss {cw}
-Cl2 n1p vss {cw}
-Cl3 n1n vss {cw}
-Cl4 n2p vss {cw}
-Cl5 n2n vss {cw}
-Cl6 n3p vss {cw}
-Cl7 n3n vss {cw}
 .ends vco

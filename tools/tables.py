@@ -18,18 +18,25 @@ MADE_BY = {
     "mashdiv": "mashdiv bench: Verilated modulator driving the transistor divider",
     "model": "model bench: C++ loop model fitted to block simulations at the corner (jitter: an estimate from simulated sensitivities and device noise)",
     "logic": "logic bench: Verilated logic around the C++ model; Icarus reset test",
+    "quad": "quad bench: drawn ring and buffers as transistors, 20 mismatch samples at tt",
+    "spur": "spur bench: pfd, cp, lpf, bias as transistors; the drawn ring's gains and load",
+    "ring": "ring bench: drawn ring (extracted) and buffers as transistors, fastest band",
 }
 LOOP_SETTLING = {"phase_err_ps", "settle_us", "step_ps"}
 LOOP_MODEL = {"model_err_pct"}
 WHOLE_RUN_NS = 1700
 
 
-def rows():
+def rows(config="hoira"):
     found = []
-    for name in ("hoira.limits.toml", "hoira.toml"):
+    for name in (f"{config}.limits.toml", f"{config}.toml"):
         spec = tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
-        found += [dict(row, locked=name.endswith("limits.toml")) for row in spec]
+        found += [dict(row, locked=name.endswith("limits.toml"), config=config) for row in spec]
     return found
+
+
+def sampled(corner):
+    return "_sample_" in corner
 
 
 def pending():
@@ -70,14 +77,17 @@ def limit(row):
     return (f"≤ {row['max']}" if "max" in row else f"≥ {row['min']}") + unit
 
 
-def results_table(label, verdict, values):
+def results_table(label, verdict, values, configs):
     waiting = pending()
 
     def cell(row, corner):
         if corner not in row.get("corners", CORNERS):
             return "—"
         found = values.get(row["name"], {})
-        got = found.get(corner, next((v for where, v in found.items() if where.startswith(corner + " ")), None))
+        got = found.get(corner)
+        if got is None:
+            near = [v for where, v in found.items() if where.startswith(corner + " ") or where.startswith(corner + "_")]
+            got = (max(near) if "max" in row else min(near)) if near else None
         if got is None:
             return "pending"
         ok = (got <= row["max"] if "max" in row else True) and (got >= row["min"] if "min" in row else True)
@@ -89,9 +99,9 @@ def results_table(label, verdict, values):
              "",
              "| row | figure | limit | tt | ss_hot | ff_cold | made by |",
              "|---|---|---|---|---|---|---|"]
-    for row in rows():
+    for row in [row for config in configs for row in rows(config)]:
         name = row["name"] + (" (stretch)" if row.get("stretch") else "") + ("" if row["locked"] else " (project)")
-        why = waiting.get(f"hoira:spec:{row['name']}", "") or waiting.get(f"stretch-{row['name']}", "")
+        why = waiting.get(f"{row['config']}:spec:{row['name']}", "") or waiting.get(f"stretch-{row['name']}", "")
         by = made_by(row["figure"]) if row["name"] in values else ("pending: " + why if why else "not measured")
         lines.append(f"| {name} | {row['figure']} | {limit(row)} | {cell(row, 'tt')} | {cell(row, 'ss_hot')} | "
                      f"{cell(row, 'ff_cold')} | {by} |")
@@ -105,6 +115,15 @@ def run_times(logs):
              "", "| bench | tt | ss_hot | ff_cold | CPU-minutes |", "|---|---|---|---|---|"]
     total, longest = 0.0, (0.0, "")
     for bench in sorted(logs):
+        samples = [v.get("bench_minutes") for c, v in logs[bench].items() if sampled(c)]
+        if samples:
+            spent = sum(t for t in samples if t is not None)
+            total += spent
+            slowest = max((t for t in samples if t is not None), default=0.0)
+            if slowest > longest[0]:
+                longest = (slowest, f"{bench} (one sample)")
+            lines.append(f"| {bench} | {spent:.1f} ({len(samples)} samples) | — | — | {spent:.1f} |")
+            continue
         times = [logs[bench].get(c, {}).get("bench_minutes") for c in CORNERS]
         spent = sum(t for t in times if t is not None)
         total += spent
@@ -129,12 +148,22 @@ def run_times(logs):
     return lines
 
 
-def datasheet(label, verdict, logs):
+def datasheet(label, verdict, logs, figures):
     sheet = ["# Hoira datasheet", "",
              f"Written by tools/tables.py from {label} (verdict: {verdict}). Do not edit by hand.",
              "Every figure that each bench printed, at each corner, from the bench's own log. The rows that judge",
              "them are in README.md. Units are in the names.", ""]
     for bench in sorted(logs):
+        samples = [c for c in logs[bench] if sampled(c)]
+        if samples:
+            sheet += [f"## {bench}", "", made_by(bench + ".x"), "",
+                      "| figure | largest | mean | least | samples |", "|---|---|---|---|---|"]
+            names = list(dict.fromkeys(name for c in samples for name in logs[bench][c]))
+            for name in names:
+                got = [logs[bench][c][name] for c in samples if name in logs[bench][c]]
+                sheet.append(f"| {name} | {max(got):.4g} | {sum(got) / len(got):.4g} | {min(got):.4g} | {len(got)} |")
+            sheet.append("")
+            continue
         present = [c for c in CORNERS if c in logs[bench]]
         sheet += [f"## {bench}", "", made_by(bench + ".x") if bench != "loop" else
                   "Settling run (pfd, cp, lpf and bias as transistors, oscillator and divider fitted at the corner): "
@@ -146,6 +175,10 @@ def datasheet(label, verdict, logs):
             sheet.append(f"| {name} | " + " | ".join(f"{logs[bench][c][name]:.4g}" if name in logs[bench][c] else "—"
                                                      for c in present) + " |")
         sheet.append("")
+    if figures:
+        sheet += ["## layout", "", "Figures of the drawn blocks from signoff's own checks (area, and the extracted wiring's",
+                  "capacitance summed over every net).", "", "| figure | value |", "|---|---|"]
+        sheet += [f"| {name} | {value:.5g} |" for name, value in sorted(figures.items())] + [""]
     return sheet + run_times(logs)
 
 
@@ -156,24 +189,30 @@ def main():
         at = args.index("--label")
         label = args[at + 1]
         del args[at:at + 2]
-    folder = Path(args[0]) if args else ROOT / "build" / "signoff" / "hoira"
-    values = {}
-    with open(folder / "spec" / "values.csv") as handle:
-        for record in csv.DictReader(handle):
-            values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
-    verdict = json.loads((folder / "report.json").read_text()).get("verdict", "?")
-    logs = printed(folder)
-    if not logs:
-        sys.exit(f"tables: no bench log under {folder}/spec")
+    folders = [Path(a) for a in args] or [ROOT / "build" / "signoff" / name for name in ("hoira", "vco")]
+    values, logs, verdicts, configs, figures = {}, {}, [], [], {}
+    for folder in folders:
+        with open(folder / "spec" / "values.csv") as handle:
+            for record in csv.DictReader(handle):
+                values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+        report = json.loads((folder / "report.json").read_text())
+        verdicts.append(f"{folder.name}: " + report.get("verdict", "?"))
+        figures.update({k: v for k, v in report.get("figures", {}).items() if not k.startswith("spec.")})
+        configs.append(folder.name)
+        found = printed(folder)
+        if not found:
+            sys.exit(f"tables: no bench log under {folder}/spec")
+        logs.update(found)
+    verdict = ", ".join(verdicts)
 
     readme = ROOT / "README.md"
     text = readme.read_text()
-    table = results_table(label, verdict, values)
+    table = results_table(label, verdict, values, configs)
     if "<!-- RESULTS-BEGIN" not in text:
         sys.exit("tables: README.md has no RESULTS-BEGIN marker")
     readme.write_text(re.sub(r"(?s)<!-- RESULTS-BEGIN.*?<!-- RESULTS-END -->", lambda _: table, text))
-    (ROOT / "doc" / "datasheet.md").write_text("\n".join(datasheet(label, verdict, logs)))
-    print(f"wrote README.md's results table and doc/datasheet.md from {folder}")
+    (ROOT / "doc" / "datasheet.md").write_text("\n".join(datasheet(label, verdict, logs, figures)))
+    print(f"wrote README.md's results table and doc/datasheet.md from {', '.join(map(str, folders))}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 import tempfile
 from pathlib import Path
@@ -7,19 +8,12 @@ import numpy as np
 
 os.environ.setdefault("SIGNOFF_VDD", "1.2")
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import coldstart  # noqa: E402
 import vco  # noqa: E402
+from harness import case, report  # noqa: E402
 
-RESULTS = []
-
-
-def case(function):
-    try:
-        function()
-        RESULTS.append((function.__name__, None))
-    except Exception as e:  # noqa: BLE001
-        RESULTS.append((function.__name__, f"{type(e).__name__}: {e}"))
-    return function
+ROOT = Path(__file__).resolve().parents[2]
 
 
 def raises(function, *args):
@@ -120,9 +114,33 @@ def running_needs_every_part():
     assert not vco.running(dict(cycles=0), 1.2)
 
 
-for name, problem in RESULTS:
-    print(f"{name}: {'ok' if problem is None else 'FAILED ' + problem}")
-failed = sum(problem is not None for _, problem in RESULTS)
-print(f"{len(RESULTS) - failed} passed, {failed} failed", flush=True)
-# os._exit skips the bench library's exit hook, which would print its minutes after the count
-os._exit(1 if failed else 0)
+# vco: the bare schematic copy and the window curve that ring.py reads
+@case
+def bare_ring_renames_every_subcircuit():
+    text = vco.rename_ring((ROOT / "spice/vco.sp").read_text())
+    heads = re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)
+    assert sorted(heads) == ["bare_vco", "bare_vco_bank", "bare_vco_cell"], heads
+    calls = re.findall(r"(?im)^\s*x\S*\s.*\s(\S+)\s*$", text)
+    assert "bare_vco_cell" in calls and "bare_vco_bank" in calls and "vco_cell" not in calls, calls
+
+
+@case
+def bare_ring_refuses_a_ring_it_cannot_rename():
+    raises(vco.rename_ring, ".subckt vco a b\nx1 a b vco_cell\n.ends vco\n")
+    raises(vco.rename_ring, "")
+
+
+@case
+def window_curve_reads_the_top_of_the_band():
+    checks = vco.sl.Checks("test ")
+    vd = np.linspace(-0.45, 0.45, 9)
+    rising = dict(code=0, cycles=9, swing=(0.01, 1.19), vd=vd, f=1.0 + 0.1 * vd)
+    near(float(vco.band_curve(rising, checks).max()), 1.04, 1e-9)
+    falling = dict(rising, f=1.0 - 0.1 * vd)
+    near(float(vco.band_curve(falling, checks).max()), 1.04, 1e-9)
+    assert checks.failed == 0
+    short = vco.band_curve(dict(rising, cycles=3), checks)
+    assert np.isnan(short).all() and checks.failed == 1
+
+
+report()

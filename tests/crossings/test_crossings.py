@@ -5,7 +5,9 @@ import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import crossings  # noqa: E402
+from harness import case, report  # noqa: E402
 
 CONFIG = """include = "signoff/hoira.toml"
 
@@ -37,16 +39,6 @@ LOGS = {
                           "bench_minutes = 0.039\n",
     ("detector", "hot"): "check up: ok\nfails = 0\nreset_ps = 303.9\nwin0_ns = nan\nbench_minutes = 4.6\n",
 }
-RESULTS = []
-
-
-def case(function):
-    try:
-        function()
-        RESULTS.append((function.__name__, None))
-    except Exception as e:  # noqa: BLE001
-        RESULTS.append((function.__name__, f"{type(e).__name__}: {e}"))
-    return function
 
 
 def folder(logs, root):
@@ -168,8 +160,4 @@ def not_a_run_folder_fails():
         assert code == 2 and "no spec/" in err, (code, err)
 
 
-for name, error in RESULTS:
-    print(f"{name}: {'ok' if error is None else 'FAILED: ' + error}")
-failed = sum(error is not None for _, error in RESULTS)
-print(f"{len(RESULTS) - failed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+report()

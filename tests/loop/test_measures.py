@@ -5,20 +5,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import loop  # noqa: E402
+from harness import case, report  # noqa: E402
 
 T = loop.T_REF
 BYPASS = 2e-9
-RESULTS = []
-
-
-def case(function):
-    try:
-        function()
-        RESULTS.append((function.__name__, None))
-    except Exception as e:  # noqa: BLE001
-        RESULTS.append((function.__name__, f"{type(e).__name__}: {e}"))
-    return function
 
 
 def raises(function, *args):
@@ -218,9 +210,4 @@ def divider_counts_find_a_short_period():
     assert loop.divider_counts(fb, ck) == [10, 10, 9, 10], loop.divider_counts(fb, ck)
 
 
-for name, problem in RESULTS:
-    print(f"{name}: {'ok' if problem is None else 'FAILED ' + problem}")
-failed = sum(problem is not None for _, problem in RESULTS)
-print(f"{len(RESULTS) - failed} passed, {failed} failed", flush=True)
-# os._exit skips the bench library's exit hook, which would print its minutes after the count
-os._exit(1 if failed else 0)
+report()

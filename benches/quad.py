@@ -1,0 +1,281 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicelib as sl  # noqa: E402
+import vco  # noqa: E402
+
+TARGET = 0.50           # GHz
+TOLERANCE = 0.002       # of TARGET, in the measured run
+CYCLES = 20             # averaged
+SKIP = 3                # periods for the start and the output gate's enable
+STEPS = 80              # time steps a period, held (below)
+# The step is held at tmax, so the run costs a sixth less than under the step control, which
+# rejected a tenth of its steps. With the bypass clock running, 80 steps come within 0.02 deg of
+# 320; 40 and 60 steps are 0.17 and 0.06 deg off, as they do not resolve its edges.
+FIXED_STEP = ".option trtol=1000"
+END_PERIODS = {0: 1.2, vco.NCODES - 1: 3.9}   # ns at vd = 0, guesses that set the end runs' length
+END_STEPS = 20          # the end runs only guess the band: both ends come out 1.5 % slow
+END_PERIODS_RUN = 5.5   # a run: 1.5 periods for the start, then three counted
+TRIM_STEP = 0.12        # V, either side of vd = 0: about one band step
+# A trim run holds vd at its low end for the start (the first period is 6 % long, the second
+# within 0.1 %), then ramps it to the high end over 4.4 periods. Each period is taken at the vd
+# of its middle, as the ring has no memory of vd beyond a cycle.
+TRIM_SCALE = 0.625      # of a period, the time scale of the vco bench's vd ramp
+TRIM_SKIP = 1.3         # periods
+TRIM_PERIODS = 5.5
+OUTS = ["q0", "q90", "q180", "q270"]
+GATE = ["ck0", "ck90", "ck180", "ck270"]
+R_SOURCE = 50           # ohm, the bypass clock's source
+EDGE_SHAPE = 14         # 10-90 % edges of 50 ps at 0.50 GHz
+
+
+def spacing_deg(edges, cycles=CYCLES):
+    """Signed deviations from 90 deg of the four spacings out0 -> out1 -> out2 -> out3 -> out0.
+
+    edges holds each output's rising-edge times, output 0 first. Each spacing is taken in units of
+    its own cycle of output 0 and averaged over the first `cycles` cycles. Every output must rise
+    exactly once in each of those cycles, in order."""
+    if len(edges) != 4:
+        raise ValueError(f"four outputs expected, got {len(edges)}")
+    edges = [np.asarray(e, dtype=float) for e in edges]
+    for k, e in enumerate(edges):
+        if e.ndim != 1 or not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
+            raise ValueError(f"output {k}: edge times must be finite and rising")
+    first = edges[0]
+    if len(first) < cycles + 1:
+        raise ValueError(f"output 0 has {len(first)} edges, {cycles + 1} needed")
+    period = np.diff(first[:cycles + 1])
+    if np.any(np.abs(period / np.median(period) - 1) > 0.05):
+        raise ValueError("output 0 does not run at a steady frequency")
+    chain = np.empty((cycles, 5))
+    chain[:, 0], chain[:, 4] = first[:cycles], first[1:cycles + 1]
+    for k in (1, 2, 3):
+        for i in range(cycles):
+            inside = edges[k][(edges[k] >= chain[i, 0]) & (edges[k] < chain[i, 4])]
+            if len(inside) != 1:
+                raise ValueError(f"output {k} rises {len(inside)} times in cycle {i} of output 0")
+            chain[i, k] = inside[0]
+    step = np.diff(chain, axis=1) / period[:, None] * 360.0
+    if np.any(step <= 0) or np.any(step >= 180):
+        raise ValueError("the outputs do not rise in order")
+    return step.mean(axis=0) - 90.0
+
+
+def error_deg(deviations):
+    return float(np.max(np.abs(deviations)))
+
+
+def rate_ghz(rise, least=3):
+    """Mean frequency (GHz) over the rising edges given (s); None with fewer than `least`."""
+    rise = np.asarray(rise, dtype=float)
+    if len(rise) < least:
+        return None
+    if not np.all(np.isfinite(rise)) or np.any(np.diff(rise) <= 0):
+        raise ValueError("edge times must be finite and rising")
+    return (len(rise) - 1) / (rise[-1] - rise[0]) * 1e-9
+
+
+def band_guess(f_fast, f_slow, ncodes=vco.NCODES):
+    """The code whose period at vd = 0 should be 1/TARGET, the period being linear in the code
+    from band 0 (f_fast, GHz) to the last band (f_slow)."""
+    if not (np.isfinite(f_fast) and np.isfinite(f_slow) and f_fast > TARGET > f_slow > 0):
+        raise ValueError(f"{TARGET} GHz lies outside the bands at vd = 0 ({f_slow}..{f_fast} GHz)")
+    return int(round((1 / TARGET - 1 / f_fast) / (1 / f_slow - 1 / f_fast) * (ncodes - 1)))
+
+
+def target_vd(vds, fs):
+    """vd (V) where the line fitted to (vd, f) points reaches TARGET, its slope (GHz/V) and the
+    points' rms distance from the line as a fraction of TARGET."""
+    vds, fs = np.asarray(vds, dtype=float), np.asarray(fs, dtype=float)
+    if len(vds) != len(fs) or len(vds) < 2 or not np.all(np.isfinite(vds) & np.isfinite(fs)):
+        raise ValueError(f"two or more finite (vd, f) points are needed, got {len(vds)} vd and {len(fs)} f")
+    slope, offset = np.polyfit(vds, fs, 1)
+    if not slope > 0:
+        raise ValueError(f"f does not rise with vd (from {fs[0]} GHz at {vds[0]} V to {fs[-1]} GHz at {vds[-1]} V)")
+    spread = float(np.sqrt(np.mean((offset + slope * vds - fs) ** 2)) / TARGET)
+    return (TARGET - offset) / slope, slope, spread
+
+
+def ring_runs(runs, name):
+    """Rising edges of n0p (s) in each run of the ring and buffers (the vco bench's loads), one
+    deck. Each run is a dict: code, vd from lo to hi on the vco bench's ramp of time scale tsc,
+    step, stop and skip (ns)."""
+    vdd = sl.vdd()
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for i, r in enumerate(runs):
+        control += [f"alter vb{k} dc = {vdd * ((r['code'] >> k) & 1):.6g}" for k in range(vco.NBITS)]
+        control += [f"alter vtsc dc = {r['tsc']:.6g}", f"alter vlo dc = {r['lo']:.6g}",
+                    f"alter vhi dc = {r['hi']:.6g}",
+                    f"tran {r['step']:.4g}n {r['stop']:.6g}n 0 {r['step']:.4g}n",
+                    f"wrdata {name}_{i}.txt v(n0p)", "destroy all"]
+    sl.run(vco.circuit() + FIXED_STEP + "\n" + "\n".join(control + [".endc", ".end"]) + "\n", name)
+    found = []
+    for i, r in enumerate(runs):
+        data = np.loadtxt(sl.workdir() / f"{name}_{i}.txt", skiprows=1)
+        rise = sl.crossings(data[:, 0], data[:, 1], vdd / 2)
+        found.append(rise[rise > r["skip"] * 1e-9])
+    return found
+
+
+def ramp_vd(r, t):
+    """vd (V) at times t (s) on a run's ramp."""
+    x = np.clip((t * 1e9 - vco.HOLD0 * r["tsc"]) / (vco.RAMP * r["tsc"]), 0.0, 1.0)
+    return r["lo"] + (r["hi"] - r["lo"]) * x
+
+
+def find_band():
+    """A code whose window should hold TARGET, from short runs of the end bands at vd = 0; an end
+    run that held fewer than two periods is run once more, longer."""
+    length, found = dict(END_PERIODS), {}
+    for attempt in range(2):
+        codes = [c for c in sorted(length) if c not in found]
+        runs = [dict(code=c, lo=0.0, hi=0.0, tsc=1.0, step=length[c] / END_STEPS,
+                     stop=END_PERIODS_RUN * length[c], skip=1.5 * length[c]) for c in codes]
+        rises = ring_runs(runs, f"band_ends_{attempt}")
+        for c, rise in zip(codes, rises):
+            f = rate_ghz(rise)
+            if f is None:
+                length[c] *= 2.5
+            else:
+                found[c] = f
+        if len(found) == len(length):
+            break
+    else:
+        sys.exit(f"bench: an end band held fewer than two periods after its start ({found})")
+    f_fast, f_slow = found[0], found[vco.NCODES - 1]
+    print(f"end bands at vd = 0: {f_fast:.4f} and {f_slow:.4f} GHz")
+    try:
+        return band_guess(f_fast, f_slow)
+    except ValueError as e:
+        sys.exit(f"bench: {e}")
+
+
+def find_vd(code, around=0.0):
+    """vd for TARGET in band code from a run at the measured run's step that ramps vd across
+    `around` -+ TRIM_STEP, the slope (GHz/V) and the frequencies at the ramp's ends."""
+    period = 1.0 / TARGET
+    run = dict(code=code, lo=around - TRIM_STEP, hi=around + TRIM_STEP, tsc=TRIM_SCALE * period,
+               step=period / STEPS, stop=TRIM_PERIODS * period, skip=TRIM_SKIP * period)
+    rise = ring_runs([run], f"trim_{code}_{round(around * 1000)}mv")[0]
+    if len(rise) < 4:
+        sys.exit(f"bench: band {code} rose {len(rise)} times after the start in its trim run")
+    vds = ramp_vd(run, (rise[1:] + rise[:-1]) / 2)
+    fs = 1e-9 / np.diff(rise)
+    try:
+        vd, slope, spread = target_vd(vds, fs)
+    except ValueError as e:
+        sys.exit(f"bench: band {code}: {e}")
+    if spread > 0.002:
+        sys.exit(f"bench: band {code}: f(vd) is {100 * spread:.2f} % rms from a line over the trim run")
+    ends = [float(TARGET + slope * (x - vd)) for x in (run["lo"], run["hi"])]
+    return vd, slope, ends
+
+
+def tune_to_target():
+    """Band and vd: the guessed band is trimmed, moved by a code while vd falls outside the window,
+    and trimmed again about vd where it lies beyond the trim run's ramp."""
+    code = find_band()
+    tried = set()
+    while True:
+        tried.add(code)
+        vd, slope, fs = find_vd(code)
+        print(f"band {code}: {fs[0]:.5f} and {fs[1]:.5f} GHz at vd = -+{TRIM_STEP} V")
+        if abs(vd) <= 0.4:
+            break
+        code += 1 if vd < 0 else -1
+        if code in tried or not 0 <= code < vco.NCODES:
+            sys.exit(f"bench: no band holds {TARGET} GHz in its window")
+    if abs(vd) > TRIM_STEP + 0.02:
+        vd, slope, fs = find_vd(code, float(np.clip(vd, -0.4 + TRIM_STEP, 0.4 - TRIM_STEP)))
+        print(f"band {code} again: {fs[0]:.5f} and {fs[1]:.5f} GHz")
+    if abs(vd) > 0.4:
+        sys.exit(f"bench: band {code} needs vd = {vd:+.3f} V for {TARGET} GHz, outside the window")
+    return code, vd, slope
+
+
+def deck(code, vd, name):
+    """The vco bench's ring and buffers, the buffers loaded by the output gate as in the top."""
+    vdd = sl.vdd()
+    text = vco.circuit()
+    for i, q in enumerate(OUTS):
+        line = f"Cq{i} {q} 0 {vco.C_OUT}"
+        if line not in text:
+            sys.exit(f"bench: the vco bench's circuit has no line '{line}' to replace")
+        text = text.replace(line, f"Cq{i} {q} 0 {vco.C_NET}")
+    period = 1.0 / TARGET
+    tstop = (SKIP + CYCLES + 1.5) * period
+    step = period / STEPS
+    lines = [
+        "* output gate, on the PLL phases",
+        # a smooth clock: a pulse source's breakpoints would cost a fifth of the run
+        f"Bbyp byps 0 V = {{vdd/2}} * (1 + tanh({EDGE_SHAPE} * sin({2 * np.pi * TARGET:.9g}e9 * (time - 0.325e-9))))",
+        f"rbyp byps ckbyp {R_SOURCE}",
+        f"Cbyp ckbyp 0 {vco.C_NET}",
+        "vsel sel 0 0",
+        "vrstb rstb 0 pwl(0 0 1n 0 1.05n {vdd})",
+        "X3 q0 q90 q180 q270 ckbyp sel ack ck0 ck90 ck180 ck270 rstb vddb 0 outgate",
+        f"Cack ack 0 {vco.C_NET}",
+    ]
+    lines += [f"Cl_{o} {o} 0 50f" for o in GATE]
+    lines += [f"Cw_{o} {o} 0 {vco.C_NET}" for o in GATE]
+    bits = "".join(f"alter vb{k} dc = {vdd * ((code >> k) & 1):.6g}\n" for k in range(vco.NBITS))
+    vecs = " ".join(f"v({n})" for n in OUTS + GATE)
+    control = (".control\nset wr_singlescale\nset wr_vecnames\n"
+               + f"alter vlo dc = {vd:.6g}\nalter vhi dc = {vd:.6g}\n" + bits
+               + f"tran {step:.4g}n {tstop:.6g}n 0 {step:.4g}n\n"
+               + f"wrdata {name}.txt {vecs}\n.endc\n.end\n")
+    return text + "\n".join(lines + [FIXED_STEP]) + "\n" + control
+
+
+def measure(code, vd, name):
+    """Frequency (GHz) and the deviations at the buffer and gate outputs of one run."""
+    vdd = sl.vdd()
+    sl.run(deck(code, vd, name), name)
+    data = np.loadtxt(sl.workdir() / f"{name}.txt", skiprows=1)
+    t = data[:, 0]
+    wave = {n: data[:, 1 + k] for k, n in enumerate(OUTS + GATE)}
+    start = SKIP / TARGET * 1e-9
+    late = t > start
+    for n, v in wave.items():
+        lo, hi = v[late].min(), v[late].max()
+        if not (lo < 0.1 * vdd and hi > 0.9 * vdd):
+            sys.exit(f"bench: {n} does not swing rail to rail ({lo:.3f}..{hi:.3f} V)")
+    rise = {n: sl.crossings(t, v, vdd / 2) for n, v in wave.items()}
+    rise = {n: r[r > start] for n, r in rise.items()}
+    first = rise["q0"]
+    if len(first) < CYCLES + 1:
+        sys.exit(f"bench: q0 rose {len(first)} times after the start, {CYCLES + 1} needed")
+    f = CYCLES / (first[CYCLES] - first[0]) * 1e-9
+    buffered = spacing_deg([rise[n] for n in OUTS])
+    # the gate's outputs from the edge after q0's first counted edge
+    gated = spacing_deg([rise[n][rise[n] > first[0]] for n in GATE])
+    return f, buffered, gated
+
+
+def main():
+    code, vd, slope = tune_to_target()
+    print(f"band {code}, vd for {TARGET} GHz: {vd:+.4f} V (slope {slope * 1e3:.1f} MHz/V)")
+    for attempt in range(3):
+        f, buffered, gated = measure(code, vd, f"quad_{attempt}")
+        print(f"run {attempt}: vd = {vd:+.4f} V, {f:.5f} GHz, {STEPS} steps a period")
+        if abs(f / TARGET - 1) <= TOLERANCE:
+            break
+        vd += (TARGET - f) / slope
+    else:
+        sys.exit(f"bench: the ring ran at {f:.5f} GHz, not within {100 * TOLERANCE} % of {TARGET} GHz")
+    names = ["0-90", "90-180", "180-270", "270-0"]
+    print("spacing from 90 deg at q: " + ", ".join(f"{n} {d:+.3f}" for n, d in zip(names, buffered)))
+    print("spacing from 90 deg at ck: " + ", ".join(f"{n} {d:+.3f}" for n, d in zip(names, gated)))
+    sl.figure("f_ghz", f)
+    sl.figure("vd_v", vd)
+    sl.figure("band", code)
+    sl.figure("error_deg", error_deg(buffered))
+    sl.figure("gate_error_deg", error_deg(gated))
+
+
+if __name__ == "__main__":
+    main()

@@ -12,7 +12,9 @@ all four outputs to a 0.50 GHz bypass clock. A third-order MASH sets N from 8.0 
 control logic calibrates the band, detects lock and loss of reference, and sequences the modes.
 
 Circuits are hand-written SPICE for ngspice on the kit's devices, the logic is SystemVerilog, and
-integrators get an event-driven C++ loop model built around the Verilated logic.
+integrators get an event-driven C++ loop model built around the Verilated logic. The ring with its
+band banks is drawn by a Magic script (layout/vco.tcl), and every bench that holds the ring
+simulates its extraction.
 
 ## Block diagram
 
@@ -99,11 +101,16 @@ The project needs `signoff`, the project's sign-off command (installed on the ma
 `signoff help`), with ngspice 45, Verilator, Icarus Verilog, g++ with Eigen, and the IHP SG13G2 kit
 under `$PDK_ROOT`. Only a run whose last line is **SIGNOFF PASS** is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list (signoff/pending), which is not a sign-off.
+There are two configurations: signoff/hoira.toml judges the PLL's rows on every block, and
+signoff/vco.toml judges the drawn ring alone (the kit's DRC, LVS, and the top of its fastest band).
 
     make          # the main job: the loop bench at typical
     make test     # the tests: unit tests, signoff run on each configuration, the pending list
 
-`make bench B=vco CORNER=ss_hot` runs one bench at one corner. `make model` builds the loop model,
+`make bench B=vco CORNER=ss_hot` runs one bench at one corner. `make layout` draws the ring into
+build/layout/vco.gds and writes the netlist that the benches simulate: Magic's extraction
+(capacitance only) with identical parallel fingers merged into one device with m.
+`make model` builds the loop model,
 `make params` regenerates the corners' parameter sets in tests/cases/params/ from the block
 simulations, `make crossings` runs each block's bench at the crossing corners, and `make docs`
 rewrites the results table, doc/datasheet.md and the plots from a whole `signoff run`. CI
@@ -122,6 +129,7 @@ rewrites the results table, doc/datasheet.md and the plots from a whole `signoff
 | bias | spice/bias.sp | rppd reference current (so Icp·R1 tracks) and vcm = vdd/2 |
 | outgate | spice/outgate.sp | glitch-free switch per output between the PLL phase and the bypass clock |
 | top | spice/pll.sp | the blocks wired, with 20 fF on every net between blocks |
+| vco layout | layout/vco.tcl | the drawn ring: one delay cell placed 2 x 2 with equal hops, a band bank beside each ring node, 260 x 152 µm (doc/layout.png) |
 | logic | rtl/hoira_ctrl.sv and its modules | mode register, sequencer, band search, lock and loss-of-reference detectors, MASH 1-1-1 (doc/logic.md) |
 
 ## Loop model for integrators
@@ -280,4 +288,5 @@ the Verilated logic and Verilator's runtime.
 | doc/logic.md | the control logic: ports, mode register, sequence and rules |
 | doc/design_review.rst | the design review's findings, their fixes and the tests that cover them |
 | doc/failures.md | each design failure with its cause and fix |
+| doc/layout.png | the drawn ring, from the built GDS |
 | signoff/pending | every figure not yet met and every part not built yet |

@@ -69,6 +69,9 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
   Fix: every user of g3 reads it through I8 (a new inverter gives g3r to the fb stage and to M2's
   force device). Keepers on W were tried and dropped, because at 1.5 GHz and ss hot W3's
   m0b-clocked write is partial and a keeper undid it.
+- **The bench's XSPICE parts cut trtol to 1**, which cost up to 40 % more time points for no
+  accuracy the checks use. Fix: `set xtrtol=7` and two fb periods a ratio; 7.7 to 4.0 minutes,
+  raw figures within 0.002 input periods.
 
 ## outgate
 
@@ -86,8 +89,9 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
   AOI). Fix: AOI 5u/12.5u and driver 18u/7.5u, giving 60 ps at tt and about 82 ps at ss_hot.
 - **Pulse width lost at 0.55 GHz.** From 0.909 ns phases the low pulses came out 0.888 ns, because
   the AOI's PMOS stack made the output fall 20 ps later than it rose. Fix: AOI P/N of 2.5 and a
-  wider driver N; the rise and fall delays now match to within a few ps. About +-15 ps remains from
-  the idle ckbyp input coupling into the AOI (minimum pulse 0.89 ns at 0.55 GHz).
+  wider driver N; the rise and fall delays now match to within a few ps. About +-15 ps remained from
+  the idle ckbyp input coupling into the AOI (minimum pulse 0.89 ns at 0.55 GHz), which the
+  NAND switch below removed (0.90 ns at every corner).
 - **Interlock on the second stages only (found in review, before simulation).** With
   da = ~sel & ~enb, and the bypass side waiting only for every ena = 0, a sel withdrawn after B1
   had taken it let a PLL phase restart while B2 was still about to pass a ckbyp pulse (and the
@@ -100,6 +104,13 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
   delay over all edges then matched bypass edges to that phase. Fix: take the delays from the
   settled part of each case only, require the two paths of one output to agree within 80 ps, and
   find the hand-over as a low level of at least 2 ns.
+- **The bypass clock moved the PLL edges.** With the outputs on the PLL (enb = 0), each switch's
+  AOI22 still had ckbyp on two gates: its PMOS beside enb's in the pull-up and its NMOS stacked
+  on enb's, so ckbyp's level set the pull-up strength and its edges coupled into the output. With
+  ckbyp running the PLL edges moved by up to 28 ps at tt (3.05 deg of spacing error from ideal
+  phases); the quad bench found it as 4.26 deg through the gate against 1.01 deg with ckbyp held
+  low. Fix: gn_k = ~(ckbyp & enb) and each switch two NAND levels, ck_k = ~(~(q_k & ena_k) & gn_k),
+  so gn_k is held high while enb = 0; the edges now move by at most 0.2 ps.
 
 ## vco and vco_buf
 
@@ -147,6 +158,49 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
   0.5219 at +0.4 V) and the central slope ratio is 1.91. Not mended yet; listed.
 - **Buffer-load spread read 9 %.** Mean |i| through each buffer's sense source was dominated by
   trapezoidal ringing. Fix: signed charge over a half period centred on each rising edge: 0.04 %.
+- **Extracted ring 2.5 times slower to simulate.** Magic's netlist has one device a finger (380
+  ring transistors against 120 in the schematic), so the vco bench took 24 minutes a corner and
+  every bench holding the ring slowed alike. Fix: the benches simulate the same extraction with
+  identical parallel fingers as one device with m (tools/merge_fingers.py, every capacitor kept),
+  168 devices; signoff/vco.toml judges Magic's netlist as it is. A first merge into one device a
+  transistor (w and junction areas summed, ng fingers) was not equivalent: the kit's model takes
+  given junction areas without its finger adjustment, so a 60 um cascode's drain read 25.1 fF
+  against 30.6 fF finger by finger, and the ring ran 12 % fast (k 0.89 against 0.80).
+
+## vco layout
+
+- **Drains left open.** The first extraction had 159 nets against the schematic's 83. Tcl's
+  `expr` turned the generator's via-coverage anchor "+45" into the number 45, so via1 on the
+  bottom-gate devices sat mid-finger and missed the metal3 bars. Fix: the anchor is passed as a
+  string.
+- **Two banks' band lines open.** LVS reported "port b0 lacks 2 gate" on the mirrored banks,
+  whose band-line positions were taken from the wrong edge. Fix: x = origin - x for a mirrored
+  instance.
+- **Ring nodes at 69 fF of wiring.** The generator's default via1 and metal2 over the full height
+  of every contact coupled each ring drain to its neighbouring sources. Fix: via1 only on the
+  gate-side 45 % of a contact and none on sources tied to a rail, which reach the rail on metal1;
+  53-54 fF a node, equal within 2.4 %.
+- **Bank switch vias too close.** At w = 0.5 um the generator's drain via left 0.105 um of metal2
+  to its gate via (M2 spacing 0.21 um). Fix: the switches' vias are drawn by the script, above the
+  active area.
+- **Notches under the gate bar.** A metal2 line dropped under the generator's gate bar left
+  notches under 0.21 um against the bar's via bumps (M2.b). Fix: a metal2 rectangle the full width
+  of the bar under it.
+- **vss vias 0.2 um apart** broke V1.b and V2.b. Fix: 0.3 um.
+- **Bank no longer binary once drawn.** Without the schematic's 5 fF bottom-plate estimate, the
+  drawn plates (2-11 fF, mostly metal5 to substrate) made codes 15 to 16 and 31 to 32 step
+  backwards by 5.0 and 16.9 fF on the extracted bank. Fix: C0 to C4 resized on the extracted bank
+  (C0 2.94 x 2.94, C1 3.37 x 5.01, C2 5.85 x 5.85, C3 6.0 x 11.43, C4 11.9 x 11.64 um); the steps
+  are 12.61 to 405.8 fF, binary within 0.6 % (small-signal, switches at 0 V).
+- **Contact coverage.** Fewer contacts on the MIM top plates did not reduce the load on the ring
+  node (46.3 fF at 50 % against 45.7 at 100 %), and at 25 % the two smallest top plates were cut
+  off. Coverage stays at 100 %.
+- **Band step 4.19 % at the fast end.** On the extracted ring at ss_hot, codes 3 to 4 stepped by
+  4.19 % (row vco_step, 4 %). The drawn ring carries less fixed capacitance on each node than the
+  plan assumed (0.80 of the bare ring's speed rather than 0.70), so one LSB (about 12.6 fF) was a
+  larger share of a node's 284 fF at code 0, and the large-signal bit weights run 0.89 to 1.00 of
+  binary from bit 0 up. Fix: a fixed 4.4 x 4.4 um MIM (about 32 fF) from every ring node to vss,
+  in the bank, drawn above bit 1 and strapped to the node on TopMetal1.
 
 ## pfd
 
@@ -178,6 +232,9 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
   (100 ps edges, 9.9 ns levels) lay on the step grid, and one step landed a rounding error short
   of a breakpoint. Fix: a 23 ps maximum step, and ref and fb as PWL sources with times rounded to
   0.1 ps.
+- **Bench took 6.5 minutes.** 96 % of its steps were held at the 23 ps cap through the idle
+  stretches of each 20 ns cycle. Fix: trtol 1 and a 97 ps cap; every figure within 3 ps at tt,
+  3.0 minutes.
 
 ## cp, lpf, bias
 
@@ -259,11 +316,22 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
   integrated between the time points nearest the ring's edges, and the cut part of a cycle of the
   cascode gates' large current reads as hundreds of fF on the 1 V/us ramp. Fix: the charge is
   integrated up to the edges themselves; vf reads 657 to 755 fF and vr 327 to 365 fF.
-- **The model's tuning table reads the ring slow.** At the transistor run's lock vd the table puts
-  the ring 0.24 to 0.37 % slow, because its runs take 40 time steps a period (fixed-vd runs read
-  0.11 % slow at tt and 0.25 % at ss_hot against 160 steps) and the ramp fit adds 0.14 % at tt.
-  The model then sees a 1.2 to 1.9 MHz frequency step and model_match misses (27 to 57 %);
-  started at its own lock point it agrees within 2 to 10 %. Open: the table at 160 steps a period.
+- **The model's tuning table reads the ring slow.** At the transistor run's lock vd the table put
+  the ring 0.24 to 0.37 % slow and model_match missed (27 to 57 %). The ring's frequency keeps
+  rising as the time step shrinks (band 16 at tt: 630.03, 630.49, 630.98, 631.11 and 631.14 MHz at
+  40, 20, 10, 5 and 2 ps limits), and the transistor run's step is set by every block, so no
+  ring-only run reproduces it. Fix: the loop bench measures its own band over vd -0.2 to +0.4 V
+  at a 10 ps limit (0.11 to 0.16 % from the loop), and each side starts at its own lock point;
+  the model is given the band, N, the cycle count and the applied step. model_match 4.7, 3.5 and
+  8.9 %.
+- **KLU ignores `.ic` in an operating point.** The settling run started at 9.3 mV for 17.3 mV.
+  Fix: KLU only in the decks that start with uic.
+- **Divider delay read with the div bench's coarse step.** The 5 ps spread check missed (5.94 ps)
+  and stopped both benches' measurements. Fix: the model's divider-delay runs keep 50 steps an
+  input period.
+- **Impulse-sensitivity kicks drifted.** Timed by the table's period, 0.2 % off, the kicks drifted
+  up to 0.2 cycle and the doubled kicks were paired with the wrong base kicks. Fix: the kicks are
+  timed by the ring's own period in the kick deck.
 
 ## logic
 
