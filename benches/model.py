@@ -528,8 +528,15 @@ def measure(folder, with_noise=True):
     found["detector"] = detector(check)
     found["div_delay"] = divider_delay(check)
     if corner == "tt" and with_noise:
-        found["noise"] = noise(check, band, vd, f_lock, found["detector"]["reset"], found["filter"],
+        # a missed noise check voids only the noise tables: the jitter rows go unmeasured (and fail),
+        # while lock time and peaking, which need no noise, are still judged
+        noise_check = sl.Checks("model ")
+        found["noise"] = noise(noise_check, band, vd, f_lock, found["detector"]["reset"], found["filter"],
                                found["c_f"], found["c_r"])
+        if noise_check.failed:
+            del found["noise"]
+            print(f"noise: {noise_check.failed} measurement checks missed; no noise tables are written, so "
+                  "jitter_int_ps and jitter_frac_ps are not measured")
     source = (f"benches/model.py at corner {corner} ({sl.env('SIGNOFF_PROCESS', corner)}, {sl.vdd():g} V, "
               f"{float(sl.env('SIGNOFF_TEMP')):g} C)")
     p, d, flt = found["pump"], found["detector"], found["filter"]
@@ -682,7 +689,7 @@ def main():
     print(f"peaking: worst at band {band:.0f}, vd {vd:+.3f} V, N = {n_worst:g}, over {points:.0f} lock points")
     sl.figure("peaking_db", peak)
 
-    if corner == "tt":
+    if corner == "tt" and "noise_f_hz" in Path(params).read_text():
         for mode, n, name in (("int", 10.0, "jitter_int_ps"), ("frac", 10.37, "jitter_frac_ps")):
             csv = folder / ("pn_by_source.csv" if mode == "int" else "pn_by_source_frac.csv")
             v = model(params, f"noise_{mode}", "noise", "--mode", mode, "--n", f"{n:g}", "--csv", str(csv))
