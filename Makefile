@@ -65,17 +65,21 @@ pending:
 test:
 	bash tests/run.sh
 
-# The README's results table, doc/datasheet.md and the two PNGs, from a whole signoff run
-# (RUN, default build/signoff/hoira); LABEL names that run in each of them.
-RUN   ?= build/signoff/hoira
-LABEL ?= the signoff run in $(RUN)
+# The README's results table, doc/datasheet.md and the PNGs, from a whole signoff run of each
+# configuration (RUN and RUN_VCO) and the GDS it judged; LABEL names that run in each of them.
+RUN     ?= build/signoff/hoira
+RUN_VCO ?= build/signoff/vco
+GDS     ?= build/layout/vco.gds
+LABEL   ?= the signoff run in $(RUN)
 docs:
-	python3 tools/tables.py $(RUN) --label "$(LABEL)"
+	python3 tools/tables.py $(RUN) $(RUN_VCO) --label "$(LABEL)"
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
 	python3 tools/plot_tuning.py $(RUN)/spec/vco/tt/tuning.csv doc/tuning.png "vco bench, tt, $(LABEL)"
 	python3 tools/plot_lock.py $(RUN)/spec/loop/tt doc/lock.png "$(LABEL)"
-	python3 tools/plot_noise.py $(RUN)/spec/model/tt/pn_by_source.csv doc/phase_noise.png "$(LABEL)"
-	$(PYTHON_EXE) tools/plot_layout.py build/layout/vco.gds doc/layout.png
+	if [ -f $(RUN)/spec/model/tt/pn_by_source.csv ]; then \
+	  python3 tools/plot_noise.py $(RUN)/spec/model/tt/pn_by_source.csv doc/phase_noise.png "$(LABEL)"; \
+	else echo "docs: $(RUN) has no phase noise by source at tt; doc/phase_noise.png is left from its own run"; fi
+	$(PYTHON_EXE) tools/plot_layout.py $(GDS) doc/layout.png
 
 clean:
 	rm -rf build

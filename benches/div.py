@@ -5,7 +5,7 @@ Runs (each a plain ngspice deck on $SIGNOFF_HEADER and $SIGNOFF_NETLIST):
           then the modulator-like pattern 5 15 9 12 7 15 5 11, twice; p is set by a clocked state
           machine in the bench 0.5 ns after each fb rising edge, as the modulator does.
   fast    1.5 GHz input: 5 held for 3 periods, then 15 for 3.
-  slow    0.25 GHz input (below the lowest band): 15 held for 2 periods, then 4 for 2; the TSPC
+  slow    0.25 GHz input (below the lowest band): 15 held for 3 periods, then 4 for 3; the TSPC
           nodes hold their state for up to 15 input periods (60 ns).
   power   0.50 GHz input, N = 10 (static p): mean supply power over 3 fb periods.
 Checks: every fb period (after the first two, which follow power-up) equals, in input periods,
@@ -166,7 +166,7 @@ def main():
 
     # slow input: the dynamic nodes hold for the longest time.
     f4 = 0.25e9
-    seq = [10] * (WARM + 1) + [15] * 2 + [4] * 2 + [10]
+    seq = [10] * (WARM + 1) + [15] * 3 + [4] * 3 + [10]
     sl.run(deck("slow", f4, 50e-12, seq=seq, tstop=(sum(seq) + 6) / f4), "slow")
     seen = analyse("slow", f4, check, highs, lows, sampled)
     check(seen.count(15) >= 2 and seen.count(4) >= 2, "slow: ratios 15 and 4 at 0.25 GHz, 2 or more periods each")
