@@ -48,15 +48,18 @@ cost or margin problem.
        kept code and its neighbours counted with W = 64 and the nearest kept; ±4 counts
        accepted.
      - ``vco_step`` (vco bench); logic bench sweep across two band steps near 0.55 GHz.
-     - Shown: ``vco_step`` met at every corner; the logic bench sweep locks every covered target with no cal_fail.
+     - Shown in the CI run of commit 13a4100: ``vco_step`` met at every corner on the drawn ring (3.80 % at ss_hot, after a fixed
+       32 fF MIM on every ring node; it read 4.19 % without it); the logic bench sweep locks every covered target with no cal_fail.
    * - DR-4
      - The extracted ring at ss_hot: a ring runs at 0.45 to 0.8 of its schematic once drawn, so
        the top band falls below 0.55 GHz.
      - high
      - Until the ring is drawn each ring node carries the load that slows the fastest band to
        0.7 of its bare speed; the drawn ring must be no slower (k ≥ 0.7).
-     - vco bench prints ``k_loaded``; the extracted ring in the drawn-ring work.
-     - Partly shown: the loaded schematic at every corner (``k_loaded`` near 0.70). The extracted ring comes with the drawn ring.
+     - vco bench prints ``k_drawn``; signoff/vco.toml's ``ring_top`` on Magic's extraction.
+     - Shown in the CI run of commit 13a4100: the drawn ring (layout/vco.tcl, capacitance-only extraction) runs at
+       ``k_drawn`` = 0.815 (tt), 0.804 (ss_hot) and 0.832 (ff_cold) of the bare schematic, against the 0.70 that the
+       loaded schematic was designed at; ``ring_top`` and ``band_high`` are met at every corner (0.659 GHz at ss_hot).
    * - DR-5
      - Cold start: vf and vr start near 0 V and the band is chosen at another common mode than
        the bands were measured at.

@@ -81,7 +81,7 @@ def results_table(label, verdict, values, configs):
     waiting = pending()
 
     def cell(row, corner):
-        if corner not in row.get("corners", CORNERS):
+        if corner not in row.get("corners", ["tt"] if row.get("samples") else CORNERS):
             return "—"
         found = values.get(row["name"], {})
         got = found.get(corner)

@@ -31,55 +31,56 @@ simulates its extraction.
 
 ## Results
 
-<!-- RESULTS-BEGIN: written by tools/tables.py from the CI run of commit e0132bb (.ci/run on a clean clone, 2026-12-20 16:54-17:46 UTC); do not edit by hand -->
-Figures from the CI run of commit e0132bb (.ci/run on a clean clone, 2026-12-20 16:54-17:46 UTC) (verdict: OPEN). Each figure is given at every corner its row is judged at.
+<!-- RESULTS-BEGIN: written by tools/tables.py from the CI run of commit 13a4100 (.ci/run on a clean clone, 2026-12-20 22:47-23:33 UTC); do not edit by hand -->
+Figures from the CI run of commit 13a4100 (.ci/run on a clean clone, 2026-12-20 22:47-23:33 UTC) (verdict: hoira: OPEN, vco: PASS). Each figure is given at every corner its row is judged at.
 A cell reads 'pending' where the part that measures it is not built yet; signoff/pending gives the reason.
 
 | row | figure | limit | tt | ss_hot | ff_cold | made by |
 |---|---|---|---|---|---|---|
-| band_low | vco.f_low_ghz | ≤ 0.4 GHz | 0.2311 | 0.1536 | 0.3449 | vco bench: ring and buffers as transistors, every band |
-| band_high | vco.f_high_ghz | ≥ 0.55 GHz | 0.8288 | 0.589 | 1.136 | vco bench: ring and buffers as transistors, every band |
-| band_overlap | vco.overlap_pct | ≥ 10 % | 87.5 | 84.52 | 90.23 | vco bench: ring and buffers as transistors, every band |
-| quadrature | quad.error_deg | ≤ 3 deg | pending | pending | pending | pending: not built yet: the ring-and-buffer mismatch bench (quad) comes with the drawn ring, whose extracted wiring sets the phases |
-| ref_spur | spur.ref_spur_dbc | ≤ -35 dBc | pending | pending | pending | pending: not built yet: the detector-and-pump spur bench (spur) comes with the drawn ring, whose sensitivity to vf and vr it uses |
-| lock_time | model.lock_time_us | ≤ 20 us | 9.69 | 9.63 | 9.77 | model bench: C++ loop model fitted to block simulations at the corner (jitter: an estimate from simulated sensitivities and device noise) |
-| peaking | model.peaking_db | ≤ 2 dB | 1.618 | 1.326 | 1.609 | model bench: C++ loop model fitted to block simulations at the corner (jitter: an estimate from simulated sensitivities and device noise) |
-| jitter_int | model.jitter_int_ps | ≤ 12 ps | 2.195 | — | — | model bench: C++ loop model fitted to block simulations at the corner (jitter: an estimate from simulated sensitivities and device noise) |
-| jitter_frac (stretch) | model.jitter_frac_ps | ≤ 40 ps | 108.6 (missed) | — | — | model bench: C++ loop model fitted to block simulations at the corner (jitter: an estimate from simulated sensitivities and device noise) |
-| loop_lock | loop.phase_err_ps | ≤ 100 ps | 17.89 | 37.45 | 30.28 | loop bench, settling run: pfd, cp, lpf, bias as transistors; oscillator and divider fitted at the corner |
+| band_low | vco.f_low_ghz | ≤ 0.4 GHz | 0.2466 | 0.1626 | 0.3718 | vco bench: ring and buffers as transistors, every band |
+| band_high | vco.f_high_ghz | ≥ 0.55 GHz | 0.9437 | 0.6589 | 1.319 | vco bench: ring and buffers as transistors, every band |
+| band_overlap | vco.overlap_pct | ≥ 10 % | 82.47 | 80.46 | 85.15 | vco bench: ring and buffers as transistors, every band |
+| quadrature | quad.error_deg | ≤ 3 deg | 2.78 | — | — | quad bench: drawn ring and buffers as transistors, 20 mismatch samples at tt |
+| ref_spur | spur.ref_spur_dbc | ≤ -35 dBc | -80.7 | -78.44 | -65.18 | spur bench: pfd, cp, lpf, bias as transistors; the drawn ring's gains and load |
+| lock_time | model.lock_time_us | ≤ 20 us | 9.93 | 9.81 | 9.93 | model bench: C++ loop model fitted to block simulations at the corner (jitter: an estimate from simulated sensitivities and device noise) |
+| peaking | model.peaking_db | ≤ 2 dB | 1.788 | 1.521 | 1.749 | model bench: C++ loop model fitted to block simulations at the corner (jitter: an estimate from simulated sensitivities and device noise) |
+| jitter_int | model.jitter_int_ps | ≤ 12 ps | pending | — | — | pending: unmeasured at tt on the drawn ring: the model bench's impulse-sensitivity check "twice the charge gives twice the phase within 10 %" misses at one or two kick phases (ratio 1.46 to 1.52 at phase 0.34 of n0p, the onset of its falling edge, for kicks of 7, 10 and 20 fC, and 0.92 at one more phase with time steps of period/200; 1.16 to 1.38 with kicks 4 to 6 cycles apart, where kicks of no charge then read 0.8 to 1.3 mrad); the other pairs read 1.97 to 2.07. Not yet explained (the bank's floating bottom plates are one suspect); so no noise tables are written at tt and jitter_int and jitter_frac are not measured, while lock_time and peaking are |
+| jitter_frac (stretch) | model.jitter_frac_ps | ≤ 40 ps | pending | — | — | pending: unmet stretch row: not measured at tt on the drawn ring (see hoira:spec:jitter_int); 108.6 ps against 40 ps in the CI run of e0132bb on the schematic ring (model bench; an estimate from simulated sensitivities and device noise), 99.96 % of it the MASH 1-1-1's quantisation noise between about 3 and 25 MHz, which the 2 MHz loop's poles at 12 and 25 MHz pass; the stretch row gates nothing, so it stands under this key |
+| loop_lock | loop.phase_err_ps | ≤ 100 ps | 36.66 | 29.04 | 30.84 | loop bench, settling run: pfd, cp, lpf, bias as transistors; oscillator and divider fitted at the corner |
 | loop_count | loop.count_fails | ≤ 0 | 0 | 0 | 0 | loop bench, transistor run: all eight blocks as transistors with the Verilated logic, started in lock |
 | loop_sign | loop.sign_fails | ≤ 0 | 0 | 0 | 0 | loop bench, transistor run: all eight blocks as transistors with the Verilated logic, started in lock |
-| model_match | loop.model_err_pct | ≤ 20 % | 27.02 (missed) | 57.06 (missed) | 32.26 (missed) | loop bench: transistor run against the C++ model on the same phase step |
-| lor_switch | loop.lor_periods | ≤ 4 | 3.089 | 3.071 | 3.002 | loop bench, transistor run: all eight blocks as transistors with the Verilated logic, started in lock |
-| min_pulse | loop.min_pulse_ns | ≥ 0.8 ns | 0.9411 | 0.9409 | 0.9413 | loop bench, transistor run: all eight blocks as transistors with the Verilated logic, started in lock |
-| power | loop.power_mw | ≤ 15 mW | 6.315 | — | — | loop bench, transistor run: all eight blocks as transistors with the Verilated logic, started in lock |
+| model_match | loop.model_err_pct | ≤ 20 % | 7.743 | 3.474 | 3.39 | loop bench: transistor run against the C++ model on the same phase step |
+| lor_switch | loop.lor_periods | ≤ 4 | 2.99 | 2.972 | 2.904 | loop bench, transistor run: all eight blocks as transistors with the Verilated logic, started in lock |
+| min_pulse | loop.min_pulse_ns | ≥ 0.8 ns | 0.9484 | 0.9616 | 0.9512 | loop bench, transistor run: all eight blocks as transistors with the Verilated logic, started in lock |
+| power | loop.power_mw | ≤ 15 mW | 6.244 | — | — | loop bench, transistor run: all eight blocks as transistors with the Verilated logic, started in lock |
 | logic_bench | logic.failures | ≤ 0 | 0 | — | — | logic bench: Verilated logic around the C++ model; Icarus reset test |
 | logic_reset | logic.unknown_outputs | ≤ 0 | 0 | — | — | logic bench: Verilated logic around the C++ model; Icarus reset test |
 | flow_setup | flow.setup_slack_ns | ≥ 0 ns | pending | — | — | pending: not built yet: the logic's stock OpenROAD flow |
 | flow_hold | flow.hold_slack_ns | ≥ 0 ns | pending | — | — | pending: not built yet: the logic's stock OpenROAD flow |
 | flow_route | flow.route_violations | ≤ 0 | pending | — | — | pending: not built yet: the logic's stock OpenROAD flow |
-| vco_step (project) | vco.max_step_pct | ≤ 4 % | 2.654 | 3.531 | 1.715 | vco bench: ring and buffers as transistors, every band |
+| vco_step (project) | vco.max_step_pct | ≤ 4 % | 2.967 | 3.803 | 2.264 | vco bench: ring and buffers as transistors, every band |
 | vco_start (project) | vco.start_fails | ≤ 0 | 0 | 0 | 0 | vco bench: ring and buffers as transistors, every band |
-| vcobuf_load (project) | vcobuf.cin_spread_pct | ≤ 2 % | 0.04274 | 0.09287 | 0.03453 | vcobuf bench: ring and buffers as transistors |
+| vcobuf_load (project) | vcobuf.cin_spread_pct | ≤ 2 % | 0.05233 | 0.06681 | 0.03227 | vcobuf bench: ring and buffers as transistors |
 | vcobuf_function (project) | vcobuf.fails | ≤ 0 | 0 | 0 | 0 | vcobuf bench: ring and buffers as transistors |
 | div_function (project) | div.fails | ≤ 0 | 0 | 0 | 0 | div bench: divider as transistors |
 | div_fb_high (project) | div.fb_high_min | ≥ 2 | 2 | 2 | 2 | div bench: divider as transistors |
 | div_fb_low (project) | div.fb_low_min | ≥ 2 | 2 | 2 | 2 | div bench: divider as transistors |
 | pfd_function (project) | pfd.fails | ≤ 0 | 0 | 0 | 0 | pfd bench: detector as transistors |
-| pfd_reset (project) | pfd.reset_ps | ≥ 150 ps | 353.5 | 490.3 | 251.7 | pfd bench: detector as transistors |
+| pfd_reset (project) | pfd.reset_ps | ≥ 150 ps | 351.5 | 489.4 | 249.3 | pfd bench: detector as transistors |
 | cp_function (project) | cp.fails | ≤ 0 | 0 | 0 | 0 | cp bench: pump, filter and bias as transistors |
 | cp_window (project) | cp.icp_spread_pct | ≤ 10 % | 1.934 | 2.694 | 2.072 | cp bench: pump, filter and bias as transistors |
-| coldstart_cm (project) | coldstart.cm_err_mv | ≤ 20 mV | 0.5824 | 0.9621 | 3.102 | coldstart bench: bias, pump, filter, ring and buffers as transistors |
-| coldstart_count (project) | coldstart.count_shift_pct | -1..1 % | -0.002069 | -0.01105 | 0.00016 | coldstart bench: bias, pump, filter, ring and buffers as transistors |
+| coldstart_cm (project) | coldstart.cm_err_mv | ≤ 20 mV | 0.5817 | 0.983 | 3.102 | coldstart bench: bias, pump, filter, ring and buffers as transistors |
+| coldstart_count (project) | coldstart.count_shift_pct | -1..1 % | -0.002731 | -0.008676 | -0.001463 | coldstart bench: bias, pump, filter, ring and buffers as transistors |
 | outgate_function (project) | outgate.fails | ≤ 0 | 0 | 0 | 0 | outgate bench: output gate as transistors |
-| outgate_pulse (project) | outgate.min_pulse_ns | ≥ 0.8 ns | 0.8946 | 0.8901 | 0.8965 | outgate bench: output gate as transistors |
+| outgate_pulse (project) | outgate.min_pulse_ns | ≥ 0.8 ns | 0.904 | 0.9039 | 0.9071 | outgate bench: output gate as transistors |
 | mashdiv_function (project) | mashdiv.fails | ≤ 0 | 0 | — | — | mashdiv bench: Verilated modulator driving the transistor divider |
 | mashdiv_cycles (project) | mashdiv.cycles | ≥ 200 | 200 | — | — | mashdiv bench: Verilated modulator driving the transistor divider |
 | vco_checks (project) | vco.check_fails | ≤ 0 | 0 | 0 | 0 | vco bench: ring and buffers as transistors, every band |
-| vco_kvco_spread (project) | vco.kvco_ratio_central | ≤ 1.5 | 1.135 | 1.161 | 1.088 | vco bench: ring and buffers as transistors, every band |
-| vco_cm (project) | vco.cm_shift_pct | ≤ 10 % | 3.915 | 3.015 | 3.48 | vco bench: ring and buffers as transistors, every band |
+| vco_kvco_spread (project) | vco.kvco_ratio_central | ≤ 1.5 | 1.155 | 1.2 | 1.098 | vco bench: ring and buffers as transistors, every band |
+| vco_cm (project) | vco.cm_shift_pct | ≤ 10 % | 4.338 | 3.541 | 3.799 | vco bench: ring and buffers as transistors, every band |
 | vco_compliance (project) | vco.compliance_fails | ≤ 0 | 0 | 0 | 0 | vco bench: ring and buffers as transistors, every band |
 | cp_function_cold (project) | cp.fails | ≤ 0 | — | 0 | — | cp bench: pump, filter and bias as transistors |
+| ring_top | ring.f_high_ghz | ≥ 0.55 GHz | 0.9433 | 0.659 | 1.318 | ring bench: drawn ring (extracted) and buffers as transistors, fastest band |
 <!-- RESULTS-END -->
 
 The loop rows come from the loop bench's two runs (the Hoira specification, part 2). A whole

@@ -1,6 +1,6 @@
 # Hoira datasheet
 
-Written by tools/tables.py from the CI run of commit e0132bb (.ci/run on a clean clone, 2026-12-20 16:54-17:46 UTC) (verdict: OPEN). Do not edit by hand.
+Written by tools/tables.py from the CI run of commit 13a4100 (.ci/run on a clean clone, 2026-12-20 22:47-23:33 UTC) (verdict: hoira: OPEN, vco: PASS). Do not edit by hand.
 Every figure that each bench printed, at each corner, from the bench's own log. The rows that judge
 them are in README.md. Units are in the names.
 
@@ -10,9 +10,9 @@ coldstart bench: bias, pump, filter, ring and buffers as transistors
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| cm_err_mv | 0.5824 | 0.9621 | 3.102 |
-| count_shift_pct | -0.002069 | -0.01105 | 0.00016 |
-| bench_minutes | 3.899 | 3.497 | 4.997 |
+| cm_err_mv | 0.5817 | 0.983 | 3.102 |
+| count_shift_pct | -0.002731 | -0.008676 | -0.001463 |
+| bench_minutes | 5.363 | 4.357 | 6.266 |
 
 ## cp
 
@@ -25,7 +25,7 @@ cp bench: pump, filter and bias as transistors
 | mismatch_pct | 0.008943 | 0.01343 | 0.01204 |
 | icp_ua | 100.8 | 81.44 | 124.7 |
 | cp_power_mw | 0.4211 | 0.3258 | 0.5406 |
-| bench_minutes | 1.875 | 2.029 | 1.806 |
+| bench_minutes | 0.562 | 0.506 | 0.504 |
 
 ## div
 
@@ -37,9 +37,9 @@ div bench: divider as transistors
 | fb_high_min | 2 | 2 | 2 |
 | fb_low_min | 2 | 2 | 2 |
 | fb_high_raw_min | 1.922 | 1.859 | 1.953 |
-| fb_low_raw_min | 2.013 | 2.019 | 2.009 |
+| fb_low_raw_min | 2.014 | 2.02 | 2.008 |
 | div_power_mw | 0.08033 | 0.07187 | 0.0899 |
-| bench_minutes | 7.834 | 6.816 | 8.618 |
+| bench_minutes | 4.796 | 4.433 | 4.52 |
 
 ## logic
 
@@ -49,7 +49,7 @@ logic bench: Verilated logic around the C++ model; Icarus reset test
 |---|---|
 | failures | 0 |
 | unknown_outputs | 0 |
-| bench_minutes | 0.875 |
+| bench_minutes | 0.522 |
 
 ## loop
 
@@ -57,49 +57,39 @@ Settling run (pfd, cp, lpf and bias as transistors, oscillator and divider fitte
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
+| band | 20 | 6 | 43 |
+| vd_preset_v | -0.01906 | 0.04239 | -0.02958 |
 | icp_up_ua | 100.8 | 81.44 | 124.7 |
 | icp_dn_ua | 100.8 | 81.44 | 124.7 |
 | icp_leak_na | 1.105e-06 | 0.0002634 | -7.753e-07 |
-| icp_scale_00 | 0.5231 | 0.5241 | 0.5242 |
-| icp_scale_01 | 1 | 1 | 1 |
-| icp_scale_10 | 1.446 | 1.428 | 1.445 |
-| icp_scale_11 | 1.878 | 1.788 | 1.89 |
-| cp_vd_min_v | -1.007 | -0.9202 | -1.081 |
-| cp_vd_max_v | 1.007 | 0.9202 | 1.081 |
-| table_f_low_ghz | 0.2149 | 0.1441 | 0.3186 |
-| table_f_high_ghz | 0.8448 | 0.6023 | 1.166 |
-| lock_band | 16 | 2 | 37 |
-| lock_vd_v | 0.03442 | -0.006681 | -0.02443 |
-| kvco_mhz_per_v | 117.1 | 139.5 | 102.9 |
-| cload_vf_ff | 728.7 | 656.6 | 755.4 |
-| cload_vr_ff | 345.2 | 327 | 365.2 |
-| r1_kohm | 14.54 | 16.29 | 12.98 |
-| c1_pf | 42.87 | 47.18 | 38.58 |
-| c2_pf | 1.035 | 1.138 | 0.9326 |
-| r3_kohm | 19.36 | 21.76 | 17.47 |
-| c3_pf | 0.3475 | 0.335 | 0.3493 |
+| kvco_mhz_per_v | 105.3 | 114.1 | 91.98 |
+| lock_vd_v | -0.01913 | 0.04249 | -0.0297 |
+| cload_vf_ff | 666.8 | 633.2 | 713.6 |
+| cload_vr_ff | 413.3 | 383.7 | 398.9 |
+| r1_kohm | 14.53 | 16.29 | 12.98 |
+| c1_pf | 42.88 | 47.18 | 38.58 |
+| c2_pf | 1.038 | 1.14 | 0.9344 |
+| r3_kohm | 20.25 | 22.55 | 17.88 |
+| c3_pf | 0.3488 | 0.3414 | 0.3484 |
 | pfd_reset_ps | 354.2 | 490.8 | 252 |
 | pfd_offset_ps | 0.8218 | 1.136 | 0.6486 |
-| pfd_win0_ns | 0.975 | 1.225 | 0.775 |
-| pfd_win1_ns | 5.75 | 7.25 | 4.75 |
 | div_delay_ps | 729.5 | 1029 | 531.7 |
-| measure_cpu_minutes | 5.17 | 5.057 | 6.717 |
-| band | 16 | 2 | 37 |
-| vd_preset_v | 0.03285 | -0.007826 | -0.02569 |
-| step_ps | 2518 | 2478 | 2444 |
-| phase_err_ps | 17.89 | 37.45 | 30.28 |
-| settle_us | 0.621 | 0.481 | 0.721 |
-| tr_step_ps | 351.3 | 348.1 | 347.1 |
-| tr_phase_err_ps | 12.84 | 53.01 | 26.34 |
+| measure_cpu_minutes | 3.053 | 2.819 | 3.054 |
+| step_ps | 2451 | 2515 | 2477 |
+| phase_err_ps | 36.66 | 29.04 | 30.84 |
+| settle_us | 0.661 | 0.661 | 0.761 |
+| table_err_ppm | 1869 | 1255 | 1334 |
+| tr_step_ps | 338.9 | 355.6 | 343 |
+| tr_phase_err_ps | 33.25 | 37.44 | 26.29 |
 | count_fails | 0 | 0 | 0 |
 | sign_fails | 0 | 0 | 0 |
-| power_mw | 6.315 | — | — |
-| lor_periods | 3.089 | 3.071 | 3.002 |
-| min_pulse_ns | 0.9411 | 0.9409 | 0.9413 |
-| transistor_run_min | 33.82 | 18.48 | 23.86 |
-| transistor_run_ns | 1086 | 686.1 | 685.4 |
-| model_err_pct | 27.02 | 57.06 | 32.26 |
-| bench_minutes | 42.83 | 27.07 | 33.03 |
+| power_mw | 6.244 | — | — |
+| lor_periods | 2.99 | 2.972 | 2.904 |
+| min_pulse_ns | 0.9484 | 0.9616 | 0.9512 |
+| transistor_run_min | 20.99 | 11.85 | 14.25 |
+| transistor_run_ns | 1024 | 624 | 623.3 |
+| model_err_pct | 7.743 | 3.474 | 3.39 |
+| bench_minutes | 25.63 | 16.22 | 18.89 |
 
 ## mashdiv
 
@@ -109,7 +99,7 @@ mashdiv bench: Verilated modulator driving the transistor divider
 |---|---|
 | cycles | 200 |
 | fails | 0 |
-| bench_minutes | 9.396 |
+| bench_minutes | 10.22 |
 
 ## model
 
@@ -126,34 +116,27 @@ model bench: C++ loop model fitted to block simulations at the corner (jitter: a
 | icp_scale_11 | 1.878 | 1.788 | 1.89 |
 | cp_vd_min_v | -1.007 | -0.9202 | -1.081 |
 | cp_vd_max_v | 1.007 | 0.9202 | 1.081 |
-| table_f_low_ghz | 0.2149 | 0.1441 | 0.3186 |
-| table_f_high_ghz | 0.8448 | 0.6023 | 1.166 |
-| lock_band | 16 | 2 | 37 |
-| lock_vd_v | 0.03442 | -0.006681 | -0.02443 |
-| kvco_mhz_per_v | 117.1 | 139.5 | 102.9 |
-| cload_vf_ff | 728.7 | 656.6 | 755.4 |
-| cload_vr_ff | 345.2 | 327 | 365.2 |
-| r1_kohm | 14.54 | 16.29 | 12.98 |
-| c1_pf | 42.87 | 47.18 | 38.58 |
-| c2_pf | 1.035 | 1.138 | 0.9326 |
-| r3_kohm | 19.36 | 21.76 | 17.47 |
-| c3_pf | 0.3475 | 0.335 | 0.3493 |
+| table_f_low_ghz | 0.2314 | 0.1536 | 0.3465 |
+| table_f_high_ghz | 0.9584 | 0.6715 | 1.348 |
+| lock_band | 20 | 6 | 43 |
+| lock_vd_v | -0.00668 | 0.06064 | -0.01709 |
+| kvco_mhz_per_v | 104.5 | 112.1 | 91.19 |
+| cload_vf_ff | 667.4 | 623.4 | 691.8 |
+| cload_vr_ff | 410.5 | 382.4 | 417.3 |
+| r1_kohm | 14.53 | 16.29 | 12.98 |
+| c1_pf | 42.88 | 47.18 | 38.58 |
+| c2_pf | 1.038 | 1.14 | 0.9352 |
+| r3_kohm | 20.23 | 22.59 | 18.06 |
+| c3_pf | 0.3483 | 0.3386 | 0.348 |
 | pfd_reset_ps | 354.2 | 490.8 | 252 |
 | pfd_offset_ps | 0.8218 | 1.136 | 0.6486 |
 | pfd_win0_ns | 0.975 | 1.225 | 0.775 |
 | pfd_win1_ns | 5.75 | 7.25 | 4.75 |
 | div_delay_ps | 729.5 | 1029 | 531.7 |
-| vco_l_1mhz_dbc_hz | -104.4 | — | — |
-| cp_noise_1mhz_a2_hz | 2.501e-24 | — | — |
-| lpf_noise_1mhz_v2_hz | 5.596e-16 | — | — |
-| isf_rms | 0.2657 | — | — |
-| isf_dc | 0.01732 | — | — |
-| measure_cpu_minutes | 6.614 | 5.169 | 5.331 |
-| lock_time_us | 9.69 | 9.63 | 9.77 |
-| peaking_db | 1.618 | 1.326 | 1.609 |
-| jitter_int_ps | 2.195 | — | — |
-| jitter_frac_ps | 108.6 | — | — |
-| bench_minutes | 8.413 | 6.619 | 6.843 |
+| measure_cpu_minutes | 8.963 | 6.768 | 7.388 |
+| lock_time_us | 9.93 | 9.81 | 9.93 |
+| peaking_db | 1.788 | 1.521 | 1.749 |
+| bench_minutes | 9.05 | 6.805 | 7.448 |
 
 ## outgate
 
@@ -162,10 +145,10 @@ outgate bench: output gate as transistors
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | fails | 0 | 0 | 0 |
-| min_pulse_ns | 0.8946 | 0.8901 | 0.8965 |
+| min_pulse_ns | 0.904 | 0.9039 | 0.9071 |
 | switch_ns | 9.44 | 9.44 | 9.18 |
-| outgate_power_mw | 0.7195 | 0.6444 | 0.8065 |
-| bench_minutes | 5.87 | 5.137 | 6.081 |
+| outgate_power_mw | 0.6473 | 0.5804 | 0.7257 |
+| bench_minutes | 5.854 | 5.813 | 6.236 |
 
 ## pfd
 
@@ -174,15 +157,56 @@ pfd bench: detector as transistors
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | fails | 0 | 0 | 0 |
-| reset_ps | 353.5 | 490.3 | 251.7 |
+| reset_ps | 351.5 | 489.4 | 249.3 |
 | win0_ns | 0.9875 | 1.25 | 0.7625 |
 | win1_ns | 5.95 | 7.15 | 4.95 |
-| pfd_power_mw | 0.03953 | 0.03549 | 0.04419 |
-| skew_ps | 8.896 | 8.371 | 6.722 |
-| edge_ps | 75.43 | 105.2 | 57.92 |
-| updn_offset_ps | 0.4399 | 0.6403 | 0.3362 |
-| pe_delay_ps | 314.6 | 444.7 | 233.1 |
-| bench_minutes | 6.54 | 6.63 | 6.39 |
+| pfd_power_mw | 0.0395 | 0.0355 | 0.04412 |
+| skew_ps | 8.478 | 8.365 | 6.501 |
+| edge_ps | 74.83 | 106.1 | 55.83 |
+| updn_offset_ps | 0.44 | 0.6238 | 0.3427 |
+| pe_delay_ps | 313.7 | 443.5 | 232.8 |
+| bench_minutes | 3.275 | 3.002 | 3.213 |
+
+## quad
+
+quad bench: drawn ring and buffers as transistors, 20 mismatch samples at tt
+
+| figure | largest | mean | least | samples |
+|---|---|---|---|---|
+| f_ghz | 0.5 | 0.5 | 0.4999 | 20 |
+| vd_v | -0.04258 | -0.1207 | -0.1371 | 20 |
+| band | 20 | 19.05 | 19 | 20 |
+| error_deg | 2.78 | 1.342 | 0.386 | 20 |
+| gate_error_deg | 3.161 | 1.387 | 0.1349 | 20 |
+| bench_minutes | 1.183 | 0.9051 | 0.693 | 20 |
+
+## ring
+
+ring bench: drawn ring (extracted) and buffers as transistors, fastest band
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| f_high_ghz | 0.9433 | 0.659 | 1.318 |
+| bench_minutes | 0.471 | 0.27 | 0.515 |
+
+## spur
+
+spur bench: pfd, cp, lpf, bias as transistors; the drawn ring's gains and load
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ref_spur_dbc | -80.7 | -78.44 | -65.18 |
+| spur_vf_dbc | -89.57 | -76.14 | -77.04 |
+| spur_vr_dbc | -78.18 | -71.38 | -63.24 |
+| spur_leak_dbc | -89.52 | -78.83 | -82.44 |
+| spur_pulse_dbc | -78.58 | -72.84 | -64.17 |
+| spur_set_by_leak | 0 | 0 | 0 |
+| kvf_mhz_per_v | 44.3 | 73.98 | 36.41 |
+| kvr_mhz_per_v | -164.5 | -152.9 | -150.7 |
+| lock_phase_ps | -2.514 | 16.52 | -4.384 |
+| leak_na | 11.85 | -44.78 | 25.03 |
+| band | 20 | 6 | 43 |
+| bench_minutes | 1.343 | 2.353 | 2.024 |
 
 ## vco
 
@@ -190,22 +214,22 @@ vco bench: ring and buffers as transistors, every band
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| f_low_ghz | 0.2311 | 0.1536 | 0.3449 |
-| f_high_ghz | 0.8288 | 0.589 | 1.136 |
-| overlap_pct | 87.5 | 84.52 | 90.23 |
-| max_step_pct | 2.654 | 3.531 | 1.715 |
+| f_low_ghz | 0.2466 | 0.1626 | 0.3718 |
+| f_high_ghz | 0.9437 | 0.6589 | 1.319 |
+| overlap_pct | 82.47 | 80.46 | 85.15 |
+| max_step_pct | 2.967 | 3.803 | 2.264 |
 | start_fails | 0 | 0 | 0 |
-| k_loaded | 0.7016 | 0.6973 | 0.7112 |
-| kvco_mhz_per_v | 117.9 | 137.9 | 102.5 |
-| kvco_ratio_central | 1.135 | 1.161 | 1.088 |
-| kvco_ratio_window | 1.908 | 1.848 | 1.597 |
-| vco_power_mw | 4.395 | 2.798 | 6.89 |
-| buf_power_mw | 0.6927 | 0.6156 | 0.7834 |
-| cm_shift_pct | 3.915 | 3.015 | 3.48 |
-| f_limit_ratio_min | 0.7244 | 0.7285 | 0.7221 |
+| k_drawn | 0.8149 | 0.8037 | 0.8322 |
+| kvco_mhz_per_v | 104.7 | 115.4 | 93.22 |
+| kvco_ratio_central | 1.155 | 1.2 | 1.098 |
+| kvco_ratio_window | 2.017 | 2.071 | 1.718 |
+| vco_power_mw | 4.386 | 2.791 | 6.851 |
+| buf_power_mw | 0.6979 | 0.6078 | 0.7955 |
+| cm_shift_pct | 4.338 | 3.541 | 3.799 |
+| f_limit_ratio_min | 0.7391 | 0.7437 | 0.7347 |
 | check_fails | 0 | 0 | 0 |
 | compliance_fails | 0 | 0 | 0 |
-| bench_minutes | 11.14 | 11.14 | 11.64 |
+| bench_minutes | 10.76 | 10.95 | 11.12 |
 
 ## vcobuf
 
@@ -213,9 +237,19 @@ vcobuf bench: ring and buffers as transistors
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| cin_spread_pct | 0.04274 | 0.09287 | 0.03453 |
+| cin_spread_pct | 0.05233 | 0.06681 | 0.03227 |
 | fails | 0 | 0 | 0 |
-| bench_minutes | 1.551 | 1.13 | 2.132 |
+| bench_minutes | 1.734 | 1.096 | 2.93 |
+
+## layout
+
+Figures of the drawn blocks from signoff's own checks (area, and the extracted wiring's
+capacitance summed over every net).
+
+| figure | value |
+|---|---|
+| vco.area_um2 | 39658 |
+| vco.wiring_fF | 1658.2 |
 
 ## Run times
 
@@ -223,22 +257,25 @@ Each bench's wall time in minutes, as the bench printed it (bench_minutes), one 
 
 | bench | tt | ss_hot | ff_cold | CPU-minutes |
 |---|---|---|---|---|
-| coldstart | 3.9 | 3.5 | 5.0 | 12.4 |
-| cp | 1.9 | 2.0 | 1.8 | 5.7 |
-| div | 7.8 | 6.8 | 8.6 | 23.3 |
-| logic | 0.9 | — | — | 0.9 |
-| loop | 42.8 | 27.1 | 33.0 | 102.9 |
-| mashdiv | 9.4 | — | — | 9.4 |
-| model | 8.4 | 6.6 | 6.8 | 21.9 |
-| outgate | 5.9 | 5.1 | 6.1 | 17.1 |
-| pfd | 6.5 | 6.6 | 6.4 | 19.6 |
-| vco | 11.1 | 11.1 | 11.6 | 33.9 |
-| vcobuf | 1.6 | 1.1 | 2.1 | 4.8 |
+| coldstart | 5.4 | 4.4 | 6.3 | 16.0 |
+| cp | 0.6 | 0.5 | 0.5 | 1.6 |
+| div | 4.8 | 4.4 | 4.5 | 13.7 |
+| logic | 0.5 | — | — | 0.5 |
+| loop | 25.6 | 16.2 | 18.9 | 60.7 |
+| mashdiv | 10.2 | — | — | 10.2 |
+| model | 9.1 | 6.8 | 7.4 | 23.3 |
+| outgate | 5.9 | 5.8 | 6.2 | 17.9 |
+| pfd | 3.3 | 3.0 | 3.2 | 9.5 |
+| quad | 18.1 (20 samples) | — | — | 18.1 |
+| ring | 0.5 | 0.3 | 0.5 | 1.3 |
+| spur | 1.3 | 2.4 | 2.0 | 5.7 |
+| vco | 10.8 | 11.0 | 11.1 | 32.8 |
+| vcobuf | 1.7 | 1.1 | 2.9 | 5.8 |
 
-All benches together took 252 CPU-minutes (budget 200); the longest run was loop at tt at 42.8 minutes (budget 30).
+All benches together took 217 CPU-minutes (budget 200); the longest run was loop at tt at 25.6 minutes (budget 30).
 
-At tt the transistor run simulated 1086 ns of the whole loop in 33.8 minutes (1.87 s a ns). A whole transistor run of about 1.7 µs (start, a 2 ns step settling in 0.62 µs, 40 locked cycles and the loss of reference) would take about 53 minutes.
-At ss_hot the transistor run simulated 686 ns of the whole loop in 18.5 minutes (1.62 s a ns). A whole transistor run of about 1.7 µs (start, a 2 ns step settling in 0.48 µs, 40 locked cycles and the loss of reference) would take about 46 minutes.
-At ff_cold the transistor run simulated 685 ns of the whole loop in 23.9 minutes (2.09 s a ns). A whole transistor run of about 1.7 µs (start, a 2 ns step settling in 0.72 µs, 40 locked cycles and the loss of reference) would take about 59 minutes.
+At tt the transistor run simulated 1024 ns of the whole loop in 21.0 minutes (1.23 s a ns). A whole transistor run of about 1.7 µs (start, a 2 ns step settling in 0.66 µs, 40 locked cycles and the loss of reference) would take about 35 minutes.
+At ss_hot the transistor run simulated 624 ns of the whole loop in 11.8 minutes (1.14 s a ns). A whole transistor run of about 1.7 µs (start, a 2 ns step settling in 0.66 µs, 40 locked cycles and the loss of reference) would take about 32 minutes.
+At ff_cold the transistor run simulated 623 ns of the whole loop in 14.3 minutes (1.37 s a ns). A whole transistor run of about 1.7 µs (start, a 2 ns step settling in 0.76 µs, 40 locked cycles and the loss of reference) would take about 39 minutes.
 
 A whole run takes longer than the 30 minutes a corner that part 2 of the specification allows, so the loop bench uses its two-run form.

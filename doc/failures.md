@@ -72,6 +72,9 @@ Each design failure met while building Hoira, with its cause and fix, by block. 
 - **The bench's XSPICE parts cut trtol to 1**, which cost up to 40 % more time points for no
   accuracy the checks use. Fix: `set xtrtol=7` and two fb periods a ratio; 7.7 to 4.0 minutes,
   raw figures within 0.002 input periods.
+- **The cut div bench missed at ff_cold.** With 15 and 4 held for two fb periods in the slow run,
+  one period fell short of the check's count at ff_cold (first CI run of the drawn ring). Fix: three
+  periods each again, as before the cut.
 
 ## outgate
 
