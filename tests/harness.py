@@ -12,6 +12,14 @@ def case(function):
     return function
 
 
+def raises(function, *args):
+    try:
+        function(*args)
+    except ValueError:
+        return
+    raise AssertionError(f"{function.__name__} took a bad input {args}")
+
+
 def report():
     for name, problem in RESULTS:
         print(f"{name}: {'ok' if problem is None else 'FAILED: ' + problem}")

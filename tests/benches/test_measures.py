@@ -11,17 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import coldstart  # noqa: E402
 import vco  # noqa: E402
-from harness import case, report  # noqa: E402
+from harness import case, raises, report  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
-
-
-def raises(function, *args):
-    try:
-        function(*args)
-    except ValueError:
-        return
-    raise AssertionError(f"{function.__name__} took a bad input")
 
 
 def near(a, b, tol):

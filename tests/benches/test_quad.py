@@ -8,7 +8,8 @@ os.environ.setdefault("SIGNOFF_VDD", "1.2")
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import quad  # noqa: E402
-from harness import case, report  # noqa: E402
+from harness import case, report
+from harness import raises as refused  # noqa: E402
 
 PERIOD = 2e-9
 
@@ -86,14 +87,6 @@ def refuses_bad_edges():
     slow[10:] += 0.3e-9
     raises([slow, good[1], good[2], good[3]])
 
-
-
-def refused(function, *args):
-    try:
-        function(*args)
-    except ValueError:
-        return
-    raise AssertionError(f"{function.__name__} took a bad input {args}")
 
 
 # the ring's rate from its edges, the first band from the end bands, vd from a trim run

@@ -7,18 +7,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import loop  # noqa: E402
-from harness import case, report  # noqa: E402
+from harness import case, raises, report  # noqa: E402
 
 T = loop.T_REF
 BYPASS = 2e-9
-
-
-def raises(function, *args):
-    try:
-        function(*args)
-    except ValueError:
-        return
-    raise AssertionError(f"{function.__name__} took a bad input")
 
 
 def near(a, b, tol):
