@@ -17,7 +17,7 @@ HEADERS   := $(wildcard *.h)
 
 all: $(BUILD)/libhoira_model.a $(BUILD)/hoira_model $(BUILD)/unit_tests
 
-# hoira_ctrl through Verilator; x-initial unique lets the seed pick the power-up state
+# x-initial unique lets the seed pick the power-up state
 $(VERILATED)/libVhoira_ctrl.a: $(RTL)
 	@mkdir -p $(BUILD)
 	rm -rf $(VERILATED)
@@ -36,7 +36,7 @@ $(BUILD)/tests/%.o: tests/%.cpp tests/check.h $(HEADERS)
 	@mkdir -p $(BUILD)/tests
 	$(CXX) $(CXXFLAGS) -Itests -c $< -o $@
 
-# one archive with the Verilated logic and Verilator's runtime in it: link it with -pthread
+# the archive carries verilator's runtime, so link it with -pthread
 $(BUILD)/libhoira_model.a: $(OBJECTS) $(VERILATED)/libVhoira_ctrl.a
 	rm -f $@
 	printf 'create $@\naddlib $(VERILATED)/libVhoira_ctrl.a\naddlib $(VERILATED)/libverilated.a\naddmod $(OBJECTS)\nsave\nend\n' | ar -M

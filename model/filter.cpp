@@ -9,7 +9,7 @@ namespace hoira {
 
 namespace {
 
-// (1 - exp(-lambda t)) / lambda, t at lambda = 0
+// (1 - exp(-lambda t)) / lambda
 double charge_gain(double lambda, double t) {
     return lambda == 0 ? t : -std::expm1(-lambda * t) / lambda;
 }
@@ -20,31 +20,31 @@ Filter::Filter(const Params &params)
     : r1(params.lpf_r1_ohm), c1(params.lpf_c1_f), c2(params.lpf_c2_f), r3(params.lpf_r3_ohm),
       c3(params.lpf_c3_f), v_min(params.cp_vd_min_v), v_max(params.cp_vd_max_v) {
     double g1 = 1 / r1, g3 = 1 / r3;
-    Eigen::Matrix3d g;
-    g << g1, -g1, 0,
-         -g1, g1 + g3, -g3,
-         0, -g3, g3;
+    Eigen::Matrix3d conductance;
+    conductance << g1, -g1, 0,
+                   -g1, g1 + g3, -g3,
+                   0, -g3, g3;
     Eigen::Vector3d root(std::sqrt(c1), std::sqrt(c2), std::sqrt(c3));
-    Eigen::Matrix3d m = root.cwiseInverse().asDiagonal() * g * root.cwiseInverse().asDiagonal();
-    Eigen::SelfAdjointEigenSolver<Eigen::Matrix3d> modes(m);
+    Eigen::Matrix3d symmetric = root.cwiseInverse().asDiagonal() * conductance * root.cwiseInverse().asDiagonal();
+    Eigen::SelfAdjointEigenSolver<Eigen::Matrix3d> modes(symmetric);
     Eigen::Vector3d lambda = modes.eigenvalues();
     Eigen::Matrix3d u = modes.eigenvectors();
 
-    // the charge mode has no loss: its rate is 0 exactly
+    // the charge mode is lossless, so its rate is set to 0 exactly
     lambda(0) = 0;
     for (int i = 0; i < 3; ++i) {
         lambda_[i] = lambda(i);
-        beta_[i] = u(1, i) / root(1);
+        mode_gain_[i] = u(1, i) / root(1);
         for (int k = 0; k < 3; ++k) {
-            w_[k][i] = u(k, i) / root(k);
-            w_inv_[i][k] = u(k, i) * root(k);
+            to_nodes_[k][i] = u(k, i) / root(k);
+            to_modes_[i][k] = u(k, i) * root(k);
         }
     }
     tau_min_ = 1 / lambda_[2];
 }
 
-void Filter::set_state(const FilterState &x) {
-    x_ = x;
+void Filter::set_state(const FilterState &state) {
+    state_ = state;
     mode_ = FilterMode::linear;
 }
 
@@ -52,49 +52,49 @@ void Filter::begin(double current_a, bool preset) {
     current_ = current_a;
     if (preset) {
         mode_ = FilterMode::preset;
-        x_.v2 = x_.v3 = 0;
+        state_.v2 = state_.v3 = 0;
         return;
     }
 
-    // the pump stays at its limit while it can push the current the filter draws there
-    auto drawn = [&](double v) { return (v - x_.v1) / r1 + (v - x_.v3) / r3; };
+    // held at the limit while the pump can supply what the filter draws there
+    auto drawn = [&](double v) { return (v - state_.v1) / r1 + (v - state_.v3) / r3; };
     const double margin = 1e-9;
-    if (x_.v2 >= v_max - margin && current_ >= drawn(v_max)) {
+    if (state_.v2 >= v_max - margin && current_ >= drawn(v_max)) {
         mode_ = FilterMode::clamped;
         clamp_v_ = v_max;
-        x_.v2 = v_max;
+        state_.v2 = v_max;
         return;
     }
-    if (x_.v2 <= v_min + margin && current_ <= drawn(v_min)) {
+    if (state_.v2 <= v_min + margin && current_ <= drawn(v_min)) {
         mode_ = FilterMode::clamped;
         clamp_v_ = v_min;
-        x_.v2 = v_min;
+        state_.v2 = v_min;
         return;
     }
 
     mode_ = FilterMode::linear;
-    double x[3] = {x_.v1, x_.v2, x_.v3};
+    double x[3] = {state_.v1, state_.v2, state_.v3};
     for (int i = 0; i < 3; ++i)
-        z0_[i] = w_inv_[i][0] * x[0] + w_inv_[i][1] * x[1] + w_inv_[i][2] * x[2];
+        modes_start_[i] = to_modes_[i][0] * x[0] + to_modes_[i][1] * x[1] + to_modes_[i][2] * x[2];
 }
 
 double Filter::node_at(int node, double dt) const {
     switch (mode_) {
     case FilterMode::preset:
-        return node == 0 ? x_.v1 * std::exp(-dt / (r1 * c1)) : 0.0;
+        return node == 0 ? state_.v1 * std::exp(-dt / (r1 * c1)) : 0.0;
     case FilterMode::clamped:
         if (node == 1)
             return clamp_v_;
         if (node == 0)
-            return clamp_v_ + (x_.v1 - clamp_v_) * std::exp(-dt / (r1 * c1));
-        return clamp_v_ + (x_.v3 - clamp_v_) * std::exp(-dt / (r3 * c3));
+            return clamp_v_ + (state_.v1 - clamp_v_) * std::exp(-dt / (r1 * c1));
+        return clamp_v_ + (state_.v3 - clamp_v_) * std::exp(-dt / (r3 * c3));
     case FilterMode::linear:
         break;
     }
-    double v = w_[node][0] * (z0_[0] + beta_[0] * current_ * dt);
+    double v = to_nodes_[node][0] * (modes_start_[0] + mode_gain_[0] * current_ * dt);
     for (int i = 1; i < 3; ++i) {
         double fall = std::expm1(-lambda_[i] * dt);
-        v += w_[node][i] * ((1 + fall) * z0_[i] - beta_[i] * current_ * fall / lambda_[i]);
+        v += to_nodes_[node][i] * ((1 + fall) * modes_start_[i] - mode_gain_[i] * current_ * fall / lambda_[i]);
     }
     return v;
 }
@@ -108,7 +108,7 @@ double Filter::vd_at(double dt) const { return node_at(2, dt); }
 void Filter::advance(double dt) {
     FilterState next = at(dt);
     FilterMode mode = mode_;
-    x_ = next;
+    state_ = next;
     if (mode == FilterMode::linear)
         begin(current_, false);
 }
@@ -117,10 +117,10 @@ double Filter::compliance_crossing(double h) const {
     if (mode_ != FilterMode::linear || h <= 0)
         return -1;
     auto outside = [&](double v) { return v > v_max || v < v_min; };
-    int n = std::clamp(int(std::ceil(h / (0.5 * tau_min_))), 1, 256);
+    int samples = std::clamp(int(std::ceil(h / (0.5 * tau_min_))), 1, 256);
     double t0 = 0;
-    for (int j = 1; j <= n; ++j) {
-        double t1 = h * j / n;
+    for (int j = 1; j <= samples; ++j) {
+        double t1 = h * j / samples;
         if (outside(node_at(1, t1))) {
             double limit = node_at(1, t1) > v_max ? v_max : v_min;
             double sign = limit == v_max ? 1 : -1;
@@ -139,8 +139,8 @@ double Filter::compliance_crossing(double h) const {
 }
 
 void Filter::clamp() {
-    double limit = x_.v2 >= 0.5 * (v_max + v_min) ? v_max : v_min;
-    x_.v2 = limit;
+    double limit = state_.v2 >= 0.5 * (v_max + v_min) ? v_max : v_min;
+    state_.v2 = limit;
     clamp_v_ = limit;
     mode_ = FilterMode::clamped;
 }
@@ -154,9 +154,9 @@ void Filter::transition(double t, double phi[3][3], double vd_integral[3]) const
     for (int i = 0; i < 3; ++i) {
         double decay = std::exp(-lambda_[i] * t), gain = charge_gain(lambda_[i], t);
         for (int k = 0; k < 3; ++k) {
-            vd_integral[k] += w_[2][i] * gain * w_inv_[i][k];
+            vd_integral[k] += to_nodes_[2][i] * gain * to_modes_[i][k];
             for (int m = 0; m < 3; ++m)
-                phi[k][m] += w_[k][i] * decay * w_inv_[i][m];
+                phi[k][m] += to_nodes_[k][i] * decay * to_modes_[i][m];
         }
     }
 }

@@ -15,46 +15,46 @@ double icp_of(const Params &params, unsigned icp_code) {
     return 0.5 * (params.cp_up_a + params.cp_dn_a) * params.cp_code_scale[icp_code & 3u];
 }
 
-// linear interpolation in log f of y, y in dB or already a log10
-double table_at(const std::vector<double> &f, const std::vector<double> &y, double x) {
-    if (x < f.front() * (1 - 1e-12) || x > f.back() * (1 + 1e-12))
-        throw ParamError("noise tables: " + std::to_string(x) + " Hz lies outside noise_f_hz");
-    size_t k = std::upper_bound(f.begin(), f.end(), x) - f.begin();
+// linear in log f, y in dB or a log10
+double table_at(const std::vector<double> &f, const std::vector<double> &y, double f_hz) {
+    if (f_hz < f.front() * (1 - 1e-12) || f_hz > f.back() * (1 + 1e-12))
+        throw ParamError("noise tables: " + std::to_string(f_hz) + " Hz lies outside noise_f_hz");
+    size_t k = std::upper_bound(f.begin(), f.end(), f_hz) - f.begin();
     k = std::clamp<size_t>(k, 1, f.size() - 1);
-    double s = std::log(x / f[k - 1]) / std::log(f[k] / f[k - 1]);
-    return y[k - 1] + s * (y[k] - y[k - 1]);
+    double fraction = std::log(f_hz / f[k - 1]) / std::log(f[k] / f[k - 1]);
+    return y[k - 1] + fraction * (y[k] - y[k - 1]);
 }
 
-std::vector<double> log10_of(const std::vector<double> &v) {
-    std::vector<double> out;
-    for (double x : v)
-        out.push_back(std::log10(x));
-    return out;
+std::vector<double> log10_of(const std::vector<double> &values) {
+    std::vector<double> logs;
+    for (double value : values)
+        logs.push_back(std::log10(value));
+    return logs;
 }
 
 }
 
 LinearLoop::LinearLoop(const Params &params, double icp_a, double kvco_hz_v, double n)
     : filter_(params), icp_(icp_a), kvco_(kvco_hz_v), n_(n), f_ref_(params.f_ref_hz) {
-    // state v1 v2 v3 and the divider's timing advance y, y' = Kvco v3 / (N f_ref)
+    // state v1 v2 v3 and the divider's advance y, y' = Kvco v3 / (N f_ref)
     double phi[3][3], vd_integral[3];
     filter_.transition(1 / f_ref_, phi, vd_integral);
-    double k = kvco_ / (n_ * f_ref_);
+    double advance = kvco_ / (n_ * f_ref_);
     for (int r = 0; r < 3; ++r)
         for (int c = 0; c < 3; ++c)
             phi_[r][c] = phi[r][c];
     for (int c = 0; c < 3; ++c)
-        phi_[3][c] = k * vd_integral[c];
+        phi_[3][c] = advance * vd_integral[c];
     phi_[3][3] = 1;
 }
 
 complex LinearLoop::filter_z(double f_hz) const {
     complex s(0, 2 * pi * f_hz);
-    const Filter &x = filter_;
-    complex zero_branch = 1.0 / (x.r1 + 1.0 / (s * x.c1));
-    complex pole_branch = 1.0 / (x.r3 + 1.0 / (s * x.c3));
-    complex node = 1.0 / (s * x.c2 + zero_branch + pole_branch);
-    return node / (1.0 + s * x.r3 * x.c3);
+    const Filter &lpf = filter_;
+    complex zero_branch = 1.0 / (lpf.r1 + 1.0 / (s * lpf.c1));
+    complex pole_branch = 1.0 / (lpf.r3 + 1.0 / (s * lpf.c3));
+    complex node = 1.0 / (s * lpf.c2 + zero_branch + pole_branch);
+    return node / (1.0 + s * lpf.r3 * lpf.c3);
 }
 
 complex LinearLoop::open_loop(double f_hz) const {
@@ -64,14 +64,14 @@ complex LinearLoop::open_loop(double f_hz) const {
 
 complex LinearLoop::sampled_open_loop(double f_hz) const {
     complex z = std::exp(complex(0, 2 * pi * f_hz / f_ref_));
-    Eigen::Matrix4cd m;
+    Eigen::Matrix4cd z_minus_phi;
     Eigen::Vector4cd b;
     for (int r = 0; r < 4; ++r) {
         for (int c = 0; c < 4; ++c)
-            m(r, c) = (r == c ? z : 0.0) - phi_[r][c];
+            z_minus_phi(r, c) = (r == c ? z : 0.0) - phi_[r][c];
         b(r) = phi_[r][1] / filter_.c2;
     }
-    Eigen::Vector4cd x = m.partialPivLu().solve(b);
+    Eigen::Vector4cd x = z_minus_phi.partialPivLu().solve(b);
     return icp_ * x(3);
 }
 
@@ -93,12 +93,12 @@ complex LinearLoop::closed_loop_continuous(double f_hz) const {
 
 bool LinearLoop::stable() const {
     // x[k+1] = Phi (I - Icp b c) x[k]
-    Eigen::Matrix4d phi, cut = Eigen::Matrix4d::Identity();
+    Eigen::Matrix4d phi, charge = Eigen::Matrix4d::Identity();
     for (int r = 0; r < 4; ++r)
         for (int c = 0; c < 4; ++c)
             phi(r, c) = phi_[r][c];
-    cut(1, 3) = -icp_ / filter_.c2;
-    Eigen::EigenSolver<Eigen::Matrix4d> poles(phi * cut);
+    charge(1, 3) = -icp_ / filter_.c2;
+    Eigen::EigenSolver<Eigen::Matrix4d> poles(phi * charge);
     for (int i = 0; i < 4; ++i)
         if (std::abs(poles.eigenvalues()(i)) >= 1 - 1e-12)
             return false;
@@ -109,9 +109,9 @@ std::vector<double> LinearLoop::step_errors(double step_s, size_t cycles) const 
     std::vector<double> errors;
     std::array<double, 4> x{};
     for (size_t k = 0; k < cycles; ++k) {
-        double e = step_s - x[3];
-        errors.push_back(e);
-        x[1] += icp_ * e / filter_.c2;
+        double error = step_s - x[3];
+        errors.push_back(error);
+        x[1] += icp_ * error / filter_.c2;
         std::array<double, 4> next{};
         for (int r = 0; r < 4; ++r)
             for (int c = 0; c < 4; ++c)
@@ -134,7 +134,7 @@ double peaking_db(const std::function<complex(double)> &closed_loop, double f_lo
             best_f = f;
         }
     }
-    // golden section in log f around the grid's best point
+    // golden section in log f
     double step = std::exp(ratio / points);
     double a = std::log(std::max(f_lo, best_f / step)), b = std::log(std::min(f_hi, best_f * step));
     const double golden = 0.5 * (std::sqrt(5.0) - 1);
@@ -264,8 +264,7 @@ NoiseResult phase_noise(const Params &params, const LockPoint &point, bool fract
         double s_ref = 2 * std::pow(10.0, tables.ref_dbc_hz / 10) * n * n * pass;
         double s_mash = 0;
         if (fractional) {
-            // the divider's phase in oscillator cycles: e3 (variance 1/12) shaped by (1 - 1/z)^2,
-            // and the dither d (variance 1/4) unshaped, both over the modulus
+            // e3 (variance 1/12) shaped by (1 - 1/z)^2, dither (variance 1/4) over the modulus
             double shape = std::pow(2 * std::sin(pi * f / f_ref), 2);
             s_mash = 2 * std::pow(2 * pi, 2) / f_ref *
                      (shape * shape / 12.0 + 0.25 / (modulus * modulus)) * pass;
@@ -299,7 +298,7 @@ double integrated_jitter_s(const std::vector<double> &f_hz, const std::vector<do
         if (fb <= f_lo || fa >= f_hi)
             continue;
         if (la <= 0 || lb <= 0) {
-            // a source that is off somewhere: straight line
+            // straight line where a source is off
             double a = std::max(fa, f_lo), b = std::min(fb, f_hi);
             auto at = [&](double f) { return la + (lb - la) * (f - fa) / (fb - fa); };
             sum += 0.5 * (at(a) + at(b)) * (b - a);

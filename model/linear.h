@@ -14,7 +14,6 @@ namespace hoira {
 
 using complex = std::complex<double>;
 
-// one lock point of the loop
 struct LockPoint {
     unsigned band = 0;
     double vd_v = 0;
@@ -24,11 +23,8 @@ struct LockPoint {
     double icp_a = 0;
 };
 
-// G(s) = Icp Z(s) Kvco / (N s) with the filter's transimpedance Z = vd / i.
-// The pump gives one charge Icp e_k a reference edge, so the loop is sampled: its discrete gain
-// is L(z) = Icp c (zI - Phi)^-1 Phi b, the impulse-invariant form of the pump, filter and
-// oscillator chain (Phi = exp(A T), state v1 v2 v3 and the divider's timing). The closed loop from
-// reference to output is H = G(s) / (1 + L(exp(sT))), 1 at dc.
+// G(s) = Icp Z(s) Kvco / (N s), L(z) = Icp c (zI - Phi)^-1 Phi b with Phi = exp(A T),
+// H = G(s) / (1 + L(exp(sT)))
 class LinearLoop {
 public:
     LinearLoop(const Params &params, double icp_a, double kvco_hz_v, double n);
@@ -36,11 +32,11 @@ public:
     complex filter_z(double f_hz) const;
     complex open_loop(double f_hz) const;           // G, continuous
     complex sampled_open_loop(double f_hz) const;   // L(exp(j 2 pi f T))
-    complex aliased_open_loop(double f_hz, int terms) const;   // sum of G over f + m f_ref
+    complex aliased_open_loop(double f_hz, int terms) const;   // G summed over f + m f_ref
     complex closed_loop(double f_hz) const;         // G / (1 + L)
     complex closed_loop_continuous(double f_hz) const;   // G / (1 + G)
-    bool stable() const;                            // sampled closed-loop poles inside the circle
-    // detector error e_k = t_fb - t_ref after a reference step of step_s, impulse charges Icp e_k
+    bool stable() const;                            // sampled poles inside the unit circle
+    // e_k = t_fb - t_ref after a reference step
     std::vector<double> step_errors(double step_s, size_t cycles) const;
 
     double f_ref() const { return f_ref_; }
@@ -54,7 +50,7 @@ private:
     std::array<std::array<double, 4>, 4> phi_{};
 };
 
-// largest |H(f)| in dB over f_lo..f_hi (log grid, then refined)
+// largest |H(f)| in dB
 double peaking_db(const std::function<complex(double)> &closed_loop, double f_lo, double f_hi);
 
 struct PeakingResult {
@@ -66,12 +62,11 @@ struct PeakingResult {
     int points = 0;
 };
 
-// every band reaching into f_lo..f_hi, at every vd of the control window (grid of steps) where
-// its frequency lies in that range, with icp code icp_code
+// every band and window vd with f in f_lo..f_hi
 PeakingResult worst_peaking(const Params &params, unsigned icp_code, double f_lo = 0.40e9,
                             double f_hi = 0.55e9, double window_v = 0.40, int steps = 80);
 
-// the band the search aims at (nearest at vd = 0) and the vd where it meets N f_ref
+// the band nearest N f_ref at vd = 0
 LockPoint lock_point(const Params &params, double n, unsigned icp_code);
 LockPoint lock_point_in_band(const Params &params, double n, unsigned band, unsigned icp_code);
 
@@ -88,13 +83,11 @@ struct NoiseResult {
     double jitter_s_total = 0;
 };
 
-// output phase noise by source at the lock point; fractional adds the MASH 1-1-1's shaped
-// quantisation and its LSB dither
+// fractional adds the modulator's shaped quantisation and dither
 NoiseResult phase_noise(const Params &params, const LockPoint &point, bool fractional,
                         double f_lo = 100e3, double f_hi = 25e6, int per_decade = 200);
 
-// rms jitter from L(f) (linear, 1/Hz) over f_lo..f_hi: sqrt(2 integral L df) / (2 pi f0),
-// L taken as a power law between grid points
+// sqrt(2 integral L df) / (2 pi f0), L a power law between grid points
 double integrated_jitter_s(const std::vector<double> &f_hz, const std::vector<double> &l_per_hz,
                            double f0_hz, double f_lo, double f_hi);
 

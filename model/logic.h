@@ -5,7 +5,6 @@
 
 namespace hoira {
 
-// hoira_ctrl's ports, one field a port
 struct LogicInputs {
     bool ref = false;
     bool fb = false;
@@ -40,7 +39,7 @@ inline bool operator!=(const LogicOutputs &a, const LogicOutputs &b) { return !(
 
 enum class Mode : unsigned { integer = 0, fractional = 1, bypass = 2, refused = 3 };
 
-// the logic as the loop sees it: inputs in, outputs out, zero delay
+// zero delay
 class Logic {
 public:
     virtual ~Logic() = default;
@@ -48,10 +47,10 @@ public:
     virtual LogicOutputs outputs() const = 0;
 };
 
-// the Verilated hoira_ctrl; seed sets Verilator's random initial state
+// seed sets the power-up state
 std::unique_ptr<Logic> make_verilated_logic(uint64_t seed);
 
-// outputs held at values set by the caller (the step run and the analog tests)
+// outputs held by the caller
 class FixedLogic : public Logic {
 public:
     explicit FixedLogic(const LogicOutputs &out) : out_(out) {}

@@ -11,14 +11,13 @@ namespace {
 class VerilatedLogic : public Logic {
 public:
     explicit VerilatedLogic(uint64_t seed) : context_(new VerilatedContext) {
-        // x-initial unique at build time: the seed picks the power-up state before reset acts
+        // power-up state from the seed (built with x-initial unique)
         context_->randReset(2);
         context_->randSeed(int(seed % 2147483647u) + 1);
         top_.reset(new Vhoira_ctrl{context_.get()});
 
-        // Verilator applies an asynchronous reset only at an edge, so a reset held low from the
-        // first evaluation would leave the random power-up state in place: start with rst_n high
-        // and two clock edges a domain, so the loop's first rst_n = 0 is a falling edge.
+        // verilator acts on an asynchronous reset only at its edge, so rst_n starts high with two
+        // clock edges a domain and the loop's first rst_n = 0 is a falling edge
         top_->rst_n = 1;
         for (int edge = 0; edge < 4; edge++) {
             top_->ref = edge & 1;

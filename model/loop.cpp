@@ -33,18 +33,18 @@ bool operator==(const LogicOutputs &a, const LogicOutputs &b) {
 }
 
 Config config_for(Mode mode, double n, unsigned icp) {
-    Config c;
-    c.mode = mode;
-    c.icp = icp;
+    Config config;
+    config.mode = mode;
+    config.icp = icp;
     double whole = std::floor(n + 1e-12);
     long frac = std::lround((n - whole) * 65536.0);
     if (frac >= 65536) {
         whole += 1;
         frac -= 65536;
     }
-    c.nint = unsigned(whole);
-    c.frac = mode == Mode::fractional ? unsigned(frac) : 0;
-    return c;
+    config.nint = unsigned(whole);
+    config.frac = mode == Mode::fractional ? unsigned(frac) : 0;
+    return config;
 }
 
 bool phase_settled(const std::vector<PhaseError> &errors, size_t cycles, double tolerance_s) {
@@ -244,10 +244,10 @@ double Loop::next_time_other(Event &kind) const {
     double period = 1 / params_.f_ref_hz;
     double best = limit_;
     kind = Event::limit;
-    auto take = [&](double t, Event k) {
+    auto take = [&](double t, Event event) {
         if (t < best) {
             best = t;
-            kind = k;
+            kind = event;
         }
     };
     if (ref_level_)
@@ -281,7 +281,7 @@ double Loop::next_phase_target(int &which) const {
         best = sample_target_;
         which = target_sample;
     }
-    // quarter cycles: q_k falls at 4 theta = k + 2 (mod 4)
+    // q_k falls at 4 theta = k + 2 (mod 4)
     for (long long index = last_quarter_ + 1; index <= last_quarter_ + 4; ++index) {
         double target = index / 4.0;
         if (target >= best)
@@ -300,10 +300,10 @@ double Loop::phase_gain(double from, double to) const {
     double span = to - from;
     if (span == 0)
         return 0;
-    double segment = std::min(filter_.shortest_time_constant(), filter_.r3 * filter_.c3);
-    int n = std::max(1, int(std::ceil(std::fabs(span) / segment)));
-    double width = span / n, sum = 0;
-    for (int j = 0; j < n; ++j) {
+    double max_width = std::min(filter_.shortest_time_constant(), filter_.r3 * filter_.c3);
+    int segments = std::max(1, int(std::ceil(std::fabs(span) / max_width)));
+    double width = span / segments, sum = 0;
+    for (int j = 0; j < segments; ++j) {
         double mid = from + (j + 0.5) * width, part = 0;
         for (int i = 0; i < 4; ++i)
             part += gauss_w[i] * tuning_.f(out_.band, filter_.vd_at(mid + 0.5 * width * gauss_x[i]));
@@ -312,8 +312,7 @@ double Loop::phase_gain(double from, double to) const {
     return sum;
 }
 
-// time in (0, h] where the phase has gained `need` cycles, given that it gains `gain` >= need by h:
-// Newton from the end of the interval, each step integrating only the stretch it moves
+// newton from the end of the interval, integrating only the stretch each step moves
 double Loop::phase_crossing(double need, double gain, double h) const {
     double lo = 0, hi = h, t = h, miss = gain - need;
     for (int i = 0; i < 60 && miss != 0; ++i) {
@@ -406,10 +405,10 @@ void Loop::phase_event(double target) {
 void Loop::on_divider_edge(int which) {
     double delay = params_.div_delay_s;
     auto push = [&](bool level) {
-        Pending p{t_ + delay, level};
-        auto at = std::upper_bound(fb_pending_.begin(), fb_pending_.end(), p,
+        Pending edge{t_ + delay, level};
+        auto at = std::upper_bound(fb_pending_.begin(), fb_pending_.end(), edge,
                                    [](const Pending &a, const Pending &b) { return a.t < b.t; });
-        fb_pending_.insert(at, p);
+        fb_pending_.insert(at, edge);
     };
     if (which == target_rise) {
         push(true);
@@ -424,7 +423,7 @@ void Loop::on_divider_edge(int which) {
         push(false);
         fall_done_ = true;
     } else {
-        // the ratio in force from the next rise; the divider divides by 4..15 only
+        // ratio for the next rise, within the divider's 4..15
         ratio_next_ = std::clamp(out_.p, 4u, 15u);
         sample_done_ = true;
     }
@@ -447,7 +446,7 @@ void Loop::fire(Event kind) {
         }
         in_.ref = true;
         settle_logic();
-        // the flag register is clocked by the same edge: the logic takes the old pe
+        // the pe register takes the old flag on this same edge
         pe_ = pe_catch_;
         in_.pe = pe_;
         settle_logic();

@@ -14,7 +14,7 @@
 
 namespace hoira {
 
-// one configuration write: N = nint + frac / 2^16 in fractional mode
+// N = nint + frac / 2^16 in fractional mode
 struct Config {
     Mode mode = Mode::integer;
     unsigned nint = 10;
@@ -22,18 +22,17 @@ struct Config {
     unsigned icp = 1;
 };
 
-// nint and frac for N (frac rounded to 2^-16)
 Config config_for(Mode mode, double n, unsigned icp = 1);
 
-// behavioural output gate, outside hoira_ctrl
+// behavioural output gate
 struct GateTiming {
     double bypass_period_s = 2e-9;
-    double bypass_first_rise_s = -1;   // negative: drawn from the seed within one period
+    double bypass_first_rise_s = -1;   // negative for a seeded phase
     double timer_s = 13e-9;            // stopped-phase timer (tt)
 };
 
 struct GateState {
-    std::array<bool, 4> a1{};          // first flip-flop of each switch
+    std::array<bool, 4> a1{};          // first flip-flop a switch
     std::array<bool, 4> ena{};         // pll phase enabled
     bool b1 = false;
     bool enb = false;                  // bypass clock enabled
@@ -47,14 +46,13 @@ struct Edge {
     bool level;
 };
 
-// one detector cycle: the reference and divider edges that set up and dn
 struct PhaseError {
     double t_ref;
     double t_fb;
-    double error_s;                    // t_fb - t_ref, positive with the reference ahead
+    double error_s;                    // t_fb - t_ref
 };
 
-// the acceptance of a settled loop: the last `cycles` detector errors all within tolerance_s
+// the last `cycles` errors within tolerance_s
 bool phase_settled(const std::vector<PhaseError> &errors, size_t cycles, double tolerance_s);
 
 enum class Event {
@@ -74,9 +72,7 @@ enum class Event {
 
 class Loop {
 public:
-    // Verilated hoira_ctrl
     Loop(const Params &params, uint64_t seed);
-    // any logic (FixedLogic for runs with the logic out of the way)
     Loop(const Params &params, uint64_t seed, std::unique_ptr<Logic> logic);
     ~Loop();
     Loop(const Loop &) = delete;
@@ -86,35 +82,31 @@ public:
     double time() const { return t_; }
     void run_for(double seconds);
     void run_until(double t);
-    // done is checked after every event; returns whether it held before limit_s (absolute time)
+    // done is checked after every event, limit_s is absolute
     bool run_until(const std::function<bool(const Loop &)> &done, double limit_s);
     void on_event(std::function<void(const Loop &, Event)> hook);
 
-    // logic inputs, applied at the present time
+    // logic inputs
     void set_reset(bool rst_n);
     void set_config(const Config &config);
     void toggle_cfg_wr();
-    // data set, cfg_wr toggled, data held hold_cycles reference periods (run)
     void write_config(const Config &config, int hold_cycles = 4);
 
-    // reference: rising edges at first_rise_s + k / f_ref; at construction the first rise is at
-    // half a period. stop: no rising edge after now, a high level ends at its own fall
+    // reference (first rise at half a period)
     void stop_reference();
     void start_reference(double first_rise_s);
     bool reference_running() const { return ref_running_; }
 
-    // parameters and overrides, state kept
+    // parameters, state kept
     void set_params(const Params &params);
     void set_tuning_scale(double scale);
     void set_gate_timing(const GateTiming &timing);
     const Params &params() const { return params_; }
     const Tuning &tuning() const { return tuning_; }
 
-    // start in lock: every filter capacitor at vd, the oscillator phased so that the divider
-    // rises at fb_rise_s (after div_delay_s), ratio p from the logic
+    // start in lock, every filter node at vd and fb rising at fb_rise_s
     void start_in_lock(double vd, double fb_rise_s);
     void set_filter_state(const FilterState &state);
-    // the logic, for FixedLogic::set; outputs are re-read at once
     Logic &logic_model() { return *logic_; }
     void refresh_logic();
 
@@ -143,7 +135,7 @@ public:
     void clear_history();
     uint64_t event_count() const { return events_; }
 
-    // output gate; edges are kept only while recording
+    // output gate, edges kept while recording
     GateState gate() const;
     void record_outputs(bool on);
     bool recording_outputs() const { return record_; }
@@ -207,7 +199,7 @@ private:
     double up_pending_ = std::numeric_limits<double>::infinity(), dn_pending_ = std::numeric_limits<double>::infinity(), reset_pending_ = std::numeric_limits<double>::infinity();
     double t_up_ = 0, t_dn_ = 0, t_ref_edge_ = 0, t_fb_edge_ = 0;
 
-    // oscillator phase in cycles; quarter-cycle points carry the output phases' edges
+    // oscillator phase in cycles
     double theta_ = 0;
     long long last_quarter_ = 0;
 

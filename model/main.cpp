@@ -50,37 +50,37 @@ public:
     double number(const std::string &name, double fallback = NAN) const {
         if (!has(name))
             return fallback;
-        const std::string &s = values_.at(name);
+        const std::string &token = values_.at(name);
         char *end = nullptr;
-        double v = std::strtod(s.c_str(), &end);
-        if (end == s.c_str() || *end || !std::isfinite(v))
-            throw UsageError("option '" + name + "': '" + s + "' is not a number");
-        return v;
+        double value = std::strtod(token.c_str(), &end);
+        if (end == token.c_str() || *end || !std::isfinite(value))
+            throw UsageError("option '" + name + "': '" + token + "' is not a number");
+        return value;
     }
 
     unsigned whole(const std::string &name, unsigned fallback, unsigned most) const {
         if (!has(name))
             return fallback;
-        double v = number(name);
-        if (v != std::floor(v) || v < 0 || v > most)
+        double value = number(name);
+        if (value != std::floor(value) || value < 0 || value > most)
             throw UsageError("option '" + name + "': '" + text(name) + "' is not an integer 0.." + std::to_string(most));
-        return unsigned(v);
+        return unsigned(value);
     }
 
     Mode mode() const {
-        std::string m = text("--mode");
-        if (m == "int")
+        std::string mode = text("--mode");
+        if (mode == "int")
             return Mode::integer;
-        if (m == "frac")
+        if (mode == "frac")
             return Mode::fractional;
-        throw UsageError("option '--mode': '" + m + "' is neither int nor frac");
+        throw UsageError("option '--mode': '" + mode + "' is neither int nor frac");
     }
 
 private:
     std::map<std::string, std::string> values_;
 };
 
-// the logic refuses the rest (cfg_err) and keeps its old N
+// the logic refuses other N with cfg_err
 void check_n(Mode mode, double n) {
     if (mode == Mode::integer && n != std::floor(n))
         throw UsageError("integer mode needs a whole N");
@@ -90,114 +90,114 @@ void check_n(Mode mode, double n) {
 
 void print(const char *name, double value) { std::printf("%s = %.6g\n", name, value); }
 
-int lock(const Params &params, const Options &o) {
+int lock(const Params &params, const Options &options) {
     LockSetup setup;
-    setup.mode = o.mode();
-    setup.n = o.number("--n");
-    setup.icp = o.whole("--icp", 1, 3);
-    setup.limit_s = o.number("--limit-us", 40) * 1e-6;
-    setup.seed = o.whole("--seed", 1, 1u << 30);
+    setup.mode = options.mode();
+    setup.n = options.number("--n");
+    setup.icp = options.whole("--icp", 1, 3);
+    setup.limit_s = options.number("--limit-us", 40) * 1e-6;
+    setup.seed = options.whole("--seed", 1, 1u << 30);
     check_n(setup.mode, setup.n);
-    LockResult r = run_cold_start(params, setup);
-    if (!r.locked)
+    LockResult result = run_cold_start(params, setup);
+    if (!result.locked)
         std::printf("note: no lock within %.6g us of simulated time; lock_time_us is that limit\n", setup.limit_s * 1e6);
-    print("lock_time_us", r.lock_time_s * 1e6);
-    print("lock", r.locked);
-    print("cal_fail", r.cal_fail);
-    print("cfg_err", r.cfg_err);
-    print("band", r.band);
-    print("vd_v", r.vd_v);
-    print("f_out_hz", r.f_hz);
+    print("lock_time_us", result.lock_time_s * 1e6);
+    print("lock", result.locked);
+    print("cal_fail", result.cal_fail);
+    print("cfg_err", result.cfg_err);
+    print("band", result.band);
+    print("vd_v", result.vd_v);
+    print("f_out_hz", result.f_hz);
     print("n", setup.n);
     return 0;
 }
 
-int step(const Params &params, const Options &o) {
+int step(const Params &params, const Options &options) {
     StepSetup setup;
-    setup.n = o.whole("--n", 10, 15);
-    setup.phase_s = o.number("--phase-ps") * 1e-12;
-    setup.vd_v = o.number("--vd");
-    setup.band = o.whole("--band", 0, band_count - 1);
-    setup.icp = o.whole("--icp", 1, 3);
-    setup.cycles = o.whole("--cycles", 40, 1000000);
+    setup.n = options.whole("--n", 10, 15);
+    setup.phase_s = options.number("--phase-ps") * 1e-12;
+    setup.vd_v = options.number("--vd");
+    setup.band = options.whole("--band", 0, band_count - 1);
+    setup.icp = options.whole("--icp", 1, 3);
+    setup.cycles = options.whole("--cycles", 40, 1000000);
     if (setup.n < 4 || setup.cycles < 1)
         throw UsageError("step needs N of 4..15 and at least one cycle");
-    StepResult r = run_step(params, setup);
-    if (r.errors.size() < setup.cycles)
-        throw std::runtime_error("step: " + std::to_string(r.errors.size()) + " detector cycles of " +
+    StepResult result = run_step(params, setup);
+    if (result.errors.size() < setup.cycles)
+        throw std::runtime_error("step: " + std::to_string(result.errors.size()) + " detector cycles of " +
                                  std::to_string(setup.cycles));
-    if (o.has("--csv")) {
-        std::ofstream csv(o.text("--csv"));
+    if (options.has("--csv")) {
+        std::ofstream csv(options.text("--csv"));
         if (!csv)
-            throw std::runtime_error("cannot write " + o.text("--csv"));
+            throw std::runtime_error("cannot write " + options.text("--csv"));
         csv << "t_ref_s,error_s\n";
         char line[80];
-        for (const auto &e : r.errors) {
-            std::snprintf(line, sizeof line, "%.12e,%.6e\n", e.t_ref - r.errors.front().t_ref, e.error_s);
+        for (const auto &error : result.errors) {
+            std::snprintf(line, sizeof line, "%.12e,%.6e\n", error.t_ref - result.errors.front().t_ref, error.error_s);
             csv << line;
         }
         if (!csv)
-            throw std::runtime_error("cannot write " + o.text("--csv"));
+            throw std::runtime_error("cannot write " + options.text("--csv"));
     }
-    print("cycles", double(r.errors.size()));
-    print("initial_error_ps", r.errors.front().error_s * 1e12);
-    print("final_error_ps", r.errors.back().error_s * 1e12);
-    print("vd_final_v", r.vd_final_v);
-    print("settled", r.settled);
+    print("cycles", double(result.errors.size()));
+    print("initial_error_ps", result.errors.front().error_s * 1e12);
+    print("final_error_ps", result.errors.back().error_s * 1e12);
+    print("vd_final_v", result.vd_final_v);
+    print("settled", result.settled);
     return 0;
 }
 
-int peaking(const Params &params, const Options &o) {
-    unsigned icp = o.whole("--icp", 1, 3);
-    PeakingResult r = worst_peaking(params, icp);
+int peaking(const Params &params, const Options &options) {
+    unsigned icp = options.whole("--icp", 1, 3);
+    PeakingResult result = worst_peaking(params, icp);
     std::printf("note: sampled loop, H = G(s) / (1 + L(z)) with L the impulse-invariant pump, filter and oscillator chain\n");
-    if (!r.stable)
+    if (!result.stable)
         std::printf("note: an unstable lock point was found; peaking_db is printed as 999\n");
-    print("peaking_db", r.stable ? r.peaking_db : 999.0);
-    print("peaking_continuous_db", r.stable ? r.continuous_db : 999.0);
-    print("worst_band", r.worst.band);
-    print("worst_vd_v", r.worst.vd_v);
-    print("worst_f_hz", r.worst.f_hz);
-    print("worst_n", r.worst.n);
-    print("worst_kvco_hz_v", r.worst.kvco_hz_v);
-    print("icp_a", r.worst.icp_a);
-    print("points", r.points);
+    print("peaking_db", result.stable ? result.peaking_db : 999.0);
+    print("peaking_continuous_db", result.stable ? result.continuous_db : 999.0);
+    print("worst_band", result.worst.band);
+    print("worst_vd_v", result.worst.vd_v);
+    print("worst_f_hz", result.worst.f_hz);
+    print("worst_n", result.worst.n);
+    print("worst_kvco_hz_v", result.worst.kvco_hz_v);
+    print("icp_a", result.worst.icp_a);
+    print("points", result.points);
     return 0;
 }
 
-int noise(const Params &params, const Options &o) {
-    Mode mode = o.mode();
-    double n = o.number("--n");
+int noise(const Params &params, const Options &options) {
+    Mode mode = options.mode();
+    double n = options.number("--n");
     check_n(mode, n);
-    unsigned icp = o.whole("--icp", 1, 3);
-    LockPoint point = o.has("--band") ? lock_point_in_band(params, n, o.whole("--band", 0, band_count - 1), icp)
+    unsigned icp = options.whole("--icp", 1, 3);
+    LockPoint point = options.has("--band") ? lock_point_in_band(params, n, options.whole("--band", 0, band_count - 1), icp)
                                       : lock_point(params, n, icp);
     bool fractional = mode == Mode::fractional;
-    NoiseResult r = phase_noise(params, point, fractional);
+    NoiseResult result = phase_noise(params, point, fractional);
 
-    if (o.has("--csv")) {
-        std::ofstream csv(o.text("--csv"));
+    if (options.has("--csv")) {
+        std::ofstream csv(options.text("--csv"));
         if (!csv)
-            throw std::runtime_error("cannot write " + o.text("--csv"));
+            throw std::runtime_error("cannot write " + options.text("--csv"));
         csv << "f_hz";
         for (int k = 0; k < noise_source_count; ++k)
             if (k != noise_modulator || fractional)
                 csv << ",l_" << noise_source_name(k) << "_dbc_hz";
         csv << ",l_total_dbc_hz\n";
         char cell[40];
-        for (size_t i = 0; i < r.f_hz.size(); ++i) {
-            std::snprintf(cell, sizeof cell, "%.6e", r.f_hz[i]);
+        for (size_t i = 0; i < result.f_hz.size(); ++i) {
+            std::snprintf(cell, sizeof cell, "%.6e", result.f_hz[i]);
             csv << cell;
             for (int k = 0; k < noise_source_count; ++k)
                 if (k != noise_modulator || fractional) {
-                    std::snprintf(cell, sizeof cell, ",%.3f", r.l_dbc_hz[k][i]);
+                    std::snprintf(cell, sizeof cell, ",%.3f", result.l_dbc_hz[k][i]);
                     csv << cell;
                 }
-            std::snprintf(cell, sizeof cell, ",%.3f\n", r.total_dbc_hz[i]);
+            std::snprintf(cell, sizeof cell, ",%.3f\n", result.total_dbc_hz[i]);
             csv << cell;
         }
         if (!csv)
-            throw std::runtime_error("cannot write " + o.text("--csv"));
+            throw std::runtime_error("cannot write " + options.text("--csv"));
     }
 
     std::puts(estimate_note);
@@ -206,21 +206,21 @@ int noise(const Params &params, const Options &o) {
     print("vd_v", point.vd_v);
     print("kvco_hz_v", point.kvco_hz_v);
     print("f_out_hz", point.f_hz);
-    print("jitter_ps", r.jitter_s_total * 1e12);
-    double total2 = r.jitter_s_total * r.jitter_s_total;
+    print("jitter_ps", result.jitter_s_total * 1e12);
+    double total2 = result.jitter_s_total * result.jitter_s_total;
     for (int k = 0; k < noise_source_count; ++k) {
         if (k == noise_modulator && !fractional)
             continue;
         std::string name = std::string("jitter_") + noise_source_name(k) + "_ps";
-        print(name.c_str(), r.jitter_s[k] * 1e12);
+        print(name.c_str(), result.jitter_s[k] * 1e12);
         name = std::string("share_") + noise_source_name(k) + "_pct";
-        print(name.c_str(), 100 * r.jitter_s[k] * r.jitter_s[k] / total2);
+        print(name.c_str(), 100 * result.jitter_s[k] * result.jitter_s[k] / total2);
     }
     size_t at_1mhz = 0;
-    for (size_t i = 0; i < r.f_hz.size(); ++i)
-        if (std::fabs(std::log(r.f_hz[i] / 1e6)) < std::fabs(std::log(r.f_hz[at_1mhz] / 1e6)))
+    for (size_t i = 0; i < result.f_hz.size(); ++i)
+        if (std::fabs(std::log(result.f_hz[i] / 1e6)) < std::fabs(std::log(result.f_hz[at_1mhz] / 1e6)))
             at_1mhz = i;
-    print("l_1mhz_dbc_hz", r.total_dbc_hz[at_1mhz]);
+    print("l_1mhz_dbc_hz", result.total_dbc_hz[at_1mhz]);
     return 0;
 }
 

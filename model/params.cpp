@@ -21,12 +21,12 @@ struct Line {
     throw ParamError(source + ": " + message);
 }
 
-std::string trim(const std::string &s) {
-    auto a = s.find_first_not_of(" \t\r");
-    if (a == std::string::npos)
+std::string trim(const std::string &text) {
+    auto first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos)
         return "";
-    auto b = s.find_last_not_of(" \t\r");
-    return s.substr(a, b - a + 1);
+    auto last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
 }
 
 bool valid_key(const std::string &key) {
@@ -38,7 +38,7 @@ bool valid_key(const std::string &key) {
     return true;
 }
 
-// vco_f_hz_CODE with CODE 0..63 written plainly
+// vco_f_hz_CODE, CODE 0..63 without a leading zero
 int band_of(const std::string &key) {
     static const std::string prefix = "vco_f_hz_";
     if (key.compare(0, prefix.size(), prefix) != 0)
@@ -82,43 +82,43 @@ public:
     }
 
     std::vector<double> numbers(const std::string &key, size_t count = 0) const {
-        const Line &l = line(key);
-        if (l.values.empty())
+        const Line &entry = line(key);
+        if (entry.values.empty())
             bad(key, "no value");
-        if (count && l.values.size() != count)
-            bad(key, std::to_string(l.values.size()) + " values, " + std::to_string(count) + " expected");
-        std::vector<double> out;
-        for (const auto &token : l.values)
-            out.push_back(number(key, token));
-        return out;
+        if (count && entry.values.size() != count)
+            bad(key, std::to_string(entry.values.size()) + " values, " + std::to_string(count) + " expected");
+        std::vector<double> values;
+        for (const auto &token : entry.values)
+            values.push_back(number(key, token));
+        return values;
     }
 
     double scalar(const std::string &key) const { return numbers(key, 1)[0]; }
 
     double positive(const std::string &key) const {
-        double v = scalar(key);
-        if (!(v > 0))
+        double value = scalar(key);
+        if (!(value > 0))
             bad(key, "must be positive");
-        return v;
+        return value;
     }
 
     double non_negative(const std::string &key) const {
-        double v = scalar(key);
-        if (v < 0)
+        double value = scalar(key);
+        if (value < 0)
             bad(key, "must not be negative");
-        return v;
+        return value;
     }
 
     std::string word(const std::string &key) const {
-        const Line &l = line(key);
-        if (l.values.size() != 1)
-            bad(key, std::to_string(l.values.size()) + " values, 1 word expected");
-        return l.values[0];
+        const Line &entry = line(key);
+        if (entry.values.size() != 1)
+            bad(key, std::to_string(entry.values.size()) + " values, 1 word expected");
+        return entry.values[0];
     }
 
-    void ascending(const std::string &key, const std::vector<double> &v) const {
-        for (size_t i = 1; i < v.size(); ++i)
-            if (!(v[i] > v[i - 1]))
+    void ascending(const std::string &key, const std::vector<double> &values) const {
+        for (size_t i = 1; i < values.size(); ++i)
+            if (!(values[i] > values[i - 1]))
                 bad(key, "values must rise strictly");
     }
 
@@ -137,11 +137,11 @@ const char *const plain_keys[] = {
     "lpf_c2_f", "lpf_r3_ohm", "lpf_c3_f", "div_delay_s"};
 
 bool known(const std::string &key) {
-    for (const char *k : plain_keys)
-        if (key == k)
+    for (const char *plain : plain_keys)
+        if (key == plain)
             return true;
-    for (const char *k : noise_keys)
-        if (key == k)
+    for (const char *noise : noise_keys)
+        if (key == noise)
             return true;
     return band_of(key) >= 0;
 }
@@ -158,10 +158,10 @@ Params parse_params(const std::string &text, const std::string &source) {
         std::string body = trim(raw.substr(0, raw.find('#')));
         if (body.empty())
             continue;
-        auto eq = body.find('=');
-        if (eq == std::string::npos)
+        auto equals = body.find('=');
+        if (equals == std::string::npos)
             fail(source, "line " + std::to_string(number) + ": no '=' in '" + body + "'");
-        std::string key = trim(body.substr(0, eq));
+        std::string key = trim(body.substr(0, equals));
         if (!valid_key(key))
             fail(source, "line " + std::to_string(number) + ": bad key '" + key + "'");
         if (!known(key))
@@ -169,86 +169,86 @@ Params parse_params(const std::string &text, const std::string &source) {
         if (lines.count(key))
             fail(source, "line " + std::to_string(number) + ": key '" + key + "' given twice");
         Line line{number, {}};
-        std::istringstream values(body.substr(eq + 1));
+        std::istringstream values(body.substr(equals + 1));
         std::string token;
         while (values >> token)
             line.values.push_back(token);
         lines.emplace(key, std::move(line));
     }
 
-    Reader r(std::move(lines), source);
-    Params p;
-    p.corner = r.word("corner");
-    p.vdd_v = r.positive("vdd_v");
-    p.temp_c = r.scalar("temp_c");
-    p.f_ref_hz = r.positive("f_ref_hz");
+    Reader reader(std::move(lines), source);
+    Params params;
+    params.corner = reader.word("corner");
+    params.vdd_v = reader.positive("vdd_v");
+    params.temp_c = reader.scalar("temp_c");
+    params.f_ref_hz = reader.positive("f_ref_hz");
 
-    p.vco_vd_v = r.numbers("vco_vd_v");
-    if (p.vco_vd_v.size() < 2)
-        r.bad("vco_vd_v", "at least 2 grid points expected");
-    r.ascending("vco_vd_v", p.vco_vd_v);
+    params.vco_vd_v = reader.numbers("vco_vd_v");
+    if (params.vco_vd_v.size() < 2)
+        reader.bad("vco_vd_v", "at least 2 grid points expected");
+    reader.ascending("vco_vd_v", params.vco_vd_v);
     for (int band = 0; band < band_count; ++band) {
         std::string key = "vco_f_hz_" + std::to_string(band);
-        p.vco_f_hz[band] = r.numbers(key, p.vco_vd_v.size());
-        for (double f : p.vco_f_hz[band])
+        params.vco_f_hz[band] = reader.numbers(key, params.vco_vd_v.size());
+        for (double f : params.vco_f_hz[band])
             if (!(f > 0))
-                r.bad(key, "frequencies must be positive");
+                reader.bad(key, "frequencies must be positive");
     }
-    p.vco_cload_vf_f = r.non_negative("vco_cload_vf_f");
-    p.vco_cload_vr_f = r.non_negative("vco_cload_vr_f");
+    params.vco_cload_vf_f = reader.non_negative("vco_cload_vf_f");
+    params.vco_cload_vr_f = reader.non_negative("vco_cload_vr_f");
 
-    // the pump's signs stay free: a reversed set is a case the tests build
-    p.cp_up_a = r.scalar("cp_up_a");
-    p.cp_dn_a = r.scalar("cp_dn_a");
-    auto scale = r.numbers("cp_code_scale", icp_code_count);
+    // signs left free for the reversed-pump cases
+    params.cp_up_a = reader.scalar("cp_up_a");
+    params.cp_dn_a = reader.scalar("cp_dn_a");
+    auto scale = reader.numbers("cp_code_scale", icp_code_count);
     for (int i = 0; i < icp_code_count; ++i)
-        p.cp_code_scale[i] = scale[i];
-    p.cp_leak_a = r.scalar("cp_leak_a");
-    p.cp_vd_min_v = r.scalar("cp_vd_min_v");
-    p.cp_vd_max_v = r.scalar("cp_vd_max_v");
-    if (!(p.cp_vd_max_v > p.cp_vd_min_v))
-        r.bad("cp_vd_max_v", "must lie above cp_vd_min_v");
+        params.cp_code_scale[i] = scale[i];
+    params.cp_leak_a = reader.scalar("cp_leak_a");
+    params.cp_vd_min_v = reader.scalar("cp_vd_min_v");
+    params.cp_vd_max_v = reader.scalar("cp_vd_max_v");
+    if (!(params.cp_vd_max_v > params.cp_vd_min_v))
+        reader.bad("cp_vd_max_v", "must lie above cp_vd_min_v");
 
-    p.pfd_reset_s = r.non_negative("pfd_reset_s");
-    p.pfd_offset_s = r.scalar("pfd_offset_s");
-    p.pfd_win0_s = r.positive("pfd_win0_s");
-    p.pfd_win1_s = r.positive("pfd_win1_s");
+    params.pfd_reset_s = reader.non_negative("pfd_reset_s");
+    params.pfd_offset_s = reader.scalar("pfd_offset_s");
+    params.pfd_win0_s = reader.positive("pfd_win0_s");
+    params.pfd_win1_s = reader.positive("pfd_win1_s");
 
-    p.lpf_r1_ohm = r.positive("lpf_r1_ohm");
-    p.lpf_c1_f = r.positive("lpf_c1_f");
-    p.lpf_c2_f = r.positive("lpf_c2_f");
-    p.lpf_r3_ohm = r.positive("lpf_r3_ohm");
-    p.lpf_c3_f = r.positive("lpf_c3_f");
-    p.div_delay_s = r.non_negative("div_delay_s");
+    params.lpf_r1_ohm = reader.positive("lpf_r1_ohm");
+    params.lpf_c1_f = reader.positive("lpf_c1_f");
+    params.lpf_c2_f = reader.positive("lpf_c2_f");
+    params.lpf_r3_ohm = reader.positive("lpf_r3_ohm");
+    params.lpf_c3_f = reader.positive("lpf_c3_f");
+    params.div_delay_s = reader.non_negative("div_delay_s");
 
     int present = 0;
-    for (const char *k : noise_keys)
-        present += r.has(k);
+    for (const char *key : noise_keys)
+        present += reader.has(key);
     if (present) {
-        for (const char *k : noise_keys)
-            r.line(k);
-        auto &n = p.noise;
-        n.f_hz = r.numbers("noise_f_hz");
-        if (n.f_hz.size() < 2)
-            r.bad("noise_f_hz", "at least 2 frequencies expected");
-        r.ascending("noise_f_hz", n.f_hz);
-        if (!(n.f_hz[0] > 0))
-            r.bad("noise_f_hz", "frequencies must be positive");
-        size_t m = n.f_hz.size();
-        n.vco_dbc_hz = r.numbers("noise_vco_dbc_hz", m);
-        n.cp_a2_hz = r.numbers("noise_cp_a2_hz", m);
-        n.lpf_v2_hz = r.numbers("noise_lpf_v2_hz", m);
-        n.divpfd_dbc_hz = r.numbers("noise_divpfd_dbc_hz", m);
-        n.ref_dbc_hz = r.scalar("noise_ref_dbc_hz");
-        for (double v : n.cp_a2_hz)
-            if (!(v > 0))
-                r.bad("noise_cp_a2_hz", "densities must be positive");
-        for (double v : n.lpf_v2_hz)
-            if (!(v > 0))
-                r.bad("noise_lpf_v2_hz", "densities must be positive");
-        p.has_noise = true;
+        for (const char *key : noise_keys)
+            reader.line(key);
+        auto &tables = params.noise;
+        tables.f_hz = reader.numbers("noise_f_hz");
+        if (tables.f_hz.size() < 2)
+            reader.bad("noise_f_hz", "at least 2 frequencies expected");
+        reader.ascending("noise_f_hz", tables.f_hz);
+        if (!(tables.f_hz[0] > 0))
+            reader.bad("noise_f_hz", "frequencies must be positive");
+        size_t count = tables.f_hz.size();
+        tables.vco_dbc_hz = reader.numbers("noise_vco_dbc_hz", count);
+        tables.cp_a2_hz = reader.numbers("noise_cp_a2_hz", count);
+        tables.lpf_v2_hz = reader.numbers("noise_lpf_v2_hz", count);
+        tables.divpfd_dbc_hz = reader.numbers("noise_divpfd_dbc_hz", count);
+        tables.ref_dbc_hz = reader.scalar("noise_ref_dbc_hz");
+        for (double density : tables.cp_a2_hz)
+            if (!(density > 0))
+                reader.bad("noise_cp_a2_hz", "densities must be positive");
+        for (double density : tables.lpf_v2_hz)
+            if (!(density > 0))
+                reader.bad("noise_lpf_v2_hz", "densities must be positive");
+        params.has_noise = true;
     }
-    return p;
+    return params;
 }
 
 Params load_params(const std::string &path) {

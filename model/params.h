@@ -10,7 +10,6 @@ namespace hoira {
 constexpr int band_count = 64;
 constexpr int icp_code_count = 4;
 
-// thrown with the offending key (or file) named in what()
 struct ParamError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
@@ -50,12 +49,11 @@ struct Params {
     // divider
     double div_delay_s = 0;
 
-    // noise keys come as a group (tt only)
+    // noise tables (tt only)
     bool has_noise = false;
     NoiseTables noise;
 };
 
-// strict: every key known, every required key present once, numbers finite, counts exact
 Params load_params(const std::string &path);
 Params parse_params(const std::string &text, const std::string &source = "<text>");
 

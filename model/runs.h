@@ -7,8 +7,7 @@
 
 namespace hoira {
 
-// started in lock with the logic out of the way: integer mode, p = n, hold = preset = 0; the
-// reference leads the divider by phase_s at the first edge
+// logic held in lock at p = n, the reference phase_s ahead at the first edge
 struct StepSetup {
     unsigned n = 10;
     double phase_s = 0.35e-9;
@@ -19,14 +18,13 @@ struct StepSetup {
 };
 
 struct StepResult {
-    std::vector<PhaseError> errors;    // the first `cycles` detector cycles
+    std::vector<PhaseError> errors;
     double vd_final_v = 0;
     bool settled = false;              // the last 10 errors within 100 ps
 };
 
 StepResult run_step(const Params &params, const StepSetup &setup);
 
-// cold start through the Verilated logic: cfg inputs set, rst_n released after reset_s
 struct LockSetup {
     Mode mode = Mode::integer;
     double n = 10;
@@ -40,7 +38,7 @@ struct LockResult {
     bool locked = false;
     bool cal_fail = false;
     bool cfg_err = false;
-    double lock_time_s = 0;            // release to lock, or the limit without lock
+    double lock_time_s = 0;            // from release, or limit_s without lock
     unsigned band = 0;
     double vd_v = 0;
     double f_hz = 0;

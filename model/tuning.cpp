@@ -7,7 +7,7 @@ namespace hoira {
 
 namespace {
 
-// knot slopes of the monotone cubic (Fritsch and Carlson, weighted harmonic mean)
+// weighted harmonic mean of the secants
 std::vector<double> knot_slopes(const std::vector<double> &x, const std::vector<double> &y) {
     size_t n = x.size();
     std::vector<double> h(n - 1), delta(n - 1), d(n, 0.0);
@@ -25,7 +25,7 @@ std::vector<double> knot_slopes(const std::vector<double> &x, const std::vector<
         double w1 = 2 * h[k] + h[k - 1], w2 = h[k] + 2 * h[k - 1];
         d[k] = (w1 + w2) / (w1 / delta[k - 1] + w2 / delta[k]);
     }
-    // ends: three-point estimate kept to the data's shape
+    // three-point end slopes, kept monotone
     auto end = [](double h0, double h1, double d0, double d1) {
         double s = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1);
         if (s * d0 <= 0)
@@ -43,14 +43,14 @@ std::vector<double> knot_slopes(const std::vector<double> &x, const std::vector<
 
 Tuning::Tuning(const Params &params) : grid_(params.vco_vd_v) {
     for (int band = 0; band < band_count; ++band) {
-        f_.push_back(params.vco_f_hz[band]);
-        d_.push_back(knot_slopes(grid_, params.vco_f_hz[band]));
+        frequencies_.push_back(params.vco_f_hz[band]);
+        slopes_.push_back(knot_slopes(grid_, params.vco_f_hz[band]));
     }
 }
 
 double Tuning::f(unsigned band, double vd) const {
-    const auto &y = f_[band];
-    const auto &d = d_[band];
+    const auto &y = frequencies_[band];
+    const auto &d = slopes_[band];
     if (vd <= grid_.front())
         return scale_ * y.front();
     if (vd >= grid_.back())
@@ -65,8 +65,8 @@ double Tuning::f(unsigned band, double vd) const {
 }
 
 double Tuning::slope(unsigned band, double vd) const {
-    const auto &y = f_[band];
-    const auto &d = d_[band];
+    const auto &y = frequencies_[band];
+    const auto &d = slopes_[band];
     if (vd < grid_.front() || vd > grid_.back())
         return 0;
     size_t k = std::upper_bound(grid_.begin(), grid_.end(), vd) - grid_.begin() - 1;

@@ -6,15 +6,14 @@
 
 namespace hoira {
 
-// f(band, vd) from the fitted table: monotone piecewise cubic (Fritsch and Carlson) in vd,
-// held flat beyond the grid's ends
+// monotone cubic in vd (Fritsch and Carlson), flat beyond the grid
 class Tuning {
 public:
     explicit Tuning(const Params &params);
 
     double f(unsigned band, double vd) const;
     double slope(unsigned band, double vd) const;   // Hz/V
-    // vd in [lo, hi] where f(band, vd) = f_hz, clipped to the ends; returns false if outside
+    // false, with vd at the nearer end, when f_hz lies outside [lo, hi]
     bool vd_for(unsigned band, double f_hz, double lo, double hi, double &vd) const;
 
     void set_scale(double scale) { scale_ = scale; }
@@ -24,7 +23,7 @@ public:
 
 private:
     std::vector<double> grid_;
-    std::vector<std::vector<double>> f_, d_;   // values and knot slopes a band
+    std::vector<std::vector<double>> frequencies_, slopes_;
     double scale_ = 1;
 };
 

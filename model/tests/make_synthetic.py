@@ -12,7 +12,7 @@ lines = [
     "f_ref_hz = 50e6",
     "vco_vd_v = " + " ".join(f"{v:g}" for v in grid),
 ]
-# 2.7 % band steps down from 0.85 GHz; Kvco = 0.24 f_band per volt at vd = 0 (120 MHz/V at 0.50 GHz)
+# 2.7 % band steps from 0.85 GHz, Kvco 0.24 f_band per volt at vd = 0
 for code in range(64):
     f_band = 0.85e9 * 0.973 ** code
     values = [round(f_band * (1 + 0.12 * math.tanh(2 * v)), -3) for v in grid]
@@ -37,7 +37,7 @@ lines += [
     "lpf_c3_f = 0.30e-12",
     "div_delay_s = 250e-12",
     "noise_f_hz = " + " ".join(f"{f:g}" for f in noise_f),
-    # ring: -105 dBc/Hz at 1 MHz, 1/f^3 below a 100 kHz corner
+    # ring at -105 dBc/Hz at 1 MHz, 1/f^3 below a 100 kHz corner
     "noise_vco_dbc_hz = " + " ".join(
         f"{-105 - 20 * math.log10(f / 1e6) + 10 * math.log10(1 + 1e5 / f):.2f}" for f in noise_f),
     "noise_cp_a2_hz = " + " ".join(f"{4e-24 * (1 + 2e5 / f):.3e}" for f in noise_f),

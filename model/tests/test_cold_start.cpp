@@ -34,7 +34,7 @@ TEST(cold_start_with_the_pump_reversed_never_locks) {
 }
 
 TEST(cold_start_without_a_band_sets_cal_fail) {
-    // every band at half its speed: 0.50 GHz lies beyond the fastest (0.47 GHz)
+    // every band at half speed, the fastest at 0.47 GHz
     Params p = load_params(check::data("synthetic.params"));
     for (auto &band : p.vco_f_hz)
         for (double &f : band)

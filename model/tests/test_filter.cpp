@@ -14,8 +14,7 @@ Params wide_compliance() {
     return p;
 }
 
-// vd after a current step from rest, by partial fractions of I (1 + s R1 C1) / (s^2 D(s)),
-// D(s) = Ct + a1 s + a2 s^2
+// partial fractions of I (1 + s R1 C1) / (s^2 D(s)), D(s) = Ct + a1 s + a2 s^2
 double vd_step(const Params &p, double current, double t) {
     double r1c1 = p.lpf_r1_ohm * p.lpf_c1_f, r3c3 = p.lpf_r3_ohm * p.lpf_c3_f;
     double ct = p.lpf_c1_f + p.lpf_c2_f + p.lpf_c3_f;

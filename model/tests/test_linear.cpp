@@ -86,7 +86,7 @@ TEST(peaking_search_takes_the_worst_and_names_it) {
     LinearLoop at(p, r.worst.icp_a, r.worst.kvco_hz_v, r.worst.n);
     double again = peaking_db([&](double f) { return at.closed_loop(f); }, 1e3, 25e6);
     check::within(again, r.peaking_db, 1e-6, "the named point gives the figure");
-    // lower Kvco means less gain and more peaking for this filter: half the pump must be worse
+    // less loop gain peaks more with this filter
     PeakingResult low = worst_peaking(p, 0);
     check::that(low.peaking_db > r.peaking_db, "half the pump current peaks more");
 }

@@ -10,7 +10,7 @@ namespace {
 
 Params synthetic() { return load_params(check::data("synthetic.params")); }
 
-// matched pump, no leak, no offset: the event model against the impulse-sampled linear loop
+// matched pump, no leak, no offset
 Params clean() {
     Params p = synthetic();
     p.cp_up_a = p.cp_dn_a = 100e-6;
@@ -78,7 +78,7 @@ TEST(loop_settles_after_a_step) {
 }
 
 TEST(loop_with_the_pump_reversed_fails_the_lock_check) {
-    // as a patch reversing the pump's direction would: up lowers vd, dn raises it
+    // up lowers vd, dn raises it
     Params p = synthetic();
     p.cp_up_a = -p.cp_up_a;
     p.cp_dn_a = -p.cp_dn_a;
@@ -147,7 +147,7 @@ TEST(output_gate_switches_without_short_pulses) {
     loop.run_for(10e-9);
     check::that(min_pulse(loop, 0) >= 0.8e-9, "no pulse under 0.8 ns through both switches");
 
-    // a stopped phase: the timer drops it
+    // stopped phase, dropped by the timer
     out.sel = false;
     logic->set(out);
     loop.refresh_logic();

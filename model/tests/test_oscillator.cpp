@@ -80,7 +80,7 @@ TEST(divider_high_two_periods_and_ratio_latency) {
     b.loop->run_until([](const Loop &l) { return !l.fb(); }, 1e-6);
     check::near(b.loop->time() - rise, 2 / f, 1e-9, "fb high for two oscillator periods");
 
-    // p changes just after rise k = 3 (index 2)
+    // p changes just after the fifth rise
     b.loop->run_until([](const Loop &l) { return l.fb_rises().size() >= 5; }, 1e-6);
     LogicOutputs out = held(20, 10, false);
     out.p = 13;

@@ -44,7 +44,7 @@ def steps4(code):
 
 
 def misses(code):
-    # the top bit's capacitor far too large: 0.58 to 0.43 GHz between codes 31 and 32
+    # top bit's capacitor far too large, 0.58 to 0.43 GHz between codes 31 and 32
     if code < 32:
         return 0.95e9 * (0.58 / 0.95) ** (code / 31)
     return 0.43e9 * (0.25 / 0.43) ** ((code - 32) / 31)

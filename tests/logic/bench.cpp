@@ -32,10 +32,11 @@ std::string text(const char *format, Args... args) {
 }
 
 uint64_t seed_of(const std::string &name) {
-    uint64_t h = 1469598103934665603ull;
+    // fnv-1a
+    uint64_t hash = 1469598103934665603ull;
     for (char c : name)
-        h = (h ^ uint8_t(c)) * 1099511628211ull;
-    return h;
+        hash = (hash ^ uint8_t(c)) * 1099511628211ull;
+    return hash;
 }
 
 double target_hz(const Params &params, const Config &c) {
@@ -48,8 +49,8 @@ std::string n_name(const Config &c) {
     return c.mode == Mode::fractional ? text("N=%.2f", n) : text("N=%.1f", n);
 }
 
-// what the checks watch, taken whenever any of it changes
-struct Snap {
+// watched state, kept at each change
+struct Snapshot {
     double t;
     LogicOutputs out;
     bool ack;
@@ -57,17 +58,17 @@ struct Snap {
     std::array<bool, 4> ena;
 };
 
-bool on_bypass(const Snap &s) { return s.enb && !s.ena[0] && !s.ena[1] && !s.ena[2] && !s.ena[3]; }
-bool on_pll(const Snap &s) { return !s.enb && s.ena[0] && s.ena[1] && s.ena[2] && s.ena[3]; }
+bool on_bypass(const Snapshot &s) { return s.enb && !s.ena[0] && !s.ena[1] && !s.ena[2] && !s.ena[3]; }
+bool on_pll(const Snapshot &s) { return !s.enb && s.ena[0] && s.ena[1] && s.ena[2] && s.ena[3]; }
 
-bool same(const Snap &a, const Snap &b, bool with_p) {
+bool same(const Snapshot &a, const Snapshot &b, bool with_p) {
     LogicOutputs x = a.out, y = b.out;
     if (!with_p)
         x.p = y.p = 0;
     return x == y && a.ack == b.ack && a.enb == b.enb && a.ena == b.ena;
 }
 
-// oscillator frequency over four reference periods from each fall of sel
+// frequency over four reference periods after sel falls
 struct SelClear {
     double t0, cycles0;
     double t1 = -1, cycles1 = 0;
@@ -90,7 +91,7 @@ public:
 
     void note() {
         GateState g = loop.gate();
-        Snap s{loop.time(), loop.logic(), g.ack, g.enb, g.ena};
+        Snapshot s{loop.time(), loop.logic(), g.ack, g.enb, g.ena};
         if (!trace.empty() && trace.back().out.sel && !s.out.sel)
             clears.push_back({s.t, loop.oscillator_cycles()});
         for (auto &c : clears)
@@ -102,9 +103,9 @@ public:
             trace.push_back(s);
     }
 
-    // power-up with rst_n high for three reference periods, then reset asserted; Verilator acts
-    // on an asynchronous reset only at its falling edge, and a reset synchroniser passes that
-    // edge on only once its clock has set it
+    // rst_n starts high for three reference periods, because verilator acts on an asynchronous
+    // reset only at its falling edge and the reset synchroniser passes that edge on only once
+    // its clock has set it
     void power_up(bool reference) {
         loop.set_reset(true);
         loop.run_for(3 * period);
@@ -145,7 +146,7 @@ public:
         until([n](const Loop &l) { return l.ref_rises().size() > n; }, loop.time() + 3 * period);
     }
 
-    // stop the reference after its last rise; returns the first missing rise
+    // returns the first missing rise
     double stop_reference() {
         double last = loop.ref_rises().back();
         loop.stop_reference();
@@ -158,10 +159,10 @@ public:
         return (loop.oscillator_cycles() - c0) / (loop.time() - t0);
     }
 
-    // first time at or after `from` where pred holds (the state at `from` included)
-    double first(double from, const std::function<bool(const Snap &)> &pred) const {
+    // first time at or after `from` where pred holds
+    double first(double from, const std::function<bool(const Snapshot &)> &pred) const {
         auto it = std::upper_bound(trace.begin(), trace.end(), from,
-                                   [](double t, const Snap &s) { return t < s.t; });
+                                   [](double t, const Snapshot &s) { return t < s.t; });
         if (it != trace.begin() && pred(*(it - 1)))
             return from;
         for (; it != trace.end(); ++it)
@@ -170,13 +171,13 @@ public:
         return never;
     }
 
-    const Snap &at(double t) const {
+    const Snapshot &at(double t) const {
         auto it = std::upper_bound(trace.begin(), trace.end(), t,
-                                   [](double x, const Snap &s) { return x < s.t; });
+                                   [](double x, const Snapshot &s) { return x < s.t; });
         return it == trace.begin() ? trace.front() : *(it - 1);
     }
 
-    // the oscillator stopped while the outputs were not wholly on bypass
+    // oscillator stopped with the outputs off bypass
     double stop_off_bypass(double from) const {
         for (size_t i = 1; i < trace.size(); ++i)
             if (trace[i].t >= from && !trace[i - 1].out.st && trace[i].out.st &&
@@ -185,15 +186,15 @@ public:
         return never;
     }
 
-    // outputs asked onto the pll (sel low) with lock low
+    // sel low with lock low
     double pll_without_lock(double from) const {
-        for (const Snap &s : trace)
+        for (const Snapshot &s : trace)
             if (s.t >= from && !s.out.sel && !s.out.lock)
                 return s.t;
         return never;
     }
 
-    // latest of the four outputs' first full bypass pulse
+    // latest first full bypass pulse of the four outputs
     double bypass_done() const {
         double done = 0;
         for (int k = 0; k < 4; ++k)
@@ -201,7 +202,7 @@ public:
         return done;
     }
 
-    // from the release on: reset asserted stops the outputs at once
+    // from the release, because asserted reset stops the outputs at once
     double shortest_pulse() const {
         double shortest = never;
         for (int k = 0; k < 4; ++k)
@@ -213,7 +214,7 @@ public:
     std::mt19937_64 random;
     double period;
     BypassClock clock{};
-    std::vector<Snap> trace;
+    std::vector<Snapshot> trace;
     std::vector<SelClear> clears;
     bool watch_p = false;
     double release = 0;
@@ -229,7 +230,7 @@ Outcome fail(const std::string &why) { return {false, why}; }
 
 std::string clear_error(const Run &run, double from, double f_target, bool &ok) {
     std::string worst;
-    double err_worst = -1;
+    double worst_error = -1;
     for (const SelClear &c : run.clears) {
         if (c.t0 < from)
             continue;
@@ -237,39 +238,39 @@ std::string clear_error(const Run &run, double from, double f_target, bool &ok) 
             ok = false;
             return "sel cleared too late to measure f";
         }
-        double err = c.hz() / f_target - 1;
-        if (std::fabs(err) > err_worst) {
-            err_worst = std::fabs(err);
-            worst = text("f at sel clear %+.3f %%", 100 * err);
+        double error = c.hz() / f_target - 1;
+        if (std::fabs(error) > worst_error) {
+            worst_error = std::fabs(error);
+            worst = text("f at sel clear %+.3f %%", 100 * error);
         }
-        if (std::fabs(err) > 0.01)
+        if (std::fabs(error) > 0.01)
             ok = false;
     }
     return worst.empty() ? "sel never cleared" : worst;
 }
 
-// cold start: lock, no cal_fail, lock time < 20 us, f within 1 % over the 2 us after lock
+// cold start
 Outcome cold_start(const Params &params, const Config &c, uint64_t seed, bool dr1) {
     Run run(params, seed);
     run.start(c);
     bool locked = run.until_lock(run.release + 60 * us);
-    const LogicOutputs &o = run.loop.logic();
-    if (o.cal_fail)
-        return fail(text("cal_fail at %.2f us, band %u", (run.loop.time() - run.release) / us, o.band));
+    const LogicOutputs &outputs = run.loop.logic();
+    if (outputs.cal_fail)
+        return fail(text("cal_fail at %.2f us, band %u", (run.loop.time() - run.release) / us, outputs.band));
     if (!locked)
-        return fail(text("no lock in 60 us, band %u, vd %+.3f V", o.band, run.loop.vd()));
+        return fail(text("no lock in 60 us, band %u, vd %+.3f V", outputs.band, run.loop.vd()));
     double t_lock = run.loop.time() - run.release;
-    unsigned band = o.band;
+    unsigned band = outputs.band;
     double vd = run.loop.vd();
-    double err = run.mean_hz(2 * us) / target_hz(params, c) - 1;
-    bool ok = t_lock < 20 * us && std::fabs(err) <= 0.01 && !run.loop.logic().cal_fail;
+    double error = run.mean_hz(2 * us) / target_hz(params, c) - 1;
+    bool ok = t_lock < 20 * us && std::fabs(error) <= 0.01 && !run.loop.logic().cal_fail;
     if (dr1)
         ok = ok && std::fabs(vd) <= 0.3;
     return {ok, text("lock at %.2f us, band %u, vd %+.3f V, f %+.3f %% over 2 us", t_lock / us, band,
-                     vd, 100 * err)};
+                     vd, 100 * error)};
 }
 
-// DR-3 and DR-12: targets in 0.1 % steps from two band steps below 0.55 GHz up to 0.55 GHz
+// DR-3 and DR-12 search sweep
 Outcome search_sweep(const Params &params, const std::string &name) {
     Tuning tuning(params);
     int top = -1;
@@ -296,20 +297,20 @@ Outcome search_sweep(const Params &params, const std::string &name) {
         Run run(params, seed_of(name + text("/%.6f", f)));
         run.start(c);
         bool locked = run.until_lock(run.release + 60 * us);
-        const LogicOutputs &o = run.loop.logic();
+        const LogicOutputs &outputs = run.loop.logic();
         if (!in_reach)
             continue;
         ++covered;
-        if (o.cal_fail || !locked) {
+        if (outputs.cal_fail || !locked) {
             ++missed;
             if (missed <= 4)
                 misses += text("%s%.4f GHz %s", missed > 1 ? ", " : "", f / 1e9,
-                               o.cal_fail ? "cal_fail" : "no lock");
+                               outputs.cal_fail ? "cal_fail" : "no lock");
             continue;
         }
         vd_worst = std::max(vd_worst, std::fabs(run.loop.vd()));
-        band_min = std::min(band_min, o.band);
-        band_max = std::max(band_max, o.band);
+        band_min = std::min(band_min, outputs.band);
+        band_max = std::max(band_max, outputs.band);
     }
     std::string span = text("%d targets %.4f-%.4f GHz, %d covered by a band", targets, f_lo / 1e9,
                             f_hi / 1e9, covered);
@@ -321,18 +322,18 @@ Outcome search_sweep(const Params &params, const std::string &name) {
                               band_max, vd_worst)};
 }
 
-// bands that miss: cal_fail, outputs kept on bypass, lock never
+// bands that miss
 Outcome cal_fail_case(const Params &params, const Config &c, uint64_t seed) {
     Run run(params, seed);
     run.start(c);
     run.until([](const Loop &l) { return l.logic().lock; }, run.release + 59.9 * us);
     run.loop.record_outputs(true);
     run.loop.run_until(run.release + 60 * us);
-    double t_fail = run.first(run.release, [](const Snap &s) { return s.out.cal_fail; });
-    double t_lock = run.first(run.release, [](const Snap &s) { return s.out.lock; });
-    // the gate starts the bypass clock within four of its periods of the release (DR-11)
+    double t_fail = run.first(run.release, [](const Snapshot &s) { return s.out.cal_fail; });
+    double t_lock = run.first(run.release, [](const Snapshot &s) { return s.out.lock; });
+    // bypass clock within four of its periods (DR-11)
     double settled = run.release + 4 * run.clock.period;
-    double t_pll = run.first(settled, [](const Snap &s) { return !s.out.sel || !on_bypass(s); });
+    double t_pll = run.first(settled, [](const Snapshot &s) { return !s.out.sel || !on_bypass(s); });
     bool carried = run.bypass_done() < never;
     std::string why = std::isinf(t_fail) ? "no cal_fail" : text("cal_fail at %.2f us", (t_fail - run.release) / us);
     why += std::isinf(t_lock) ? ", lock never" : text(", lock at %.2f us", (t_lock - run.release) / us);
@@ -360,7 +361,7 @@ Loss loss_once(const Params &params, const Config &c, uint64_t seed) {
     double miss = run.stop_reference();
     run.loop.run_until(miss + 10 * run.period);
     double switched = (run.bypass_done() - miss) / run.period;
-    double lor = (run.first(miss - run.period, [](const Snap &s) { return s.out.lor; }) - miss) / run.period;
+    double lor = (run.first(miss - run.period, [](const Snapshot &s) { return s.out.lor; }) - miss) / run.period;
     double pulse = run.shortest_pulse();
     bool ok = switched <= 4 && pulse >= 0.8 * ns;
     return {ok, text("bypass at %.2f T, lor at %.2f T, shortest pulse %.3f ns", switched, lor, pulse / ns),
@@ -396,8 +397,8 @@ Outcome no_false_loss(const Params &params, const Config &c, uint64_t seed) {
     run.until([rises](const Loop &l) { return l.ref_rises().size() >= rises + 100000; },
               locked + 100001 * run.period);
     size_t cycles = run.loop.ref_rises().size() - rises;
-    double lor = run.first(locked, [](const Snap &s) { return s.out.lor; });
-    double left = run.first(locked, [](const Snap &s) { return !s.out.lock || s.out.sel; });
+    double lor = run.first(locked, [](const Snapshot &s) { return s.out.lor; });
+    double left = run.first(locked, [](const Snapshot &s) { return !s.out.lock || s.out.sel; });
     if (cycles < 100000)
         return fail(text("only %zu reference cycles", cycles));
     if (!std::isinf(lor))
@@ -407,7 +408,7 @@ Outcome no_false_loss(const Params &params, const Config &c, uint64_t seed) {
     return {true, text("%zu locked cycles, no lor, lock held", cycles)};
 }
 
-// DR-6: the reference gone for `gap` rises, back at a random phase
+// DR-6 reference gap
 Outcome gap_case(const Params &params, const Config &c, int gap, uint64_t seed) {
     Run run(params, seed);
     run.start(c);
@@ -425,9 +426,9 @@ Outcome gap_case(const Params &params, const Config &c, int gap, uint64_t seed) 
     run.loop.run_for(1 * us);
 
     double T = run.period;
-    double lor = run.first(miss - T, [](const Snap &s) { return s.out.lor; });
-    double sel = run.first(miss - T, [](const Snap &s) { return s.out.sel; });
-    double relock = run.first(std::max(sel, back), [](const Snap &s) { return s.out.lock && !s.out.sel; });
+    double lor = run.first(miss - T, [](const Snapshot &s) { return s.out.lor; });
+    double sel = run.first(miss - T, [](const Snapshot &s) { return s.out.sel; });
+    double relock = run.first(std::max(sel, back), [](const Snapshot &s) { return s.out.lock && !s.out.sel; });
     double early = run.pll_without_lock(miss - T);
     bool ok = true;
     std::string why;
@@ -455,7 +456,7 @@ Outcome gap_case(const Params &params, const Config &c, int gap, uint64_t seed) 
         why += ", no relock in 60 us";
     } else {
         why += text(", relock at %.2f us after the return", (relock - back) / us);
-        double rise = run.first(sel, [](const Snap &s) { return s.out.lock; });
+        double rise = run.first(sel, [](const Snapshot &s) { return s.out.lock; });
         if (rise < back + 32 * T) {
             ok = false;
             why += ", lock before 32 clean cycles";
@@ -465,7 +466,7 @@ Outcome gap_case(const Params &params, const Config &c, int gap, uint64_t seed) 
     return {ok, why};
 }
 
-// second review, case 2: unlock by dropped reference rises, then the reference stops
+// unlock, then the reference stops (second review, case 2)
 Outcome unlock_then_stop(const Params &params, const Config &c, int after, uint64_t seed) {
     Run run(params, seed);
     run.start(c);
@@ -507,7 +508,7 @@ Outcome unlock_then_stop(const Params &params, const Config &c, int after, uint6
     return {ok, why};
 }
 
-// DR-9: bypass in and out
+// DR-9 bypass in and out
 Outcome bypass_case(const Params &params, uint64_t seed) {
     Config pll = config_for(Mode::integer, 10);
     Config bypass = pll;
@@ -524,12 +525,12 @@ Outcome bypass_case(const Params &params, uint64_t seed) {
 
     double T = run.period;
     bool ok = true;
-    double sel = run.first(write, [](const Snap &s) { return s.out.sel; });
+    double sel = run.first(write, [](const Snapshot &s) { return s.out.sel; });
     double done = run.bypass_done();
-    double st = run.first(write, [](const Snap &s) { return s.out.st; });
-    double en = run.first(write, [](const Snap &s) { return !s.out.en; });
+    double st = run.first(write, [](const Snapshot &s) { return s.out.st; });
+    double en = run.first(write, [](const Snapshot &s) { return !s.out.en; });
     double stop_early = run.stop_off_bypass(write);
-    double bias_early = run.first(write, [](const Snap &s) { return !s.out.en && !(s.ack && on_bypass(s)); });
+    double bias_early = run.first(write, [](const Snapshot &s) { return !s.out.en && !(s.ack && on_bypass(s)); });
     std::string why = text("bypass at %.2f T after sel (%.2f T after the write)", (done - sel) / T,
                            (done - write) / T);
     ok = ok && done - sel <= 4 * T;
@@ -553,7 +554,7 @@ Outcome bypass_case(const Params &params, uint64_t seed) {
         ok = false;
         why += ", no relock after leaving bypass";
     } else {
-        double relock = run.first(back, [](const Snap &s) { return s.out.lock && !s.out.sel; });
+        double relock = run.first(back, [](const Snapshot &s) { return s.out.lock && !s.out.sel; });
         why += text(", relock %.2f us after leaving", (relock - back) / us);
         why += ", " + clear_error(run, back, target_hz(params, pll), ok);
         if (!on_pll(run.trace.back())) {
@@ -566,7 +567,7 @@ Outcome bypass_case(const Params &params, uint64_t seed) {
     return {ok, why};
 }
 
-// DR-10: an integer write after a fractional one, frac left set
+// DR-10 integer write after a fractional one
 Outcome integer_after_fraction(const Params &params, double n_frac, double n_int, uint64_t seed) {
     Config integer = config_for(Mode::integer, n_int);
     double vd_fresh;
@@ -591,23 +592,23 @@ Outcome integer_after_fraction(const Params &params, double n_frac, double n_int
     run.write(integer);
     run.until([](const Loop &l) { return l.logic().sel; }, write + 1 * us);
     bool locked = run.until_lock(write + 60 * us);
-    const LogicOutputs &o = run.loop.logic();
-    if (o.cal_fail)
-        return fail(text("cal_fail at %.2f us after the write, band %u", (run.loop.time() - write) / us, o.band));
+    const LogicOutputs &outputs = run.loop.logic();
+    if (outputs.cal_fail)
+        return fail(text("cal_fail at %.2f us after the write, band %u", (run.loop.time() - write) / us, outputs.band));
     if (!locked)
-        return fail(text("no lock in 60 us after the write, band %u, vd %+.3f V", o.band, run.loop.vd()));
+        return fail(text("no lock in 60 us after the write, band %u, vd %+.3f V", outputs.band, run.loop.vd()));
     double t = run.loop.time() - write, vd = run.loop.vd();
-    unsigned band = o.band;
-    double err = run.mean_hz(2 * us) / target_hz(params, integer) - 1;
-    // as a fresh start: the same band or its neighbour, and vd in the central zone
+    unsigned band = outputs.band;
+    double error = run.mean_hz(2 * us) / target_hz(params, integer) - 1;
+    // band of a fresh start or its neighbour
     int apart = std::abs(int(band) - int(band_fresh));
-    bool ok = t < 20 * us && apart <= 1 && std::fabs(vd) <= 0.3 && std::fabs(err) <= 0.01;
+    bool ok = t < 20 * us && apart <= 1 && std::fabs(vd) <= 0.3 && std::fabs(error) <= 0.01;
     return {ok, text("frac 0x%04X kept: lock %.2f us after the write, band %u, vd %+.3f V (fresh start: "
                      "band %u, vd %+.3f V), f %+.3f %%",
-                     integer.frac, t / us, band, vd, band_fresh, vd_fresh, 100 * err)};
+                     integer.frac, t / us, band, vd, band_fresh, vd_fresh, 100 * error)};
 }
 
-// DR-11: reset released with no reference
+// DR-11 reset without reference
 Outcome reset_without_reference(const Params &params, uint64_t seed) {
     Run run(params, seed);
     run.loop.record_outputs(true);
@@ -623,7 +624,7 @@ Outcome reset_without_reference(const Params &params, uint64_t seed) {
                                         "release, shortest pulse %.3f ns", periods, pulse / ns)};
 }
 
-// the bench's own premise: the Verilated logic is reset as the architecture's rule L1 says
+// reset values (L1)
 Outcome reset_state(const Params &params, const std::string &name) {
     LogicOutputs want;
     want.band = 32;
@@ -664,15 +665,14 @@ Outcome reset_state(const Params &params, const std::string &name) {
     return {true, "20 power-ups, every output at its reset value with rst_n low"};
 }
 
-// DR-13: a write taken in each of the four cycles after lock. A probe run with the same seed
-// gives the lock edge and the write's latency from cfg_wr to sel, so that the toggle can be
-// placed that many cycles ahead.
+// DR-13 write in each of the four cycles after lock
 Outcome write_after_lock(const Params &params, bool to_bypass, int cycle, uint64_t seed) {
     Config start = config_for(Mode::integer, 10);
     Config next = to_bypass ? start : config_for(Mode::integer, 9);
     if (to_bypass)
         next.mode = Mode::bypass;
 
+    // a probe run with the same seed gives the lock edge and the latency from cfg_wr to sel
     double lock;
     long latency;
     {
@@ -705,8 +705,8 @@ Outcome write_after_lock(const Params &params, bool to_bypass, int cycle, uint64
         seen = seen || l.logic().lock;
         return seen && l.logic().sel;
     }, write + 1 * us);
-    double locked_at = run.first(run.release, [](const Snap &s) { return s.out.lock; });
-    double taken = run.first(locked_at, [](const Snap &s) { return s.out.sel; });
+    double locked_at = run.first(run.release, [](const Snapshot &s) { return s.out.lock; });
+    double taken = run.first(locked_at, [](const Snapshot &s) { return s.out.sel; });
     if (std::fabs(locked_at - lock) > 1e-12 || std::fabs(taken - lock - cycle * T) > 1e-12)
         return fail(text("write not taken in cycle %d after lock (lock %.3f us, sel %.2f T after it)", cycle,
                          (locked_at - lock) / us, (taken - locked_at) / T));
@@ -714,7 +714,7 @@ Outcome write_after_lock(const Params &params, bool to_bypass, int cycle, uint64
     std::string why;
     if (to_bypass) {
         run.loop.run_for(2 * us);
-        double st = run.first(taken, [](const Snap &s) { return s.out.st; });
+        double st = run.first(taken, [](const Snapshot &s) { return s.out.st; });
         why = std::isinf(st) ? "ring never stopped" : text("taken in cycle %d after lock, st %.2f T later", cycle, (st - taken) / T);
         ok = !std::isinf(st) && run.bypass_done() < never;
         if (run.bypass_done() == never)
@@ -723,7 +723,7 @@ Outcome write_after_lock(const Params &params, bool to_bypass, int cycle, uint64
         bool locked = run.until_lock(write + 60 * us);
         if (locked)
             run.loop.run_for(1 * us);
-        double relock = run.first(taken, [](const Snap &s) { return s.out.lock && !s.out.sel; });
+        double relock = run.first(taken, [](const Snapshot &s) { return s.out.lock && !s.out.sel; });
         why = locked ? text("taken in cycle %d after lock, relock at N=9 %.2f us later", cycle, (relock - taken) / us)
                      : "no relock at N=9";
         ok = locked;
@@ -736,11 +736,11 @@ Outcome write_after_lock(const Params &params, bool to_bypass, int cycle, uint64
         why += text(", ring stopped %.2f T after lock with the outputs not on bypass", (stop - locked_at) / T);
     }
 
-    // nothing that moves the pll's frequency while the outputs are off bypass
-    double left = run.first(locked_at, [](const Snap &s) { return !on_bypass(s); });
-    double back = run.first(left, [](const Snap &s) { return s.ack && on_bypass(s); });
-    const Snap before = run.at(locked_at);
-    for (const Snap &s : run.trace) {
+    // loop unchanged while off bypass
+    double left = run.first(locked_at, [](const Snapshot &s) { return !on_bypass(s); });
+    double back = run.first(left, [](const Snapshot &s) { return s.ack && on_bypass(s); });
+    const Snapshot before = run.at(locked_at);
+    for (const Snapshot &s : run.trace) {
         if (s.t < locked_at || s.t >= back)
             continue;
         if (s.out.band != before.out.band || s.out.p != before.out.p || s.out.preset != before.out.preset ||
@@ -756,7 +756,7 @@ Outcome write_after_lock(const Params &params, bool to_bypass, int cycle, uint64
     return {ok, why};
 }
 
-// refused writes: cfg_err, the old value kept, lock held; the next valid write clears cfg_err
+// refused writes
 Outcome refused_write(const Params &params, const Config &bad, uint64_t seed) {
     Config start = config_for(Mode::integer, 10);
     Run run(params, seed);
@@ -769,10 +769,10 @@ Outcome refused_write(const Params &params, const Config &bad, uint64_t seed) {
     run.loop.run_for(2 * us);
     double f = run.mean_hz(1 * us) / target_hz(params, start) - 1;
     double T = run.period;
-    double err = run.first(write, [](const Snap &s) { return s.out.cfg_err; });
-    double left = run.first(write, [](const Snap &s) { return !s.out.lock || s.out.sel; });
-    bool ok = err - write <= 8 * T && std::isinf(left) && std::fabs(f) <= 0.01;
-    std::string why = std::isinf(err) ? "no cfg_err" : text("cfg_err at %.2f T", (err - write) / T);
+    double flagged = run.first(write, [](const Snapshot &s) { return s.out.cfg_err; });
+    double left = run.first(write, [](const Snapshot &s) { return !s.out.lock || s.out.sel; });
+    bool ok = flagged - write <= 8 * T && std::isinf(left) && std::fabs(f) <= 0.01;
+    std::string why = std::isinf(flagged) ? "no cfg_err" : text("cfg_err at %.2f T", (flagged - write) / T);
     why += std::isinf(left) ? ", lock held" : text(", lock lost at %.2f T", (left - write) / T);
     why += text(", f %+.3f %% from N=10", 100 * f);
 
@@ -781,7 +781,7 @@ Outcome refused_write(const Params &params, const Config &bad, uint64_t seed) {
     run.write(valid);
     run.until([](const Loop &l) { return l.logic().sel; }, again + 1 * us);
     bool locked = run.until_lock(again + 60 * us);
-    double cleared = run.first(again, [](const Snap &s) { return !s.out.cfg_err; });
+    double cleared = run.first(again, [](const Snapshot &s) { return !s.out.cfg_err; });
     ok = ok && locked && cleared - again <= 8 * T;
     why += std::isinf(cleared) ? ", cfg_err kept after a valid write"
                                : text(", cleared %.2f T after a valid write", (cleared - again) / T);

@@ -10,14 +10,14 @@ using hoira::Edge;
 
 namespace {
 
-constexpr double tol = 1e-12;
+constexpr double tolerance = 1e-12;
 
 bool on_grid(double t, double first, double period) {
     double phase = (t - first) / period;
-    return std::fabs(phase - std::round(phase)) * period < tol;
+    return std::fabs(phase - std::round(phase)) * period < tolerance;
 }
 
-bool near(double a, double b) { return std::fabs(a - b) < tol; }
+bool near(double a, double b) { return std::fabs(a - b) < tolerance; }
 
 bool on_clock(const Edge &edge, const BypassClock &clock) {
     double first = edge.level ? clock.first_rise : clock.first_rise + 0.5 * clock.period;
@@ -35,10 +35,10 @@ double min_pulse(const std::vector<Edge> &edges, double from, double to) {
 }
 
 double bypass_from(const std::vector<Edge> &edges, const BypassClock &clock, double end) {
-    if (edges.empty() || end - edges.back().t > 0.5 * clock.period + tol)
+    if (edges.empty() || end - edges.back().t > 0.5 * clock.period + tolerance)
         return never;
 
-    // the last unbroken run of bypass-clock edges, each half a period after the one before
+    // last unbroken run of bypass-clock edges
     size_t start = edges.size();
     while (start > 0 && on_clock(edges[start - 1], clock) &&
            (start == edges.size() || near(edges[start].t - edges[start - 1].t, 0.5 * clock.period)))
@@ -64,7 +64,7 @@ std::vector<std::string> measure_self_test() {
 
     const BypassClock clock{0.3e-9, 2e-9};
 
-    // pll phase at 0.55 GHz up to 40 ns, then the bypass clock from its rise at 42.3 ns to 80 ns
+    // pll phase at 0.55 GHz to 40 ns, then the bypass clock to 80 ns
     auto switched = [&](double gap_ns) {
         std::vector<Edge> e;
         double t = 0.7e-9, half = 0.5 / 0.55e9;
@@ -87,14 +87,14 @@ std::vector<std::string> measure_self_test() {
     expect("bypass clock of twice the period", bypass_from(edges, {0.3e-9, 4e-9}, 80e-9), never);
     expect("no edges", bypass_from({}, clock, 80e-9), never);
 
-    // one bypass pulse missing: the run starts after it
+    // one bypass pulse missing
     edges = switched(2.0);
     edges.erase(std::remove_if(edges.begin(), edges.end(),
                                [](const Edge &e) { return std::fabs(e.t - 60.8e-9) < 0.6e-9; }),
                 edges.end());
     expect("bypass with a pulse missing", bypass_from(edges, clock, 80e-9), 63.3e-9);
 
-    // a runt in a low half of the bypass clock restarts the run
+    // runt in a low half of the bypass clock
     edges = switched(2.0);
     double low = 70.3e-9 - 1e-9;
     edges.push_back({low + 0.4e-9, true});
@@ -103,7 +103,7 @@ std::vector<std::string> measure_self_test() {
     expect("runt high pulse", min_pulse(edges, 0, 80e-9), 0.3e-9);
     expect("bypass after a runt", bypass_from(edges, clock, 80e-9), 71.3e-9);
 
-    // the shortest pulse, high or low, whichever comes first
+    // shortest pulse, high or low
     std::vector<Edge> pulses{{1e-9, true}, {1.9e-9, false}, {2.85e-9, true}, {3.75e-9, false}};
     expect("shortest of 0.90 high and 0.95 low", min_pulse(pulses, 0, 5e-9), 0.9e-9);
     pulses = {{1e-9, true}, {1.95e-9, false}, {2.8e-9, true}, {3.75e-9, false}};

@@ -5,7 +5,7 @@ out=build/logic/bench
 mkdir -p "$out"
 started=$(date +%s.%N)
 
-# the model library with the Verilated logic, then the bench against it
+# model library, then the bench
 { make -C model && g++ -std=c++17 -O2 -Wall -Wextra -Imodel -o "$out/logic_bench" \
       tests/logic/bench.cpp tests/logic/measure.cpp model/build/libhoira_model.a -pthread; } \
     > "$out/build.log" 2>&1 || { cat "$out/build.log"; echo "logic: build failed" >&2; exit 1; }

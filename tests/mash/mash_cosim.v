@@ -1,8 +1,5 @@
-// mash_cosim: hoira_mash with one input vector and one output vector, for ngspice's d_cosim
-// (vlnggen reorders separate ports; one vector each keeps the order fixed, MSB first). Plain
-// Verilog with a .v name, since vlnggen names its library after the first .v file it is given.
-//   din  = {fb, rst_n, en, nint[3:0], frac[15:0]}   23 bits: d_cosim input 0 is din[22] = fb
-//   dout = p[3:0]                                     d_cosim output 0 is p[3]
+// one vector each way, because vlnggen reorders separate ports, and a .v name, because vlnggen
+// names its library after the first .v file
 module mash_cosim (
     input  wire [22:0] din,
     output wire [3:0]  dout

@@ -1,5 +1,4 @@
 #!/bin/sh
-# Build the MASH self-check (Verilator around rtl/hoira_mash.sv) into build/mash/ and run it.
 set -e
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 OUT="$ROOT/build/mash"
@@ -8,6 +7,6 @@ verilator --cc --exe --build -j 1 -Wall --x-assign unique --x-initial unique \
     --top-module hoira_mash --Mdir "$OUT/obj" -CFLAGS -O2 -o tb_mash \
     "$ROOT/rtl/hoira_mash.sv" "$ROOT/tests/mash/tb_mash.cpp" > "$OUT/build.log" 2>&1 \
     || { cat "$OUT/build.log"; echo "mash: Verilator build failed" >&2; exit 1; }
-# --build-only: the CI build step (make build); the test step runs it
+# make build stops here
 [ "${1:-}" = "--build-only" ] && exit 0
 "$OUT/obj/tb_mash"

@@ -1,11 +1,3 @@
-"""Spurs of the MASH 1-1-1 at simple fractions, with and without the first-order LSB dither.
-
-The modulator's equations (as rtl/hoira_mash.sv) over 2^17 fb cycles at 50 MHz; the divider's
-phase error phi = 2 pi sum(y - frac/2^16) (rad of the oscillator), weighted by a second-order
-2 MHz low-pass that stands for the closed loop. A line is a bin 10 dB above the mean of its 41
-neighbours; the largest from 5 kHz to 10 MHz is printed as a single sideband in dBc. Numbers
-are relative, to decide on the dither; the loop model gives the real jitter.
-"""
 import sys
 from pathlib import Path
 
@@ -23,11 +15,15 @@ def mash(frac, count, dither):
 
 def worst_line(frac, dither, fs=50e6, n=1 << 17):
     y = mash(frac, n + 8, dither)[8:]
+    # phase error in radians of the oscillator
     phi = 2 * np.pi * np.cumsum(y - frac / M)
     phi -= phi.mean()
     w = np.hanning(n)
     f = np.fft.rfftfreq(n, 1 / fs)
+    # a 2 MHz second-order low-pass stands for the closed loop, so the levels are relative only
     x = np.abs(np.fft.rfft(phi * w)) / (w.sum() / 2) / np.sqrt(1 + (f / 2e6) ** 4)
+
+    # a line is 10 dB above the mean of its 41 neighbours
     floor = np.convolve(x, np.ones(41) / 41, mode="same")
     line = (f > 5e3) & (f < 10e6) & (x > 3.16 * floor)
     if not line.any():

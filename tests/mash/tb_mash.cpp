@@ -1,17 +1,3 @@
-// Self-check of hoira_mash (rtl/hoira_mash.sv) around its Verilated model.
-//
-// For N = 8.0, 8.99, 10.37 and 11.0 in fractional mode, from reset:
-//   - p = nint during reset and after its release, before any fb edge;
-//   - p matches a cycle-exact reference model written from the modulator's equations;
-//   - every ratio p lies in 5 .. 15 and every y = p - nint in -3 .. +4;
-//   - the mean ratio is N exactly: over the 2^16 cycles after the modulator's two-cycle
-//     latency (y[1] = y[2] = 0 always), sum p = 2^16 nint + frac + B, where
-//     B = c2[K+1] + c3[K+2] - c3[K+1] is the boundary term of the second and third stages
-//     (the first stage's carries sum to frac exactly), so -1 <= B <= 2 and the mean is within
-//     2 * 2^-16 of N; the same holds over 16 * 2^16 cycles (no drift);
-// and integer mode (en = 0): p = nint, also after a fractional run is switched off.
-// Prints each check, then 'P passed, F failed' alone on a line; exits 1 on any failure.
-
 #include <cstdint>
 #include <cstdio>
 #include <memory>
@@ -25,19 +11,19 @@ static void check(bool ok, const char *what, const char *detail = "") {
     std::printf("check %-58s %s%s%s\n", what, ok ? "ok" : "FAILED", *detail ? "  " : "", detail);
 }
 
-// Reference model: the equations of the modulator, one call per fb rising edge.
+// reference model, one step a fb rise
 struct Mash {
     static constexpr uint32_t M = 1u << 16;
     uint32_t e1 = 0, e2 = 0, e3 = 0;
     int c1q[2] = {0, 0}, c2q[2] = {0, 0}, c3q[2] = {0, 0};   // [0] = n-1, [1] = n-2
     uint32_t lfsr = 0x5A5A5A;
-    int dq = 0;
+    int d_last = 0;
     int c2 = 0, c3 = 0;              // this cycle's carries
-    int y = 0;                       // output registered at this edge
+    int y = 0;
     int step(uint32_t frac) {
         int d = (frac != 0) ? int(lfsr & 1u) : 0;
-        int64_t s1 = int64_t(e1) + frac + d - dq;         // M c1 = x + d - d' - (e1 - e1')
-        uint32_t s2 = e2 + e1, s3 = e3 + e2;               // stages fed by the registered residue
+        int64_t s1 = int64_t(e1) + frac + d - d_last;
+        uint32_t s2 = e2 + e1, s3 = e3 + e2;
         int c1 = int(s1 >> 16);
         c2 = int(s2 >> 16);
         c3 = int(s3 >> 16);
@@ -47,15 +33,15 @@ struct Mash {
         c2q[1] = c2q[0]; c2q[0] = c2;
         c3q[1] = c3q[0]; c3q[0] = c3;
         lfsr = ((lfsr << 1) | (((lfsr >> 22) ^ (lfsr >> 17)) & 1u)) & 0x7FFFFFu;
-        dq = d;
+        d_last = d;
         return y;
     }
 };
 
 struct Bench {
-    std::unique_ptr<VerilatedContext> ctx{new VerilatedContext};
-    std::unique_ptr<Vhoira_mash> dut{new Vhoira_mash{ctx.get()}};
-    void edge() {                    // one fb cycle: rising edge, then falling edge
+    std::unique_ptr<VerilatedContext> context{new VerilatedContext};
+    std::unique_ptr<Vhoira_mash> dut{new Vhoira_mash{context.get()}};
+    void edge() {
         dut->fb = 1; dut->eval();
         dut->fb = 0; dut->eval();
     }
@@ -81,30 +67,30 @@ static void run_case(Bench &b, const char *name, unsigned nint, unsigned frac) {
     check(b.dut->p == nint, what, detail);
 
     Mash ref;
-    uint64_t mismatches = 0, out_of_range = 0, y_out = 0, first_bad = 0;
-    int pmin = 99, pmax = -99, ymin = 99, ymax = -99;
-    int64_t sum1 = 0, sum16 = 0;              // sums of p over cycles 3 .. K+2 and 3 .. 16K+2
+    uint64_t mismatches = 0, out_of_range = 0, y_out_of_range = 0, first_bad = 0;
+    int p_min = 99, p_max = -99, y_min = 99, y_max = -99;
+    int64_t sum1 = 0, sum16 = 0;              // over cycles 3 .. K+2 and 3 .. 16K+2
     int B1 = 0, B16 = 0;
-    int c2prev = 0, c3prev = 0;
+    int c2_last = 0, c3_last = 0;
     const uint64_t cycles = 16 * K + 2;
     for (uint64_t n = 1; n <= cycles; ++n) {
         b.edge();
-        int p = b.dut->p;                      // the ratio applied for cycle n
+        int p = b.dut->p;
         int y_ref = ref.step(frac);
         int y = p - int(nint);
         if (p != int(nint) + y_ref && mismatches++ == 0) first_bad = n;
         if (p < 5 || p > 15) out_of_range++;
-        if (y < -3 || y > 4) y_out++;
-        pmin = p < pmin ? p : pmin; pmax = p > pmax ? p : pmax;
-        ymin = y < ymin ? y : ymin; ymax = y > ymax ? y : ymax;
+        if (y < -3 || y > 4) y_out_of_range++;
+        p_min = p < p_min ? p : p_min; p_max = p > p_max ? p : p_max;
+        y_min = y < y_min ? y : y_min; y_max = y > y_max ? y : y_max;
         if (n >= 3) {
             if (n <= K + 2) sum1 += p;
             sum16 += p;
         }
-        // B = c2[end-1] + c3[end] - c3[end-1] for a window that ends at cycle 'end'.
-        if (n == K + 2) B1 = c2prev + ref.c3 - c3prev;
-        if (n == cycles) B16 = c2prev + ref.c3 - c3prev;
-        c2prev = ref.c2; c3prev = ref.c3;
+        // boundary term B = c2[end-1] + c3[end] - c3[end-1]
+        if (n == K + 2) B1 = c2_last + ref.c3 - c3_last;
+        if (n == cycles) B16 = c2_last + ref.c3 - c3_last;
+        c2_last = ref.c2; c3_last = ref.c3;
     }
     std::snprintf(what, sizeof what, "N=%s: p matches the reference model, %llu cycles", name,
                   (unsigned long long)cycles);
@@ -112,11 +98,11 @@ static void run_case(Bench &b, const char *name, unsigned nint, unsigned frac) {
                   (unsigned long long)mismatches, (unsigned long long)first_bad);
     check(mismatches == 0, what, detail);
     std::snprintf(what, sizeof what, "N=%s: every ratio p in 5..15", name);
-    std::snprintf(detail, sizeof detail, "p %d..%d", pmin, pmax);
+    std::snprintf(detail, sizeof detail, "p %d..%d", p_min, p_max);
     check(out_of_range == 0, what, detail);
     std::snprintf(what, sizeof what, "N=%s: every y in -3..+4", name);
-    std::snprintf(detail, sizeof detail, "y %d..%d", ymin, ymax);
-    check(y_out == 0, what, detail);
+    std::snprintf(detail, sizeof detail, "y %d..%d", y_min, y_max);
+    check(y_out_of_range == 0, what, detail);
 
     const int64_t target1 = int64_t(K) * nint + frac;
     std::snprintf(what, sizeof what, "N=%s: sum p over 2^16 cycles = 2^16 nint + frac + B", name);
@@ -126,7 +112,6 @@ static void run_case(Bench &b, const char *name, unsigned nint, unsigned frac) {
     std::snprintf(what, sizeof what, "N=%s: boundary term B in -1..2 (2^16 cycles)", name);
     std::snprintf(detail, sizeof detail, "mean - N = %+d / 2^16", int(sum1 - target1));
     check(B1 >= -1 && B1 <= 2, what, detail);
-    // Required of the modulator: the mean ratio over 2^16 cycles equals N within 2^-16.
     std::snprintf(what, sizeof what, "N=%s: mean ratio over 2^16 cycles within 2^-16 of N", name);
     check(sum1 - target1 >= -1 && sum1 - target1 <= 1, what, detail);
     const int64_t target16 = 16 * target1;
@@ -135,7 +120,7 @@ static void run_case(Bench &b, const char *name, unsigned nint, unsigned frac) {
                   (long long)target16, B16);
     check(sum16 == target16 + B16 && B16 >= -1 && B16 <= 2, what, detail);
 
-    // Switch to integer mode: p = nint from the next edge on, and stays there.
+    // integer mode after a run
     b.dut->en = 0;
     b.edge();
     uint64_t bad = 0;
@@ -149,24 +134,23 @@ static void run_case(Bench &b, const char *name, unsigned nint, unsigned frac) {
 int main(int argc, char **argv) {
     Verilated::commandArgs(argc, argv);
     Bench b;
-    // Registers start from a fixed-seed random state, so the reset checks mean something.
-    b.ctx->randReset(2);
-    b.ctx->randSeed(12345);
-    b.dut.reset(new Vhoira_mash{b.ctx.get()});
+    // random power-up state, so that the reset checks mean something
+    b.context->randReset(2);
+    b.context->randSeed(12345);
+    b.dut.reset(new Vhoira_mash{b.context.get()});
 
-    // Reset with no fb edge at all: p must already be nint.
+    // reset without a fb edge
     b.dut->nint = 10; b.dut->frac = 24248; b.dut->en = 1; b.dut->fb = 0; b.dut->rst_n = 1;
     b.dut->eval();
     b.dut->rst_n = 0; b.dut->eval();
     check(b.dut->p == 10, "reset from a random state, no fb edge: p = nint = 10");
 
-    // The four N of the specification's lock-time row that this block serves.
-    run_case(b, "8.0", 8, 0);            //  8.0  =  8 +     0/65536
-    run_case(b, "8.99", 8, 64881);       //  8.99 ~  8 + 64881/65536 = 8.990005
-    run_case(b, "10.37", 10, 24248);     // 10.37 ~ 10 + 24248/65536 = 10.369995
-    run_case(b, "11.0", 11, 0);          // 11.0  = 11 +     0/65536
+    run_case(b, "8.0", 8, 0);
+    run_case(b, "8.99", 8, 64881);
+    run_case(b, "10.37", 10, 24248);
+    run_case(b, "11.0", 11, 0);
 
-    // Integer mode from reset: p = nint whatever frac says.
+    // integer mode from reset
     b.dut->nint = 10; b.dut->frac = 24248; b.dut->en = 0;
     b.reset(); b.dut->rst_n = 1; b.dut->eval();
     uint64_t bad = 0;
