@@ -28,10 +28,10 @@ proc stack {from to x y} {
     }
 }
 
-# the kit's generator, one device centred on (x, y), gate contacts on one side. Via1 covers only
-# the gate half of a contact, where the m3 bars run, and none on a source tied to a rail: the
-# generator's full-height via1 and metal2 on every contact doubled the coupling between a drain on
-# the ring and its neighbouring sources.
+# one device from the kit's generator, centred on (x, y) with its gate contacts on one side. Via1
+# covers only the gate half of a contact, where the m3 bars run, and no source tied to a rail,
+# because the generator's full-height via1 and metal2 doubled the coupling between a drain on the
+# ring and its neighbouring sources.
 proc mos {type w l nf x y side {source via}} {
     global edit_cell device_cells
     set key "$type $w $l $nf $side $source"
@@ -60,9 +60,9 @@ proc bar {y x0 x1} {rect m3 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]}
 set cell_width 18.4
 set port_y 1.5
 
-# one half of the delay cell: s = 1 draws the ip -> op path above the vss rail, s = -1 the in -> on
-# path below it, mirrored. The output spine sits 0.8 um further out in the lower half so that the
-# two spines can both cross the rail to the other half's latch switches.
+# one half of the delay cell, ip to op above the vss rail for s = 1 and in to on below it, mirrored,
+# for s = -1. The lower half's output spine sits 0.8 um further out so that both spines can cross
+# the rail to the other half's latch switches.
 proc half {s} {
     global cell_width port_y
     set yn [expr {$s * 3.3}]
@@ -123,7 +123,7 @@ proc half {s} {
         m1line $x [expr {$yp + $s * ($w / 2.0 - 0.1)}] [expr {$s * 15.6}]
     }
 
-    # gates: m1 stubs to m2 tracks between the rows
+    # gates, m1 stubs to m2 tracks between the rows
     set t_vr [expr {$s * 6.5}]
     set t_on [expr {$s * 7.0}]
     set t_ip [expr {$s * 7.5}]
@@ -152,7 +152,7 @@ proc half {s} {
     via 1 12.45 $t_vss
     via 1 14.5 $t_on
 
-    # ties: vdd and vss tracks to their rails, fixed gates of the minimum-latch devices
+    # vdd and vss ties for the fixed gates of the minimum-latch devices
     stack 2 4 3.8 $t_vdd
     m4line 3.8 $t_vdd [expr {$s * 15.6}]
     stack 1 4 3.8 [expr {$s * 15.6}]
@@ -160,7 +160,7 @@ proc half {s} {
     m4line 11.5 $t_vss 0
     stack 1 4 11.5 0
 
-    # output spine: own bars, the port, and the other half's latch switches
+    # output spine to its bars, the port and the other half's latch switches
     m4line $spine $op_p [expr {-$s * 7.0}]
     via 3 $spine $op_p
     via 3 $spine $op_n
@@ -169,7 +169,7 @@ proc half {s} {
     stack 2 4 $spine [expr {-$s * 7.0}]
     via 3 $other $t_on
 
-    # input: m5 port to an m4 spine down to the ip track
+    # input port on m5, down an m4 spine to the ip track
     hline m5 [expr {$s * $port_y}] 0 0.65
     via 4 0.5 [expr {$s * $port_y}]
     m4line 0.5 [expr {$s * $port_y}] $t_ip
@@ -213,11 +213,10 @@ proc vco_cell_draw {} {
     }
 }
 
-
-# the ring: X0 -> X1 along the lower row, X2 -> X3 back along the upper row (mirrored in x), so
-# that every hop is one straight m5 run of the same length: the gap between the columns equals the
-# row pitch plus the two stubs out to the m4 risers at the ends of the rows. The crossing (n3) needs
-# no change of layer, because its risers nest: n3n's stubs pass over n3p's riser.
+# the ring runs X0 to X1 along the lower row and X2 to X3 back along the upper row, mirrored in x,
+# so that every hop is one straight m5 run of the same length. The gap between the columns is the
+# row pitch plus the two stubs out to the m4 risers at the row ends. The crossing at n3 needs no
+# change of layer, because its risers nest and n3n's stubs pass over n3p's riser.
 set pitch 32.6
 set gap 35.8
 set right [expr {2 * $cell_width + $gap}]
@@ -228,7 +227,7 @@ proc place {cell orient x y} {
     getcell $cell $orient child 0 0 parent [f $x] [f $y]
 }
 
-# where a point of cell k lands: X0 and X1 as drawn, X2 and X3 mirrored in x
+# where a point of cell k lands, with X2 and X3 mirrored in x
 proc at {k x y} {
     global cell_width gap pitch
     switch $k {
@@ -277,12 +276,12 @@ proc vco_bank_draw {} {
     delete
     erase *
 
-    # caps left to right as bit, w, l; switch as finger width, fingers
+    # caps left to right as bit, w and l, and switches as bit, finger width and fingers
     set caps {5 11.9 23.55  4 11.9 11.64  3 6.0 11.43  2 5.85 5.85  1 3.37 5.01  0 2.94 2.94}
     set switches {0 {0.5 1} 1 {1 1} 2 {2 1} 3 {2 2} 4 {2 4} 5 {2 8}}
 
-    # rows, bottom up; the top edge clears the tallest plate by 1 um, so abutted copies meet
-    # only at the buses
+    # rows, bottom up. The top edge clears the tallest plate by 1 um, so abutted copies meet only at
+    # the buses.
     set height 34.6
     set active_top 7.0
     set bar_y 7.4
@@ -303,15 +302,15 @@ proc vco_bank_draw {} {
     set plates_end [expr {$x - 0.6}]
     set vss_x [expr {$plates_end + 1.0}]
 
-    # mim caps: the metal5 bottom plate is 0.6 um larger than the mim on every side
+    # mim caps, with the metal5 bottom plate 0.6 um larger than the mim on every side
     foreach {k w l} $caps {
         box values $plate_x($k)um ${plate_y}um $plate_x($k)um ${plate_y}um
         magic::gencell sg13g2::cap_cmim c$k w $w l $l doports 0
         set mim_x2($k) [expr {$plate_x($k) + 0.6 + $w}]
     }
 
-    # switches, top of the active aligned; vias are drawn here, not by the generator, because its
-    # drain via clashes with its gate via at w = 0.5 um
+    # switches with the tops of their active aligned. The vias are drawn here rather than by the
+    # generator, because its drain via clashes with its gate via at w = 0.5 um.
     foreach {k size} $switches {
         lassign $size wf nf
         set cx $mid($k)
@@ -327,7 +326,7 @@ proc vco_bank_draw {} {
             error "vco_bank: switch m$k drawn as $placed, not where the wiring expects it"
         }
 
-        # odd columns are the bottom plate, even ones vss; bottom plate via at the drain bar
+        # odd columns to the bottom plate through a via at the drain bar, even ones to vss
         set xs {}
         for {set i 0} {$i <= $nf} {incr i} {
             set c [expr {$cx + ($i - $nf / 2.0) * 0.51}]
@@ -360,8 +359,8 @@ proc vco_bank_draw {} {
         vco_bank_box m3 $bus_x 0 [expr {$bus_x + 0.3}] $height
     }
 
-    # vss: source bar over a substrate tap along the switches, and the buses on metal1 and metal3;
-    # band buses at 0.7 um pitch
+    # vss source bar over a substrate tap along the switches, vss buses on metal1 and metal3, and
+    # the band buses at 0.7 um pitch
     vco_bank_box m1 3.0 $vss_y1 [expr {$vss_x + 1.0}] $vss_y2
     vco_bank_box psd 3.0 [expr {$vss_y1 + 0.05}] [expr {$vss_x - 0.5}] [expr {$vss_y2 - 0.05}]
     vco_bank_box psc 3.07 [expr {$vss_y1 + 0.12}] [expr {$vss_x - 0.57}] [expr {$vss_y2 - 0.12}]
@@ -375,8 +374,8 @@ proc vco_bank_draw {} {
         vco_bank_box m2 [expr {$vss_x + 0.05}] [expr {$y - 0.2}] [expr {$vss_x + 0.95}] [expr {$y + 0.2}]
     }
 
-    # n: one topmetal1 strap over the low edge of every top plate, down to metal2 at the left edge;
-    # the strap sits 0.2 um inside the mims, over the top plates' own metal
+    # n is one topmetal1 strap over the low edge of every top plate, 0.2 um inside the mims over the
+    # top plates' own metal, and down to metal2 at the left edge
     set strap_y [expr {$mim_y + 0.2}]
     vco_bank_box m6 0.9 $strap_y [expr {$mim_x2(0) - 0.2}] [expr {$strap_y + 1.64}]
     set ny [expr {$strap_y + 0.82}]
@@ -387,8 +386,8 @@ proc vco_bank_draw {} {
     vco_bank_via via2 m2 m3 1.72 $ny
     vco_bank_box m2 0 [expr {$ny - 0.3}] 1.92 [expr {$ny + 0.3}]
 
-    # fixed load above bit 1: its top plate drops onto bit 1's and the strap on topmetal1, its
-    # bottom plate runs across to the vss bus on metal5
+    # fixed load above bit 1. Its top plate joins bit 1's and the strap on topmetal1, and its
+    # bottom plate runs across to the vss bus on metal5.
     set fixed_y 16.0
     box values $plate_x(1)um ${fixed_y}um $plate_x(1)um ${fixed_y}um
     magic::gencell sg13g2::cap_cmim cf w 4.4 l 4.4 doports 0
@@ -441,14 +440,14 @@ proc vco_draw {} {
     place vco_cell h $right $pitch
     place vco_cell h $cell_width $pitch
 
-    # hops across the gap: n0 in the lower row, n2 in the upper
+    # hops across the gap, n0 in the lower row and n2 in the upper
     set py $port_y
     foreach y [list $py -$py [expr {$pitch + $py}] [expr {$pitch - $py}]] {
         hline m5 $y $cell_width [expr {$cell_width + $gap}]
     }
 
-    # risers at the row ends; n1p's stubs run on past its riser as far as n1n's, so that the two
-    # carry the same metal
+    # risers at the row ends, where n1p's stubs run on past its riser as far as n1n's so that the
+    # two carry the same metal
     foreach {x y0 y1 stub} [list [expr {$right + 0.1}] $py [expr {$pitch + $py}] 1.6 \
             [expr {$right + 1.6}] -$py [expr {$pitch - $py}] 1.6] {
         hline m5 $y0 $right [expr {$right + $stub + 0.15}]
@@ -465,8 +464,9 @@ proc vco_draw {} {
         m4line $x $y0 $y1
     }
 
-    # band banks: a pair under the lower gap and over the upper one, pins facing across the hop's
-    # drop; a column of two beside each riser, 32 um out so that their branches match the drops
+    # band banks, a pair under the lower gap and over the upper one with their pins facing across
+    # the hop's drop, and a column of two beside each riser, 32 um out so that their branches match
+    # the drops
     set reach 32.0
     set below -19.0
     set above [expr {$pitch + 19.0}]
@@ -506,8 +506,8 @@ proc vco_draw {} {
         hline m2 $y $stack_x $edge
     }
 
-    # st to the start devices of X0 and X3 on m5, over the cells; every other start device is a
-    # dummy with its gate tied down to the vss rail
+    # st to the start devices of X0 and X3 on m5 over the cells, and the gate of every other start
+    # device, a dummy, down to the vss rail
     lassign [at 0 12.1 1.2] x0 y0
     lassign [at 3 12.1 1.2] x3 y3
     via 4 $x0 $y0
@@ -523,7 +523,7 @@ proc vco_draw {} {
         rect m3 [expr {$x - 0.15}] [expr {$rail - 0.3}] [expr {$x + 0.15}] [expr {$rail + 0.3}]
     }
 
-    # rails: vdd on m1 at the row edges, vss along each row's middle, joined on m3 in the gap
+    # rails, vdd on m1 at the row edges and vss along each row's middle, joined on m3 in the gap
     set west [expr {-$reach + 1.0}]
     foreach y [list -15.6 [expr {$pitch + 15.6}]] {
         rect m1 0 [expr {$y - 0.4}] $right [expr {$y + 0.4}]
@@ -537,7 +537,7 @@ proc vco_draw {} {
         stack 1 3 $strap $y
     }
 
-    # vf and vr: each row's tracks run on across the gap; the rows are joined there on m3
+    # vf and vr tracks of each row run on across the gap, where the rows are joined on m3
     foreach y {6.5 9.0} {
         foreach row [list [expr {-$y}] $y [expr {$pitch - $y}] [expr {$pitch + $y}]] {
             hline m2 $row $cell_width [expr {$cell_width + $gap}]
@@ -549,9 +549,9 @@ proc vco_draw {} {
     rect m3 [expr {$vf_x - 0.15}] 9.0 [expr {$vf_x + 0.15}] [expr {$pitch - 9.0}]
     foreach {x y} [list $vr_x 6.5 $vr_x [expr {$pitch - 6.5}] $vf_x 9.0 $vf_x [expr {$pitch - 9.0}]] {via 2 $x $y}
 
-    # the banks' band lines and vss run on down (and up) to one m2 bus under (and over) the ring;
-    # the columns' lines carry the lower bus to the upper one, and the ring's vss rails reach the
-    # bus on an m3 strap west of the ring
+    # the banks' band lines and vss run on to one m2 bus under the ring and one over it. The
+    # columns' lines carry the lower bus to the upper one, and the ring's vss rails reach the bus
+    # on an m3 strap west of the ring.
     set bottom [expr {$below - $bank_height}]
     set top [expr {$above + $bank_height}]
     set column_lo $column_y

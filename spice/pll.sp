@@ -1,14 +1,6 @@
-* Hoira top level: the eight analog blocks wired as in the architecture's block diagram
-* (Hoira architecture, section 1). Not a listed cell: decks .include it after the cells.
-* Every net between blocks carries 20 fF of wire (architecture, section 4); the outputs' 50 fF
-* loads and the logic's drive belong to the bench.
-*
-* Logic-side ports (driven by hoira_ctrl, or by a bench that stands in for it):
-*   b0..b5 band code (six bits: a five-bit bank stepped over 4 %, DR-3), p0..p3 divider ratio, hold, preset, win, sel, icp0 icp1, en (bias on),
-*   st (ring start, second review case 1), rstb (output gate reset)
-* Ports read by the logic: fb, pe, ack.  Outputs: ck0 ck90 ck180 ck270.
 .subckt pll ref ckbyp b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 hold preset win sel icp0 icp1 en st rstb
 + fb pe ack ck0 ck90 ck180 ck270 vf vr vdd vss
+
 xbias  ibias vcm en vdd vss bias
 xpfd   ref fb up upb dn dnb pe win vdd vss pfd
 xcp    up upb dn dnb ap an hold icp0 icp1 ibias vcm vdd vss cp
@@ -17,7 +9,9 @@ xvco   vf vr b0 b1 b2 b3 b4 b5 st n0p n0n n1p n1n n2p n2n n3p n3n vdd vss vco
 xbuf   n0p n0n n1p n1n n2p n2n n3p n3n q0 q90 q180 q270 ckdiv vdd vss vco_buf
 xdiv   ckdiv p0 p1 p2 p3 fb vdd vss div
 xgate  q0 q90 q180 q270 ckbyp sel ack ck0 ck90 ck180 ck270 rstb vdd vss outgate
-* wire loads of the nets between blocks (architecture, section 4)
+
+* wire between blocks
+* the outputs' 50 fF loads and the logic side's drive are the bench's
 cw_up   up   vss 20f
 cw_n0p  n0p  vss 20f
 cw_n0n  n0n  vss 20f
@@ -44,4 +38,5 @@ cw_pe   pe   vss 20f
 cw_ack  ack  vss 20f
 cw_ib   ibias vss 20f
 cw_vcm  vcm  vss 20f
+
 .ends pll
