@@ -18,11 +18,10 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 F_LOCK = 0.50e9
 WINDOW = 0.4
-NOISE_F = np.logspace(3, 8, 26)     # ngspice's noise grid at 5 points a decade
+NOISE_F = np.logspace(3, 8, 26)     # ngspice's noise grid, 5 points a decade
 REF_FLOOR_DBC = -150.0
-# divider and detector: a stated floor, not simulated. kT/C of their edge nodes (about ten gates
-# of 20 fF with 80 ps edges on the ref and fb paths) gives about -167 dBc/Hz at the detector input;
-# the floor keeps 7 dB above that
+# divider and detector: a stated floor, not simulated, 7 dB above kT/C of their edge nodes
+# (about ten gates of 20 fF with 80 ps edges give -167 dBc/Hz at the detector input)
 DIVPFD_FLOOR_DBC = -160.0
 MODEL = sl.ROOT / "model" / "build" / "hoira_model"
 LOCK_CASES = [("int", 8.0), ("frac", 8.99), ("int", 10.0), ("frac", 10.37), ("int", 11.0)]
@@ -71,7 +70,7 @@ def pump(check):
     for code in range(4):
         for state in ("idle", "up", "dn"):
             d = np.loadtxt(sl.workdir() / f"pump_{code}_{state}.txt")
-            data[code, state] = (d[:, 0], d[:, 1])     # i(vd): current pushed into ap through the source
+            data[code, state] = (d[:, 0], d[:, 1])     # current into ap
     vd, idle = data[1, "idle"]
     up, dn = data[1, "up"][1], data[1, "dn"][1]
     at0 = lambda v, i: float(np.interp(0.0, v, i))
@@ -88,7 +87,7 @@ def pump(check):
               f"idle {np.interp(v, vd, idle) * 1e9:+.1f} nA")
     check(i_up > 0 and i_dn > 0, f"pump: up raises and dn lowers vd ({i_up * 1e6:+.2f}, {-i_dn * 1e6:+.2f} uA)")
     check(abs(i_up / i_dn - 1) < 0.05, f"pump: up and dn currents within 5 % ({100 * (i_up / i_dn - 1):+.2f} %)")
-    # the codes' own accuracy is the pump bench's row; here a swapped code or a lost segment is caught
+    # the pump bench judges the codes' accuracy; this catches a swapped code or a lost segment
     want = [0.5, 1.0, 1.5, 2.0]
     check(all(np.diff(scale) > 0) and all(abs(s / w - 1) < 0.2 for s, w in zip(scale, want)),
           "pump: the icp codes rise in order, each within 20 % of 0.5, 1, 1.5, 2")
@@ -118,9 +117,8 @@ def knots(vd_min, vd_max):
     return [vd_min] + lo + [-0.1, 0.2] + hi + [vd_max]
 
 
+# vd against time in periods at vd = 0: hold, ramp (slower in the window), hold
 def profile(vd_min, vd_max, longer=0.0):
-    """vd against time in units of the band's period at vd = 0: start and hold at vd_min, then a
-    ramp through the window, slower inside it, to vd_max and a hold there."""
     a, b = 2.2 + longer, 0.8 + longer
     return [(0, vd_min), (a, vd_min), (a + 1.2, -WINDOW), (a + 6.2, WINDOW), (a + 7.2, vd_max), (a + 7.2 + b, vd_max)]
 
@@ -133,8 +131,8 @@ def tuning_deck(points, runs):
     pwl = ", ".join(f"{p:.4g}, {v:.5g}" for p, v in points)
     text = re.sub(r"(?m)^Bvd .*$", f"Bvd vd 0 V = pwl(time / (v(tsc) * 1e-9), {pwl})", text)
     vdd = sl.vdd()
-    # reltol 3e-3 halves the run; bands 0, 32 and 63 at tt then lie within 0.5 % of a slow ramp at the
-    # default 1e-3, their slopes at vd = 0 within 1.1 %
+    # reltol 3e-3 halves the run and keeps bands 0, 32 and 63 at tt within 0.5 % of the default's
+    # table, their slopes at vd = 0 within 1.1 %
     out = [".option reltol=3e-3", ".control", "set wr_singlescale"]
     for r in runs:
         t = r["tsc"]
@@ -190,7 +188,7 @@ def tuning(check, vd_min, vd_max):
     t0, t63 = 1e9 / res[0]["f"][at0], 1e9 / res[ncodes - 1]["f"][at0]
     guess = {c: 1.05 * (t0 + (t63 - t0) * c / (ncodes - 1)) for c in range(ncodes)}
     res.update(tuning_runs(range(1, ncodes - 1), guess, points, ks, grid, "tune"))
-    # a band whose edges fell so that its run left a grid point barely reached runs again, longer
+    # a band whose run barely reached a grid point runs again, longer
     again = [c for c, r in res.items() if r["periods"] > 0 and ("f" not in r or r["error"].max() > 3e-3)]
     if again:
         tsc = {c: 1e9 / res[c]["f"][at0] if "f" in res[c] else 1.5 * guess[c] for c in again}
@@ -206,7 +204,7 @@ def tuning(check, vd_min, vd_max):
         steady = "f" in r
         if steady:
             per = np.diff(r["edges"])
-            # a band that stops somewhere on the ramp leaves a gap among its periods
+            # a band that stops on the ramp leaves a gap among its periods
             steady = per.max() < 2.5 * np.median(per) and r["edges"][-1] > r["t_end"] - 3 * per.max()
         if not (rail and steady):
             dead.append(c)
@@ -238,7 +236,6 @@ def tuning(check, vd_min, vd_max):
 
 
 def lock_point(grid, table, f=F_LOCK):
-    """The band nearest f at vd = 0, and the vd (by the table) where it runs at f."""
     centre = np.array([np.interp(0.0, grid, row) for row in table])
     band = int(np.argmin(np.abs(centre - f)))
     fine = np.linspace(-WINDOW, WINDOW, 801)
@@ -284,7 +281,7 @@ def filter_fit(check, c_f, c_r):
     d = np.loadtxt(sl.workdir() / "filter_ac.txt")
     f = d[:, 0]
     z_in, z_vd = d[:, 1] + 1j * d[:, 2], d[:, 3] + 1j * d[:, 4]
-    # a start from the low-frequency capacitance alone; the fit is checked, not the start
+    # start from the low-frequency capacitance alone
     c_total = float(np.mean(-1 / (2 * np.pi * f[:3] * z_in[:3].imag)))
     start = [1e-6 / (0.95 * c_total), 0.95 * c_total, 0.03 * c_total, 1e-6 / (0.95 * c_total), 0.01 * c_total]
     values, worst = modelfit.fit_filter(f, z_in, z_vd, start)
@@ -310,9 +307,8 @@ def square(rises, high, v):
     return " ".join(f"{t * 1e9:.4f}n {x:g}" for t, x in pts)
 
 
+# fb's rising edge at each cycle's phase error (positive: ref ahead); outputs loaded as by the pump
 def detector_deck(cycles, v, tmax, name):
-    """ref and an fb of the divider's shape, fb's rising edge placed cycle by cycle at a phase error
-    (positive: ref ahead). The outputs carry the pump's switches and their wire."""
     t0, period = pfd_bench.T0, pfd_bench.T
     ref = [t0 + k * period for k in range(len(cycles) + 1)]
     fb = [t0 + k * period + e for k, (e, _, _) in enumerate(cycles)]
@@ -355,8 +351,8 @@ def detector_run(cycles, tmax, name):
             return None
         return pu[0][1] - pu[0][0], pd[0][1] - pd[0][0]
 
+    # pe in cycle k + 1 reports the pulse of cycle k
     def flag(k):
-        """pe during cycle k + 1, which reports the pulse of cycle k."""
         a, b = t0 + (k + 1) * period + 1.5e-9, t0 + (k + 2) * period - 0.1e-9
         seg = pe[(t >= a) & (t <= b)]
         if len(seg) == 0:
@@ -368,7 +364,7 @@ def detector_run(cycles, tmax, name):
 
 @timed("detector")
 def detector(check):
-    # widths need a fine step (a 97 ps limit reads the reset 3 % long); the windows do not
+    # widths need a fine step (97 ps reads the reset 3 % long), the windows do not
     small = [(0.0, 0, "start")] * 3 + [(e * 1e-9, 0, "small") for e in DET_SMALL]
     widths, _ = detector_run(small, "23p", "det_small")
     got = [(c[0], widths(k)) for k, c in enumerate(small) if c[2] == "small"]
@@ -411,15 +407,13 @@ def detector(check):
 # divider
 @timed("divider")
 def divider_delay(check):
-    """fb's rising edge after the ckdiv rising edge that launches it, at two input rates."""
     import div as div_bench   # reads the corner's supply as it loads
     delays = {}
     for f_in in (0.40e9, 0.55e9):
         name = f"divdelay_{int(f_in / 1e6)}"
         text = div_bench.deck(name, f_in, 100e-12, static=10, tstop=32 / f_in)
         text = text.replace(f"wrdata {name}.txt ", f"wrdata {name}.txt v(ck) ", 1)
-        # 50 steps an input period: the edges' times must agree to 5 ps, which the div bench's
-        # coarser step for its own checks does not give
+        # 50 steps an input period: the edges must agree to 5 ps, finer than the div bench's step
         text, count = re.subn(r"(?m)^\.tran \S+ ", f".tran {1 / f_in / 50:.4e} ", text)
         if count != 1:
             sys.exit("bench: the divider deck has no single .tran line")
@@ -508,8 +502,6 @@ def write_params(path, found, source):
 
 
 def measure(folder, with_noise=True):
-    """Every block measurement at this corner, written to folder/params.txt for the C++ model.
-    Exits non-zero when a measurement fails its check."""
     folder = Path(folder)
     corner = sl.env("SIGNOFF_CORNER")
     check = sl.Checks("model ")
@@ -528,8 +520,7 @@ def measure(folder, with_noise=True):
     found["detector"] = detector(check)
     found["div_delay"] = divider_delay(check)
     if corner == "tt" and with_noise:
-        # a missed noise check voids only the noise tables: the jitter rows go unmeasured (and fail),
-        # while lock time and peaking, which need no noise, are still judged
+        # a missed noise check voids only the noise tables, so lock time and peaking are still judged
         noise_check = sl.Checks("model ")
         found["noise"] = noise(noise_check, band, vd, f_lock, found["detector"]["reset"], found["filter"],
                                found["c_f"], found["c_r"])
@@ -592,9 +583,8 @@ def need(values, *names):
     return [values[n] for n in names]
 
 
+# measurement only, through signoff, at the corner dest names (tests/cases/params/CORNER.txt)
 def write_params_file(dest):
-    """Runs the measurement at the corner that dest names (tests/cases/params/CORNER.txt) through
-    signoff and copies its parameter file there, marked as generated."""
     dest = Path(dest)
     corner = dest.stem
     out = Path("build") / "sim" / f"params-{corner}"
@@ -612,8 +602,6 @@ def write_params_file(dest):
 
 
 def self_test(check):
-    """Known answers for the bench's own parts: a worst taken in either order, a missing figure, the
-    tuning ramp and fit, the lock point."""
     for order in (1, -1):
         cases = [(9.5, 1, 0), (12.25, 1, 0), (9.9, 1, 0)][::order]
         check(worst_lock(cases) == 12.25, f"plumbing check: the worst lock time in {'given' if order > 0 else 'reverse'} order")
@@ -622,8 +610,7 @@ def self_test(check):
         check(False, "plumbing check: a figure the model did not print stops the bench")
     except SystemExit:
         check(True, "plumbing check: a figure the model did not print stops the bench")
-    # the tuning fit on this bench's own ramp and knots, for a ring of known f(vd) whose 16 kinds of
-    # edge start at three phases, with the normal holds and the longer ones of a second run
+    # tuning fit on this bench's ramp and knots: known f(vd), 16 edge kinds at three start phases
     f_true = lambda v: 5e8 * (0.943 + 0.216 * np.tanh(1.6 * (v + 0.2)))     # band 0 at tt, roughly
     vd_min, vd_max, period = -1.0, 1.0, 2e-9
     ks, grid = knots(vd_min, vd_max), vd_grid(vd_min, vd_max)
@@ -651,9 +638,8 @@ def self_test(check):
     check(band == 1 and abs(vd) < 1e-3, f"plumbing check: the lock point by the table (band {band}, vd {vd:+.4f} V)")
 
 
+# a cold start that never locks counts with the model's run limit, which it prints as its time
 def worst_lock(cases):
-    """The lock_time row's figure: the longest cold start; one that never locks counts with the
-    model's run limit, which the model prints as its time."""
     return max(t for t, _, _ in cases)
 
 

@@ -1,8 +1,8 @@
 import numpy as np
 
 
+# natural cubic spline as a matrix
 def spline_basis(knots, x):
-    """Natural cubic spline through values at knots, as a matrix: f(x) = basis @ values."""
     k = np.asarray(knots, float)
     n, h = len(k), np.diff(k)
     lhs, rhs = np.zeros((n, n)), np.zeros((n, n))
@@ -24,15 +24,8 @@ def spline_basis(knots, x):
     return out
 
 
+# between two edges of one kind the integral of f(vd(t)) is one cycle, linear in the spline's values
 def fit_periods(edge_sets, vd_of_t, knots, at, samples=64):
-    """f(vd) at the points `at` from a ring whose control follows vd_of_t.
-
-    edge_sets holds the times of each kind of edge (every ring node's rising and falling crossing).
-    The ring keeps no memory of vd beyond a cycle, so from one edge to the next of its kind exactly
-    one cycle of the instantaneous frequency passes: the integral of f(vd(t)) over it is 1. That is
-    linear in the values of a spline at the knots, and the kinds' windows overlap, so the run's
-    ends are reached too. Returns f at `at`, each window's relative residual, and the relative
-    standard error of f at `at` (a point that no window reaches has a large one)."""
     rows = []
     for edges in edge_sets:
         for a, b in zip(edges[:-1], edges[1:]):
@@ -52,9 +45,8 @@ def fit_periods(edge_sets, vd_of_t, knots, at, samples=64):
     return f, resid, error
 
 
+# where |current| halves, going outward from vd = 0
 def half_point(vd, current, outward):
-    """Where |current| first falls to half of its value at vd = 0, going outward (+1 or -1) from 0.
-    None if it never does within the sweep."""
     vd, current = np.asarray(vd, float), np.abs(np.asarray(current, float))
     centre = np.interp(0.0, vd, current)
     order = np.argsort(outward * vd)
@@ -69,8 +61,8 @@ def half_point(vd, current, outward):
     return outward * x0
 
 
+# pump impedance and transimpedance to vd
 def filter_response(params, f):
-    """Differential third-order filter: (impedance at the pump, transimpedance to vd)."""
     r1, c1, c2, r3, c3 = params
     s = 2j * np.pi * np.asarray(f, float)
     y_in = s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3)
@@ -78,8 +70,8 @@ def filter_response(params, f):
     return z_in, z_in / (1 + s * r3 * c3)
 
 
+# Levenberg-Marquardt on log values
 def fit_filter(f, z_in, z_vd, start):
-    """R1, C1, C2, R3, C3 by Levenberg-Marquardt on the log of each, matching both responses."""
     def residual(p):
         z, h = filter_response(np.exp(p), f)
         e = np.concatenate([z / z_in - 1, h / z_vd - 1])
@@ -111,41 +103,40 @@ def fit_filter(f, z_in, z_vd, start):
     return np.exp(p), worst
 
 
-def fit_jumps(edge_sets, kicks, guard):
-    """Phase jumps of a ring from its edge times.
-
-    edge_sets: arrays of edge times, one a kind of edge (a node's rising or falling crossing);
-    kicks: times of the charge kicks. Every edge is t = offset(kind) + i T + drift(i) + (sum of
-    the jumps of the kicks before it); edges less than guard after a kick are left out while the
-    ring settles. The drift, a cubic in i, takes up the ring's slow settling over the run (its
-    bank's floating plates); kicks in a shuffled order keep the jumps apart from it. Returns the
-    period, the jumps (seconds, positive for a delay) and the rms residual."""
+# edge delays against a reference run of the same deck, settled edges only
+def kick_jumps(kicked, reference, kicks, guard):
     kicks = np.asarray(kicks, float)
-    rows, times = [], []
-    start = min(e[0] for e in edge_sets)
-    period = np.median(np.diff(edge_sets[0]))
-    for m, edges in enumerate(edge_sets):
-        index = np.round((edges - edges[0]) / period)
-        for i, t in zip(index, edges):
-            since = t - kicks
-            if np.any((since > 0) & (since < guard)):
-                continue
-            row = np.zeros(len(edge_sets) + 3 + len(kicks))
-            row[m] = 1
-            row[len(edge_sets)] = i
-            row[len(edge_sets) + 1] = (i / 100) ** 2
-            row[len(edge_sets) + 2] = (i / 100) ** 3
-            row[len(edge_sets) + 3:] = since >= guard
-            rows.append(row)
-            times.append(t - start)
-    rows, times = np.array(rows), np.array(times)
-    solution, *_ = np.linalg.lstsq(rows, times, rcond=None)
-    rms = float(np.sqrt(np.mean((rows @ solution - times) ** 2)))
-    return solution[len(edge_sets)], solution[len(edge_sets) + 3:], rms
+    if len(kicked) != len(reference) or not len(kicks) or np.any(np.diff(kicks) <= guard):
+        raise ValueError("kick_jumps: edge sets unpaired, no kicks, or kicks closer than the guard")
+    levels = [[] for _ in range(len(kicks) + 1)]
+    for a, b in zip(kicked, reference):
+        n = min(len(a), len(b))
+        if n < 3 or abs(len(a) - len(b)) > 1:
+            raise ValueError(f"kick_jumps: {len(a)} kicked edges against {len(b)} in the reference")
+        delay = a[:n] - b[:n]
+        if np.max(np.abs(delay)) > np.median(np.diff(b)) / 4:
+            raise ValueError("kick_jumps: an edge was lost or gained; the runs' edges do not pair")
+        before = np.searchsorted(kicks, b[:n])
+        for k, t, d in zip(before, b[:n], delay):
+            if k == 0 or t - kicks[k - 1] >= guard:
+                levels[k].append(d)
+    if any(not level for level in levels):
+        raise ValueError("kick_jumps: a kick has no settled edge before or after it")
+    means = np.array([np.mean(level) for level in levels])
+    spread = np.sqrt(np.mean(np.concatenate([(np.array(level) - m) ** 2 for level, m in zip(levels, means)])))
+    return np.diff(means), float(spread)
 
 
+def edge_phase(rises, times):
+    rises, times = np.asarray(rises, float), np.asarray(times, float)
+    j = np.searchsorted(rises, times) - 1
+    if np.any(j < 0) or np.any(j + 1 >= len(rises)):
+        raise ValueError("edge_phase: a time lies outside the rising edges")
+    return (times - rises[j]) / (rises[j + 1] - rises[j])
+
+
+# trapezoidal periodic mean
 def periodic_mean(x, values):
-    """Mean over one cycle of samples at phases x (0..1, any order), trapezoidal and periodic."""
     order = np.argsort(np.mod(x, 1.0))
     x = np.mod(np.asarray(x, float), 1.0)[order]
     v = np.asarray(values, float)[order]
@@ -154,10 +145,8 @@ def periodic_mean(x, values):
     return float(np.sum((vs[1:] + vs[:-1]) / 2 * np.diff(xs)))
 
 
+# each device's flicker is its own process, so the devices add in power
 def ring_phase_noise(f, x, sensitivity, white, flicker, nodes):
-    """L(f) (1/Hz) of a ring from one node's impulse sensitivity (rad/C at phases x) and the noise
-    current into that node at the same phases: white (A^2/Hz, x by f) and flicker (A/sqrt(Hz),
-    one array x by f for each device, since each device's slow noise is its own process)."""
     f = np.asarray(f, float)
     lam = np.asarray(sensitivity, float)
     white_part = np.array([periodic_mean(x, lam ** 2 * white[:, k]) for k in range(len(f))])
@@ -168,8 +157,7 @@ def ring_phase_noise(f, x, sensitivity, white, flicker, nodes):
 
 
 def self_test(check):
-    """Known answers for every fit above; a wrong sign, edge or factor of 2 fails here."""
-    # tuning: a ring whose f(vd) is known, its control ramped as in the bench
+    # tuning: known f(vd), control ramped as in the bench
     f_true = lambda v: 5e8 * (1 + 0.1 * np.tanh(2 * v))
     knots = [-1.0, -0.4, -0.1, 0.2, 0.45, 0.75, 1.0]
     t_profile = np.array([0, 5, 9, 21, 24, 26.4]) * 1e-9
@@ -199,22 +187,38 @@ def self_test(check):
     err = np.max(np.abs(got / true - 1))
     check(err < 1e-3 and worst < 1e-3, f"fit check: filter fit recovers R1, C1, C2, R3, C3 within 0.1 % ({100 * err:.4f} %)")
 
-    # phase jumps: a 2 ns ring that drifts slowly, delayed by 3 ps and advanced by 5 ps by two kicks
+    # phase jumps: a drifting 2 ns ring delayed 3 ps and advanced 5 ps, a tail inside the guard
     kicks = [20.3e-9, 60.7e-9]
-    ring = lambda t: t + 3e-12 * (t > kicks[0]) - 5e-12 * (t > kicks[1]) + 2e-12 * (t / 120e-9) ** 2
+    drift = lambda t: 2e-12 * (t / 120e-9) ** 2
+    tail = lambda t, k: np.where((t > k) & (t < k + 3e-9), 4e-12, 0)
+    ring = lambda t: t + drift(t) + 3e-12 * (t > kicks[0]) - 5e-12 * (t > kicks[1]) + tail(t, kicks[1])
     t = 1e-9 + 2e-9 * np.arange(60)
-    period, jumps, _ = fit_jumps([ring(t), ring(t + 1e-9)], kicks, 3e-9)
-    check(abs(period - 2e-9) < 1e-15 and np.allclose(jumps, [3e-12, -5e-12], atol=1e-15),
+    kicked, reference = [ring(t), ring(t + 1e-9)], [t + drift(t), t + 1e-9 + drift(t + 1e-9)]
+    jumps, spread = kick_jumps(kicked, reference, kicks, 3.5e-9)
+    check(np.allclose(jumps, [3e-12, -5e-12], atol=1e-16) and spread < 1e-16,
           f"fit check: phase jumps recovered with their signs under a drift ({jumps[0] * 1e12:+.3f}, "
           f"{jumps[1] * 1e12:+.3f} ps)")
+    for what, bad in (("a lost edge", [ring(np.delete(t, 30)), ring(t + 1e-9)]), ("one kind", [ring(t)])):
+        try:
+            kick_jumps(bad, reference, kicks, 3.5e-9)
+            check(False, f"fit check: phase jumps refuse {what}")
+        except ValueError:
+            check(True, f"fit check: phase jumps refuse {what}")
+    x = edge_phase(t, [20.3e-9, 61.5e-9])
+    check(np.allclose(x, [0.65, 0.25]), f"fit check: a kick's phase within its cycle ({x[0]:.3f}, {x[1]:.3f})")
+    try:
+        edge_phase(t, [0.5e-9])
+        check(False, "fit check: a kick before the first edge has no phase")
+    except ValueError:
+        check(True, "fit check: a kick before the first edge has no phase")
 
-    # ring noise: a constant sensitivity and white noise give L = 8 lam^2 S / (8 pi^2 f^2)
+    # ring noise: constant sensitivity and white noise give L = 8 lam^2 S / (8 pi^2 f^2)
     x = np.linspace(0, 1, 24, endpoint=False)
     lam = np.full(24, 1e10)
     white = np.full((24, 1), 1e-22)
     got, *_ = ring_phase_noise([1e6], x, lam, white, [np.zeros((24, 1))], 8)
     want = 8 * 1e20 * 1e-22 / (8 * np.pi ** 2 * 1e12)
-    # flicker of two devices on in opposite halves of an odd sensitivity: their own processes add
+    # flicker of two devices in opposite halves of an odd sensitivity adds as two processes
     odd = 1e10 * np.sign(np.sin(2 * np.pi * (x + 0.5 / 24)))
     halves = [np.where(odd > 0, 1e-11, 0)[:, None], np.where(odd < 0, 1e-11, 0)[:, None]]
     _, _, fl = ring_phase_noise([1e6], x, odd, np.zeros((24, 1)), halves, 8)

@@ -10,17 +10,16 @@ import cp as cp_bench
 
 RING = vco_bench.RING
 KICK_WIDTH = 20e-12     # triangle, short against the ring's 0.1-0.2 ns edges
-KICK_Q = 20e-15         # about 3 % of a ring node's charge swing: 20 times the simulator's own phase error
+KICK_Q = 10e-15         # 1.5 % of a node's charge swing, well inside the linear range
 PHASES = 24
 DOUBLED = 6             # every fourth phase again at twice the charge
-NULLS = 4               # kicks of no charge: the simulator's own phase error
-SPACING = 3             # ring cycles from one kick to the next
-GUARD = 1.5             # cycles after a kick that are left out while the ring settles
-WARM = 8
+NULLS = 2
+GUARD = 0.75            # cycles left out after a kick
+GAP = 1.25              # least cycles between kicks
+WARM = 6
 
 
 def ring_deck(band, vd):
-    """The ring and its buffers at a fixed band and control, st low from the start."""
     vdd = sl.vdd()
     text = vco_bench.circuit()
     text = re.sub(r"(?m)^Bvd .*$", f"Bvd vd 0 V = {vd:.6f}", text)
@@ -30,97 +29,112 @@ def ring_deck(band, vd):
 
 
 def kick_plan(period):
-    kicks = []
-    for j in range(PHASES):
-        kicks.append((j / PHASES, KICK_Q))
-    for j in range(DOUBLED):
-        kicks.append((j * PHASES // DOUBLED / PHASES, 2 * KICK_Q))
-    for j in range(NULLS):
-        kicks.append(((j + 0.5) / NULLS, 0.0))
-    # a fixed shuffle, so that the jumps do not follow the ring's slow drift over the run
-    order = np.random.default_rng(3).permutation(len(kicks))
-    kicks = [kicks[i] for i in order]
-    times = [(WARM + SPACING * i + x) * period for i, (x, _) in enumerate(kicks)]
-    return [(t, x, q) for t, (x, q) in zip(times, kicks)], order
+    units = [[(j / PHASES, KICK_Q, "base", j)] for j in range(PHASES)]
+    for i in range(DOUBLED):
+        j = i * PHASES // DOUBLED
+        # straight after its base kick, so both meet the ring in one state
+        units[j].append((j / PHASES, 2 * KICK_Q, "double", j))
+    units += [[((j + 0.5) / NULLS, 0.0, "null", j)] for j in range(NULLS)]
+    # fixed shuffle, apart from the ring's slow drift
+    order = np.random.default_rng(3).permutation(len(units))
+    plan, last = [], WARM - GAP
+    for x, q, kind, j in (kick for i in order for kick in units[i]):
+        cycle = np.ceil(last + GAP - x) + x
+        plan.append((cycle * period, x, q, kind, j))
+        last = cycle
+    return plan
 
 
 def ring_period(band, vd, f):
-    """The ring's period in the kick deck itself, at its time step, from a short run without kicks."""
     step = 1 / f / 100
     text = ring_deck(band, vd)
-    text += (f".tran {step:.4e} {(WARM + 16) / f:.6e} 0 {step:.4e}\n.control\nrun\nset wr_singlescale\n"
+    text += (f".tran {step:.4e} {(WARM + 5) / f:.6e} 0 {step:.4e}\n.control\nrun\nset wr_singlescale\n"
              f"wrdata isf_period.txt v(n0p)\n.endc\n.end\n")
     sl.run(text, "model_isf_period")
     data = np.loadtxt(sl.workdir() / "isf_period.txt")
     edges = sl.crossings(data[:, 0], data[:, 1], sl.vdd() / 2)
     edges = edges[edges > 3 / f]
-    if len(edges) < 8:
+    if len(edges) < 6:
         sys.exit(f"bench: the ring gave {len(edges)} edges in its period run at band {band}")
     return float(np.polyfit(np.arange(len(edges)), edges, 1)[0])
 
 
-def isf(check, band, vd, f):
-    """One node's impulse sensitivity (rad/C) at the kick phases, from one transient. The kicks are
-    timed by the ring's own period: timed by the table's, 0.2 % off, they drift a fifth of a cycle
-    from their planned phases over the run."""
-    period = ring_period(band, vd, f)
-    plan, order = kick_plan(period)
+def kick_deck(band, vd, plan, period):
     points = ["0 0"]
-    for t, _, q in plan:
-        peak = 2 * q / KICK_WIDTH
-        points += [f"{t:.6e} 0", f"{t + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{t + KICK_WIDTH:.6e} 0"]
-    stop = plan[-1][0] + (SPACING + 1) * period
+    for t, _, q, _, _ in plan:
+        points += [f"{t:.6e} 0", f"{t + KICK_WIDTH / 2:.6e} {2 * q / KICK_WIDTH:.6e}", f"{t + KICK_WIDTH:.6e} 0"]
+    stop = plan[-1][0] + (GUARD + 1) * period
     step = period / 100
+    nodes = " ".join(f"v({n})" for n in RING)
     text = ring_deck(band, vd)
-    text += f"Ikick 0 n0p pwl({' '.join(points)})\n"
-    text += (f".tran {step:.4e} {stop:.6e} 0 {step:.4e}\n.control\nrun\nset wr_singlescale\n"
-             f"wrdata isf_ring.txt {' '.join(f'v({n})' for n in RING)}\n.endc\n.end\n")
-    sl.run(text, "model_isf")
-    data = np.loadtxt(sl.workdir() / "isf_ring.txt")
+    # the reference run keeps the kicks' breakpoints at no charge, so the simulator's own phase
+    # error and the ring's slow drift over the run cancel in the difference
+    text += f"vshape shape 0 pwl({' '.join(points)})\nvscale scale 0 1\nBkick 0 n0p I = v(scale) * v(shape)\n"
+    text += f".tran {step:.4e} {stop:.6e} 0 {step:.4e}\n.control\nset wr_singlescale\n"
+    for scale, name in ((1, "isf_ring"), (0, "isf_reference")):
+        text += (f"alter vscale dc = {scale}\ntran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
+                 f"wrdata {name}.txt {nodes}\ndestroy all\n")
+    return text + ".endc\n.end\n"
+
+
+def edge_sets(path, period):
+    data = np.loadtxt(path)
     t, nodes = data[:, 0], list(data[:, 1:].T)
-    vdd = sl.vdd()
-    v0p, v0n = nodes[0], nodes[1]
     sets = []
-    for v in (v0p, v0n):
+    for v in nodes[:2]:
         for rising in (True, False):
-            e = sl.crossings(t, v, vdd / 2, rising)
+            e = sl.crossings(t, v, sl.vdd() / 2, rising)
             sets.append(e[e > 3 * period])
-    kick_t = np.array([k[0] for k in plan])
-    measured, jumps, rms = modelfit.fit_jumps(sets, kick_t, GUARD * period)
+    return t, nodes, sets
+
+
+def isf(check, band, vd, f):
+    period = ring_period(band, vd, f)
+    plan = kick_plan(period)
+    sl.run(kick_deck(band, vd, plan, period), "model_isf")
+    _, _, kicked = edge_sets(sl.workdir() / "isf_ring.txt", period)
+    t, nodes, reference = edge_sets(sl.workdir() / "isf_reference.txt", period)
+    rises = reference[0]
+    measured = float(np.polyfit(np.arange(len(rises)), rises, 1)[0])
     check(abs(measured * f - 1) < 5e-3, f"isf: the ring runs at {1e-9 / measured:.4f} GHz at band {band}, "
                                          f"vd {vd:+.3f} V (the table says {f / 1e9:.4f})")
-    # each kick's phase within the cycle of n0p's rising edge, the earlier jumps included
-    rise0 = sets[0][0]
-    shift = np.concatenate([[0], np.cumsum(jumps)[:-1]])
-    x = np.mod((kick_t - rise0 - shift) / measured, 1.0)
-    # back to the plan's own order: the phases, the doubled ones, the nulls
-    back = np.empty(len(plan), int)
-    back[order] = np.arange(len(plan))
-    x, jumps = x[back], jumps[back]
-    q = np.array([plan[i][2] for i in back])
+    centres = np.array([k[0] for k in plan]) + KICK_WIDTH / 2
+    try:
+        jumps, spread = modelfit.kick_jumps(kicked, reference, centres, GUARD * period)
+        x = modelfit.edge_phase(rises, centres)
+    except ValueError as error:
+        sys.exit(f"bench: {error}")
+    q = np.array([k[2] for k in plan])
+    kind = np.array([k[3] for k in plan])
+    index = np.array([k[4] for k in plan])
     phi = -2 * np.pi * jumps / measured
-    base = slice(0, PHASES)
-    nulls = slice(PHASES + DOUBLED, None)
+
+    base = np.nonzero(kind == "base")[0]
+    base = base[np.argsort(index[base])]
     lam = phi[base] / q[base]
     big = np.max(np.abs(phi[base]))
-    floor = float(np.max(np.abs(phi[nulls])))
+    floor = float(np.max(np.abs(phi[kind == "null"])))
     check(floor < 0.05 * big, f"isf: kicks of no charge move the phase by {floor * 1e3:.3f} mrad, under 5 % "
                               f"of the largest ({big * 1e3:.2f} mrad)")
-    rising, falling = np.argmin(np.abs(np.mod(x[base] + 0.5, 1) - 0.5)), np.argmin(np.abs(x[base] - 0.5))
+    xb = x[base]
+    rising, falling = np.argmin(np.abs(np.mod(xb + 0.5, 1) - 0.5)), np.argmin(np.abs(xb - 0.5))
     check(lam[rising] > 0 > lam[falling], f"isf: charge into n0p on its rising edge advances the ring and on its "
                                           f"falling edge delays it ({lam[rising]:+.2e}, {lam[falling]:+.2e} rad/C)")
-    pairs = [(phi[PHASES + i], phi[i * PHASES // DOUBLED]) for i in range(DOUBLED)]
-    judged = [(a, b) for a, b in pairs if abs(b) > 0.3 * big]
+    pairs = [(phi[d], phi[base[index[d]]], np.mod(x[d] - x[base[index[d]]] + 0.5, 1) - 0.5)
+             for d in np.nonzero(kind == "double")[0]]
+    judged = [(a, b) for a, b, _ in pairs if abs(b) > 0.3 * big]
     ratios = [a / b for a, b in judged]
     check(len(judged) >= 2 and all(abs(r - 2) < 0.2 for r in ratios),
           f"isf: twice the charge gives twice the phase within 10 % ({', '.join(f'{r:.2f}' for r in ratios)})")
+    apart = max(abs(dx) for _, _, dx in pairs)
+    check(apart < 2e-3, f"isf: each doubled kick lands within 0.002 cycle of its base kick's phase ({apart:.4f})")
     print(f"isf: {PHASES} kicks of {KICK_Q * 1e15:.1f} fC into n0p at band {band}, vd {vd:+.3f} V; largest phase "
-          f"step {big * 1e3:.2f} mrad; fit rms {rms * 1e15:.1f} fs; null kicks {floor * 1e3:.3f} mrad")
-    return x[base], lam, (t, nodes, sets[0], measured)
+          f"step {big * 1e3:.2f} mrad; spread of the settled delays {spread * 1e15:.1f} fs; null kicks "
+          f"{floor * 1e3:.3f} mrad")
+    return xb, lam, (t, nodes, rises, measured)
 
 
 def frozen_deck(band, vd, states):
-    """The ring held at its node voltages at each phase; the noise current into n0p, per device."""
     text = ring_deck(band, vd)
     text = re.sub(r"(?m)^vst st 0 .*$", "vst st 0 0", text)
     text += "".join(f"vh_{n} {n} 0 0{' ac 1' if n == 'n0p' else ''}\n" for n in RING)
@@ -135,10 +149,8 @@ def frozen_deck(band, vd, states):
     return text + ".endc\n.end\n"
 
 
+# ngspice lists each device's total and each of its sources; only the sources are summed
 def read_noise(path):
-    """(frequency, {device: (white A^2/Hz, flicker A/sqrt(Hz))}, total A^2/Hz) from one frozen
-    point's noise plot. ngspice gives each device's total and each of its sources (as densities);
-    only the sources are summed."""
     names = open(path).readline().split()
     data = np.loadtxt(path, skiprows=1)
     f = data[:, 0]
@@ -167,7 +179,7 @@ def read_noise(path):
 
 def ring_noise(check, band, vd, f_lock, grid):
     x, lam, (t, nodes, rises, period) = isf(check, band, vd, f_lock)
-    # node voltages at each kick phase, in a cycle before the first kick
+    # frozen states at the kick phases
     rise = rises[rises < (WARM - 1) / f_lock][-2]
     states = [[float(np.interp(rise + xi * period, t, v)) for v in nodes] for xi in x]
     log = sl.run(frozen_deck(band, vd, states), "model_frozen")
@@ -217,7 +229,6 @@ def pump_noise_deck():
 
 
 def pump_noise(check, reset, grid):
-    """Differential output current noise in lock: both switches on for the reset time, idle otherwise."""
     sl.run(pump_noise_deck(), "model_pump_noise")
     spectra = {}
     for state in ("on", "idle"):
@@ -225,6 +236,7 @@ def pump_noise(check, reset, grid):
         if len(d) != len(grid) or not np.allclose(d[:, 0], grid, rtol=1e-6):
             sys.exit("bench: the pump's noise analysis is not on the noise grid")
         spectra[state] = d[:, 1] ** 2
+    # in lock both switches are on for the reset time
     duty = reset * 50e6
     total = duty * spectra["on"] + (1 - duty) * spectra["idle"]
     k = int(np.argmin(np.abs(grid - 1e6)))
@@ -235,7 +247,6 @@ def pump_noise(check, reset, grid):
 
 
 def filter_noise(check, deck, c3, grid):
-    """The filter's own noise at vd with the pump open, and kT/C at vd as its total."""
     sl.run(deck([f"noise v(vf,vr) iac dec 5 1k 100meg", "setplot noise1",
                  "wrdata filter_noise.txt onoise_spectrum", "destroy all",
                  "noise v(vf,vr) iac dec 20 1k 1000g", "setplot noise1",
