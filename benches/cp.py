@@ -1,20 +1,3 @@
-"""Bench cp: the charge pump with its filter and bias (cells cp, lpf, bias).
-
-Three plain ngspice decks at the corner:
-  cp_dc   DC states of the pump with ap and an held at vdd/2 +- vd/2: the differential current of
-          up and of dn over the control window (code 01), and at vd = 0 for every icp code.
-  cp_q    the same held outputs, transient: charge of a lone 1 ns up pulse, a lone 1 ns dn pulse
-          and a 200 ps overlap pulse (zero phase error), so switching is in the mismatch.
-  cp_tr   pump, filter and bias free, transient: sign of vd under up and dn pulse trains; hold
-          with up and then dn held active (vd drift), a common-mode kick that the CMFB must take
-          out while hold = 1; preset back to vcm; supply power.
-Differential current: Id = ((I into ap) - (I into an)) / 2, relative to the idle state, so up
-gives +Icp and dn -Icp.
-Icp of each icp code at vd = 0: within 15% of 50/100/150/200 uA at tt; at the other corners,
-where Icp follows the rppd reference on purpose (DR-8), within 15% of its share of code 01.
-Figures: fails, icp_spread_pct, mismatch_pct, icp_ua, cp_power_mw.
-"""
-
 import os
 import sys
 from pathlib import Path
@@ -27,10 +10,9 @@ from spicelib import Checks, figure, header, measures, read_wrdata, run, vdd, wo
 VDD = vdd()
 CORNER = os.environ.get("SIGNOFF_CORNER", "")
 CHECK = Checks()
-NOMINAL = {0: 50.0, 1: 100.0, 2: 150.0, 3: 200.0}   # code icp1,icp0 -> Icp in uA
+NOMINAL = {0: 50.0, 1: 100.0, 2: 150.0, 3: 200.0}
 
-# The pump, filter and bias as the top wires them; 20 fF on each net between blocks, and the
-# oscillator's cascode gates (~30 fF) on vf and vr.
+# pump, filter and bias as wired at the top
 CELLS = """
 Vdd vdd 0 {vdd}
 Xb ibias vcm en vdd 0 bias
@@ -46,19 +28,17 @@ FILTER = """
 Xf ap an vf vr preset vcm vdd 0 lpf
 Cw_ap ap 0 20f
 Cw_an an 0 20f
-Cw_vf vf 0 50f
-Cw_vr vr 0 50f
+Cw_vf vf 0 50f   $ wire 20 fF, the ring's cascode gates 30 fF
+Cw_vr vr 0 50f   $ wire 20 fF, the ring's cascode gates 30 fF
 """
 
 
 def logic(name, value=0):
-    """A logic input: a 0/1 control source times {vdd}, and its complement (vdd - it)."""
     return (f"V{name}_c {name}_c 0 {value}\nE{name} {name} 0 {name}_c 0 {{vdd}}\n"
             f"E{name}b {name}b 0 vdd {name} 1\n")
 
 
 def dc_deck():
-    """ap and an held at vdd/2 +- vd/2 through zero-volt meters; DC sweep of vd for each state."""
     text = header() + CELLS
     text += "Ven en 0 {vdd}\nVh hold 0 0\nVpre preset 0 0\n"
     text += logic("i0", 1) + logic("i1", 0) + logic("up") + logic("dn")
@@ -82,8 +62,6 @@ def dc_deck():
 
 
 def pwl(name, edges, initial=0, t_edge=30e-12):
-    """A full-swing input and its complement from (time, 0/1) steps: a 0/1 PWL control times
-    {vdd}, with 30 ps edges."""
     points, value = [f"0 {initial}"], initial
     for t, v in edges:
         if v == value:
@@ -96,7 +74,6 @@ def pwl(name, edges, initial=0, t_edge=30e-12):
 
 
 def complementary(name, pulses):
-    """name and its complement from (start, width) pulses."""
     edges = []
     for start, width in pulses:
         edges += [(start, 1), (start + width, 0)]
@@ -104,7 +81,6 @@ def complementary(name, pulses):
 
 
 def q_deck():
-    """Charge of lone up / dn pulses and of the zero-phase-error overlap, outputs held at vdd/2."""
     text = header() + CELLS
     text += "Ven en 0 {vdd}\nVh hold 0 0\nVpre preset 0 0\n" + logic("i0", 1) + logic("i1", 0)
     text += "Vmap ap cm0 0\nVman an cm0 0\nVcm0 cm0 0 {vdd/2}\n"
@@ -112,7 +88,7 @@ def q_deck():
     text += complementary("dn", [(40e-9, 1e-9), (60e-9, 200e-12)])
     text += ".tran 5p 80n\n.control\nrun\n"
     text += "let idiff = (i(vmap) - i(vman)) / 2\n"
-    # windows: idle baseline 5-15 ns; up 18-33 ns; dn 38-53 ns; overlap 58-73 ns (15 ns each)
+    # charge windows
     text += "meas tran q_base integ idiff from=3n to=18n\n"
     text += "meas tran q_up integ idiff from=18n to=33n\n"
     text += "meas tran q_dn integ idiff from=38n to=53n\n"
@@ -121,14 +97,14 @@ def q_deck():
     return text
 
 
-# transient plan (seconds)
-T_RELEASE = 0.3e-6          # preset and hold fall
-UP_TRAIN = (0.40e-6, 10)    # 10 up pulses of 2 ns, 20 ns apart
-DN_TRAIN = (0.70e-6, 10)    # 10 dn pulses
-T_HOLD = 1.0e-6             # hold rises; up held active 1.0-2.0 us, dn 2.0-3.0 us
-T_KICK = 1.1e-6             # 100 ns common-mode kick of 3 uA into ap and an (hold = 1)
-T_UP2 = 3.05e-6             # hold falls at 3.0 us; 10 up pulses move vd off zero
-T_PRESET = 3.4e-6           # preset rises; checked at 4.4 us
+# transient plan
+T_RELEASE = 0.3e-6
+UP_TRAIN = (0.40e-6, 10)
+DN_TRAIN = (0.70e-6, 10)
+T_HOLD = 1.0e-6
+T_KICK = 1.1e-6
+T_UP2 = 3.05e-6
+T_PRESET = 3.4e-6
 T_END = 4.4e-6
 
 
@@ -147,10 +123,9 @@ def tr_deck():
              f"{T_KICK + 101e-9:.4e} 0)\n")
     text += (f"Ikan 0 an PWL(0 0 {T_KICK:.4e} 0 {T_KICK + 1e-9:.4e} 3u {T_KICK + 100e-9:.4e} 3u "
              f"{T_KICK + 101e-9:.4e} 0)\n")
-    # trtol 1 (ngspice's default is 7) keeps the step short on every edge of the pulses, so the step
-    # may grow to 1 ns through the microsecond holds, where only the filter and the CMFB move. The
-    # charge deck keeps its 5 ps step because its mismatch is the difference of two charges that
-    # agree within 0.01 %.
+    # trtol 1 keeps the step short on every pulse edge, so the step may grow to 1 ns through the
+    # holds. The charge deck keeps its 5 ps step, because its mismatch is the difference of two
+    # charges that agree within 0.01 %.
     text += f".option trtol=1\n.tran 100p {T_END:.4e} 0 1n\n.control\nrun\n"
     text += "let vd = v(vf) - v(vr)\nlet cm = (v(ap) + v(an)) / 2 - v(vcm)\n"
     text += "let psup = -i(vdd) * v(vdd)\n"
@@ -172,7 +147,7 @@ def tr_deck():
 
 def diff_current(folder, code, state):
     t, (iap, ian) = read_wrdata(folder / f"cp_dc_{code}_{state}.dat", 2)
-    return t, (iap - ian) / 2  # i(Vmap): current from the held node into ap, so +: into ap
+    return t, (iap - ian) / 2
 
 
 def main():
@@ -185,7 +160,7 @@ def main():
         vd_axis, idle = diff_current(folder, code, "idle")
         _, up = diff_current(folder, code, "up")
         _, dn = diff_current(folder, code, "dn")
-        icp[code] = (up - idle, idle - dn)       # both positive when the signs are right
+        icp[code] = (up - idle, idle - dn)
     mid = int(np.argmin(np.abs(vd_axis)))
     centre = (icp[1][0][mid] + icp[1][1][mid]) / 2 * 1e6
     for code in range(4):
@@ -196,8 +171,8 @@ def main():
             CHECK(abs(value - NOMINAL[code]) <= 0.15 * NOMINAL[code],
                   f"Icp at code {code:02b}: {value:.1f} uA within 15% of {NOMINAL[code]:.0f} uA")
         else:
-            # away from tt, Icp follows 1/Rref on purpose (Icp*R1 tracks, DR-8): the codes must
-            # still scale from code 01
+            # away from tt Icp follows 1/Rref on purpose (DR-8), so the codes are judged
+            # against code 01
             want = centre * NOMINAL[code] / NOMINAL[1]
             CHECK(abs(value - want) <= 0.15 * want,
                   f"Icp at code {code:02b}: {value:.1f} uA within 15% of {want:.1f} uA "

@@ -1,24 +1,3 @@
-"""Bench `div`: the feedback divider (spice/div.sp) at the corner that signoff gives.
-
-Runs (each a plain ngspice deck on $SIGNOFF_HEADER and $SIGNOFF_NETLIST):
-  ratios  0.55 GHz input, 50 ps edges: every ratio 4..15 held for 2 fb periods in turn (static),
-          then the modulator-like pattern 5 15 9 12 7 15 5 11, twice; p is set by a clocked state
-          machine in the bench 0.5 ns after each fb rising edge, as the modulator does.
-  fast    1.5 GHz input: 5 held for 3 periods, then 15 for 3.
-  slow    0.25 GHz input (below the lowest band): 15 held for 3 periods, then 4 for 3; the TSPC
-          nodes hold their state for up to 15 input periods (60 ns).
-  power   0.50 GHz input, N = 10 (static p): mean supply power over 3 fb periods.
-Checks: every fb period (after the first two, which follow power-up) equals, in input periods,
-the ratio that p was set to right after the fb rising edge before it: the divider samples p
-between 3 and 4 input periods after fb rises and applies it to the next fb period (one fb period
-of latency, spice/div.sp); every ratio of each run was applied; p is sampled once in every fb
-period, at least 3 input periods after fb rises (DR-2), judged on the sampling edge inside the
-cell (!M0 rising). fb high and low times are counted in whole input periods (the time over the input
-period, rounded), with a check that the time is within 0.25 of that count (fb's rise and fall
-delays differ by a small skew, which is not a lost or gained input period).
-Prints: check lines, fails, fb_high_min, fb_low_min, div_power_mw.
-"""
-
 import sys
 from pathlib import Path
 
@@ -28,10 +7,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib as sl  # noqa: E402
 
 VDD = sl.vdd()
-RAW = []   # (fb high, fb low) in input periods as measured, before the count is rounded
-WARM = 2          # fb periods after power-up that are not judged
-# The supply ramps up from 0 V before the clock starts. With the clock parked, many TSPC nodes have
-# no DC path, and the operating point at full supply does not converge at ss, -40 C.
+RAW = []
+WARM = 2
+# The supply ramps up from 0 V before the clock starts, because with the clock parked many TSPC
+# nodes have no DC path and the operating point at full supply does not converge at ss, -40 C.
 TPWR = 2e-9
 PATTERN = [5, 15, 9, 12, 7, 15, 5, 11]
 
@@ -41,11 +20,10 @@ def bits(n):
 
 
 def state_file(name, seq):
-    """d_state table: state k drives the ratio seq[k] on p0..p3, and steps on each fb rising edge."""
     rows = []
     for k, n in enumerate(seq):
         out = " ".join("1s" if b else "0s" for b in bits(n))
-        nxt = min(k + 1, len(seq) - 1)          # the last state holds
+        nxt = min(k + 1, len(seq) - 1)
         rows.append(f"{k} {out} 0 -> {nxt}")
         rows.append(f"{k} {out} 1 -> {nxt}")
     path = sl.workdir() / f"{name}.states"
@@ -59,18 +37,18 @@ def deck(name, f_in, edge, seq=None, static=None, tstop=None, power=None):
              f".param tin={period:.6e} tedge={edge:.3e} tpwr={TPWR:.3e}",
              "Vdd vdd 0 pwl(0 0 {tpwr} {vdd})",
              "Vss vss 0 0",
-             "* input: ideal square wave",
+             "* input",
              "Vck ck 0 pulse(0 {vdd} {tpwr} {tedge} {tedge} {tin/2-tedge} {tin})",
              "Cck ck 0 20f      $ wire between blocks",
              "Xdut ck p0 p1 p2 p3 fb vdd vss div",
-             "Cfb fb 0 30f      $ 20 fF wire between blocks + detector and logic inputs (10 fF)"]
+             "Cfb fb 0 30f      $ wire 20 fF, detector and logic 10 fF"]
     if static is not None:
         for b, v in enumerate(bits(static)):
             lines.append(f"Vp{b} p{b} 0 {{{'vdd' if v else '0'}}}")
     else:
         sfile = state_file(name, seq)
         lines += [
-            "* modulator stand-in: a state machine stepped by fb's rising edge; p follows 0.5 ns later",
+            "* modulator stand-in",
             "Vzero zr 0 0",
             "Abr [fb zr] [fbd zrd] tobits",
             f".model tobits adc_bridge(in_low={0.4 * VDD:.4f} in_high={0.6 * VDD:.4f} rise_delay=1e-12 fall_delay=1e-12)",
@@ -79,10 +57,10 @@ def deck(name, f_in, edge, seq=None, static=None, tstop=None, power=None):
             "Ada [d0 d1 d2 d3] [p0 p1 p2 p3] toana",
             f".model toana dac_bridge(out_low=0 out_high={VDD:.4f} out_undef={VDD / 2:.4f} t_rise=100p t_fall=100p)",
             "Cp0 p0 0 20f", "Cp1 p1 0 20f", "Cp2 p2 0 20f", "Cp3 p3 0 20f"]
-    # The A devices of the state machine would cut trtol from 7 to 1, which costs up to 40 % more
-    # time points and moves the fb edges by less than 0.003 input periods, so xtrtol keeps the
-    # usual 7 (as in the power run, which has no A device).
-    step = period / 50
+    # A step limit of 25 points an input period is the fastest, because a longer one costs more
+    # Newton iterations than it saves. xtrtol keeps the usual 7, because the A devices would cut
+    # trtol to 1, which costs up to 40 % more time points and moves fb by under 0.003 input periods.
+    step = period / 25
     lines += [f".tran {step:.4e} {TPWR + tstop:.4e}", ".control", "set xtrtol=7", "run"]
     if power:
         t0, t1 = TPWR + power[0], TPWR + power[1]
@@ -92,17 +70,16 @@ def deck(name, f_in, edge, seq=None, static=None, tstop=None, power=None):
 
 
 def analyse(name, f_in, check, highs, lows, sampled):
-    """Judge every fb period of one run; return the ratios applied."""
     period = 1.0 / f_in
     t, (fb, samp, *p) = sl.read_wrdata(sl.workdir() / f"{name}.txt", 6)
     half = VDD / 2
     rise = sl.crossings(t, fb, half, rising=True)
     fall = sl.crossings(t, fb, half, rising=False)
-    take = sl.crossings(t, samp, half, rising=True)     # the divider's sampling edge (M0 falling)
+    take = sl.crossings(t, samp, half, rising=True)
     if len(rise) < WARM + 4:
         check(False, f"{name}: fb shows only {len(rise)} rising edges")
         return []
-    # the ratio applied after each fb rising edge (p moves 0.5 ns after it)
+    # ratio applied after each fb rise
     applied = []
     for k in range(len(rise) - 1):
         ts = rise[k] + 0.4 * (rise[k + 1] - rise[k])
@@ -110,7 +87,7 @@ def analyse(name, f_in, check, highs, lows, sampled):
     seen, bad = [], []
     for k in range(WARM + 1, len(rise) - 1):
         t0, t1 = rise[k], rise[k + 1]
-        n = applied[k - 1]                              # one fb period of latency
+        n = applied[k - 1]      # the divider applies p one fb period late
         meas = (t1 - t0) / period
         seen.append(n)
         if abs(meas - n) > 0.05:
@@ -121,6 +98,7 @@ def analyse(name, f_in, check, highs, lows, sampled):
             continue
         hi, lo = (f_in_k[0] - t0) / period, (t1 - f_in_k[0]) / period
         RAW.append((hi, lo))
+        # rounded to whole input periods, because fb's rise and fall delays differ by a small skew
         for what, x, store in (("high", hi, highs), ("low", lo, lows)):
             whole = round(x)
             store.append(whole)
@@ -143,10 +121,9 @@ def main():
     check = sl.Checks("div ")
     highs, lows, sampled = [], [], []
 
-    # (a) + (c): every ratio statically, then the modulator pattern, at 0.55 GHz.
+    # every ratio, then the pattern
     f1 = 0.55e9
-    # two fb periods a ratio: the first follows the ratio before, the second repeats the counter's
-    # static state (a third is the same state again)
+    # two fb periods a ratio, because the second already repeats the counter's static state
     stair = [n for n in range(4, 16) for _ in range(2)]
     seq = [10] * (WARM + 1) + stair + PATTERN * 2 + [10]
     tstop = (sum(seq) + 6) / f1
@@ -157,21 +134,21 @@ def main():
     check(any(seen[i:i + len(pat)] == pat for i in range(len(seen))),
           "ratios: the pattern 5 15 9 12 7 15 5 11 (twice) ran in order, p changing after each fb rise")
 
-    # (b): 5 and 15 at 1.5 GHz.
+    # fast input
     f2 = 1.5e9
     seq = [10] * (WARM + 1) + [5] * 3 + [15] * 3 + [10]
     sl.run(deck("fast", f2, 50e-12, seq=seq, tstop=(sum(seq) + 6) / f2), "fast")
     seen = analyse("fast", f2, check, highs, lows, sampled)
     check(seen.count(5) >= 3 and seen.count(15) >= 3, "fast: ratios 5 and 15 at 1.5 GHz, 3 or more periods each")
 
-    # slow input: the dynamic nodes hold for the longest time.
+    # slow input, the dynamic nodes' longest hold
     f4 = 0.25e9
     seq = [10] * (WARM + 1) + [15] * 3 + [4] * 3 + [10]
     sl.run(deck("slow", f4, 50e-12, seq=seq, tstop=(sum(seq) + 6) / f4), "slow")
     seen = analyse("slow", f4, check, highs, lows, sampled)
     check(seen.count(15) >= 2 and seen.count(4) >= 2, "slow: ratios 15 and 4 at 0.25 GHz, 2 or more periods each")
 
-    # power: N = 10 at 0.50 GHz, 3 fb periods after 3 of warm-up.
+    # power
     f3 = 0.50e9
     tfb = 10 / f3
     log = sl.run(deck("power", f3, 50e-12, static=10, tstop=6 * tfb, power=(3 * tfb, 6 * tfb)), "power")
@@ -187,7 +164,7 @@ def main():
     check.report("fails")
     sl.figure("fb_high_min", min(highs) if highs else 0)
     sl.figure("fb_low_min", min(lows) if lows else 0)
-    if RAW:   # the shortest high and low times as measured (recorded, no row: fb's edge skew)
+    if RAW:
         sl.figure("fb_high_raw_min", min(h for h, _ in RAW))
         sl.figure("fb_low_raw_min", min(lo for _, lo in RAW))
     sl.figure("div_power_mw", -found["ivdd"] * VDD * 1e3 if ok else 0)

@@ -1,20 +1,3 @@
-"""Bench mashdiv: the Verilated MASH modulator clocked by the transistor divider, in one ngspice run.
-
-rtl/hoira_mash.sv (through its one-vector wrapper tests/mash/mash_cosim.v) is built by ngspice's
-vlnggen script in the run folder and runs inside d_cosim. It is clocked by the divider's fb and
-drives the divider's ratio p[3:0]; the divider (spice/div.sp, from $SIGNOFF_NETLIST) divides an
-ideal 0.50 GHz square wave with 50 ps edges. Fractional mode at N = 10.37 = 10 + 24248/65536.
-
-Each fb period, in input periods, must equal the ratio that the modulator applied to that cycle:
-p as it stands when the divider samples it, 3 to 4 input periods after fb rises, in the fb period
-before (the divider's one period of latency). The p sequence is
-read from the run (the analog p at the divider's inputs) and is also checked against
-the modulator's reference equations, so a missed or doubled fb clock shows.
-
-Figures: fails (periods that differ, plus 1 for each kind of missing, extra or unreadable data),
-cycles (periods compared, at least 200).
-"""
-
 import subprocess
 import sys
 from pathlib import Path
@@ -25,23 +8,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib as sl  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tests" / "mash"))
-from mash_model import mash  # noqa: E402  the modulator's equations
+from mash_model import mash  # noqa: E402
 
 ROOT = sl.ROOT
-NINT, FRAC = 10, 24248          # N = 10 + 24248/65536 = 10.369995
-TIN = 2e-9                      # input period: 0.50 GHz
-CYCLES = 200                    # fb periods to compare
-SKIP = 0                        # fb periods after reset release left out of the comparison
-# The divider's latency (spice/div.sp, its header): the ratio set right after fb rise k gives the
-# fb period from rise k+1 to rise k+2. p is sampled there 3 to 4 input periods after fb rises.
+NINT, FRAC = 10, 24248
+TIN = 2e-9
+CYCLES = 200
+SKIP = 0
+# the ratio set right after fb rise k gives the fb period from rise k + 1 to k + 2
 LATENCY = 1
-T_SAMPLE = 3.5 * TIN            # where this bench reads p in each fb period, after fb rises
-T_RST = 30e-9                   # reset request released (taken on fb's next falling edge)
+T_SAMPLE = 3.5 * TIN
+T_RST = 30e-9
 VLNGGEN = "/usr/local/share/ngspice/scripts/vlnggen"
 
 
 def build_mash(folder):
-    """Verilate the modulator into folder/mash_cosim.so with ngspice's vlnggen script."""
     sources = [ROOT / "tests/mash/mash_cosim.v", ROOT / "rtl/hoira_mash.sv"]
     log = folder / "vlnggen.log"
     cmd = ["ngspice", VLNGGEN, "--", "-j", "1", "--top-module", "mash_cosim"] + [str(s) for s in sources]
@@ -56,39 +37,38 @@ def build_mash(folder):
 def deck(tstop):
     frac_bits = " ".join("vdd" if (FRAC >> b) & 1 else "vss" for b in range(15, -1, -1))
     nint_bits = " ".join("vdd" if (NINT >> b) & 1 else "vss" for b in range(3, -1, -1))
-    # The check is of whole input periods, so the step may grow to 0.2 ns between the input's edges
-    # (the step control puts about 35 points an input period, most of them on the edges); the A
-    # devices would cut trtol from 7 to 1, which costs a quarter more time points and buys nothing
-    # here, so xtrtol keeps the usual 7.
+    # The step may grow to 0.2 ns between input edges, because only whole input periods are
+    # judged. xtrtol keeps the usual 7, because the A devices would cut trtol to 1 for a quarter
+    # more time points and nothing this check uses.
     tmax = TIN / 10
     return f"""* mashdiv: Verilated MASH 1-1-1 clocked by the transistor divider, N = {NINT} + {FRAC}/65536
 {sl.header()}
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-* ideal 0.50 GHz input, 50 ps edges (specification, part 3)
+* input
 Vck ck 0 pulse(0 {{vdd}} 1n 50p 50p {TIN / 2 - 50e-12:.4g} {TIN:.4g})
 Xdiv ck p0 p1 p2 p3 fb vdd vss div
-* wire loads: 20 fF on each net between blocks (architecture, section 4)
+* wire loads
 Cfb fb 0 20f
 Cp0 p0 0 20f
 Cp1 p1 0 20f
 Cp2 p2 0 20f
 Cp3 p3 0 20f
 
-* analog to digital: fb (the modulator's clock), reset request, and the static settings
+* fb, reset and settings to digital
 Vrst rsta 0 pwl(0 0 {T_RST:.4g} 0 {T_RST + 100e-12:.4g} {{vdd}})
 aadc [fb rsta vdd {nint_bits} {frac_bits}] [fbd rstq en n3 n2 n1 n0 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0] adcb
 .model adcb adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
-* reset released on fb's falling edge, as the logic's reset synchroniser does
+* reset released on fb falling, as in the logic
 arst rstq ~fbd null null rstd null rdff
 .model rdff d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
-* the modulator: one input vector {{fb, rst_n, en, nint[3:0], frac[15:0]}}, one output vector p[3:0]
+* modulator
 amash [fbd rstd en n3 n2 n1 n0 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0] [m3 m2 m1 m0] null mash
 .model mash d_cosim simulation="./mash_cosim.so" delay=20p
 adac [m3 m2 m1 m0] [p3 p2 p1 p0] dacb
 .model dacb dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p)
 
-* reset as seen by the modulator, for the record
+* reset as the modulator sees it
 arstdac [rstd] [rst_n] dacb
 
 .control
@@ -110,7 +90,7 @@ def main():
     sl.run(deck(tstop), "mashdiv")
 
     checks = sl.Checks("mashdiv: ")
-    bad_data = 0                                # kinds of missing, extra or unreadable data
+    bad_data = 0
     record = folder / "mashdiv.txt"
     if not checks(record.exists(), "the run wrote fb, reset and p[3:0]"):
         sl.figure("cycles", 0)
@@ -120,7 +100,7 @@ def main():
     time, fb, rst_n, pbits = data[:, 0], data[:, 1], data[:, 2], data[:, 3:7]
     half = sl.vdd() / 2
 
-    # Reset is released on an fb falling edge; edges 1, 2, ... after it clock the modulator.
+    # fb edges after the release
     released = sl.crossings(time, rst_n, half, rising=True)
     if not checks(len(released) == 1, f"reset released once ({len(released)} times)"):
         bad_data += 1
@@ -128,8 +108,7 @@ def main():
     rises = sl.crossings(time, fb, half, rising=True)
     edges = rises[rises > t_rel]
 
-    # p set in fb period k (from edge k), read where the divider samples it, 3 to 4 input
-    # periods after fb rises. A bit more than 0.1 vdd from its rail counts as unknown.
+    # p where the divider samples it; a bit more than 0.1 vdd off its rail is unknown
     def p_at(t):
         v = np.array([np.interp(t, time, pbits[:, b]) for b in range(4)]) / sl.vdd()
         if np.any((v > 0.1) & (v < 0.9)):
@@ -152,8 +131,7 @@ def main():
     if not checks(bool(whole.all()), f"every fb period is a whole number of input periods ({int((~whole).sum())} not)"):
         bad_data += 1
 
-    # The ratio applied to fb period k (edge k to k+1) was set LATENCY periods before; before the
-    # first edge the modulator is in reset and p = nint.
+    # the modulator holds p = nint in reset, before the first edge
     applied = [NINT] * LATENCY + set_in
     compared = list(zip(periods, applied))[SKIP:SKIP + CYCLES]
     differ = [(k + SKIP + 1, x, p) for k, (x, p) in enumerate(compared) if p is None or round(x) != p]
@@ -166,7 +144,7 @@ def main():
               f"{len(compared)} cycles (N = {n_mean:.6f}); ratios {min(ratios)}..{max(ratios)}")
 
     sl.figure("cycles", len(compared))
-    # fails: the periods that differ, plus 1 for each kind of missing, extra or unreadable data
+    # one fail for each period that differs and for each kind of bad data
     print(f"fails = {len(differ) + bad_data}", flush=True)
 
 

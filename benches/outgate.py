@@ -1,39 +1,3 @@
-"""Bench 'outgate': the glitch-free output gate (Hoira architecture, section 2; design review, DR-9).
-
-Ideal sources: the four PLL phases q0..q270 (0.50 GHz, and in two more runs 0.40 and 0.55 GHz,
-0.25 periods apart, 50 ps edges), the bypass clock ckbyp (0.50 GHz, 50 ps edges, at an unrelated
-phase), sel and rstb from the logic (50 ps edges). Each output drives 50 fF plus 20 fF of wire
-between blocks; ack drives 20 fF of wire.
-
-Runs (one deck each):
-  f500   reset; (a) sel = 0: to the PLL; (b) sel = 1: to bypass; (c) sel = 0: back, with the supply
-         power measured on the PLL; (e) eight more toggles at eight offsets to ckbyp and the phases
-  f400   as f500 with the phases at 0.40 GHz (fewer toggles)
-  f550   the same at 0.55 GHz
-  dr9    (d) sel = 1 and the phases stop 1 ns later with q0 high; they run again later, then sel = 0;
-         then the same with q0 low when they stop
-f500 ends with four switches that sel withdraws part-way (sel back after 3.7 to 5.6 ns): the
-output may pass whole pulses of either source, none short, and must carry sel's source within
-14 ns of the withdrawal; ack ends at sel's value.
-
-Checks, for each output in the interval between one sel (or reset release) and the next:
-  - every output edge belongs to the old source or to the new one (same direction, delay within
-    80 ps of that path's median delay), first the old, then the new, after a hand-over low level
-    of at least 2 ns, with no edge of the new source missing; the median delays of the two paths
-    of one output agree within 80 ps (a wrong source is 0.25 ns or more off at 0.50 GHz);
-  - the output carries the new source within 10 ns of sel (80 ns in the DR-9 cases). "Carries"
-    starts at the new source's falling edge that precedes its first pulse on the output: from there
-    on the output equals the new source, delay-shifted (the enable is set on that low level);
-  - ack reaches sel's value once, cleanly, after the last output carries the new source;
-  - while rstb = 0 the outputs stay low;
-  - no high or low pulse shorter than 0.8 ns on any output, and no runt (an excursion past 20% of
-    vdd that does not reach 80%, or the reverse);
-  - output edges (10-90%) within 100 ps.
-Figures: fails, min_pulse_ns (shortest output pulse, all runs), switch_ns (longest time from sel
-to the last output carrying its new source, normal cases: a, b, c, e and the DR-9 return),
-outgate_power_mw (mean supply power on the PLL at 0.50 GHz, 10 cycles).
-"""
-
 import sys
 from pathlib import Path
 
@@ -43,10 +7,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicelib import (Checks, crossings, failed_measures, figure, header, measures, read_wrdata,  # noqa: E402
                       run, vdd, workdir)
 
-EDGE = 50e-12          # source edges
-TB = 2.0e-9            # bypass clock period (0.50 GHz)
-CB_DELAY = 0.55e-9     # ckbyp's first rising edge: 0.25 ns from the nearest phase edge at 0.50 GHz
-Q_DELAY = 0.30e-9      # q0's first rising edge
+EDGE = 50e-12
+TB = 2.0e-9
+CB_DELAY = 0.55e-9     # 0.25 ns from the nearest phase edge at 0.50 GHz
+Q_DELAY = 0.30e-9
 NORMAL_S, DR9_S, WITHDRAW_S = 10e-9, 80e-9, 14e-9
 MIN_PULSE = 0.8e-9
 DELAY_TOL = 80e-12
@@ -55,9 +19,6 @@ PHASES = ["q0", "q90", "q180", "q270"]
 
 
 def clock_edges(period, first_rise, t_end, frozen=()):
-    """50% edge times and directions (+1 rising, -1 falling) of an ideal 50% clock.
-    frozen = [(t_stop, t_go), ...]: no edge in between (t_go - t_stop is a whole number of periods,
-    so the clock resumes where it stopped)."""
     edges, t, rising = [], first_rise, True
     while t < t_end:
         if t > 0 and not any(stop <= t < go for stop, go in frozen):
@@ -68,7 +29,6 @@ def clock_edges(period, first_rise, t_end, frozen=()):
 
 
 def pwl(edges, v, start_high=False):
-    """PWL text of a full-swing signal with EDGE-long ramps centred on the given edges."""
     level = v if start_high else 0.0
     pts = [(0.0, level)]
     for t, d in edges:
@@ -79,7 +39,6 @@ def pwl(edges, v, start_high=False):
 
 
 def level_edges(changes):
-    """Edges of a logic level given as [(t, new_level)]."""
     return [(t, 1 if lv else -1) for t, lv in changes]
 
 
@@ -90,7 +49,7 @@ def deck(name, f_pll, t_end, sel_changes, rstb_up, frozen=(), power_window=None)
     for k, q in enumerate(PHASES):
         src[q] = clock_edges(tp, Q_DELAY + k * tp / 4, t_end, frozen)
     src["ckbyp"] = clock_edges(TB, CB_DELAY, t_end)
-    # sel starts at 1 (the sequencer's reset state); rstb rises once
+    # sel starts at 1, the sequencer's reset state
     sel_e = level_edges(sel_changes)
     lines = [f"* outgate bench, run {name}", header().rstrip(), "vdd vdd 0 {vdd}", "vss vss 0 0"]
     for q in PHASES + ["ckbyp"]:
@@ -99,10 +58,12 @@ def deck(name, f_pll, t_end, sel_changes, rstb_up, frozen=(), power_window=None)
     lines.append(f"vrstb rstb 0 pwl({pwl([(rstb_up, 1)], v)})")
     lines.append("xg q0 q90 q180 q270 ckbyp sel ack ck0 ck90 ck180 ck270 rstb vdd vss outgate")
     for o in OUTS:
-        lines.append(f"cl_{o} {o} 0 50f   $ the specification's load")
+        lines.append(f"cl_{o} {o} 0 50f   $ output load")
         lines.append(f"cw_{o} {o} 0 20f   $ wire between blocks")
     for n in ["ack", "q0", "q90", "q180", "q270", "ckbyp", "sel", "rstb"]:
         lines.append(f"cw_{n} {n} 0 20f   $ wire between blocks")
+    # The step limit stays at 25 ps, because it also sets how finely the edge check reads the
+    # outputs (at 50 ps the ss_hot edges read up to 16 ps slower).
     lines.append(f".tran 10p {t_end:.4e} 0 25p")
     lines.append(".control")
     lines.append("run")
@@ -117,7 +78,6 @@ def deck(name, f_pll, t_end, sel_changes, rstb_up, frozen=(), power_window=None)
 
 
 def pulses_and_runts(t, x, v):
-    """Crossing times at vdd/2, and the count of runts (20%/80% excursions that do not complete)."""
     up = crossings(t, x, v / 2, True)
     dn = crossings(t, x, v / 2, False)
     cr = np.sort(np.concatenate([up, dn]))
@@ -133,7 +93,7 @@ def pulses_and_runts(t, x, v):
                 state, peak = "hi", xv
             elif xv > lo:
                 peak = max(peak, xv)
-            elif peak > lo:            # back below 20% without reaching 80%
+            elif peak > lo:
                 runts += 1
                 peak = xv
             else:
@@ -152,7 +112,6 @@ def pulses_and_runts(t, x, v):
 
 
 def edge_times(t, x, v):
-    """Largest 10-90% rise and fall times of a waveform."""
     worst = 0.0
     for rising in (True, False):
         a = crossings(t, x, 0.1 * v, rising)
@@ -166,7 +125,6 @@ def edge_times(t, x, v):
 
 
 def match(edge_t, edge_d, src, lo=0.02e-9, hi=0.40e-9):
-    """Delay of each output edge to the latest source edge of the same direction (or None)."""
     st = np.array([e[0] for e in src])
     sd = np.array([e[1] for e in src])
     out = []
@@ -177,10 +135,6 @@ def match(edge_t, edge_d, src, lo=0.02e-9, hi=0.40e-9):
 
 
 def judge(name, chk, src, rstb_up, cases, t_end):
-    """cases: list of (label, time, to_bypass, kind); kind is 'normal' (10 ns), 'dr9' (80 ns),
-    'abort' (sel withdrawn before the switch ends: not judged until the withdrawal) or 'withdraw'
-    (the withdrawal: the output may start from either source; 20 ns, not in switch_ns).
-    Returns (shortest pulse, switch times of the normal cases, first new edges of those)."""
     v = vdd()
     limit = {"normal": NORMAL_S, "dr9": DR9_S, "withdraw": WITHDRAW_S}
     t, vals = read_wrdata(workdir() / f"{name}.dat", 5)
@@ -200,10 +154,7 @@ def judge(name, chk, src, rstb_up, cases, t_end):
         order = np.argsort(et)
         per_out[o] = (et[order], ed[order].astype(int))
     ends = [c[1] for c in cases[1:]] + [t_end]
-    # path delays: medians over the settled part of each judged case (from its limit + 2 ns to the
-    # next sel; the last 12 ns for DR-9), where the output must carry the new source; the two
-    # paths of one output must agree, which tells a wrong source (0.25 ns or more away at
-    # 0.50 GHz) from the right one
+    # path delays over each case's settled part
     med = {}
     for k, o in enumerate(OUTS):
         et, ed = per_out[o]
@@ -229,8 +180,8 @@ def judge(name, chk, src, rstb_up, cases, t_end):
         last_carry = -np.inf
         for k, o in enumerate(OUTS):
             et, ed = per_out[o]
-            # the window starts at the output's last edge before sel (the hand-over's low level
-            # may begin before sel)
+            # the hand-over's low level may begin before sel, so the window starts at the
+            # output's last edge before it
             before = np.nonzero(et < ts)[0]
             w0 = before[-1] if len(before) and label != "reset" else int(np.searchsorted(et, ts))
             wt, wd = et[w0:], ed[w0:]
@@ -243,25 +194,23 @@ def judge(name, chk, src, rstb_up, cases, t_end):
             m_new, m_old = med[(o, new)], med[(o, old)]
             is_new = [d is not None and abs(d - m_new) < DELAY_TOL for d in dn_new]
             is_old = [d is not None and abs(d - m_old) < DELAY_TOL for d in dn_old]
-            if kind == "withdraw":        # coming from a withdrawn switch: either source is old
+            if kind == "withdraw":
                 is_old = [a or b for a, b in zip(is_old, is_new)]
-            # the hand-over is a long low level (fall to rise) that starts before the deadline:
-            # at least 1.5 periods, where an ordinary low level lasts half of one; the
-            # edges before it are the old source's, those after it the new one's. Where the two
-            # sources' edges nearly coincide this still tells them apart.
+            # old and new are split at the hand-over's long low level, not by edge delay,
+            # because the two sources' edges may nearly coincide
             if label == "reset":
                 j, gap = 0, np.inf
             else:
                 lows = [(wt[n + 1] - wt[n], n + 1) for n in range(len(wt) - 1)
                         if wd[n] < 0 and wd[n + 1] > 0 and wt[n] <= ts + deadline]
                 long = [x for x in lows if x[0] >= 2.0e-9]
-                # the last long low level (a withdrawn switch may pass one whole pulse of the
-                # source it was heading for, between two long low levels)
+                # a withdrawn switch may pass one whole pulse between two long low levels,
+                # so the last one is taken
                 gap, j = long[-1] if long else (max(lows) if lows else (0.0, len(wt)))
                 if kind == "withdraw" and all(is_new[1:]) and gap < 2.0e-9:
-                    j, gap = 1, np.inf    # the withdrawn switch never left the new source
+                    j, gap = 1, np.inf
             old_part = list(is_old[:j])
-            # DR-9: a phase frozen high is disengaged by the timer: its last falling edge is of
+            # a phase frozen high is let go by the timer, so its last falling edge is of
             # neither source
             if kind == "dr9" and j > 0 and not old_part[-1] and wd[j - 1] < 0:
                 old_part[-1] = True
@@ -271,7 +220,7 @@ def judge(name, chk, src, rstb_up, cases, t_end):
                      f"{name} {label} {o}: edges are the old source, then the new ({new})")
             if not ok:
                 continue
-            # no edge of the new source missing after the first one carried
+            # no missing edge
             s_t = np.array([e[0] for e in src[new]])
             first_src = wt[j] - dn_new[j]
             due = s_t[(s_t >= first_src - 1e-12) & (s_t < te - 0.6e-9)]
@@ -286,14 +235,14 @@ def judge(name, chk, src, rstb_up, cases, t_end):
             if kind == "normal":
                 switch.append(dt)
                 first_edge_s.append(wt[j] - ts)
-        # ack: one clean change to the new value, after the last output carries
+        # ack
         a = vals[4]
         w = (t >= ts) & (t < te)
         cr = np.sort(np.concatenate([crossings(t[w], a[w], v / 2, True), crossings(t[w], a[w], v / 2, False)]))
         want = 1 if to_byp else 0
         end_ok = (a[w][-1] > v / 2) == bool(want)
         if kind == "withdraw":
-            # ack = sel once a switch is done: withdrawing sel may flip ack to 'not done' and back
+            # a withdrawn sel may flip ack away and back
             chk(end_ok and (len(cr) == 0 or cr[-1] >= last_carry),
                 f"{name} {label}: ack ends at {want}, its last change after the last output carries "
                 f"({len(cr)} change(s))")
@@ -310,7 +259,6 @@ def main():
     rstb_up = 5.03e-9
 
     def one(name, f_pll, t_end, ev, frozen=(), power_window=None):
-        """ev: [(time, sel level, label, kind)] after the reset release (sel = 1 before)."""
         nonlocal minpulse, switch, first
         src, text = deck(name, f_pll, t_end, [(t, lv) for t, lv, _, _ in ev], rstb_up, frozen, power_window)
         cases = [("reset", rstb_up, True, "normal")] + [(lab, t, lv == 1, kind) for t, lv, lab, kind in ev]
@@ -318,15 +266,13 @@ def main():
         minpulse, switch, first = min(minpulse, mp), switch + sw, first + fe
         return text
 
-    # f500: (a) to the PLL, (b) to bypass, (c) back with the power measured on the PLL (10 cycles),
-    # (e) eight toggles at eight offsets (0.23 ns apart) to ckbyp and the phases, then four switches
-    # withdrawn part-way (sel back after 5.6, 4.1, 5.3 and 3.7 ns)
+    # f500: switches, eight toggle offsets, four withdrawn switches
     ev = [(10.07e-9, 0, "a", "normal"), (30.11e-9, 1, "b", "normal"), (50.13e-9, 0, "c", "normal")]
     for i in range(8):
         ev.append((80.0e-9 + i * 16.0e-9 + i * 0.23e-9, 1 - (i % 2), f"e{i}", "normal"))
     t0 = 210.0e-9
     for n, (lv, back) in enumerate([(1, 5.6e-9), (1, 4.1e-9), (0, 5.3e-9), (0, 3.7e-9)]):
-        if n == 2:       # go to bypass first
+        if n == 2:
             ev.append((t0, 1, "b2", "normal"))
             t0 += 18e-9
         ev.append((t0, lv, f"w{n}", "abort"))
@@ -343,9 +289,7 @@ def main():
               (70.37e-9, 1, "e0"), (90.61e-9, 0, "e1")]
         one(name, f, 110e-9, [(t, lv, lab, "normal") for t, lv, lab in ev])
 
-    # DR-9: the phases stop 1 ns after sel rises and run again 34 ns (17 periods) later, twice.
-    # q0 rises at 0.3 + 2k ns: when the phases stop it is high the first time (25.0 ns) and low the
-    # second (92.0 ns)
+    # dr9: the phases stop 1 ns after sel, with q0 high, then low
     ev, frozen, t_sel = [(10.07e-9, 0, "a", "normal")], [], 24.0e-9
     for level in ("hi", "lo"):
         stop, go = t_sel + 1.0e-9, t_sel + 1.0e-9 + 34e-9

@@ -1,11 +1,3 @@
-"""Small helpers shared by Hoira's command benches.
-
-A command bench is run by signoff once for each corner (and sample): it works in $SIGNOFF_DIR,
-writes plain ngspice decks that include $SIGNOFF_HEADER (kit models, temperature, .param vdd) and
-$SIGNOFF_NETLIST (the listed cells), runs them in batch mode, and prints its figures as
-'name = number'. A simulation that fails makes the bench exit non-zero.
-"""
-
 import atexit
 import os
 import re
@@ -17,7 +9,6 @@ from pathlib import Path
 import numpy as np
 
 _STARTED = time.time()
-# Every bench prints its own wall time as it ends (recorded in the datasheet; DR-7).
 atexit.register(lambda: print(f"bench_minutes = {(time.time() - _STARTED) / 60:.3f}", flush=True))
 
 HERE = Path(__file__).resolve().parent
@@ -42,20 +33,17 @@ def vdd():
 
 
 def header():
-    """The two lines that every deck starts with: the corner's models and parameters, and the cells."""
     return f'.include "{env("SIGNOFF_HEADER")}"\n.include "{env("SIGNOFF_NETLIST")}"\n'
 
 
-# Lines of an ngspice log that void a run (a failed measure is judged by the bench itself).
+# log lines that void a run (a failed measure is the bench's to judge)
 _FATAL = re.compile(r"(?i)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
                     r"unable to open input file|^too (few|many) parameters")
 
 
 def run(deck_text, name):
-    """Run one deck in batch mode in the work folder; return its log. Exit non-zero if it failed.
-
-    Runs are bounded by their simulated time and step limits; wall time is left to signoff's
-    per-bench `minutes`, so a busy machine can't fail a run that would finish."""
+    # no wall-time limit here: runs are bounded by simulated time, and signoff's per-bench
+    # minutes is the only clock, so a busy machine can't fail a run that would finish
     folder = workdir()
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
@@ -70,7 +58,6 @@ def run(deck_text, name):
 
 
 def measures(text):
-    """{name: value} of every 'name = number' line that ngspice printed (meas, print, echo)."""
     found = {}
     for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", text):
         try:
@@ -85,7 +72,6 @@ def failed_measures(text):
 
 
 def read_wrdata(path, columns):
-    """Read an ngspice 'wrdata' file of N vectors: returns time and a list of N value arrays."""
     data = np.loadtxt(path)
     if data.ndim == 1:
         data = data[None, :]
@@ -94,7 +80,6 @@ def read_wrdata(path, columns):
 
 
 def crossings(time, values, level, rising=True):
-    """Times at which values cross level (linear interpolation), rising or falling."""
     above = values > level
     if rising:
         idx = np.nonzero(~above[:-1] & above[1:])[0]
@@ -105,8 +90,6 @@ def crossings(time, values, level, rising=True):
 
 
 class Checks:
-    """Counts a bench's failed checks and prints each with its reason; prints 'fails = N' at the end."""
-
     def __init__(self, prefix=""):
         self.prefix, self.failed, self.done = prefix, 0, 0
 
@@ -124,5 +107,12 @@ class Checks:
 
 
 def figure(name, value):
-    """Print one figure for signoff."""
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def self_test_entry(prefix, test):
+    if sys.argv[1:] == ["--self-test"]:
+        check = Checks(prefix)
+        test(check)
+        check.report()
+        sys.exit(1 if check.failed else 0)

@@ -33,11 +33,6 @@ NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "ap", "an", "vf", "vr", "pe", "ib
 
 # measurements
 def phasor(t, v, start, periods=FIT_PERIODS, f=F_REF, harmonics=HARMONICS):
-    """The f component of v as a complex amplitude (v = Re V exp(j 2 pi f (t - start))), and the
-    slope of its trend, over whole periods from start.
-
-    A Hann-weighted least-squares fit of a line and the first harmonics, so that a drift or a
-    start-up tail in the window leaks nothing into the fundamental."""
     t, v = np.asarray(t, float), np.asarray(v, float)
     if t.ndim != 1 or t.shape != v.shape or len(t) < 20:
         raise ValueError("phasor needs two equal one-dimensional arrays of at least 20 points")
@@ -49,6 +44,8 @@ def phasor(t, v, start, periods=FIT_PERIODS, f=F_REF, harmonics=HARMONICS):
     inside = np.count_nonzero((t >= start) & (t <= start + span))
     if inside < 8 * periods:
         raise ValueError(f"only {inside} points in the window")
+    # a Hann-weighted fit of a line and the harmonics, so that a drift or a start-up tail leaks
+    # nothing into the fundamental
     x = np.linspace(0.0, span, int(round(periods * 2000)) + 1)
     y = np.interp(start + x, t, v)
     w = np.sqrt(0.5 * (1 - np.cos(2 * np.pi * x / span)))
@@ -61,7 +58,6 @@ def phasor(t, v, start, periods=FIT_PERIODS, f=F_REF, harmonics=HARMONICS):
 
 
 def sideband_dbc(kvf, v_f, kvr, v_r, f_ref=F_REF):
-    """Narrow-band FM sideband of the control ripple: the frequency deviation's phasor over 2 f_ref."""
     deviation = abs(kvf * v_f + kvr * v_r)
     if not np.isfinite(deviation) or deviation <= 0 or f_ref <= 0:
         raise ValueError(f"no finite frequency deviation ({deviation!r} Hz)")
@@ -69,10 +65,6 @@ def sideband_dbc(kvf, v_f, kvr, v_r, f_ref=F_REF):
 
 
 def next_phase(drifts, step=SEARCH_STEP, bracket=BRACKET, tol=LOCK_TOL):
-    """The next fb phase to run in the search for zero drift of vd, or None once the search is
-    done (lock_runs gives the two runs to interpolate). A first run steps by step towards zero;
-    then the secant through the two runs nearest zero is followed, inside the closest pair that
-    brackets zero if there is one, kept off that pair's ends."""
     if not drifts or not all(np.isfinite([*drifts, *drifts.values()])):
         raise ValueError(f"no finite runs to search from: {drifts}")
     if lock_runs(drifts, bracket, tol) is not None:
@@ -91,9 +83,6 @@ def next_phase(drifts, step=SEARCH_STEP, bracket=BRACKET, tol=LOCK_TOL):
 
 
 def lock_runs(drifts, bracket=BRACKET, tol=LOCK_TOL):
-    """The two runs to interpolate for zero drift: a pair either side of zero no wider than
-    bracket, or the two nearest zero when the line through them puts zero within tol of the
-    nearer; None while there is neither."""
     lo, hi = lock_pair(drifts)
     if lo is not None and hi - lo <= bracket:
         return lo, hi
@@ -107,8 +96,6 @@ def lock_runs(drifts, bracket=BRACKET, tol=LOCK_TOL):
 
 
 def lock_pair(drifts):
-    """The closest pair of runs (lo < hi) with the drift negative at lo and positive at hi, or
-    (None, None). A drift that falls across every such pair is refused."""
     phases = sorted(drifts)
     pairs = [(a, b) for a, b in zip(phases, phases[1:]) if (drifts[a] < 0) != (drifts[b] < 0)]
     if not pairs:
@@ -120,8 +107,6 @@ def lock_pair(drifts):
 
 
 def at_zero(one, two):
-    """Phase and phasors where the line between two runs (phase, phasors, drift) gives zero drift;
-    the drift must rise with the phase."""
     (p1, v1, d1), (p2, v2, d2) = one, two
     if p1 == p2 or (d2 - d1) / (p2 - p1) <= 0:
         raise ValueError("two runs whose drift rises with the phase are needed")
@@ -130,14 +115,12 @@ def at_zero(one, two):
 
 
 def larger(named):
-    """The name with the largest value of a {name: value} map."""
     if not named or not all(np.isfinite(v) for v in named.values()):
         raise ValueError(f"nothing finite to compare: {named}")
     return max(named, key=named.get)
 
 
 def periods_at(t, v, level, window):
-    """(midpoint times, frequencies) of the whole periods of v inside window."""
     rises = sl.crossings(t, v, level)
     rises = rises[(rises >= window[0]) & (rises <= window[1])]
     if len(rises) < 3:
@@ -146,7 +129,6 @@ def periods_at(t, v, level, window):
 
 
 def gain(mid, freq, control, centre):
-    """Slope (Hz/V) of a straight line through f(control(mid)), and its value at centre."""
     x = control(mid)
     if np.ptp(x) <= 0:
         raise ValueError("the control did not move over the periods")
@@ -155,7 +137,6 @@ def gain(mid, freq, control, centre):
 
 
 def mean_current(t, i, rises):
-    """Mean of i over the whole periods between the first and last of rises."""
     if len(rises) < 3:
         raise ValueError("fewer than two whole periods to average over")
     charge = np.concatenate([[0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)])
@@ -164,9 +145,6 @@ def mean_current(t, i, rises):
 
 # the ring
 def band_periods(runs, name, cm, again=True):
-    """Period of the ring at vd = 0, common mode cm, for each (code, period guess), from about 5
-    periods at 25 steps a period (enough to choose a band). A run that held too few periods is run
-    once more, three times as long."""
     vdd = sl.vdd()
     text = vco_bench.circuit() + ".control\nset wr_singlescale\nalter vlo dc = 0\nalter vhi dc = 0\n"
     text += f"alter vcm dc = {cm - vdd / 2:.6f}\n"
@@ -193,8 +171,6 @@ def band_periods(runs, name, cm, again=True):
 
 
 def next_code(periods, target):
-    """The code whose period would be target, by a straight line through the two measured codes
-    that bracket it (or the two nearest it)."""
     codes = sorted(periods)
     if len(codes) < 2:
         raise ValueError("two measured codes are needed")
@@ -211,8 +187,7 @@ def next_code(periods, target):
 
 
 def find_band(cm):
-    """The band whose period at vd = 0 is nearest 1 / F_OUT, by a secant over the codes (the period
-    is close to linear in the code, as the bank's capacitance is). Returns it and its frequency."""
+    # a secant over the codes, as the period is close to linear in the bank's capacitance
     periods = band_periods([(0, 1e-9), (vco_bench.NCODES // 2 - 1, 2e-9)], "spur_band", cm)
     for k in range(4):
         try:
@@ -230,7 +205,6 @@ def find_band(cm):
 
 
 def ring_deck(band, vf0, vr0, period):
-    """The ring and its buffers, vf ramped with vr held, then vr ramped with vf held."""
     p = period
     vf = [(0, vf0 - RAMP), (4.5 * p, vf0 - RAMP), (10.5 * p, vf0 + RAMP), (11.5 * p, vf0 + RAMP), (13 * p, vf0)]
     vr = [(0, vr0), (11.5 * p, vr0), (13 * p, vr0 - RAMP), (16 * p, vr0 - RAMP), (22 * p, vr0 + RAMP)]
@@ -249,7 +223,6 @@ def ring_deck(band, vf0, vr0, period):
 
 
 def ring_gains(band, vf0, vr0, period):
-    """Kvf and Kvr (Hz/V), f at (vf0, vr0), and the running ring's load on vf and vr (F)."""
     text, vf, vr = ring_deck(band, vf0, vr0, period)
     sl.run(text, "spur_ring")
     d = np.loadtxt(sl.workdir() / "spur_ring.txt")
@@ -277,7 +250,6 @@ def ring_gains(band, vf0, vr0, period):
 
 # pump, filter and bias
 def blocks(loads):
-    """Bias, pump and filter as the top wires them, with the running ring's load on vf and vr."""
     lines = [
         "xbias ibias vcm en vdd 0 bias",
         "xcp up upb dn dnb ap an hold icp0 icp1 ibias vcm vdd 0 cp",
@@ -292,10 +264,6 @@ def blocks(loads):
 
 
 def pump_point(vd, loads, name, current=True):
-    """The pump idle with vf - vr held at vd by a floating source (the common mode is the CMFB's):
-    every node of bias, pump and filter, and the differential current that leaks into the filter
-    (positive raises vd). Then ap and an held there: the pump current, half the difference between
-    the differential currents with up on and with dn on."""
     vdd = sl.vdd()
     logic = "".join(f"v{n} {n} 0 {vdd if n.endswith('b') else 0}\n" for n in ("up", "upb", "dn", "dnb"))
     text = "* pump operating point\n" + sl.header() + blocks(loads) + logic
@@ -331,8 +299,6 @@ def pump_point(vd, loads, name, current=True):
 
 
 def spur_deck(phase, start, loads, name):
-    """Detector, pump, filter and bias as transistors, started at the pump's idle point; ref and fb
-    at 50 MHz through the source resistance, fb `phase` after ref."""
     stop = FIRST_EDGE + (SETTLE_PERIODS + FIT_PERIODS) * T_REF + 1e-9
     lines = ["* reference spur: detector, pump, filter and bias in lock", sl.header(), blocks(loads),
              "xpfd ref fb up upb dn dnb pe win vdd 0 pfd"]
@@ -373,15 +339,11 @@ def dbc_pair(kvf, kvr, v):
 
 
 def main():
-    if sys.argv[1:] == ["--self-test"]:
-        check = sl.Checks("spur ")
-        self_test(check)
-        check.report()
-        sys.exit(1 if check.failed else 0)
+    sl.self_test_entry("spur ", self_test)
     vdd = sl.vdd()
     clock = time.time()
 
-    # the oscillator: its band for 0.50 GHz, the gains there and its load on the controls
+    # oscillator band, gains and load
     # the ring's load is not known yet and does not matter at DC
     start0, _, _ = pump_point(0.0, (0.45e-12, 0.45e-12), "spur_op0", current=False)
     cm = (start0["vf"] + start0["vr"]) / 2
@@ -407,7 +369,7 @@ def main():
     t_ring = time.time() - clock
     print(f"lock point of the ring: vd = {vd * 1e3:+.1f} mV ({t_ring:.0f} s)")
 
-    # the pump at the lock point, and the lock phase by a secant search on the drift of vd
+    # pump and lock phase
     clock = time.time()
     start, leak, icp = pump_point(vd, loads, "spur_op")
     if not 0.2 * 100e-6 < icp < 5 * 100e-6:
@@ -434,8 +396,8 @@ def main():
     print(f"net charge a period of the pulses at zero phase error: {charge * 1e15:+.4f} fC "
           f"(up/down mismatch and the switches' charge); leak {leak * T_REF * 1e15:+.4f} fC a period")
 
-    # the pulses alone. A steady leak has no 50 MHz part of its own, so without it the ripple is
-    # that of the pulses at the lock phase that the leak no longer moves.
+    # A steady leak has no 50 MHz part of its own, so the pulses' part is the ripple at the lock
+    # phase that the leak no longer moves.
     alone = lock + leak * T_REF / icp
     one, two = sorted(runs, key=lambda p: abs(p - alone))[:2]
     if abs(alone - one) <= REACH:
@@ -449,7 +411,7 @@ def main():
     print(f"the leak moves the lock phase by {-leak * T_REF / icp * 1e12:+.3f} ps; the pulses alone are at "
           f"{alone * 1e12:+.3f} ps, {how} ({t_spur:.0f} s for the pump's runs)")
 
-    # the sideband and its parts
+    # sideband and its parts
     spur = dbc_pair(kvf, kvr, ph)
     part_f = sideband_dbc(kvf, ph[0], 0.0, 0.0)
     part_r = sideband_dbc(0.0, 0.0, kvr, ph[1])
@@ -478,8 +440,6 @@ def main():
 
 
 def self_test(check):
-    """Known answers for the phasor, the sideband, the lock search, the split and the ring's gain
-    and load; garbled input must raise."""
     rng = np.random.default_rng(5)
     start = FIRST_EDGE + SETTLE_PERIODS * T_REF
     t = np.sort(np.concatenate([np.linspace(0, 300e-9, 9000), rng.uniform(0, 300e-9, 3000)]))
@@ -518,9 +478,7 @@ def self_test(check):
         except ValueError:
             check(True, "sideband refuses no deviation")
 
-    # the search on a drift of 2.7 uV a period a ps with a steep step where the edges meet, from a
-    # guess either side of its zero; each run's phasor is the phase itself, so the interpolation
-    # must return the lock phase
+    # lock search on a drift with a steep step where the edges meet
     drift = lambda p: 2.7e-6 * (p + 17e-12) / 1e-12 + 4e-6 * np.tanh((p + 16e-12) / 0.4e-12)
     fine = np.linspace(-40e-12, 10e-12, 500001)
     zero = fine[np.argmin(np.abs(drift(fine)))]
@@ -552,8 +510,7 @@ def self_test(check):
         named = dict(list({"leakage": -80.0, "pulses": -70.0}.items())[::order])
         check(larger(named) == "pulses", f"the larger part is picked in {'given' if order > 0 else 'reverse'} order")
 
-    # a ring whose frequency follows its control, with a big gate current at its own frequency on
-    # top of a known load being charged
+    # ring gain and load under a large gate current
     kf, f0, c, rate = -37e6, 0.5e9, 0.42e-12, 2e6
     tt = np.linspace(0, 40e-9, 160001)
     control = lambda x: 0.6 + rate * np.clip(x - 10e-9, 0, 20e-9)

@@ -1,11 +1,3 @@
-"""Plot the loop bench's lock transient: doc/lock.png.
-
-Reads a loop run folder (build/sim/loop/spec/loop/CORNER, left by `make loop`): phase_error.csv
-(the detector's phase error at each reference edge of the settling run) and settle_control.txt
-(vf and vr of the settling run, from ngspice's wrdata). Writes a small PNG; the title names the run that made it.
-Usage: python3 tools/plot_lock.py RUN_FOLDER OUT.png [LABEL]
-"""
-
 import sys
 from pathlib import Path
 
@@ -14,6 +6,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+if len(sys.argv) not in (3, 4):
+    sys.exit("usage: python3 tools/plot_lock.py RUN_FOLDER OUT.png [LABEL]")
 folder, out = Path(sys.argv[1]), Path(sys.argv[2])
 label = sys.argv[3] if len(sys.argv) > 3 else str(folder)
 err = np.loadtxt(folder / "phase_error.csv", delimiter=",", skiprows=1)

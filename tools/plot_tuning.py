@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
-"""Tuning curves from a vco bench table (code, vd_v, f_ghz) to a small PNG.
-
-    python3 tools/plot_tuning.py build/sim/vco/spec/vco/tt/tuning.csv doc/tuning.png "vco bench, tt"
-"""
-
 import sys
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+USAGE = "usage: python3 tools/plot_tuning.py TUNING.csv OUT.png LABEL"
 
 
 def main(src, dst, run):
@@ -38,5 +35,5 @@ def main(src, dst, run):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     main(*sys.argv[1:])

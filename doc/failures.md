@@ -57,7 +57,9 @@ moved a figure, the block's bench prints the figure now.
   it through I8. Keepers on W were tried and dropped, because at 1.5 GHz and ss_hot W3's write is
   partial and a keeper undid it.
 - **Bench time.** The bench's XSPICE parts cut trtol to 1. `set xtrtol=7` took the bench from 7.7
-  to 4.0 minutes with the raw figures within 0.002 input periods.
+  to 4.0 minutes with the raw figures within 0.002 input periods. A step limit of 25 points an
+  input period instead of 50 cut the CPU time by another 17 % at tt, with the raw fb times within
+  0.003 input periods and every check held at the three corners.
 - **The cut bench missed at ff_cold.** With 15 and 4 held for two fb periods in the slow run, one
   period fell short of the check's count at ff_cold. Three periods each are held again.
 
@@ -90,6 +92,9 @@ moved a figure, the block's bench prints the figure now.
   quad bench found it as 4.26° through the gate against 1.01° with ckbyp held low. Each switch is
   now two NAND levels with gn_k = ~(ckbyp & enb), held high while enb = 0, and the edges move by
   at most 0.2 ps.
+- **A coarser step read the edges slower.** A 50 ps step limit cut the bench from 6.0 to 4.8
+  minutes at tt, but at ss_hot the DR-9 run's edges read 97 to 105 ps for 89 and two checks missed,
+  because the limit also sets how finely the outputs are sampled. The limit stays at 25 ps.
 
 ## vco and vco_buf
 
