@@ -71,6 +71,7 @@ module hoira_ctrl (
         .clock (\ref ), .reset_n (reference_reset_n), .d (lor), .q (loss)
     );
 
+    // the count is Gray coded, so a sample taken as it moves is one edge off at most
     logic [7:0] fb_count, fb_count_sync;
 
     hoira_gray #(.WIDTH(8)) fb_counter (
@@ -148,6 +149,8 @@ module hoira_ctrl (
         .clock (fb), .reset_n (rise_reset_n), .d (modulator), .q (modulator_sync)
     );
 
+    // active_nint and active_frac cross without a synchroniser. They change only while the
+    // outputs are on bypass, ahead of a search that begins with a settling wait.
     hoira_mash mash (
         .fb    (fb),
         .rst_n (rise_reset_n),

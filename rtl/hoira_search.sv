@@ -14,7 +14,7 @@ module hoira_search (
     localparam int TRIAL_WINDOW = 32;
     localparam int FINAL_WINDOW = 64;
     localparam int FIRST_SETTLE = 8;     // ring start after st falls, and the fb reset release
-    localparam int SETTLE       = 2;     // synchroniser latency; the band bank itself settles in ns
+    localparam int SETTLE       = 2;     // synchroniser latency, the bank settles in ns
     localparam int TOLERANCE    = 4;     // counts of FINAL_WINDOW
 
     typedef enum logic [1:0] {IDLE, SETTLE_WAIT, COUNT, FINISHED} phase_t;
@@ -38,7 +38,7 @@ module hoira_search (
 
     assign count = binary - start_q;
 
-    // comparison: m count against W m + (W frac >> 16), m = nint in fractional mode, else 1
+    // m count against W m + (W frac >> 16), m = nint if fractional, else 1
     logic [3:0]  scale;
     logic [10:0] target;
     logic [11:0] product;

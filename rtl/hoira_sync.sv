@@ -9,6 +9,7 @@ module hoira_sync #(
     output logic [WIDTH-1:0] q
 );
 
+    // first_q can go metastable, and q gives it a whole cycle to resolve
     logic [WIDTH-1:0] first_q;
 
     if (FALLING) begin : falling_edge

@@ -17,6 +17,7 @@ step spur-measures python3 benches/spur.py --self-test
 step loop-bench python3 benches/loop.py --self-test
 step loop-measures bash tests/loop/run.sh
 step crossings-table bash tests/crossings/run.sh
+step flow-measures bash tests/flow/run.sh
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue;; esac
   step "signoff $(basename "$config" .toml)" signoff run "$config"

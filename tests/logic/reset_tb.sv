@@ -2,7 +2,8 @@
 
 module reset_tb;
 
-    // case running: ref at 50 MHz, fb free-running at 37 MHz; case absent: both held low
+    // running: ref at 50 MHz, fb at 37 MHz
+    // absent: both held low
     logic        rst_n;
     logic        ref_running = 1'b0, fb_running = 1'b0;
     logic        ref_absent  = 1'b0, fb_absent  = 1'b0;
@@ -16,7 +17,7 @@ module reset_tb;
     always #10    ref_running = !ref_running;
     always #13.5  fb_running  = !fb_running;
 
-    // output gate: ack follows sel once the switch is done
+    // output gate
     logic sel_running, sel_absent, ack_running, ack_absent;
 
     always @(sel_running) ack_running <= #8 sel_running;
@@ -107,7 +108,7 @@ module reset_tb;
         check(where, "cfg_err",  {31'd0, cfg_err_absent},  1);
     endtask
 
-    // every flop starts unknown; rst_n falls from unknown, as at power-up
+    // rst_n falls from unknown, as at power-up
     initial begin
         #5    rst_n = 1'b0;
         #200  check_running("in reset");

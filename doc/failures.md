@@ -263,3 +263,14 @@ moved a figure, the block's bench prints the figure now.
 - **The Verilated logic kept its power-up state.** Verilator applies an asynchronous reset only at
   an edge, and with rst_n low from the first call lor was 1 in up to 12 of 20 power-ups. The
   wrapper starts with rst_n high and two clock edges a domain.
+
+## flow
+
+- **MASH adders too slow for fb.** Flat synthesis let ABC build the MASH's 16-bit adders as ripple
+  chains of about 6 ns, because the longest reference-domain path set its depth, and setup missed
+  by about 1 ns after global routing. Its delay target made no difference. Each module is now
+  synthesised on its own (`SYNTH_HIERARCHICAL = 1`), which brings the fb paths to about 3.7 ns.
+- **Buffer chains in the carry nets.** Setup repair inserted chains of 30 to 60 buffers into the
+  MASH's carry nets, which met timing on placement estimates and missed it by 1 to 2 ns after
+  global routing. The repair sequence leaves buffering out
+  (`SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone`).
