@@ -23,10 +23,10 @@ STEP = 2.5e-9
 SETTLE_RUN = 2.4e-6          # settles within about 0.6 us
 VD_WINDOW = np.round(np.linspace(-0.4, 0.4, 9), 2)
 
-# oscillator for the model's step: a staircase of vd at a step fine enough that f is within about
-# 0.03 % of its limit (at tt a 40 ps limit reads 0.18 % below a 1 ps one, 10 ps 0.03 %; the
-# transistor run reads 0.1 % below this). The band nearest F_OUT at vd = 0 locks within 0.1 V of it
-# (bands 4 % apart), and the settling run's vd rises up to 0.2 V above its lock point.
+# oscillator for the model's step
+# The staircase's 10 ps step limit reads f within 0.03 % of a 1 ps one (40 ps reads 0.18 % low at
+# tt). The band nearest F_OUT at vd = 0 locks within 0.1 V of it, and the settling run's vd rises
+# up to 0.2 V above its lock point, hence the staircase's span.
 STAIR = np.round(np.linspace(-0.2, 0.4, 7), 2)
 FINE_STEP = (5e-12, 10e-12)
 WARM_PERIODS, SETTLE_PERIODS, HOLD_PERIODS = 3, 1, 2
@@ -54,12 +54,13 @@ OUTPUTS = ["ck0", "ck90", "ck180", "ck270"]
 LOGIC_IN = ["go", "rst_n", "ref", "fb", "pe", "ack"]
 LOGIC_OUT = ["b5", "b4", "b3", "b2", "b1", "b0", "p3", "p2", "p1", "p0", "hold", "preset", "win", "sel",
              "en", "st", "icp1", "icp0", "lock", "cal_fail", "lor", "cfg_err"]
-TRACES = ["ref", "fb", "xpll.ckdiv", "vf", "vr", "ckbyp", *OUTPUTS, "sel", "lor", "lock", "ack", "pe"]
+TRACES = ["ref", "fb", "xpll.ckdiv", "vf", "vr", "ckbyp", *OUTPUTS, "sel", "lor", "lock", "ack", "pe", "xpll.q0"]
+SWITCH_TRACES = ["ref", "fb", "lor", "sel", "ack", "xpll.q0", "ck0"]
+SWITCH_SPAN = (40e-9, 70e-9)         # about the first missing reference edge
 
 
 # measurements
 def phase_errors(ref, fb, after):
-    """(t_ref, fb - ref) for each reference edge after `after`, paired with the nearest fb edge."""
     ref, fb = np.asarray(ref, float), np.asarray(fb, float)
     if len(fb) == 0:
         raise ValueError("no fb edge")
@@ -67,7 +68,7 @@ def phase_errors(ref, fb, after):
 
 
 def divider_counts(fb, ck):
-    """Oscillator edges in each fb period (after one fb edge, up to and including the next)."""
+    # after one fb edge, up to and including the next
     fb, ck = np.asarray(fb, float), np.asarray(ck, float)
     return [int(np.sum((ck > a) & (ck <= b))) for a, b in zip(fb[:-1], fb[1:])]
 
@@ -88,8 +89,6 @@ def _edges(rises, falls):
 
 
 def min_pulse(outputs, start, end):
-    """Shortest high or low pulse wholly inside [start, end] on any output: outputs maps a name to
-    (rising edges, falling edges). Returns (width, name)."""
     if not outputs:
         raise ValueError("no output")
     best = (math.inf, None)
@@ -105,9 +104,8 @@ def min_pulse(outputs, start, end):
 
 
 def first_bypass_pulse(rises, falls, byp_rises, byp_falls, tol=40e-12, settled=4):
-    """End of the first full bypass-clock pulse on one output: the first of the unbroken run of
-    high pulses at the end of the record that each follow one bypass period (rise after a bypass
-    rise and fall after the next bypass fall, each by the delay of the last `settled` pulses)."""
+    # the earliest of the unbroken run of pulses at the end of the record that each
+    # follow one bypass period with the delays of the last `settled` pulses
     both, kind = _edges(rises, falls)
     if kind[0] == 0:
         both, kind = both[1:], kind[1:]
@@ -132,7 +130,7 @@ def first_bypass_pulse(rises, falls, byp_rises, byp_falls, tol=40e-12, settled=4
     fall_delay = float(np.median([x[2] for x in tail]))
     if max(abs(x[1] - rise_delay) for x in tail) > tol or max(abs(x[2] - fall_delay) for x in tail) > tol:
         raise ValueError("the output does not end on the bypass clock")
-    # a gate's delay is well under a quarter period; more means an edge taken for the other kind
+    # a gate delay over a quarter period means an edge was taken for the other kind
     if not 0 <= min(rise_delay, fall_delay) <= max(rise_delay, fall_delay) < np.median(np.diff(byp_rises)) / 4:
         raise ValueError(f"delays of {rise_delay * 1e12:.0f} and {fall_delay * 1e12:.0f} ps from the bypass clock")
     first, period = len(pulses) - 1, follow(pulses[-1])[0]
@@ -145,8 +143,6 @@ def first_bypass_pulse(rises, falls, byp_rises, byp_falls, tol=40e-12, settled=4
 
 
 def lor_periods(missing, outputs, byp_rises, byp_falls):
-    """Time from the first missing reference edge until every output has shown its first full
-    bypass-clock pulse, in reference periods. Returns (periods, latest output)."""
     if not outputs:
         raise ValueError("no output")
     shown = {name: first_bypass_pulse(r, f, byp_rises, byp_falls) for name, (r, f) in outputs.items()}
@@ -157,8 +153,6 @@ def lor_periods(missing, outputs, byp_rises, byp_falls):
 
 
 def model_err_pct(transistor, model, step):
-    """RMS difference of two phase-error series (one sample a reference edge, from the step on)
-    as a share of the step, in %."""
     transistor, model = np.asarray(transistor, float), np.asarray(model, float)
     if len(transistor) == 0 or len(transistor) != len(model):
         raise ValueError(f"series of {len(transistor)} and {len(model)} samples")
@@ -169,8 +163,7 @@ def model_err_pct(transistor, model, step):
 
 # block measurements
 def knot_slopes(x, y):
-    """Slopes at the grid points of the model's monotone cubic (Fritsch and Carlson, weighted
-    harmonic mean, three-point ends kept to the data's shape), as model/tuning.cpp has them."""
+    # Fritsch and Carlson with three-point ends, exactly as model/tuning.cpp has them
     x, y = np.asarray(x, float), np.asarray(y, float)
     h = np.diff(x)
     delta = np.diff(y) / h
@@ -196,7 +189,7 @@ def knot_slopes(x, y):
 
 
 def table_f(grid, f, vd):
-    """f at vd as the model reads one band of its table: the monotone cubic, flat beyond the ends."""
+    # flat beyond the ends, as the model reads its table
     x, y = np.asarray(grid, float), np.asarray(f, float)
     if vd <= x[0]:
         return float(y[0])
@@ -211,8 +204,6 @@ def table_f(grid, f, vd):
 
 
 def table_lock(grid, f, target=F_OUT):
-    """The vd where the model's curve gives target, and its slope there. The curve must rise through
-    target between two grid points; otherwise ValueError."""
     x, y = np.asarray(grid, float), np.asarray(f, float)
     k = [i for i in range(len(x) - 1) if y[i] <= target < y[i + 1]]
     if len(k) != 1:
@@ -227,8 +218,6 @@ def table_lock(grid, f, target=F_OUT):
 
 
 def staircase(points, period):
-    """vd against time: a warm-up at the first point, then each point held, with 0.2 ns between
-    holds. Returns the (t, vd) corners, the window read in each hold and the run's length."""
     ramp = 0.2e-9
     corners, windows, t = [(0.0, points[0])], [], WARM_PERIODS * period
     for i, v in enumerate(points):
@@ -243,9 +232,6 @@ def staircase(points, period):
 
 
 def hold_frequencies(edge_sets, windows, least=3):
-    """Mean frequency in each window: whole periods between the first and last edge of each kind
-    (every ring node, rising and falling) inside it, averaged over the kinds. Every kind needs at
-    least `least` edges in every window."""
     if not edge_sets:
         raise ValueError("no edges")
     out = []
@@ -262,8 +248,6 @@ def hold_frequencies(edge_sets, windows, least=3):
 
 
 def ring_runs(codes, corners, stop, step, name):
-    """The ring and its buffers at each band code in turn, vd following the (t, vd) corners, from
-    the start by st: one deck. Returns, for each code, every ring node's rising and falling edges."""
     vdd = spicelib.vdd()
     text = vco_bench.circuit()
     if len(re.findall(r"(?m)^Bvd ", text)) != 1:
@@ -287,9 +271,8 @@ def ring_runs(codes, corners, stop, step, name):
 
 
 def pick_band():
-    """The band nearest F_OUT at vd = 0, and its frequency there. Short runs at the transistor run's
-    step, enough to tell the bands apart: the end codes first, then codes about where the period
-    (about linear in the bank's code) puts F_OUT, until two adjacent codes straddle it."""
+    # the end codes first, then codes about where the period, near linear in the code,
+    # puts F_OUT, until two adjacent codes straddle it
     window = [(SEARCH_RUN / 4, SEARCH_RUN)]
     found = {}
 
@@ -298,7 +281,7 @@ def pick_band():
             try:
                 found[code] = hold_frequencies(edges, window, least=2)[0]
             except ValueError:
-                # under a period in the window is far below F_OUT, which is all the search needs
+                # under one period in the window is far below F_OUT, which is all the search needs
                 if min(len(e[e > window[0][0]]) for e in edges) < 1:
                     sys.exit(f"bench: band {code} did not oscillate at vd = 0")
                 found[code] = 1 / (window[0][1] - window[0][0])
@@ -323,10 +306,8 @@ def pick_band():
 
 
 def oscillator():
-    """The band for the loop, its tuning over the staircase at FINE_STEP, the model's lock point on
-    it and the ring's control load there."""
     band, f0 = pick_band()
-    # the period at vd = 0 with a margin for the slower end of the staircase
+    # margin for the slow end of the staircase
     corners, windows, stop = staircase(list(STAIR), 1.2 / f0)
     edges = ring_runs([band], corners, stop, FINE_STEP, "loop_tune")[0]
     try:
@@ -341,8 +322,6 @@ def oscillator():
 
 
 def fit_band(band, grid, f, c_f, c_r):
-    """A cubic through the band's points in the window, the vd where it gives F_OUT and its slope
-    there, with the ring's control load passed on."""
     inside = np.abs(grid) <= VD_WINDOW[-1] + 1e-9
     vds, fs = grid[inside], f[inside]
     if len(vds) < 6 or not fs.min() < F_OUT < fs.max():
@@ -359,8 +338,8 @@ def fit_band(band, grid, f, c_f, c_r):
 
 
 def control_load(band, vd):
-    """Mean capacitance of the running ring on vf and on vr: each control ramps 20 mV over 20 ns
-    in turn, and the mean current over whole cycles is divided by the slope."""
+    # each control ramps 20 mV over 20 ns in turn, and the mean current over whole
+    # cycles is divided by the slope
     vdd = spicelib.vdd()
     vf, vr = vdd / 2 + vd / 2, vdd / 2 - vd / 2
     text = vco_bench.circuit()
@@ -374,8 +353,8 @@ def control_load(band, vd):
     t, v, i_f, i_r = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
     rises = spicelib.crossings(t, v, vdd / 2)
 
-    # the charge is read at the edges themselves: a window cut at the nearest time points leaves
-    # part of a cycle of the ring's large gate current, tens of nA in the mean
+    # The charge is read at the edges themselves. A window cut at the nearest time points keeps part
+    # of a cycle of the ring's large gate current, tens of nA in the mean.
     def mean_current(i, a, b):
         edges = rises[(rises >= a) & (rises <= b)]
         if len(edges) < 4:
@@ -384,7 +363,7 @@ def control_load(band, vd):
         return (np.interp(edges[-1], t, charge) - np.interp(edges[0], t, charge)) / (edges[-1] - edges[0])
 
     slope = 0.02 / 20e-9
-    # a source's current flows into its + node, so charging the load reads negative
+    # a source's current flows into its + node, so a charging load reads negative
     c_f = -(mean_current(i_f, 12e-9, 28e-9) - mean_current(i_f, 0.5e-9, 9.5e-9)) / slope
     c_r = -(mean_current(i_r, 42e-9, 58e-9) - mean_current(i_r, 31e-9, 39e-9)) / slope
     return c_f, c_r
@@ -392,8 +371,8 @@ def control_load(band, vd):
 
 # the settling run
 def reference(ref_start, clean):
-    """50 MHz from ref_start, and one short pulse at clean that clears the detector's dn (set by the
-    fb edges before the reference starts), so that the next fb edge is compared with ref_start."""
+    # the pulse at clean clears dn, which the fb edges before the reference set, so that
+    # the next fb edge is compared with ref_start
     return [f"vref ref rclean pulse(0 {{vdd}} {ref_start - 50e-12:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})",
             f"vclean rclean 0 pulse(0 {{vdd}} {clean - 50e-12:.6e} 100p 100p 3n 1)"]
 
@@ -415,15 +394,14 @@ def settling_deck(coef, vd, c_f, c_r, stop, release, ref_start, clean):
         "xcp up upb dn dnb ap an hold icp0 icp1 ibias vcm vdd 0 cp",
         "xlpf ap an vf vr preset vcm vdd 0 lpf",
         *[f"cw_{n} {n} 0 20f" for n in ("up", "upb", "dn", "dnb", "ap", "an", "vf", "vr", "fb", "pe", "ibias", "vcm")],
-        "* oscillator fitted at this corner: its control load, and its excess phase in cycles on phx",
-        "* (1 nF integrating f(vd) - F_OUT in GHz as amperes)",
+        "* fitted oscillator, its excess phase in cycles on phx (1 nF integrating f - F_OUT in GHz as amperes)",
         f"cvf vf 0 {c_f:.4e}",
         f"cvr vr 0 {c_r:.4e}",
         f"bphx 0 phx I = {a3:.6e}*(v(vf)-v(vr))^3 + {a2:.6e}*(v(vf)-v(vr))^2 + {a1:.6e}*(v(vf)-v(vr))"
         f" + {a0 - F_OUT / 1e9:.6e}",
         "cphx phx 0 1n",
         "rphx phx 0 1e15",
-        "* divider: fb rises each time the phase passes N more cycles",
+        "* divider, fb rising each time the phase passes N more cycles",
         f"bfb fb 0 V = {{vdd}}/2*(1 + tanh({edge:.4f}*sin(6.283185307*({F_OUT:.6e}*time + v(phx))/{N_INT})))",
         f".ic v(vf)={vf:.5f} v(vr)={vr:.5f} v(ap)={vf:.5f} v(an)={vr:.5f} v(xlpf.x)={vf:.5f} v(xlpf.y)={vr:.5f} v(phx)=0",
         ".option method=trap",
@@ -439,8 +417,7 @@ def settling_deck(coef, vd, c_f, c_r, stop, release, ref_start, clean):
 
 
 def bias_point(coef, vd, c_f, c_r):
-    """Node voltages of bias, pump and filter at DC with the pump held and vf - vr held at vd by a
-    floating source, which leaves the common mode to the CMFB."""
+    # vd held by a floating source, which leaves the common mode to the CMFB
     text = settling_deck(coef, vd, c_f, c_r, 1e-9, 1.0, 1.0, 0.5)
     text = re.sub(r"(?m)^(bphx|cphx|rphx|bfb|\.ic|\.tran) .*$", "", text)
     text = re.sub(r"(?s)\.control.*\.endc", "", text).replace(".end\n", "")
@@ -462,7 +439,6 @@ def bias_point(coef, vd, c_f, c_r):
 
 # the transistor run
 def build_logic(folder, band):
-    """hoira_ctrl through its one-vector wrapper, Verilated by vlnggen into folder/loop_ctrl.so."""
     sources = [COSIM] + sorted(RTL.glob("hoira_*.sv"))
     if not (RTL / "hoira_ctrl.sv").exists():
         sys.exit("bench: rtl/hoira_ctrl.sv is missing")
@@ -475,7 +451,6 @@ def build_logic(folder, band):
 
 
 def pwl(edges, rise):
-    """A PWL clock from (time, level) pairs, each edge centred on its time."""
     points = ["0 0"]
     for t, level in edges:
         a, b = (0, "{vdd}") if level else ("{vdd}", 0)
@@ -484,9 +459,8 @@ def pwl(edges, rise):
 
 
 def loop_deck(band, start, lock, stop, ref_edges, go, name):
-    """The whole loop as transistors with hoira_ctrl in d_cosim. The filter starts at vd = lock[0]
-    about the CMFB's common mode lock[1], the ring already swinging; clamps hold vf, vr, ap and an
-    there while the ring's start kicks them, and let go at CLAMP_END with the pump still held."""
+    # clamps hold vf, vr, ap and an at the lock point while the ring starts, and let go at
+    # CLAMP_END with the pump still held
     vdd = spicelib.vdd()
     vd, cm = lock
     vp, vn = cm + vd / 2, cm - vd / 2
@@ -525,8 +499,8 @@ def loop_deck(band, start, lock, stop, ref_edges, go, name):
         "* start clamps",
         *[f"bcl{k} 0 {n} I = {CLAMP_GM}*({v:.6f} - v({n})) * {release}" for k, (n, v) in enumerate(clamps)],
         ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in ic.items()),
-        # KLU gives Sparse 1.3's solution about 10 % sooner. reltol 3e-3 takes a quarter off the run;
-        # at ss_hot it moved the transistor run's phase errors by 2.3 ps rms (0.7 % of the step)
+        # KLU gives Sparse 1.3's solution about 10 % sooner. A reltol of 3e-3 takes a quarter off the
+        # run, and at ss_hot it moved the transistor run's phase errors by 2.3 ps rms (0.7 % of the step).
         ".option method=trap klu reltol=3e-3",
         # uic: the ring and the flip-flops have no operating point to find
         f".tran {TRAN_STEP[0]:.4g} {stop:.6e} 0 {TRAN_STEP[1]:.4g} uic",
@@ -549,7 +523,6 @@ def read_run(path):
 
 
 def cycles_between(t, v, edges, a, b):
-    """Mean of v over the whole periods between the first and last of `edges` in [a, b]."""
     e = edges[(edges >= a) & (edges <= b)]
     if len(e) < 3:
         sys.exit("bench: too few oscillator cycles to average over")
@@ -558,8 +531,6 @@ def cycles_between(t, v, edges, a, b):
 
 
 def lock_state(t, w, a, b):
-    """Ring frequency (a straight line through the ckdiv edges), vd and common mode over whole
-    cycles in [a, b]."""
     vdd = spicelib.vdd()
     ck = spicelib.crossings(t, w["xpll.ckdiv"], vdd / 2)
     vd, e = cycles_between(t, w["vf"] - w["vr"], ck, a, b)
@@ -569,7 +540,6 @@ def lock_state(t, w, a, b):
 
 # the model on the same step
 def model_errors(params, band, vd, step, cycles, name):
-    """The model's detector errors (fb - ref at each reference edge) for the same step."""
     folder = spicelib.workdir()
     csv = folder / f"{name}.csv"
     cmd = [str(MODEL), str(params), "step", "--n", str(N_INT), "--phase-ps", f"{step * 1e12:.3f}",
@@ -582,8 +552,6 @@ def model_errors(params, band, vd, step, cycles, name):
 
 
 def start_run(folder, band, start, vd, cm, name):
-    """The ring starts with the filter clamped at vd, then runs with the pump held. Returns its
-    frequency there, the mean vd, and the fb edges."""
     vdd = spicelib.vdd()
     spicelib.run(loop_deck(band, start, (vd, cm), PREP_STOP, [], math.inf, name), name)
     t, w = read_run(folder / f"{name}.txt")
@@ -603,8 +571,9 @@ def transistor_run(folder, osc, start, corner):
     cm = (start["vf"] + start["vr"]) / 2
     build_logic(folder, band)
 
-    # lock point: a start run at the table's lock point, then the table's slope for the rest. The
-    # start run also shows how well the table reads the ring in the loop.
+    # lock point
+    # The start run at the table's lock point gives the ring's own frequency in the loop, and the
+    # table's slope takes it the rest of the way.
     f_2, vd_2, fb = start_run(folder, band, start, osc["vd"], cm, "loop_start")
     table_err = table_f(osc["grid"], osc["f"], vd_2) / f_2 - 1
     vd_lock = vd_2 + (F_OUT - f_2) / osc["kvco"]
@@ -615,8 +584,8 @@ def transistor_run(folder, osc, start, corner):
     spicelib.figure("table_err_ppm", table_err * 1e6)
     later = fb[fb > FIRST_EDGE][0]
 
-    # transistor run: the same start at the lock point, the stepped reference, the loss of
-    # reference. The stepped fb edge moves by the frequency change since the start.
+    # transistor run
+    # The stepped fb edge moves by the frequency change since the start run.
     target = later * f_2 / F_OUT
     ref_start = target - LEAD
     edges = EDGES.get(corner, EDGES_OTHER)
@@ -652,7 +621,7 @@ def transistor_run(folder, osc, start, corner):
     spicelib.figure("tr_step_ps", tr_step * 1e12)
     spicelib.figure("tr_phase_err_ps", abs(err[-1, 1]) * 1e12)
 
-    # count, over every fb period from release to the end of the run
+    # count
     counts = divider_counts(fb[fb > go], ckdiv)
     wanted = edges + 2
     count_fails = sum(c != N_INT for c in counts) + (0 if len(counts) >= wanted else 1)
@@ -660,7 +629,8 @@ def transistor_run(folder, osc, start, corner):
           f"(at least {wanted} expected)")
     spicelib.figure("count_fails", count_fails)
 
-    # sign: the reference leads, so the pump must raise vd at once and the error must shrink
+    # sign
+    # The reference leads, so the pump must raise vd at once and the error must shrink.
     vd_t = w["vf"] - w["vr"]
     before = np.mean(vd_t[(t > go - 3e-9) & (t < go)])
     after = np.mean(vd_t[(t > go + 2 * T_REF) & (t < go + 3 * T_REF)])
@@ -703,6 +673,8 @@ def transistor_run(folder, osc, start, corner):
     except ValueError as e:
         print(f"min_pulse_ns not measured: {e}")
 
+    write_switch(folder / "lor_switch.csv", t, w, missing)
+
     print("made by: count_fails, sign_fails, tr_step_ps, tr_phase_err_ps, power_mw, lor_periods, min_pulse_ns: "
           "the transistor run (all eight blocks as transistors, hoira_ctrl in d_cosim)")
     simulated = PREP_STOP + stop
@@ -713,14 +685,20 @@ def transistor_run(folder, osc, start, corner):
     return err, tr_step, vd_start, edges
 
 
+def write_switch(path, t, w, missing):
+    span = (t >= missing - SWITCH_SPAN[0]) & (t <= missing + SWITCH_SPAN[1])
+    columns = [t[span] - missing] + [w[n][span] for n in SWITCH_TRACES]
+    header = ",".join(["t_from_missing_s"] + [n.split(".")[-1] + "_v" for n in SWITCH_TRACES])
+    np.savetxt(path, np.column_stack(columns), delimiter=",", header=header, comments="",
+               fmt=["%.6e"] + ["%.4f"] * len(SWITCH_TRACES))
+
+
 def _children():
     done = os.times()
     return done.children_user + done.children_system
 
 
 def self_test(check):
-    """Known answers for the oscillator's measurement: the model's curve, its lock point, and the
-    staircase read back from a ring of known f(vd)."""
     grid = np.array([-0.4, -0.2, 0.0, 0.1, 0.4])
     line = 5e8 + 1e8 * grid
     got = [table_f(grid, line, v) for v in (-0.5, -0.3, 0.05, 0.25, 0.5)]
@@ -742,7 +720,7 @@ def self_test(check):
     except ValueError:
         check(True, "plumbing check: a curve that falls with vd stops the bench")
 
-    # a curved f(vd) on the bench's own grid: the model's curve and lock point near lock
+    # curved f(vd) on the bench's grid
     f_true = lambda v: 5e8 * (1 + 0.2 * np.tanh(1.5 * (v - 0.03)))
     fs = f_true(STAIR)
     worst = max(abs(table_f(STAIR, fs, v) / f_true(v) - 1) for v in np.linspace(-0.05, 0.11, 33))
@@ -751,7 +729,7 @@ def self_test(check):
           f"plumbing check: the model's curve within 50 ppm of a tanh near lock ({worst * 1e6:.1f} ppm), lock point "
           f"{vd * 1e3:+.3f} mV (+30), slope {slope / 1e6:.1f} MHz/V (150)")
 
-    # the staircase read back: a ring of 16 kinds of edge whose f follows vd at once
+    # staircase read back
     corners, windows, stop = staircase(list(STAIR), 1.2 / f_true(0.0))
     fine = np.linspace(0, stop + 5e-9, 400001)
     vd_t = np.interp(fine, [c for c, _ in corners], [v for _, v in corners])
@@ -770,9 +748,7 @@ def self_test(check):
 
 
 def step_params(folder, osc, corner):
-    """The parameter file of the model's step run: the oscillator above, and the pump, detector,
-    divider and filter measured here by the model bench's own runs. Only the band that the step
-    holds is measured, so its line stands for every band in the file."""
+    # only the held band is measured, so its line stands for every band in the file
     import model as model_bench
     check = spicelib.Checks("model ")
     modelfit.self_test(check)
@@ -801,11 +777,7 @@ def step_params(folder, osc, corner):
 
 
 def main():
-    if sys.argv[1:] == ["--self-test"]:
-        check = spicelib.Checks("loop ")
-        self_test(check)
-        check.report()
-        sys.exit(1 if check.failed else 0)
+    spicelib.self_test_entry("loop ", self_test)
     folder = spicelib.workdir()
     vdd = spicelib.vdd()
     corner = spicelib.env("SIGNOFF_CORNER")
@@ -815,9 +787,9 @@ def main():
         sys.exit(f"bench: {check.failed} of the bench's own checks missed")
     cpu = time.process_time() + _children()
 
-    # oscillator: the band, its tuning and the ring's control load, measured here for this bench's
-    # model run. The other blocks follow; should they stop, the transistor rows still get their runs
-    # and model_match has none.
+    # oscillator and block measurements
+    # Should the block measurements stop, the transistor rows still get their runs and only
+    # model_match goes unmeasured.
     osc = oscillator()
     band, coef, vd0, kvco, resid, c_f, c_r = fit_band(osc["band"], osc["grid"], osc["f"], osc["c_f"], osc["c_r"])
     print(f"oscillator at {corner}: band {band}; f at a {FINE_STEP[1] * 1e12:.0f} ps step limit "
@@ -838,7 +810,7 @@ def main():
     t_measure = time.process_time() + _children() - cpu
     spicelib.figure("measure_cpu_minutes", t_measure / 60)
 
-    # settling run: fb edges at k * 20 ns, since vd0 gives F_OUT by the cubic
+    # settling run, fb edges at k * 20 ns
     clock = time.time()
     fb_edge = 10 * T_REF
     ref_start = fb_edge - STEP
@@ -872,7 +844,7 @@ def main():
     err, tr_step, vd_start, edges = transistor_run(folder, osc, bias_point(coef, vd0, c_f, c_r), corner)
     print(f"run times: block measurements {t_measure:.0f} s of CPU, settling run {t_settle_run:.0f} s")
 
-    # the model on the same step, started in lock at its own lock point
+    # model on the same step
     clock = time.time()
     if params is None:
         print(f"model_err_pct not measured: the block measurements stopped ({stopped})")

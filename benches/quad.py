@@ -9,36 +9,40 @@ import spicelib as sl  # noqa: E402
 import vco  # noqa: E402
 
 TARGET = 0.50           # GHz
-TOLERANCE = 0.002       # of TARGET, in the measured run
-CYCLES = 20             # averaged
-SKIP = 3                # periods for the start and the output gate's enable
-STEPS = 80              # time steps a period, held (below)
-# The step is held at tmax, so the run costs a sixth less than under the step control, which
-# rejected a tenth of its steps. With the bypass clock running, 80 steps come within 0.02 deg of
-# 320; 40 and 60 steps are 0.17 and 0.06 deg off, as they do not resolve its edges.
+TOLERANCE = 0.002       # of TARGET
+# The spacings drift by a few hundredths of a degree over the run, so fewer cycles move the
+# average. Two periods of start and six cycles read within 0.07 deg of three and twenty.
+SKIP = 2                # periods
+CYCLES = 6
+# The step is held at tmax, which costs a sixth less than the step control. With the bypass clock
+# running, 80 steps a period come within 0.02 deg of 320, and 60 steps read 0.19 deg off.
+STEPS = 80
 FIXED_STEP = ".option trtol=1000"
-END_PERIODS = {0: 1.2, vco.NCODES - 1: 3.9}   # ns at vd = 0, guesses that set the end runs' length
-END_STEPS = 20          # the end runs only guess the band: both ends come out 1.5 % slow
-END_PERIODS_RUN = 5.5   # a run: 1.5 periods for the start, then three counted
-TRIM_STEP = 0.12        # V, either side of vd = 0: about one band step
-# A trim run holds vd at its low end for the start (the first period is 6 % long, the second
-# within 0.1 %), then ramps it to the high end over 4.4 periods. Each period is taken at the vd
-# of its middle, as the ring has no memory of vd beyond a cycle.
-TRIM_SCALE = 0.625      # of a period, the time scale of the vco bench's vd ramp
+
+# band search
+# The end runs only guess the band, and at 20 steps both ends come out 1.5 % slow.
+END_PERIODS = {0: 1.2, vco.NCODES - 1: 3.9}   # ns at vd = 0
+END_STEPS = 20
+END_PERIODS_RUN = 5.5   # 1.5 periods of start, three counted
+
+# trim run
+# vd is held at its low end for the start (the first period is 6 % long, the second within
+# 0.1 %), then ramps to the high end over 4.4 periods. Each period is taken at the vd of its
+# middle, as the ring keeps no memory of vd beyond a cycle.
+TRIM_STEP = 0.12        # V either side, about one band step
+TRIM_SCALE = 0.625      # of a period, for the vco bench's vd ramp
 TRIM_SKIP = 1.3         # periods
 TRIM_PERIODS = 5.5
+
 OUTS = ["q0", "q90", "q180", "q270"]
 GATE = ["ck0", "ck90", "ck180", "ck270"]
 R_SOURCE = 50           # ohm, the bypass clock's source
-EDGE_SHAPE = 14         # 10-90 % edges of 50 ps at 0.50 GHz
+EDGE_SHAPE = 14         # 50 ps 10-90 % edges at 0.50 GHz
 
 
 def spacing_deg(edges, cycles=CYCLES):
-    """Signed deviations from 90 deg of the four spacings out0 -> out1 -> out2 -> out3 -> out0.
-
-    edges holds each output's rising-edge times, output 0 first. Each spacing is taken in units of
-    its own cycle of output 0 and averaged over the first `cycles` cycles. Every output must rise
-    exactly once in each of those cycles, in order."""
+    # edges: each output's rising edges, output 0 first, every output rising once a cycle of
+    # output 0; each spacing is in units of its own cycle
     if len(edges) != 4:
         raise ValueError(f"four outputs expected, got {len(edges)}")
     edges = [np.asarray(e, dtype=float) for e in edges]
@@ -70,7 +74,6 @@ def error_deg(deviations):
 
 
 def rate_ghz(rise, least=3):
-    """Mean frequency (GHz) over the rising edges given (s); None with fewer than `least`."""
     rise = np.asarray(rise, dtype=float)
     if len(rise) < least:
         return None
@@ -80,16 +83,15 @@ def rate_ghz(rise, least=3):
 
 
 def band_guess(f_fast, f_slow, ncodes=vco.NCODES):
-    """The code whose period at vd = 0 should be 1/TARGET, the period being linear in the code
-    from band 0 (f_fast, GHz) to the last band (f_slow)."""
+    # the period taken as linear in the code from band 0 to the last
     if not (np.isfinite(f_fast) and np.isfinite(f_slow) and f_fast > TARGET > f_slow > 0):
         raise ValueError(f"{TARGET} GHz lies outside the bands at vd = 0 ({f_slow}..{f_fast} GHz)")
     return int(round((1 / TARGET - 1 / f_fast) / (1 / f_slow - 1 / f_fast) * (ncodes - 1)))
 
 
 def target_vd(vds, fs):
-    """vd (V) where the line fitted to (vd, f) points reaches TARGET, its slope (GHz/V) and the
-    points' rms distance from the line as a fraction of TARGET."""
+    # vd where a line through the points reaches TARGET, its slope, and the rms distance
+    # of the points from the line as a share of TARGET
     vds, fs = np.asarray(vds, dtype=float), np.asarray(fs, dtype=float)
     if len(vds) != len(fs) or len(vds) < 2 or not np.all(np.isfinite(vds) & np.isfinite(fs)):
         raise ValueError(f"two or more finite (vd, f) points are needed, got {len(vds)} vd and {len(fs)} f")
@@ -101,9 +103,7 @@ def target_vd(vds, fs):
 
 
 def ring_runs(runs, name):
-    """Rising edges of n0p (s) in each run of the ring and buffers (the vco bench's loads), one
-    deck. Each run is a dict: code, vd from lo to hi on the vco bench's ramp of time scale tsc,
-    step, stop and skip (ns)."""
+    # times in ns
     vdd = sl.vdd()
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for i, r in enumerate(runs):
@@ -122,14 +122,12 @@ def ring_runs(runs, name):
 
 
 def ramp_vd(r, t):
-    """vd (V) at times t (s) on a run's ramp."""
     x = np.clip((t * 1e9 - vco.HOLD0 * r["tsc"]) / (vco.RAMP * r["tsc"]), 0.0, 1.0)
     return r["lo"] + (r["hi"] - r["lo"]) * x
 
 
 def find_band():
-    """A code whose window should hold TARGET, from short runs of the end bands at vd = 0; an end
-    run that held fewer than two periods is run once more, longer."""
+    # an end run that held under two periods is run once more, longer
     length, found = dict(END_PERIODS), {}
     for attempt in range(2):
         codes = [c for c in sorted(length) if c not in found]
@@ -155,8 +153,6 @@ def find_band():
 
 
 def find_vd(code, around=0.0):
-    """vd for TARGET in band code from a run at the measured run's step that ramps vd across
-    `around` -+ TRIM_STEP, the slope (GHz/V) and the frequencies at the ramp's ends."""
     period = 1.0 / TARGET
     run = dict(code=code, lo=around - TRIM_STEP, hi=around + TRIM_STEP, tsc=TRIM_SCALE * period,
                step=period / STEPS, stop=TRIM_PERIODS * period, skip=TRIM_SKIP * period)
@@ -176,8 +172,8 @@ def find_vd(code, around=0.0):
 
 
 def tune_to_target():
-    """Band and vd: the guessed band is trimmed, moved by a code while vd falls outside the window,
-    and trimmed again about vd where it lies beyond the trim run's ramp."""
+    # a code further while vd falls outside the window, then a second trim about vd if it
+    # lies beyond the first ramp
     code = find_band()
     tried = set()
     while True:
@@ -198,7 +194,7 @@ def tune_to_target():
 
 
 def deck(code, vd, name):
-    """The vco bench's ring and buffers, the buffers loaded by the output gate as in the top."""
+    # the buffers loaded by the output gate as in the top
     vdd = sl.vdd()
     text = vco.circuit()
     for i, q in enumerate(OUTS):
@@ -232,7 +228,6 @@ def deck(code, vd, name):
 
 
 def measure(code, vd, name):
-    """Frequency (GHz) and the deviations at the buffer and gate outputs of one run."""
     vdd = sl.vdd()
     sl.run(deck(code, vd, name), name)
     data = np.loadtxt(sl.workdir() / f"{name}.txt", skiprows=1)

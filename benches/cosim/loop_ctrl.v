@@ -1,14 +1,12 @@
-// one input and one output vector, MSB first, since vlnggen reorders separate ports:
-//   din  = {go, rst_n, ref, fb, pe, ack}
-//   dout = {band[5:0], p[3:0], hold, preset, win, sel, en, st, icp[1:0], lock, cal_fail, lor, cfg_err}
-// reset is never asserted, so the locked state is loaded at time zero; until go rises the clocks
-// are held low and hold is forced high while the ring and the filter start
 module loop_ctrl #(
     parameter BAND = 32
 ) (
+    // one vector each way, since vlnggen reorders separate ports
     input  wire [5:0]  din,
     output wire [21:0] dout
 );
+    // until go rises the clocks are held low and hold is forced high while the ring and the
+    // filter start
     wire go    = din[5];
     wire rst_n = din[4];
     wire clock_ref = din[3] & go;
@@ -48,7 +46,7 @@ module loop_ctrl #(
 
     assign dout = {band, p, hold | !go, preset, win, sel, en, st, icp, lock, cal_fail, lor, cfg_err};
 
-    // locked state
+    // Reset is never asserted, so the locked state is loaded at time zero.
     initial begin
         // resets released
         ctrl.reference_reset.first_q = 1'b1;

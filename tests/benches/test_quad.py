@@ -26,8 +26,8 @@ def near(a, b, tol):
     assert abs(a - b) <= tol, f"{a!r} is not {b!r}"
 
 
+# four outputs 90 deg apart at 0.50 GHz, each moved by its own shift
 def outputs(shift_deg=(0, 0, 0, 0), cycles=30, jitter=0.0):
-    """Rising edges of four outputs 90 deg apart at 0.50 GHz, each moved by its own shift."""
     rng = np.random.default_rng(3)
     base = 5e-9 + PERIOD * np.arange(cycles)
     return [base + (90 * k + s) / 360 * PERIOD + rng.normal(0, jitter, cycles) for k, s in enumerate(shift_deg)]
@@ -58,10 +58,10 @@ def worst_in_either_order():
 
 
 @case
-def averaged_over_twenty_cycles():
-    # 1 ps rms of jitter on every edge (0.18 deg) averages down over the 20 cycles
+def averaged_over_the_counted_cycles():
+    # 1 ps rms of jitter on every edge (0.18 deg) averages down
     near(quad.error_deg(quad.spacing_deg(outputs((0, 2, 0, 0), jitter=1e-12))), 2.0, 0.15)
-    # only the first 20 cycles count: a late shift of output 1 is not seen
+    # a shift of output 1 after the counted cycles is not seen
     edges = outputs((0, 2, 0, 0))
     edges[1][quad.CYCLES:] += 5 / 360 * PERIOD
     near(quad.error_deg(quad.spacing_deg(edges)), 2.0, 1e-9)
@@ -78,13 +78,14 @@ def refuses_bad_edges():
     good = outputs()
     raises(good[:3])
     raises([good[0][:quad.CYCLES]] + good[1:])
-    raises([good[0], np.delete(good[1], 7), good[2], good[3]])
-    raises([good[0], np.sort(np.append(good[1], good[1][7] + 0.1e-9)), good[2], good[3]])
+    inside = quad.CYCLES // 2
+    raises([good[0], np.delete(good[1], inside), good[2], good[3]])
+    raises([good[0], np.sort(np.append(good[1], good[1][inside] + 0.1e-9)), good[2], good[3]])
     raises([good[0], good[3], good[2], good[1]])
     raises([good[0], good[1], good[2], np.where(np.arange(30) == 4, np.nan, good[3])])
     raises([np.array([]), good[1], good[2], good[3]])
     slow = good[0].copy()
-    slow[10:] += 0.3e-9
+    slow[inside:] += 0.3e-9
     raises([slow, good[1], good[2], good[3]])
 
 
@@ -144,9 +145,8 @@ def vd_on_the_ramp():
     assert np.allclose(quad.ramp_vd(run, t), [-0.1, -0.1, 0.0, 0.1, 0.3, 0.3], atol=1e-12), quad.ramp_vd(run, t)
 
 
+# stands in for quad.ring_runs, with too few edges for a code in short on the first call
 def fake_ends(periods, short=()):
-    """A stand-in for quad.ring_runs: edges of each end band (period in ns), too few for a code in
-    `short` on the first call."""
     calls = []
 
     def runs(spec, name):

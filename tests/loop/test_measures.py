@@ -1,5 +1,5 @@
-import os
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -26,9 +26,9 @@ def bypass_clock(end=200e-9):
     return clock(0.3e-9, BYPASS, BYPASS / 2, end)
 
 
+# a 0.50 GHz output that stops low after stop, then follows the bypass clock from its period
+# first_bypass on, with the gate's delays
 def switched(phase, stop, first_bypass, rise_delay=90e-12, fall_delay=110e-12, end=200e-9):
-    """A 0.50 GHz PLL output that stops low after `stop` and then follows the bypass clock from its
-    period `first_bypass` on, with the gate's delays."""
     pll_r, pll_f = clock(phase, 2e-9, 1e-9, stop)
     byp_r, byp_f = bypass_clock(end)
     return (np.concatenate([pll_r, byp_r[first_bypass:] + rise_delay]),
@@ -67,8 +67,8 @@ def lor_scales_with_time():
 
 @case
 def lor_pll_pulses_in_step_with_the_bypass_clock_are_not_taken():
-    # the PLL output runs exactly on the bypass clock's edges with the gate's delay, stops, and
-    # the bypass clock starts two periods later: the gap, not the first PLL pulse, marks the switch
+    # The PLL output runs exactly on the bypass clock's edges with the gate's delay, stops, and the
+    # bypass clock follows two periods later. The gap, not the first PLL pulse, marks the switch.
     byp_r, byp_f = bypass_clock()
     stop_at = 60
     rises = np.concatenate([byp_r[:stop_at] + 90e-12, byp_r[stop_at + 2:] + 90e-12])
@@ -200,6 +200,23 @@ def divider_counts_find_a_short_period():
     ck = np.arange(1, 400) * 2e-9
     fb = np.array([0, 20, 40, 58, 78]) * 1e-9 + 1e-12
     assert loop.divider_counts(fb, ck) == [10, 10, 9, 10], loop.divider_counts(fb, ck)
+
+
+# the switch record for tools/plot_lor.py
+@case
+def switch_record_spans_the_loss():
+    t = np.arange(0, 300e-9, 25e-12)
+    w = {name: np.full_like(t, k / 10) for k, name in enumerate(loop.TRACES)}
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "lor_switch.csv"
+        loop.write_switch(path, t, w, 200e-9)
+        header = path.read_text().splitlines()[0]
+        data = np.loadtxt(path, delimiter=",", skiprows=1)
+    assert header == "t_from_missing_s,ref_v,fb_v,lor_v,sel_v,ack_v,q0_v,ck0_v", header
+    near(data[0, 0], -loop.SWITCH_SPAN[0], 1e-15)
+    near(data[-1, 0], loop.SWITCH_SPAN[1], 1e-15)
+    for k, name in enumerate(loop.SWITCH_TRACES):
+        near(data[0, k + 1], loop.TRACES.index(name) / 10, 1e-9)
 
 
 report()
