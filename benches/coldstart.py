@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicelib import ROOT, crossings, figure, header, measures, read_wrdata, run, vdd, workdir  # noqa: E402
 
-# bias wait, then st falls as the band search starts; preset and hold fall at T_REL
+# bias wait, st low, then preset and hold released
 T_WAIT = 1.0e-6
 T_REL = T_WAIT + 0.25e-6
 WINDOW = 0.2e-6
@@ -15,11 +15,11 @@ WIN_A = (T_REL - WINDOW, T_REL)
 WIN_B = (T_REL + 2.0e-6, T_REL + 2.0e-6 + WINDOW)
 T_END = WIN_B[1]
 
-# A fixed 175 ps step, with trtol set so high that the error control never shortens it: both
-# windows then carry the same numerical error in the ring's period, and the rate comes from a fit
-# over every edge. An adaptive step gave shifts of up to 0.24 % from its changing pattern alone.
-# The slowest band is counted because it keeps about 16 steps a cycle even at ff_cold (0.37 GHz).
-STEP = 175e-12
+# The step is fixed (trtol so high that the error control never shortens it), so both counts carry
+# the same numerical error in the ring's period. An adaptive step shifted the count by up to 0.24 %
+# from its changing pattern alone. At 300 ps the slowest band keeps about 8 steps a cycle at ff_cold
+# and reads 3.5 % slow, but the shift stays within 0.02 % of the count at 175 ps.
+STEP = 300e-12
 TRTOL = 1000
 MIN_EDGES = 20
 
@@ -33,7 +33,7 @@ def vco_ports():
 
 
 def rate(edges):
-    """Cycles a second from a straight-line fit of edge time against edge number."""
+    # cycles a second from a line fitted to edge time against edge number
     edges = np.asarray(edges, dtype=float)
     if len(edges) < MIN_EDGES or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise ValueError(f"{len(edges)} edges, ascending and finite, where {MIN_EDGES} are needed")

@@ -11,8 +11,9 @@ import vco  # noqa: E402
 
 def main():
     check = sl.Checks("ring ")
-    # a drawn ring can run at half the schematic's speed, so a run that held too few cycles is
-    # repeated at the period it measured
+
+    # a drawn ring can run at half the schematic's speed, so ramps repeats a short run at the
+    # period it measured
     res = vco.ramps({0: 1.6 * vco._guess(0)}, "ring")[0]
     curve = vco.band_curve(res, check)
     if check.failed or not np.all(np.isfinite(curve)):

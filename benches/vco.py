@@ -1,22 +1,4 @@
 #!/usr/bin/env python3
-"""Oscillator bench (bench `vco`): the ring loaded by its buffers as in the loop.
-
-Every band (b5..b0 = 0..63) across the control window vd = vf - vr = -0.4 ... +0.4 V in 0.1 V steps
-about vdd/2, at the corner signoff gives. Each band is one short transient: st starts the ring, vd
-holds at -0.4 V, ramps to +0.4 V over about 7 periods and holds there. The ring has no memory
-of vd beyond a cycle, so each period is the period at the vd of its midpoint; a cubic in vd fitted
-to the periods gives f at the nine points (the fit's residual is checked).
-
-The band nearest 0.50 GHz is also run with the common mode of vf and vr moved about vdd/2 (DR-5),
-and bands 0, 63 and that band with vf and vr at the rails, as far as the pump can drive them (DR-14).
-
-Figures: f_low_ghz, f_high_ghz, overlap_pct, max_step_pct, start_fails, k_drawn,
-kvco_mhz_per_v, kvco_ratio_central, vco_power_mw, buf_power_mw, cm_shift_pct, compliance_fails,
-f_limit_ratio_min; the table goes to
-$SIGNOFF_DIR/tuning.csv. `from vco import tune` gives f (GHz) for a code and vd at the current
-corner, for the loop bench.
-"""
-
 import re
 import sys
 from pathlib import Path
@@ -26,29 +8,34 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib as sl  # noqa: E402
 
-NBITS = 6                                   # b5..b0 (spice/vco.sp)
+NBITS = 6
 NCODES = 1 << NBITS
-VD = np.round(np.linspace(-0.4, 0.4, 9), 2)  # the control window, 0.1 V steps
-BAND = (0.40, 0.55)                         # GHz, the product's output range
+VD = np.round(np.linspace(-0.4, 0.4, 9), 2)
+BAND = (0.40, 0.55)
 RING = "n0p n0n n1p n1n n2p n2n n3p n3n".split()
-C_NET = "20f"       # a net between blocks (architecture, section 4)
-C_OUT = "80f"       # 50 fF (specification, part 3) + the output gate's input (~10 fF) + 20 fF
-C_DIV = "30f"       # the divider's TSPC input (~10 fF) + 20 fF
-HOLD0, RAMP, HOLD1 = 2.0, 7.0, 1.2         # periods: start and hold at -0.4 V, ramp, hold at +0.4 V
-MIN_CYCLES = 7                              # measured periods a band needs for its fit
-STEPS = 40                                  # time steps a period (the fit averages the edges)
-# st high from the equal-pair state: the edges after st fall agree within 3 ps over 14 periods with
-# 1 us (codes 0 and 63, tt), although the floating bottom plates of off bits still drift
+C_NET = "20f"       # wire between blocks
+C_OUT = "80f"       # 50 fF load, the output gate's input (about 10 fF) and 20 fF of wire
+C_DIV = "30f"       # the divider's input (about 10 fF) and 20 fF of wire
+HOLD0, RAMP, HOLD1 = 2.0, 7.0, 1.2         # periods at -0.4 V, ramp, at +0.4 V
+MIN_CYCLES = 7
+STEPS = 40
+
+# Bands that no overlap, step or slope figure reads are ramped with a looser truncation error and
+# a longer longest step, which saves a third to a half of their time. They read within 1 %, and the
+# error moves by at most 0.6 % from one code or window point to the next, less than the smallest
+# steps (1 % between codes, 0.7 % between window points), so the monotonic and fit checks still hold.
+COARSE_TRTOL = 20
+COARSE_STEPS = 25
+REACH_MARGIN = 1.02         # the estimate from the end bands is within 1 %, a coarse ramp within 1 %
+
+# After 0.1 us of st the edges fall within 3 ps of those after 1 us over 14 periods (codes 0 and 63,
+# tt), although the floating bottom plates of the off bits still drift.
 ST_HIGH = 0.1e-6
-CM_SHIFTS = (-0.2, 0.0, 0.2)                # V, common mode of vf and vr about vdd/2 (DR-5)
+CM_SHIFTS = (-0.2, 0.0, 0.2)
 BARE_NAMES = re.compile(r"(?i)\b(vco|vco_cell|vco_bank)\b")
 
 
 def circuit(bare=False):
-    """The ring and its buffers with their loads; controls from DC sources the runs alter.
-
-    bare: spice/vco.sp's ring under new names (bare_ring) with the same buffers and output loads,
-    but no wire on the ring nodes, as DR-4 defines the bare speed."""
     lines = [
         "* oscillator and buffers",
         sl.header(),
@@ -60,7 +47,6 @@ def circuit(bare=False):
     lines += [
         "vvco vddv 0 {vdd}",
         "vbuf vddb 0 {vdd}",
-        # vd(t): vlo until HOLD0 periods, a ramp over RAMP periods, then vhi; tsc = period estimate, ns
         "vtsc tsc 0 1",
         "vlo lo 0 -0.4",
         "vhi hi 0 0.4",
@@ -75,6 +61,8 @@ def circuit(bare=False):
     nodes = " ".join(RING)
     lines.append(f"X1 vf vr {bits} st {nodes} vddv 0 " + ("bare_vco" if bare else "vco"))
     lines.append(f"X2 {nodes} q0 q90 q180 q270 ckdiv vddb 0 vco_buf")
+
+    # the bare ring has no wire on its nodes (DR-4)
     if not bare:
         lines += [f"Cn{i} {n} 0 {C_NET}" for i, n in enumerate(RING)]
     lines += [f"Cq{i} {q} 0 {C_OUT}" for i, q in enumerate(["q0", "q90", "q180", "q270"])]
@@ -87,7 +75,6 @@ def _defines(text, name):
 
 
 def rename_ring(text):
-    """spice/vco.sp's subcircuits as bare_vco, bare_vco_cell and bare_vco_bank."""
     out = []
     for line in text.splitlines():
         if not line.lstrip().startswith("*"):
@@ -101,8 +88,7 @@ def rename_ring(text):
 
 
 def bare_ring():
-    """The bare schematic ring, kept apart from the vco in $SIGNOFF_NETLIST (the extracted one once
-    the layout is in)."""
+    # the netlist's vco is the extracted ring, so the schematic goes in under other names
     path = sl.workdir() / "bare_vco.sp"
     try:
         path.write_text(rename_ring((sl.ROOT / "spice/vco.sp").read_text()))
@@ -111,10 +97,11 @@ def bare_ring():
     return path
 
 
-def _control(runs):
-    """One .control block: each run alters the code and vd, runs a transient and writes its data."""
+def _control(runs, trtol=None, steps=STEPS):
     vdd = sl.vdd()
     out = [".control", "set wr_singlescale", "set wr_vecnames"]
+    if trtol is not None:
+        out.append(f"option trtol={trtol}")
     for r in runs:
         t = r["tsc"]
         out.append(f"alter vtsc dc = {t:.6g}")
@@ -124,15 +111,15 @@ def _control(runs):
         for k in range(NBITS):
             out.append(f"alter vb{k} dc = {vdd * ((r['code'] >> k) & 1):.6g}")
         tstop = (HOLD0 + RAMP + HOLD1) * t * 1e-9
-        out.append(f"tran {t / STEPS:.4g}n {tstop:.6g} 0 {t / STEPS:.4g}n")
+        out.append(f"tran {t / steps:.4g}n {tstop:.6g} 0 {t / steps:.4g}n")
         out.append(f"wrdata {r['file']} v(n0p) i(vvco) i(vbuf) v(n0n)")
         out.append("destroy all")
     out += [".endc", ".end"]
     return "\n".join(out) + "\n"
 
 
-def _simulate(runs, name, bare=False):
-    sl.run(circuit(bare) + _control(runs), name)
+def _simulate(runs, name, bare=False, trtol=None, steps=STEPS):
+    sl.run(circuit(bare) + _control(runs, trtol, steps), name)
     folder = sl.workdir()
     return [_analyse(folder / r["file"], r) for r in runs]
 
@@ -143,21 +130,23 @@ def _vd_at(t, r):
 
 
 def _analyse(path, r):
-    """Periods of n0p from its rising mid-rail crossings, after the start; power over whole cycles."""
     vdd = sl.vdd()
     data = np.loadtxt(path, skiprows=1)
     t, v, ivco, ibuf, vn = data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
     rise = sl.crossings(t, v, vdd / 2)
-    rise = rise[rise > 1.5 * r["tsc"] * 1e-9]            # skip the start
+    rise = rise[rise > 1.5 * r["tsc"] * 1e-9]
     res = {"code": r["code"], "cycles": max(len(rise) - 1, 0)}
     if len(rise) < 4:
         return res
+
+    # each period is read at the vd of its midpoint
     per = np.diff(rise)
     mid = 0.5 * (rise[1:] + rise[:-1])
     late = t > rise[0]
     res.update(vd=_vd_at(mid, r), f=1e-9 / per, swing=(v[late].min(), v[late].max()),
                pair=float(np.mean(np.abs(v[late] - vn[late]))))
-    # supply power over the whole cycles in the last hold (vhi)
+
+    # power over the last whole cycles
     a, b = rise[-4], rise[-1]
     sel = (t >= a) & (t <= b)
     res["p_vco"] = -np.trapezoid(ivco[sel], t[sel]) / (b - a) * vdd * 1e3
@@ -166,7 +155,6 @@ def _analyse(path, r):
 
 
 def _fit(res, check=None):
-    """f (GHz) at the nine window points from the periods of one ramp run."""
     vd, f = res["vd"], res["f"]
     coef = np.polyfit(vd, f, 3)
     resid = np.sqrt(np.mean((np.polyval(coef, vd) - f) ** 2)) / np.mean(f)
@@ -176,7 +164,6 @@ def _fit(res, check=None):
 
 
 def band_curve(r, check):
-    """f (GHz) at the window points from a ramp run, nan where it held too few cycles."""
     c, vdd = r["code"], sl.vdd()
     if "f" not in r or r["cycles"] < MIN_CYCLES:
         check(False, f"code {c}: oscillates with at least {MIN_CYCLES} cycles in the run ({r['cycles']})")
@@ -186,14 +173,15 @@ def band_curve(r, check):
     return _fit(r, check)
 
 
-def tune_many(pairs, name="tune"):
-    """f in GHz for each (code, vd) at the current corner: one transient each at a fixed vd.
-
-    A run that held fewer than 8 periods (its length comes from an estimate) is run once more with
-    the period it measured."""
-    runs = [dict(code=int(c), lo=float(v), hi=float(v), tsc=1.5 * _guess(c), file=f"{name}_{i}.txt")
-            for i, (c, v) in enumerate(pairs)]
+def tune_many(pairs, name="tune", periods=None):
+    # with a measured period estimate (ns) a run is cut to about 9 periods past the start
+    tsc = [1.5 * _guess(c) for c, _ in pairs] if periods is None else [1.1 * p for p in periods]
+    runs = [dict(code=int(c), lo=float(v), hi=float(v), tsc=t, file=f"{name}_{i}.txt")
+            for i, ((c, v), t) in enumerate(zip(pairs, tsc))]
     res = _simulate(runs, name)
+
+    # the run length comes from an estimate, so a run short of 8 periods is made again at the
+    # period it measured
     again = [i for i, r in enumerate(res) if r["cycles"] < 8]
     if again:
         redo = []
@@ -203,6 +191,7 @@ def tune_many(pairs, name="tune"):
             redo.append(r)
         for i, r in zip(again, _simulate(redo, name + "_again")):
             res[i] = r
+
     out = []
     for r, x in zip(runs, res):
         if "f" not in x or x["cycles"] < 8:
@@ -212,32 +201,54 @@ def tune_many(pairs, name="tune"):
 
 
 def tune(code, vd):
-    """f in GHz for one band code and vd = vf - vr at the current corner."""
     return tune_many([(code, vd)])[0]
 
 
-def ramps(periods, name):
-    """Ramp runs over the window for {code: period estimate in ns}; a run that held too few cycles
-    (a poor estimate) is run once more with the period it measured."""
+def ramps(periods, name, trtol=None, steps=STEPS):
     def ramp(code, tsc, tag):
         return dict(code=code, lo=-0.4, hi=0.4, tsc=tsc, file=f"band_{code:02d}{tag}.txt")
 
-    res = {r["code"]: r for r in _simulate([ramp(c, t, "") for c, t in periods.items()], name)}
+    if not periods:
+        return {}
+    first = [ramp(c, t, "") for c, t in periods.items()]
+    res = {r["code"]: r for r in _simulate(first, name, trtol=trtol, steps=steps)}
     short = [c for c, r in res.items() if r["cycles"] < MIN_CYCLES]
     if short:
         again = [ramp(c, (1.0 / np.median(res[c]["f"]) if "f" in res[c] else 2.5 * periods[c]), "_again")
                  for c in short]
-        res.update({r["code"]: r for r in _simulate(again, name + "_again")})
+        res.update({r["code"]: r for r in _simulate(again, name + "_again", trtol=trtol, steps=steps)})
     return res
 
 
 def _guess(code, t0=1.2, t63=3.9):
-    """A period estimate (ns) for a code; only sets the run's length, not the result."""
+    # sets only a run's length
     return t0 + (t63 - t0) * code / (NCODES - 1)
 
 
+def read_codes(table, margin=1.0):
+    # bands that reach the output range, widened by margin, and their neighbours
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or len(table) < 2 or table.shape[1] < 2 or not np.all(np.isfinite(table)):
+        raise ValueError(f"a tuning table needs two or more finite points for two or more codes ({table.shape})")
+    reach = (table.min(axis=1) <= BAND[1] * margin) & (table.max(axis=1) >= BAND[0] / margin)
+    codes = set()
+    for c in range(len(table) - 1):
+        if reach[c] or reach[c + 1]:
+            codes |= {c, c + 1}
+    return codes
+
+
+def estimate(ends):
+    # period taken as linear in the code
+    f0, f63 = np.asarray(ends[0], dtype=float), np.asarray(ends[NCODES - 1], dtype=float)
+    if f0.shape != VD.shape or f63.shape != VD.shape or not (np.all(f0 > 0) and np.all(f63 > 0)):
+        raise ValueError("the end bands' curves are incomplete")
+    x = np.arange(NCODES)[:, None] / (NCODES - 1)
+    return 1.0 / (1.0 / f0 + (1.0 / f63 - 1.0 / f0) * x)
+
+
 def _start_runs(codes, period_ns, with_st=True):
-    """From the equal-pair state (second review, case 1), st high for ST_HIGH (or never), then low."""
+    # from the equal-pair state (second review, case 1)
     vdd = sl.vdd()
     hi = {n: (vdd if n[1] in "02" else 0.0) for n in RING}
     ic = ".ic " + " ".join(f"v({n})={hi[n]:.4g}" for n in RING)
@@ -255,7 +266,7 @@ def _start_runs(codes, period_ns, with_st=True):
         sl.run(deck, name)
         data = np.loadtxt(sl.workdir() / f"{name}.txt", skiprows=1)
         t, v0p, v0n = data[:, 0], data[:, 1], data[:, 2]
-        tail = t > release + 4 * tp                      # the last 10 periods of the run
+        tail = t > release + 4 * tp
         rises = sl.crossings(t[tail], v0p[tail], vdd / 2)
         full = v0p[tail].min() < 0.1 * vdd and v0p[tail].max() > 0.9 * vdd
         diff = np.mean(np.abs(v0p[tail] - v0n[tail])) > 0.5 * vdd
@@ -264,7 +275,6 @@ def _start_runs(codes, period_ns, with_st=True):
 
 
 def cm_shift_pct(freqs):
-    """Largest |f(cm) - f(0)| / f(0) in %, from {common-mode offset: f}."""
     if 0.0 not in freqs or len(freqs) < 2 or not all(np.isfinite(f) and f > 0 for f in freqs.values()):
         raise ValueError(f"a common-mode sweep needs f > 0 at 0 and at another point: {freqs}")
     f0 = freqs[0.0]
@@ -272,7 +282,6 @@ def cm_shift_pct(freqs):
 
 
 def running(res, vdd):
-    """A fixed-vd run oscillates: 8 periods or more, rail to rail, with the pairs complementary."""
     if "f" not in res or res["cycles"] < 8:
         return False
     lo, hi = res["swing"]
@@ -280,7 +289,6 @@ def running(res, vdd):
 
 
 def _fixed(cases, name, tsc, bare=False):
-    """Fixed-vd runs that may stop; a run with fewer than 8 periods is run once more, longer."""
     runs = [dict(case, tsc=tsc(case), file=f"{name}_{i}.txt") for i, case in enumerate(cases)]
     res = _simulate(runs, name, bare)
     again = [i for i, x in enumerate(res) if x["cycles"] < 8]
@@ -292,20 +300,51 @@ def _fixed(cases, name, tsc, bare=False):
     return res
 
 
-def main():
-    check = sl.Checks("vco ")
-    vdd = sl.vdd()
-    # 1. calibrate the period estimate on the end bands, then every band
-    res = ramps({c: 1.6 * _guess(c) for c in (0, NCODES - 1)}, "bands_ends")
-    for c in (0, NCODES - 1):
+def bands(check):
+    # end bands, which also set the period estimate
+    ends = (0, NCODES - 1)
+    res = ramps({c: 1.6 * _guess(c) for c in ends}, "bands_ends")
+    for c in ends:
         if "f" not in res[c]:
             sys.exit(f"bench: band {c} does not oscillate")
     t0 = 1.0 / np.median(res[0]["f"])
     t63 = 1.0 / np.median(res[NCODES - 1]["f"])
-    res.update(ramps({c: _guess(c, t0, t63) for c in range(1, NCODES - 1)}, "bands"))
-    table = np.zeros((NCODES, len(VD)))
-    for c in range(NCODES):
-        table[c] = band_curve(res[c], check)
+
+    def quiet(ok, what):
+        return ok
+
+    # bands the figures read, then the rest coarse
+    try:
+        guessed = estimate({c: band_curve(res[c], quiet) for c in ends})
+    except ValueError as e:
+        sys.exit(f"bench: {e}")
+    exact = set(ends) | read_codes(guessed, REACH_MARGIN)
+    res.update(ramps({c: _guess(c, t0, t63) for c in sorted(exact - set(ends))}, "bands"))
+    rest = sorted(set(range(NCODES)) - exact)
+    res.update(ramps({c: _guess(c, t0, t63) for c in rest}, "bands_coarse", COARSE_TRTOL, COARSE_STEPS))
+
+    # a band the estimate missed is ramped again in full
+    for k in range(NCODES):
+        try:
+            missing = sorted(read_codes([band_curve(res[c], quiet) for c in range(NCODES)], REACH_MARGIN) - exact)
+        except ValueError:
+            break       # a band that failed stops the bench below
+        if not missing:
+            break
+        print(f"codes {missing} reach 0.40-0.55 GHz or a neighbour does, against the estimate")
+        res.update(ramps({c: (1.0 / np.median(res[c]["f"]) if "f" in res[c] else _guess(c, t0, t63))
+                          for c in missing}, f"bands_more{k}"))
+        exact |= set(missing)
+    coarse = sorted(set(range(NCODES)) - exact)
+    print(f"full ramps: codes {sorted(exact)}; coarse ramps (trtol {COARSE_TRTOL}, {COARSE_STEPS} steps a period): "
+          f"codes {coarse}")
+    return np.array([band_curve(res[c], check) for c in range(NCODES)])
+
+
+def main():
+    check = sl.Checks("vco ")
+    vdd = sl.vdd()
+    table = bands(check)
     with open(sl.workdir() / "tuning.csv", "w") as fh:
         fh.write("code,vd_v,f_ghz\n")
         for c in range(NCODES):
@@ -314,7 +353,7 @@ def main():
     if np.isnan(table).any():
         sys.exit("bench: some bands could not be measured")
 
-    # 2. figures from the table
+    # figures from the table
     fmin, fmax = table.min(axis=1), table.max(axis=1)
     reach = (fmin <= BAND[1]) & (fmax >= BAND[0])
     centre = table[:, list(VD).index(0.0)]
@@ -322,21 +361,21 @@ def main():
     check(bool(np.all(np.diff(table, axis=1) > 0)), "frequency rises with vd in every band")
     overlaps, steps = [], []
     for c in range(NCODES - 1):
-        if reach[c] or reach[c + 1]:      # a pair at the edge of the range counts too
+        if reach[c] or reach[c + 1]:
             shared = min(fmax[c], fmax[c + 1]) - max(fmin[c], fmin[c + 1])
             narrow = min(fmax[c] - fmin[c], fmax[c + 1] - fmin[c + 1])
             overlaps.append(100 * shared / narrow)
             steps.append(100 * (centre[c] / centre[c + 1] - 1))
     if not overlaps:
         sys.exit("bench: no band reaches 0.40-0.55 GHz")
-    slopes = np.diff(table, axis=1) / 0.1                     # GHz/V between window points
+    slopes = np.diff(table, axis=1) / 0.1
     central = [j for j in range(len(VD) - 1) if -0.2 - 1e-9 <= VD[j] and VD[j + 1] <= 0.2 + 1e-9]
     ratio_c = max(slopes[c, central].max() / slopes[c, central].min() for c in range(NCODES) if reach[c])
     ratio_w = max(slopes[c].max() / slopes[c].min() for c in range(NCODES) if reach[c])
     near = int(np.argmin(np.abs(centre - 0.50)))
     kvco = 1e3 * (table[near, list(VD).index(0.1)] - table[near, list(VD).index(-0.1)]) / 0.2
 
-    # 3. start from the equal-pair state: with st (counted), and without (shown)
+    # start from the equal-pair state, with st counted and without it shown
     fails = 0
     for code, n, ok in _start_runs([0, 16, 31, NCODES - 1], 1.0 / centre):
         check(ok, f"code {code}: starts from the equal-pair state after st ({n} rising edges in periods 4 to 14 after st)")
@@ -345,19 +384,16 @@ def main():
         print(f"without st, code {code}, from the equal-pair state: {n} rising edges in periods 4 to 14 after st "
               f"({'oscillates' if ok else 'stays at rest'})")
 
-    # 4. fixed vd: the bare schematic ring and the ring in the netlist at code 0, vd = 0; the common
-    #    mode of vf and vr moved about vdd/2 at vd = 0 in the band nearest 0.50 GHz, whose run at
-    #    vdd/2 also gives the power; bands 0, 63 and that band with vf and vr at the rails, the
-    #    furthest the pump can drive them
+    # fixed vd: bare and drawn ring, common mode, vf and vr at the rails
     def period(r):
-        # with vf at vss the ring runs at about 0.7 of its speed, so those runs are made longer
+        # with vf at vss the ring runs at about 0.7 of its speed
         return 1.3 / centre[r["code"]] / (0.7 if r["lo"] < 0 else 1.0)
 
     bres = _fixed([dict(code=0, lo=0.0, hi=0.0)], "bare", period, bare=True)[0]
-    bands = sorted({0, near, NCODES - 1})
+    ends = sorted({0, near, NCODES - 1})
     cases = [dict(code=0, lo=0.0, hi=0.0)]
     cases += [dict(code=near, lo=0.0, hi=0.0, cm=cm) for cm in CM_SHIFTS]
-    cases += [dict(code=c, lo=vd, hi=vd) for c in bands for vd in (-vdd, vdd)]
+    cases += [dict(code=c, lo=vd, hi=vd) for c in ends for vd in (-vdd, vdd)]
     res = _fixed(cases, "fixed", period)
     lres, res_cm, res_limits = res[0], res[1:1 + len(CM_SHIFTS)], res[1 + len(CM_SHIFTS):]
     for r in (bres, lres):
@@ -389,7 +425,6 @@ def main():
     sl.figure("overlap_pct", float(min(overlaps)))
     sl.figure("max_step_pct", float(max(steps)))
     sl.figure("start_fails", fails)
-    # k_loaded was the schematic with 94 fF of wire on each ring node over bare (0.70 at tt)
     sl.figure("k_drawn", f_loaded / f_bare)
     sl.figure("kvco_mhz_per_v", kvco)
     sl.figure("kvco_ratio_central", float(ratio_c))

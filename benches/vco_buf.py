@@ -1,16 +1,4 @@
 #!/usr/bin/env python3
-"""Buffer bench (bench `vcobuf`): the ring and its eight buffers at the band nearest 0.55 GHz.
-
-The band is found here (benches share no results): the end bands give a period per code, then the
-codes around the estimate are measured and the nearest kept. At that band, vd = 0, a 0 V source in
-each ring node's path to its buffer gives the charge that the buffer draws on each rising edge;
-charge over swing is the node's buffer load, and its spread over the 8 nodes is cin_spread_pct.
-
-Checks (fails): every output (q0 q90 q180 q270 ckdiv) swings within 10 % of both rails; the rising
-edges come in the order q0, q90, q180, q270, each 90 +- 10 degrees after the last (mean over the
-measured cycles, and every single cycle).
-"""
-
 import sys
 from pathlib import Path
 
@@ -20,25 +8,32 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib as sl  # noqa: E402
 import vco  # noqa: E402
 
-TARGET = 0.55          # GHz
+TARGET = 0.55
 OUTS = ["q0", "q90", "q180", "q270"]
-CYCLES = 24            # periods simulated after the start
-SKIP = 6               # periods left for the start
+CYCLES = 24
+SKIP = 6
 
 
 def find_band():
-    """Code whose frequency at vd = 0 is nearest TARGET, measured at this corner."""
+    # nearest band at vd = 0, widened until the nearest is not at the edge of the codes run
     f0, f63 = vco.tune_many([(0, 0.0), (vco.NCODES - 1, 0.0)], name="find_ends")
     t0, t63 = 1 / f0, 1 / f63
     guess = int(round((1 / TARGET - t0) / (t63 - t0) * (vco.NCODES - 1)))
-    codes = [c for c in range(guess - 2, guess + 3) if 0 <= c < vco.NCODES]
-    fs = vco.tune_many([(c, 0.0) for c in codes], name="find_near")
-    k = int(np.argmin(np.abs(np.array(fs) - TARGET)))
-    return codes[k], fs[k]
+    found = {}
+    todo = [c for c in range(guess - 1, guess + 2) if 0 <= c < vco.NCODES]
+    for k in range(vco.NCODES):
+        fs = vco.tune_many([(c, 0.0) for c in todo], name=f"find_near{k or ''}",
+                           periods=[vco._guess(c, t0, t63) for c in todo])
+        found.update(zip(todo, fs))
+        best = min(found, key=lambda c: abs(found[c] - TARGET))
+        todo = [c for c in (best - 1, best + 1) if 0 <= c < vco.NCODES and c not in found]
+        if not todo:
+            return best, found[best]
+    sys.exit("bench: no band was found nearest the target")
 
 
 def deck(code, f_ghz):
-    """The vco bench circuit with a 0 V sense source between each ring node and its buffer."""
+    # a 0 V source senses each buffer's input current
     vdd = sl.vdd()
     text = vco.circuit()
     nodes = " ".join(vco.RING)
@@ -70,7 +65,7 @@ def main():
     start = SKIP / f * 1e-9
     keep = t > start
 
-    # swing of every output
+    # output swing
     for q, v in outs.items():
         lo, hi = v[keep].min(), v[keep].max()
         check(lo < 0.1 * vdd and hi > 0.9 * vdd, f"{q} swings within 10 % of both rails ({lo:.3f}..{hi:.3f} V)")
@@ -96,7 +91,7 @@ def main():
     worst = max(abs(d.mean() - 90) for d in spacing.values())
     print(f"quadrature: largest deviation of the mean spacing from 90 deg = {worst:.3f} deg")
 
-    # buffer load on each ring node: charge drawn on the node's rising edges over the swing
+    # buffer load, charge drawn on rising edges over the swing
     cin = []
     for n in vco.RING:
         v, i = node_v[n][keep], node_i[n][keep]
@@ -104,7 +99,7 @@ def main():
         up = sl.crossings(tk, v, vdd / 2)
         if len(up) < 4:
             sys.exit(f"bench: ring node {n} has too few edges")
-        # signed charge over a half period centred on each rising crossing (ringing cancels)
+        # the signed charge over half a period about the crossing lets ringing cancel
         qs = []
         for tc in up[1:-1]:
             sel = (tk >= tc - 0.25 * period) & (tk <= tc + 0.25 * period)

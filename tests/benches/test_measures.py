@@ -50,7 +50,7 @@ def rate_refuses_bad_edges():
     raises(coldstart.rate, good[::-1])
 
 
-# vco: common-mode sweep and compliance
+# vco: common mode and compliance
 @case
 def cm_shift_picks_the_larger_side():
     near(vco.cm_shift_pct({-0.2: 0.52, 0.0: 0.50, 0.2: 0.48}), 4.0, 1e-9)
@@ -67,7 +67,7 @@ def cm_shift_refuses_bad_sweeps():
 
 
 def ring_file(folder, period, pairs=True, low=0.0, high=1.2, stop=None):
-    """n0p and n0n as trapezoids of the given period, 2 ps steps, with the columns of _control."""
+    # n0p and n0n as trapezoids, in the columns that _control writes
     t = np.arange(0, 12 * period, 2e-12)
     phase = (t / period) % 1.0
     wave = np.clip(4 * np.minimum(phase, 1 - phase) * 2 - 1.5, 0, 1)
@@ -106,7 +106,7 @@ def running_needs_every_part():
     assert not vco.running(dict(cycles=0), 1.2)
 
 
-# vco: the bare schematic copy and the window curve that ring.py reads
+# vco: bare ring and window curve
 @case
 def bare_ring_renames_every_subcircuit():
     text = vco.rename_ring((ROOT / "spice/vco.sp").read_text())
@@ -133,6 +133,50 @@ def window_curve_reads_the_top_of_the_band():
     assert checks.failed == 0
     short = vco.band_curve(dict(rising, cycles=3), checks)
     assert np.isnan(short).all() and checks.failed == 1
+
+
+# vco: bands read in full
+def linear_table(f0, f63):
+    return np.array([1.0 / (1.0 / f0 + (1.0 / f63 - 1.0 / f0) * c / 63) for c in range(64)])
+
+
+@case
+def estimate_is_linear_in_period():
+    f0, f63 = 0.9 + 0.2 * vco.VD, 0.25 + 0.05 * vco.VD
+    table = vco.estimate({0: f0, 63: f63})
+    assert table.shape == (64, 9), table.shape
+    assert np.allclose(table, linear_table(f0, f63), rtol=1e-12)
+    near(table[63, 4], 0.25, 1e-12)
+    near(1.0 / table[21, 0], (2 / 3) / 0.82 + (1 / 3) / 0.23, 1e-9)
+
+
+@case
+def estimate_refuses_bad_ends():
+    good = 0.9 + 0.2 * vco.VD
+    raises(vco.estimate, {0: good, 63: good[:8]})
+    raises(vco.estimate, {0: good, 63: np.where(vco.VD > 0, np.nan, good)})
+    raises(vco.estimate, {0: good, 63: -good})
+
+
+@case
+def read_codes_take_the_reaching_bands_and_their_neighbours():
+    # bands 0.04 GHz wide in steps of 0.1 GHz: codes 3 and 4 reach 0.40-0.55
+    table = np.array([[0.8 - 0.1 * c - 0.02, 0.8 - 0.1 * c + 0.02] for c in range(8)])
+    assert vco.read_codes(table) == {2, 3, 4, 5}, vco.read_codes(table)
+    assert vco.read_codes(table[::-1]) == {2, 3, 4, 5}
+    # a band just short of the range counts only with a margin
+    edge = np.array([[0.60, 0.70], [0.556, 0.60], [0.45, 0.5], [0.2, 0.3], [0.1, 0.2]])
+    assert vco.read_codes(edge) == {1, 2, 3}, vco.read_codes(edge)
+    assert vco.read_codes(edge, 1.02) == {0, 1, 2, 3}, vco.read_codes(edge, 1.02)
+    assert vco.read_codes(np.array([[0.9, 1.0], [0.8, 0.9]])) == set()
+
+
+@case
+def read_codes_refuse_bad_tables():
+    raises(vco.read_codes, np.array([0.4, 0.5, 0.6]))
+    raises(vco.read_codes, np.array([[0.4, 0.5]]))
+    raises(vco.read_codes, np.array([[0.4, 0.5], [0.3, np.nan]]))
+    raises(vco.read_codes, [[0.4, 0.5], [0.3]])
 
 
 report()
