@@ -74,6 +74,7 @@ def known_answer():
         assert "| hot | ff | 1.14 | 125 | res bcs, cap wcs, hbt bcs |" in out
         assert table_rows(out, "pump") == [
             "| figure | cold | hot |",
+            "| state | missed | met |",
             "| fails | 1 | 0 |",
             "| icp_ua | 82.0661 | 106.412 |",
             "| extra_ps | - | 12.5 |",
@@ -81,6 +82,7 @@ def known_answer():
         assert "- cold: missed: preset = 1 settles." in out
         assert "- hot: missed" not in out
         assert "| reset_ps | not run | 303.9 |" in out
+        assert "| state | not run | missed |" in out
         assert "- cold: the bench failed to run (ngspice failed on pfd.sp (exit 1): ['Error: op failed'])." in out
         assert "- hot: figure win0_ns was not measured (nan)." in out
         assert out.index("### detector") < out.index("### pump")
@@ -93,6 +95,7 @@ def clean_run_exits_zero():
         code, out, _ = run(root, "--config", folder(logs, root))
         assert code == 0, code
         assert "Every check of the bench was met at every crossing corner." in out
+        assert "| state | met | met |" in out, out
 
 
 @case

@@ -118,7 +118,11 @@ moved a figure, the block's bench prints the figure now.
   from L = 0.18 to 0.16 µm to keep the ss_hot top band at 0.60 GHz.
 - **Bench too slow.** 64 bands at 9 fixed points would take about 40 minutes a corner. One
   transient a band ramps vd across the window in seven periods, and a cubic through the
-  cycle-by-cycle frequencies gives the nine points, with its residual checked.
+  cycle-by-cycle frequencies gives the nine points, with its residual checked. A longer step cap
+  on these ramps later ran slower, not faster, because the truncation error sets the step at the
+  edges and a longer cap only adds rejected points. Looser tolerances shifted the readings by 0.1
+  to 0.25 %. The bands that no row reads are now ramped with a looser error control (within 1 %),
+  and the bands in and beside the output range keep the full ramp.
 - **The fastest bands stopped with vf and vr at the rails.** With both latch cascodes off, only
   the minimum-latch devices held the pairs complementary, and the fastest bands fell into the
   equal-pair rest state. A stopped ring stops fb, so the loop cannot recover (DR-14). The
@@ -126,7 +130,7 @@ moved a figure, the block's bench prints the figure now.
   at either rail (row vco_compliance), at a cost of 2 to 3 % off the top of the window.
 - **Tuning flat at slow and cold.** At ss, 1.14 V, −40 °C the latch's cascodes cut off above
   vd = +0.3 V, so every band stops rising there and the central slope ratio is 1.91. This is
-  listed as unmet (crossing-vco-ss_cold), with the attempts below.
+  listed as unmet (crossing-vco-ss_cold), with its attempts at the end of this file.
 - **Buffer-load spread read 9 %.** The mean current through each buffer's sense source was
   dominated by trapezoidal ringing. The bench now takes the signed charge over a half period
   centred on each rising edge, which reads 0.04 %.
@@ -175,8 +179,16 @@ moved a figure, the block's bench prints the figure now.
   the gate delays.
 - **up and upb 27 ps apart at slow and cold.** The transmission gate in up's path conducts least
   at mid-swing. Its NMOS went from 0.5 to 0.6 µm, and the skew is 6.7 to 10.6 ps.
-- **Integer window 1.45 ns at slow and cold.** The threshold chain on the RC ramp takes 815 ps
-  there against 528 ps at tt, and the fast and hot end (0.76 ns) rules out re-centring.
+- **Integer window 1.45 ns at slow and cold.** The detector's first inverter runs near its
+  threshold on the slow RC ramp, 815 ps there against 528 ps at tt, and the fast and hot end
+  (0.76 ns) rules out re-centring. A wider first stage alone gave 0.78 to 1.28 ns at three corners,
+  and a rising ramp in place of the falling one was no better (0.73 to 1.33 ns). A catch clock
+  delayed through four gates gave 0.68 to 1.18 ns over seven corners, then limited by the passives
+  and by −40 °C, and 40 % of the resistor in rsil overcorrected (0.98 to over 1.65 ns). The wide
+  first stage, the delayed catch clock with the precharge held until it closes, and a seventh of
+  the resistor in rsil (+3100 ppm/K) give 0.80 to 1.20 ns at all seven corners.
+- **The new detector cost 20 % more steps.** The win1 sweep now steps 0.2 ns and the win0 sweep
+  ends at 1.40 ns, and the bench takes less time than before.
 - **"timestep too small" at 962 ns.** Every source breakpoint lay on the 20 ps step grid, and one
   step landed a rounding error short of one. The bench uses a 23 ps step and PWL sources rounded
   to 0.1 ps.
@@ -207,6 +219,9 @@ moved a figure, the block's bench prints the figure now.
   minutes a corner.
 - **Count shift from the step pattern.** An adaptive step moved the count by up to 0.24 %. The
   fixed step above removed it.
+- **A longer cold-start step saved little at ff_cold.** With a fixed step much longer than the
+  ring's edges, Newton takes 9 to 12 iterations a step while the ring runs. The step went from 175
+  to 300 ps, which saves about a quarter at tt and ss_hot and little at ff_cold.
 - **Preset too slow at slow and cold.** At ss, 1.14 V, −40 °C the preset gates sit at mid-rail and
   conduct little, and vd was still 12 mV off after 1 µs. A wide transmission gate across C1
   empties it in about 0.25 µs (row cp_function_cold).
@@ -274,3 +289,40 @@ moved a figure, the block's bench prints the figure now.
   MASH's carry nets, which met timing on placement estimates and missed it by 1 to 2 ns after
   global routing. The repair sequence leaves buffering out
   (`SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone`).
+
+## Unmet rows and their attempts
+
+- **jitter_frac, a stretch row: 95.6 ps against 40 ps at tt** (model bench, an estimate from
+  simulated sensitivities and device noise). All but 0.1 % of the variance is the MASH 1-1-1's
+  quantisation noise between about 3 and 25 MHz, which the loop (crossover 2.36 MHz, upper poles
+  near 12 and 25 MHz) passes. Three attempts were made with the loop model on the tt parameter set,
+  and the third on transistors.
+  1. Pump code 00 in fractional mode halves the loop gain. It gave 47.1 ps, but the peaking rose to
+     2.75 dB against the 2 dB limit.
+  2. A lower third pole (the filter's C3, the ring's load included, at 2, 3 and 4 times) gave 69.9,
+     54.7 and 44.8 ps with peaking of 1.91, 2.05 and 2.73 dB.
+  3. A search over R1, C1, C2, R3 and C3 (828 points, peaking judged at the three corners) found
+     R1 × 0.7, C1 × 3, C2 × 4 and R3 × 1.5, which gives 33.3 ps with a worst peaking of 1.60 dB and a
+     crossover of 1.55 MHz. It was carried through on transistors in a copy of the project
+     (rppd R1 19.5 µm and R3 64 µm a side, C1 292.7 µm square, C2 50.9 µm square, the preset
+     switch across C1 three times wider, and the pump bench's hold and pulse checks moved to suit
+     the slower filter). Every row run (cp, spur, model, coldstart and loop at the three corners)
+     was met, but loop_lock fell to 75.8 ps at tt against 100, lock_time rose by 0.7 µs, the loop
+     bench at tt took 28.6 minutes against the 30 allowed, and C1 grew to 0.086 mm², twice the
+     ring's area. The change was not taken into this release, because the bench budget was
+     already over and the loop's settling run would need lengthening.
+- **The ring's tuning at the slow and cold crossing** (ss, 1.14 V, −40 °C): flat above
+  vd = +0.3 V, kvco_ratio_central 1.91 against 1.5. At +0.3 V the cascodes see 0.42 V of gate drive,
+  below their threshold there, and the latch current is gone from +0.2 V. The vco bench drives vf
+  and vr about vdd/2 and the ring has no bias of its own, so neither the bias block nor the common
+  mode can reach it. Three attempts on a copy of the schematic ring, band 7, with all four
+  cascodes changed together:
+  1. L = 0.13 µm at the same width was worse, flat from +0.2 V, because the kit's shortest devices
+     have the higher threshold.
+  2. L = 0.4 µm at twice the width kept the tuning monotonic (central ratio 1.07), but band 7 at
+     vd = 0 fell by 27 % at tt and Kvco rose to about 330 MHz/V.
+  3. L = 0.3 µm at 1.5 times the width gave a central ratio of 1.19, with slopes falling to
+     42 MHz/V at the top of the window.
+
+  The second is the candidate. It needs a redraw of the ring and a new plan for the bank and the
+  loop, which this release does not carry.
