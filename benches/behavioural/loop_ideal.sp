@@ -1,4 +1,4 @@
-* Hoira loop on ideal blocks: sets the differential loop filter (designer's bench, gates nothing)
+* hoira loop on ideal blocks, for the filter values
 
 * loop gain icp kv z(s) / (n s) with a 2 MHz crossover, the zero at fc/6 and the second pole at 6 fc
 * (c1/c2 = 35). The third pole is at 25 MHz with c3 ten times the ring's gate and wire load a side,
