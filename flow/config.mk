@@ -27,11 +27,21 @@ export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone
 
 # floorplan
 export CORE_UTILIZATION = 50
-export PLACE_DENSITY = 0.65
+
+# Spread below the platform's 0.65, detailed routing took 6.5 CPU-minutes instead of 8.3 over the
+# same four iterations.
+export PLACE_DENSITY = 0.55
+
+# Abutting cells left pin access 1412 row patterns to solve, 2.4 CPU-minutes. With one free site
+# beside every cell it takes 0.6.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # The platform's tracks miss the cells' grid, so every routing layer gets the cell pitches.
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Detailed routing reuses the access points that global routing stored, so pin access runs once.
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
 
 # Liberty's fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE = 8

@@ -326,3 +326,12 @@ moved a figure, the block's bench prints the figure now.
 
   The second is the candidate. It needs a redraw of the ring and a new plan for the bank and the
   loop, which this release does not carry.
+- **Flow took 21 CPU-minutes.** Pin access ran twice, mostly on patterns of neighbouring cells that
+  touch, and Metal2 carried 98 % of the vertical wiring over every pin's via, so detailed routing
+  started with 893 violations and needed five passes. One free site beside each cell, pin access
+  once (`-no_pin_access` in the detailed router), a Metal2 layer adjustment of 0.75 and a placement
+  density of 0.55 bring it to 10.4 CPU-minutes with four passes. Vias placed on the Metal1 pins
+  were tried and stopped pin access on some nand4 cells (DRT-0073).
+- **A layer adjustment changed in FASTROUTE_TCL had no effect from clock-tree synthesis on.** The
+  flow reads that script at floorplan and keeps it in the database, so a change needs a run from
+  floorplan.
