@@ -312,7 +312,7 @@ moved a figure, the block's bench prints the figure now.
      ring's area. The change was not taken into this release, because the bench budget was
      already over and the loop's settling run would need lengthening.
 - **The ring's tuning at the slow and cold crossing** (ss, 1.14 V, −40 °C): flat above
-  vd = +0.3 V, kvco_ratio_central 1.91 against 1.5. At +0.3 V the cascodes see 0.42 V of gate drive,
+  vd = +0.3 V, kvco_ratio_central 2.03 against 1.5 on the drawn ring (1.91 on the schematic). At +0.3 V the cascodes see 0.42 V of gate drive,
   below their threshold there, and the latch current is gone from +0.2 V. The vco bench drives vf
   and vr about vdd/2 and the ring has no bias of its own, so neither the bias block nor the common
   mode can reach it. Three attempts on a copy of the schematic ring, band 7, with all four
