@@ -1,16 +1,15 @@
-Design review table
-==================
+Design review
+=============
 
-The plan was reviewed three times before and during the design: a first review of the plan
-(DR-1 to DR-9), a second review with three cases (cases 1 to 3), and a review of the revised plan
-for the logic, model, benches and layout (DR-10 to DR-15). Each reviewer worked concrete cases
-through the plan by hand. This table keeps each finding with its failing case, its severity, the
-fix, and the test or run that covers it. A state of "shown" means that the named test or run
-exists and passed in the run named; "partly shown" and "open" say what is missing.
+Each finding of the design reviews is listed with its failing case, its severity, the fix and the
+test or run that covers it. DR-1 to DR-9 come from the review of the first plan, cases 1 to 3 from
+a second review, and DR-10 to DR-15 from the review of the revised plan for the logic, model,
+benches and layout. "Shown" means that the named test or run exists and passed in the run named,
+and "partly shown" says what is missing.
 
-Severity: *high* is a loop that fails to lock or an output that misbehaves in normal use,
-*medium* is a figure of the specification missed at a corner or in a special case, *low* is a
-cost or margin problem.
+Severity is *high* for a loop that fails to lock or an output that misbehaves in normal use,
+*medium* for a figure missed at a corner or in a special case, and *low* for a cost or margin
+problem.
 
 .. list-table::
    :header-rows: 1

@@ -7,27 +7,48 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ff_cold"]
-MADE_BY = {
-    "vco": "vco bench: ring and buffers as transistors, every band",
-    "vcobuf": "vcobuf bench: ring and buffers as transistors",
-    "div": "div bench: divider as transistors",
-    "pfd": "pfd bench: detector as transistors",
-    "cp": "cp bench: pump, filter and bias as transistors",
-    "coldstart": "coldstart bench: bias, pump, filter, ring and buffers as transistors",
-    "outgate": "outgate bench: output gate as transistors",
-    "mashdiv": "mashdiv bench: Verilated modulator driving the transistor divider",
-    "model": "model bench: C++ loop model fitted to block simulations at the corner (jitter: an estimate from simulated sensitivities and device noise)",
-    "logic": "logic bench: Verilated logic around the C++ model; Icarus reset test",
-    "quad": "quad bench: drawn ring and buffers as transistors, 20 mismatch samples at tt",
-    "spur": "spur bench: pfd, cp, lpf, bias as transistors; the drawn ring's gains and load",
-    "ring": "ring bench: drawn ring (extracted) and buffers as transistors, fastest band",
+BUDGET_CPU_MINUTES = 200
+BUDGET_LONGEST_MINUTES = 30
+WHOLE_RUN_NS = 1700
+
+EXTRACTED = "transistors, drawn ring extracted"
+SOURCE = {
+    "vco": EXTRACTED,
+    "vcobuf": EXTRACTED,
+    "coldstart": EXTRACTED,
+    "quad": EXTRACTED + ", 20 mismatch samples",
+    "spur": "transistors, with the extracted ring's gains",
+    "ring": "transistors, drawn ring extracted",
+    "div": "transistors, schematic",
+    "pfd": "transistors, schematic",
+    "cp": "transistors, schematic",
+    "outgate": "transistors, schematic",
+    "mashdiv": "transistors with the Verilated modulator",
+    "model": "model fitted to block runs at the corner",
+    "logic": "Verilated logic around the model, Icarus",
+    "flow": "routed layout, OpenROAD",
+}
+BENCH = {
+    "vco": "vco bench, every band",
+    "vcobuf": "vcobuf bench",
+    "coldstart": "coldstart bench",
+    "quad": "quad bench",
+    "spur": "spur bench, pfd, cp, lpf and bias",
+    "ring": "ring bench, fastest band",
+    "div": "div bench",
+    "pfd": "pfd bench",
+    "cp": "cp bench, with lpf and bias",
+    "outgate": "outgate bench",
+    "mashdiv": "mashdiv bench",
+    "model": "model bench",
+    "logic": "logic bench",
+    "flow": "flow bench",
 }
 LOOP_SETTLING = {"phase_err_ps", "settle_us", "step_ps"}
 LOOP_MODEL = {"model_err_pct"}
-WHOLE_RUN_NS = 1700
 
 
-def rows(config="hoira"):
+def rows(config):
     found = []
     for name in (f"{config}.limits.toml", f"{config}.toml"):
         spec = tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
@@ -48,15 +69,15 @@ def pending():
     return table
 
 
-def made_by(figure):
+def source(figure):
     bench, _, name = figure.partition(".")
     if bench == "loop":
         if name in LOOP_SETTLING:
-            return "loop bench, settling run: pfd, cp, lpf, bias as transistors; oscillator and divider fitted at the corner"
+            return "loop bench, settling run", "pfd, cp, lpf and bias as transistors, oscillator and divider fitted"
         if name in LOOP_MODEL:
-            return "loop bench: transistor run against the C++ model on the same phase step"
-        return "loop bench, transistor run: all eight blocks as transistors with the Verilated logic, started in lock"
-    return MADE_BY.get(bench, f"{bench} bench")
+            return "loop bench", "transistor run against the model"
+        return "loop bench, transistor run", EXTRACTED + ", every block, with the Verilated logic"
+    return BENCH.get(bench, f"{bench} bench"), SOURCE.get(bench, "")
 
 
 def printed(folder):
@@ -77,41 +98,95 @@ def limit(row):
     return (f"≤ {row['max']}" if "max" in row else f"≥ {row['min']}") + unit
 
 
+def judged(row):
+    return row.get("corners", ["tt"] if row.get("samples") else CORNERS)
+
+
+def figure_at(row, corner, values):
+    found = values.get(row["name"], {})
+    got = found.get(corner)
+    if got is None:
+        near = [v for where, v in found.items() if where.startswith(corner + " ") or where.startswith(corner + "_")]
+        got = (max(near) if "max" in row else min(near)) if near else None
+    return got
+
+
+def margin(row, figures):
+    if not figures:
+        return None
+    gaps = []
+    if "max" in row:
+        gaps.append(row["max"] - max(figures))
+    if "min" in row:
+        gaps.append(min(figures) - row["min"])
+    return min(gaps)
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def judged_row(row, values, waiting):
+    corners = judged(row)
+    cells, figures = {}, []
+    for corner in CORNERS:
+        if corner not in corners:
+            cells[corner] = "—"
+            continue
+        got = figure_at(row, corner, values)
+        if got is None:
+            cells[corner] = "pending"
+            continue
+        figures.append(got)
+        ok = (got <= row["max"] if "max" in row else True) and (got >= row["min"] if "min" in row else True)
+        cells[corner] = number(got) + ("" if ok else " (missed)")
+    gap = margin(row, figures)
+    unit = {"dBc": "dB"}.get(row.get("unit", ""), row.get("unit", ""))
+    unit = f" {unit}" if unit else ""
+    name = row["name"] + (" (stretch)" if row.get("stretch") else "") + ("" if row["locked"] else " (project)")
+    why = waiting.get(f"{row['config']}:spec:{row['name']}", "") or waiting.get(f"stretch-{row['name']}", "")
+    bench, kind = source(row["figure"])
+    if row["name"] not in values:
+        bench, kind = ("pending, see signoff/pending" if why else "not measured"), ""
+    return name, cells, ("—" if gap is None else number(gap) + unit), bench, kind
+
+
 def results_table(label, verdict, values, configs):
     waiting = pending()
-
-    def cell(row, corner):
-        if corner not in row.get("corners", ["tt"] if row.get("samples") else CORNERS):
-            return "—"
-        found = values.get(row["name"], {})
-        got = found.get(corner)
-        if got is None:
-            near = [v for where, v in found.items() if where.startswith(corner + " ") or where.startswith(corner + "_")]
-            got = (max(near) if "max" in row else min(near)) if near else None
-        if got is None:
-            return "pending"
-        ok = (got <= row["max"] if "max" in row else True) and (got >= row["min"] if "min" in row else True)
-        return f"{got:.4g}" + ("" if ok else " (missed)")
-
     lines = [f"<!-- RESULTS-BEGIN: written by tools/tables.py from {label}; do not edit by hand -->",
-             f"Figures from {label} (verdict: {verdict}). Each figure is given at every corner its row is judged at.",
-             "A cell reads 'pending' where the part that measures it is not built yet; signoff/pending gives the reason.",
+             f"Figures from {label} ({verdict}). Margin is the distance to the limit at the worst corner, "
+             "negative where the row is missed.",
              "",
-             "| row | figure | limit | tt | ss_hot | ff_cold | made by |",
+             "| row | limit | tt | ss_hot | ff_cold | margin | from |",
              "|---|---|---|---|---|---|---|"]
-    for row in [row for config in configs for row in rows(config)]:
-        name = row["name"] + (" (stretch)" if row.get("stretch") else "") + ("" if row["locked"] else " (project)")
-        why = waiting.get(f"{row['config']}:spec:{row['name']}", "") or waiting.get(f"stretch-{row['name']}", "")
-        by = made_by(row["figure"]) if row["name"] in values else ("pending: " + why if why else "not measured")
-        lines.append(f"| {name} | {row['figure']} | {limit(row)} | {cell(row, 'tt')} | {cell(row, 'ss_hot')} | "
-                     f"{cell(row, 'ff_cold')} | {by} |")
+    for row in [row for config in configs for row in rows(config) if row["locked"]]:
+        name, cells, gap, bench, kind = judged_row(row, values, waiting)
+        lines.append(f"| {name} | {limit(row)} | {cells['tt']} | {cells['ss_hot']} | {cells['ff_cold']} | {gap} | "
+                     f"{kind or bench} |")
     lines.append("<!-- RESULTS-END -->")
     return "\n".join(lines)
 
 
-def run_times(logs):
-    lines = ["## Run times", "",
-             "Each bench's wall time in minutes, as the bench printed it (bench_minutes), one ngspice thread a run.",
+def performance(label, verdict, values, configs):
+    waiting = pending()
+    lines = [f"<!-- PERFORMANCE-BEGIN: written by tools/tables.py from {label}; do not edit by hand -->",
+             f"Every row, from {label} ({verdict}). Margin is the distance to the limit at the worst corner. "
+             "Rows marked (project) are the project's own.",
+             "",
+             "| row | figure | limit | tt | ss_hot | ff_cold | margin | bench | netlist |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in [row for config in configs for row in rows(config)]:
+        name, cells, gap, bench, kind = judged_row(row, values, waiting)
+        lines.append(f"| {name} | {row['figure']} | {limit(row)} | {cells['tt']} | {cells['ss_hot']} | "
+                     f"{cells['ff_cold']} | {gap} | {bench} | {kind} |")
+    lines.append("<!-- PERFORMANCE-END -->")
+    return "\n".join(lines)
+
+
+def run_times(label, logs):
+    lines = [f"<!-- RUNTIMES-BEGIN: written by tools/tables.py from {label}; do not edit by hand -->",
+             "Wall minutes of each bench run as the bench printed them (bench_minutes), one ngspice thread a run. "
+             "The flow runs on two cores, so its CPU-minutes are the flow's own (flow_cpu_minutes).",
              "", "| bench | tt | ss_hot | ff_cold | CPU-minutes |", "|---|---|---|---|---|"]
     total, longest = 0.0, (0.0, "")
     for bench in sorted(logs):
@@ -125,38 +200,34 @@ def run_times(logs):
             lines.append(f"| {bench} | {spent:.1f} ({len(samples)} samples) | — | — | {spent:.1f} |")
             continue
         times = [logs[bench].get(c, {}).get("bench_minutes") for c in CORNERS]
-        spent = sum(t for t in times if t is not None)
+        spent = sum(max(t, logs[bench][c].get("flow_cpu_minutes", 0.0)) for c, t in zip(CORNERS, times) if t is not None)
         total += spent
         for corner, t in zip(CORNERS, times):
             if t is not None and t > longest[0]:
                 longest = (t, f"{bench} at {corner}")
         lines.append(f"| {bench} | " + " | ".join("—" if t is None else f"{t:.1f}" for t in times) + f" | {spent:.1f} |")
-    lines += ["", f"All benches together took {total:.0f} CPU-minutes (budget 200); the longest run was {longest[1]} "
-              f"at {longest[0]:.1f} minutes (budget 30).", ""]
+    lines += ["", f"The benches took {total:.0f} CPU-minutes in all against a budget of {BUDGET_CPU_MINUTES}, "
+              f"and the longest run, {longest[1]}, took {longest[0]:.1f} minutes against {BUDGET_LONGEST_MINUTES}.", ""]
     loop = logs.get("loop", {})
     for corner in CORNERS:
         got = loop.get(corner, {})
         if "transistor_run_ns" in got and "transistor_run_min" in got:
             rate = got["transistor_run_min"] / got["transistor_run_ns"]
             lines.append(f"At {corner} the transistor run simulated {got['transistor_run_ns']:.0f} ns of the whole loop in "
-                         f"{got['transistor_run_min']:.1f} minutes ({rate * 60:.2f} s a ns). A whole transistor run of "
-                         f"about {WHOLE_RUN_NS / 1000:.1f} µs (start, a 2 ns step settling in {got.get('settle_us', float('nan')):.2f} µs, "
-                         f"40 locked cycles and the loss of reference) would take about {rate * WHOLE_RUN_NS:.0f} minutes.")
-    if loop:
-        lines += ["", "A whole run takes longer than the 30 minutes a corner that part 2 of the specification allows, "
-                  "so the loop bench uses its two-run form.", ""]
-    return lines
+                         f"{got['transistor_run_min']:.1f} minutes ({rate * 60:.2f} s a ns), so a whole run of about "
+                         f"{WHOLE_RUN_NS / 1000:.1f} µs would take about {rate * WHOLE_RUN_NS:.0f} minutes.")
+    lines.append("<!-- RUNTIMES-END -->")
+    return "\n".join(lines)
 
 
-def datasheet(label, verdict, logs, figures):
-    sheet = ["# Hoira datasheet", "",
-             f"Written by tools/tables.py from {label} (verdict: {verdict}). Do not edit by hand.",
-             "Every figure that each bench printed, at each corner, from the bench's own log. The rows that judge",
-             "them are in README.md. Units are in the names.", ""]
+def bench_figures(label, logs, figures):
+    sheet = [f"<!-- FIGURES-BEGIN: written by tools/tables.py from {label}; do not edit by hand -->"]
     for bench in sorted(logs):
         samples = [c for c in logs[bench] if sampled(c)]
+        bench_name, kind = source(bench + ".x")
+        caption = f"{bench_name}, {kind}." if kind else f"{bench_name}."
         if samples:
-            sheet += [f"## {bench}", "", made_by(bench + ".x"), "",
+            sheet += [f"### {bench}", "", caption, "",
                       "| figure | largest | mean | least | samples |", "|---|---|---|---|---|"]
             names = list(dict.fromkeys(name for c in samples for name in logs[bench][c]))
             for name in names:
@@ -165,10 +236,11 @@ def datasheet(label, verdict, logs, figures):
             sheet.append("")
             continue
         present = [c for c in CORNERS if c in logs[bench]]
-        sheet += [f"## {bench}", "", made_by(bench + ".x") if bench != "loop" else
-                  "Settling run (pfd, cp, lpf and bias as transistors, oscillator and divider fitted at the corner): "
-                  "phase_err_ps, settle_us, step_ps. Transistor run (all eight blocks and the Verilated logic, "
-                  "started in lock): every other figure but model_err_pct, which compares it with the C++ model.", "",
+        if bench == "loop":
+            caption = ("The settling run (pfd, cp, lpf and bias as transistors, oscillator and divider fitted at the "
+                       "corner) gives phase_err_ps, settle_us and step_ps. The transistor run (every block and the "
+                       "Verilated logic, started in lock) gives the others, and model_err_pct compares it with the model.")
+        sheet += [f"### {bench}", "", caption, "",
                   "| figure | " + " | ".join(present) + " |", "|---|" + "---|" * len(present)]
         names = list(dict.fromkeys(name for corner in present for name in logs[bench][corner]))
         for name in names:
@@ -176,10 +248,19 @@ def datasheet(label, verdict, logs, figures):
                                                      for c in present) + " |")
         sheet.append("")
     if figures:
-        sheet += ["## layout", "", "Figures of the drawn blocks from signoff's own checks (area, and the extracted wiring's",
-                  "capacitance summed over every net).", "", "| figure | value |", "|---|---|"]
+        sheet += ["### layout", "", "Figures of the drawn ring from signoff's own checks.", "",
+                  "| figure | value |", "|---|---|"]
         sheet += [f"| {name} | {value:.5g} |" for name, value in sorted(figures.items())] + [""]
-    return sheet + run_times(logs)
+    sheet.append("<!-- FIGURES-END -->")
+    return "\n".join(sheet)
+
+
+def replace_block(path, name, block):
+    text = path.read_text()
+    pattern = rf"(?s)<!-- {name}-BEGIN.*?<!-- {name}-END -->"
+    if not re.search(pattern, text):
+        sys.exit(f"tables: {path.name} has no {name}-BEGIN marker")
+    path.write_text(re.sub(pattern, lambda _: block, text))
 
 
 def main():
@@ -196,7 +277,9 @@ def main():
             for record in csv.DictReader(handle):
                 values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
         report = json.loads((folder / "report.json").read_text())
-        verdicts.append(f"{folder.name}: " + report.get("verdict", "?"))
+        if "verdict" not in report:
+            sys.exit(f"tables: {folder}/report.json has no verdict")
+        verdicts.append(f"{folder.name}: SIGNOFF {report['verdict']}")
         figures.update({k: v for k, v in report.get("figures", {}).items() if not k.startswith("spec.")})
         configs.append(folder.name)
         found = printed(folder)
@@ -205,14 +288,12 @@ def main():
         logs.update(found)
     verdict = ", ".join(verdicts)
 
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    table = results_table(label, verdict, values, configs)
-    if "<!-- RESULTS-BEGIN" not in text:
-        sys.exit("tables: README.md has no RESULTS-BEGIN marker")
-    readme.write_text(re.sub(r"(?s)<!-- RESULTS-BEGIN.*?<!-- RESULTS-END -->", lambda _: table, text))
-    (ROOT / "doc" / "datasheet.md").write_text("\n".join(datasheet(label, verdict, logs, figures)))
-    print(f"wrote README.md's results table and doc/datasheet.md from {', '.join(map(str, folders))}")
+    replace_block(ROOT / "README.md", "RESULTS", results_table(label, verdict, values, configs))
+    sheet = ROOT / "doc" / "datasheet.md"
+    replace_block(sheet, "PERFORMANCE", performance(label, verdict, values, configs))
+    replace_block(sheet, "RUNTIMES", run_times(label, logs))
+    replace_block(sheet, "FIGURES", bench_figures(label, logs, figures))
+    print(f"wrote README.md's results and doc/datasheet.md's tables from {', '.join(map(str, folders))}")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,243 @@
 # Hoira datasheet
 
-Written by tools/tables.py from the CI run of commit 13a4100 (.ci/run on a clean clone, 2026-12-20 22:47-23:33 UTC) (verdict: hoira: OPEN, vco: PASS). Do not edit by hand.
-Every figure that each bench printed, at each corner, from the bench's own log. The rows that judge
-them are in README.md. Units are in the names.
+Hoira is a fractional-N ring PLL on IHP SG13G2 that delivers four quadrature clocks from 0.40 to
+0.55 GHz off a 50 MHz reference. It is the clock generator for the PHY of a wide stacked-memory
+interface. The loop bandwidth is near 2 MHz, and the IP runs from 1.2 V ± 5 % over −40 to 125 °C.
 
-## coldstart
+The oscillator is a four-stage pseudo-differential ring. Each delay cell pairs two main inverters
+with a cross-coupled latch, and the latch is starved by source-switched cascodes on separate rise
+and fall controls (vf and vr). A 6-bit switched-MIM bank on every ring node sets the band, and the
+bands absorb the process spread as well as the output range. Around the ring are a tristate phase
+detector, a fully differential charge pump with a simple CMFB, a third-order passive differential
+filter, a TSPC 2/3 divider chain that divides by 4 to 15, the bias, and a glitch-free output gate
+that moves all four outputs to a 0.50 GHz bypass clock. A MASH 1-1-1 modulator sets N from 8.0 to
+11.0. The control logic (hoira_ctrl) calibrates the band, detects lock and the loss of the
+reference, and sequences the modes.
 
-coldstart bench: bias, pump, filter, ring and buffers as transistors
+## Block diagram
+
+```
+ ref 50 MHz ─►┌─────┐ up,upb ┌────┐ ap,an ┌─────┐ vf,vr ┌────────────────────┐ 8 ring nodes ┌─────────┐ q0..q270 ┌─────────┐ ck0  ck90
+              │ pfd │ dn,dnb │ cp │══════►│ lpf │══════►│ vco: 4-stage ring  │═════════════►│ vco_buf │═════════►│ outgate │══► ck180 ck270
+       fb ───►└─────┘───────►└────┘ hold  └─────┘preset │ + 6-bit band bank  │              └─────────┘          └─────────┘
+        ▲        │ pe          ▲ icp        ▲           └────────────────────┘                   │ ckdiv    ckbyp ──►│ sel, ack, rstb
+        │        ▼             │            │                  ▲ band[5:0], st                  ▼                    │
+        └──────────────────────────────── div (TSPC 2/3 chain, 4..15) ◄── p[3:0] ◄── hoira_ctrl ───────────────────────┘
+ bias ── ibias, vcm ──► cp, lpf   (en)      hoira_ctrl: mode register, sequencer, band search, lock detector (ref domain);
+                                            MASH 1-1-1 and loss-of-reference detector (fb domain)
+```
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply vdd | 1.14 to 1.26 V |
+| junction temperature | −40 to 125 °C |
+| reference ref | 50 MHz square wave |
+| bypass clock ckbyp | 0.50 GHz square wave |
+| output frequency | 0.40 to 0.55 GHz, N·50 MHz |
+| N | 8.0 to 11.0 (integer mode 8 to 11, fractional mode in steps of 2^-16) |
+| load on each output | 50 fF |
+| pump current (cfg_icp 00, 01, 10, 11) | 50, 100, 150, 200 µA |
+
+## Ports
+
+| port | direction | width | description |
+|---|---|---|---|
+| ref | in | 1 | reference clock |
+| ckbyp | in | 1 | bypass clock |
+| rst_n | in | 1 | asynchronous reset, active low |
+| cfg_wr | in | 1 | mode register write toggle, asynchronous |
+| cfg_mode | in | 2 | mode of the write |
+| cfg_nint | in | 4 | integer part of N |
+| cfg_frac | in | 16 | fraction of N in units of 2^-16 |
+| cfg_icp | in | 2 | pump current code |
+| ck0, ck90, ck180, ck270 | out | 1 each | quadrature outputs |
+| lock | out | 1 | loop locked |
+| cal_fail | out | 1 | band calibration or acquisition failed |
+| lor | out | 1 | reference lost |
+| cfg_err | out | 1 | last write refused |
+| vf, vr | analog | 1 each | oscillator controls, for test only |
+| vdd, vss | supply | | 1.2 V and ground |
+
+## Mode register
+
+A write sets cfg_mode, cfg_nint and cfg_frac and then toggles cfg_wr. The data must be valid at
+the toggle and held for four reference cycles after it. The register resets to integer mode with
+N = 10, and the cfg inputs present when rst_n rises are taken as the first write, so a cold start
+at any N needs only the cfg inputs set and rst_n released.
+
+| cfg_mode | mode | valid settings |
+|---|---|---|
+| 00 | integer | cfg_nint 8 to 11, cfg_frac ignored |
+| 01 | fractional | cfg_nint 8 to 10, or 11 with cfg_frac 0 |
+| 10 | bypass | any, the outputs follow ckbyp and the loop is powered down |
+| 11 | refused | none, cfg_err is set |
+
+A valid write in integer or fractional mode moves the outputs to ckbyp, loads the setting,
+searches the band again and returns the outputs to the loop once lock is declared. The control
+logic's sequence, band search and clock-domain crossings are described in doc/logic.md.
+
+## Status outputs
+
+| output | asserted | deasserted |
+|---|---|---|
+| lock | 32 consecutive reference cycles without a phase-error flag | 4 of the last 16 cycles flagged, loss of reference, a mode write, reset |
+| cal_fail | the nearest band is more than 4 counts off, or a second acquisition timeout | a valid write, reset |
+| lor | the reference count unchanged at two successive divider samples | the reference returns and the reference domain acknowledges |
+| cfg_err | a refused write | a valid write, reset |
+
+The outputs are on ckbyp whenever lock is low. On loss of the reference, lor forces the switch
+to ckbyp without the reference domain, and no output pulse is shorter than 0.8 ns during the switch.
+
+## Performance
+
+<!-- PERFORMANCE-BEGIN: written by tools/tables.py from the CI run of commit 13a4100 (.ci/run on a clean clone, 2026-12-20 22:47-23:33 UTC); do not edit by hand -->
+Every row, from the CI run of commit 13a4100 (.ci/run on a clean clone, 2026-12-20 22:47-23:33 UTC) (hoira: SIGNOFF OPEN, vco: SIGNOFF PASS). Margin is the distance to the limit at the worst corner. Rows marked (project) are the project's own.
+
+| row | figure | limit | tt | ss_hot | ff_cold | margin | bench | netlist |
+|---|---|---|---|---|---|---|---|---|
+| band_low | vco.f_low_ghz | ≤ 0.4 GHz | 0.2466 | 0.1626 | 0.3718 | 0.02818 GHz | vco bench, every band | transistors, drawn ring extracted |
+| band_high | vco.f_high_ghz | ≥ 0.55 GHz | 0.9437 | 0.6589 | 1.319 | 0.1089 GHz | vco bench, every band | transistors, drawn ring extracted |
+| band_overlap | vco.overlap_pct | ≥ 10 % | 82.47 | 80.46 | 85.15 | 70.46 % | vco bench, every band | transistors, drawn ring extracted |
+| quadrature | quad.error_deg | ≤ 3 deg | 2.78 | — | — | 0.2196 deg | quad bench | transistors, drawn ring extracted, 20 mismatch samples |
+| ref_spur | spur.ref_spur_dbc | ≤ -35 dBc | -80.7 | -78.44 | -65.18 | 30.18 dB | spur bench, pfd, cp, lpf and bias | transistors, with the extracted ring's gains |
+| lock_time | model.lock_time_us | ≤ 20 us | 9.93 | 9.81 | 9.93 | 10.07 us | model bench | model fitted to block runs at the corner |
+| peaking | model.peaking_db | ≤ 2 dB | 1.788 | 1.521 | 1.749 | 0.2115 dB | model bench | model fitted to block runs at the corner |
+| jitter_int | model.jitter_int_ps | ≤ 12 ps | pending | — | — | — | not measured |  |
+| jitter_frac (stretch) | model.jitter_frac_ps | ≤ 40 ps | pending | — | — | — | pending, see signoff/pending |  |
+| loop_lock | loop.phase_err_ps | ≤ 100 ps | 36.66 | 29.04 | 30.84 | 63.34 ps | loop bench, settling run | pfd, cp, lpf and bias as transistors, oscillator and divider fitted |
+| loop_count | loop.count_fails | ≤ 0 | 0 | 0 | 0 | 0 | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
+| loop_sign | loop.sign_fails | ≤ 0 | 0 | 0 | 0 | 0 | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
+| model_match | loop.model_err_pct | ≤ 20 % | 7.743 | 3.474 | 3.39 | 12.26 % | loop bench | transistor run against the model |
+| lor_switch | loop.lor_periods | ≤ 4 | 2.99 | 2.972 | 2.904 | 1.01 | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
+| min_pulse | loop.min_pulse_ns | ≥ 0.8 ns | 0.9484 | 0.9616 | 0.9512 | 0.1484 ns | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
+| power | loop.power_mw | ≤ 15 mW | 6.244 | — | — | 8.756 mW | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
+| logic_bench | logic.failures | ≤ 0 | 0 | — | — | 0 | logic bench | Verilated logic around the model, Icarus |
+| logic_reset | logic.unknown_outputs | ≤ 0 | 0 | — | — | 0 | logic bench | Verilated logic around the model, Icarus |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | pending | — | — | — | not measured |  |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | pending | — | — | — | not measured |  |
+| flow_route | flow.route_violations | ≤ 0 | pending | — | — | — | not measured |  |
+| vco_step (project) | vco.max_step_pct | ≤ 4 % | 2.967 | 3.803 | 2.264 | 0.1972 % | vco bench, every band | transistors, drawn ring extracted |
+| vco_start (project) | vco.start_fails | ≤ 0 | 0 | 0 | 0 | 0 | vco bench, every band | transistors, drawn ring extracted |
+| vcobuf_load (project) | vcobuf.cin_spread_pct | ≤ 2 % | 0.05233 | 0.06681 | 0.03227 | 1.933 % | vcobuf bench | transistors, drawn ring extracted |
+| vcobuf_function (project) | vcobuf.fails | ≤ 0 | 0 | 0 | 0 | 0 | vcobuf bench | transistors, drawn ring extracted |
+| div_function (project) | div.fails | ≤ 0 | 0 | 0 | 0 | 0 | div bench | transistors, schematic |
+| div_fb_high (project) | div.fb_high_min | ≥ 2 | 2 | 2 | 2 | 0 | div bench | transistors, schematic |
+| div_fb_low (project) | div.fb_low_min | ≥ 2 | 2 | 2 | 2 | 0 | div bench | transistors, schematic |
+| pfd_function (project) | pfd.fails | ≤ 0 | 0 | 0 | 0 | 0 | pfd bench | transistors, schematic |
+| pfd_reset (project) | pfd.reset_ps | ≥ 150 ps | 351.5 | 489.4 | 249.3 | 99.35 ps | pfd bench | transistors, schematic |
+| cp_function (project) | cp.fails | ≤ 0 | 0 | 0 | 0 | 0 | cp bench, with lpf and bias | transistors, schematic |
+| cp_window (project) | cp.icp_spread_pct | ≤ 10 % | 1.934 | 2.694 | 2.072 | 7.306 % | cp bench, with lpf and bias | transistors, schematic |
+| coldstart_cm (project) | coldstart.cm_err_mv | ≤ 20 mV | 0.5817 | 0.983 | 3.102 | 16.9 mV | coldstart bench | transistors, drawn ring extracted |
+| coldstart_count (project) | coldstart.count_shift_pct | -1..1 % | -0.002731 | -0.008676 | -0.001463 | 0.9913 % | coldstart bench | transistors, drawn ring extracted |
+| outgate_function (project) | outgate.fails | ≤ 0 | 0 | 0 | 0 | 0 | outgate bench | transistors, schematic |
+| outgate_pulse (project) | outgate.min_pulse_ns | ≥ 0.8 ns | 0.904 | 0.9039 | 0.9071 | 0.1039 ns | outgate bench | transistors, schematic |
+| mashdiv_function (project) | mashdiv.fails | ≤ 0 | 0 | — | — | 0 | mashdiv bench | transistors with the Verilated modulator |
+| mashdiv_cycles (project) | mashdiv.cycles | ≥ 200 | 200 | — | — | 0 | mashdiv bench | transistors with the Verilated modulator |
+| vco_checks (project) | vco.check_fails | ≤ 0 | 0 | 0 | 0 | 0 | vco bench, every band | transistors, drawn ring extracted |
+| vco_kvco_spread (project) | vco.kvco_ratio_central | ≤ 1.5 | 1.155 | 1.2 | 1.098 | 0.2997 | vco bench, every band | transistors, drawn ring extracted |
+| vco_cm (project) | vco.cm_shift_pct | ≤ 10 % | 4.338 | 3.541 | 3.799 | 5.662 % | vco bench, every band | transistors, drawn ring extracted |
+| vco_compliance (project) | vco.compliance_fails | ≤ 0 | 0 | 0 | 0 | 0 | vco bench, every band | transistors, drawn ring extracted |
+| cp_function_cold (project) | cp.fails | ≤ 0 | — | 0 | — | 0 | cp bench, with lpf and bias | transistors, schematic |
+| ring_top | ring.f_high_ghz | ≥ 0.55 GHz | 0.9433 | 0.659 | 1.318 | 0.109 GHz | ring bench, fastest band | transistors, drawn ring extracted |
+<!-- PERFORMANCE-END -->
+
+Every jitter and phase-noise figure is an estimate from simulated sensitivities and device noise,
+because ngspice has no periodic noise analysis and its devices are silent in transient. signoff's
+log calls every row of signoff/hoira.toml "on the schematic". In these runs the oscillator is the
+drawn ring's capacitance-only extraction (the run folder's netlists/vco.spice), and the other
+blocks are schematics with junction areas and estimated wire loads.
+
+## Plots
+
+![Tuning curves of the extracted ring at tt](tuning.png)
+
+The vco bench's tuning curves at tt: every band's frequency across the control window on the drawn
+ring's extraction, with the 0.40 to 0.55 GHz range marked.
+
+![Lock from a phase step at tt](lock.png)
+
+The loop bench's settling run at tt, after a 2.5 ns phase step at N = 10: the detector's phase
+error at each reference edge, and the control vd.
+
+![Loss of reference on transistors at tt](lor.png)
+
+The loop bench's transistor run at tt, with every block as transistors and the Verilated logic:
+the reference stops, lor rises, and every output moves to the bypass clock without a short pulse.
+
+![Phase noise by source at tt](phase_noise.png)
+
+The loop model's output phase noise at 0.50 GHz, integer mode, by source (an estimate from
+simulated sensitivities and device noise).
+
+![The drawn ring](layout.png)
+
+The ring and its band banks as drawn by layout/vco.tcl (260 × 152 µm).
+
+![The routed control logic](routed.png)
+
+hoira_ctrl after OpenROAD-flow-scripts' detailed routing on the kit's standard cells.
+
+## Crossings
+
+Each block's bench was run once, outside CI, at four corners that combine the extremes of the
+specification's ranges beyond the three signed-off ones (`make crossings`). doc/crossings.md gives
+every figure. The vco, vcobuf and outgate benches were run on 2026-12-21 on the drawn ring and the
+present output gate, the pfd bench on the same day after its window change, and the div and cp
+benches on 2026-12-20.
+
+| block | ss_cold (1.14 V, −40 °C, wcs) | ff_hot_low (1.14 V, 125 °C, bcs) | ss_hot_bcs (1.14 V, 125 °C, bcs) | ff_cold_wcs (1.26 V, −40 °C, wcs) |
+|---|---|---|---|---|
+| vco | missed | met | met | met |
+| vcobuf | met | met | met | met |
+| div | met | met | met | met |
+| pfd | met | met | met | met |
+| cp | met | met | met | met |
+| outgate | met | met | met | met |
+
+At ss_cold the ring's latch cascodes cut off above vd = +0.3 V, so the tuning goes flat there
+(kvco_ratio_central 2.03 against 1.5). The bands still cover 0.18 to 0.75 GHz with 75.7 %
+overlap. This stays open in signoff/pending, and doc/failures.md records the three attempts.
+
+## Run times
+
+<!-- RUNTIMES-BEGIN: written by tools/tables.py from the CI run of commit 13a4100 (.ci/run on a clean clone, 2026-12-20 22:47-23:33 UTC); do not edit by hand -->
+Wall minutes of each bench run as the bench printed them (bench_minutes), one ngspice thread a run. The flow runs on two cores, so its CPU-minutes are the flow's own (flow_cpu_minutes).
+
+| bench | tt | ss_hot | ff_cold | CPU-minutes |
+|---|---|---|---|---|
+| coldstart | 5.4 | 4.4 | 6.3 | 16.0 |
+| cp | 0.6 | 0.5 | 0.5 | 1.6 |
+| div | 4.8 | 4.4 | 4.5 | 13.7 |
+| logic | 0.5 | — | — | 0.5 |
+| loop | 25.6 | 16.2 | 18.9 | 60.7 |
+| mashdiv | 10.2 | — | — | 10.2 |
+| model | 9.1 | 6.8 | 7.4 | 23.3 |
+| outgate | 5.9 | 5.8 | 6.2 | 17.9 |
+| pfd | 3.3 | 3.0 | 3.2 | 9.5 |
+| quad | 18.1 (20 samples) | — | — | 18.1 |
+| ring | 0.5 | 0.3 | 0.5 | 1.3 |
+| spur | 1.3 | 2.4 | 2.0 | 5.7 |
+| vco | 10.8 | 11.0 | 11.1 | 32.8 |
+| vcobuf | 1.7 | 1.1 | 2.9 | 5.8 |
+
+The benches took 217 CPU-minutes in all against a budget of 200, and the longest run, loop at tt, took 25.6 minutes against 30.
+
+At tt the transistor run simulated 1024 ns of the whole loop in 21.0 minutes (1.23 s a ns), so a whole run of about 1.7 µs would take about 35 minutes.
+At ss_hot the transistor run simulated 624 ns of the whole loop in 11.8 minutes (1.14 s a ns), so a whole run of about 1.7 µs would take about 32 minutes.
+At ff_cold the transistor run simulated 623 ns of the whole loop in 14.3 minutes (1.37 s a ns), so a whole run of about 1.7 µs would take about 39 minutes.
+<!-- RUNTIMES-END -->
+
+## Bench figures
+
+Every figure that each bench printed, at each corner, from the bench's own log. Units are in the
+names.
+
+<!-- FIGURES-BEGIN: written by tools/tables.py from the CI run of commit 13a4100 (.ci/run on a clean clone, 2026-12-20 22:47-23:33 UTC); do not edit by hand -->
+### coldstart
+
+coldstart bench, transistors, drawn ring extracted.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -14,9 +245,9 @@ coldstart bench: bias, pump, filter, ring and buffers as transistors
 | count_shift_pct | -0.002731 | -0.008676 | -0.001463 |
 | bench_minutes | 5.363 | 4.357 | 6.266 |
 
-## cp
+### cp
 
-cp bench: pump, filter and bias as transistors
+cp bench, with lpf and bias, transistors, schematic.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -27,9 +258,9 @@ cp bench: pump, filter and bias as transistors
 | cp_power_mw | 0.4211 | 0.3258 | 0.5406 |
 | bench_minutes | 0.562 | 0.506 | 0.504 |
 
-## div
+### div
 
-div bench: divider as transistors
+div bench, transistors, schematic.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -41,9 +272,9 @@ div bench: divider as transistors
 | div_power_mw | 0.08033 | 0.07187 | 0.0899 |
 | bench_minutes | 4.796 | 4.433 | 4.52 |
 
-## logic
+### logic
 
-logic bench: Verilated logic around the C++ model; Icarus reset test
+logic bench, Verilated logic around the model, Icarus.
 
 | figure | tt |
 |---|---|
@@ -51,9 +282,9 @@ logic bench: Verilated logic around the C++ model; Icarus reset test
 | unknown_outputs | 0 |
 | bench_minutes | 0.522 |
 
-## loop
+### loop
 
-Settling run (pfd, cp, lpf and bias as transistors, oscillator and divider fitted at the corner): phase_err_ps, settle_us, step_ps. Transistor run (all eight blocks and the Verilated logic, started in lock): every other figure but model_err_pct, which compares it with the C++ model.
+The settling run (pfd, cp, lpf and bias as transistors, oscillator and divider fitted at the corner) gives phase_err_ps, settle_us and step_ps. The transistor run (every block and the Verilated logic, started in lock) gives the others, and model_err_pct compares it with the model.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -91,9 +322,9 @@ Settling run (pfd, cp, lpf and bias as transistors, oscillator and divider fitte
 | model_err_pct | 7.743 | 3.474 | 3.39 |
 | bench_minutes | 25.63 | 16.22 | 18.89 |
 
-## mashdiv
+### mashdiv
 
-mashdiv bench: Verilated modulator driving the transistor divider
+mashdiv bench, transistors with the Verilated modulator.
 
 | figure | tt |
 |---|---|
@@ -101,9 +332,9 @@ mashdiv bench: Verilated modulator driving the transistor divider
 | fails | 0 |
 | bench_minutes | 10.22 |
 
-## model
+### model
 
-model bench: C++ loop model fitted to block simulations at the corner (jitter: an estimate from simulated sensitivities and device noise)
+model bench, model fitted to block runs at the corner.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -138,9 +369,9 @@ model bench: C++ loop model fitted to block simulations at the corner (jitter: a
 | peaking_db | 1.788 | 1.521 | 1.749 |
 | bench_minutes | 9.05 | 6.805 | 7.448 |
 
-## outgate
+### outgate
 
-outgate bench: output gate as transistors
+outgate bench, transistors, schematic.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -150,9 +381,9 @@ outgate bench: output gate as transistors
 | outgate_power_mw | 0.6473 | 0.5804 | 0.7257 |
 | bench_minutes | 5.854 | 5.813 | 6.236 |
 
-## pfd
+### pfd
 
-pfd bench: detector as transistors
+pfd bench, transistors, schematic.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -167,9 +398,9 @@ pfd bench: detector as transistors
 | pe_delay_ps | 313.7 | 443.5 | 232.8 |
 | bench_minutes | 3.275 | 3.002 | 3.213 |
 
-## quad
+### quad
 
-quad bench: drawn ring and buffers as transistors, 20 mismatch samples at tt
+quad bench, transistors, drawn ring extracted, 20 mismatch samples.
 
 | figure | largest | mean | least | samples |
 |---|---|---|---|---|
@@ -180,18 +411,18 @@ quad bench: drawn ring and buffers as transistors, 20 mismatch samples at tt
 | gate_error_deg | 3.161 | 1.387 | 0.1349 | 20 |
 | bench_minutes | 1.183 | 0.9051 | 0.693 | 20 |
 
-## ring
+### ring
 
-ring bench: drawn ring (extracted) and buffers as transistors, fastest band
+ring bench, fastest band, transistors, drawn ring extracted.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | f_high_ghz | 0.9433 | 0.659 | 1.318 |
 | bench_minutes | 0.471 | 0.27 | 0.515 |
 
-## spur
+### spur
 
-spur bench: pfd, cp, lpf, bias as transistors; the drawn ring's gains and load
+spur bench, pfd, cp, lpf and bias, transistors, with the extracted ring's gains.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -208,9 +439,9 @@ spur bench: pfd, cp, lpf, bias as transistors; the drawn ring's gains and load
 | band | 20 | 6 | 43 |
 | bench_minutes | 1.343 | 2.353 | 2.024 |
 
-## vco
+### vco
 
-vco bench: ring and buffers as transistors, every band
+vco bench, every band, transistors, drawn ring extracted.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -231,9 +462,9 @@ vco bench: ring and buffers as transistors, every band
 | compliance_fails | 0 | 0 | 0 |
 | bench_minutes | 10.76 | 10.95 | 11.12 |
 
-## vcobuf
+### vcobuf
 
-vcobuf bench: ring and buffers as transistors
+vcobuf bench, transistors, drawn ring extracted.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -241,41 +472,13 @@ vcobuf bench: ring and buffers as transistors
 | fails | 0 | 0 | 0 |
 | bench_minutes | 1.734 | 1.096 | 2.93 |
 
-## layout
+### layout
 
-Figures of the drawn blocks from signoff's own checks (area, and the extracted wiring's
-capacitance summed over every net).
+Figures of the drawn ring from signoff's own checks.
 
 | figure | value |
 |---|---|
 | vco.area_um2 | 39658 |
 | vco.wiring_fF | 1658.2 |
 
-## Run times
-
-Each bench's wall time in minutes, as the bench printed it (bench_minutes), one ngspice thread a run.
-
-| bench | tt | ss_hot | ff_cold | CPU-minutes |
-|---|---|---|---|---|
-| coldstart | 5.4 | 4.4 | 6.3 | 16.0 |
-| cp | 0.6 | 0.5 | 0.5 | 1.6 |
-| div | 4.8 | 4.4 | 4.5 | 13.7 |
-| logic | 0.5 | — | — | 0.5 |
-| loop | 25.6 | 16.2 | 18.9 | 60.7 |
-| mashdiv | 10.2 | — | — | 10.2 |
-| model | 9.1 | 6.8 | 7.4 | 23.3 |
-| outgate | 5.9 | 5.8 | 6.2 | 17.9 |
-| pfd | 3.3 | 3.0 | 3.2 | 9.5 |
-| quad | 18.1 (20 samples) | — | — | 18.1 |
-| ring | 0.5 | 0.3 | 0.5 | 1.3 |
-| spur | 1.3 | 2.4 | 2.0 | 5.7 |
-| vco | 10.8 | 11.0 | 11.1 | 32.8 |
-| vcobuf | 1.7 | 1.1 | 2.9 | 5.8 |
-
-All benches together took 217 CPU-minutes (budget 200); the longest run was loop at tt at 25.6 minutes (budget 30).
-
-At tt the transistor run simulated 1024 ns of the whole loop in 21.0 minutes (1.23 s a ns). A whole transistor run of about 1.7 µs (start, a 2 ns step settling in 0.66 µs, 40 locked cycles and the loss of reference) would take about 35 minutes.
-At ss_hot the transistor run simulated 624 ns of the whole loop in 11.8 minutes (1.14 s a ns). A whole transistor run of about 1.7 µs (start, a 2 ns step settling in 0.66 µs, 40 locked cycles and the loss of reference) would take about 32 minutes.
-At ff_cold the transistor run simulated 623 ns of the whole loop in 14.3 minutes (1.37 s a ns). A whole transistor run of about 1.7 µs (start, a 2 ns step settling in 0.76 µs, 40 locked cycles and the loss of reference) would take about 39 minutes.
-
-A whole run takes longer than the 30 minutes a corner that part 2 of the specification allows, so the loop bench uses its two-run form.
+<!-- FIGURES-END -->
