@@ -151,36 +151,33 @@ def judged_row(row, values, waiting):
     return name, cells, ("—" if gap is None else number(gap) + unit), bench, kind
 
 
-def results_table(label, verdict, values, configs):
+def row_table(marker, intro, label, values, configs, locked_only):
     waiting = pending()
-    lines = [f"<!-- RESULTS-BEGIN: written by tools/tables.py from {label}; do not edit by hand -->",
-             f"Figures from {label} ({verdict}). Margin is the distance to the limit at the worst corner, "
-             "negative where the row is missed.",
-             "",
-             "| row | limit | tt | ss_hot | ff_cold | margin | from |",
-             "|---|---|---|---|---|---|---|"]
-    for row in [row for config in configs for row in rows(config) if row["locked"]]:
+    head = "| row | limit | tt | ss_hot | ff_cold | margin | from |" if locked_only else \
+        "| row | figure | limit | tt | ss_hot | ff_cold | margin | bench | netlist |"
+    lines = [f"<!-- {marker}-BEGIN: written by tools/tables.py from {label}; do not edit by hand -->", intro, "",
+             head, "|" + "---|" * head.count(" | ") + "---|"]
+    for row in [row for config in configs for row in rows(config) if row["locked"] or not locked_only]:
         name, cells, gap, bench, kind = judged_row(row, values, waiting)
-        lines.append(f"| {name} | {limit(row)} | {cells['tt']} | {cells['ss_hot']} | {cells['ff_cold']} | {gap} | "
-                     f"{kind or bench} |")
-    lines.append("<!-- RESULTS-END -->")
+        corners = f"{cells['tt']} | {cells['ss_hot']} | {cells['ff_cold']}"
+        if locked_only:
+            lines.append(f"| {name} | {limit(row)} | {corners} | {gap} | {kind or bench} |")
+        else:
+            lines.append(f"| {name} | {row['figure']} | {limit(row)} | {corners} | {gap} | {bench} | {kind} |")
+    lines.append(f"<!-- {marker}-END -->")
     return "\n".join(lines)
+
+
+def results_table(label, verdict, values, configs):
+    intro = (f"Figures from {label} ({verdict}). Margin is the distance to the limit at the worst corner, "
+             "negative where the row is missed.")
+    return row_table("RESULTS", intro, label, values, configs, True)
 
 
 def performance(label, verdict, values, configs):
-    waiting = pending()
-    lines = [f"<!-- PERFORMANCE-BEGIN: written by tools/tables.py from {label}; do not edit by hand -->",
-             f"Every row, from {label} ({verdict}). Margin is the distance to the limit at the worst corner. "
-             "Rows marked (project) are the project's own.",
-             "",
-             "| row | figure | limit | tt | ss_hot | ff_cold | margin | bench | netlist |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for row in [row for config in configs for row in rows(config)]:
-        name, cells, gap, bench, kind = judged_row(row, values, waiting)
-        lines.append(f"| {name} | {row['figure']} | {limit(row)} | {cells['tt']} | {cells['ss_hot']} | "
-                     f"{cells['ff_cold']} | {gap} | {bench} | {kind} |")
-    lines.append("<!-- PERFORMANCE-END -->")
-    return "\n".join(lines)
+    intro = (f"Every row, from {label} ({verdict}). Margin is the distance to the limit at the worst corner. "
+             "Rows marked (project) are the project's own.")
+    return row_table("PERFORMANCE", intro, label, values, configs, False)
 
 
 def run_times(label, logs):
