@@ -118,15 +118,17 @@ def knots(vd_min, vd_max):
 
 
 # vd against time in periods at vd = 0: hold, ramp (slower in the window), hold
-def profile(vd_min, vd_max, longer=0.0):
+def profile(vd_min, vd_max, longer=0.0, coarse=False):
     a, b = 2.2 + longer, 0.8 + longer
-    return [(0, vd_min), (a, vd_min), (a + 1.2, -WINDOW), (a + 6.2, WINDOW), (a + 7.2, vd_max), (a + 7.2 + b, vd_max)]
+    up, across, down = (0.8, 3.0, 0.8) if coarse else (1.2, 5.0, 1.0)
+    c = a + up + across
+    return [(0, vd_min), (a, vd_min), (a + up, -WINDOW), (c, WINDOW), (c + down, vd_max), (c + down + b, vd_max)]
 
 
 SKIP = 1.4      # periods at vd = 0 after st falls: the ring's first cycle runs long
 
 
-def tuning_deck(points, runs):
+def tuning_deck(points, runs, coarse=False):
     text = vco_bench.circuit()
     pwl = ", ".join(f"{p:.4g}, {v:.5g}" for p, v in points)
     text = re.sub(r"(?m)^Bvd .*$", f"Bvd vd 0 V = pwl(time / (v(tsc) * 1e-9), {pwl})", text)
@@ -134,19 +136,24 @@ def tuning_deck(points, runs):
     # reltol 3e-3 halves the run and keeps bands 0, 32 and 63 at tt within 0.5 % of the default's
     # table, their slopes at vd = 0 within 1.1 %
     out = [".option reltol=3e-3", ".control", "set wr_singlescale"]
+    steps = vco_bench.COARSE_STEPS if coarse else vco_bench.STEPS
+    if coarse:
+        out.append(f"option trtol={vco_bench.COARSE_TRTOL}")
     for r in runs:
         t = r["tsc"]
         out.append(f"alter vtsc dc = {t:.6g}")
         out += [f"alter vb{k} dc = {vdd * ((r['code'] >> k) & 1):.6g}" for k in range(vco_bench.NBITS)]
-        out.append(f"tran {t / vco_bench.STEPS:.4g}n {points[-1][0] * t * 1e-9:.6g} 0 {t / vco_bench.STEPS:.4g}n")
+        out.append(f"tran {t / steps:.4g}n {points[-1][0] * t * 1e-9:.6g} 0 {t / steps:.4g}n")
         out.append(f"wrdata {r['file']} {' '.join(f'v({n})' for n in vco_bench.RING)}")
         out.append("destroy all")
     return text + "\n".join(out + [".endc", ".end"]) + "\n"
 
 
-def tuning_runs(codes, tsc, points, ks, grid, name):
+def tuning_runs(codes, tsc, points, ks, grid, name, coarse=False):
     runs = [dict(code=c, tsc=tsc[c], file=f"{name}_{c:02d}.txt") for c in codes]
-    sl.run(tuning_deck(points, runs), name)
+    if not runs:
+        return {}
+    sl.run(tuning_deck(points, runs, coarse), name)
     vdd = sl.vdd()
     out = {}
     for r in runs:
@@ -187,13 +194,50 @@ def tuning(check, vd_min, vd_max):
             sys.exit(f"bench: band {c} gave {res[c]['periods']} periods over vd {vd_min:+.2f}..{vd_max:+.2f} V")
     t0, t63 = 1e9 / res[0]["f"][at0], 1e9 / res[ncodes - 1]["f"][at0]
     guess = {c: 1.05 * (t0 + (t63 - t0) * c / (ncodes - 1)) for c in range(ncodes)}
-    res.update(tuning_runs(range(1, ncodes - 1), guess, points, ks, grid, "tune"))
+
+    # Bands that reach 0.40-0.55 GHz in the window, their neighbours and the band search's trial codes
+    # on the way to them are ramped as before. The rest take the vco bench's looser error control and
+    # a faster ramp, and read within 1 %, below the steps the monotonic checks need. The trial codes
+    # stay exact because the ring's phase through each trial moves the counts of the next.
+    try:
+        exact = {0, ncodes - 1} | search_trials(full_bands(res[0]["f"], res[ncodes - 1]["f"], grid))
+    except ValueError as e:
+        sys.exit(f"bench: {e}")
+    res.update(tuning_runs(sorted(exact - {0, ncodes - 1}), guess, points, ks, grid, "tune"))
+    res.update(tuning_runs(sorted(set(range(ncodes)) - exact), guess, profile(vd_min, vd_max, coarse=True), ks, grid,
+                           "tune_coarse", True))
+
     # a band whose run barely reached a grid point runs again, longer
-    again = [c for c, r in res.items() if r["periods"] > 0 and ("f" not in r or r["error"].max() > 3e-3)]
-    if again:
-        tsc = {c: 1e9 / res[c]["f"][at0] if "f" in res[c] else 1.5 * guess[c] for c in again}
-        print(f"tuning: bands {again} run again with longer holds")
-        res.update(tuning_runs(again, tsc, profile(vd_min, vd_max, longer=1.0), ks, grid, "tune_again"))
+    def again(codes, name):
+        redo = [c for c in codes if res[c]["periods"] > 0 and ("f" not in res[c] or res[c]["error"].max() > 3e-3)]
+        if redo:
+            tsc = {c: 1e9 / res[c]["f"][at0] if "f" in res[c] else 1.5 * guess[c] for c in redo}
+            print(f"tuning: bands {redo} run again with longer holds")
+            for coarse in (False, True):
+                part = [c for c in redo if (c not in exact) == coarse]
+                longer = profile(vd_min, vd_max, longer=1.0, coarse=coarse)
+                res.update(tuning_runs(part, tsc, longer, ks, grid, name + ("_coarse" if coarse else ""), coarse))
+
+    again(range(ncodes), "tune_again")
+
+    # a band the estimate missed is ramped again in full
+    for k in range(ncodes):
+        try:
+            missing = sorted(search_trials(reaching(np.array([res[c]["f"] for c in range(ncodes)]), grid)) - exact)
+        except (KeyError, ValueError):
+            break       # a band that failed stops the bench below
+        if not missing:
+            break
+        print(f"tuning: bands {missing} reach 0.40-0.55 GHz in the window, or are a neighbour or trial code of one, "
+              "against the estimate")
+        exact |= set(missing)
+        tsc = {c: 1e9 / res[c]["f"][at0] for c in missing}
+        res.update(tuning_runs(missing, tsc, points, ks, grid, f"tune_more{k}"))
+        again(missing, f"tune_more{k}_again")
+    coarse = sorted(set(range(ncodes)) - exact)
+    print(f"tuning: full ramps for bands {sorted(exact)}; coarse ramps (trtol {vco_bench.COARSE_TRTOL}, "
+          f"{vco_bench.COARSE_STEPS} steps a period, {profile(vd_min, vd_max, coarse=True)[-1][0]:.1f} periods) "
+          f"for bands {coarse}")
 
     table = np.zeros((ncodes, len(grid)))
     dead = []
@@ -233,6 +277,39 @@ def tuning(check, vd_min, vd_max):
         print(f"tuning: outside the window {int(np.sum(drops <= 0))} grid steps do not rise with vd "
               f"(largest fall {-100 * drops.min():.3f} %), where the latch's cascodes are cut off")
     return grid, table
+
+
+def window_of(grid):
+    inside = np.abs(np.asarray(grid, dtype=float)) <= WINDOW + 1e-9
+    if not np.array_equal(np.round(np.asarray(grid)[inside], 2), vco_bench.VD):
+        raise ValueError(f"the tuning grid lacks the window's nine points ({grid})")
+    return inside
+
+
+# bands that reach 0.40-0.55 GHz in the window, widened by the vco bench's margin, and their neighbours
+def reaching(table, grid):
+    table = np.asarray(table, dtype=float)
+    return vco_bench.read_codes(table[:, window_of(grid)] / 1e9, vco_bench.REACH_MARGIN)
+
+
+# the same, estimated from the end bands with the period linear in the code
+def full_bands(first, last, grid):
+    inside = window_of(grid)
+    first, last = np.asarray(first, dtype=float), np.asarray(last, dtype=float)
+    if first.shape != np.shape(grid) or last.shape != np.shape(grid) or not np.all(first[inside] > last[inside]):
+        raise ValueError("the end bands' tuning curves are incomplete or band 0 is not the faster")
+    estimated = vco_bench.estimate({0: first[inside] / 1e9, vco_bench.NCODES - 1: last[inside] / 1e9})
+    return vco_bench.read_codes(estimated, vco_bench.REACH_MARGIN)
+
+
+# the codes with the successive approximation's trial codes on the way to each
+def search_trials(codes):
+    out = set()
+    for c in codes:
+        if not isinstance(c, (int, np.integer)) or not 0 <= c < vco_bench.NCODES:
+            raise ValueError(f"no band code {c!r}")
+        out |= {int(c)} | {(int(c) >> (k + 1) << (k + 1)) | (1 << k) for k in range(vco_bench.NBITS)}
+    return out
 
 
 def lock_point(grid, table, f=F_LOCK):
@@ -309,7 +386,7 @@ def square(rises, high, v):
 
 # fb's rising edge at each cycle's phase error (positive: ref ahead); outputs loaded as by the pump
 def detector_deck(cycles, v, tmax, name):
-    t0, period = pfd_bench.T0, pfd_bench.T
+    t0, period = pfd_bench.START, pfd_bench.PERIOD
     ref = [t0 + k * period for k in range(len(cycles) + 1)]
     fb = [t0 + k * period + e for k, (e, _, _) in enumerate(cycles)]
     switch = next((k for k, c in enumerate(cycles) if c[1] == 1), len(cycles) + 1)
@@ -341,7 +418,7 @@ def detector_run(cycles, tmax, name):
     v = sl.vdd()
     sl.run(detector_deck(cycles, v, tmax, name), name)
     t, (up, dn, pe) = sl.read_wrdata(sl.workdir() / f"{name}.txt", 3)
-    t0, period = pfd_bench.T0, pfd_bench.T
+    t0, period = pfd_bench.START, pfd_bench.PERIOD
 
     def widths(k):
         e = cycles[k][0]
@@ -614,8 +691,8 @@ def self_test(check):
     f_true = lambda v: 5e8 * (0.943 + 0.216 * np.tanh(1.6 * (v + 0.2)))     # band 0 at tt, roughly
     vd_min, vd_max, period = -1.0, 1.0, 2e-9
     ks, grid = knots(vd_min, vd_max), vd_grid(vd_min, vd_max)
-    for longer in (0.0, 1.0):
-        points = profile(vd_min, vd_max, longer)
+    for longer, coarse in ((0.0, False), (1.0, False), (0.0, True), (1.0, True)):
+        points = profile(vd_min, vd_max, longer, coarse)
         tp = np.array([p for p, _ in points]) * period
         vd_of_t = lambda t: np.interp(t, tp, [v for _, v in points])
         fine = np.linspace(0, tp[-1], 200001)
@@ -629,9 +706,35 @@ def self_test(check):
             err = np.abs(got / f_true(grid) - 1)
             inside = np.abs(grid) <= WINDOW + 1e-9
             good = err[inside].max() < 2e-3 and err.max() < 5e-3 and error.max() < 3e-3
-            check(good, f"plumbing check: tuning fit, holds {longer:+.0f} period, edges at phase {start}: within 0.2 % "
+            check(good, f"plumbing check: tuning fit, {'coarse' if coarse else 'full'} ramp, holds {longer:+.0f} "
+                        f"period, edges at phase {start}: within 0.2 % "
                         f"in the window and 0.5 % outside ({100 * err[inside].max():.3f}, {100 * err.max():.3f} %), "
                         f"standard error {100 * error.max():.2f} %")
+
+    # band selection: the window alone counts, given and reversed code order, refused inputs
+    grid = vd_grid(-1.0, 1.0)
+    inside = np.abs(grid) <= WINDOW + 1e-9
+    rows = [np.where(inside, f, 0.52e9) for f in (0.8e9, 0.6e9, 0.5e9, 0.3e9, 0.2e9, 0.1e9)]
+    rows[0] = np.full(len(grid), 0.8e9)
+    check(reaching(rows, grid) == {1, 2, 3} and reaching(rows[::-1], grid) == {2, 3, 4},
+          f"plumbing check: bands reaching 0.40-0.55 GHz in the window ({sorted(reaching(rows, grid))}, "
+          f"reversed {sorted(reaching(rows[::-1], grid))})")
+    first, last = np.full(len(grid), 0.9e9), np.full(len(grid), 0.3e9)
+    want = set(range(19, 42))
+    check(full_bands(first, last, grid) == want, f"plumbing check: bands estimated from the end bands "
+          f"({sorted(full_bands(first, last, grid))})")
+    trials = search_trials([33, 10])
+    check(trials == {32, 48, 40, 36, 34, 33, 16, 8, 12, 10, 11} and search_trials([10, 33]) == trials,
+          f"plumbing check: the band search's trial codes on the way to bands 33 and 10 ({sorted(trials)})")
+    refused = [(search_trials, ([64],)), (search_trials, ([-1],)), (search_trials, ([3.5],)), (reaching, (np.where(grid > 0, np.nan, rows), grid)), (reaching, (rows, grid[grid != 0.0])),
+               (full_bands, (last, first, grid)), (full_bands, (first, last[:-1], grid)),
+               (full_bands, (first, np.where(grid > 0, np.nan, last), grid))]
+    for k, (step, args) in enumerate(refused):
+        try:
+            step(*args)
+            check(False, f"plumbing check: band selection refuses garbled input {k}")
+        except ValueError:
+            check(True, f"plumbing check: band selection refuses garbled input {k}")
 
     grid, table = np.array([-0.4, 0.0, 0.4]), np.array([[6.0e8, 6.5e8, 7.0e8], [4.6e8, 5.0e8, 5.4e8]])
     band, vd = lock_point(grid, table)

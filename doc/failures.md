@@ -256,6 +256,11 @@ moved a figure, the block's bench prints the figure now.
   divider-delay runs keep 50 steps an input period.
 - **Impulse-sensitivity kicks drifted.** Kicks timed by the table's period drifted up to 0.2 of a
   cycle. They are timed by the ring's own period in the kick deck.
+- **Coarse trial codes moved the cold start.** The model bench's tuning first ramped only the
+  bands that reach 0.40 to 0.55 GHz and their neighbours in full. The N = 8 cold start then chose
+  band 32 instead of 33 and lock_time moved from 9.93 to 10.07 µs at tt, because the ring's phase
+  through each coarse trial (codes 48 and 40) moved the counts of the next. The band search's
+  trial codes on the way to every such band are ramped in full too.
 - **Impulse-sensitivity doubling missed at one phase.** On the drawn ring the check that twice the
   charge gives twice the phase read 1.46 to 1.52 at phase 0.34. The kick fit's drift model, a
   constant period plus a cubic, read the ring's own phase wander as jumps of up to 0.19 ps. Each
