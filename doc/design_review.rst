@@ -38,7 +38,7 @@ problem.
        fb's falling edge (L10).
      - ``div_fb_high``, ``div_fb_low`` (div bench); logic bench loss cases; ``lor_switch`` in
        the loop's transistor run.
-     - Shown: ``div_fb_high`` and ``div_fb_low`` met; logic bench loss cases reach bypass within 3.3 reference periods; ``lor_switch`` on transistors, about 3.0 to 3.1 periods.
+     - Shown: ``div_fb_high`` and ``div_fb_low`` met; logic bench loss cases reach bypass within 3.3 reference periods; ``lor_switch`` on transistors, 2.90 to 2.99 periods in the CI run of commit 341c5a5.
    * - DR-3
      - ss_hot near 0.55 GHz: 3.6 to 4.9 % band steps, and a last trial checked against ±2 of 64
        counts sets cal_fail for targets that a band covers.
@@ -47,7 +47,7 @@ problem.
        kept code and its neighbours counted with W = 64 and the nearest kept; ±4 counts
        accepted.
      - ``vco_step`` (vco bench); logic bench sweep across two band steps near 0.55 GHz.
-     - Shown in the CI run of commit 13a4100: ``vco_step`` met at every corner on the drawn ring (3.80 % at ss_hot, after a fixed
+     - Shown in the CI run of commit 341c5a5: ``vco_step`` met at every corner on the drawn ring (3.80 % at ss_hot, after a fixed
        32 fF MIM on every ring node; it read 4.19 % without it); the logic bench sweep locks every covered target with no cal_fail.
    * - DR-4
      - The extracted ring at ss_hot: a ring runs at 0.45 to 0.8 of its schematic once drawn, so
@@ -56,7 +56,7 @@ problem.
      - Until the ring is drawn each ring node carries the load that slows the fastest band to
        0.7 of its bare speed; the drawn ring must be no slower (k ≥ 0.7).
      - vco bench prints ``k_drawn``; signoff/vco.toml's ``ring_top`` on Magic's extraction.
-     - Shown in the CI run of commit 13a4100: the drawn ring (layout/vco.tcl, capacitance-only extraction) runs at
+     - Shown in the CI run of commit 341c5a5: the drawn ring (layout/vco.tcl, capacitance-only extraction) runs at
        ``k_drawn`` = 0.815 (tt), 0.804 (ss_hot) and 0.832 (ff_cold) of the bare schematic, against the 0.70 that the
        loaded schematic was designed at; ``ring_top`` and ``band_high`` are met at every corner (0.659 GHz at ss_hot).
    * - DR-5
@@ -82,7 +82,7 @@ problem.
      - low
      - Measure first; use the specification's two-run form if it does not fit.
      - Each bench's run time in the datasheet.
-     - Shown: in the CI run of commit e0132bb the whole transistor loop ran at 1.6 to 2.1 s a simulated ns, so one 1.7 µs run would take 46 to 59 minutes a corner; the loop bench uses the two-run form (doc/datasheet.md).
+     - Shown: in the CI run of commit 341c5a5 the whole transistor loop ran at 1.20 to 1.29 s a simulated ns, so one 1.7 µs run would take 34 to 37 minutes a corner; the loop bench uses the two-run form (doc/datasheet.md).
    * - DR-8
      - Kvco varying 2:1 over the window and ±10 % pump current give 2.2:1 loop-gain spread,
        more than the peaking budget allows.
@@ -90,7 +90,7 @@ problem.
      - Icp from an rppd reference of R1's kind, so Icp·R1 tracks; Kvco within 1.5:1 over the
        central ±0.2 V.
      - ``vco_kvco_spread``; model ``peaking`` at every band and lock point at the three corners.
-     - Shown: ``peaking`` met at the three corners (1.33 to 1.62 dB, worst at vd = +0.4 V near N = 8) after R1 and C1 were raised; ``vco_kvco_spread`` met. At the slow and cold crossing the tuning flattens above +0.3 V (listed in signoff/pending).
+     - Shown: ``peaking`` met at the three corners (1.52 to 1.79 dB in the CI run of commit 341c5a5) after R1 and C1 were raised; ``vco_kvco_spread`` met. At the slow and cold crossing the tuning flattens above +0.3 V (listed in signoff/pending).
    * - DR-9
      - A bypass write that stops the oscillator at once: the output gate waits for two falling
        edges of a stopped phase and never moves to the bypass clock.
@@ -145,7 +145,7 @@ problem.
      - All benches within 200 CPU-minutes, the longest within 30 minutes; the coldstart bench
        made short; the model's block measurements lean.
      - Each bench's minutes and the CPU total in the datasheet.
-     - Not met: in the CI run of commit e0132bb the benches took 252 CPU-minutes and the longest run (loop at tt) 42.8 minutes (doc/datasheet.md, listed in signoff/pending as budget-time). The coldstart bench went from 51 to 12 CPU-minutes.
+     - Not met: in the CI run of commit 341c5a5 the benches' minutes added up to 203 against 200, with the benches sharing eight cores, and the longest run (loop at tt) took 25.2 minutes against 30 (doc/datasheet.md, listed in signoff/pending as budget-time). The cuts made and tried are in doc/failures.md.
    * - case 1
      - The ring can rest with equal pairs (n0p = n0n) and never start.
      - high

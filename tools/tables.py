@@ -203,8 +203,9 @@ def run_times(label, logs):
             if t is not None and t > longest[0]:
                 longest = (t, f"{bench} at {corner}")
         lines.append(f"| {bench} | " + " | ".join("—" if t is None else f"{t:.1f}" for t in times) + f" | {spent:.1f} |")
-    lines += ["", f"The benches took {total:.0f} CPU-minutes in all against a budget of {BUDGET_CPU_MINUTES}, "
-              f"and the longest run, {longest[1]}, took {longest[0]:.1f} minutes against {BUDGET_LONGEST_MINUTES}.", ""]
+    lines += ["", f"The benches' minutes add up to {total:.0f} against a budget of {BUDGET_CPU_MINUTES} CPU-minutes, "
+              f"and the longest run, {longest[1]}, took {longest[0]:.1f} minutes against {BUDGET_LONGEST_MINUTES}. "
+              "Wall minutes count for more than CPU time where the benches share the cores.", ""]
     loop = logs.get("loop", {})
     for corner in CORNERS:
         got = loop.get(corner, {})

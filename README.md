@@ -31,32 +31,32 @@ extraction. The control logic is placed and routed by the kit's stock OpenROAD f
 
 ## Results
 
-<!-- RESULTS-BEGIN: written by tools/tables.py from the CI run of commit 13a4100 (.ci/run on a clean clone, 2026-12-20 22:47-23:33 UTC); do not edit by hand -->
-Figures from the CI run of commit 13a4100 (.ci/run on a clean clone, 2026-12-20 22:47-23:33 UTC) (hoira: SIGNOFF OPEN, vco: SIGNOFF PASS). Margin is the distance to the limit at the worst corner, negative where the row is missed.
+<!-- RESULTS-BEGIN: written by tools/tables.py from the CI run of commit 341c5a5 (.ci/run on a clean clone, 2026-12-21 04:02-04:47 UTC); do not edit by hand -->
+Figures from the CI run of commit 341c5a5 (.ci/run on a clean clone, 2026-12-21 04:02-04:47 UTC) (hoira: SIGNOFF PASS, vco: SIGNOFF PASS). Margin is the distance to the limit at the worst corner, negative where the row is missed.
 
 | row | limit | tt | ss_hot | ff_cold | margin | from |
 |---|---|---|---|---|---|---|
 | band_low | ≤ 0.4 GHz | 0.2466 | 0.1626 | 0.3718 | 0.02818 GHz | transistors, drawn ring extracted |
 | band_high | ≥ 0.55 GHz | 0.9437 | 0.6589 | 1.319 | 0.1089 GHz | transistors, drawn ring extracted |
 | band_overlap | ≥ 10 % | 82.47 | 80.46 | 85.15 | 70.46 % | transistors, drawn ring extracted |
-| quadrature | ≤ 3 deg | 2.78 | — | — | 0.2196 deg | transistors, drawn ring extracted, 20 mismatch samples |
-| ref_spur | ≤ -35 dBc | -80.7 | -78.44 | -65.18 | 30.18 dB | transistors, with the extracted ring's gains |
-| lock_time | ≤ 20 us | 9.93 | 9.81 | 9.93 | 10.07 us | model fitted to block runs at the corner |
+| quadrature | ≤ 3 deg | 2.828 | — | — | 0.1723 deg | transistors, drawn ring extracted, 20 mismatch samples |
+| ref_spur | ≤ -35 dBc | -80.53 | -78.47 | -65.17 | 30.17 dB | transistors, with the extracted ring's gains |
+| lock_time | ≤ 20 us | 9.93 | 9.87 | 9.93 | 10.07 us | model fitted to block runs at the corner |
 | peaking | ≤ 2 dB | 1.788 | 1.521 | 1.749 | 0.2115 dB | model fitted to block runs at the corner |
-| jitter_int | ≤ 12 ps | pending | — | — | — | not measured |
-| jitter_frac (stretch) | ≤ 40 ps | pending | — | — | — | pending, see signoff/pending |
-| loop_lock | ≤ 100 ps | 36.66 | 29.04 | 30.84 | 63.34 ps | pfd, cp, lpf and bias as transistors, oscillator and divider fitted |
+| jitter_int | ≤ 12 ps | 2.68 | — | — | 9.32 ps | model fitted to block runs at the corner |
+| jitter_frac (stretch) | ≤ 40 ps | 95.61 (missed) | — | — | -55.61 ps | model fitted to block runs at the corner |
+| loop_lock | ≤ 100 ps | 34.8 | 29.57 | 29.76 | 65.2 ps | pfd, cp, lpf and bias as transistors, oscillator and divider fitted |
 | loop_count | ≤ 0 | 0 | 0 | 0 | 0 | transistors, drawn ring extracted, every block, with the Verilated logic |
 | loop_sign | ≤ 0 | 0 | 0 | 0 | 0 | transistors, drawn ring extracted, every block, with the Verilated logic |
-| model_match | ≤ 20 % | 7.743 | 3.474 | 3.39 | 12.26 % | transistor run against the model |
+| model_match | ≤ 20 % | 7.831 | 3.476 | 2.721 | 12.17 % | transistor run against the model |
 | lor_switch | ≤ 4 | 2.99 | 2.972 | 2.904 | 1.01 | transistors, drawn ring extracted, every block, with the Verilated logic |
-| min_pulse | ≥ 0.8 ns | 0.9484 | 0.9616 | 0.9512 | 0.1484 ns | transistors, drawn ring extracted, every block, with the Verilated logic |
-| power | ≤ 15 mW | 6.244 | — | — | 8.756 mW | transistors, drawn ring extracted, every block, with the Verilated logic |
+| min_pulse | ≥ 0.8 ns | 0.9484 | 0.9616 | 0.9507 | 0.1484 ns | transistors, drawn ring extracted, every block, with the Verilated logic |
+| power | ≤ 15 mW | 6.249 | — | — | 8.751 mW | transistors, drawn ring extracted, every block, with the Verilated logic |
 | logic_bench | ≤ 0 | 0 | — | — | 0 | Verilated logic around the model, Icarus |
 | logic_reset | ≤ 0 | 0 | — | — | 0 | Verilated logic around the model, Icarus |
-| flow_setup | ≥ 0 ns | pending | — | — | — | not measured |
-| flow_hold | ≥ 0 ns | pending | — | — | — | not measured |
-| flow_route | ≤ 0 | pending | — | — | — | not measured |
+| flow_setup | ≥ 0 ns | 0.641 | — | — | 0.641 ns | routed layout, OpenROAD |
+| flow_hold | ≥ 0 ns | 0.089 | — | — | 0.089 ns | routed layout, OpenROAD |
+| flow_route | ≤ 0 | 0 | — | — | 0 | routed layout, OpenROAD |
 | ring_top | ≥ 0.55 GHz | 0.9433 | 0.659 | 1.318 | 0.109 GHz | transistors, drawn ring extracted |
 <!-- RESULTS-END -->
 

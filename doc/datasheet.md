@@ -90,34 +90,47 @@ logic's sequence, band search and clock-domain crossings are described in doc/lo
 The outputs are on ckbyp whenever lock is low. On loss of the reference, lor forces the switch
 to ckbyp without the reference domain, and no output pulse is shorter than 0.8 ns during the switch.
 
+## Implementation
+
+| block | view | size |
+|---|---|---|
+| ring and band banks | drawn by layout/vco.tcl, DRC and LVS clean | 260 × 152 µm |
+| control logic | placed and routed by OpenROAD-flow-scripts | 3006 cells, 351 of them flip-flops, 47,314 µm² of cells in an 80,832 µm² core |
+| loop filter | schematic | 29,800 µm² of MIM, C1 (43 pF) 28,600 µm² of it |
+| detector, pump, divider, buffers, bias, output gate | schematic with junction areas and estimated wire loads | not drawn |
+
+The control logic's figures come from the flow run of the CI run named under Performance. The
+flow meets timing at its slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a
+5 % derate, with ref at 50 MHz and fb at 150 MHz, and routes with no violation.
+
 ## Performance
 
-<!-- PERFORMANCE-BEGIN: written by tools/tables.py from the CI run of commit 13a4100 (.ci/run on a clean clone, 2026-12-20 22:47-23:33 UTC); do not edit by hand -->
-Every row, from the CI run of commit 13a4100 (.ci/run on a clean clone, 2026-12-20 22:47-23:33 UTC) (hoira: SIGNOFF OPEN, vco: SIGNOFF PASS). Margin is the distance to the limit at the worst corner. Rows marked (project) are the project's own.
+<!-- PERFORMANCE-BEGIN: written by tools/tables.py from the CI run of commit 341c5a5 (.ci/run on a clean clone, 2026-12-21 04:02-04:47 UTC); do not edit by hand -->
+Every row, from the CI run of commit 341c5a5 (.ci/run on a clean clone, 2026-12-21 04:02-04:47 UTC) (hoira: SIGNOFF PASS, vco: SIGNOFF PASS). Margin is the distance to the limit at the worst corner. Rows marked (project) are the project's own.
 
 | row | figure | limit | tt | ss_hot | ff_cold | margin | bench | netlist |
 |---|---|---|---|---|---|---|---|---|
 | band_low | vco.f_low_ghz | ≤ 0.4 GHz | 0.2466 | 0.1626 | 0.3718 | 0.02818 GHz | vco bench, every band | transistors, drawn ring extracted |
 | band_high | vco.f_high_ghz | ≥ 0.55 GHz | 0.9437 | 0.6589 | 1.319 | 0.1089 GHz | vco bench, every band | transistors, drawn ring extracted |
 | band_overlap | vco.overlap_pct | ≥ 10 % | 82.47 | 80.46 | 85.15 | 70.46 % | vco bench, every band | transistors, drawn ring extracted |
-| quadrature | quad.error_deg | ≤ 3 deg | 2.78 | — | — | 0.2196 deg | quad bench | transistors, drawn ring extracted, 20 mismatch samples |
-| ref_spur | spur.ref_spur_dbc | ≤ -35 dBc | -80.7 | -78.44 | -65.18 | 30.18 dB | spur bench, pfd, cp, lpf and bias | transistors, with the extracted ring's gains |
-| lock_time | model.lock_time_us | ≤ 20 us | 9.93 | 9.81 | 9.93 | 10.07 us | model bench | model fitted to block runs at the corner |
+| quadrature | quad.error_deg | ≤ 3 deg | 2.828 | — | — | 0.1723 deg | quad bench | transistors, drawn ring extracted, 20 mismatch samples |
+| ref_spur | spur.ref_spur_dbc | ≤ -35 dBc | -80.53 | -78.47 | -65.17 | 30.17 dB | spur bench, pfd, cp, lpf and bias | transistors, with the extracted ring's gains |
+| lock_time | model.lock_time_us | ≤ 20 us | 9.93 | 9.87 | 9.93 | 10.07 us | model bench | model fitted to block runs at the corner |
 | peaking | model.peaking_db | ≤ 2 dB | 1.788 | 1.521 | 1.749 | 0.2115 dB | model bench | model fitted to block runs at the corner |
-| jitter_int | model.jitter_int_ps | ≤ 12 ps | pending | — | — | — | not measured |  |
-| jitter_frac (stretch) | model.jitter_frac_ps | ≤ 40 ps | pending | — | — | — | pending, see signoff/pending |  |
-| loop_lock | loop.phase_err_ps | ≤ 100 ps | 36.66 | 29.04 | 30.84 | 63.34 ps | loop bench, settling run | pfd, cp, lpf and bias as transistors, oscillator and divider fitted |
+| jitter_int | model.jitter_int_ps | ≤ 12 ps | 2.68 | — | — | 9.32 ps | model bench | model fitted to block runs at the corner |
+| jitter_frac (stretch) | model.jitter_frac_ps | ≤ 40 ps | 95.61 (missed) | — | — | -55.61 ps | model bench | model fitted to block runs at the corner |
+| loop_lock | loop.phase_err_ps | ≤ 100 ps | 34.8 | 29.57 | 29.76 | 65.2 ps | loop bench, settling run | pfd, cp, lpf and bias as transistors, oscillator and divider fitted |
 | loop_count | loop.count_fails | ≤ 0 | 0 | 0 | 0 | 0 | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
 | loop_sign | loop.sign_fails | ≤ 0 | 0 | 0 | 0 | 0 | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
-| model_match | loop.model_err_pct | ≤ 20 % | 7.743 | 3.474 | 3.39 | 12.26 % | loop bench | transistor run against the model |
+| model_match | loop.model_err_pct | ≤ 20 % | 7.831 | 3.476 | 2.721 | 12.17 % | loop bench | transistor run against the model |
 | lor_switch | loop.lor_periods | ≤ 4 | 2.99 | 2.972 | 2.904 | 1.01 | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
-| min_pulse | loop.min_pulse_ns | ≥ 0.8 ns | 0.9484 | 0.9616 | 0.9512 | 0.1484 ns | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
-| power | loop.power_mw | ≤ 15 mW | 6.244 | — | — | 8.756 mW | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
+| min_pulse | loop.min_pulse_ns | ≥ 0.8 ns | 0.9484 | 0.9616 | 0.9507 | 0.1484 ns | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
+| power | loop.power_mw | ≤ 15 mW | 6.249 | — | — | 8.751 mW | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
 | logic_bench | logic.failures | ≤ 0 | 0 | — | — | 0 | logic bench | Verilated logic around the model, Icarus |
 | logic_reset | logic.unknown_outputs | ≤ 0 | 0 | — | — | 0 | logic bench | Verilated logic around the model, Icarus |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | pending | — | — | — | not measured |  |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | pending | — | — | — | not measured |  |
-| flow_route | flow.route_violations | ≤ 0 | pending | — | — | — | not measured |  |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.641 | — | — | 0.641 ns | flow bench | routed layout, OpenROAD |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.089 | — | — | 0.089 ns | flow bench | routed layout, OpenROAD |
+| flow_route | flow.route_violations | ≤ 0 | 0 | — | — | 0 | flow bench | routed layout, OpenROAD |
 | vco_step (project) | vco.max_step_pct | ≤ 4 % | 2.967 | 3.803 | 2.264 | 0.1972 % | vco bench, every band | transistors, drawn ring extracted |
 | vco_start (project) | vco.start_fails | ≤ 0 | 0 | 0 | 0 | 0 | vco bench, every band | transistors, drawn ring extracted |
 | vcobuf_load (project) | vcobuf.cin_spread_pct | ≤ 2 % | 0.05233 | 0.06681 | 0.03227 | 1.933 % | vcobuf bench | transistors, drawn ring extracted |
@@ -126,11 +139,11 @@ Every row, from the CI run of commit 13a4100 (.ci/run on a clean clone, 2026-12-
 | div_fb_high (project) | div.fb_high_min | ≥ 2 | 2 | 2 | 2 | 0 | div bench | transistors, schematic |
 | div_fb_low (project) | div.fb_low_min | ≥ 2 | 2 | 2 | 2 | 0 | div bench | transistors, schematic |
 | pfd_function (project) | pfd.fails | ≤ 0 | 0 | 0 | 0 | 0 | pfd bench | transistors, schematic |
-| pfd_reset (project) | pfd.reset_ps | ≥ 150 ps | 351.5 | 489.4 | 249.3 | 99.35 ps | pfd bench | transistors, schematic |
+| pfd_reset (project) | pfd.reset_ps | ≥ 150 ps | 351.7 | 489.4 | 249.5 | 99.5 ps | pfd bench | transistors, schematic |
 | cp_function (project) | cp.fails | ≤ 0 | 0 | 0 | 0 | 0 | cp bench, with lpf and bias | transistors, schematic |
 | cp_window (project) | cp.icp_spread_pct | ≤ 10 % | 1.934 | 2.694 | 2.072 | 7.306 % | cp bench, with lpf and bias | transistors, schematic |
-| coldstart_cm (project) | coldstart.cm_err_mv | ≤ 20 mV | 0.5817 | 0.983 | 3.102 | 16.9 mV | coldstart bench | transistors, drawn ring extracted |
-| coldstart_count (project) | coldstart.count_shift_pct | -1..1 % | -0.002731 | -0.008676 | -0.001463 | 0.9913 % | coldstart bench | transistors, drawn ring extracted |
+| coldstart_cm (project) | coldstart.cm_err_mv | ≤ 20 mV | 0.5817 | 0.9852 | 3.102 | 16.9 mV | coldstart bench | transistors, drawn ring extracted |
+| coldstart_count (project) | coldstart.count_shift_pct | -1..1 % | -0.003338 | -0.001335 | 0.01796 | 0.982 % | coldstart bench | transistors, drawn ring extracted |
 | outgate_function (project) | outgate.fails | ≤ 0 | 0 | 0 | 0 | 0 | outgate bench | transistors, schematic |
 | outgate_pulse (project) | outgate.min_pulse_ns | ≥ 0.8 ns | 0.904 | 0.9039 | 0.9071 | 0.1039 ns | outgate bench | transistors, schematic |
 | mashdiv_function (project) | mashdiv.fails | ≤ 0 | 0 | — | — | 0 | mashdiv bench | transistors with the Verilated modulator |
@@ -202,31 +215,32 @@ overlap. This stays open in signoff/pending, and doc/failures.md records the thr
 
 ## Run times
 
-<!-- RUNTIMES-BEGIN: written by tools/tables.py from the CI run of commit 13a4100 (.ci/run on a clean clone, 2026-12-20 22:47-23:33 UTC); do not edit by hand -->
+<!-- RUNTIMES-BEGIN: written by tools/tables.py from the CI run of commit 341c5a5 (.ci/run on a clean clone, 2026-12-21 04:02-04:47 UTC); do not edit by hand -->
 Wall minutes of each bench run as the bench printed them (bench_minutes), one ngspice thread a run. The flow runs on two cores, so its CPU-minutes are the flow's own (flow_cpu_minutes).
 
 | bench | tt | ss_hot | ff_cold | CPU-minutes |
 |---|---|---|---|---|
-| coldstart | 5.4 | 4.4 | 6.3 | 16.0 |
-| cp | 0.6 | 0.5 | 0.5 | 1.6 |
-| div | 4.8 | 4.4 | 4.5 | 13.7 |
+| coldstart | 3.9 | 3.5 | 5.2 | 12.6 |
+| cp | 0.7 | 0.6 | 0.6 | 1.9 |
+| div | 3.6 | 3.5 | 3.7 | 10.8 |
+| flow | 6.7 | — | — | 8.4 |
 | logic | 0.5 | — | — | 0.5 |
-| loop | 25.6 | 16.2 | 18.9 | 60.7 |
-| mashdiv | 10.2 | — | — | 10.2 |
-| model | 9.1 | 6.8 | 7.4 | 23.3 |
-| outgate | 5.9 | 5.8 | 6.2 | 17.9 |
-| pfd | 3.3 | 3.0 | 3.2 | 9.5 |
-| quad | 18.1 (20 samples) | — | — | 18.1 |
-| ring | 0.5 | 0.3 | 0.5 | 1.3 |
-| spur | 1.3 | 2.4 | 2.0 | 5.7 |
-| vco | 10.8 | 11.0 | 11.1 | 32.8 |
-| vcobuf | 1.7 | 1.1 | 2.9 | 5.8 |
+| loop | 25.2 | 16.9 | 18.7 | 60.8 |
+| mashdiv | 8.5 | — | — | 8.5 |
+| model | 8.7 | 5.5 | 7.0 | 21.2 |
+| outgate | 5.6 | 5.0 | 5.0 | 15.6 |
+| pfd | 3.2 | 2.8 | 3.4 | 9.4 |
+| quad | 10.3 (20 samples) | — | — | 10.3 |
+| ring | 0.4 | 0.2 | 0.5 | 1.2 |
+| spur | 1.8 | 3.0 | 2.4 | 7.2 |
+| vco | 10.1 | 10.1 | 10.6 | 30.8 |
+| vcobuf | 1.2 | 0.9 | 1.7 | 3.7 |
 
-The benches took 217 CPU-minutes in all against a budget of 200, and the longest run, loop at tt, took 25.6 minutes against 30.
+The benches' minutes add up to 203 against a budget of 200 CPU-minutes, and the longest run, loop at tt, took 25.2 minutes against 30. Wall minutes count for more than CPU time where the benches share the cores.
 
-At tt the transistor run simulated 1024 ns of the whole loop in 21.0 minutes (1.23 s a ns), so a whole run of about 1.7 µs would take about 35 minutes.
-At ss_hot the transistor run simulated 624 ns of the whole loop in 11.8 minutes (1.14 s a ns), so a whole run of about 1.7 µs would take about 32 minutes.
-At ff_cold the transistor run simulated 623 ns of the whole loop in 14.3 minutes (1.37 s a ns), so a whole run of about 1.7 µs would take about 39 minutes.
+At tt the transistor run simulated 1024 ns of the whole loop in 20.4 minutes (1.20 s a ns), so a whole run of about 1.7 µs would take about 34 minutes.
+At ss_hot the transistor run simulated 624 ns of the whole loop in 12.6 minutes (1.21 s a ns), so a whole run of about 1.7 µs would take about 34 minutes.
+At ff_cold the transistor run simulated 623 ns of the whole loop in 13.4 minutes (1.29 s a ns), so a whole run of about 1.7 µs would take about 37 minutes.
 <!-- RUNTIMES-END -->
 
 ## Bench figures
@@ -234,16 +248,16 @@ At ff_cold the transistor run simulated 623 ns of the whole loop in 14.3 minutes
 Every figure that each bench printed, at each corner, from the bench's own log. Units are in the
 names.
 
-<!-- FIGURES-BEGIN: written by tools/tables.py from the CI run of commit 13a4100 (.ci/run on a clean clone, 2026-12-20 22:47-23:33 UTC); do not edit by hand -->
+<!-- FIGURES-BEGIN: written by tools/tables.py from the CI run of commit 341c5a5 (.ci/run on a clean clone, 2026-12-21 04:02-04:47 UTC); do not edit by hand -->
 ### coldstart
 
 coldstart bench, transistors, drawn ring extracted.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| cm_err_mv | 0.5817 | 0.983 | 3.102 |
-| count_shift_pct | -0.002731 | -0.008676 | -0.001463 |
-| bench_minutes | 5.363 | 4.357 | 6.266 |
+| cm_err_mv | 0.5817 | 0.9852 | 3.102 |
+| count_shift_pct | -0.003338 | -0.001335 | 0.01796 |
+| bench_minutes | 3.924 | 3.511 | 5.196 |
 
 ### cp
 
@@ -256,7 +270,7 @@ cp bench, with lpf and bias, transistors, schematic.
 | mismatch_pct | 0.008943 | 0.01343 | 0.01204 |
 | icp_ua | 100.8 | 81.44 | 124.7 |
 | cp_power_mw | 0.4211 | 0.3258 | 0.5406 |
-| bench_minutes | 0.562 | 0.506 | 0.504 |
+| bench_minutes | 0.697 | 0.593 | 0.565 |
 
 ### div
 
@@ -267,10 +281,26 @@ div bench, transistors, schematic.
 | fails | 0 | 0 | 0 |
 | fb_high_min | 2 | 2 | 2 |
 | fb_low_min | 2 | 2 | 2 |
-| fb_high_raw_min | 1.922 | 1.859 | 1.953 |
-| fb_low_raw_min | 2.014 | 2.02 | 2.008 |
-| div_power_mw | 0.08033 | 0.07187 | 0.0899 |
-| bench_minutes | 4.796 | 4.433 | 4.52 |
+| fb_high_raw_min | 1.921 | 1.859 | 1.952 |
+| fb_low_raw_min | 2.012 | 2.023 | 2.01 |
+| div_power_mw | 0.08038 | 0.07193 | 0.08993 |
+| bench_minutes | 3.631 | 3.477 | 3.722 |
+
+### flow
+
+flow bench, routed layout, OpenROAD.
+
+| figure | tt |
+|---|---|
+| setup_slack_slow_ns | 0.641 |
+| hold_slack_slow_ns | 0.361 |
+| setup_slack_fast_ns | 1.769 |
+| hold_slack_fast_ns | 0.089 |
+| setup_slack_ns | 0.641 |
+| hold_slack_ns | 0.089 |
+| route_violations | 0 |
+| flow_cpu_minutes | 8.4 |
+| bench_minutes | 6.684 |
 
 ### logic
 
@@ -280,7 +310,7 @@ logic bench, Verilated logic around the model, Icarus.
 |---|---|
 | failures | 0 |
 | unknown_outputs | 0 |
-| bench_minutes | 0.522 |
+| bench_minutes | 0.509 |
 
 ### loop
 
@@ -302,25 +332,25 @@ The settling run (pfd, cp, lpf and bias as transistors, oscillator and divider f
 | c2_pf | 1.038 | 1.14 | 0.9344 |
 | r3_kohm | 20.25 | 22.55 | 17.88 |
 | c3_pf | 0.3488 | 0.3414 | 0.3484 |
-| pfd_reset_ps | 354.2 | 490.8 | 252 |
-| pfd_offset_ps | 0.8218 | 1.136 | 0.6486 |
+| pfd_reset_ps | 354.2 | 490.9 | 252 |
+| pfd_offset_ps | 0.8172 | 1.13 | 0.6482 |
 | div_delay_ps | 729.5 | 1029 | 531.7 |
-| measure_cpu_minutes | 3.053 | 2.819 | 3.054 |
-| step_ps | 2451 | 2515 | 2477 |
-| phase_err_ps | 36.66 | 29.04 | 30.84 |
-| settle_us | 0.661 | 0.661 | 0.761 |
-| table_err_ppm | 1869 | 1255 | 1334 |
-| tr_step_ps | 338.9 | 355.6 | 343 |
-| tr_phase_err_ps | 33.25 | 37.44 | 26.29 |
+| measure_cpu_minutes | 2.733 | 2.496 | 3.501 |
+| step_ps | 2501 | 2555 | 2435 |
+| phase_err_ps | 34.8 | 29.57 | 29.76 |
+| settle_us | 0.681 | 0.641 | 0.741 |
+| table_err_ppm | 1869 | 1255 | 1345 |
+| tr_step_ps | 338.9 | 355.6 | 340.4 |
+| tr_phase_err_ps | 34.29 | 37.57 | 25.97 |
 | count_fails | 0 | 0 | 0 |
 | sign_fails | 0 | 0 | 0 |
-| power_mw | 6.244 | — | — |
+| power_mw | 6.249 | — | — |
 | lor_periods | 2.99 | 2.972 | 2.904 |
-| min_pulse_ns | 0.9484 | 0.9616 | 0.9512 |
-| transistor_run_min | 20.99 | 11.85 | 14.25 |
+| min_pulse_ns | 0.9484 | 0.9616 | 0.9507 |
+| transistor_run_min | 20.42 | 12.63 | 13.45 |
 | transistor_run_ns | 1024 | 624 | 623.3 |
-| model_err_pct | 7.743 | 3.474 | 3.39 |
-| bench_minutes | 25.63 | 16.22 | 18.89 |
+| model_err_pct | 7.831 | 3.476 | 2.721 |
+| bench_minutes | 25.19 | 16.9 | 18.75 |
 
 ### mashdiv
 
@@ -330,7 +360,7 @@ mashdiv bench, transistors with the Verilated modulator.
 |---|---|
 | cycles | 200 |
 | fails | 0 |
-| bench_minutes | 10.22 |
+| bench_minutes | 8.478 |
 
 ### model
 
@@ -359,15 +389,22 @@ model bench, model fitted to block runs at the corner.
 | c2_pf | 1.038 | 1.14 | 0.9352 |
 | r3_kohm | 20.23 | 22.59 | 18.06 |
 | c3_pf | 0.3483 | 0.3386 | 0.348 |
-| pfd_reset_ps | 354.2 | 490.8 | 252 |
-| pfd_offset_ps | 0.8218 | 1.136 | 0.6486 |
-| pfd_win0_ns | 0.975 | 1.225 | 0.775 |
+| pfd_reset_ps | 354.2 | 490.9 | 252 |
+| pfd_offset_ps | 0.8172 | 1.13 | 0.6482 |
+| pfd_win0_ns | 0.975 | 1.125 | 0.825 |
 | pfd_win1_ns | 5.75 | 7.25 | 4.75 |
 | div_delay_ps | 729.5 | 1029 | 531.7 |
-| measure_cpu_minutes | 8.963 | 6.768 | 7.388 |
-| lock_time_us | 9.93 | 9.81 | 9.93 |
+| vco_l_1mhz_dbc_hz | -102.9 | — | — |
+| cp_noise_1mhz_a2_hz | 2.501e-24 | — | — |
+| lpf_noise_1mhz_v2_hz | 5.591e-16 | — | — |
+| isf_rms | 0.2778 | — | — |
+| isf_dc | 0.02624 | — | — |
+| measure_cpu_minutes | 8.596 | 5.496 | 6.998 |
+| lock_time_us | 9.93 | 9.87 | 9.93 |
 | peaking_db | 1.788 | 1.521 | 1.749 |
-| bench_minutes | 9.05 | 6.805 | 7.448 |
+| jitter_int_ps | 2.68 | — | — |
+| jitter_frac_ps | 95.61 | — | — |
+| bench_minutes | 8.658 | 5.536 | 7.048 |
 
 ### outgate
 
@@ -379,7 +416,7 @@ outgate bench, transistors, schematic.
 | min_pulse_ns | 0.904 | 0.9039 | 0.9071 |
 | switch_ns | 9.44 | 9.44 | 9.18 |
 | outgate_power_mw | 0.6473 | 0.5804 | 0.7257 |
-| bench_minutes | 5.854 | 5.813 | 6.236 |
+| bench_minutes | 5.557 | 5.01 | 4.995 |
 
 ### pfd
 
@@ -388,15 +425,15 @@ pfd bench, transistors, schematic.
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | fails | 0 | 0 | 0 |
-| reset_ps | 351.5 | 489.4 | 249.3 |
-| win0_ns | 0.9875 | 1.25 | 0.7625 |
-| win1_ns | 5.95 | 7.15 | 4.95 |
-| pfd_power_mw | 0.0395 | 0.0355 | 0.04412 |
-| skew_ps | 8.478 | 8.365 | 6.501 |
-| edge_ps | 74.83 | 106.1 | 55.83 |
-| updn_offset_ps | 0.44 | 0.6238 | 0.3427 |
-| pe_delay_ps | 313.7 | 443.5 | 232.8 |
-| bench_minutes | 3.275 | 3.002 | 3.213 |
+| reset_ps | 351.7 | 489.4 | 249.5 |
+| win0_ns | 0.975 | 1.15 | 0.8125 |
+| win1_ns | 5.9 | 7.3 | 4.9 |
+| pfd_power_mw | 0.04377 | 0.03892 | 0.04955 |
+| skew_ps | 8.55 | 8.403 | 6.493 |
+| edge_ps | 74.77 | 106.1 | 55.83 |
+| updn_offset_ps | 0.4711 | 0.6619 | 0.3537 |
+| pe_delay_ps | 314.3 | 443.7 | 232.7 |
+| bench_minutes | 3.24 | 2.798 | 3.376 |
 
 ### quad
 
@@ -404,12 +441,12 @@ quad bench, transistors, drawn ring extracted, 20 mismatch samples.
 
 | figure | largest | mean | least | samples |
 |---|---|---|---|---|
-| f_ghz | 0.5 | 0.5 | 0.4999 | 20 |
+| f_ghz | 0.5 | 0.4999 | 0.4998 | 20 |
 | vd_v | -0.04258 | -0.1207 | -0.1371 | 20 |
 | band | 20 | 19.05 | 19 | 20 |
-| error_deg | 2.78 | 1.342 | 0.386 | 20 |
-| gate_error_deg | 3.161 | 1.387 | 0.1349 | 20 |
-| bench_minutes | 1.183 | 0.9051 | 0.693 | 20 |
+| error_deg | 2.828 | 1.339 | 0.3794 | 20 |
+| gate_error_deg | 3.118 | 1.396 | 0.1537 | 20 |
+| bench_minutes | 0.836 | 0.5163 | 0.381 | 20 |
 
 ### ring
 
@@ -418,7 +455,7 @@ ring bench, fastest band, transistors, drawn ring extracted.
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | f_high_ghz | 0.9433 | 0.659 | 1.318 |
-| bench_minutes | 0.471 | 0.27 | 0.515 |
+| bench_minutes | 0.414 | 0.243 | 0.512 |
 
 ### spur
 
@@ -426,18 +463,18 @@ spur bench, pfd, cp, lpf and bias, transistors, with the extracted ring's gains.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ref_spur_dbc | -80.7 | -78.44 | -65.18 |
-| spur_vf_dbc | -89.57 | -76.14 | -77.04 |
-| spur_vr_dbc | -78.18 | -71.38 | -63.24 |
-| spur_leak_dbc | -89.52 | -78.83 | -82.44 |
-| spur_pulse_dbc | -78.58 | -72.84 | -64.17 |
+| ref_spur_dbc | -80.53 | -78.47 | -65.17 |
+| spur_vf_dbc | -89.45 | -76.14 | -77.04 |
+| spur_vr_dbc | -78.02 | -71.39 | -63.23 |
+| spur_leak_dbc | -89.54 | -78.86 | -82.54 |
+| spur_pulse_dbc | -78.45 | -72.88 | -64.18 |
 | spur_set_by_leak | 0 | 0 | 0 |
 | kvf_mhz_per_v | 44.3 | 73.98 | 36.41 |
 | kvr_mhz_per_v | -164.5 | -152.9 | -150.7 |
-| lock_phase_ps | -2.514 | 16.52 | -4.384 |
+| lock_phase_ps | -2.517 | 16.52 | -4.354 |
 | leak_na | 11.85 | -44.78 | 25.03 |
 | band | 20 | 6 | 43 |
-| bench_minutes | 1.343 | 2.353 | 2.024 |
+| bench_minutes | 1.776 | 3.005 | 2.412 |
 
 ### vco
 
@@ -460,7 +497,7 @@ vco bench, every band, transistors, drawn ring extracted.
 | f_limit_ratio_min | 0.7391 | 0.7437 | 0.7347 |
 | check_fails | 0 | 0 | 0 |
 | compliance_fails | 0 | 0 | 0 |
-| bench_minutes | 10.76 | 10.95 | 11.12 |
+| bench_minutes | 10.05 | 10.05 | 10.64 |
 
 ### vcobuf
 
@@ -470,7 +507,7 @@ vcobuf bench, transistors, drawn ring extracted.
 |---|---|---|---|
 | cin_spread_pct | 0.05233 | 0.06681 | 0.03227 |
 | fails | 0 | 0 | 0 |
-| bench_minutes | 1.734 | 1.096 | 2.93 |
+| bench_minutes | 1.19 | 0.871 | 1.665 |
 
 ### layout
 
