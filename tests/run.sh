@@ -18,11 +18,5 @@ step loop-bench python3 benches/loop.py --self-test
 step loop-measures bash tests/loop/run.sh
 step crossings-table bash tests/crossings/run.sh
 step flow-measures bash tests/flow/run.sh
-for config in signoff/*.toml; do
-  case "$config" in *.limits.toml) continue;; esac
-  step "signoff $(basename "$config" .toml)" signoff run "$config"
-done
-echo "== signoff/pending"
-cat signoff/pending
 echo "tests: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -80,7 +80,7 @@ everything that failed is on the pending list, signoff/pending, which CI prints.
 ## Commands
 
     make          # the main job: the loop bench at typical
-    make test     # the tests: unit tests, signoff run on each configuration, the pending list
+    make test     # the project's own tests: unit tests, bench self-tests and report parsers
 
 | target | does |
 |---|---|
@@ -92,7 +92,8 @@ everything that failed is on the pending list, signoff/pending, which CI prints.
 | `make crossings` | each block's bench at the crossing corners, outside CI |
 | `make docs` | the results tables, doc/datasheet.md and the plots, from a whole signoff run |
 
-CI (`.ci/run`) installs what the project uses, builds everything from source and runs `make test`.
+CI (`.ci/run`) installs what the project uses, builds everything from source, runs `signoff run` on
+each configuration, prints signoff/pending and runs `make test`.
 Magic's netlist has one device a finger, so the benches simulate the same extraction with
 identical parallel fingers merged into one device with m (tools/merge_fingers.py).
 
