@@ -7,10 +7,10 @@ CORNER   ?= tt
 
 all: loop
 
-loop:
+loop: build
 	$(SIGNOFF) sim signoff/hoira.toml loop --corner $(CORNER) -j 1 --out build/sim/loop
 
-bench:
+bench: build
 	$(SIGNOFF) sim signoff/hoira.toml $(B) --corner $(CORNER) -j 1 --out build/sim/$(B)
 
 build: model layout
