@@ -51,7 +51,7 @@ RTL = spicelib.ROOT / "rtl"
 MODEL = spicelib.ROOT / "model" / "build" / "hoira_model"
 RING = ["n0p", "n1n", "n2p", "n3n", "n0n", "n1p", "n2n", "n3p"]     # 0, 45, ... 315 degrees
 OUTPUTS = ["ck0", "ck90", "ck180", "ck270"]
-LOGIC_IN = ["go", "rst_n", "ref", "fb", "pe", "ack"]
+LOGIC_IN = ["dn", "go", "rst_n", "ref", "fb", "pe", "ack"]
 LOGIC_OUT = ["b5", "b4", "b3", "b2", "b1", "b0", "p3", "p2", "p1", "p0", "hold", "preset", "win", "sel",
              "en", "st", "icp1", "icp0", "lock", "cal_fail", "lor", "cfg_err"]
 TRACES = ["ref", "fb", "xpll.ckdiv", "vf", "vr", "ckbyp", *OUTPUTS, "sel", "lor", "lock", "ack", "pe", "xpll.q0"]
@@ -486,7 +486,7 @@ def loop_deck(band, start, lock, stop, ref_edges, go, name):
         "cw_byp ckbyp 0 20f",
         go_line,
         "xpll ref ckbyp b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 hold preset win sel icp0 icp1 en st rst_n",
-        "+ fb pe ack ck0 ck90 ck180 ck270 vf vr vdd 0 pll",
+        "+ fb pe dn ack ck0 ck90 ck180 ck270 vf vr vdd 0 pll",
         *[f"cl_{o} {o} 0 50f" for o in OUTPUTS],
         *[f"cw_{o} {o} 0 20f" for o in OUTPUTS],
         "* logic",

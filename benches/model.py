@@ -741,6 +741,48 @@ def self_test(check):
     check(band == 1 and abs(vd) < 1e-3, f"plumbing check: the lock point by the table (band {band}, vd {vd:+.4f} V)")
 
 
+# loss of reference at every pump code (design review, RR-15)
+# The model's behavioural gate switches in 6-8 ns. The transistor gate takes the outgate bench's
+# switch_ns (9.18-9.44 ns at the three corners) to carry ckbyp and one bypass period more to end
+# the first full pulse, so no switch is counted shorter than that from sel.
+GATE_NS = 11.5
+LOR_CODES = ("00", "01", "10", "11")
+
+
+def worst_lor(periods):
+    if sorted(periods) != sorted(LOR_CODES):
+        raise ValueError(f"loss of reference: codes {sorted(periods)}, not {list(LOR_CODES)}")
+    values = [periods[code] for code in LOR_CODES]
+    if not all(np.isfinite(v) and v > 0 for v in values):
+        raise ValueError(f"loss of reference: switch times {values} are not all finite and positive")
+    return max(values)
+
+
+def lor_switch(params):
+    periods = {}
+    for icp, code in enumerate(LOR_CODES):
+        v = model(params, f"lor_{code}", "lor", "--icp", str(icp), "--n", "10", "--gate-ns", f"{GATE_NS:g}")
+        lor, sel, park, droop, gate = need(v, "lor_periods", "sel_periods", "park_periods", "droop_mhz", "gate_switch_ns")
+        print(f"loss of reference, N = 10, pump code {code}: parked at {park:.2f} T, sel at {sel:.2f} T, "
+              f"switched at {lor:.2f} T (model gate {gate:.2f} ns, at least {GATE_NS:g} ns counted), "
+              f"{droop:.0f} MHz of droop")
+        sl.figure(f"lor_periods_code{code}", lor)
+        periods[code] = lor
+    sl.figure("lor_model_periods", worst_lor(periods))
+
+
+def lor_self_test(check):
+    given = {"00": 2.6, "01": 3.1, "10": 2.9, "11": 3.0}
+    check(worst_lor(given) == 3.1, "plumbing check: the worst loss-of-reference switch of four codes")
+    for k, garbled in enumerate(({"00": 2.6, "01": 3.1, "10": 2.9}, {**given, "11": float("nan")},
+                                 {**given, "10": -1.0}, {**given, "12": 3.0})):
+        try:
+            worst_lor(garbled)
+            check(False, f"plumbing check: garbled loss-of-reference times {k} are refused")
+        except ValueError:
+            check(True, f"plumbing check: garbled loss-of-reference times {k} are refused")
+
+
 # a cold start that never locks counts with the model's run limit, which it prints as its time
 def worst_lock(cases):
     return max(t for t, _, _ in cases)
@@ -753,6 +795,7 @@ def main():
         check = sl.Checks("model ")
         modelfit.self_test(check)
         self_test(check)
+        lor_self_test(check)
         check.report()
         sys.exit(1 if check.failed else 0)
     folder = sl.workdir()
@@ -777,6 +820,8 @@ def main():
     peak, band, vd, n_worst, points = need(v, "peaking_db", "worst_band", "worst_vd_v", "worst_n", "points")
     print(f"peaking: worst at band {band:.0f}, vd {vd:+.3f} V, N = {n_worst:g}, over {points:.0f} lock points")
     sl.figure("peaking_db", peak)
+
+    lor_switch(params)
 
     if corner == "tt" and "noise_f_hz" in Path(params).read_text():
         for mode, n, name in (("int", 10.0, "jitter_int_ps"), ("frac", 10.37, "jitter_frac_ps")):

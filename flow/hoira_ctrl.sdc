@@ -19,6 +19,13 @@ set_load 0.02 [all_outputs]
 set_input_delay -clock ref -max 2.0 [get_ports pe]
 set_input_delay -clock ref -min 0.1 [get_ports pe]
 
+# dn rises 158 ps or more after fb at ff_cold (pfd bench waves), and the park flop must take the
+# level from before that rise, so the min delay sets hold. In lock dn falls within 5.5 ns of fb
+# (two oscillator periods of fractional phase error at 0.40 GHz and the reset). Out of lock the
+# flop's input is held low.
+set_input_delay -clock fb -max 5.5 [get_ports dn]
+set_input_delay -clock fb -min 0.15 [get_ports dn]
+
 # These inputs are asynchronous. rst_n reaches only the reset pins of the reset synchronisers,
 # ack and the cfg inputs only the first stage of a synchroniser, and cfg_icp only the icp pins.
 set asynchronous [get_ports {rst_n ack cfg_wr cfg_mode[*] cfg_nint[*] cfg_frac[*] cfg_icp[*]}]

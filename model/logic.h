@@ -10,6 +10,7 @@ struct LogicInputs {
     bool fb = false;
     bool rst_n = false;
     bool pe = false;
+    bool dn = false;
     bool ack = false;
     bool cfg_wr = false;
     unsigned cfg_mode = 0;

@@ -33,6 +33,7 @@ public:
         top_->fb = in.fb;
         top_->rst_n = in.rst_n;
         top_->pe = in.pe;
+        top_->dn = in.dn;
         top_->ack = in.ack;
         top_->cfg_wr = in.cfg_wr;
         top_->cfg_mode = in.cfg_mode & 3u;

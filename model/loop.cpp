@@ -463,16 +463,21 @@ void Loop::fire(Event kind) {
         if (dn_)
             reset_pending_ = t_ + params_.pfd_reset_s;
         break;
+    // the logic samples dn on fb's rise, and this edge's own dn comes after it
     case Event::down_rise:
         dn_pending_ = never;
         dn_ = true;
         t_dn_ = t_;
         if (up_)
             reset_pending_ = t_ + params_.pfd_reset_s;
+        in_.dn = true;
+        settle_logic();
         break;
     case Event::detector_reset: {
         reset_pending_ = never;
         up_ = dn_ = false;
+        in_.dn = false;
+        settle_logic();
         double window = out_.win ? params_.pfd_win1_s : params_.pfd_win0_s;
         pe_catch_ = std::fabs(t_up_ - t_dn_) > window;
         phase_errors_.push_back({t_ref_edge_, t_fb_edge_, t_fb_edge_ - t_ref_edge_});

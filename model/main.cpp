@@ -20,7 +20,8 @@ const char *const usage =
     "usage: hoira_model PARAMS lock --mode int|frac --n N [--icp C] [--limit-us T] [--seed S]\n"
     "       hoira_model PARAMS step --n N --phase-ps P --vd V --band B [--cycles C] [--icp C] [--csv FILE]\n"
     "       hoira_model PARAMS peaking [--icp C]\n"
-    "       hoira_model PARAMS noise --mode int|frac --n N [--band B] [--icp C] [--csv FILE]\n";
+    "       hoira_model PARAMS noise --mode int|frac --n N [--band B] [--icp C] [--csv FILE]\n"
+    "       hoira_model PARAMS lor [--icp C] [--n N] [--phases P] [--seed S] [--gate-ns G]\n";
 
 const char *const estimate_note =
     "note: jitter and phase noise are estimates from simulated sensitivities and device noise";
@@ -224,6 +225,37 @@ int noise(const Params &params, const Options &options) {
     return 0;
 }
 
+int lor(const Params &params, const Options &options) {
+    LossSetup setup;
+    setup.icp = options.whole("--icp", 1, 3);
+    setup.n = options.whole("--n", 10, 11);
+    setup.phases = int(options.whole("--phases", 8, 1000));
+    setup.seed = options.whole("--seed", 1, 1u << 30);
+    setup.gate_s = options.number("--gate-ns", 0) * 1e-9;
+    check_n(Mode::integer, setup.n);
+    if (!(setup.gate_s >= 0 && setup.gate_s < 1e-6))
+        throw UsageError("option '--gate-ns' must lie in 0..1000");
+    if (setup.phases < 1)
+        throw UsageError("lor needs at least one phase");
+    LossResult result = run_loss(params, setup);
+    if (!result.locked)
+        throw std::runtime_error("lor: no lock within " + std::to_string(setup.lock_limit_s * 1e6) + " us");
+    const LossTimes &w = result.worst;
+    if (w.done < 0 || w.sel < 0)
+        throw std::runtime_error("lor: the outputs did not reach the bypass clock");
+    std::printf("note: periods from the first missing reference edge, worst of %d phases; lor_periods ends with the "
+                "first full bypass pulse on every output, at least %.6g ns after sel\n", result.phases, setup.gate_s * 1e9);
+    print("lor_periods", w.done);
+    print("sel_periods", w.sel);
+    print("lor_flag_periods", w.lor);
+    print("park_periods", w.park);
+    print("gate_switch_ns", w.gate_switch_s * 1e9);
+    print("droop_mhz", w.droop_hz * 1e-6);
+    print("icp", setup.icp);
+    print("n", setup.n);
+    return 0;
+}
+
 }
 
 int main(int argc, char **argv) {
@@ -244,6 +276,9 @@ int main(int argc, char **argv) {
         if (command == "noise")
             return noise(params, Options(argc, argv, 3, {{"--mode", true}, {"--n", true}, {"--band", false},
                                                          {"--icp", false}, {"--csv", false}}));
+        if (command == "lor")
+            return lor(params, Options(argc, argv, 3, {{"--icp", false}, {"--n", false}, {"--phases", false},
+                                                       {"--seed", false}, {"--gate-ns", false}}));
         throw UsageError("unknown sub-command '" + command + "'");
     } catch (const UsageError &e) {
         std::fprintf(stderr, "hoira_model: %s\n%s", e.what(), usage);

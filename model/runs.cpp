@@ -1,6 +1,9 @@
 #include "runs.h"
 
+#include <algorithm>
 #include <cmath>
+#include <random>
+#include <stdexcept>
 
 namespace hoira {
 
@@ -52,6 +55,111 @@ LockResult run_cold_start(const Params &params, const LockSetup &setup) {
     result.vd_v = loop.vd();
     result.f_hz = loop.oscillator_hz();
     result.events = loop.event_count();
+    return result;
+}
+
+LossTimes loss_times(const std::vector<LossSample> &samples, double miss_s, double period_s,
+                     double f_locked_hz, const GateTiming &timing) {
+    if (!(period_s > 0) || !std::isfinite(miss_s) || !(f_locked_hz > 0) || !(timing.bypass_period_s > 0))
+        throw std::invalid_argument("loss times: period, miss, locked frequency or bypass period not valid");
+    LossTimes times;
+    double done = -1, last = -INFINITY, lowest = f_locked_hz;
+    auto since = [&](double t) { return (t - miss_s) / period_s; };
+    for (const LossSample &s : samples) {
+        if (!std::isfinite(s.t) || !std::isfinite(s.f_hz) || s.t < last)
+            throw std::invalid_argument("loss times: samples out of order or not finite");
+        last = s.t;
+        if (s.t < miss_s - period_s) {
+            if (s.hold || s.sel || s.lor)
+                throw std::invalid_argument("loss times: the loop was not locked before the missing edge");
+            continue;
+        }
+        if (times.park < 0 && s.hold && !s.lor)
+            times.park = since(s.t);
+        if (times.lor < 0 && s.lor)
+            times.lor = since(s.t);
+        if (times.sel < 0 && s.sel)
+            times.sel = since(s.t);
+        if (times.bypass < 0 && s.on_bypass) {
+            times.bypass = since(s.t);
+            done = bypass_pulse_end(s.t, timing);
+            times.done = since(done);
+        }
+        if (s.t >= miss_s && (done < 0 || s.t <= done))
+            lowest = std::min(lowest, s.f_hz);
+    }
+    if (times.done >= 0 && times.sel >= 0)
+        times.gate_switch_s = (times.done - times.sel) * period_s;
+    times.droop_hz = f_locked_hz - lowest;
+    return times;
+}
+
+double bypass_pulse_end(double enb_rise_s, const GateTiming &timing) { return enb_rise_s + timing.bypass_period_s; }
+
+LossResult run_loss(const Params &params, const LossSetup &setup, const LogicMaker &make_logic) {
+    double period = 1 / params.f_ref_hz;
+    LossResult result;
+    result.locked = true;
+    auto later = [](double a, double b) { return a < 0 || b < 0 ? -1.0 : std::max(a, b); };
+    for (int phase = 0; phase < setup.phases; ++phase) {
+        uint64_t seed = setup.seed + 7919u * uint64_t(phase);
+        std::mt19937_64 random(seed);
+        std::uniform_real_distribution<double> unit(0, 1);
+        Loop loop(params, seed, make_logic(seed));
+        GateTiming timing;
+        timing.bypass_first_rise_s = unit(random) * timing.bypass_period_s;
+        loop.set_gate_timing(timing);
+
+        loop.set_reset(false);
+        loop.set_config(config_for(Mode::integer, setup.n, setup.icp));
+        loop.run_for(100e-9);
+        loop.set_reset(true);
+        double release = loop.time();
+        loop.run_until([](const Loop &l) { return l.logic().lock || l.logic().cal_fail; }, release + setup.lock_limit_s);
+        if (!loop.logic().lock) {
+            result.locked = false;
+            return result;
+        }
+
+        // settle, then stop after a reference rise at a random point of the period
+        loop.run_for(2e-6 + unit(random) * 1e-6);
+        double f_locked = loop.oscillator_hz();
+        size_t rises = loop.ref_rises().size();
+        loop.run_until([rises](const Loop &l) { return l.ref_rises().size() > rises; }, loop.time() + 2 * period);
+        loop.run_for(unit(random) * period);
+        double miss = loop.ref_rises().back() + period;
+        loop.stop_reference();
+
+        std::vector<LossSample> samples;
+        auto note = [&samples](const Loop &l) {
+            GateState g = l.gate();
+            bool bypass = g.enb && !g.ena[0] && !g.ena[1] && !g.ena[2] && !g.ena[3];
+            samples.push_back({l.time(), l.logic().hold, l.logic().lor, l.logic().sel, bypass, l.oscillator_hz()});
+        };
+        note(loop);
+        loop.on_event([&note](const Loop &l, Event) { note(l); });
+        double end = miss + setup.after_s;
+        loop.run_until([&samples](const Loop &) { return samples.back().on_bypass; }, end);
+        loop.run_for(timing.bypass_period_s);
+        loop.on_event(nullptr);
+
+        LossTimes t = loss_times(samples, miss, period, f_locked, timing);
+        if (t.done >= 0 && t.sel >= 0)
+            t.done = std::max(t.done, t.sel + setup.gate_s / period);
+        LossTimes &w = result.worst;
+        if (phase == 0) {
+            w = t;
+        } else {
+            w.park = later(w.park, t.park);
+            w.lor = later(w.lor, t.lor);
+            w.sel = later(w.sel, t.sel);
+            w.bypass = later(w.bypass, t.bypass);
+            w.done = later(w.done, t.done);
+            w.gate_switch_s = later(w.gate_switch_s, t.gate_switch_s);
+            w.droop_hz = std::max(w.droop_hz, t.droop_hz);
+        }
+        ++result.phases;
+    }
     return result;
 }
 

@@ -3,6 +3,7 @@ module hoira_ctrl (
     input  logic        fb,
     input  logic        rst_n,
     input  logic        pe,
+    input  logic        dn,
     input  logic        ack,
     input  logic        cfg_wr,
     input  logic [1:0]  cfg_mode,
@@ -176,9 +177,19 @@ module hoira_ctrl (
         .lor             (lor)
     );
 
-    // lor acts at once, since the reference domain is frozen
+    logic park;
+
+    hoira_park pump_park (
+        .fb      (fb),
+        .reset_n (rise_reset_n),
+        .lock    (lock_q),
+        .dn      (dn),
+        .park    (park)
+    );
+
+    // lor and park act at once, since the reference domain is frozen
     assign sel  = sel_q || lor;
-    assign hold = hold_q || lor;
+    assign hold = hold_q || lor || park;
     assign lock = lock_q && !lor;
     assign icp  = cfg_icp;
 

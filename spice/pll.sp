@@ -1,5 +1,5 @@
 .subckt pll ref ckbyp b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 hold preset win sel icp0 icp1 en st rstb
-+ fb pe ack ck0 ck90 ck180 ck270 vf vr vdd vss
++ fb pe dn ack ck0 ck90 ck180 ck270 vf vr vdd vss
 
 xbias  ibias vcm en vdd vss bias
 xpfd   ref fb up upb dn dnb pe win vdd vss pfd

@@ -2,7 +2,7 @@ module loop_ctrl #(
     parameter BAND = 32
 ) (
     // one vector each way, since vlnggen reorders separate ports
-    input  wire [5:0]  din,
+    input  wire [6:0]  din,
     output wire [21:0] dout
 );
     // until go rises the clocks are held low and hold is forced high while the ring and the
@@ -23,6 +23,7 @@ module loop_ctrl #(
         .fb        (clock_fb),
         .rst_n     (rst_n),
         .pe        (din[1]),
+        .dn        (din[6]),
         .ack       (din[0]),
         .cfg_wr    (1'b0),
         .cfg_mode  (2'b00),
@@ -114,5 +115,10 @@ module loop_ctrl #(
         ctrl.loss_detector.last_q = 2'b10;
         ctrl.loss_detector.same_q = 1'b0;
         ctrl.loss_detector.lor = 1'b0;
+
+        // pump not parked, lock seen by the divider domain
+        ctrl.pump_park.lock_sync.first_q = 1'b1;
+        ctrl.pump_park.lock_sync.q = 1'b1;
+        ctrl.pump_park.park = 1'b0;
     end
 endmodule

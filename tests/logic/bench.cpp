@@ -11,6 +11,7 @@
 
 #include "loop.h"
 #include "measure.h"
+#include "runs.h"
 
 using namespace hoira;
 using bench::BypassClock;
@@ -399,13 +400,128 @@ Outcome no_false_loss(const Params &params, const Config &c, uint64_t seed) {
     size_t cycles = run.loop.ref_rises().size() - rises;
     double lor = run.first(locked, [](const Snapshot &s) { return s.out.lor; });
     double left = run.first(locked, [](const Snapshot &s) { return !s.out.lock || s.out.sel; });
+    double parked = run.first(locked, [](const Snapshot &s) { return s.out.hold; });
     if (cycles < 100000)
         return fail(text("only %zu reference cycles", cycles));
     if (!std::isinf(lor))
         return fail(text("lor at %.1f us after lock", (lor - locked) / us));
+    if (!std::isinf(parked))
+        return fail(text("pump parked at %.1f us after lock", (parked - locked) / us));
     if (!std::isinf(left))
         return fail(text("lock lost at %.1f us after lock", (left - locked) / us));
-    return {true, text("%zu locked cycles, no lor, lock held", cycles)};
+    return {true, text("%zu locked cycles, no lor, no park, lock held", cycles)};
+}
+
+// reference stopped in lock and back after about ten periods (design review, RR-15)
+struct Park {
+    bool ok;
+    std::string why;
+    double park, switched;
+};
+
+Park park_once(const Params &params, const Config &c, uint64_t seed) {
+    Run run(params, seed);
+    run.start(c);
+    if (!run.until_lock(run.release + 60 * us))
+        return {false, "no lock", 0, 0};
+    run.loop.run_for(1 * us + run.uniform() * 1 * us);
+    run.loop.record_outputs(true);
+    run.loop.run_for(100 * ns);
+    double T = run.period;
+    double miss = run.stop_reference();
+    run.loop.run_until(miss + 10 * T);
+    double switched = (run.bypass_done() - miss) / T;
+
+    // The fb rise that the missing edge should have met lies within the locked phase error of it,
+    // and the pump must park at the next one, one fb period later.
+    const std::vector<double> &rises = run.loop.fb_rises();
+    auto answer = std::lower_bound(rises.begin(), rises.end(), miss - 0.5 * T);
+    double parked = run.first(miss - T, [](const Snapshot &s) { return s.out.hold; });
+    bool met = answer != rises.end() && answer + 1 != rises.end() && std::fabs(*answer - miss) < 1 * ns;
+    bool at_rise = met && std::fabs(parked - *(answer + 1)) < 1e-12 && !run.at(parked).out.lor;
+    double fb_period = met ? *(answer + 1) - *answer : never;
+    double lag = met ? *answer - miss : 0;
+
+    double back = run.loop.time() + run.uniform() * T;
+    run.loop.start_reference(back);
+    run.until([back](const Loop &l) { return l.time() > back && l.logic().lock && !l.logic().sel; }, back + 60 * us);
+    run.loop.run_for(1 * us);
+    double relock = run.first(back, [](const Snapshot &s) { return s.out.lock && !s.out.sel; });
+    double cleared = run.first(back, [](const Snapshot &s) { return !s.out.lor; });
+    double early = run.pll_without_lock(miss - T);
+    bool released = !run.loop.logic().hold && !run.loop.logic().lor;
+
+    bool ok = at_rise && switched <= 3.5 && !std::isinf(relock) && std::isinf(early) && released;
+    std::string why = at_rise ? text("parked %.2f T after the missing edge, one fb period (%.2f T) after the fb "
+                                     "rise %+.0f ps from it", (parked - miss) / T, fb_period / T,
+                                     lag / 1e-12)
+                              : std::isinf(parked) ? "never parked"
+                                                   : text("hold at %.2f T, not one fb period after the missing edge "
+                                                          "with lor low", (parked - miss) / T);
+    why += text(", bypass at %.2f T", switched);
+    why += std::isinf(cleared) ? ", lor kept" : text(", lor cleared %.2f us after the return", (cleared - back) / us);
+    why += std::isinf(relock) ? ", no relock in 60 us" : text(", relock at %.2f us", (relock - back) / us);
+    if (!std::isinf(early))
+        why += ", sel low without lock";
+    if (!released)
+        why += ", pump still held at the end";
+    why += ", " + clear_error(run, back, target_hz(params, c), ok);
+    return {ok, why, (parked - miss) / T, switched};
+}
+
+Outcome park_case(const Params &params, const Config &c, const std::string &name) {
+    double park = 0, switched = 0;
+    int failed = 0;
+    std::string misses;
+    for (int i = 0; i < 8; ++i) {
+        Park one = park_once(params, c, seed_of(name + text("/%d", i)));
+        if (!one.ok && ++failed <= 2)
+            misses += text("; phase %d: %s", i, one.why.c_str());
+        park = std::max(park, one.park);
+        switched = std::max(switched, one.switched);
+    }
+    std::string why = text("8 phases, parked at the fb rise after the missed one by %.2f T, bypass by %.2f T, "
+                           "lor cleared and relocked", park, switched);
+    if (failed)
+        return fail(text("%d of 8 phases failed", failed) + misses + "; " + why);
+    return {true, why};
+}
+
+// the logic with dn held low, as the first release without the park
+class WithoutPark : public Logic {
+public:
+    explicit WithoutPark(uint64_t seed) : logic_(make_verilated_logic(seed)) {}
+    void apply(const LogicInputs &in) override {
+        LogicInputs held = in;
+        held.dn = false;
+        logic_->apply(held);
+    }
+    LogicOutputs outputs() const override { return logic_->outputs(); }
+
+private:
+    std::unique_ptr<Logic> logic_;
+};
+
+// the switch at every code with the park and without it
+Outcome park_matters(const Params &params, unsigned n, uint64_t seed) {
+    bool ok = true;
+    std::string why;
+    for (unsigned code = 0; code < 4; ++code) {
+        LossSetup setup;
+        setup.n = n;
+        setup.icp = code;
+        setup.seed = seed;
+        setup.gate_s = 11.5e-9;        // the transistor gate, as the model bench counts it
+        LossResult with = run_loss(params, setup);
+        LossResult without = run_loss(params, setup, [](uint64_t s) { return std::make_unique<WithoutPark>(s); });
+        if (!with.locked || !without.locked)
+            return fail(text("code %u: no lock", code));
+        const LossTimes &a = with.worst, &b = without.worst;
+        ok = ok && a.done >= 0 && a.done <= 3.5 && b.done >= 0 && a.done < b.done && a.droop_hz < b.droop_hz;
+        why += text("%scode %u%u: %.2f T and %.0f MHz of droop parked, %.2f T and %.0f MHz without", code ? "; " : "",
+                    code >> 1, code & 1, a.done, a.droop_hz / 1e6, b.done, b.droop_hz / 1e6);
+    }
+    return {ok, why};
 }
 
 // DR-6 reference gap
@@ -802,7 +918,7 @@ public:
     explicit Bench(const std::string &root) {
         for (const std::string &name : corners)
             load(name, root + "/tests/cases/params/" + name + ".txt");
-        for (std::string name : {"steps4", "misses"})
+        for (std::string name : {"steps4", "misses", "gain3"})
             load(name, root + "/tests/cases/" + name + ".txt");
     }
 
@@ -903,10 +1019,25 @@ int main(int argc, char **argv) {
             bench.run(name, set, [&](const Params &p) { return loss_case(p, c, name); });
         }
 
-    for (const std::string &set : corners) {
-        Config c = config_for(Mode::fractional, 8.01);
-        std::string name = "no_false_loss/" + set + "/" + n_name(c);
-        bench.run(name, set, [&](const Params &p) { return no_false_loss(p, c, seed_of(name)); });
+    const std::vector<std::string> park_sets = {"tt", "ss_hot", "ff_cold", "gain3"};
+    for (const std::string &set : park_sets)
+        for (unsigned code = 0; code < 4; ++code) {
+            Config c = config_for(Mode::fractional, 8.01, code);
+            std::string name = "no_false_loss/" + set + "/" + n_name(c) + text("/code=%u%u", code >> 1, code & 1);
+            bench.run(name, set, [&](const Params &p) { return no_false_loss(p, c, seed_of(name)); });
+        }
+
+    for (const std::string &set : park_sets)
+        for (unsigned n : {8u, 10u, 11u})
+            for (unsigned code = 0; code < 4; ++code) {
+                Config c = config_for(Mode::integer, n, code);
+                std::string name = "park/" + set + "/" + n_name(c) + text("/code=%u%u", code >> 1, code & 1);
+                bench.run(name, set, [&](const Params &p) { return park_case(p, c, name); });
+            }
+
+    for (unsigned n : {8u, 10u, 11u}) {
+        std::string name = text("park_matters/gain3/N=%u.0", n);
+        bench.run(name, "gain3", [&](const Params &p) { return park_matters(p, n, seed_of(name)); });
     }
 
     for (const std::string &set : corners)

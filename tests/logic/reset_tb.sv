@@ -8,6 +8,7 @@ module reset_tb;
     logic        ref_running = 1'b0, fb_running = 1'b0;
     logic        ref_absent  = 1'b0, fb_absent  = 1'b0;
     logic        pe     = 1'b0;
+    logic        dn     = 1'b1;
     logic        cfg_wr = 1'b0;
     logic [1:0]  cfg_mode = 2'b00;
     logic [3:0]  cfg_nint = 4'd10;
@@ -32,7 +33,7 @@ module reset_tb;
     logic lock_absent, cal_fail_absent, lor_absent, cfg_err_absent;
 
     hoira_ctrl running (
-        .\ref (ref_running), .fb (fb_running), .rst_n, .pe, .ack (ack_running),
+        .\ref (ref_running), .fb (fb_running), .rst_n, .pe, .dn, .ack (ack_running),
         .cfg_wr, .cfg_mode, .cfg_nint, .cfg_frac, .cfg_icp,
         .band (band_running), .p (p_running), .hold (hold_running), .preset (preset_running),
         .win (win_running), .sel (sel_running), .en (en_running), .st (st_running),
@@ -41,7 +42,7 @@ module reset_tb;
     );
 
     hoira_ctrl absent (
-        .\ref (ref_absent), .fb (fb_absent), .rst_n, .pe, .ack (ack_absent),
+        .\ref (ref_absent), .fb (fb_absent), .rst_n, .pe, .dn, .ack (ack_absent),
         .cfg_wr, .cfg_mode, .cfg_nint, .cfg_frac, .cfg_icp,
         .band (band_absent), .p (p_absent), .hold (hold_absent), .preset (preset_absent),
         .win (win_absent), .sel (sel_absent), .en (en_absent), .st (st_absent),

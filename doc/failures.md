@@ -284,6 +284,16 @@ moved a figure, the block's bench prints the figure now.
   an edge, and with rst_n low from the first call lor was 1 in up to 12 of 20 power-ups. The
   wrapper starts with rst_n high and two clock edges a domain.
 
+- **The behavioural output gate switched too fast.** Its flip-flops have no delay, so it reached
+  the first full bypass pulse 6 to 8 ns after sel, where the transistor gate takes about 11 ns
+  (sel at 2.45 and the switch done at 2.99 reference periods in the loop bench's run at tt). The
+  model's loss-of-reference switch counts at least 11.5 ns from sel (`lor --gate-ns`), the outgate
+  bench's switch_ns and one bypass period.
+- **The first park check read a lagging fb as late.** The logic bench asked for the park within
+  one fb period of the missing reference edge, but in lock fb lags the reference by 5 to 25 ps, so
+  every phase missed by that lag. The check now finds the fb rise that met the missing edge within
+  1 ns and asks for the park at the next one.
+
 ## flow
 
 - **MASH adders too slow for fb.** Flat synthesis let ABC build the MASH's 16-bit adders as ripple

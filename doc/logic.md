@@ -4,8 +4,8 @@ The control logic (`rtl/`, top `hoira_ctrl`) starts the loop, calibrates the osc
 detects lock and its loss, drives the output gate and runs the fractional modulator. It is
 synthesisable SystemVerilog, one module a file, in two clock domains. The reference domain,
 clocked by ref, holds the mode register, the sequencer, the band search and the lock detector.
-The divider domain, clocked by fb, holds the modulator, the fb edge counter and the
-loss-of-reference detector. Every flip-flop is reset asynchronously by rst_n, and each domain
+The divider domain, clocked by fb, holds the modulator, the fb edge counter, the
+loss-of-reference detector and the pump park. Every flip-flop is reset asynchronously by rst_n, and each domain
 releases its reset through its own two-stage synchroniser, so the outputs are defined with no
 clock running. The output gate's rstb is rst_n itself, outside this block.
 
@@ -20,6 +20,7 @@ clock running. The output gate's rstb is rst_n itself, outside this block.
 | hoira_lock | ref | lock and unlock detection on pe |
 | hoira_mash | fb rising | MASH 1-1-1, p = nint + y |
 | hoira_lor | fb falling | loss-of-reference detector |
+| hoira_park | fb rising | pump park on a missing reference edge |
 
 ## Ports
 
@@ -29,6 +30,7 @@ clock running. The output gate's rstb is rst_n itself, outside this block.
 | fb | in | 1 | divider output |
 | rst_n | in | 1 | asynchronous reset, active low |
 | pe | in | 1 | phase-error flag, registered on ref by the detector |
+| dn | in | 1 | the detector's dn, set by an fb rise and cleared after the reference edge that answers it |
 | ack | in | 1 | output gate acknowledge, asynchronous; equals sel once the switch is complete |
 | cfg_wr | in | 1 | write toggle, asynchronous |
 | cfg_mode | in | 2 | mode of the write |
@@ -37,7 +39,7 @@ clock running. The output gate's rstb is rst_n itself, outside this block.
 | cfg_icp | in | 2 | pump current code |
 | band | out | 6 | oscillator band, 0 fastest |
 | p | out | 4 | divider ratio, nint + modulator output |
-| hold | out | 1 | pump differential current parked |
+| hold | out | 1 | pump differential current parked, also while a reference edge is missing in lock |
 | preset | out | 1 | filter tied to vcm |
 | win | out | 1 | wide pe window (fractional mode) |
 | sel | out | 1 | output gate select, 1 for the bypass clock |
@@ -88,7 +90,7 @@ only once the outputs are on bypass.
 | bias wait | 1 | 1 | 1 | 1 | 1 | 0 | 50 cycles with en = 1 |
 | band search | 1 | 0 | 1 | 1 | 1 | 0 | search done |
 | acquire | 1 | 0 | 0 | 0 | 1 | fractional | lock found, or 512 cycles |
-| locked | 1 | 0 | 0 | 0 | 0 | fractional | 4 of the last 16 cycles with pe high |
+| locked | 1 | 0 | 0 | 0, 1 while parked | 0 | fractional | 4 of the last 16 cycles with pe high |
 | failed | 1 | 1 once on bypass | 1 | 1 | 1 | 0 | a valid write |
 | bypass | 0 once on bypass | 1 once on bypass | 1 | 1 | 1 | 0 | a valid write |
 | switch | held | held | held | held | 1 | held | ack shows bypass |
@@ -160,6 +162,32 @@ with the band kept, or searches again if the search had not finished. sel falls 
 is declared again. With the oscillator stopped fb can't clear lor, so the handshake runs only in
 states where the oscillator runs.
 
+## Pump park
+
+Until loss is declared, the detector's dn stays on and the pump drives vd down, so fb slows and
+the loss detector's samples come later. In lock the pump is therefore parked at the first sign of
+a missing reference edge. dn is sampled on every rising edge of fb. The detector's own dn rise for
+that edge comes at least 158 ps later, so the sample shows whether the previous fb edge has been
+answered by a reference edge. In lock that dn pulse ends within 5.5 ns, and a dn still high at the
+next fb rise means that a reference edge is missing. The park flop then raises hold, which parks
+the pump's differential current, one fb period after the fb edge that the missing reference edge
+should have met.
+
+The park is released at the first fb rise that finds dn low, which follows the first reference
+edge to return, and whenever lock falls. By then lor holds the pump during a loss, and the
+reference domain holds it until the loop has reacquired. Lock reaches the flop through a two-flop
+synchroniser on fb's rising edge, and the flop's input is held low outside lock, so a dn edge near
+fb during acquisition can't disturb it.
+
+| parameter set | pump code | switch to ckbyp, parked | without the park | droop, parked | without the park |
+|---|---|---|---|---|---|
+| three times the tuning gain, a third of ff_cold's pump current | 11 | 3.35 periods | 3.60 periods | 110 MHz | 146 MHz |
+
+The table gives the model's worst of 8 phases at N = 8 (logic bench, cases `park_matters`), in
+reference periods from the first missing edge to the first full bypass pulse on every output,
+with at least 11.5 ns counted from sel for the output gate. The droop is the oscillator's largest
+fall below its locked frequency.
+
 ## Clock-domain crossings
 
 | signal | from | to | method |
@@ -168,6 +196,8 @@ states where the oscillator runs.
 | ack | gate | ref | two-flop synchroniser, qualified after sel changes |
 | fb edge count | fb | ref | 8-bit Gray counter, two-flop synchroniser |
 | lor | fb | ref | two-flop synchroniser |
+| lock | ref | fb | two-flop synchroniser, rising edge, for the park |
+| dn | detector | fb | sampled on fb's rise ahead of the dn rise that the same edge starts (input delay 0.15 to 5.5 ns) |
 | modulator enable | ref | fb | two-flop synchroniser |
 | active nint, frac | ref | fb | static while the outputs are on the loop, changed only on bypass |
 | reference count | ref | fb | 2-bit Gray counter, one flip-flop resolved over an fb period |

@@ -20,7 +20,7 @@ where the phase reaches its target. With vd constant the phase is f·t to roundi
 | block | behaviour in the model |
 |---|---|
 | reference | ideal 50 % square wave at f_ref_hz; stops after its present cycle and restarts at a given first rising edge |
-| detector | up rises at a reference rise, dn at a divider rise; both clear pfd_reset_s after the second; pfd_offset_s delays up (positive) or dn (negative); the catch flag is set when the two rises differ by more than the window (pfd_win0_s, or pfd_win1_s with win = 1) and reaches pe at the next reference rise |
+| detector | up rises at a reference rise, dn at a divider rise; both clear pfd_reset_s after the second; pfd_offset_s delays up (positive) or dn (negative); the catch flag is set when the two rises differ by more than the window (pfd_win0_s, or pfd_win1_s with win = 1) and reaches pe at the next reference rise; dn drives the logic's dn input, and a divider rise reaches the logic before the dn rise it starts |
 | pump | up alone +cp_up_a, dn alone −cp_dn_a, both cp_up_a − cp_dn_a, both times cp_code_scale[icp]; idle cp_leak_a; zero with en = 0 or hold = 1; the pump node (ap − an) stops at cp_vd_min_v and cp_vd_max_v while the pump pushes outward |
 | filter | R1 in series with C1 and C2 across the pump node, R3 to vd with C3 across it; preset = 1 ties the pump node and vd to 0 while C1 empties through R1 |
 | oscillator | f(band, vd) from the table, monotone piecewise cubic in vd, held flat beyond the grid; its phase is held while st = 1 |
@@ -74,6 +74,7 @@ carry no figure.
 | step | --n N --phase-ps P --vd V --band B [--cycles 40] [--icp C] [--csv FILE] | the loop started in lock at band B and vd = V (every filter capacitor at V) with the logic held out of the way (integer mode, p = N, hold = preset = 0, en = 1); the first reference edge leads the divider edge by P; the CSV has t_ref_s (from the first reference edge) and error_s = fb − ref at the detector for each cycle |
 | peaking | [--icp C] | worst closed-loop peaking over 0.40–0.55 GHz |
 | noise | --mode int\|frac --n N [--band B] [--icp C] [--csv FILE] | output phase noise by source and the integrated jitter; the CSV has f_hz, L of each source and the total in dBc/Hz |
+| lor | [--icp C] [--n 10] [--phases 8] [--seed 1] [--gate-ns 0] | cold start in integer mode at N, 2 to 3 µs of lock, then the reference stops at a random point of its period; repeated for each phase with its own seed for the starting and bypass-clock phases, and the worst of each time kept |
 
 | command | figures |
 |---|---|
@@ -81,6 +82,15 @@ carry no figure.
 | step | cycles, initial_error_ps, final_error_ps, vd_final_v, settled (the last 10 errors within 100 ps) |
 | peaking | peaking_db, peaking_continuous_db (the same point without sampling), worst_band, worst_vd_v, worst_f_hz, worst_n, worst_kvco_hz_v, icp_a, points |
 | noise | n, band, vd_v, kvco_hz_v, f_out_hz, jitter_ps, jitter_SOURCE_ps and share_SOURCE_pct for vco, pump, filter, divpfd, reference and (fractional) modulator, l_1mhz_dbc_hz |
+| lor | lor_periods, sel_periods, lor_flag_periods, park_periods (−1 if the pump never parked), gate_switch_ns, droop_mhz, icp, n |
+
+The times of `lor` are in reference periods from the first missing reference edge. lor_periods
+ends with the first full bypass pulse on every output, which the behavioural gate gives one bypass
+period after enb rises. The behavioural gate has no gate delays, and switches in 6 to 8 ns from
+sel (gate_switch_ns), so `--gate-ns` sets the least time counted from sel to that end. The model
+bench gives 11.5 ns, the transistor gate's switch (the outgate bench's switch_ns, 9.2 to 9.4 ns)
+and one bypass period. droop_mhz is the largest fall of the oscillator below its locked frequency
+until the switch ends.
 
 ## Linear loop
 
@@ -144,4 +154,5 @@ the Verilated logic and Verilator's runtime.
 | `ref_rises()`, `fb_rises()`, `phase_errors()` | edge times and each detector cycle's error fb − ref |
 | `gate()`, `record_outputs(on)`, `output_edges(k)` | the gate's flip-flops, ack and outputs; the edges of ck0..ck270 while recording |
 
-`runs.h` holds the `lock` and `step` runs, `linear.h` the peaking and noise analysis.
+`runs.h` holds the `lock`, `step` and `lor` runs, `linear.h` the peaking and noise analysis.
+`run_loss` takes any maker of `Logic`, so a bench can wrap the Verilated logic.
