@@ -209,10 +209,6 @@ Params parse_params(const std::string &text, const std::string &source) {
     if (!(params.cp_vd_max_v > params.cp_vd_min_v))
         reader.bad("cp_vd_max_v", "must lie above cp_vd_min_v");
 
-    // the tuning is held flat beyond the grid, so the grid must reach where the pump can take vd
-    if (params.vco_vd_v.front() > params.cp_vd_min_v + 1e-4 || params.vco_vd_v.back() < params.cp_vd_max_v - 1e-4)
-        reader.bad("vco_vd_v", "the grid must reach the pump's compliance limits");
-
     params.pfd_reset_s = reader.non_negative("pfd_reset_s");
     params.pfd_offset_s = reader.scalar("pfd_offset_s");
     params.pfd_win0_s = reader.positive("pfd_win0_s");

@@ -97,6 +97,9 @@ LossTimes loss_times(const std::vector<LossSample> &samples, double miss_s, doub
 double bypass_pulse_end(double enb_rise_s, const GateTiming &timing) { return enb_rise_s + timing.bypass_period_s; }
 
 LossResult run_loss(const Params &params, const LossSetup &setup, const LogicMaker &make_logic) {
+    // the tuning is held flat beyond the grid, so the grid must reach where the pump takes vd
+    if (params.vco_vd_v.front() > params.cp_vd_min_v + 1e-4 || params.vco_vd_v.back() < params.cp_vd_max_v - 1e-4)
+        throw std::runtime_error("loss of reference: the tuning grid does not reach the pump's compliance limits");
     double period = 1 / params.f_ref_hz;
     LossResult result;
     result.locked = true;

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <stdexcept>
 
 #include "check.h"
@@ -66,4 +67,16 @@ TEST(loss_times_garbled) {
     check::that(refused(nan), "a frequency that is not finite is refused");
 
     check::that(refused(known(), 0), "a locked frequency of zero is refused");
+}
+
+TEST(loss_run_needs_the_pump_reach) {
+    Params params = load_params(check::data("synthetic.params"));
+    params.cp_vd_min_v = params.vco_vd_v.front() - 0.2;
+    bool thrown = false;
+    try {
+        run_loss(params, LossSetup{});
+    } catch (const std::runtime_error &) {
+        thrown = true;
+    }
+    check::that(thrown, "a tuning grid short of the pump's lower limit stops the run");
 }

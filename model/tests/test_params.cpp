@@ -92,10 +92,6 @@ TEST(params_missing_key_fails) {
     check::that(names(refusal(replace_line(base, "vco_vd_v", "vco_vd_v = -1 0 -0.5 0.5 1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2 2.1")),
                       "vco_vd_v"),
                 "a grid that does not rise refused");
-    check::that(names(refusal(replace_line(base, "cp_vd_min_v", "cp_vd_min_v = -1.2")), "vco_vd_v"),
-                "a grid short of the pump's lower limit refused");
-    check::that(names(refusal(replace_line(base, "cp_vd_max_v", "cp_vd_max_v = 1.2")), "vco_vd_v"),
-                "a grid short of the pump's upper limit refused");
 }
 
 TEST(params_noise_group_is_optional) {

@@ -293,6 +293,10 @@ moved a figure, the block's bench prints the figure now.
   one fb period of the missing reference edge, but in lock fb lags the reference by 5 to 25 ps, so
   every phase missed by that lag. The check now finds the fb rise that met the missing edge within
   1 ns and asks for the park at the next one.
+- **A parameter check stopped the loop bench.** A check that the tuning grid reaches the pump's
+  limits was first put in the parameter reader, and the loop bench's step file, whose grid spans
+  −0.2 to +0.4 V for the held band, was refused. The check now belongs to the loss-of-reference run
+  alone, which drives vd to those limits.
 
 ## flow
 

@@ -90,7 +90,8 @@ period after enb rises. The behavioural gate has no gate delays, and switches in
 sel (gate_switch_ns), so `--gate-ns` sets the least time counted from sel to that end. The model
 bench gives 11.5 ns, the transistor gate's switch (the outgate bench's switch_ns, 9.2 to 9.4 ns)
 and one bypass period. droop_mhz is the largest fall of the oscillator below its locked frequency
-until the switch ends.
+until the switch ends. The run stops with an error when the tuning grid does not reach the pump's
+compliance limits, since the oscillator would then be held at the grid's end.
 
 ## Linear loop
 
