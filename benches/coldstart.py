@@ -71,7 +71,7 @@ def deck(code, bits, ports):
 
     text += "Xb ibias vcm en vdd 0 bias\n"
     text += "Xc up upb dn dnb ap an hold i0 i1 ibias vcm vdd 0 cp\n"
-    text += "Xf ap an vf vr preset vcm vdd 0 lpf\n"
+    text += "Xf ap an vf vr preset vcm i0 i1 vdd 0 lpf\n"
     names = {"vdd": "vdd", "vss": "0"}
     text += "Xo " + " ".join(names.get(p, p) for p in ports) + " vco\n"
     text += "Xq n0p n0n n1p n1n n2p n2n n3p n3n q0 q90 q180 q270 ckdiv vdd 0 vco_buf\n"

@@ -25,7 +25,7 @@ Cw_dn dn 0 20f
 Cw_dnb dnb 0 20f
 """
 FILTER = """
-Xf ap an vf vr preset vcm vdd 0 lpf
+Xf ap an vf vr preset vcm i0 i1 vdd 0 lpf
 Cw_ap ap 0 20f
 Cw_an an 0 20f
 Cw_vf vf 0 50f   $ wire 20 fF, the ring's cascode gates 30 fF

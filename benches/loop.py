@@ -392,7 +392,7 @@ def settling_deck(coef, vd, c_f, c_r, stop, release, ref_start, clean):
         "xbias ibias vcm en vdd 0 bias",
         "xpfd ref fb up upb dn dnb pe win vdd 0 pfd",
         "xcp up upb dn dnb ap an hold icp0 icp1 ibias vcm vdd 0 cp",
-        "xlpf ap an vf vr preset vcm vdd 0 lpf",
+        "xlpf ap an vf vr preset vcm icp0 icp1 vdd 0 lpf",
         *[f"cw_{n} {n} 0 20f" for n in ("up", "upb", "dn", "dnb", "ap", "an", "vf", "vr", "fb", "pe", "ibias", "vcm")],
         "* fitted oscillator, its excess phase in cycles on phx (1 nF integrating f - F_OUT in GHz as amperes)",
         f"cvf vf 0 {c_f:.4e}",
@@ -765,7 +765,7 @@ def step_params(folder, osc, corner):
     figures = dict(icp_up_ua=p["up"] * 1e6, icp_dn_ua=p["dn"] * 1e6, icp_leak_na=p["leak"] * 1e9,
                    kvco_mhz_per_v=osc["kvco"] / 1e6, lock_vd_v=osc["vd"],
                    cload_vf_ff=osc["c_f"] * 1e15, cload_vr_ff=osc["c_r"] * 1e15,
-                   r1_kohm=flt["r1"] / 1e3, c1_pf=flt["c1"] * 1e12, c2_pf=flt["c2"] * 1e12,
+                   r1_kohm=flt["r1"][1] / 1e3, c1_pf=flt["c1"] * 1e12, c2_pf=flt["c2"] * 1e12,
                    r3_kohm=flt["r3"] / 1e3, c3_pf=flt["c3"] * 1e12,
                    pfd_reset_ps=d["reset"] * 1e12, pfd_offset_ps=d["offset"] * 1e12, div_delay_ps=found["div_delay"] * 1e12)
     for name, value in figures.items():

@@ -325,15 +325,17 @@ def kvco(grid, table, band, vd):
     return float((np.interp(vd + h, grid, table[band]) - np.interp(vd - h, grid, table[band])) / (2 * h))
 
 
-# filter
-def filter_deck(c_f, c_r, analysis):
+# filter, R1 at the pump code's own value
+def filter_deck(c_f, c_r, analysis, code=1):
     lines = [
         "* filter with the ring's control load",
         sl.header(),
         "Vdd vdd 0 {vdd}",
         "Vcm vcm 0 {vdd/2}",
         "Vpre preset 0 0",
-        "Xf ap an vf vr preset vcm vdd 0 lpf",
+        f"Vicp0 icp0 0 {{vdd*{code & 1}}}",
+        f"Vicp1 icp1 0 {{vdd*{code >> 1}}}",
+        "Xf ap an vf vr preset vcm icp0 icp1 vdd 0 lpf",
         *[f"Cw_{n} {n} 0 20f" for n in ("ap", "an", "vf", "vr")],
         f"Cload_vf vf 0 {c_f:.5e}",
         f"Cload_vr vr 0 {c_r:.5e}",
@@ -350,12 +352,12 @@ def filter_deck(c_f, c_r, analysis):
     return "\n".join(lines) + "\n"
 
 
-@timed("filter")
-def filter_fit(check, c_f, c_r):
+def filter_code_fit(c_f, c_r, code):
     f_lo, f_hi = 1e4, 2e8
+    name = f"filter_ac_{code:02b}"
     sl.run(filter_deck(c_f, c_r, [f"ac dec 10 {f_lo:g} {f_hi:g}", "let zin = v(ap) - v(an)",
-                                  "let zvd = v(vf) - v(vr)", "wrdata filter_ac.txt zin zvd"]), "model_filter")
-    d = np.loadtxt(sl.workdir() / "filter_ac.txt")
+                                  "let zvd = v(vf) - v(vr)", f"wrdata {name}.txt zin zvd"], code), f"model_{name}")
+    d = np.loadtxt(sl.workdir() / f"{name}.txt")
     f = d[:, 0]
     z_in, z_vd = d[:, 1] + 1j * d[:, 2], d[:, 3] + 1j * d[:, 4]
     # start from the low-frequency capacitance alone
@@ -363,10 +365,29 @@ def filter_fit(check, c_f, c_r):
     start = [1e-6 / (0.95 * c_total), 0.95 * c_total, 0.03 * c_total, 1e-6 / (0.95 * c_total), 0.01 * c_total]
     values, worst = modelfit.fit_filter(f, z_in, z_vd, start)
     r1, c1, c2, r3, c3 = values
-    print(f"filter fit ({f_lo:.0e}..{f_hi:.0e} Hz): R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, "
-          f"R3 {r3 / 1e3:.2f} kOhm, C3 {c3 * 1e12:.3f} pF (with the ring's load); worst error {100 * worst:.2f} %")
-    check(worst < 0.02, f"filter: the fitted network reproduces both AC responses within 2 % ({100 * worst:.2f} %)")
-    return dict(r1=r1, c1=c1, c2=c2, r3=r3, c3=c3)
+    print(f"filter fit at code {code:02b} ({f_lo:.0e}..{f_hi:.0e} Hz): R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
+          f"C2 {c2 * 1e12:.3f} pF, R3 {r3 / 1e3:.2f} kOhm, C3 {c3 * 1e12:.3f} pF (with the ring's load); "
+          f"worst error {100 * worst:.2f} %")
+    return dict(r1=r1, c1=c1, c2=c2, r3=r3, c3=c3), worst
+
+
+# the model takes C1, C2, R3 and C3 from code 01, so the switches must leave them alone. The switches'
+# junctions add about 2 % to C2 a code step, which moves the peaking by under 0.01 dB.
+@timed("filter")
+def filter_fit(check, c_f, c_r):
+    fits = [filter_code_fit(c_f, c_r, code) for code in range(4)]
+    worst = max(w for _, w in fits)
+    check(worst < 0.02, f"filter: the fitted network reproduces both AC responses at every code within 2 % "
+                        f"({100 * worst:.2f} %)")
+    base = fits[1][0]
+    moved = max(abs(values[k] / base[k] - 1) for values, _ in fits for k in ("c1", "r3", "c3"))
+    check(moved < 0.01, f"filter: C1, R3 and C3 within 1 % of code 01's at every code ({100 * moved:.2f} %)")
+    moved = max(abs(values["c2"] / base["c2"] - 1) for values, _ in fits)
+    check(moved < 0.05, f"filter: C2 within 5 % of code 01's at every code ({100 * moved:.2f} %)")
+    r1 = [values["r1"] for values, _ in fits]
+    check(bool(np.all(np.diff(r1) < 0)), "filter: R1 falls with every code step "
+                                         f"({', '.join(f'{r / 1e3:.2f}' for r in r1)} kOhm)")
+    return dict(base, r1=r1)
 
 
 # detector
@@ -560,7 +581,7 @@ def write_params(path, found, source):
               f"pfd_offset_s = {d['offset']:.4e}",
               f"pfd_win0_s = {d['win0']:.4e}",
               f"pfd_win1_s = {d['win1']:.4e}",
-              f"lpf_r1_ohm = {flt['r1']:.5e}",
+              f"lpf_r1_ohm = {numbers(flt['r1'], 5)}",
               f"lpf_c1_f = {flt['c1']:.5e}",
               f"lpf_c2_f = {flt['c2']:.5e}",
               f"lpf_r3_ohm = {flt['r3']:.5e}",
@@ -614,7 +635,7 @@ def measure(folder, with_noise=True):
                    table_f_low_ghz=table.min() / 1e9, table_f_high_ghz=table.max() / 1e9,
                    lock_band=band, lock_vd_v=vd, kvco_mhz_per_v=kvco(grid, table, band, vd) / 1e6,
                    cload_vf_ff=found["c_f"] * 1e15, cload_vr_ff=found["c_r"] * 1e15,
-                   r1_kohm=flt["r1"] / 1e3, c1_pf=flt["c1"] * 1e12, c2_pf=flt["c2"] * 1e12,
+                   **{f"r1_code{code:02b}_kohm": r / 1e3 for code, r in enumerate(flt["r1"])}, c1_pf=flt["c1"] * 1e12, c2_pf=flt["c2"] * 1e12,
                    r3_kohm=flt["r3"] / 1e3, c3_pf=flt["c3"] * 1e12,
                    pfd_reset_ps=d["reset"] * 1e12, pfd_offset_ps=d["offset"] * 1e12,
                    pfd_win0_ns=d["win0"] * 1e9, pfd_win1_ns=d["win1"] * 1e9, div_delay_ps=found["div_delay"] * 1e12)
@@ -739,6 +760,69 @@ def self_test(check):
     grid, table = np.array([-0.4, 0.0, 0.4]), np.array([[6.0e8, 6.5e8, 7.0e8], [4.6e8, 5.0e8, 5.4e8]])
     band, vd = lock_point(grid, table)
     check(band == 1 and abs(vd) < 1e-3, f"plumbing check: the lock point by the table (band {band}, vd {vd:+.4f} V)")
+    code_table_test(check)
+
+
+PUMP_CODES = ("00", "01", "10", "11")
+TABLE_COLUMNS = ("icp_ua", "r1_kohm", "crossover_mhz", "phase_margin_deg", "peaking_db")
+
+
+# the model's table of pump codes, and the worst code, which must be the one the model names
+def code_table(values):
+    rows = []
+    for code in PUMP_CODES:
+        names = [f"code{code}_{column}" for column in TABLE_COLUMNS[:-1]] + [f"peaking_code{code}_db"]
+        rows.append(dict(code=code, **dict(zip(TABLE_COLUMNS, need(values, *names)))))
+    worst = max(rows, key=lambda row: row["peaking_db"])
+    peak, code = need(values, "peaking_db", "worst_code")
+    if f"{int(code):02d}" != worst["code"] or abs(peak - worst["peaking_db"]) > 1e-5 * max(1.0, abs(peak)):
+        sys.exit(f"bench: the model names code {code:02.0f} at {peak:.4f} dB as the worst, but its table has code "
+                 f"{worst['code']} at {worst['peaking_db']:.4f} dB")
+    return rows, worst
+
+
+def peaking(params, corner):
+    v = model(params, "peaking", "peaking")
+    rows, worst = code_table(v)
+    band, vd, n_worst, points = need(v, "worst_band", "worst_vd_v", "worst_n", "points")
+    print(f"pump codes at {corner}: crossover and phase margin at the 0.50 GHz lock point, peaking the worst "
+          "over every band and window point")
+    print("  code   Icp uA   R1 kOhm   crossover MHz   phase margin deg   peaking dB")
+    for row in rows:
+        print(f"  {row['code']}   {row['icp_ua']:8.1f}   {row['r1_kohm']:7.2f}   {row['crossover_mhz']:13.3f}   "
+              f"{row['phase_margin_deg']:16.1f}   {row['peaking_db']:10.3f}")
+    for row in rows:
+        for column in TABLE_COLUMNS[1:-1]:
+            sl.figure(f"code{row['code']}_{column}", row[column])
+        sl.figure(f"peaking_code{row['code']}_db", row["peaking_db"])
+    print(f"peaking: worst at code {worst['code']}, band {band:.0f}, vd {vd:+.3f} V, N = {n_worst:g}, "
+          f"over {points:.0f} lock points a code")
+    sl.figure("peaking_db", worst["peaking_db"])
+
+
+def code_table_test(check):
+    def printed(figures, worst_code):
+        values = {"peaking_db": max(figures), "worst_code": float(PUMP_CODES[worst_code])}
+        for k, code in enumerate(PUMP_CODES):
+            values |= {f"code{code}_icp_ua": 50.0 * (k + 1), f"code{code}_r1_kohm": 24.0 - 4 * k,
+                       f"code{code}_crossover_mhz": 1.6, f"code{code}_phase_margin_deg": 60.0,
+                       f"peaking_code{code}_db": figures[k]}
+        return values
+
+    for figures, want in (([1.21, 1.64, 1.35, 1.48], "01"), ([1.48, 1.35, 1.64, 1.21], "10")):
+        rows, worst = code_table(printed(figures, PUMP_CODES.index(want)))
+        check(worst["code"] == want and worst["peaking_db"] == 1.64 and rows[3]["r1_kohm"] == 12.0,
+              f"plumbing check: the worst pump code of {figures} dB is {want} ({worst['code']})")
+    garbled = printed([1.21, 1.64, 1.35, 1.48], 1)
+    for what, values in (("a code's figure missing", {k: x for k, x in garbled.items() if k != "peaking_code11_db"}),
+                         ("the worst code missing", {k: x for k, x in garbled.items() if k != "worst_code"}),
+                         ("a worst code the table does not bear out", garbled | {"worst_code": 11.0}),
+                         ("a worst figure the table does not bear out", garbled | {"peaking_db": 1.48})):
+        try:
+            code_table(values)
+            check(False, f"plumbing check: {what} stops the bench")
+        except SystemExit:
+            check(True, f"plumbing check: {what} stops the bench")
 
 
 # a cold start that never locks counts with the model's run limit, which it prints as its time
@@ -773,10 +857,7 @@ def main():
     worst = worst_lock(cases)
     sl.figure("lock_time_us", worst)
 
-    v = model(params, "peaking", "peaking")
-    peak, band, vd, n_worst, points = need(v, "peaking_db", "worst_band", "worst_vd_v", "worst_n", "points")
-    print(f"peaking: worst at band {band:.0f}, vd {vd:+.3f} V, N = {n_worst:g}, over {points:.0f} lock points")
-    sl.figure("peaking_db", peak)
+    peaking(params, corner)
 
     if corner == "tt" and "noise_f_hz" in Path(params).read_text():
         for mode, n, name in (("int", 10.0, "jitter_int_ps"), ("frac", 10.37, "jitter_frac_ps")):

@@ -253,7 +253,7 @@ def blocks(loads):
     lines = [
         "xbias ibias vcm en vdd 0 bias",
         "xcp up upb dn dnb ap an hold icp0 icp1 ibias vcm vdd 0 cp",
-        "xlpf ap an vf vr preset vcm vdd 0 lpf",
+        "xlpf ap an vf vr preset vcm icp0 icp1 vdd 0 lpf",
         "vhold hold 0 0", "vpreset preset 0 0", "vwin win 0 0", "vicp0 icp0 0 {vdd}", "vicp1 icp1 0 0",
         "ven en 0 {vdd}", "vdd vdd 0 {vdd}",
         *[f"cw_{n} {n} 0 20f" for n in NETS],

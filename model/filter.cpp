@@ -16,9 +16,9 @@ double charge_gain(double lambda, double t) {
 
 }
 
-Filter::Filter(const Params &params)
-    : r1(params.lpf_r1_ohm), c1(params.lpf_c1_f), c2(params.lpf_c2_f), r3(params.lpf_r3_ohm),
-      c3(params.lpf_c3_f), v_min(params.cp_vd_min_v), v_max(params.cp_vd_max_v) {
+Filter::Filter(const Params &params, unsigned icp_code)
+    : r1(params.lpf_r1_ohm[icp_code & 3u]), c1(params.lpf_c1_f), c2(params.lpf_c2_f), r3(params.lpf_r3_ohm),
+      c3(params.lpf_c3_f), v_min(params.cp_vd_min_v), v_max(params.cp_vd_max_v), code_(icp_code & 3u) {
     double g1 = 1 / r1, g3 = 1 / r3;
     Eigen::Matrix3d conductance;
     conductance << g1, -g1, 0,

@@ -17,7 +17,8 @@ enum class FilterMode { linear, clamped, preset };
 // C^-1/2 G C^-1/2 = U diag(lambda) U^T
 class Filter {
 public:
-    explicit Filter(const Params &params);
+    // R1 is the pump code's own
+    Filter(const Params &params, unsigned icp_code);
 
     const FilterState &state() const { return state_; }
     void set_state(const FilterState &state);
@@ -39,12 +40,15 @@ public:
     const std::array<double, 3> &rates() const { return lambda_; }   // 1/s, the first is 0
     double shortest_time_constant() const { return tau_min_; }
 
+    unsigned code() const { return code_; }
+
     double r1, c1, c2, r3, c3;
     double v_min, v_max;
 
 private:
     double node_at(int node, double dt) const;
 
+    unsigned code_;
     std::array<double, 3> lambda_{};
     double to_nodes_[3][3]{};
     double to_modes_[3][3]{};

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 
 #include <Eigen/Dense>
 
@@ -34,8 +35,8 @@ std::vector<double> log10_of(const std::vector<double> &values) {
 
 }
 
-LinearLoop::LinearLoop(const Params &params, double icp_a, double kvco_hz_v, double n)
-    : filter_(params), icp_(icp_a), kvco_(kvco_hz_v), n_(n), f_ref_(params.f_ref_hz) {
+LinearLoop::LinearLoop(const Params &params, unsigned icp_code, double icp_a, double kvco_hz_v, double n)
+    : filter_(params, icp_code), icp_(icp_a), kvco_(kvco_hz_v), n_(n), f_ref_(params.f_ref_hz) {
     // state v1 v2 v3 and the divider's advance y, y' = Kvco v3 / (N f_ref)
     double phi[3][3], vd_integral[3];
     filter_.transition(1 / f_ref_, phi, vd_integral);
@@ -172,8 +173,8 @@ PeakingResult worst_peaking(const Params &params, unsigned icp_code, double f_lo
             double f = tuning.f(band, vd);
             if (f < f_lo || f > f_hi)
                 continue;
-            LockPoint point{band, vd, f, f / params.f_ref_hz, tuning.slope(band, vd), icp};
-            LinearLoop loop(params, icp, point.kvco_hz_v, point.n);
+            LockPoint point{band, vd, f, f / params.f_ref_hz, tuning.slope(band, vd), icp, icp_code & 3u};
+            LinearLoop loop(params, icp_code, icp, point.kvco_hz_v, point.n);
             ++result.points;
             double sampled, continuous;
             bool stable = loop.stable();
@@ -198,6 +199,46 @@ PeakingResult worst_peaking(const Params &params, unsigned icp_code, double f_lo
     return result;
 }
 
+unsigned worst_code(const std::array<PeakingResult, icp_code_count> &codes) {
+    auto figure = [](const PeakingResult &r) {
+        return r.stable ? r.peaking_db : std::numeric_limits<double>::infinity();
+    };
+    unsigned worst = 0;
+    for (unsigned code = 1; code < icp_code_count; ++code)
+        if (figure(codes[code]) > figure(codes[worst]))
+            worst = code;
+    return worst;
+}
+
+LoopFigures loop_figures(const LinearLoop &loop) {
+    auto gain = [&](double f) { return std::log(std::abs(loop.sampled_open_loop(f))); };
+    double f_lo = 1e3, f_hi = 0.5 * loop.f_ref();
+    if (!(gain(f_lo) > 0 && gain(f_hi) < 0))
+        throw ParamError("loop figures: |L| does not cross 1 between 1 kHz and f_ref / 2");
+
+    // first fall through 1 on a log grid, then bisection in log f
+    const int points = 400;
+    double a = f_lo, b = f_hi;
+    for (int i = 1; i <= points; ++i) {
+        double f = f_lo * std::pow(f_hi / f_lo, double(i) / points);
+        if (gain(f) < 0) {
+            a = f_lo * std::pow(f_hi / f_lo, double(i - 1) / points);
+            b = f;
+            break;
+        }
+    }
+    for (int i = 0; i < 80; ++i) {
+        double mid = std::sqrt(a * b);
+        (gain(mid) > 0 ? a : b) = mid;
+    }
+    LoopFigures figures;
+    figures.crossover_hz = std::sqrt(a * b);
+    // arg wraps at -180 deg, so a loop past it reads a negative margin
+    double margin = 180 + std::arg(loop.sampled_open_loop(figures.crossover_hz)) * 180 / pi;
+    figures.phase_margin_deg = margin > 180 ? margin - 360 : margin;
+    return figures;
+}
+
 LockPoint lock_point_in_band(const Params &params, double n, unsigned band, unsigned icp_code) {
     Tuning tuning(params);
     LockPoint point;
@@ -205,6 +246,7 @@ LockPoint lock_point_in_band(const Params &params, double n, unsigned band, unsi
     point.n = n;
     point.f_hz = n * params.f_ref_hz;
     point.icp_a = icp_of(params, icp_code);
+    point.icp_code = icp_code & 3u;
     if (!tuning.vd_for(band, point.f_hz, params.cp_vd_min_v, params.cp_vd_max_v, point.vd_v))
         throw ParamError("band " + std::to_string(band) + " does not reach " + std::to_string(point.f_hz) + " Hz");
     point.kvco_hz_v = tuning.slope(band, point.vd_v);
@@ -231,7 +273,7 @@ NoiseResult phase_noise(const Params &params, const LockPoint &point, bool fract
     if (!params.has_noise)
         throw ParamError(params.corner + ": missing key 'noise_f_hz' (the noise tables)");
     const NoiseTables &tables = params.noise;
-    LinearLoop loop(params, point.icp_a, point.kvco_hz_v, point.n);
+    LinearLoop loop(params, point.icp_code, point.icp_a, point.kvco_hz_v, point.n);
     if (!loop.stable())
         throw ParamError("noise: the loop is unstable at this lock point");
 

@@ -21,13 +21,14 @@ struct LockPoint {
     double n = 0;
     double kvco_hz_v = 0;
     double icp_a = 0;
+    unsigned icp_code = 1;
 };
 
 // G(s) = Icp Z(s) Kvco / (N s), L(z) = Icp c (zI - Phi)^-1 Phi b with Phi = exp(A T),
 // H = G(s) / (1 + L(exp(sT)))
 class LinearLoop {
 public:
-    LinearLoop(const Params &params, double icp_a, double kvco_hz_v, double n);
+    LinearLoop(const Params &params, unsigned icp_code, double icp_a, double kvco_hz_v, double n);
 
     complex filter_z(double f_hz) const;
     complex open_loop(double f_hz) const;           // G, continuous
@@ -43,6 +44,7 @@ public:
     double n() const { return n_; }
     double icp() const { return icp_; }
     double kvco() const { return kvco_; }
+    double r1() const { return filter_.r1; }
 
 private:
     Filter filter_;
@@ -65,6 +67,17 @@ struct PeakingResult {
 // every band and window vd with f in f_lo..f_hi
 PeakingResult worst_peaking(const Params &params, unsigned icp_code, double f_lo = 0.40e9,
                             double f_hi = 0.55e9, double window_v = 0.40, int steps = 80);
+
+// the code whose worst point peaks most, an unstable one above any
+unsigned worst_code(const std::array<PeakingResult, icp_code_count> &codes);
+
+struct LoopFigures {
+    double crossover_hz = 0;       // |L| = 1
+    double phase_margin_deg = 0;   // 180 deg + arg L there
+};
+
+// from the sampled open loop, so the reference sampling's delay is in the margin
+LoopFigures loop_figures(const LinearLoop &loop);
 
 // the band nearest N f_ref at vd = 0
 LockPoint lock_point(const Params &params, double n, unsigned icp_code);

@@ -57,7 +57,7 @@ bool phase_settled(const std::vector<PhaseError> &errors, size_t cycles, double 
 }
 
 Loop::Loop(const Params &params, uint64_t seed, std::unique_ptr<Logic> logic)
-    : params_(params), tuning_(params), filter_(params), logic_(std::move(logic)) {
+    : params_(params), tuning_(params), filter_(params, 1), logic_(std::move(logic)) {
     init(seed);
 }
 
@@ -169,7 +169,7 @@ void Loop::set_params(const Params &params) {
     params_ = params;
     tuning_ = Tuning(params);
     tuning_.set_scale(scale);
-    filter_ = Filter(params);
+    filter_ = Filter(params, out_.icp);
     filter_.set_state(state);
 }
 
@@ -332,9 +332,19 @@ double Loop::phase_crossing(double need, double gain, double h) const {
     return std::clamp(t, lo, hi);
 }
 
+// the capacitors keep their charge when R1 switches
+void Loop::follow_pump_code() {
+    if (filter_.code() == (out_.icp & 3u))
+        return;
+    FilterState state = filter_.state();
+    filter_ = Filter(params_, out_.icp);
+    filter_.set_state(state);
+}
+
 void Loop::step() {
     Event kind;
     double t_other = next_time_other(kind);
+    follow_pump_code();
     filter_.begin(pump_current(), out_.preset);
     double h = std::max(0.0, t_other - t_);
 

@@ -158,6 +158,7 @@ private:
     void on_divider_edge(int which);
     void fire(Event kind);
     double pump_current() const;
+    void follow_pump_code();
     void settle_logic();
     void logic_changed(const LogicOutputs &before);
 

@@ -19,7 +19,7 @@ struct UsageError : std::runtime_error {
 const char *const usage =
     "usage: hoira_model PARAMS lock --mode int|frac --n N [--icp C] [--limit-us T] [--seed S]\n"
     "       hoira_model PARAMS step --n N --phase-ps P --vd V --band B [--cycles C] [--icp C] [--csv FILE]\n"
-    "       hoira_model PARAMS peaking [--icp C]\n"
+    "       hoira_model PARAMS peaking [--icp C]   (every code without --icp)\n"
     "       hoira_model PARAMS noise --mode int|frac --n N [--band B] [--icp C] [--csv FILE]\n";
 
 const char *const estimate_note =
@@ -147,12 +147,10 @@ int step(const Params &params, const Options &options) {
     return 0;
 }
 
-int peaking(const Params &params, const Options &options) {
-    unsigned icp = options.whole("--icp", 1, 3);
-    PeakingResult result = worst_peaking(params, icp);
-    std::printf("note: sampled loop, H = G(s) / (1 + L(z)) with L the impulse-invariant pump, filter and oscillator chain\n");
-    if (!result.stable)
-        std::printf("note: an unstable lock point was found; peaking_db is printed as 999\n");
+// the code's name as the datasheet writes it, icp1 icp0
+std::string code_name(unsigned code) { return std::to_string(code >> 1) + std::to_string(code & 1); }
+
+void print_worst(const PeakingResult &result) {
     print("peaking_db", result.stable ? result.peaking_db : 999.0);
     print("peaking_continuous_db", result.stable ? result.continuous_db : 999.0);
     print("worst_band", result.worst.band);
@@ -162,6 +160,44 @@ int peaking(const Params &params, const Options &options) {
     print("worst_kvco_hz_v", result.worst.kvco_hz_v);
     print("icp_a", result.worst.icp_a);
     print("points", result.points);
+}
+
+// every code at the 0.50 GHz lock point, and each code's worst peaking
+void print_code_table(const Params &params, const std::array<PeakingResult, icp_code_count> &codes) {
+    for (unsigned code = 0; code < icp_code_count; ++code) {
+        LockPoint point = lock_point(params, 10, code);
+        LinearLoop loop(params, code, point.icp_a, point.kvco_hz_v, point.n);
+        LoopFigures figures = loop_figures(loop);
+        std::string name = "code" + code_name(code);
+        print((name + "_icp_ua").c_str(), point.icp_a * 1e6);
+        print((name + "_r1_kohm").c_str(), loop.r1() / 1e3);
+        print((name + "_crossover_mhz").c_str(), figures.crossover_hz / 1e6);
+        print((name + "_phase_margin_deg").c_str(), figures.phase_margin_deg);
+        print(("peaking_" + name + "_db").c_str(), codes[code].stable ? codes[code].peaking_db : 999.0);
+    }
+}
+
+int peaking(const Params &params, const Options &options) {
+    std::printf("note: sampled loop, H = G(s) / (1 + L(z)) with L the impulse-invariant pump, filter and oscillator chain\n");
+    if (options.has("--icp")) {
+        PeakingResult result = worst_peaking(params, options.whole("--icp", 1, 3));
+        if (!result.stable)
+            std::printf("note: an unstable lock point was found; peaking_db is printed as 999\n");
+        print_worst(result);
+        return 0;
+    }
+
+    std::array<PeakingResult, icp_code_count> codes;
+    for (unsigned code = 0; code < icp_code_count; ++code)
+        codes[code] = worst_peaking(params, code);
+    unsigned worst = worst_code(codes);
+    std::printf("note: crossover and phase margin at the 0.50 GHz lock point (N = 10, the band nearest at vd = 0), "
+                "peaking the worst over every band and window point\n");
+    print_code_table(params, codes);
+    if (!codes[worst].stable)
+        std::printf("note: an unstable lock point was found; peaking_db is printed as 999\n");
+    print_worst(codes[worst]);
+    print("worst_code", std::stoi(code_name(worst)));
     return 0;
 }
 

@@ -214,7 +214,15 @@ Params parse_params(const std::string &text, const std::string &source) {
     params.pfd_win0_s = reader.positive("pfd_win0_s");
     params.pfd_win1_s = reader.positive("pfd_win1_s");
 
-    params.lpf_r1_ohm = reader.positive("lpf_r1_ohm");
+    // a set with one R1 comes from a filter that did not switch it
+    auto r1 = reader.numbers("lpf_r1_ohm");
+    if (r1.size() != 1 && r1.size() != icp_code_count)
+        reader.bad("lpf_r1_ohm", std::to_string(r1.size()) + " values, 1 or " + std::to_string(icp_code_count) + " expected");
+    for (int i = 0; i < icp_code_count; ++i) {
+        params.lpf_r1_ohm[i] = r1[r1.size() == 1 ? 0 : i];
+        if (!(params.lpf_r1_ohm[i] > 0))
+            reader.bad("lpf_r1_ohm", "must be positive");
+    }
     params.lpf_c1_f = reader.positive("lpf_c1_f");
     params.lpf_c2_f = reader.positive("lpf_c2_f");
     params.lpf_r3_ohm = reader.positive("lpf_r3_ohm");

@@ -43,8 +43,9 @@ struct Params {
     double pfd_reset_s = 0, pfd_offset_s = 0;
     double pfd_win0_s = 0, pfd_win1_s = 0;
 
-    // filter, differential
-    double lpf_r1_ohm = 0, lpf_c1_f = 0, lpf_c2_f = 0, lpf_r3_ohm = 0, lpf_c3_f = 0;
+    // filter, differential, R1 switched with the pump code
+    std::array<double, icp_code_count> lpf_r1_ohm{};
+    double lpf_c1_f = 0, lpf_c2_f = 0, lpf_r3_ohm = 0, lpf_c3_f = 0;
 
     // divider
     double div_delay_s = 0;

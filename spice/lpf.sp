@@ -1,25 +1,96 @@
-.subckt lpf ap an vf vr preset vcm vdd vss
+.subckt lpf ap an vf vr preset vcm icp0 icp1 vdd vss
+
+* loop values, differential
+* r1 is rppd, the bias's reference kind, so icp x r1 tracks. It falls with the pump code about as
+* 1 / sqrt(icp), so the damping holds, and each value is near its code's least worst-case peaking
+* over the three corners. c1 sits 20 % above a 2 MHz design, for the window's fast end (n = 8.1).
+.param r1code00=24.4k r1code01=17.15k r1code10=13.95k r1code11=12.3k
+.param c1=43p c2=0.78p r3=20.9k c3=65f
+
+* sizes from the values
+* rppd at w = 1 um is 257.1 Ohm/um and 50 Ohm of ends, cap_cmim 1.5 fF/um^2. A branch joins r1 at
+* each code step, and its switch's 0.46 kOhm at tt is taken off its rppd.
+.param rsquare=257.1 rends=50 rswitch=460 cmim=1.5f
+.param rbase={r1code00 / 2}
+.param rcode01={1 / (2 / r1code01 - 2 / r1code00) - rswitch}
+.param rcode10={1 / (2 / r1code10 - 2 / r1code01) - rswitch}
+.param rcode11={1 / (2 / r1code11 - 2 / r1code10) - rswitch}
 
 * zero branch
-* r1 = 2 x 7.25 kOhm of rppd, the bias's reference kind, so icp x r1 tracks. r1 is 10 % and c1 20 %
-* above a 2 MHz design, which holds the peaking at the window's fast end (n = 8.1).
-XR1A ap x vss rppd w=1u l=28.0u                 ; 7.25 kOhm
-XR1B y an vss rppd w=1u l=28.0u                 ; 7.25 kOhm
-XC1  x y cap_cmim w=169u l=169u                 ; 43 pF floating (1.5 fF/um^2)
+XR1A  ap x  vss rppd w=1u l={(rbase - rends) / rsquare * 1u}     ; 12.2 kOhm, alone at code 00
+XR1AA xa x  vss rppd w=1u l={(rcode01 - rends) / rsquare * 1u}   ; 28.4 kOhm with code 01 and up
+XR1AB xb x  vss rppd w=1u l={(rcode10 - rends) / rsquare * 1u}   ; 37.1 kOhm with code 10 and up
+XR1AC xc x  vss rppd w=1u l={(rcode11 - rends) / rsquare * 1u}   ; 51.5 kOhm with code 11
+XR1B  y  an vss rppd w=1u l={(rbase - rends) / rsquare * 1u}
+XR1BA y  ya vss rppd w=1u l={(rcode01 - rends) / rsquare * 1u}
+XR1BB y  yb vss rppd w=1u l={(rcode10 - rends) / rsquare * 1u}
+XR1BC y  yc vss rppd w=1u l={(rcode11 - rends) / rsquare * 1u}
+XC1   x  y  cap_cmim w={sqrt(c1 / cmim) * 1u} l={sqrt(c1 / cmim) * 1u}   ; 169 um square
 Cw_x x vss 5f
 Cw_y y vss 5f
+Cw_xa xa vss 5f
+Cw_xb xb vss 5f
+Cw_xc xc vss 5f
+Cw_ya ya vss 5f
+Cw_yb yb vss 5f
+Cw_yc yc vss 5f
+
+* branch switches
+* the switches sit at the pump's end, so an open branch hangs from c1's end, where its rppd
+* capacitance is lost in c1. At x and y they would leave the open branches as stubs on ap and an,
+* and the filter would fit its five values only within 2.3 %. Their junctions add 2 % to c2 a step.
+* ap and an sit near vdd/2, where either device alone is weak, so each switch is a transmission gate.
+XSAAN xa ena   ap vss sg13_lv_nmos w=8u l=0.13u ng=2   ; 0.46 kOhm at tt, 2.1 kOhm at ss, 1.14 V, -40 C
+XSAAP xa enab  ap ap  sg13_lv_pmos w=8u l=0.13u ng=2   ; well on ap, free of body effect; gate equal to the nmos's, so their charge cancels
+XSABN xb icp1  ap vss sg13_lv_nmos w=8u l=0.13u ng=2
+XSABP xb icp1b ap ap  sg13_lv_pmos w=8u l=0.13u ng=2
+XSACN xc enc   ap vss sg13_lv_nmos w=8u l=0.13u ng=2
+XSACP xc encb  ap ap  sg13_lv_pmos w=8u l=0.13u ng=2
+XSBAN ya ena   an vss sg13_lv_nmos w=8u l=0.13u ng=2
+XSBAP ya enab  an an  sg13_lv_pmos w=8u l=0.13u ng=2
+XSBBN yb icp1  an vss sg13_lv_nmos w=8u l=0.13u ng=2
+XSBBP yb icp1b an an  sg13_lv_pmos w=8u l=0.13u ng=2
+XSBCN yc enc   an vss sg13_lv_nmos w=8u l=0.13u ng=2
+XSBCP yc encb  an an  sg13_lv_pmos w=8u l=0.13u ng=2
+* both sides switch together, so the charge left at a code change is common mode. No dc current
+* flows in a switch, so it adds only the thermal noise of its resistance, at most 7.5 % of a branch.
+
+* code decode
+* enab = nor(icp0, icp1), low from code 01
+XDA1 enab icp0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDA2 enab icp1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDA3 da3  icp0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      ; series pmos 2x
+XDA4 enab icp1 da3 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XDA5 ena enab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDA6 ena enab vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XDB1 icp1b icp1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDB2 icp1b icp1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* encb = nand(icp0, icp1), low at code 11
+XDC1 dc1  icp0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1      ; series nmos 2x
+XDC2 encb icp1 dc1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XDC3 encb icp0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XDC4 encb icp1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XDC5 enc encb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDC6 enc encb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Cw_enab  enab  vss 13f  ; wire and 4 gates
+Cw_ena   ena   vss 9f   ; wire and 2 gates
+Cw_icp1b icp1b vss 9f
+Cw_encb  encb  vss 13f
+Cw_enc   enc   vss 9f
+Cw_da3   da3   vss 5f
+Cw_dc1   dc1   vss 5f
 
 * second pole
-XC2  ap an cap_cmim w=22.7u l=22.7u             ; 0.78 pF floating, a quarter the area of two grounded ones
+XC2  ap an cap_cmim w={sqrt(c2 / cmim) * 1u} l={sqrt(c2 / cmim) * 1u}   ; floating, a quarter the area of two grounded ones
 XCMA ap vss cap_cmim w=18.2u l=18.2u            ; 0.5 pF, the cmfb's dominant pole
 XCMB an vss cap_cmim w=18.2u l=18.2u            ; 0.5 pF
 
 * third pole
 * c3 is 0.32 pF differential in all, most of it the ring's own load on vf and vr. Trimming the
 * mim to 0.30 pF in all would move the peaking by under 0.01 dB, so it stays.
-XR3A ap vf vss rppd w=1u l=40.4u                ; 10.5 kOhm
-XR3B an vr vss rppd w=1u l=40.4u                ; 10.5 kOhm
-XC3  vf vr cap_cmim w=6.6u l=6.6u               ; 65 fF floating
+XR3A ap vf vss rppd w=1u l={(r3 / 2 - rends) / rsquare * 1u}
+XR3B an vr vss rppd w=1u l={(r3 / 2 - rends) / rsquare * 1u}
+XC3  vf vr cap_cmim w={sqrt(c3 / cmim) * 1u} l={sqrt(c3 / cmim) * 1u}   ; floating
 
 * preset to vcm
 * the gates are alike on both sides, so their charge at release (1 fC each) is common mode

@@ -4,7 +4,7 @@
 xbias  ibias vcm en vdd vss bias
 xpfd   ref fb up upb dn dnb pe win vdd vss pfd
 xcp    up upb dn dnb ap an hold icp0 icp1 ibias vcm vdd vss cp
-xlpf   ap an vf vr preset vcm vdd vss lpf
+xlpf   ap an vf vr preset vcm icp0 icp1 vdd vss lpf
 xvco   vf vr b0 b1 b2 b3 b4 b5 st n0p n0n n1p n1n n2p n2n n3p n3n vdd vss vco
 xbuf   n0p n0n n1p n1n n2p n2n n3p n3n q0 q90 q180 q270 ckdiv vdd vss vco_buf
 xdiv   ckdiv p0 p1 p2 p3 fb vdd vss div
@@ -38,5 +38,7 @@ cw_pe   pe   vss 20f
 cw_ack  ack  vss 20f
 cw_ib   ibias vss 20f
 cw_vcm  vcm  vss 20f
+cw_icp0 icp0 vss 20f
+cw_icp1 icp1 vss 20f
 
 .ends pll

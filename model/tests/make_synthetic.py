@@ -30,7 +30,8 @@ lines += [
     "pfd_offset_s = 5e-12",
     "pfd_win0_s = 1.0e-9",
     "pfd_win1_s = 6.0e-9",
-    "lpf_r1_ohm = 13.2e3",
+    # R1 as 1 / sqrt of the code's current, so the damping holds
+    "lpf_r1_ohm = 18.7e3 13.2e3 10.8e3 9.3e3",
     "lpf_c1_f = 36e-12",
     "lpf_c2_f = 1.03e-12",
     "lpf_r3_ohm = 21e3",

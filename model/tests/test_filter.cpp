@@ -15,8 +15,8 @@ Params wide_compliance() {
 }
 
 // partial fractions of I (1 + s R1 C1) / (s^2 D(s)), D(s) = Ct + a1 s + a2 s^2
-double vd_step(const Params &p, double current, double t) {
-    double r1c1 = p.lpf_r1_ohm * p.lpf_c1_f, r3c3 = p.lpf_r3_ohm * p.lpf_c3_f;
+double vd_step(const Params &p, double current, double t, unsigned code = 1) {
+    double r1c1 = p.lpf_r1_ohm[code] * p.lpf_c1_f, r3c3 = p.lpf_r3_ohm * p.lpf_c3_f;
     double ct = p.lpf_c1_f + p.lpf_c2_f + p.lpf_c3_f;
     double a1 = r1c1 * (p.lpf_c2_f + p.lpf_c3_f) + r3c3 * (p.lpf_c1_f + p.lpf_c2_f);
     double a2 = r1c1 * r3c3 * p.lpf_c2_f;
@@ -33,12 +33,12 @@ double vd_step(const Params &p, double current, double t) {
 TEST(filter_current_step_matches_closed_form) {
     Params p = wide_compliance();
     for (double t : {0.5e-9, 3e-9, 20e-9, 200e-9, 2e-6}) {
-        Filter f(p);
+        Filter f(p, 1);
         f.begin(100e-6, false);
         f.advance(t);
         check::near(f.state().v3, vd_step(p, 100e-6, t), 1e-6, "one interval of " + std::to_string(t * 1e9) + " ns");
     }
-    Filter f(p);
+    Filter f(p, 1);
     for (int i = 0; i < 400; ++i) {
         f.begin(-30e-6, false);
         f.advance(0.5e-9);
@@ -46,9 +46,26 @@ TEST(filter_current_step_matches_closed_form) {
     check::near(f.state().v3, vd_step(p, -30e-6, 200e-9), 1e-6, "400 intervals of 0.5 ns, negative current");
 }
 
+TEST(filter_takes_the_codes_own_r1) {
+    Params p = wide_compliance();
+    for (unsigned code : {0u, 3u}) {
+        Filter f(p, code);
+        check::that(f.code() == code && f.r1 == p.lpf_r1_ohm[code], "code " + std::to_string(code) + " reads its R1");
+        f.begin(100e-6, false);
+        f.advance(20e-9);
+        check::near(f.state().v3, vd_step(p, 100e-6, 20e-9, code), 1e-6, "and steps as its closed form");
+    }
+    Filter low(p, 0), high(p, 3);
+    low.begin(100e-6, false);
+    high.begin(100e-6, false);
+    low.advance(20e-9);
+    high.advance(20e-9);
+    check::that(low.state().v3 > 1.1 * high.state().v3, "the larger R1 of code 00 gives the larger step");
+}
+
 TEST(filter_conserves_charge) {
     Params p = wide_compliance();
-    Filter f(p);
+    Filter f(p, 1);
     f.set_state({0.1, -0.2, 0.3});
     double q0 = p.lpf_c1_f * 0.1 - p.lpf_c2_f * 0.2 + p.lpf_c3_f * 0.3;
     f.begin(40e-6, false);
@@ -60,7 +77,7 @@ TEST(filter_conserves_charge) {
 
 TEST(filter_clamps_at_compliance) {
     Params p = load_params(check::data("synthetic.params"));
-    Filter f(p);
+    Filter f(p, 1);
     double t = 0;
     for (int i = 0; i < 2000 && f.mode() != FilterMode::clamped; ++i) {
         f.begin(100e-6, false);
@@ -90,11 +107,11 @@ TEST(filter_clamps_at_compliance) {
 
 TEST(filter_preset_ties_vd_to_zero) {
     Params p = load_params(check::data("synthetic.params"));
-    Filter f(p);
+    Filter f(p, 1);
     f.set_state({0.3, 0.2, 0.1});
     f.begin(100e-6, true);
     f.advance(100e-9);
     check::that(f.state().v2 == 0 && f.state().v3 == 0, "pump node and vd at 0");
-    check::near(f.state().v1, 0.3 * std::exp(-100e-9 / (p.lpf_r1_ohm * p.lpf_c1_f)), 1e-12,
+    check::near(f.state().v1, 0.3 * std::exp(-100e-9 / (p.lpf_r1_ohm[1] * p.lpf_c1_f)), 1e-12,
                 "C1 empties through R1");
 }

@@ -53,7 +53,7 @@ TEST(loop_event_model_matches_sampled_linear_loop) {
     setup.phase_s = 30e-12;
     setup.cycles = 80;
     StepResult events = run_step(p, setup);
-    auto linear = LinearLoop(p, point.icp_a, point.kvco_hz_v, 10).step_errors(30e-12, 80);
+    auto linear = LinearLoop(p, 1, point.icp_a, point.kvco_hz_v, 10).step_errors(30e-12, 80);
     double sum = 0, peak = 0;
     for (size_t k = 0; k < 80; ++k) {
         double d = events.errors[k].error_s - linear[k];
@@ -62,6 +62,29 @@ TEST(loop_event_model_matches_sampled_linear_loop) {
     }
     check::within(std::sqrt(sum / 80) / 30e-12, 0, 0.02, "rms difference as a share of the step");
     check::that(peak > 30e-12, "the response overshoots zero (a real transient)");
+}
+
+TEST(loop_takes_the_pump_codes_own_r1) {
+    Params p = clean();
+    StepSetup setup;
+    setup.band = 19;
+    setup.vd_v = lock_point_in_band(p, 10, 19, 0).vd_v;
+    setup.phase_s = 30e-12;
+    setup.icp = 0;
+    setup.cycles = 40;
+    StepResult switched = run_step(p, setup);
+    Params fixed = p;
+    fixed.lpf_r1_ohm.fill(p.lpf_r1_ohm[0]);
+    StepResult same = run_step(fixed, setup);
+    fixed.lpf_r1_ohm.fill(p.lpf_r1_ohm[1]);
+    StepResult other = run_step(fixed, setup);
+    double equal = 0, apart = 0;
+    for (size_t k = 0; k < 40; ++k) {
+        equal = std::max(equal, std::fabs(switched.errors[k].error_s - same.errors[k].error_s));
+        apart = std::max(apart, std::fabs(switched.errors[k].error_s - other.errors[k].error_s));
+    }
+    check::that(equal < 1e-18, "code 00 runs on code 00's R1");
+    check::that(apart > 1e-12, "and not on code 01's");
 }
 
 TEST(loop_settles_after_a_step) {
@@ -93,7 +116,7 @@ TEST(loop_with_the_pump_reversed_fails_the_lock_check) {
     for (const auto &e : r.errors)
         worst = std::max(worst, std::fabs(e.error_s));
     check::that(worst > 1e-9, "the error runs away");
-    check::that(!LinearLoop(p, -100e-6, 120e6, 10).stable(), "the linear loop calls it unstable");
+    check::that(!LinearLoop(p, 1, -100e-6, 120e6, 10).stable(), "the linear loop calls it unstable");
 }
 
 TEST(detector_flags_errors_beyond_the_window) {

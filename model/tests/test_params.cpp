@@ -35,7 +35,8 @@ TEST(params_synthetic_set_loads) {
     check::that(p.corner == "synthetic", "corner word");
     check::that(p.vco_vd_v.size() == 15 && p.vco_f_hz[63].size() == 15, "15 grid points in every band");
     check::near(p.vco_f_hz[0][7], 0.85e9, 1e-12, "band 0 at vd = 0");
-    check::near(p.lpf_r1_ohm, 13.2e3, 1e-12, "R1");
+    check::near(p.lpf_r1_ohm[0], 18.7e3, 1e-12, "R1 at code 00");
+    check::near(p.lpf_r1_ohm[3], 9.3e3, 1e-12, "R1 at code 11");
     check::near(p.cp_code_scale[3], 2, 1e-12, "fourth pump code");
     check::that(p.has_noise && p.noise.f_hz.size() == 9, "noise tables present");
 }
@@ -92,6 +93,21 @@ TEST(params_missing_key_fails) {
     check::that(names(refusal(replace_line(base, "vco_vd_v", "vco_vd_v = -1 0 -0.5 0.5 1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2 2.1")),
                       "vco_vd_v"),
                 "a grid that does not rise refused");
+}
+
+TEST(params_r1_for_each_code) {
+    std::string base = synthetic();
+    Params older = parse_params(replace_line(base, "lpf_r1_ohm", "lpf_r1_ohm = 14.5e3"));
+    check::that(older.lpf_r1_ohm[0] == 14.5e3 && older.lpf_r1_ohm[3] == 14.5e3,
+                "one R1, from a filter that did not switch it, holds at every code");
+    check::that(names(refusal(replace_line(base, "lpf_r1_ohm", "lpf_r1_ohm = 18.7e3 13.2e3")), "lpf_r1_ohm"),
+                "two values refused");
+    check::that(names(refusal(replace_line(base, "lpf_r1_ohm", "lpf_r1_ohm = 18.7e3 13.2e3 10.8e3 9.3e3 8e3")),
+                      "lpf_r1_ohm"),
+                "five values refused");
+    check::that(names(refusal(replace_line(base, "lpf_r1_ohm", "lpf_r1_ohm = 18.7e3 13.2e3 0 9.3e3")), "lpf_r1_ohm"),
+                "a zero R1 at one code refused");
+    check::that(names(refusal(replace_line(base, "lpf_r1_ohm", "")), "lpf_r1_ohm"), "a missing R1 refused");
 }
 
 TEST(params_noise_group_is_optional) {

@@ -228,6 +228,20 @@ moved a figure, the block's bench prints the figure now.
 - **Peaking over 2 dB at the fast end of the window.** The first filter gave 2.16 dB at N = 8.1
   and vd = +0.4 V. Raising the upper poles barely helped, which showed that the zero set it. R1 and
   C1 went up by 10 and 20 % (14.5 kΩ, 43 pF).
+- **Peaking over 2 dB at pump codes 00 and 11.** With one R1 the damping falls with the pump
+  current, and the model gave 2.75 dB at code 00 (tt, band 32, vd +0.4 V) and 2.41 dB at code 11
+  (ss_hot, band 0, vd −0.36 V). R1 is now switched with the code: rppd branches join it through
+  transmission gates, 24.4, 17.2, 14.0 and 12.3 kΩ for codes 00 to 11, each near the least
+  worst-case peaking of its code over the three corners on the loop model. Code 01's R1 rose by
+  18 % on the same search.
+- **Open branches as stubs.** With the branch switches at C1's end, an open branch hung from ap or
+  an through its own rppd capacitance, the five-element filter fitted only within 2.3 % at
+  code 00, and R3 and C3 moved by 5 % between codes. The switches sit at the pump's end, which
+  leaves 0.73 % at every code and R3 and C3 within 1 %.
+- **Transmission gates weak at vdd/2.** With its well at vdd, a 4/8 µm switch was 2.3 kΩ at tt
+  and 18 kΩ at ss, 1.14 V, −40 °C, because the body effect takes both devices to their threshold
+  near vdd/2. The pmos well is tied to ap or an, and at 8/8 µm the gate is 0.46 kΩ at tt and
+  2.1 kΩ at the slow and cold crossing.
 
 ## loop
 

@@ -22,7 +22,7 @@ where the phase reaches its target. With vd constant the phase is f·t to roundi
 | reference | ideal 50 % square wave at f_ref_hz; stops after its present cycle and restarts at a given first rising edge |
 | detector | up rises at a reference rise, dn at a divider rise; both clear pfd_reset_s after the second; pfd_offset_s delays up (positive) or dn (negative); the catch flag is set when the two rises differ by more than the window (pfd_win0_s, or pfd_win1_s with win = 1) and reaches pe at the next reference rise |
 | pump | up alone +cp_up_a, dn alone −cp_dn_a, both cp_up_a − cp_dn_a, both times cp_code_scale[icp]; idle cp_leak_a; zero with en = 0 or hold = 1; the pump node (ap − an) stops at cp_vd_min_v and cp_vd_max_v while the pump pushes outward |
-| filter | R1 in series with C1 and C2 across the pump node, R3 to vd with C3 across it; preset = 1 ties the pump node and vd to 0 while C1 empties through R1 |
+| filter | R1 in series with C1 and C2 across the pump node, R3 to vd with C3 across it; R1 is the pump code's own and switches with the code, the capacitors keeping their charge; preset = 1 ties the pump node and vd to 0 while C1 empties through R1 |
 | oscillator | f(band, vd) from the table, monotone piecewise cubic in vd, held flat beyond the grid; its phase is held while st = 1 |
 | divider | fb rises div_delay_s after the oscillator completes the ratio in force and falls 2 periods after that; p is sampled 3.5 periods after each rise and applies from the next rise (one fb period of latency); p is taken as 4..15 |
 | output gate | per output, two flip-flops on the falling edges of its own phase (q0, q90, q180, q270 are the quarter points of the oscillator cycle) and two shared flip-flops on the bypass clock's falling edges; ack = sel·enb + ~sel·~(all ena) + enb·~(all ena); a 13 ns timer started by sel clears a phase that has stopped; rstb is rst_n |
@@ -53,7 +53,8 @@ program with the key named. The noise keys come as a group, present at tt and ab
 | pfd_reset_s | 1 | up/dn overlap at zero phase error |
 | pfd_offset_s | 1 | static phase offset, fb − ref |
 | pfd_win0_s, pfd_win1_s | 1 | pe windows, integer and fractional |
-| lpf_r1_ohm, lpf_c1_f, lpf_c2_f, lpf_r3_ohm, lpf_c3_f | 1 | differential filter, C3 with the ring's load |
+| lpf_r1_ohm | 4 | differential R1 at icp codes 00, 01, 10, 11; a set with one value, from a filter that did not switch R1, uses it at every code |
+| lpf_c1_f, lpf_c2_f, lpf_r3_ohm, lpf_c3_f | 1 | differential filter at code 01, C3 with the ring's load |
 | div_delay_s | 1 | oscillator edge to fb edge |
 | noise_f_hz | M, rising | offset grid of the noise tables |
 | noise_vco_dbc_hz | M | free-running ring L(f) at 0.50 GHz |
@@ -72,14 +73,14 @@ carry no figure.
 |---|---|---|
 | lock | --mode int\|frac --n N [--icp C] [--limit-us 40] [--seed 1] | cold start through the Verilated logic: cfg inputs set, rst_n low for 100 ns and released, run until lock or cal_fail or the limit in simulated time; N in 8.0..11.0 |
 | step | --n N --phase-ps P --vd V --band B [--cycles 40] [--icp C] [--csv FILE] | the loop started in lock at band B and vd = V (every filter capacitor at V) with the logic held out of the way (integer mode, p = N, hold = preset = 0, en = 1); the first reference edge leads the divider edge by P; the CSV has t_ref_s (from the first reference edge) and error_s = fb − ref at the detector for each cycle |
-| peaking | [--icp C] | worst closed-loop peaking over 0.40–0.55 GHz |
+| peaking | [--icp C] | worst closed-loop peaking over 0.40–0.55 GHz and every pump code, or at code C alone; without --icp, each code's loop at the 0.50 GHz lock point as well |
 | noise | --mode int\|frac --n N [--band B] [--icp C] [--csv FILE] | output phase noise by source and the integrated jitter; the CSV has f_hz, L of each source and the total in dBc/Hz |
 
 | command | figures |
 |---|---|
 | lock | lock_time_us (release to lock; without lock it is the run's limit), lock, cal_fail, cfg_err, band, vd_v, f_out_hz, n |
 | step | cycles, initial_error_ps, final_error_ps, vd_final_v, settled (the last 10 errors within 100 ps) |
-| peaking | peaking_db, peaking_continuous_db (the same point without sampling), worst_band, worst_vd_v, worst_f_hz, worst_n, worst_kvco_hz_v, icp_a, points |
+| peaking | peaking_db, peaking_continuous_db (the same point without sampling), worst_band, worst_vd_v, worst_f_hz, worst_n, worst_kvco_hz_v, icp_a, points (a code's lock points); without --icp also worst_code (its two bits, 0, 1, 10 or 11) and, for each code CC, codeCC_icp_ua, codeCC_r1_kohm, codeCC_crossover_mhz, codeCC_phase_margin_deg and peaking_codeCC_db |
 | noise | n, band, vd_v, kvco_hz_v, f_out_hz, jitter_ps, jitter_SOURCE_ps and share_SOURCE_pct for vco, pump, filter, divpfd, reference and (fractional) modulator, l_1mhz_dbc_hz |
 
 ## Linear loop
@@ -98,7 +99,12 @@ sampling adds no half-period delay, and on the synthetic test set the sampled pe
 peaking_db is the largest |H| in dB from 1 kHz to f_ref/2, worst over every band and every lock
 point in 0.40–0.55 GHz: each band whose frequency in the control window (−0.40 to +0.40 V, 81
 points, the ends included) falls in that range, at N = f / f_ref. This covers the bands that the
-search can pick and the window ends. An unstable point prints 999 with a note.
+search can pick and the window ends. An unstable point prints 999 with a note. Each pump code
+is judged with its own Icp and R1, and the worst code gives peaking_db.
+
+The crossover is where |L| falls through 1, and the phase margin is 180° plus the phase of L
+there, so the sampling's delay is inside it. Both are given at the 0.50 GHz lock point (N = 10,
+the band nearest at vd = 0).
 
 ## Phase noise
 
