@@ -635,8 +635,8 @@ def measure(folder, with_noise=True):
                    table_f_low_ghz=table.min() / 1e9, table_f_high_ghz=table.max() / 1e9,
                    lock_band=band, lock_vd_v=vd, kvco_mhz_per_v=kvco(grid, table, band, vd) / 1e6,
                    cload_vf_ff=found["c_f"] * 1e15, cload_vr_ff=found["c_r"] * 1e15,
-                   **{f"r1_code{code:02b}_kohm": r / 1e3 for code, r in enumerate(flt["r1"])}, c1_pf=flt["c1"] * 1e12, c2_pf=flt["c2"] * 1e12,
-                   r3_kohm=flt["r3"] / 1e3, c3_pf=flt["c3"] * 1e12,
+                   **{f"r1_code{code:02b}_kohm": r / 1e3 for code, r in enumerate(flt["r1"])},
+                   c1_pf=flt["c1"] * 1e12, c2_pf=flt["c2"] * 1e12, r3_kohm=flt["r3"] / 1e3, c3_pf=flt["c3"] * 1e12,
                    pfd_reset_ps=d["reset"] * 1e12, pfd_offset_ps=d["offset"] * 1e12,
                    pfd_win0_ns=d["win0"] * 1e9, pfd_win1_ns=d["win1"] * 1e9, div_delay_ps=found["div_delay"] * 1e12)
     if "noise" in found:

@@ -19,7 +19,7 @@
 * zero branch
 XR1A  ap x  vss rppd w=1u l={(rbase - rends) / rsquare * 1u}     ; 12.2 kOhm, alone at code 00
 XR1AA xa x  vss rppd w=1u l={(rcode01 - rends) / rsquare * 1u}   ; 28.4 kOhm with code 01 and up
-XR1AB xb x  vss rppd w=1u l={(rcode10 - rends) / rsquare * 1u}   ; 37.1 kOhm with code 10 and up
+XR1AB xb x  vss rppd w=1u l={(rcode10 - rends) / rsquare * 1u}   ; 36.9 kOhm with code 10 and up
 XR1AC xc x  vss rppd w=1u l={(rcode11 - rends) / rsquare * 1u}   ; 51.5 kOhm with code 11
 XR1B  y  an vss rppd w=1u l={(rbase - rends) / rsquare * 1u}
 XR1BA y  ya vss rppd w=1u l={(rcode01 - rends) / rsquare * 1u}
@@ -52,8 +52,9 @@ XSBBN yb icp1  an vss sg13_lv_nmos w=8u l=0.13u ng=2
 XSBBP yb icp1b an an  sg13_lv_pmos w=8u l=0.13u ng=2
 XSBCN yc enc   an vss sg13_lv_nmos w=8u l=0.13u ng=2
 XSBCP yc encb  an an  sg13_lv_pmos w=8u l=0.13u ng=2
-* both sides switch together, so the charge left at a code change is common mode. No dc current
-* flows in a switch, so it adds only the thermal noise of its resistance, at most 7.5 % of a branch.
+* both sides switch together, so the charge left at a code change is common mode: from 01 to 11 at
+* vd = +0.2 V (tt) the common mode jumps 10 mV and vd moves 0.15 mV. No dc current flows in a
+* switch, so it adds only the thermal noise of its resistance, at most 7.5 % of a branch.
 
 * code decode
 * enab = nor(icp0, icp1), low from code 01

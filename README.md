@@ -106,7 +106,7 @@ identical parallel fingers merged into one device with m (tools/merge_fingers.py
 | div | spice/div.sp | TSPC 2/3 chain with range extension, N = 4..15, p applied one fb period after it is set |
 | pfd | spice/pfd.sp | tristate detector with reset delay and the pe flag |
 | cp | spice/cp.sp | fully differential current-steering pump, CMFB to vcm, hold, 50 to 200 µA |
-| lpf | spice/lpf.sp | third-order passive differential filter, floating MIM, rppd, preset to vcm |
+| lpf | spice/lpf.sp | third-order passive differential filter, floating MIM, rppd, R1 switched with the pump code (icp0, icp1), preset to vcm |
 | bias | spice/bias.sp | rppd reference current (so Icp·R1 tracks) and vcm = vdd/2 |
 | outgate | spice/outgate.sp | glitch-free switch per output between the PLL phase and the bypass clock |
 | top | spice/pll.sp | the blocks wired, with 20 fF on every net between blocks |

@@ -20,7 +20,7 @@ reference, and sequences the modes.
  ref 50 MHz ─►┌─────┐ up,upb ┌────┐ ap,an ┌─────┐ vf,vr ┌────────────────────┐ 8 ring nodes ┌─────────┐ q0..q270 ┌─────────┐ ck0  ck90
               │ pfd │ dn,dnb │ cp │══════►│ lpf │══════►│ vco: 4-stage ring  │═════════════►│ vco_buf │═════════►│ outgate │══► ck180 ck270
        fb ───►└─────┘───────►└────┘ hold  └─────┘preset │ + 6-bit band bank  │              └─────────┘          └─────────┘
-        ▲        │ pe          ▲ icp        ▲           └────────────────────┘                   │ ckdiv    ckbyp ──►│ sel, ack, rstb
+        ▲        │ pe          ▲ icp        ▲ icp       └────────────────────┘                   │ ckdiv    ckbyp ──►│ sel, ack, rstb
         │        ▼             │            │                  ▲ band[5:0], st                  ▼                    │
         └──────────────────────────────── div (TSPC 2/3 chain, 4..15) ◄── p[3:0] ◄── hoira_ctrl ───────────────────────┘
  bias ── ibias, vcm ──► cp, lpf   (en)      hoira_ctrl: mode register, sequencer, band search, lock detector (ref domain);
@@ -39,6 +39,7 @@ reference, and sequences the modes.
 | N | 8.0 to 11.0 (integer mode 8 to 11, fractional mode in steps of 2^-16) |
 | load on each output | 50 fF |
 | pump current (cfg_icp 00, 01, 10, 11) | 50, 100, 150, 200 µA |
+| filter R1 (cfg_icp 00, 01, 10, 11) | 24.4, 17.2, 14.0, 12.3 kΩ |
 
 ## Ports
 
@@ -89,6 +90,22 @@ logic's sequence, band search and clock-domain crossings are described in doc/lo
 
 The outputs are on ckbyp whenever lock is low. On loss of the reference, lor forces the switch
 to ckbyp without the reference domain, and no output pulse is shorter than 0.8 ns during the switch.
+
+## Pump codes
+
+cfg_icp sets the pump current, and the filter's R1 switches with it, about as 1/√Icp, so the
+loop's damping holds at every code. The table gives each code's loop at the 0.50 GHz lock point
+(N = 10, band nearest at vd = 0) and its worst closed-loop peaking over every band and window
+point in 0.40–0.55 GHz. Figures are from the model bench at tt / ss_hot / ff_cold (the loop model
+fitted to block runs at the corner, schematic blocks with the extracted ring). The crossover and
+phase margin come from the sampled open loop, so the reference sampling is included.
+
+| cfg_icp | Icp (µA) | R1 (kΩ) | crossover (MHz) | phase margin (°) | peaking (dB) |
+|---|---|---|---|---|---|
+| 00 | 52.7 / 42.7 / 65.4 | 24.43 / 27.39 / 21.80 | 1.92 / 1.84 / 1.90 | 58.6 / 56.4 / 61.6 | 1.34 / 1.24 / 1.31 |
+| 01 | 100.8 / 81.4 / 124.7 | 17.18 / 19.23 / 15.30 | 2.59 / 2.48 / 2.56 | 57.7 / 55.6 / 60.6 | 1.41 / 1.35 / 1.39 |
+| 10 | 145.7 / 116.3 / 180.2 | 13.96 / 15.64 / 12.43 | 3.05 / 2.89 / 3.02 | 57.1 / 55.3 / 59.9 | 1.47 / 1.38 / 1.44 |
+| 11 | 189.2 / 145.6 / 235.6 | 12.30 / 13.79 / 10.96 | 3.48 / 3.20 / 3.47 | 55.9 / 54.8 / 58.6 | 1.47 / 1.45 / 1.44 |
 
 ## Implementation
 

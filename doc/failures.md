@@ -314,8 +314,9 @@ moved a figure, the block's bench prints the figure now.
 - **jitter_frac, a stretch row: 95.6 ps against 40 ps at tt** (model bench, an estimate from
   simulated sensitivities and device noise). All but 0.1 % of the variance is the MASH 1-1-1's
   quantisation noise between about 3 and 25 MHz, which the loop (crossover 2.36 MHz, upper poles
-  near 12 and 25 MHz) passes. Three attempts were made with the loop model on the tt parameter set,
-  and the third on transistors.
+  near 12 and 25 MHz) passes. With R1 switched by the pump code, code 01's R1 is 18 % higher and
+  its crossover 2.59 MHz, and the figure is 102.1 ps. Three attempts were made with the loop model
+  on the tt parameter set of the first release, and the third on transistors.
   1. Pump code 00 in fractional mode halves the loop gain. It gave 47.1 ps, but the peaking rose to
      2.75 dB against the 2 dB limit.
   2. A lower third pole (the filter's C3, the ring's load included, at 2, 3 and 4 times) gave 69.9,
