@@ -13,6 +13,7 @@ import spicelib as sl  # noqa: E402
 import modelfit  # noqa: E402
 import vco as vco_bench  # noqa: E402
 import pfd as pfd_bench  # noqa: E402
+import drift  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -739,6 +740,7 @@ def self_test(check):
     grid, table = np.array([-0.4, 0.0, 0.4]), np.array([[6.0e8, 6.5e8, 7.0e8], [4.6e8, 5.0e8, 5.4e8]])
     band, vd = lock_point(grid, table)
     check(band == 1 and abs(vd) < 1e-3, f"plumbing check: the lock point by the table (band {band}, vd {vd:+.4f} V)")
+    drift.self_test(check)
 
 
 # a cold start that never locks counts with the model's run limit, which it prints as its time
@@ -789,6 +791,8 @@ def main():
                   f"floor, a -150 dBc/Hz reference), 100 kHz to 25 MHz, N = {n:g} at band {band:.0f}, "
                   f"vd {vd:+.3f} V; shares of the variance: {shares}")
             sl.figure(name, jitter)
+
+    drift.drift_hold(params, MODEL)
 
 
 if __name__ == "__main__":

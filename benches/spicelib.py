@@ -1,4 +1,5 @@
 import atexit
+import contextlib
 import os
 import re
 import subprocess
@@ -28,12 +29,39 @@ def workdir():
     return folder
 
 
+_moved = {}
+
+
 def vdd():
-    return float(env("SIGNOFF_VDD"))
+    return _moved.get("vdd", float(env("SIGNOFF_VDD")))
 
 
+# Temperature and supply lines go after the corner's header, where the last .temp and .param win.
+# Every source of the decks takes vdd from that parameter, so the ring, its buffers, the control's
+# common mode and the band bits all move together.
 def header():
-    return f'.include "{env("SIGNOFF_HEADER")}"\n.include "{env("SIGNOFF_NETLIST")}"\n'
+    text = f'.include "{env("SIGNOFF_HEADER")}"\n.include "{env("SIGNOFF_NETLIST")}"\n'
+    if "temp" in _moved:
+        text += f".temp {_moved['temp']:g}\n"
+    if "vdd" in _moved:
+        text += f".param vdd={_moved['vdd']:.6g}\n"
+    return text
+
+
+@contextlib.contextmanager
+def conditions(temp=None, vdd=None):
+    saved = dict(_moved)
+    if temp is not None:
+        _moved["temp"] = float(temp)
+    if vdd is not None:
+        if not vdd > 0:
+            raise ValueError(f"no supply of {vdd} V")
+        _moved["vdd"] = float(vdd)
+    try:
+        yield
+    finally:
+        _moved.clear()
+        _moved.update(saved)
 
 
 # log lines that void a run (a failed measure is the bench's to judge)

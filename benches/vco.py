@@ -32,6 +32,8 @@ REACH_MARGIN = 1.02         # the estimate from the end bands is within 1 %, a c
 # tt), although the floating bottom plates of the off bits still drift.
 ST_HIGH = 0.1e-6
 CM_SHIFTS = (-0.2, 0.0, 0.2)
+SUPPLY_SHIFTS = (-0.05, 0.05)
+LOCK_RANGE = 0.3
 BARE_NAMES = re.compile(r"(?i)\b(vco|vco_cell|vco_bank)\b")
 
 
@@ -281,6 +283,44 @@ def cm_shift_pct(freqs):
     return max(abs(f - f0) for f in freqs.values()) / f0 * 100
 
 
+# local gain between grid points inside the lock range, steepest over shallowest, worst band
+def lock_gain_ratio(table, reach):
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != len(VD) or len(reach) != len(table) or not np.all(np.isfinite(table)):
+        raise ValueError(f"a tuning table needs {len(VD)} finite points a band and a reach flag for each")
+    inside = [j for j in range(len(VD) - 1) if VD[j] >= -LOCK_RANGE - 1e-9 and VD[j + 1] <= LOCK_RANGE + 1e-9]
+    slopes = np.diff(table, axis=1)[:, inside]
+    codes = [c for c in range(len(table)) if reach[c]]
+    if not codes:
+        raise ValueError("no band reaches the output range")
+    if np.any(slopes[codes] <= 0):
+        raise ValueError("a band does not rise with vd over the lock range")
+    ratios = {c: float(slopes[c].max() / slopes[c].min()) for c in codes}
+    worst = max(ratios, key=ratios.get)
+    return ratios[worst], worst
+
+
+# one side at a time, so a supply that holds on one side and not the other reads as its worse side
+def one_sided(freqs, centre):
+    if centre not in freqs or len(freqs) < 2 or not all(np.isfinite(f) and f > 0 for f in freqs.values()):
+        raise ValueError(f"a sweep needs f > 0 at {centre} and at another point: {freqs}")
+    f0 = freqs[centre]
+    slopes = [(f - f0) / (x - centre) for x, f in freqs.items() if x != centre]
+    return max(slopes, key=abs), f0
+
+
+def pushing_pct_per_v(freqs, vdd):
+    slope, f0 = one_sided(freqs, vdd)
+    return 100 * slope / f0
+
+
+def cm_gain_ratio(freqs, kvco):
+    if not (np.isfinite(kvco) and kvco > 0):
+        raise ValueError(f"the differential gain must be positive ({kvco})")
+    slope, _ = one_sided(freqs, 0.0)
+    return abs(slope) / kvco
+
+
 def running(res, vdd):
     if "f" not in res or res["cycles"] < 8:
         return False
@@ -401,6 +441,15 @@ def main():
             sys.exit(f"bench: fixed-vd run at code {r['code']} held fewer than 8 periods")
     if not all(running(r, vdd) for r in res_cm):
         sys.exit(f"bench: code {near} stopped in the common-mode sweep")
+    # the supply moved, with every source of the deck following it
+    pushed = {}
+    for shift in SUPPLY_SHIFTS:
+        with sl.conditions(vdd=vdd * (1 + shift)):
+            r = _fixed([dict(code=near, lo=0.0, hi=0.0)], f"supply_{'low' if shift < 0 else 'high'}", period)[0]
+            if not running(r, sl.vdd()):
+                sys.exit(f"bench: code {near} stopped with the supply at {sl.vdd():.3f} V")
+            pushed[sl.vdd()] = float(np.mean(r["f"][-8:]))
+
     f_bare = float(np.mean(bres["f"][-8:]))
     f_loaded = float(np.mean(lres["f"][-8:]))
     f_cm = {cm: float(np.mean(r["f"][-8:])) for cm, r in zip(CM_SHIFTS, res_cm)}
@@ -409,6 +458,21 @@ def main():
     print(f"band nearest 0.50 GHz: code {near}, {f_cm[0.0]:.4f} GHz at vd = 0")
     print(f"code {near} at vd = 0, common mode from vdd/2: "
           + ", ".join(f"{cm:+.2f} V {f:.4f} GHz" for cm, f in f_cm.items()))
+    pushed[vdd] = f_cm[0.0]
+    print(f"code {near} at vd = 0 against the supply: "
+          + ", ".join(f"{v:.3f} V {f:.4f} GHz" for v, f in sorted(pushed.items()))
+          + "; one side at a time " + ", ".join(f"{100 * (f / f_cm[0.0] - 1) / (v - vdd):+.1f} %/V"
+                                                for v, f in sorted(pushed.items()) if v != vdd))
+    kvco_ghz = kvco / 1e3
+    print(f"code {near} common-mode gain, one side at a time: "
+          + ", ".join(f"{(f - f_cm[0.0]) / cm * 1e3:+.1f} MHz/V" for cm, f in f_cm.items() if cm)
+          + f"; differential gain {kvco:.1f} MHz/V")
+    try:
+        ratio_l, worst_l = lock_gain_ratio(table, reach)
+        print(f"tuning gain over |vd| <= {LOCK_RANGE} V: worst band {worst_l}, steepest over shallowest {ratio_l:.3f}")
+    except ValueError as e:
+        check(False, f"tuning gain over |vd| <= {LOCK_RANGE} V in every band reaching 0.40-0.55 GHz ({e})")
+        ratio_l = None
     limits = sl.Checks("vco limit ")
     ratios = []
     for case, r in zip(cases[1 + len(CM_SHIFTS):], res_limits):
@@ -429,6 +493,10 @@ def main():
     sl.figure("kvco_mhz_per_v", kvco)
     sl.figure("kvco_ratio_central", float(ratio_c))
     sl.figure("kvco_ratio_window", float(ratio_w))
+    if ratio_l is not None:
+        sl.figure("kvco_ratio_lock", ratio_l)
+    sl.figure("pushing_pct_per_v", abs(pushing_pct_per_v(pushed, vdd)))
+    sl.figure("cm_gain_ratio", cm_gain_ratio(f_cm, kvco_ghz))
     sl.figure("vco_power_mw", float(pres["p_vco"]))
     sl.figure("buf_power_mw", float(pres["p_buf"]))
     sl.figure("cm_shift_pct", cm_shift_pct(f_cm))

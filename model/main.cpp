@@ -18,6 +18,7 @@ struct UsageError : std::runtime_error {
 
 const char *const usage =
     "usage: hoira_model PARAMS lock --mode int|frac --n N [--icp C] [--limit-us T] [--seed S]\n"
+    "       hoira_model PARAMS search --mode int|frac --n N [--limit-us T] [--seed S]\n"
     "       hoira_model PARAMS step --n N --phase-ps P --vd V --band B [--cycles C] [--icp C] [--csv FILE]\n"
     "       hoira_model PARAMS peaking [--icp C]\n"
     "       hoira_model PARAMS noise --mode int|frac --n N [--band B] [--icp C] [--csv FILE]\n";
@@ -109,6 +110,29 @@ int lock(const Params &params, const Options &options) {
     print("vd_v", result.vd_v);
     print("f_out_hz", result.f_hz);
     print("n", setup.n);
+    return 0;
+}
+
+// the search alone: it runs with the control preset, so only each code's vd = 0 column counts
+int search(const Params &params, const Options &options) {
+    LockSetup setup;
+    setup.mode = options.mode();
+    setup.n = options.number("--n");
+    setup.limit_s = options.number("--limit-us", 40) * 1e-6;
+    setup.seed = options.whole("--seed", 1, 1u << 30);
+    check_n(setup.mode, setup.n);
+    SearchResult result = run_search(params, setup);
+    if (!result.done)
+        std::printf("note: the search did not end within %.6g us of simulated time\n", setup.limit_s * 1e6);
+    print("search_done", result.done);
+    print("search_time_us", result.time_s * 1e6);
+    print("cal_fail", result.cal_fail);
+    print("band", result.band);
+    print("n", setup.n);
+    std::printf("visited:");
+    for (unsigned band : result.visited)
+        std::printf(" %u", band);
+    std::printf("\n");
     return 0;
 }
 
@@ -235,6 +259,9 @@ int main(int argc, char **argv) {
         if (command == "lock")
             return lock(params, Options(argc, argv, 3, {{"--mode", true}, {"--n", true}, {"--icp", false},
                                                         {"--limit-us", false}, {"--seed", false}}));
+        if (command == "search")
+            return search(params, Options(argc, argv, 3, {{"--mode", true}, {"--n", true}, {"--limit-us", false},
+                                                          {"--seed", false}}));
         if (command == "step")
             return step(params, Options(argc, argv, 3, {{"--n", true}, {"--phase-ps", true}, {"--vd", true},
                                                         {"--band", true}, {"--cycles", false}, {"--icp", false},

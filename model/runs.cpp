@@ -55,4 +55,26 @@ LockResult run_cold_start(const Params &params, const LockSetup &setup) {
     return result;
 }
 
+SearchResult run_search(const Params &params, const LockSetup &setup) {
+    Loop loop(params, setup.seed);
+    loop.set_reset(false);
+    loop.set_config(config_for(setup.mode, setup.n, setup.icp));
+    loop.run_for(setup.reset_s);
+    loop.set_reset(true);
+    double release = loop.time();
+
+    SearchResult result;
+    auto ended = [&](const Loop &l) {
+        const LogicOutputs &out = l.logic();
+        if (!out.st && (result.visited.empty() || result.visited.back() != out.band))
+            result.visited.push_back(out.band);
+        return (!out.st && !out.preset) || out.cal_fail;
+    };
+    result.done = loop.run_until(ended, release + setup.limit_s);
+    result.cal_fail = loop.logic().cal_fail;
+    result.band = loop.logic().band;
+    result.time_s = loop.time() - release;
+    return result;
+}
+
 }

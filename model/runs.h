@@ -47,4 +47,15 @@ struct LockResult {
 
 LockResult run_cold_start(const Params &params, const LockSetup &setup);
 
+// cold start until the band search ends, preset still applied
+struct SearchResult {
+    bool done = false;                 // acquire entered or cal_fail, within limit_s
+    bool cal_fail = false;
+    unsigned band = 0;
+    double time_s = 0;                 // from release
+    std::vector<unsigned> visited;     // codes the ring ran at, in order
+};
+
+SearchResult run_search(const Params &params, const LockSetup &setup);
+
 }

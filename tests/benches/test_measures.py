@@ -179,4 +179,87 @@ def read_codes_refuse_bad_tables():
     raises(vco.read_codes, [[0.4, 0.5], [0.3]])
 
 
+# vco: gain over the lock range, pushing and common-mode gain
+def band_table(slopes_by_band):
+    return np.array([0.5 + np.concatenate([[0], np.cumsum(s)]) for s in slopes_by_band])
+
+
+@case
+def lock_gain_ratio_reads_only_the_lock_range():
+    even = [0.01] * 8
+    steep = [0.001, 0.01, 0.01, 0.02, 0.01, 0.01, 0.01, 0.001]
+    table = band_table([even, steep, even])
+    ratio, worst = vco.lock_gain_ratio(table, [True, True, True])
+    near(ratio, 2.0, 1e-9)
+    assert worst == 1, worst
+    ratio, worst = vco.lock_gain_ratio(table[::-1], [True, True, True])
+    near(ratio, 2.0, 1e-9)
+    assert worst == 1, worst
+    near(vco.lock_gain_ratio(table, [True, False, True])[0], 1.0, 1e-9)
+    outer = band_table([[0.02, 0.01, 0.01, 0.01, 0.01, 0.01, 0.01, 0.03]])
+    near(vco.lock_gain_ratio(outer, [True])[0], 1.0, 1e-9)
+    inner = band_table([[0.01, 0.02, 0.01, 0.01, 0.01, 0.01, 0.01, 0.01]])
+    near(vco.lock_gain_ratio(inner, [True])[0], 2.0, 1e-9)
+
+
+@case
+def lock_gain_ratio_refuses_bad_tables():
+    table = band_table([[0.01] * 8, [0.01] * 8])
+    raises(vco.lock_gain_ratio, table, [False, False])
+    raises(vco.lock_gain_ratio, table[:, :8], [True, True])
+    raises(vco.lock_gain_ratio, np.where(table > 0.53, np.nan, table), [True, True])
+    raises(vco.lock_gain_ratio, band_table([[0.01, 0.01, 0.01, -0.01, 0.01, 0.01, 0.01, 0.01]]), [True])
+    raises(vco.lock_gain_ratio, table, [True])
+
+
+@case
+def pushing_is_a_share_of_the_centre_per_volt():
+    near(vco.pushing_pct_per_v({1.14: 0.48, 1.2: 0.50, 1.26: 0.52}, 1.2), 66.6667, 1e-3)
+    near(vco.pushing_pct_per_v({1.14: 0.52, 1.2: 0.50, 1.26: 0.48}, 1.2), -66.6667, 1e-3)
+    near(vco.pushing_pct_per_v({1.14: 0.499, 1.2: 0.50, 1.26: 0.53}, 1.2), 100.0, 1e-6)
+    near(vco.pushing_pct_per_v({1.14: 0.47, 1.2: 0.50, 1.26: 0.501}, 1.2), 100.0, 1e-6)
+
+
+@case
+def pushing_refuses_bad_sweeps():
+    raises(vco.pushing_pct_per_v, {1.14: 0.48, 1.26: 0.52}, 1.2)
+    raises(vco.pushing_pct_per_v, {1.2: 0.50}, 1.2)
+    raises(vco.pushing_pct_per_v, {1.14: float("nan"), 1.2: 0.50}, 1.2)
+    raises(vco.pushing_pct_per_v, {1.14: 0.0, 1.2: 0.50}, 1.2)
+
+
+@case
+def cm_gain_ratio_takes_the_steeper_side():
+    near(vco.cm_gain_ratio({-0.2: 0.49, 0.0: 0.50, 0.2: 0.51}, 0.1), 0.5, 1e-9)
+    near(vco.cm_gain_ratio({-0.2: 0.51, 0.0: 0.50, 0.2: 0.49}, 0.1), 0.5, 1e-9)
+    near(vco.cm_gain_ratio({-0.2: 0.496, 0.0: 0.50, 0.2: 0.508}, 0.1), 0.4, 1e-9)
+    near(vco.cm_gain_ratio({-0.2: 0.492, 0.0: 0.50, 0.2: 0.504}, 0.1), 0.4, 1e-9)
+    near(vco.cm_gain_ratio({-0.2: 0.496, 0.0: 0.50, 0.2: 0.508}, 0.2), 0.2, 1e-9)
+
+
+@case
+def cm_gain_ratio_refuses_bad_input():
+    raises(vco.cm_gain_ratio, {-0.2: 0.49, 0.2: 0.51}, 0.1)
+    raises(vco.cm_gain_ratio, {-0.2: 0.49, 0.0: 0.50, 0.2: 0.51}, 0.0)
+    raises(vco.cm_gain_ratio, {-0.2: 0.49, 0.0: 0.50, 0.2: 0.51}, -0.1)
+    raises(vco.cm_gain_ratio, {-0.2: 0.49, 0.0: 0.50, 0.2: 0.51}, float("nan"))
+    raises(vco.cm_gain_ratio, {-0.2: float("nan"), 0.0: 0.50}, 0.1)
+
+
+@case
+def conditions_follow_the_deck_and_restore():
+    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"] = "h.spice", "n.spice"
+    plain = vco.sl.header()
+    with vco.sl.conditions(-40, 1.14):
+        moved = vco.sl.header()
+        supply = vco.sl.vdd()
+        with vco.sl.conditions(vdd=1.26):
+            inner = vco.sl.header()
+    assert moved.startswith(plain) and moved.endswith(".temp -40\n.param vdd=1.14\n"), moved
+    assert inner.endswith(".temp -40\n.param vdd=1.26\n"), inner
+    near(supply, 1.14, 1e-12)
+    assert vco.sl.header() == plain and vco.sl.vdd() == float(os.environ["SIGNOFF_VDD"])
+    raises(lambda: vco.sl.conditions(vdd=0).__enter__())
+
+
 report()

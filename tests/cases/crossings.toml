@@ -37,3 +37,10 @@ temp = -40
 res = "wcs"
 cap = "wcs"
 hbt = "wcs"
+
+# drift_hold in full (make drift-sweep): every band at the four corners of temperature and supply
+[[bench]]
+name = "drift"
+command = "python3 benches/drift.py"
+cell = ["vco", "vco_buf"]
+minutes = 90

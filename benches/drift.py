@@ -1,0 +1,463 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicelib as sl  # noqa: E402
+import vco as vco_bench  # noqa: E402
+
+F_REF = 50e6
+WINDOW = 0.4
+N_GRID = [8.0 + 0.25 * k for k in range(13)]
+TEMPS = (-40.0, 125.0)
+SUPPLIES = (1.14, 1.26)
+SUBCORNERS = [(temp, vdd) for temp in TEMPS for vdd in SUPPLIES]
+ST_FALL = 0.35e-9           # vco bench's st release
+CENTRE_STEPS = 40
+CENTRE_PERIODS = 5.0        # the first period after st runs about 8 % long; the next three agree within 0.05 %
+SETTLED = 2e-3
+SEARCH_ROUNDS = 8
+
+
+def label(sub):
+    return f"{sub[0]:g} C, {sub[1]:g} V"
+
+
+def opposite(sub):
+    temp, vdd = sub
+    if temp not in TEMPS or vdd not in SUPPLIES:
+        raise ValueError(f"{sub} is not a corner of temperature and supply")
+    return TEMPS[1 - TEMPS.index(temp)], SUPPLIES[1 - SUPPLIES.index(vdd)]
+
+
+# Integer mode counts against nint alone, so an N off the integer grid runs the search in
+# fractional mode, whose count targets N x 50 MHz exactly in quarter steps.
+def search_mode(n):
+    return "int" if n == int(n) else "frac"
+
+
+def cpu_seconds():
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
+
+
+# band centres from short fixed runs at vd = 0
+def centre_deck(runs):
+    vdd = sl.vdd()
+    out = [".control", "set wr_singlescale", "alter vlo dc = 0", "alter vhi dc = 0"]
+    for r in runs:
+        step = r["period"] / CENTRE_STEPS
+        out += [f"alter vb{k} dc = {vdd * ((r['code'] >> k) & 1):.6g}" for k in range(vco_bench.NBITS)]
+        out.append(f"tran {step:.4e} {ST_FALL + 0.05e-9 + CENTRE_PERIODS * r['period']:.6e} 0 {step:.4e}")
+        out.append(f"wrdata {r['file']} v(n0p)")
+        out.append("destroy all")
+    return vco_bench.circuit() + "\n".join(out + [".endc", ".end"]) + "\n"
+
+
+def centre_of(rises):
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or len(rises) < 5 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise ValueError(f"a centre needs five or more rising edges in order ({len(np.atleast_1d(rises))})")
+    periods = np.diff(rises)[1:]
+    spread = float(np.ptp(periods) / np.mean(periods))
+    if spread > SETTLED:
+        raise ValueError(f"the periods after the first spread {100 * spread:.2f} %")
+    return 1.0 / float(np.mean(periods))
+
+
+def swings(v, vdd):
+    return bool(v.min() < 0.1 * vdd and v.max() > 0.9 * vdd)
+
+
+def measure_centres(sub, periods, name):
+    with sl.conditions(*sub):
+        vdd = sl.vdd()
+        found, again = {}, {}
+        for attempt in range(2):
+            runs = [dict(code=c, period=p, file=f"{name}_{attempt}_{c:02d}.txt") for c, p in sorted(periods.items())]
+            if not runs:
+                break
+            sl.run(centre_deck(runs), f"{name}_{attempt}")
+            for r in runs:
+                d = np.loadtxt(sl.workdir() / r["file"])
+                t, v = d[:, 0], d[:, 1]
+                rises = sl.crossings(t, v, vdd / 2)
+                rises = rises[rises > ST_FALL]
+                try:
+                    if not swings(v[t > rises[0]] if len(rises) else v, vdd):
+                        raise ValueError("the ring does not swing rail to rail")
+                    found[r["code"]] = centre_of(rises)
+                except ValueError as e:
+                    if attempt:
+                        sys.exit(f"bench: band {r['code']} at {label(sub)}, vd = 0: {e}")
+                    # a run short of edges goes again, longer
+                    span = np.diff(rises)
+                    again[r["code"]] = 1.5 * (float(np.median(span)) if len(span) else 3 * r["period"])
+            periods, again = again, {}
+    return found
+
+
+# the model's own search on a table that holds only the centres
+def flat_params(params_text, centres, sub):
+    keep = [line for line in params_text.splitlines()
+            if not re.match(r"\s*(vco_vd_v|vco_f_hz_\d+|temp_c|vdd_v)\s*=", line)]
+    if len(centres) != vco_bench.NCODES or not all(f > 0 for f in centres):
+        raise ValueError("a centre table needs 64 positive frequencies")
+    rows = [f"temp_c = {sub[0]:g}", f"vdd_v = {sub[1]:g}", f"vco_vd_v = {-WINDOW:.4f} {WINDOW:.4f}"]
+    rows += [f"vco_f_hz_{c} = {f:.6e} {f:.6e}" for c, f in enumerate(centres)]
+    return "\n".join(keep + rows) + "\n"
+
+
+def search_result(text):
+    values = sl.measures(text)
+    visited = re.search(r"(?m)^visited:((?: \d+)+)\s*$", text)
+    if visited is None or not {"band", "cal_fail", "search_done"} <= set(values):
+        raise ValueError("the model printed no band, cal_fail, search_done or visited codes")
+    codes = [int(c) for c in visited.group(1).split()]
+    if any(c >= vco_bench.NCODES for c in codes + [int(values["band"])]):
+        raise ValueError(f"a code beyond {vco_bench.NCODES - 1} ({codes})")
+    band = int(values["band"]) if values["search_done"] and not values["cal_fail"] else None
+    return band, codes
+
+
+def model_search(model, params, n):
+    cmd = [str(model), str(params), "search", "--mode", search_mode(n), "--n", f"{n:g}"]
+    done = subprocess.run(cmd, capture_output=True, text=True)
+    try:
+        if done.returncode != 0:
+            raise ValueError(f"exit {done.returncode}")
+        return search_result(done.stdout)
+    except ValueError as e:
+        sys.exit(f"bench: '{' '.join(cmd)}' failed ({e}): {(done.stdout + done.stderr)[-300:]}")
+
+
+# measured centres where known, elsewhere the corner's own table scaled by the nearest measured ratio
+def estimate(measured, nominal):
+    codes = sorted(measured)
+    if not codes:
+        raise ValueError("no measured centre to scale from")
+    ratio = np.interp(np.arange(len(nominal)), codes, [measured[c] / nominal[c] for c in codes])
+    return [measured.get(c, nominal[c] * ratio[c]) for c in range(len(nominal))]
+
+
+def pick_bands(sub, measured, nominal, params, model, name):
+    text = Path(params).read_text()
+    folder = sl.workdir()
+    for k in range(SEARCH_ROUNDS):
+        table = folder / f"{name}_centres.txt"
+        table.write_text(flat_params(text, estimate(measured, nominal), sub))
+        picks, visited = {}, set()
+        for n in N_GRID:
+            picks[n], seen = model_search(model, table, n)
+            visited |= set(seen)
+        missing = sorted(visited - set(measured))
+        if not missing:
+            return picks, visited
+        guess = estimate(measured, nominal)
+        measured.update(measure_centres(sub, {c: 1 / guess[c] for c in missing}, f"{name}_{k}"))
+    sys.exit(f"bench: the search at {label(sub)} still visits unmeasured codes after {SEARCH_ROUNDS} rounds")
+
+
+# vd at which a ramped band reaches the target, by the vco bench's cubic fit
+def reach(vd, f, target):
+    vd, f = np.asarray(vd, dtype=float), np.asarray(f, dtype=float)
+    if vd.shape != f.shape or len(vd) < 5 or not (np.all(np.isfinite(vd)) and np.all(np.isfinite(f)) and np.all(f > 0)):
+        raise ValueError("a ramp needs five or more finite samples")
+    if vd.min() > -WINDOW + 0.1 or vd.max() < WINDOW - 0.1:
+        raise ValueError(f"the ramp covers {vd.min():+.2f} to {vd.max():+.2f} V, not the window")
+    coef = np.polyfit(vd, f, 3)
+    rms = float(np.sqrt(np.mean((np.polyval(coef, vd) - f) ** 2)) / np.mean(f))
+    if rms > 3e-3:
+        raise ValueError(f"the cubic fit misses the ramp by {100 * rms:.2f} % rms")
+    fine = np.linspace(-WINDOW, WINDOW, 801)
+    curve = np.polyval(coef, fine)
+    side = np.sign(curve - target)
+    cross = np.nonzero(side[:-1] * side[1:] <= 0)[0]
+    if not len(cross):
+        return None, float(curve.min()), float(curve.max())
+    j = cross[np.argmin(np.abs(fine[cross]))]
+    a, b = curve[j] - target, curve[j + 1] - target
+    at = fine[j] if a == b else fine[j] + (fine[j + 1] - fine[j]) * a / (a - b)
+    return float(at), float(curve.min()), float(curve.max())
+
+
+def ramp_bands(sub, periods, name):
+    if not periods:
+        return {}
+    with sl.conditions(*sub):
+        vdd = sl.vdd()
+        res = vco_bench.ramps({c: p * 1e9 for c, p in periods.items()}, name)
+    out = {}
+    for c, r in res.items():
+        if "f" not in r or r["cycles"] < vco_bench.MIN_CYCLES or not swings(np.array(r["swing"]), vdd):
+            out[c] = f"does not oscillate rail to rail over the window ({r['cycles']} periods)"
+        else:
+            out[c] = (r["vd"], r["f"] * 1e9)
+    return out
+
+
+def judge(picks, ramps, pairs):
+    checks = []
+    for sub, there in pairs:
+        for n in N_GRID:
+            band = picks[sub][n]
+            check = dict(n=n, at=sub, there=there, band=band, vd=None, lo=None, hi=None, why=None)
+            if band is None:
+                check["why"] = "the search ends with cal_fail"
+            elif isinstance(ramps[there].get(band), str):
+                check["why"] = ramps[there][band]
+            elif band not in ramps[there]:
+                check["why"] = "the band was not ramped"
+            else:
+                try:
+                    check["vd"], check["lo"], check["hi"] = reach(*ramps[there][band], n * F_REF)
+                except ValueError as e:
+                    check["why"] = str(e)
+            checks.append(check)
+    return checks
+
+
+def summary(checks):
+    if not checks:
+        raise ValueError("no check to count")
+    fails = [c for c in checks if c["vd"] is None]
+    held = [abs(c["vd"]) for c in checks if c["vd"] is not None]
+    return len(fails), (max(held) if held else None)
+
+
+def describe(c):
+    text = f"N = {c['n']:.2f}, band {c['band']} picked at {label(c['at'])}"
+    if c["why"]:
+        return f"{text}: {c['why']} at {label(c['there'])}"
+    return (f"{text}, reaches {c['lo'] / 1e9:.4f}-{c['hi'] / 1e9:.4f} GHz at {label(c['there'])} "
+            f"(needs {c['n'] * F_REF / 1e9:.4f})")
+
+
+def nominal_centres(params_text):
+    values = {}
+    for key, rest in re.findall(r"(?m)^\s*(vco_vd_v|vco_f_hz_\d+)\s*=\s*(.*)$", params_text):
+        values[key] = np.array(rest.split(), dtype=float)
+    grid = values.get("vco_vd_v")
+    if grid is None or 0.0 not in grid or any(f"vco_f_hz_{c}" not in values for c in range(vco_bench.NCODES)):
+        raise ValueError("the parameter file lacks the tuning grid's vd = 0 point or a band")
+    at0 = list(grid).index(0.0)
+    return [float(values[f"vco_f_hz_{c}"][at0]) for c in range(vco_bench.NCODES)]
+
+
+def write_checks(path, checks):
+    with open(path, "w") as fh:
+        fh.write("n,temp_c,vdd_v,band,temp_there_c,vdd_there_v,f_lo_hz,f_hi_hz,vd_v,held\n")
+        for c in checks:
+            cells = [f"{c['n']:g}", f"{c['at'][0]:g}", f"{c['at'][1]:g}", "" if c["band"] is None else str(c["band"]),
+                     f"{c['there'][0]:g}", f"{c['there'][1]:g}",
+                     *("" if c[k] is None else f"{c[k]:.6e}" for k in ("lo", "hi")),
+                     "" if c["vd"] is None else f"{c['vd']:.4f}", str(int(c["vd"] is not None))]
+            fh.write(",".join(cells) + "\n")
+
+
+def drift_hold(params, model):
+    start = cpu_seconds()
+    text = Path(params).read_text()
+    try:
+        nominal = nominal_centres(text)
+    except ValueError as e:
+        sys.exit(f"bench: {params}: {e}")
+
+    # every search starts at code 32, which also scales the corner's table for the first estimate
+    measured = {sub: measure_centres(sub, {32: 1.2 / nominal[32]}, f"drift_first_{k}")
+                for k, sub in enumerate(SUBCORNERS)}
+    picks = {}
+    for k, sub in enumerate(SUBCORNERS):
+        picks[sub], visited = pick_bands(sub, measured[sub], nominal, params, model, f"drift_centre_{k}")
+        print(f"drift: at {label(sub)} the search visits {len(visited)} codes, {len(measured[sub])} centres measured; "
+              "bands " + ", ".join(f"N {n:g}: {'none' if b is None else b}" for n, b in picks[sub].items()))
+
+    # each band picked at one corner, ramped once at the opposite one
+    ramps = {}
+    for k, sub in enumerate(SUBCORNERS):
+        there = opposite(sub)
+        bands = sorted({b for b in picks[sub].values() if b is not None})
+        guess = estimate(measured[there], nominal)
+        ramps[there] = ramp_bands(there, {b: 1 / guess[b] for b in bands}, f"drift_ramp_{k}")
+
+    checks = judge(picks, ramps, [(sub, opposite(sub)) for sub in SUBCORNERS])
+    write_checks(sl.workdir() / "drift.csv", checks)
+    fails, vd_max = summary(checks)
+    for c in checks:
+        if c["vd"] is None:
+            print(f"drift miss: {describe(c)}")
+    print(f"drift: {len(checks) - fails} of {len(checks)} checks held, "
+          f"{sum(len(r) for r in ramps.values())} ramps, "
+          f"{sum(len(m) for m in measured.values())} centres (the drawn ring as extracted, the buffers as schematic, the model's search)")
+    sl.figure("drift_fails", fails)
+    if vd_max is None:
+        print("drift_vd_max_v is not printed: no check holds")
+    else:
+        sl.figure("drift_vd_max_v", vd_max)
+    sl.figure("drift_cpu_minutes", (cpu_seconds() - start) / 60)
+    return fails
+
+
+# every band at the four corners of temperature and supply, checked at every other corner
+def sweep(params, model):
+    start = cpu_seconds()
+    nominal = nominal_centres(Path(params).read_text())
+    folder = sl.workdir()
+    centres, ramps, picks = {}, {}, {}
+    for k, sub in enumerate(SUBCORNERS):
+        first = measure_centres(sub, {32: 1.2 / nominal[32]}, f"sweep_first_{k}")
+        guess = estimate(first, nominal)
+        centres[sub] = measure_centres(sub, {c: 1.2 / guess[c] for c in range(vco_bench.NCODES)}, f"sweep_centre_{k}")
+        ramps[sub] = ramp_bands(sub, {c: 1 / centres[sub][c] for c in range(vco_bench.NCODES)}, f"sweep_ramp_{k}")
+        table = folder / f"sweep_centres_{k}.txt"
+        table.write_text(flat_params(Path(params).read_text(), [centres[sub][c] for c in range(vco_bench.NCODES)], sub))
+        picks[sub] = {n: model_search(model, table, n)[0] for n in N_GRID}
+
+    with open(folder / "drift_tuning.csv", "w") as fh:
+        fh.write("temp_c,vdd_v,code,f_centre_hz," + ",".join(f"f_{v:+.1f}_hz" for v in vco_bench.VD) + "\n")
+        for sub in SUBCORNERS:
+            for c in range(vco_bench.NCODES):
+                r = ramps[sub][c]
+                row = np.polyval(np.polyfit(*r, 3), vco_bench.VD) if not isinstance(r, str) else [np.nan] * 9
+                fh.write(f"{sub[0]:g},{sub[1]:g},{c},{centres[sub][c]:.6e}," + ",".join(f"{f:.6e}" for f in row) + "\n")
+
+    pairs = [(a, b) for a in SUBCORNERS for b in SUBCORNERS if a != b]
+    checks = judge(picks, ramps, pairs)
+    write_checks(folder / "drift_sweep.csv", checks)
+    facing = [c for c in checks if c["there"] == opposite(c["at"])]
+    for c in checks:
+        if c["vd"] is None:
+            print(f"drift miss{'' if c in facing else ' (not opposite)'}: {describe(c)}")
+    fails, vd_max = summary(facing)
+    sl.figure("drift_fails", fails)
+    sl.figure("drift_fails_all_pairs", summary(checks)[0])
+    if vd_max is not None:
+        sl.figure("drift_vd_max_v", vd_max)
+    sl.figure("sweep_cpu_minutes", (cpu_seconds() - start) / 60)
+
+
+def self_test(check):
+    # corners: the other temperature and the other supply, both diagonals
+    want = {(-40.0, 1.14): (125.0, 1.26), (125.0, 1.26): (-40.0, 1.14),
+            (-40.0, 1.26): (125.0, 1.14), (125.0, 1.14): (-40.0, 1.26)}
+    check(all(opposite(a) == b for a, b in want.items()) and set(want) == set(SUBCORNERS),
+          "drift check: each corner's opposite, both diagonals both ways")
+    check(len(N_GRID) == 13 and N_GRID[0] == 8.0 and N_GRID[-1] == 11.0 and search_mode(10.0) == "int"
+          and search_mode(9.25) == "frac", "drift check: 13 values of N, whole ones searched in integer mode")
+
+    # centre: a 2 ns clock after a long first period, and half that
+    for period in (2e-9, 1e-9):
+        rises = 0.49e-9 + np.concatenate([[0], 1.08 * period + period * np.arange(5)])
+        f = centre_of(rises)
+        check(abs(f * period - 1) < 1e-9, f"drift check: centre of a {period * 1e9:g} ns clock ({f / 1e9:.6f} GHz)")
+    good = 0.49e-9 + np.concatenate([[0], 2.16e-9 + 2e-9 * np.arange(6)])
+    for what, bad in (("a lost edge", np.delete(good, 4)), ("four edges", good[:4]), ("a NaN", np.where(good > 5e-9, np.nan, good)),
+                      ("edges out of order", good[::-1])):
+        try:
+            centre_of(bad)
+            check(False, f"drift check: centre refuses {what}")
+        except ValueError:
+            check(True, f"drift check: centre refuses {what}")
+
+    # reach: rising and falling tuning, both sides, and out of reach
+    vd = np.linspace(-0.42, 0.42, 12)
+    rising = 5e8 * (1 + 0.2 * vd + 0.05 * vd ** 2)
+    at, lo, hi = reach(vd, rising, 5.2e8)
+    at2, *_ = reach(vd, rising, 4.8e8)
+    want_hi = (-0.2 + np.sqrt(0.04 + 0.2 * 0.04)) / 0.1
+    want_lo = (-0.2 + np.sqrt(0.04 - 0.2 * 0.04)) / 0.1
+    check(at is not None and abs(at - want_hi) < 2e-3 and at2 is not None and abs(at2 - want_lo) < 2e-3,
+          f"drift check: vd that reaches 0.52 and 0.48 GHz ({at}, {at2}; want {want_hi:+.4f}, {want_lo:+.4f})")
+    at3, *_ = reach(vd, 5e8 * (1 - 0.2 * vd), 5.2e8)
+    check(at3 is not None and abs(at3 + 0.2) < 2e-3, f"drift check: a falling curve reaches 0.52 GHz at -0.2 V ({at3})")
+    at4, lo, hi = reach(vd, rising, 5.6e8)
+    check(at4 is None and abs(hi - 5e8 * (1.08 + 0.008)) < 1e5 and abs(lo - 5e8 * (0.92 + 0.008)) < 1e5,
+          f"drift check: 0.56 GHz is out of reach, the band spans {lo / 1e9:.4f}-{hi / 1e9:.4f} GHz")
+    for what, args in (("a NaN", (np.where(vd > 0, np.nan, vd), rising)), ("four samples", (vd[:4], rising[:4])),
+                       ("half the window", (vd[vd < 0], rising[vd < 0])), ("unequal lengths", (vd, rising[:-1])),
+                       ("a stepped curve", (vd, np.where(vd > 0, 1.3, 1.0) * rising))):
+        try:
+            reach(*args, 5.0e8)
+            check(False, f"drift check: reach refuses {what}")
+        except ValueError:
+            check(True, f"drift check: reach refuses {what}")
+
+    # judging: the opposite corner's ramp counts, a band that failed or was not ramped misses
+    line = lambda f0: (vd, f0 * (1 + 0.2 * vd))
+    subs = SUBCORNERS
+    picks = {s: {n: 20 for n in N_GRID} for s in subs}
+    picks[subs[1]][10.0] = None
+    ramps = {s: {20: line(5e8)} for s in subs}
+    ramps[opposite(subs[0])] = {20: line(4.0e8)}
+    ramps[opposite(subs[2])] = {20: "does not oscillate"}
+    ramps[opposite(subs[3])] = {}
+    checks = judge(picks, ramps, [(s, opposite(s)) for s in subs])
+    missed = {(c["at"], c["n"]) for c in checks if c["vd"] is None}
+    reachable = {n for n in N_GRID if 0.46e9 <= n * F_REF <= 0.54e9}
+    want = {(subs[0], n) for n in N_GRID if n * F_REF > 0.4e9 * 1.08}
+    want |= {(subs[1], 10.0)} | {(subs[1], n) for n in N_GRID if n not in reachable}
+    want |= {(subs[2], n) for n in N_GRID} | {(subs[3], n) for n in N_GRID}
+    check(len(checks) == 52 and missed == want, f"drift check: 52 checks, misses where the opposite corner's band "
+                                                 f"falls short ({len(missed)} of {len(want)})")
+    for order in (1, -1):
+        held = [dict(vd=v) for v in (0.12, -0.31, None, 0.3)][::order]
+        fails, worst = summary(held)
+        check(fails == 1 and worst == 0.31, f"drift check: misses and the largest |vd|, {'given' if order > 0 else 'reversed'} order")
+    check(summary([dict(vd=None)]) == (1, None), "drift check: no largest vd when nothing holds")
+    try:
+        summary([])
+        check(False, "drift check: no checks at all is refused")
+    except ValueError:
+        check(True, "drift check: no checks at all is refused")
+
+    # the model's answer, the table it reads, and the estimate between measured codes
+    band, codes = search_result("search_done = 1\ncal_fail = 0\nband = 19\nvisited: 32 16 24 20 18 19 20 18\n")
+    check(band == 19 and codes == [32, 16, 24, 20, 18, 19, 20, 18], "drift check: the search's band and codes read")
+    check(search_result("search_done = 1\ncal_fail = 1\nband = 19\nvisited: 32 16\n")[0] is None,
+          "drift check: a search with cal_fail picks no band")
+    for what, text in (("no visited codes", "search_done = 1\ncal_fail = 0\nband = 19\n"),
+                       ("no band", "search_done = 1\ncal_fail = 0\nvisited: 32\n"),
+                       ("a code of 64", "search_done = 1\ncal_fail = 0\nband = 64\nvisited: 32 64\n")):
+        try:
+            search_result(text)
+            check(False, f"drift check: the search's answer with {what} is refused")
+        except ValueError:
+            check(True, f"drift check: the search's answer with {what} is refused")
+    nominal = [1e9 / (1 + c / 20) for c in range(vco_bench.NCODES)]
+    got = estimate({32: 0.9 * nominal[32], 40: 1.1 * nominal[40]}, nominal)
+    check(abs(got[36] / nominal[36] - 1) < 1e-12 and abs(got[10] / nominal[10] - 0.9) < 1e-12
+          and abs(got[63] / nominal[63] - 1.1) < 1e-12 and got[32] == 0.9 * nominal[32],
+          "drift check: centres estimated between and beyond the measured codes")
+    text = flat_params("corner = tt\nvdd_v = 1.2\ntemp_c = 27\nvco_vd_v = -0.4 0 0.4\nvco_f_hz_0 = 1 2 3\nlpf_r1_ohm = 1\n",
+                       nominal, (125.0, 1.14))
+    rows = re.findall(r"(?m)^vco_f_hz_(\d+) = (\S+) (\S+)$", text)
+    check(len(rows) == 64 and all(a == b for _, a, b in rows) and "vco_f_hz_0 = 1 2 3" not in text
+          and "temp_c = 125" in text and "vdd_v = 1.14" in text and "lpf_r1_ohm = 1" in text,
+          "drift check: the search's table holds each centre flat across the window")
+    for what, bad in (("63 centres", nominal[:-1]), ("a zero", [0.0] + nominal[1:])):
+        try:
+            flat_params("", bad, (125.0, 1.14))
+            check(False, f"drift check: a centre table with {what} is refused")
+        except ValueError:
+            check(True, f"drift check: a centre table with {what} is refused")
+
+
+# the full sweep, outside CI: the corner's committed parameter set serves the search's logic
+def main():
+    if sys.argv[1:] == ["--self-test"]:
+        return sl.self_test_entry("", self_test)
+    process = sl.env("SIGNOFF_PROCESS")
+    params = sl.ROOT / "tests" / "cases" / "params" / {"tt": "tt.txt", "ss": "ss_hot.txt", "ff": "ff_cold.txt"}[process]
+    model = sl.ROOT / "model" / "build" / "hoira_model"
+    if not model.exists():
+        sys.exit("bench: model/build/hoira_model is missing (make model)")
+    sweep(params, model)
+
+
+if __name__ == "__main__":
+    main()

@@ -89,7 +89,8 @@ everything that failed is on the pending list, signoff/pending, which CI prints.
 | `make flow` | the control logic through OpenROAD-flow-scripts into build/flow |
 | `make model` | the loop model and its unit tests |
 | `make params` | the corners' parameter sets in tests/cases/params/, from block simulations |
-| `make crossings` | each block's bench at the crossing corners, outside CI |
+| `make crossings` | each block's bench at the crossing corners, then `make drift-sweep`, outside CI |
+| `make drift-sweep` | every band at the four corners of temperature and supply, each picked band checked at every other corner (row drift_hold in full), outside CI |
 | `make docs` | the results tables, doc/datasheet.md and the plots, from a whole signoff run |
 
 CI (`.ci/run`) installs what the project uses, builds everything from source, runs `signoff run` on

@@ -71,6 +71,7 @@ carry no figure.
 | command | options | what it does |
 |---|---|---|
 | lock | --mode int\|frac --n N [--icp C] [--limit-us 40] [--seed 1] | cold start through the Verilated logic: cfg inputs set, rst_n low for 100 ns and released, run until lock or cal_fail or the limit in simulated time; N in 8.0..11.0 |
+| search | --mode int\|frac --n N [--limit-us 40] [--seed 1] | the cold start of `lock` run only until the band search ends (preset released, or cal_fail); the search runs with the control preset, so only each band's vd = 0 column counts, and a table flat at each band's centre gives the same band |
 | step | --n N --phase-ps P --vd V --band B [--cycles 40] [--icp C] [--csv FILE] | the loop started in lock at band B and vd = V (every filter capacitor at V) with the logic held out of the way (integer mode, p = N, hold = preset = 0, en = 1); the first reference edge leads the divider edge by P; the CSV has t_ref_s (from the first reference edge) and error_s = fb − ref at the detector for each cycle |
 | peaking | [--icp C] | worst closed-loop peaking over 0.40–0.55 GHz |
 | noise | --mode int\|frac --n N [--band B] [--icp C] [--csv FILE] | output phase noise by source and the integrated jitter; the CSV has f_hz, L of each source and the total in dBc/Hz |
@@ -78,6 +79,7 @@ carry no figure.
 | command | figures |
 |---|---|
 | lock | lock_time_us (release to lock; without lock it is the run's limit), lock, cal_fail, cfg_err, band, vd_v, f_out_hz, n |
+| search | search_done, search_time_us (from release), cal_fail, band, n, and a line `visited:` with the codes the ring ran at, in order |
 | step | cycles, initial_error_ps, final_error_ps, vd_final_v, settled (the last 10 errors within 100 ps) |
 | peaking | peaking_db, peaking_continuous_db (the same point without sampling), worst_band, worst_vd_v, worst_f_hz, worst_n, worst_kvco_hz_v, icp_a, points |
 | noise | n, band, vd_v, kvco_hz_v, f_out_hz, jitter_ps, jitter_SOURCE_ps and share_SOURCE_pct for vco, pump, filter, divpfd, reference and (fractional) modulator, l_1mhz_dbc_hz |
@@ -144,4 +146,4 @@ the Verilated logic and Verilator's runtime.
 | `ref_rises()`, `fb_rises()`, `phase_errors()` | edge times and each detector cycle's error fb − ref |
 | `gate()`, `record_outputs(on)`, `output_edges(k)` | the gate's flip-flops, ack and outputs; the edges of ck0..ck270 while recording |
 
-`runs.h` holds the `lock` and `step` runs, `linear.h` the peaking and noise analysis.
+`runs.h` holds the `lock`, `search` and `step` runs, `linear.h` the peaking and noise analysis.
