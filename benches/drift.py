@@ -21,6 +21,7 @@ ST_FALL = 0.35e-9           # vco bench's st release
 CENTRE_STEPS = 40
 CENTRE_PERIODS = 5.0        # the first period after st runs about 8 % long; the next three agree within 0.05 %
 SETTLED = 2e-3
+COVER = 0.12
 SEARCH_ROUNDS = 8
 
 
@@ -168,7 +169,9 @@ def reach(vd, f, target):
     vd, f = np.asarray(vd, dtype=float), np.asarray(f, dtype=float)
     if vd.shape != f.shape or len(vd) < 5 or not (np.all(np.isfinite(vd)) and np.all(np.isfinite(f)) and np.all(f > 0)):
         raise ValueError("a ramp needs five or more finite samples")
-    if vd.min() > -WINDOW + 0.1 or vd.max() < WINDOW - 0.1:
+    # the vco bench's ramp reads its first whole period about 0.1 V into the window, and its cubic
+    # carries the ends, as in the bench's own table
+    if vd.min() > -WINDOW + COVER or vd.max() < WINDOW - COVER:
         raise ValueError(f"the ramp covers {vd.min():+.2f} to {vd.max():+.2f} V, not the window")
     coef = np.polyfit(vd, f, 3)
     rms = float(np.sqrt(np.mean((np.polyval(coef, vd) - f) ** 2)) / np.mean(f))
@@ -365,7 +368,7 @@ def self_test(check):
             check(True, f"drift check: centre refuses {what}")
 
     # reach: rising and falling tuning, both sides, and out of reach
-    vd = np.linspace(-0.42, 0.42, 12)
+    vd = np.linspace(-0.42, 0.42, 15)
     rising = 5e8 * (1 + 0.2 * vd + 0.05 * vd ** 2)
     at, lo, hi = reach(vd, rising, 5.2e8)
     at2, *_ = reach(vd, rising, 4.8e8)
@@ -373,13 +376,19 @@ def self_test(check):
     want_lo = (-0.2 + np.sqrt(0.04 - 0.2 * 0.04)) / 0.1
     check(at is not None and abs(at - want_hi) < 2e-3 and at2 is not None and abs(at2 - want_lo) < 2e-3,
           f"drift check: vd that reaches 0.52 and 0.48 GHz ({at}, {at2}; want {want_hi:+.4f}, {want_lo:+.4f})")
+    late = vd > -0.31
+    at5, lo5, _ = reach(vd[late], rising[late], 4.8e8)
+    check(at5 is not None and abs(at5 - want_lo) < 2e-3 and abs(lo5 - 5e8 * (0.92 + 0.008)) < 1e5,
+          f"drift check: a ramp read from -0.30 V reaches the window's end by its cubic ({at5}, {lo5 / 1e9:.4f} GHz)")
     at3, *_ = reach(vd, 5e8 * (1 - 0.2 * vd), 5.2e8)
     check(at3 is not None and abs(at3 + 0.2) < 2e-3, f"drift check: a falling curve reaches 0.52 GHz at -0.2 V ({at3})")
     at4, lo, hi = reach(vd, rising, 5.6e8)
     check(at4 is None and abs(hi - 5e8 * (1.08 + 0.008)) < 1e5 and abs(lo - 5e8 * (0.92 + 0.008)) < 1e5,
           f"drift check: 0.56 GHz is out of reach, the band spans {lo / 1e9:.4f}-{hi / 1e9:.4f} GHz")
     for what, args in (("a NaN", (np.where(vd > 0, np.nan, vd), rising)), ("four samples", (vd[:4], rising[:4])),
-                       ("half the window", (vd[vd < 0], rising[vd < 0])), ("unequal lengths", (vd, rising[:-1])),
+                       ("half the window", (vd[vd < 0], rising[vd < 0])),
+                       ("a ramp from -0.27 V", (vd[vd > -0.27], rising[vd > -0.27])),
+                       ("a ramp to +0.27 V", (vd[vd < 0.27], rising[vd < 0.27])), ("unequal lengths", (vd, rising[:-1])),
                        ("a stepped curve", (vd, np.where(vd > 0, 1.3, 1.0) * rising))):
         try:
             reach(*args, 5.0e8)
