@@ -21,7 +21,7 @@ ST_FALL = 0.35e-9           # vco bench's st release
 CENTRE_STEPS = 40
 CENTRE_PERIODS = 5.0        # the first period after st runs about 8 % long; the next three agree within 0.05 %
 SETTLED = 2e-3
-COVER = 0.12
+COVER = 0.15
 SEARCH_ROUNDS = 8
 
 
@@ -169,7 +169,7 @@ def reach(vd, f, target):
     vd, f = np.asarray(vd, dtype=float), np.asarray(f, dtype=float)
     if vd.shape != f.shape or len(vd) < 5 or not (np.all(np.isfinite(vd)) and np.all(np.isfinite(f)) and np.all(f > 0)):
         raise ValueError("a ramp needs five or more finite samples")
-    # the vco bench's ramp reads its first whole period about 0.1 V into the window, and its cubic
+    # the vco bench's ramp reads its first whole period 0.1 to 0.13 V into the window, and its cubic
     # carries the ends, as in the bench's own table
     if vd.min() > -WINDOW + COVER or vd.max() < WINDOW - COVER:
         raise ValueError(f"the ramp covers {vd.min():+.2f} to {vd.max():+.2f} V, not the window")
