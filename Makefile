@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all loop bench build layout flow model params mash-test signoff-run pending test docs crossings drift-sweep clean
+.PHONY: all loop bench build layout flow model params mash-test signoff-run pending test docs crossings drift-check drift-sweep clean
 
 all: loop
 
@@ -46,6 +46,10 @@ crossings:
 	-$(SIGNOFF) sim tests/cases/crossings.toml vco vcobuf div pfd cp outgate --corner ss_cold,ff_hot_low,ss_hot_bcs,ff_cold_wcs -j $(JOBS) --out build/crossings
 	python3 tools/crossings.py build/crossings > build/crossings/crossings.md; cat build/crossings/crossings.md
 	$(MAKE) --no-print-directory drift-sweep
+
+# the model bench's drift_hold check alone, at one corner
+drift-check: build
+	$(SIGNOFF) sim tests/cases/crossings.toml drift_check --corner $(CORNER) -j 1 --out build/sim/drift_check
 
 # every band at the four corners of temperature and supply, with the corner's process and passives
 DRIFT_CORNERS ?= tt,ss_hot,ff_cold,ss_hot_bcs,ff_cold_wcs

@@ -456,16 +456,23 @@ def self_test(check):
             check(True, f"drift check: a centre table with {what} is refused")
 
 
-# the full sweep, outside CI: the corner's committed parameter set serves the search's logic
+# Outside CI, on the corner's committed parameter set: the full sweep, or with --check the model
+# bench's own check alone. The set's pump, filter and detector sit idle through the search, and its
+# tuning table only seeds the first estimate of each centre.
 def main():
     if sys.argv[1:] == ["--self-test"]:
         return sl.self_test_entry("", self_test)
+    if sys.argv[1:] not in ([], ["--check"]):
+        sys.exit("usage: python3 benches/drift.py [--check | --self-test], through signoff sim")
     process = sl.env("SIGNOFF_PROCESS")
     params = sl.ROOT / "tests" / "cases" / "params" / {"tt": "tt.txt", "ss": "ss_hot.txt", "ff": "ff_cold.txt"}[process]
     model = sl.ROOT / "model" / "build" / "hoira_model"
     if not model.exists():
         sys.exit("bench: model/build/hoira_model is missing (make model)")
-    sweep(params, model)
+    if sys.argv[1:] == ["--check"]:
+        drift_hold(params, model)
+    else:
+        sweep(params, model)
 
 
 if __name__ == "__main__":

@@ -90,6 +90,7 @@ everything that failed is on the pending list, signoff/pending, which CI prints.
 | `make model` | the loop model and its unit tests |
 | `make params` | the corners' parameter sets in tests/cases/params/, from block simulations |
 | `make crossings` | each block's bench at the crossing corners, then `make drift-sweep`, outside CI |
+| `make drift-check CORNER=tt` | the model bench's drift_hold check alone (bands picked at the four corners of temperature and supply, ramped at the opposite one), on the committed parameter set |
 | `make drift-sweep` | every band at the four corners of temperature and supply, each picked band checked at every other corner (row drift_hold in full), outside CI |
 | `make docs` | the results tables, doc/datasheet.md and the plots, from a whole signoff run |
 
