@@ -19,7 +19,7 @@ SUPPLIES = (1.14, 1.26)
 SUBCORNERS = [(temp, vdd) for temp in TEMPS for vdd in SUPPLIES]
 ST_FALL = 0.35e-9           # vco bench's st release
 CENTRE_STEPS = 40
-CENTRE_PERIODS = 5.0        # the first period after st runs about 8 % long; the next three agree within 0.05 %
+CENTRE_PERIODS = 5.0        # the first period after st runs about 8 % long; the next three agree within 0.05 % (tt, band 20)
 SETTLED = 2e-3
 COVER = 0.15
 SEARCH_ROUNDS = 8
@@ -64,7 +64,7 @@ def centre_of(rises):
     rises = np.asarray(rises, dtype=float)
     if rises.ndim != 1 or len(rises) < 5 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
         raise ValueError(f"a centre needs five or more rising edges in order ({len(np.atleast_1d(rises))})")
-    periods = np.diff(rises)[1:]
+    periods = np.diff(rises)[1:][-3:]
     spread = float(np.ptp(periods) / np.mean(periods))
     if spread > SETTLED:
         raise ValueError(f"the periods after the first spread {100 * spread:.2f} %")
@@ -358,6 +358,10 @@ def self_test(check):
         rises = 0.49e-9 + np.concatenate([[0], 1.08 * period + period * np.arange(5)])
         f = centre_of(rises)
         check(abs(f * period - 1) < 1e-9, f"drift check: centre of a {period * 1e9:g} ns clock ({f / 1e9:.6f} GHz)")
+    late = 0.49e-9 + np.cumsum([0, 2.2e-9, 2.01e-9, 2.004e-9, 2e-9, 2e-9, 2e-9])
+    f = centre_of(late)
+    check(abs(f * 2e-9 - 1) < 1e-9, f"drift check: a ring that settles late is read on its last three periods "
+                                    f"({f / 1e9:.6f} GHz)")
     good = 0.49e-9 + np.concatenate([[0], 2.16e-9 + 2e-9 * np.arange(6)])
     for what, bad in (("a lost edge", np.delete(good, 4)), ("four edges", good[:4]), ("a NaN", np.where(good > 5e-9, np.nan, good)),
                       ("edges out of order", good[::-1])):
