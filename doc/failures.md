@@ -283,6 +283,18 @@ moved a figure, the block's bench prints the figure now.
 - **The Verilated logic kept its power-up state.** Verilator applies an asynchronous reset only at
   an edge, and with rst_n low from the first call lor was 1 in up to 12 of 20 power-ups. The
   wrapper starts with rst_n high and two clock edges a domain.
+- **Integer mode cannot search for a quarter N.** The row drift_hold steps N by 0.25, but in integer
+  mode the search counts against W·nint and ignores frac, so N = 9.25 would pick the band for
+  0.450 GHz. The drift check searches whole N in integer mode and the rest in fractional mode, whose
+  count targets N·50 MHz exactly in quarter steps.
+- **The ramped ends were refused.** The vco bench's ramp reads its first whole period 0.11 to
+  0.13 V inside the window's lower end, so a first rule that asked for samples within 0.1 V of each
+  end refused most bands at the opposite corner and counted them as misses. A ramp now counts when
+  it reaches within 0.15 V of each end, and its cubic carries the rest, as in the vco bench's own
+  table.
+- **Band 0 settled late at −40 °C, 1.14 V.** Its periods after the first still spread 0.34 % in the
+  full sweep, where the check allows 0.2 %, and the rerun at 1.5 times the length kept the same early
+  periods. A centre is now read on the last three periods of its run.
 
 ## flow
 
