@@ -13,6 +13,7 @@ import spicelib as sl  # noqa: E402
 import modelfit  # noqa: E402
 import vco as vco_bench  # noqa: E402
 import pfd as pfd_bench  # noqa: E402
+import drift  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -761,6 +762,7 @@ def self_test(check):
     band, vd = lock_point(grid, table)
     check(band == 1 and abs(vd) < 1e-3, f"plumbing check: the lock point by the table (band {band}, vd {vd:+.4f} V)")
     code_table_test(check)
+    drift.self_test(check)
 
 
 PUMP_CODES = ("00", "01", "10", "11")
@@ -915,6 +917,8 @@ def main():
                   f"floor, a -150 dBc/Hz reference), 100 kHz to 25 MHz, N = {n:g} at band {band:.0f}, "
                   f"vd {vd:+.3f} V; shares of the variance: {shares}")
             sl.figure(name, jitter)
+
+    drift.drift_hold(params, MODEL)
 
 
 if __name__ == "__main__":

@@ -96,4 +96,15 @@ struct LossSample {
 LossTimes loss_times(const std::vector<LossSample> &samples, double miss_s, double period_s,
                      double f_locked_hz, const GateTiming &timing);
 
+// cold start until the band search ends, preset still applied
+struct SearchResult {
+    bool done = false;                 // acquire entered or cal_fail, within limit_s
+    bool cal_fail = false;
+    unsigned band = 0;
+    double time_s = 0;                 // from release
+    std::vector<unsigned> visited;     // codes the ring ran at, in order
+};
+
+SearchResult run_search(const Params &params, const LockSetup &setup);
+
 }
