@@ -43,7 +43,7 @@ params:
 # crossing corners, outside CI
 JOBS ?= 4
 crossings:
-	-$(SIGNOFF) sim tests/cases/crossings.toml vco vcobuf div pfd cp outgate --corner ss_cold,ff_hot_low,ss_hot_bcs,ff_cold_wcs -j $(JOBS) --out build/crossings
+	-$(SIGNOFF) sim tests/cases/crossings.toml vco vcobuf div pfd cp outgate model --corner ss_cold,ff_hot_low,ss_hot_bcs,ff_cold_wcs -j $(JOBS) --out build/crossings
 	python3 tools/crossings.py build/crossings > build/crossings/crossings.md; cat build/crossings/crossings.md
 	$(MAKE) --no-print-directory drift-sweep
 

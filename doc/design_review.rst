@@ -3,8 +3,9 @@ Design review
 
 Each finding of the design reviews is listed with its failing case, its severity, the fix and the
 test or run that covers it. DR-1 to DR-9 come from the review of the first plan, cases 1 to 3 from
-a second review, and DR-10 to DR-15 from the review of the revised plan for the logic, model,
-benches and layout. "Shown" means that the named test or run exists and passed in the run named,
+a second review, DR-10 to DR-15 from the review of the revised plan for the logic, model,
+benches and layout, and RR-1 to RR-23 from the review of the first release and of the plan after
+it. "Shown" means that the named test or run exists and passed in the run named,
 and "partly shown" says what is missing.
 
 Severity is *high* for a loop that fails to lock or an output that misbehaves in normal use,
@@ -165,6 +166,183 @@ problem.
      - Loss is declared at the second successive unchanged sample, whatever the ratios.
      - Logic bench loss cases at N = 8.01 and 8.05 fractional.
      - Shown: logic bench loss cases at N = 8.01 and 8.05 fractional reach bypass within 3.3 periods.
+
+Review of the first release
+---------------------------
+
+RR-1 to RR-23 come from the review of the first release (CI run of commit 341c5a5) and the two
+reviews of the plan that followed it. "Open" means that the fix is not in the design yet, and the
+row or run that will show it is named. Figures are from the CI run of commit 2f1a1d3 (.ci/run on
+a clean clone) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 7 24 22 13
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - RR-1
+     - tt, N = 10, calibrated at −40 °C: every band runs 15 % slower at 125 °C, and a band spans
+       only −7.8 to +6.6 % over the window, so the loop unlocks as the die warms.
+     - high
+     - A regulated ring supply and bands that cover the drift that is left (L17).
+     - ``drift_hold`` (model bench: the model's own search at each corner of temperature and
+       supply, the picked band ramped at the opposite one).
+     - Open: ``drift_hold`` is measured and missed, 26 of 52 checks at tt and ff_cold and 27 at
+       ss_hot. The diagonal on which temperature and supply add is lost at every N, and the other
+       holds within 0.11 V at tt.
+   * - RR-2
+     - tt band 32 flattens to 28 MHz/V at +0.4 V, and at ss, 1.14 V, −40 °C both cascodes cut off
+       above +0.2 V.
+     - medium
+     - Cascodes re-sized for a gain within 1.5:1 over the lock range.
+     - vco bench ``kvco_ratio_lock`` (\|vd\| ≤ 0.3 V, every band reaching 0.40 to 0.55 GHz);
+       crossings.
+     - Open: ``kvco_ratio_lock`` is printed (1.40 at tt) but holds no row yet, and the slow and
+       cold crossing is still missed (signoff/pending).
+   * - RR-3
+     - Worst mismatch sample at tt: 3.12° at ck0..ck270, read over 6 cycles.
+     - medium
+     - 20 cycles from a settled start; a row at the pins; buffers and gate drawn alike.
+     - ``quadrature``, ``quadrature_pins``, ``buf_skew``.
+     - Open: ``quadrature_pins`` is missed (3.12° in sample 18), and the quad bench still reads
+       6 cycles.
+   * - RR-4
+     - model_match scores a model with twice the pump current 11.5 %.
+     - high
+     - The largest difference at any edge over the settling window, on the model bench's own set.
+     - ``model_match`` and the bench's own test.
+     - Open: the figure is still the RMS difference (7.8 % at tt).
+   * - RR-5
+     - The jitter estimate leaves out the common mode, and the divider and detector floor is typed.
+     - medium
+     - vf and vr carried apart with their own gains; divider and detector simulated.
+     - ``jitter_int`` with each source's share.
+     - Open.
+   * - RR-6
+     - Block benches drive clocks from ideal sources and light loads.
+     - medium
+     - Clocks from the driving cell or through 50 Ω; the ring's load on the filter.
+     - The blocks' rows rerun.
+     - Open.
+   * - RR-7
+     - A reference gap during the band search ends in cal_fail with lor low.
+     - medium
+     - Reference activity in every state (L13).
+     - Logic bench cases with a gap in each search phase.
+     - Open.
+   * - RR-8
+     - Writes made while the reference is absent are lost or mixed.
+     - medium
+     - Writes held until the reference returns, cfg_ack (L14).
+     - Logic bench.
+     - Open.
+   * - RR-9
+     - Clock groups leave the Gray buses between the domains unconstrained.
+     - medium
+     - set_max_delay of one source period, false hold paths.
+     - Flow bench slack on those paths.
+     - Open.
+   * - RR-10
+     - The logic bench can judge stale parameter sets.
+     - low
+     - The model bench prints the distance of its fresh set from the committed one.
+     - Project row params_drift.
+     - Open.
+   * - RR-11
+     - The time budget was counted in wall minutes.
+     - low
+     - Each bench prints its CPU minutes; the whole .ci/run within 180 CPU-minutes.
+     - ``/usr/bin/time -v bash .ci/run``.
+     - Partly shown: the whole run's CPU minutes are measured (see signoff/pending); the benches
+       still print wall minutes.
+   * - RR-12
+     - Peaking 2.75 dB at pump code 00 (tt) and 2.41 dB at code 11 (ss_hot).
+     - medium
+     - R1 switched with the pump code (24.4, 17.2, 14.0 and 12.3 kΩ for codes 00 to 11).
+     - ``peaking`` over every code; the model bench prints each code's figure.
+     - Shown: 1.469 dB at tt, 1.446 dB at ss_hot and 1.444 dB at ff_cold, the worst over the four
+       codes (tt: 1.343, 1.411, 1.469, 1.468 dB).
+   * - RR-13
+     - At three times the gain, a 2.5:1 gain spread and a heavier third pole take peaking to
+       2.2 to 3.9 dB.
+     - medium
+     - Gain within 1.5:1 over \|vd\| ≤ 0.3 V; R3·C3 ≤ 7 ns.
+     - ``peaking`` at every code on the re-planned loop.
+     - Open: the loop is not re-planned yet.
+   * - RR-14
+     - Fast relock rejects a retained band that still reaches the target.
+     - medium
+     - The band's reach judged from its range (L15).
+     - ``relock_time``.
+     - Open: not built.
+   * - RR-15
+     - At three times the gain the pump no longer clips, fb slows by up to 200 MHz, and the switch
+       takes 4.3 to 5.1 reference periods.
+     - high
+     - In lock, a dn still high at the next fb rise parks the pump until the loss is resolved.
+     - Logic bench park cases (every code, N = 8, 10, 11, the synthetic set ``gain3`` with and
+       without the park); project row ``lor_model``; ``lor_switch`` on transistors.
+     - Shown: ``lor_model`` 3.02 to 3.05 periods over the four codes at the three corners,
+       ``lor_switch`` 2.89 to 2.97 periods on transistors. On ``gain3`` the park takes the worst
+       switch from 3.60 to 3.35 periods; the model does not reproduce the review's 4.3 to 5.1.
+   * - RR-16
+     - One shared duty-cycle detector cannot fit CI.
+     - low
+     - A detector on each output, the four trims together.
+     - The duty bench's CPU minutes.
+     - Open: not built.
+   * - RR-17
+     - Trimmed ahead of the gate, the pins miss the trim.
+     - medium
+     - The trim found at the pins with sel low.
+     - ``duty_trim``.
+     - Open: not built.
+   * - RR-18
+     - The ring is pushed by vdd at 140 %/V (tt).
+     - high
+     - A regulated ring supply (block reg).
+     - vco bench ``pushing_pct_per_v``; ``drift_hold``.
+     - Open: 142 %/V at tt. A regulator and a re-sized ring were designed outside the product
+       (doc/failures.md) and are not in the loop yet.
+   * - RR-19
+     - ss, 1.14 V, 125 °C holds the slowest ring with the least headroom.
+     - high
+     - A supply near 0.95 V, at least 0.17 V across the pass device, the ring re-sized.
+     - ``band_high`` and ``drift_hold`` at ss_hot; ``vco_pushing``.
+     - Open (doc/failures.md).
+   * - RR-20
+     - The control's common mode follows vdd, and the ring hears it as strongly as vd.
+     - high
+     - vcm taken from the ring's supply.
+     - vco bench ``cm_gain_ratio`` and ``vco_pushing``.
+     - Open: ``cm_gain_ratio`` 1.04 at tt.
+   * - RR-21
+     - The ring's supply is the loop's most sensitive node, and a stopped ring's load steps when
+       st falls.
+     - medium
+     - Supply noise ≤ 13 nV/√Hz; a dummy load while st = 1.
+     - ``jitter_int`` with the supply's share; the coldstart bench's count.
+     - Open (doc/failures.md).
+   * - RR-22
+     - Buffers on vdd fed from the ring's lower supply move the duty cycle by 4.5 to 5.5 %.
+     - medium
+     - A first stage that crosses at the ring's own crossing.
+     - The quad bench's untrimmed duty cycle; ``duty_trim``.
+     - Open (doc/failures.md).
+   * - RR-23
+     - drift_hold over every band and control point would not fit CI.
+     - low
+     - In CI only the bands that the search picks, one ramp each at the opposite corner; the full
+       sweep in ``make drift-sweep``.
+     - The model bench's CPU minutes.
+     - Partly shown: in CI the drift part took 10.2 to 11.9 CPU-minutes a corner, 32.9 over the
+       three corners against the 24 that the review left for it, and the filter fault runs it
+       again. The full sweep (``make drift-sweep``, 40.9 CPU-minutes at tt) runs outside CI.
 
 Departures from the plan
 ------------------------

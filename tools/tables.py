@@ -7,8 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ff_cold"]
-BUDGET_CPU_MINUTES = 200
-BUDGET_LONGEST_MINUTES = 30
+BUDGET_CPU_MINUTES = 180
+BUDGET_LONGEST_MINUTES = 25
 WHOLE_RUN_NS = 1700
 
 EXTRACTED = "transistors, drawn ring extracted"
@@ -184,7 +184,7 @@ def run_times(label, logs):
     lines = [f"<!-- RUNTIMES-BEGIN: written by tools/tables.py from {label}; do not edit by hand -->",
              "Wall minutes of each bench run as the bench printed them (bench_minutes), one ngspice thread a run. "
              "The flow runs on two cores, so its CPU-minutes are the flow's own (flow_cpu_minutes).",
-             "", "| bench | tt | ss_hot | ff_cold | CPU-minutes |", "|---|---|---|---|---|"]
+             "", "| bench | tt | ss_hot | ff_cold | minutes |", "|---|---|---|---|---|"]
     total, longest = 0.0, (0.0, "")
     for bench in sorted(logs):
         samples = [v.get("bench_minutes") for c, v in logs[bench].items() if sampled(c)]
@@ -203,9 +203,11 @@ def run_times(label, logs):
             if t is not None and t > longest[0]:
                 longest = (t, f"{bench} at {corner}")
         lines.append(f"| {bench} | " + " | ".join("—" if t is None else f"{t:.1f}" for t in times) + f" | {spent:.1f} |")
-    lines += ["", f"The benches' minutes add up to {total:.0f} against a budget of {BUDGET_CPU_MINUTES} CPU-minutes, "
-              f"and the longest run, {longest[1]}, took {longest[0]:.1f} minutes against {BUDGET_LONGEST_MINUTES}. "
-              "Wall minutes count for more than CPU time where the benches share the cores.", ""]
+    lines += ["", f"The benches' minutes add up to {total:.0f}, and the longest run, {longest[1]}, took "
+              f"{longest[0]:.1f} minutes against the {BUDGET_LONGEST_MINUTES} allowed. These are wall minutes with the "
+              "benches sharing the cores, so they read high against CPU time. The budget is "
+              f"{BUDGET_CPU_MINUTES} CPU-minutes for the whole of .ci/run (user plus system, as /usr/bin/time -v "
+              "reports it), and signoff/pending gives the measured figure while it is over.", ""]
     loop = logs.get("loop", {})
     for corner in CORNERS:
         got = loop.get(corner, {})

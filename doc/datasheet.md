@@ -122,8 +122,8 @@ flow meets timing at its slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Lib
 
 ## Performance
 
-<!-- PERFORMANCE-BEGIN: written by tools/tables.py from the CI run of commit 341c5a5 (.ci/run on a clean clone, 2026-12-21 04:02-04:47 UTC); do not edit by hand -->
-Every row, from the CI run of commit 341c5a5 (.ci/run on a clean clone, 2026-12-21 04:02-04:47 UTC) (hoira: SIGNOFF PASS, vco: SIGNOFF PASS). Margin is the distance to the limit at the worst corner. Rows marked (project) are the project's own.
+<!-- PERFORMANCE-BEGIN: written by tools/tables.py from the CI run of commit 2f1a1d3 (.ci/run on a clean clone, 2026-12-21 09:12-10:26 UTC); do not edit by hand -->
+Every row, from the CI run of commit 2f1a1d3 (.ci/run on a clean clone, 2026-12-21 09:12-10:26 UTC) (hoira: SIGNOFF OPEN, vco: SIGNOFF PASS). Margin is the distance to the limit at the worst corner. Rows marked (project) are the project's own.
 
 | row | figure | limit | tt | ss_hot | ff_cold | margin | bench | netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -131,23 +131,27 @@ Every row, from the CI run of commit 341c5a5 (.ci/run on a clean clone, 2026-12-
 | band_high | vco.f_high_ghz | ≥ 0.55 GHz | 0.9437 | 0.6589 | 1.319 | 0.1089 GHz | vco bench, every band | transistors, drawn ring extracted |
 | band_overlap | vco.overlap_pct | ≥ 10 % | 82.47 | 80.46 | 85.15 | 70.46 % | vco bench, every band | transistors, drawn ring extracted |
 | quadrature | quad.error_deg | ≤ 3 deg | 2.828 | — | — | 0.1723 deg | quad bench | transistors, drawn ring extracted, 20 mismatch samples |
-| ref_spur | spur.ref_spur_dbc | ≤ -35 dBc | -80.53 | -78.47 | -65.17 | 30.17 dB | spur bench, pfd, cp, lpf and bias | transistors, with the extracted ring's gains |
-| lock_time | model.lock_time_us | ≤ 20 us | 9.93 | 9.87 | 9.93 | 10.07 us | model bench | model fitted to block runs at the corner |
-| peaking | model.peaking_db | ≤ 2 dB | 1.788 | 1.521 | 1.749 | 0.2115 dB | model bench | model fitted to block runs at the corner |
-| jitter_int | model.jitter_int_ps | ≤ 12 ps | 2.68 | — | — | 9.32 ps | model bench | model fitted to block runs at the corner |
-| jitter_frac (stretch) | model.jitter_frac_ps | ≤ 40 ps | 95.61 (missed) | — | — | -55.61 ps | model bench | model fitted to block runs at the corner |
-| loop_lock | loop.phase_err_ps | ≤ 100 ps | 34.8 | 29.57 | 29.76 | 65.2 ps | loop bench, settling run | pfd, cp, lpf and bias as transistors, oscillator and divider fitted |
+| quadrature_pins | quad.gate_error_deg | ≤ 3 deg | 3.118 (missed) | — | — | -0.1179 deg | quad bench | transistors, drawn ring extracted, 20 mismatch samples |
+| ref_spur | spur.ref_spur_dbc | ≤ -35 dBc | -82.38 | -81.15 | -66.71 | 31.71 dB | spur bench, pfd, cp, lpf and bias | transistors, with the extracted ring's gains |
+| lock_time | model.lock_time_us | ≤ 20 us | 9.81 | 9.61 | 9.93 | 10.07 us | model bench | model fitted to block runs at the corner |
+| peaking | model.peaking_db | ≤ 2 dB | 1.469 | 1.446 | 1.444 | 0.531 dB | model bench | model fitted to block runs at the corner |
+| jitter_int | model.jitter_int_ps | ≤ 12 ps | 2.51 | — | — | 9.49 ps | model bench | model fitted to block runs at the corner |
+| jitter_frac (stretch) | model.jitter_frac_ps | ≤ 40 ps | 102.1 (missed) | — | — | -62.14 ps | model bench | model fitted to block runs at the corner |
+| loop_lock | loop.phase_err_ps | ≤ 100 ps | 37.9 | 29.4 | 32.48 | 62.1 ps | loop bench, settling run | pfd, cp, lpf and bias as transistors, oscillator and divider fitted |
 | loop_count | loop.count_fails | ≤ 0 | 0 | 0 | 0 | 0 | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
 | loop_sign | loop.sign_fails | ≤ 0 | 0 | 0 | 0 | 0 | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
-| model_match | loop.model_err_pct | ≤ 20 % | 7.831 | 3.476 | 2.721 | 12.17 % | loop bench | transistor run against the model |
-| lor_switch | loop.lor_periods | ≤ 4 | 2.99 | 2.972 | 2.904 | 1.01 | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
-| min_pulse | loop.min_pulse_ns | ≥ 0.8 ns | 0.9484 | 0.9616 | 0.9507 | 0.1484 ns | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
+| model_match | loop.model_err_pct | ≤ 20 % | 7.77 | 3.159 | 2.518 | 12.23 % | loop bench | transistor run against the model |
+| lor_switch | loop.lor_periods | ≤ 4 | 2.89 | 2.972 | 2.904 | 1.028 | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
+| min_pulse | loop.min_pulse_ns | ≥ 0.8 ns | 0.9483 | 0.9618 | 0.9501 | 0.1483 ns | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
 | power | loop.power_mw | ≤ 15 mW | 6.249 | — | — | 8.751 mW | loop bench, transistor run | transistors, drawn ring extracted, every block, with the Verilated logic |
 | logic_bench | logic.failures | ≤ 0 | 0 | — | — | 0 | logic bench | Verilated logic around the model, Icarus |
 | logic_reset | logic.unknown_outputs | ≤ 0 | 0 | — | — | 0 | logic bench | Verilated logic around the model, Icarus |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.641 | — | — | 0.641 ns | flow bench | routed layout, OpenROAD |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.089 | — | — | 0.089 ns | flow bench | routed layout, OpenROAD |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.473 | — | — | 0.473 ns | flow bench | routed layout, OpenROAD |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.088 | — | — | 0.088 ns | flow bench | routed layout, OpenROAD |
 | flow_route | flow.route_violations | ≤ 0 | 0 | — | — | 0 | flow bench | routed layout, OpenROAD |
+| drift_hold | model.drift_fails | ≤ 0 | 26 (missed) | 27 (missed) | 26 (missed) | -27 | model bench | model fitted to block runs at the corner |
+| duty_trim | duty.error_pct | ≤ 0.5 % | pending | pending | pending | — | pending, see signoff/pending |  |
+| relock_time | model.relock_time_us | ≤ 5 us | pending | pending | pending | — | pending, see signoff/pending |  |
 | vco_step (project) | vco.max_step_pct | ≤ 4 % | 2.967 | 3.803 | 2.264 | 0.1972 % | vco bench, every band | transistors, drawn ring extracted |
 | vco_start (project) | vco.start_fails | ≤ 0 | 0 | 0 | 0 | 0 | vco bench, every band | transistors, drawn ring extracted |
 | vcobuf_load (project) | vcobuf.cin_spread_pct | ≤ 2 % | 0.05233 | 0.06681 | 0.03227 | 1.933 % | vcobuf bench | transistors, drawn ring extracted |
@@ -159,8 +163,8 @@ Every row, from the CI run of commit 341c5a5 (.ci/run on a clean clone, 2026-12-
 | pfd_reset (project) | pfd.reset_ps | ≥ 150 ps | 351.7 | 489.4 | 249.5 | 99.5 ps | pfd bench | transistors, schematic |
 | cp_function (project) | cp.fails | ≤ 0 | 0 | 0 | 0 | 0 | cp bench, with lpf and bias | transistors, schematic |
 | cp_window (project) | cp.icp_spread_pct | ≤ 10 % | 1.934 | 2.694 | 2.072 | 7.306 % | cp bench, with lpf and bias | transistors, schematic |
-| coldstart_cm (project) | coldstart.cm_err_mv | ≤ 20 mV | 0.5817 | 0.9852 | 3.102 | 16.9 mV | coldstart bench | transistors, drawn ring extracted |
-| coldstart_count (project) | coldstart.count_shift_pct | -1..1 % | -0.003338 | -0.001335 | 0.01796 | 0.982 % | coldstart bench | transistors, drawn ring extracted |
+| coldstart_cm (project) | coldstart.cm_err_mv | ≤ 20 mV | 0.5825 | 1.015 | 3.102 | 16.9 mV | coldstart bench | transistors, drawn ring extracted |
+| coldstart_count (project) | coldstart.count_shift_pct | -1..1 % | -0.00307 | -0.0004653 | 0.01807 | 0.9819 % | coldstart bench | transistors, drawn ring extracted |
 | outgate_function (project) | outgate.fails | ≤ 0 | 0 | 0 | 0 | 0 | outgate bench | transistors, schematic |
 | outgate_pulse (project) | outgate.min_pulse_ns | ≥ 0.8 ns | 0.904 | 0.9039 | 0.9071 | 0.1039 ns | outgate bench | transistors, schematic |
 | mashdiv_function (project) | mashdiv.fails | ≤ 0 | 0 | — | — | 0 | mashdiv bench | transistors with the Verilated modulator |
@@ -169,6 +173,7 @@ Every row, from the CI run of commit 341c5a5 (.ci/run on a clean clone, 2026-12-
 | vco_kvco_spread (project) | vco.kvco_ratio_central | ≤ 1.5 | 1.155 | 1.2 | 1.098 | 0.2997 | vco bench, every band | transistors, drawn ring extracted |
 | vco_cm (project) | vco.cm_shift_pct | ≤ 10 % | 4.338 | 3.541 | 3.799 | 5.662 % | vco bench, every band | transistors, drawn ring extracted |
 | vco_compliance (project) | vco.compliance_fails | ≤ 0 | 0 | 0 | 0 | 0 | vco bench, every band | transistors, drawn ring extracted |
+| lor_model (project) | model.lor_model_periods | ≤ 3.5 | 3.033 | 3.054 | 3.018 | 0.4456 | model bench | model fitted to block runs at the corner |
 | cp_function_cold (project) | cp.fails | ≤ 0 | — | 0 | — | 0 | cp bench, with lpf and bias | transistors, schematic |
 | ring_top | ring.f_high_ghz | ≥ 0.55 GHz | 0.9433 | 0.659 | 1.318 | 0.109 GHz | ring bench, fastest band | transistors, drawn ring extracted |
 <!-- PERFORMANCE-END -->
@@ -232,32 +237,32 @@ overlap. This stays open in signoff/pending, and doc/failures.md records the thr
 
 ## Run times
 
-<!-- RUNTIMES-BEGIN: written by tools/tables.py from the CI run of commit 341c5a5 (.ci/run on a clean clone, 2026-12-21 04:02-04:47 UTC); do not edit by hand -->
+<!-- RUNTIMES-BEGIN: written by tools/tables.py from the CI run of commit 2f1a1d3 (.ci/run on a clean clone, 2026-12-21 09:12-10:26 UTC); do not edit by hand -->
 Wall minutes of each bench run as the bench printed them (bench_minutes), one ngspice thread a run. The flow runs on two cores, so its CPU-minutes are the flow's own (flow_cpu_minutes).
 
-| bench | tt | ss_hot | ff_cold | CPU-minutes |
+| bench | tt | ss_hot | ff_cold | minutes |
 |---|---|---|---|---|
-| coldstart | 3.9 | 3.5 | 5.2 | 12.6 |
-| cp | 0.7 | 0.6 | 0.6 | 1.9 |
-| div | 3.6 | 3.5 | 3.7 | 10.8 |
-| flow | 6.7 | — | — | 8.4 |
-| logic | 0.5 | — | — | 0.5 |
-| loop | 25.2 | 16.9 | 18.7 | 60.8 |
-| mashdiv | 8.5 | — | — | 8.5 |
-| model | 8.7 | 5.5 | 7.0 | 21.2 |
-| outgate | 5.6 | 5.0 | 5.0 | 15.6 |
-| pfd | 3.2 | 2.8 | 3.4 | 9.4 |
-| quad | 10.3 (20 samples) | — | — | 10.3 |
-| ring | 0.4 | 0.2 | 0.5 | 1.2 |
-| spur | 1.8 | 3.0 | 2.4 | 7.2 |
-| vco | 10.1 | 10.1 | 10.6 | 30.8 |
-| vcobuf | 1.2 | 0.9 | 1.7 | 3.7 |
+| coldstart | 4.3 | 3.6 | 6.3 | 14.2 |
+| cp | 0.5 | 0.5 | 0.5 | 1.5 |
+| div | 4.0 | 4.0 | 4.7 | 12.7 |
+| flow | 5.2 | — | — | 6.2 |
+| logic | 1.1 | — | — | 1.1 |
+| loop | 31.6 | 21.0 | 21.7 | 74.4 |
+| mashdiv | 9.2 | — | — | 9.2 |
+| model | 24.8 | 21.4 | 23.7 | 69.9 |
+| outgate | 6.3 | 6.4 | 7.0 | 19.7 |
+| pfd | 3.3 | 3.1 | 2.3 | 8.8 |
+| quad | 13.6 (20 samples) | — | — | 13.6 |
+| ring | 0.4 | 0.2 | 0.4 | 1.0 |
+| spur | 2.9 | 3.9 | 3.1 | 9.9 |
+| vco | 14.0 | 13.8 | 14.8 | 42.5 |
+| vcobuf | 0.9 | 0.8 | 1.5 | 3.3 |
 
-The benches' minutes add up to 203 against a budget of 200 CPU-minutes, and the longest run, loop at tt, took 25.2 minutes against 30. Wall minutes count for more than CPU time where the benches share the cores.
+The benches' minutes add up to 288, and the longest run, loop at tt, took 31.6 minutes against the 25 allowed. These are wall minutes with the benches sharing the cores, so they read high against CPU time. The budget is 180 CPU-minutes for the whole of .ci/run (user plus system, as /usr/bin/time -v reports it), and signoff/pending gives the measured figure while it is over.
 
-At tt the transistor run simulated 1024 ns of the whole loop in 20.4 minutes (1.20 s a ns), so a whole run of about 1.7 µs would take about 34 minutes.
-At ss_hot the transistor run simulated 624 ns of the whole loop in 12.6 minutes (1.21 s a ns), so a whole run of about 1.7 µs would take about 34 minutes.
-At ff_cold the transistor run simulated 623 ns of the whole loop in 13.4 minutes (1.29 s a ns), so a whole run of about 1.7 µs would take about 37 minutes.
+At tt the transistor run simulated 1024 ns of the whole loop in 24.0 minutes (1.41 s a ns), so a whole run of about 1.7 µs would take about 40 minutes.
+At ss_hot the transistor run simulated 624 ns of the whole loop in 13.9 minutes (1.33 s a ns), so a whole run of about 1.7 µs would take about 38 minutes.
+At ff_cold the transistor run simulated 623 ns of the whole loop in 17.1 minutes (1.65 s a ns), so a whole run of about 1.7 µs would take about 47 minutes.
 <!-- RUNTIMES-END -->
 
 ## Bench figures
@@ -265,16 +270,16 @@ At ff_cold the transistor run simulated 623 ns of the whole loop in 13.4 minutes
 Every figure that each bench printed, at each corner, from the bench's own log. Units are in the
 names.
 
-<!-- FIGURES-BEGIN: written by tools/tables.py from the CI run of commit 341c5a5 (.ci/run on a clean clone, 2026-12-21 04:02-04:47 UTC); do not edit by hand -->
+<!-- FIGURES-BEGIN: written by tools/tables.py from the CI run of commit 2f1a1d3 (.ci/run on a clean clone, 2026-12-21 09:12-10:26 UTC); do not edit by hand -->
 ### coldstart
 
 coldstart bench, transistors, drawn ring extracted.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| cm_err_mv | 0.5817 | 0.9852 | 3.102 |
-| count_shift_pct | -0.003338 | -0.001335 | 0.01796 |
-| bench_minutes | 3.924 | 3.511 | 5.196 |
+| cm_err_mv | 0.5825 | 1.015 | 3.102 |
+| count_shift_pct | -0.00307 | -0.0004653 | 0.01807 |
+| bench_minutes | 4.333 | 3.557 | 6.29 |
 
 ### cp
 
@@ -287,7 +292,7 @@ cp bench, with lpf and bias, transistors, schematic.
 | mismatch_pct | 0.008943 | 0.01343 | 0.01204 |
 | icp_ua | 100.8 | 81.44 | 124.7 |
 | cp_power_mw | 0.4211 | 0.3258 | 0.5406 |
-| bench_minutes | 0.697 | 0.593 | 0.565 |
+| bench_minutes | 0.523 | 0.513 | 0.464 |
 
 ### div
 
@@ -301,7 +306,7 @@ div bench, transistors, schematic.
 | fb_high_raw_min | 1.921 | 1.859 | 1.952 |
 | fb_low_raw_min | 2.012 | 2.023 | 2.01 |
 | div_power_mw | 0.08038 | 0.07193 | 0.08993 |
-| bench_minutes | 3.631 | 3.477 | 3.722 |
+| bench_minutes | 4 | 3.993 | 4.686 |
 
 ### flow
 
@@ -309,15 +314,15 @@ flow bench, routed layout, OpenROAD.
 
 | figure | tt |
 |---|---|
-| setup_slack_slow_ns | 0.641 |
-| hold_slack_slow_ns | 0.361 |
-| setup_slack_fast_ns | 1.769 |
-| hold_slack_fast_ns | 0.089 |
-| setup_slack_ns | 0.641 |
-| hold_slack_ns | 0.089 |
+| setup_slack_slow_ns | 0.473 |
+| hold_slack_slow_ns | 0.363 |
+| setup_slack_fast_ns | 0.832 |
+| hold_slack_fast_ns | 0.088 |
+| setup_slack_ns | 0.473 |
+| hold_slack_ns | 0.088 |
 | route_violations | 0 |
-| flow_cpu_minutes | 8.4 |
-| bench_minutes | 6.684 |
+| flow_cpu_minutes | 6.25 |
+| bench_minutes | 5.236 |
 
 ### logic
 
@@ -327,7 +332,7 @@ logic bench, Verilated logic around the model, Icarus.
 |---|---|
 | failures | 0 |
 | unknown_outputs | 0 |
-| bench_minutes | 0.509 |
+| bench_minutes | 1.096 |
 
 ### loop
 
@@ -339,35 +344,35 @@ The settling run (pfd, cp, lpf and bias as transistors, oscillator and divider f
 | vd_preset_v | -0.01906 | 0.04239 | -0.02958 |
 | icp_up_ua | 100.8 | 81.44 | 124.7 |
 | icp_dn_ua | 100.8 | 81.44 | 124.7 |
-| icp_leak_na | 1.105e-06 | 0.0002634 | -7.753e-07 |
+| icp_leak_na | 3.664e-06 | 0.0002606 | -2.557e-06 |
 | kvco_mhz_per_v | 105.3 | 114.1 | 91.98 |
 | lock_vd_v | -0.01913 | 0.04249 | -0.0297 |
 | cload_vf_ff | 666.8 | 633.2 | 713.6 |
 | cload_vr_ff | 413.3 | 383.7 | 398.9 |
-| r1_kohm | 14.53 | 16.29 | 12.98 |
-| c1_pf | 42.88 | 47.18 | 38.58 |
-| c2_pf | 1.038 | 1.14 | 0.9344 |
-| r3_kohm | 20.25 | 22.55 | 17.88 |
-| c3_pf | 0.3488 | 0.3414 | 0.3484 |
+| r1_kohm | 17.18 | 19.23 | 15.3 |
+| c1_pf | 43.08 | 47.4 | 38.77 |
+| c2_pf | 1.078 | 1.179 | 0.9748 |
+| r3_kohm | 20.21 | 22.52 | 17.81 |
+| c3_pf | 0.3497 | 0.3419 | 0.35 |
 | pfd_reset_ps | 354.2 | 490.9 | 252 |
 | pfd_offset_ps | 0.8172 | 1.13 | 0.6482 |
 | div_delay_ps | 729.5 | 1029 | 531.7 |
-| measure_cpu_minutes | 2.733 | 2.496 | 3.501 |
-| step_ps | 2501 | 2555 | 2435 |
-| phase_err_ps | 34.8 | 29.57 | 29.76 |
-| settle_us | 0.681 | 0.641 | 0.741 |
-| table_err_ppm | 1869 | 1255 | 1345 |
-| tr_step_ps | 338.9 | 355.6 | 340.4 |
-| tr_phase_err_ps | 34.29 | 37.57 | 25.97 |
+| measure_cpu_minutes | 2.579 | 2.461 | 2.51 |
+| step_ps | 2501 | 2559 | 2433 |
+| phase_err_ps | 37.9 | 29.4 | 32.48 |
+| settle_us | 0.601 | 0.401 | 0.761 |
+| table_err_ppm | 1872 | 1250 | 1344 |
+| tr_step_ps | 338.8 | 356 | 339.2 |
+| tr_phase_err_ps | 32.43 | 29.03 | 22.58 |
 | count_fails | 0 | 0 | 0 |
 | sign_fails | 0 | 0 | 0 |
 | power_mw | 6.249 | — | — |
-| lor_periods | 2.99 | 2.972 | 2.904 |
-| min_pulse_ns | 0.9484 | 0.9616 | 0.9507 |
-| transistor_run_min | 20.42 | 12.63 | 13.45 |
+| lor_periods | 2.89 | 2.972 | 2.904 |
+| min_pulse_ns | 0.9483 | 0.9618 | 0.9501 |
+| transistor_run_min | 23.98 | 13.87 | 17.11 |
 | transistor_run_ns | 1024 | 624 | 623.3 |
-| model_err_pct | 7.831 | 3.476 | 2.721 |
-| bench_minutes | 25.19 | 16.9 | 18.75 |
+| model_err_pct | 7.77 | 3.159 | 2.518 |
+| bench_minutes | 31.59 | 21.04 | 21.72 |
 
 ### mashdiv
 
@@ -377,7 +382,7 @@ mashdiv bench, transistors with the Verilated modulator.
 |---|---|
 | cycles | 200 |
 | fails | 0 |
-| bench_minutes | 8.478 |
+| bench_minutes | 9.155 |
 
 ### model
 
@@ -387,7 +392,7 @@ model bench, model fitted to block runs at the corner.
 |---|---|---|---|
 | icp_up_ua | 100.8 | 81.44 | 124.7 |
 | icp_dn_ua | 100.8 | 81.44 | 124.7 |
-| icp_leak_na | 1.105e-06 | 0.0002634 | -7.753e-07 |
+| icp_leak_na | 3.664e-06 | 0.0002606 | -2.557e-06 |
 | icp_scale_00 | 0.5231 | 0.5241 | 0.5242 |
 | icp_scale_01 | 1 | 1 | 1 |
 | icp_scale_10 | 1.446 | 1.428 | 1.445 |
@@ -401,11 +406,14 @@ model bench, model fitted to block runs at the corner.
 | kvco_mhz_per_v | 104.5 | 112.1 | 91.19 |
 | cload_vf_ff | 667.4 | 623.4 | 691.8 |
 | cload_vr_ff | 410.5 | 382.4 | 417.3 |
-| r1_kohm | 14.53 | 16.29 | 12.98 |
-| c1_pf | 42.88 | 47.18 | 38.58 |
-| c2_pf | 1.038 | 1.14 | 0.9352 |
-| r3_kohm | 20.23 | 22.59 | 18.06 |
-| c3_pf | 0.3483 | 0.3386 | 0.348 |
+| r1_code00_kohm | 24.43 | 27.39 | 21.8 |
+| r1_code01_kohm | 17.18 | 19.23 | 15.3 |
+| r1_code10_kohm | 13.96 | 15.64 | 12.43 |
+| r1_code11_kohm | 12.3 | 13.79 | 10.96 |
+| c1_pf | 43.08 | 47.4 | 38.77 |
+| c2_pf | 1.078 | 1.179 | 0.9756 |
+| r3_kohm | 20.18 | 22.56 | 18.01 |
+| c3_pf | 0.3492 | 0.3391 | 0.3492 |
 | pfd_reset_ps | 354.2 | 490.9 | 252 |
 | pfd_offset_ps | 0.8172 | 1.13 | 0.6482 |
 | pfd_win0_ns | 0.975 | 1.125 | 0.825 |
@@ -413,15 +421,39 @@ model bench, model fitted to block runs at the corner.
 | div_delay_ps | 729.5 | 1029 | 531.7 |
 | vco_l_1mhz_dbc_hz | -102.9 | — | — |
 | cp_noise_1mhz_a2_hz | 2.501e-24 | — | — |
-| lpf_noise_1mhz_v2_hz | 5.591e-16 | — | — |
+| lpf_noise_1mhz_v2_hz | 5.97e-16 | — | — |
 | isf_rms | 0.2778 | — | — |
 | isf_dc | 0.02624 | — | — |
-| measure_cpu_minutes | 8.596 | 5.496 | 6.998 |
-| lock_time_us | 9.93 | 9.87 | 9.93 |
-| peaking_db | 1.788 | 1.521 | 1.749 |
-| jitter_int_ps | 2.68 | — | — |
-| jitter_frac_ps | 95.61 | — | — |
-| bench_minutes | 8.658 | 5.536 | 7.048 |
+| measure_cpu_minutes | 6.922 | 4.874 | 5.827 |
+| lock_time_us | 9.81 | 9.61 | 9.93 |
+| code00_r1_kohm | 24.43 | 27.39 | 21.8 |
+| code00_crossover_mhz | 1.917 | 1.838 | 1.903 |
+| code00_phase_margin_deg | 58.63 | 56.36 | 61.57 |
+| peaking_code00_db | 1.343 | 1.244 | 1.313 |
+| code01_r1_kohm | 17.18 | 19.23 | 15.3 |
+| code01_crossover_mhz | 2.587 | 2.477 | 2.56 |
+| code01_phase_margin_deg | 57.68 | 55.61 | 60.6 |
+| peaking_code01_db | 1.411 | 1.347 | 1.387 |
+| code10_r1_kohm | 13.96 | 15.64 | 12.43 |
+| code10_crossover_mhz | 3.051 | 2.894 | 3.018 |
+| code10_phase_margin_deg | 57.06 | 55.3 | 59.88 |
+| peaking_code10_db | 1.469 | 1.384 | 1.444 |
+| code11_r1_kohm | 12.3 | 13.79 | 10.96 |
+| code11_crossover_mhz | 3.483 | 3.201 | 3.47 |
+| code11_phase_margin_deg | 55.86 | 54.84 | 58.62 |
+| peaking_code11_db | 1.468 | 1.446 | 1.437 |
+| peaking_db | 1.469 | 1.446 | 1.444 |
+| lor_periods_code00 | 2.922 | 2.915 | 2.933 |
+| lor_periods_code01 | 3.004 | 3.015 | 2.999 |
+| lor_periods_code10 | 3.024 | 3.044 | 3.013 |
+| lor_periods_code11 | 3.033 | 3.054 | 3.018 |
+| lor_model_periods | 3.033 | 3.054 | 3.018 |
+| jitter_int_ps | 2.51 | — | — |
+| jitter_frac_ps | 102.1 | — | — |
+| drift_fails | 26 | 27 | 26 |
+| drift_vd_max_v | 0.1064 | 0.2975 | 0.1494 |
+| drift_cpu_minutes | 10.82 | 10.23 | 11.94 |
+| bench_minutes | 24.75 | 21.44 | 23.74 |
 
 ### outgate
 
@@ -433,7 +465,7 @@ outgate bench, transistors, schematic.
 | min_pulse_ns | 0.904 | 0.9039 | 0.9071 |
 | switch_ns | 9.44 | 9.44 | 9.18 |
 | outgate_power_mw | 0.6473 | 0.5804 | 0.7257 |
-| bench_minutes | 5.557 | 5.01 | 4.995 |
+| bench_minutes | 6.264 | 6.44 | 7.016 |
 
 ### pfd
 
@@ -450,7 +482,7 @@ pfd bench, transistors, schematic.
 | edge_ps | 74.77 | 106.1 | 55.83 |
 | updn_offset_ps | 0.4711 | 0.6619 | 0.3537 |
 | pe_delay_ps | 314.3 | 443.7 | 232.7 |
-| bench_minutes | 3.24 | 2.798 | 3.376 |
+| bench_minutes | 3.347 | 3.131 | 2.322 |
 
 ### quad
 
@@ -463,7 +495,7 @@ quad bench, transistors, drawn ring extracted, 20 mismatch samples.
 | band | 20 | 19.05 | 19 | 20 |
 | error_deg | 2.828 | 1.339 | 0.3794 | 20 |
 | gate_error_deg | 3.118 | 1.396 | 0.1537 | 20 |
-| bench_minutes | 0.836 | 0.5163 | 0.381 | 20 |
+| bench_minutes | 1.083 | 0.678 | 0.502 | 20 |
 
 ### ring
 
@@ -472,7 +504,7 @@ ring bench, fastest band, transistors, drawn ring extracted.
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | f_high_ghz | 0.9433 | 0.659 | 1.318 |
-| bench_minutes | 0.414 | 0.243 | 0.512 |
+| bench_minutes | 0.365 | 0.196 | 0.433 |
 
 ### spur
 
@@ -480,18 +512,18 @@ spur bench, pfd, cp, lpf and bias, transistors, with the extracted ring's gains.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ref_spur_dbc | -80.53 | -78.47 | -65.17 |
-| spur_vf_dbc | -89.45 | -76.14 | -77.04 |
-| spur_vr_dbc | -78.02 | -71.39 | -63.23 |
-| spur_leak_dbc | -89.54 | -78.86 | -82.54 |
-| spur_pulse_dbc | -78.45 | -72.88 | -64.18 |
+| ref_spur_dbc | -82.38 | -81.15 | -66.71 |
+| spur_vf_dbc | -90.71 | -77.27 | -78.38 |
+| spur_vr_dbc | -79.76 | -73.26 | -64.73 |
+| spur_leak_dbc | -89.74 | -79.05 | -82.75 |
+| spur_pulse_dbc | -79.94 | -74.36 | -65.55 |
 | spur_set_by_leak | 0 | 0 | 0 |
-| kvf_mhz_per_v | 44.3 | 73.98 | 36.41 |
-| kvr_mhz_per_v | -164.5 | -152.9 | -150.7 |
-| lock_phase_ps | -2.517 | 16.52 | -4.354 |
-| leak_na | 11.85 | -44.78 | 25.03 |
+| kvf_mhz_per_v | 44.3 | 74.49 | 36.41 |
+| kvr_mhz_per_v | -164.5 | -156.3 | -150.7 |
+| lock_phase_ps | -2.567 | 16.87 | -4.27 |
+| leak_na | 11.85 | -44.46 | 25.04 |
 | band | 20 | 6 | 43 |
-| bench_minutes | 1.776 | 3.005 | 2.412 |
+| bench_minutes | 2.855 | 3.883 | 3.117 |
 
 ### vco
 
@@ -508,13 +540,16 @@ vco bench, every band, transistors, drawn ring extracted.
 | kvco_mhz_per_v | 104.7 | 115.4 | 93.22 |
 | kvco_ratio_central | 1.155 | 1.2 | 1.098 |
 | kvco_ratio_window | 2.017 | 2.071 | 1.718 |
+| kvco_ratio_lock | 1.402 | 1.466 | 1.288 |
+| pushing_pct_per_v | 142.4 | 153.3 | 127.3 |
+| cm_gain_ratio | 1.039 | 0.7576 | 1.022 |
 | vco_power_mw | 4.386 | 2.791 | 6.851 |
 | buf_power_mw | 0.6979 | 0.6078 | 0.7955 |
 | cm_shift_pct | 4.338 | 3.541 | 3.799 |
 | f_limit_ratio_min | 0.7391 | 0.7437 | 0.7347 |
 | check_fails | 0 | 0 | 0 |
 | compliance_fails | 0 | 0 | 0 |
-| bench_minutes | 10.05 | 10.05 | 10.64 |
+| bench_minutes | 13.95 | 13.8 | 14.76 |
 
 ### vcobuf
 
@@ -524,7 +559,7 @@ vcobuf bench, transistors, drawn ring extracted.
 |---|---|---|---|
 | cin_spread_pct | 0.05233 | 0.06681 | 0.03227 |
 | fails | 0 | 0 | 0 |
-| bench_minutes | 1.19 | 0.871 | 1.665 |
+| bench_minutes | 0.941 | 0.804 | 1.518 |
 
 ### layout
 
