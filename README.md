@@ -93,7 +93,7 @@ everything that failed is on the pending list, signoff/pending, which CI prints.
 | `make flow` | the control logic through OpenROAD-flow-scripts into build/flow |
 | `make model` | the loop model and its unit tests |
 | `make params` | the corners' parameter sets in tests/cases/params/, from block simulations |
-| `make crossings` | each block's bench at the crossing corners, then `make drift-sweep`, outside CI |
+| `make crossings` | each block's bench and the model bench at the crossing corners, then `make drift-sweep`, outside CI |
 | `make drift-check CORNER=tt` | the model bench's drift_hold check alone (bands picked at the four corners of temperature and supply, ramped at the opposite one), on the committed parameter set |
 | `make drift-sweep` | every band at the four corners of temperature and supply, each picked band checked at every other corner (row drift_hold in full), outside CI |
 | `make docs` | the results tables, doc/datasheet.md and the plots, from a whole signoff run |
@@ -117,7 +117,7 @@ identical parallel fingers merged into one device with m (tools/merge_fingers.py
 | outgate | spice/outgate.sp | glitch-free switch per output between the PLL phase and the bypass clock |
 | top | spice/pll.sp | the blocks wired, with 20 fF on every net between blocks |
 | vco layout | layout/vco.tcl | the drawn ring, one delay cell placed 2 x 2 with equal hops and a band bank beside each ring node |
-| logic | rtl/ | hoira_ctrl: mode register, sequencer, band search, lock and loss-of-reference detectors, MASH 1-1-1 |
+| logic | rtl/ | hoira_ctrl: mode register, sequencer, band search, lock and loss-of-reference detectors, pump park on a missed reference edge, MASH 1-1-1 |
 | flow | flow/ | the control logic's OpenROAD-flow-scripts configuration and constraints |
 | model | model/ | the C++ loop model, its program hoira_model and its library |
 
