@@ -7,6 +7,15 @@
 
 namespace hoira {
 
+// reset held for reset_s with the configuration applied, then released; returns the release time
+static double release_reset(Loop &loop, const Config &config, double reset_s) {
+    loop.set_reset(false);
+    loop.set_config(config);
+    loop.run_for(reset_s);
+    loop.set_reset(true);
+    return loop.time();
+}
+
 StepResult run_step(const Params &params, const StepSetup &setup) {
     LogicOutputs held;
     held.band = setup.band;
@@ -38,11 +47,7 @@ StepResult run_step(const Params &params, const StepSetup &setup) {
 
 LockResult run_cold_start(const Params &params, const LockSetup &setup) {
     Loop loop(params, setup.seed);
-    loop.set_reset(false);
-    loop.set_config(config_for(setup.mode, setup.n, setup.icp));
-    loop.run_for(setup.reset_s);
-    loop.set_reset(true);
-    double release = loop.time();
+    double release = release_reset(loop, config_for(setup.mode, setup.n, setup.icp), setup.reset_s);
     loop.run_until([](const Loop &l) { return l.logic().lock || l.logic().cal_fail; },
                    release + setup.limit_s);
 
@@ -113,11 +118,7 @@ LossResult run_loss(const Params &params, const LossSetup &setup, const LogicMak
         timing.bypass_first_rise_s = unit(random) * timing.bypass_period_s;
         loop.set_gate_timing(timing);
 
-        loop.set_reset(false);
-        loop.set_config(config_for(Mode::integer, setup.n, setup.icp));
-        loop.run_for(100e-9);
-        loop.set_reset(true);
-        double release = loop.time();
+        double release = release_reset(loop, config_for(Mode::integer, setup.n, setup.icp), 100e-9);
         loop.run_until([](const Loop &l) { return l.logic().lock || l.logic().cal_fail; }, release + setup.lock_limit_s);
         if (!loop.logic().lock) {
             result.locked = false;
@@ -168,11 +169,7 @@ LossResult run_loss(const Params &params, const LossSetup &setup, const LogicMak
 
 SearchResult run_search(const Params &params, const LockSetup &setup) {
     Loop loop(params, setup.seed);
-    loop.set_reset(false);
-    loop.set_config(config_for(setup.mode, setup.n, setup.icp));
-    loop.run_for(setup.reset_s);
-    loop.set_reset(true);
-    double release = loop.time();
+    double release = release_reset(loop, config_for(setup.mode, setup.n, setup.icp), setup.reset_s);
 
     SearchResult result;
     auto ended = [&](const Loop &l) {
