@@ -337,6 +337,38 @@ moved a figure, the block's bench prints the figure now.
 
 ## Unmet rows and their attempts
 
+- **drift_hold: 26 of 52 checks missed at tt and ff_cold, 27 at ss_hot** (model bench, CI run of
+  commit 2f1a1d3). The ring runs from vdd, pushed at 142 %/V at tt, and its temperature drift adds
+  to the supply's on one diagonal: band 28, picked for N = 10 at −40 °C and 1.26 V, reaches only
+  0.338 to 0.387 GHz at 125 °C and 1.14 V. The other diagonal holds every N within 0.11 V. One
+  attempt has been made, a regulated ring supply with a ring re-sized for it and redrawn. It was
+  built and measured apart from the product and is not in the design yet. Its commits are kept in
+  the history: 0debd8f (ring and buffers), 94707ee (redraw) and c54bc92 (regulator and reference).
+  1. The ring runs from about 0.95 V with vcm at 0.65 of it, because at half the supply both latch
+     cascodes sat near their thresholds at ss and −40 °C (slope ratio 8.7:1). NMOS cascodes at
+     L = 1.2 µm and 52 µm give about 200 MHz/V at 0.50 GHz, slopes within 1.15:1 over ±0.3 V at the
+     three corners and four crossings, and a band span of ±10 to ±16 %. On a stand-in supply every
+     opposite-corner check holds within 0.28 V (tt), 0.22 V (ss_hot) and 0.25 V (ff_cold). The
+     ring draws 2.9 to 5.5 mA and now runs slightly faster when hot (+0.01 to +0.02 %/°C).
+  2. The ring's gain to the control's common mode is 1.9 times its differential gain, so vcm must
+     follow the ring's supply, and the ring is pushed by that supply at about 250 %/V, which
+     tightens its noise budget.
+  3. The redrawn ring passes DRC, LVS and ring_top (signoff/vco.toml) and runs at 0.839 of the bare
+     schematic at tt (299.6 × 154.0 µm). On the benches, which still supply the ring from vdd and
+     centre vf and vr on vdd/2, the faster ring misses band_low at tt (0.488 GHz) and no band reaches
+     0.40 to 0.55 GHz at ff_cold, so it cannot enter the design until the benches feed it through
+     the regulator.
+  4. The regulator is a PMOS pass device with a fast loop through a mirror and a slow integrator,
+     fed from a reference in bias (vref 0.88 V, about −0.09 mV/°C at tt, divided up to 0.95 V) and
+     decoupled by 1 nF of thin-oxide MOS capacitance (0.08 mm²; 0.7 nF of MIM took 0.47 mm²). It
+     regulates the line within 0.65 % and rejects vdd by 21 to 27 dB from 1 to 25 MHz at the three
+     corners, but at ss_hot it has not settled when st falls, its noise is 13.9 nV/√Hz at 100 kHz
+     against 13, and it leaks 11.9 µA with en low. The ring draws 1.7 times more while st holds it
+     than while it runs, so no dummy load can level the step, and the pass device's mirror ratio
+     is switched with st instead. The vco bench on the regulator was not run through.
+  5. The loop is not re-planned for 200 MHz/V. On a parameter set scaled to 330 MHz/V with 2 pF of
+     control load a side, the model gives 1.34 dB worst peaking with Icp 18.8 µA at code 01, R1 of
+     28.1, 19.8, 16.2 and 14.2 kΩ, C1 60 pF and R3 3.2 kΩ a side.
 - **jitter_frac, a stretch row: 95.6 ps against 40 ps at tt** (model bench, an estimate from
   simulated sensitivities and device noise). All but 0.1 % of the variance is the MASH 1-1-1's
   quantisation noise between about 3 and 25 MHz, which the loop (crossover 2.36 MHz, upper poles
