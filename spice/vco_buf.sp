@@ -1,27 +1,49 @@
 .subckt vco_buf n0p n0n n1p n1n n2p n2n n3p n3n q0 q90 q180 q270 ckdiv vdd vss
 
-* one buffer
-* two inverters, so an output keeps its node's phase
-.subckt vco_buf1 a y vdd vss
-XMP1 m a vdd vdd sg13_lv_pmos w=3u l=0.13u       ; small, 8.9 fF on a 0.3-1 pF ring node
-XMN1 m a vss vss sg13_lv_nmos w=1.5u l=0.13u     ; p/n = 2, threshold near vdd/2 for 50 % duty
-XMP2 y m vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; fan-out 5, 0.14 ns edges into 80 fF at ss_hot
-XMN2 y m vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-Cm m vss 9f                                      ; wire and 2 gates
-.ends vco_buf1
+* one cell's buffers
+* the ring swings to its own regulated supply and the buffers run on vdd, so the first stage
+* compares a cell's two nodes rather than one node against a threshold. Each side is a mirror
+* stage that decides where p and n cross, whatever the two supplies.
+.subckt vco_buf2 p n yp yn vdd vss
+* p side, op falls as p rises
+XMAp op p vss vss sg13_lv_nmos w=2u l=0.13u      ; 2.2 fF on a ring node, the same on all eight
+XMBp dp n vss vss sg13_lv_nmos w=2u l=0.13u
+XMDp dp dp vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMOp op dp vdd vdd sg13_lv_pmos w=4u l=0.13u
+* n side
+XMAn on n vss vss sg13_lv_nmos w=2u l=0.13u
+XMBn dn p vss vss sg13_lv_nmos w=2u l=0.13u
+XMDn dn dn vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMOn on dn vdd vdd sg13_lv_pmos w=4u l=0.13u
+* latch
+* the mirror's rising edge is one node later than the direct falling one. The latch lets each
+* output's fast fall pull its partner up.
+XMLp1 op on vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMLn1 op on vss vss sg13_lv_nmos w=1u l=0.13u
+XMLp2 on op vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMLn2 on op vss vss sg13_lv_nmos w=1u l=0.13u
+* outputs
+* p/n = 1.4 rather than 2 takes out the rest of that skew (duty cycle 51.6 % at p/n = 2 and
+* 0.93 GHz)
+XMP1 yp op vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2
+XMN1 yp op vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+XMP2 yn on vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2
+XMN2 yn on vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+* wire
+Cop op vss 21f
+Con on vss 21f
+Cdp dp vss 9f
+Cdn dn vss 9f
+.ends vco_buf2
 
-* a buffer on every ring node
+* a buffer pair on every cell
 * equal loads keep the phases 45 degrees apart. n1n clocks the divider, and n1p, n3p and n3n are
-* dummies.
-XQ0   n0p q0    vdd vss vco_buf1
-XQ90  n2p q90   vdd vss vco_buf1
-XQ180 n0n q180  vdd vss vco_buf1
-XQ270 n2n q270  vdd vss vco_buf1
-XDIV  n1n ckdiv vdd vss vco_buf1
-XD1   n1p yd1   vdd vss vco_buf1
-XD2   n3p yd2   vdd vss vco_buf1
-XD3   n3n yd3   vdd vss vco_buf1
-Cd1 yd1 vss 80f   ; an output's 50 fF, gate input and 20 fF of wire
-Cd2 yd2 vss 80f
-Cd3 yd3 vss 80f
+* dummies, loaded with a mim of an output's 80 fF.
+XB0 n0p n0n q0 q180 vdd vss vco_buf2
+XB1 n1p n1n yd1 ckdiv vdd vss vco_buf2
+XB2 n2p n2n q90 q270 vdd vss vco_buf2
+XB3 n3p n3n yd2 yd3 vdd vss vco_buf2
+XCd1 yd1 vss cap_cmim w=7.3u l=7.3u
+XCd2 yd2 vss cap_cmim w=7.3u l=7.3u
+XCd3 yd3 vss cap_cmim w=7.3u l=7.3u
 .ends vco_buf

@@ -131,6 +131,19 @@ moved a figure, the block's bench prints the figure now.
 - **Tuning flat at slow and cold.** At ss, 1.14 V, −40 °C the latch's cascodes cut off above
   vd = +0.3 V, so every band stops rising there and the central slope ratio is 1.91. This is
   listed as unmet (crossing-vco-ss_cold), with its attempts at the end of this file.
+- **Latch cut off on the regulated supply.** On a 0.95 V supply with vcm at half of it, both
+  latch cascodes sat near their thresholds (0.45 V nmos, 0.55 V pmos at ss, −40 °C), and the
+  fastest band's slope over vd = ±0.3 V varied 8.7:1 there. Their thresholds add up to more than
+  the supply, so no common mode keeps both on. vcm now sits at 0.65 of the ring's supply, where the
+  nmos cascodes stay in strong inversion over the window and set the tuning, and the pmos half adds
+  only below vd = 0.
+- **Band span shrank where the bank loads the ring.** With cascodes at L = 0.4 µm the fastest band
+  spanned ±11 % over vd = ±0.3 V, but the bands at 0.40 to 0.55 GHz only ±5 to ±6 %. Most of the
+  tuning is the nmos cascode's channel charge on the ring node, a fixed capacitance that the bank
+  dilutes. At L = 1.2 µm and the same width a 0.5 GHz band spans ±12 %.
+- **Fastest band rested with equal pairs at vd = +0.4 V.** With main inverters 1.5 times the first
+  release's width, the 0.6 µm minimum latch no longer held the pairs apart at ss, 125 °C. The
+  minimum latch is now 5 % of the main inverter.
 - **Buffer-load spread read 9 %.** The mean current through each buffer's sense source was
   dominated by trapezoidal ringing. The bench now takes the signed charge over a half period
   centred on each rising edge, which reads 0.04 %.
