@@ -48,15 +48,15 @@ Cw4 xpn vss 5f
 
 * band bank on one node
 * an off bit still hangs its mim in series with its bottom plate (5 fF of wire and the switch
-* junction), so each mim is sized for a binary step of 12.8 fF within 2 % on the schematic.
+* junction), so each mim is sized for a binary step of 13.6 fF within 2 % on the schematic.
 * Resize on the drawn bank.
 .subckt vco_bank n b0 b1 b2 b3 b4 b5 vss
-XC0 n x0 cap_cmim w=3.31u l=3.31u
-XC1 n x1 cap_cmim w=3.66u l=5.44u
-XC2 n x2 cap_cmim w=6.14u l=6.14u
-XC3 n x3 cap_cmim w=6.16u l=11.73u
-XC4 n x4 cap_cmim w=12.04u l=11.78u
-XC5 n x5 cap_cmim w=11.92u l=23.59u
+XC0 n x0 cap_cmim w=3.39u l=3.39u
+XC1 n x1 cap_cmim w=3.76u l=5.59u
+XC2 n x2 cap_cmim w=6.31u l=6.31u
+XC3 n x3 cap_cmim w=6.34u l=12.07u
+XC4 n x4 cap_cmim w=12.4u l=12.13u
+XC5 n x5 cap_cmim w=12.27u l=24.29u
 * switches
 XM0 x0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; 0.5 um a unit, ron x c 15 ps against a 1.2 ns period
 XM1 x1 b1 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -81,8 +81,8 @@ X2 n1p n1n n2p n2n vf vr vdd vss vco_cell
 X3 n2p n2n n3p n3n vf vr vdd vss vco_cell
 
 * band banks
-* code 0 is the fastest band. The top band's reach at ss, 125 C (0.81 GHz at vd = +0.3 V) is
-* margin for the drawn ring's wiring.
+* code 0 is the fastest band. Its reach at ss, 125 C (centre 0.64 GHz, 0.76 GHz at vd = +0.3 V)
+* is margin for the drawn ring's wiring.
 XB0 n0p b0 b1 b2 b3 b4 b5 vss vco_bank
 XB1 n0n b0 b1 b2 b3 b4 b5 vss vco_bank
 XB2 n1p b0 b1 b2 b3 b4 b5 vss vco_bank
@@ -95,7 +95,9 @@ XB7 n3n b0 b1 b2 b3 b4 b5 vss vco_bank
 * start
 * the eight inverters also form an even ring, which can rest with equal pairs. While st = 1 n0p and
 * n3p are held low, which leaves cell 0 at n0p = 0 and n0n = 1, and the ring starts on st = 0.
-XMs0 n0p st vss vss sg13_lv_nmos w=24u l=0.13u ng=6   ; under 0.1 V against a 28 um main pmos
+* 24 um holds n0p at 0.2 V against the 32 um main pmos even on a 1.26 V supply. At 8 um it stayed
+* at 0.76 V on 1.2 V, and the ring rested with equal pairs.
+XMs0 n0p st vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 XMs3 n3p st vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 * dummies, for the same junction on every node
 XMd1 n0n vss vss vss sg13_lv_nmos w=24u l=0.13u ng=6

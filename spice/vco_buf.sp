@@ -6,7 +6,7 @@
 * stage that decides where p and n cross, whatever the two supplies.
 .subckt vco_buf2 p n yp yn vdd vss
 * p side, op falls as p rises
-XMAp op p vss vss sg13_lv_nmos w=2u l=0.13u      ; 2.2 fF on a ring node, the same on all eight
+XMAp op p vss vss sg13_lv_nmos w=2u l=0.13u      ; p and n each drive one XMA and one XMB
 XMBp dp n vss vss sg13_lv_nmos w=2u l=0.13u
 XMDp dp dp vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMOp op dp vdd vdd sg13_lv_pmos w=4u l=0.13u

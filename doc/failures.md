@@ -144,6 +144,12 @@ moved a figure, the block's bench prints the figure now.
 - **Fastest band rested with equal pairs at vd = +0.4 V.** With main inverters 1.5 times the first
   release's width, the 0.6 µm minimum latch no longer held the pairs apart at ss, 125 °C. The
   minimum latch is now 5 % of the main inverter.
+- **Slowest band short at the fast corner.** With a 12.8 fF bank unit the slowest band at ff,
+  −40 °C and the low supply centred at 0.412 GHz, so 0.40 GHz fell to it, and at ff, 125 °C and
+  the high supply it needed vd = −0.338 V. A 13.6 fF unit brings it to −0.233 V.
+- **Start device too weak for the wider ring.** The 8 µm st device held n0p at only 0.76 V
+  against the 32 µm main PMOS on a 1.2 V supply, and all four start runs rested with equal pairs.
+  It is now 24 µm (0.17 to 0.22 V held), with the dummies to match.
 - **Buffer-load spread read 9 %.** The mean current through each buffer's sense source was
   dominated by trapezoidal ringing. The bench now takes the signed charge over a half period
   centred on each rising edge, which reads 0.04 %.
