@@ -58,7 +58,7 @@ XC3 n x3 cap_cmim w=6.34u l=12.07u
 XC4 n x4 cap_cmim w=12.4u l=12.13u
 XC5 n x5 cap_cmim w=12.27u l=24.29u
 * switches
-XM0 x0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; 0.5 um a unit, ron x c 15 ps against a 1.2 ns period
+XM0 x0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; 0.5 um a unit, ron x c about 15 ps against 1.8 ns at 0.55 GHz
 XM1 x1 b1 vss vss sg13_lv_nmos w=1u l=0.13u
 XM2 x2 b2 vss vss sg13_lv_nmos w=2u l=0.13u
 XM3 x3 b3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
