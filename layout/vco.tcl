@@ -57,70 +57,75 @@ proc m4line {x y0 y1} {rect m4 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1}
 proc hline {layer y x0 x1} {rect $layer $x0 [expr {$y - 0.1}] $x1 [expr {$y + 0.1}]}
 proc bar {y x0 x1} {rect m3 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]}
 
-set cell_width 18.4
+set cell_width 36.6
 set port_y 1.5
+set start_x 32.4
 
 # one half of the delay cell, ip to op above the vss rail for s = 1 and in to on below it, mirrored,
 # for s = -1. The lower half's output spine sits 0.8 um further out so that both spines can cross
 # the rail to the other half's latch switches.
 proc half {s} {
-    global cell_width port_y
+    global cell_width port_y start_x
     set yn [expr {$s * 3.3}]
     set yp [expr {$s * 12.3}]
     set nside [expr {$s > 0 ? "top" : "bot"}]
     set pside [expr {$s > 0 ? "bot" : "top"}]
-    set spine [expr {$s > 0 ? 16.8 : 17.6}]
-    set other [expr {$s > 0 ? 17.6 : 16.8}]
+    set spine [expr {$s > 0 ? 35.0 : 35.8}]
+    set other [expr {$s > 0 ? 35.8 : 35.0}]
 
     # devices, left to right: main inverter, cascodes, minimum-latch device, latch switch, start
     # or dummy; finger widths as in the schematic's ng split, so the extracted junctions match it
-    mos pmos 4 0.16 4 2.2 $yp $pside rail
-    mos nmos 4 0.16 2 2.2 $yn $nside rail
-    mos nmos 5 0.2 6 5.4 $yn $nside
-    mos nmos 0.6 0.18 1 8.1 $yn $nside
-    mos nmos 5 0.18 2 9.8 $yn $nside rail
-    mos nmos 4 0.13 2 12.1 $yn $nside rail
-    mos pmos 5 0.2 12 7.9 $yp $pside
-    mos pmos 1.2 0.18 1 12.45 $yp $pside
-    mos pmos 5 0.18 4 14.5 $yp $pside rail
+    mos pmos 4 0.13 8 2.6 $yp $pside rail
+    mos nmos 4 0.13 4 2.6 $yn $nside rail
+    mos nmos 4 1.2 13 14.9 $yn $nside
+    mos nmos 1.6 0.18 1 26.15 $yn $nside
+    mos nmos 4.25 0.18 4 28.45 $yn $nside rail
+    mos nmos 4 0.13 6 $start_x $yn $nside rail
+    mos pmos 4 0.4 5 7.8 $yp $pside
+    mos pmos 3.2 0.18 1 10.85 $yp $pside
+    mos pmos 4 0.18 5 13.2 $yp $pside rail
 
     # nmos drains and cascode sources on m3 bars
     set op_n [expr {$s * 4.9}]
     set xn [expr {$s * 3.9}]
-    bar $op_n 1.5 [expr {$spine + 0.15}]
-    bar $xn 4.1 10.5
-    foreach k {0 2} {via 2 [column 2.2 2 0.16 $k] $op_n}
-    foreach k {0 2 4 6} {via 2 [column 5.4 6 0.2 $k] $op_n}
-    foreach k {1 3 5} {via 2 [column 5.4 6 0.2 $k] $xn}
-    foreach k {0 2} {via 2 [column 9.8 2 0.18 $k] $xn}
-    foreach k {0 2} {via 2 [column 12.1 2 0.13 $k] $op_n}
-    m2col 7.82 $yn [expr {$s * 5.05}]
-    m2col 8.38 $yn [expr {$s * 4.05}]
-    via 2 7.82 $op_n
-    via 2 8.38 $xn
+    bar $op_n 1.4 [expr {$spine + 0.15}]
+    bar $xn 6.0 29.75
+    foreach k {0 2 4} {via 2 [column 2.6 4 0.13 $k] $op_n}
+    foreach k {0 2 4 6 8 10 12} {via 2 [column 14.9 13 1.2 $k] $op_n}
+    foreach k {1 3 5 7 9 11 13} {via 2 [column 14.9 13 1.2 $k] $xn}
+    foreach k {0 2 4} {via 2 [column 28.45 4 0.18 $k] $xn}
+    foreach k {0 2 4 6} {via 2 [column $start_x 6 0.13 $k] $op_n}
+    m2col 25.87 $yn [expr {$s * 5.05}]
+    m2col 26.43 $yn [expr {$s * 4.05}]
+    via 2 25.87 $op_n
+    via 2 26.43 $xn
 
     # nmos sources to the vss rail on metal1
-    foreach {x w} {2.2 4 9.8 5 12.1 4} {
-        m1line $x 0 [expr {$yn - $s * ($w / 2.0 - 0.1)}]
+    foreach {x nf l w} [list 2.6 4 0.13 4 28.45 4 0.18 4.25 $start_x 6 0.13 4] {
+        for {set k 1} {$k <= $nf} {incr k 2} {
+            m1line [column $x $nf $l $k] 0 [expr {$yn - $s * ($w / 2.0 - 0.1)}]
+        }
     }
 
     # pmos drains and cascode sources on m3 bars
     set op_p [expr {$s * 10.6}]
     set xp [expr {$s * 11.5}]
-    bar $op_p 1.0 [expr {$spine + 0.15}]
-    bar $xp 4.9 15.72
-    foreach k {0 2 4} {via 2 [column 2.2 4 0.16 $k] $op_p}
-    foreach k {0 2 4 6 8 10 12} {via 2 [column 7.9 12 0.2 $k] $op_p}
-    foreach k {1 3 5 7 9 11} {via 2 [column 7.9 12 0.2 $k] $xp}
-    foreach k {0 2 4} {via 2 [column 14.5 4 0.18 $k] $xp}
-    m2col 12.17 $yp [expr {$s * 10.45}]
-    m2col 12.73 $yp [expr {$s * 11.35}]
-    via 2 12.17 $op_p
-    via 2 12.73 $xp
+    bar $op_p 0.4 [expr {$spine + 0.15}]
+    bar $xp 6.45 14.25
+    foreach k {0 2 4 6 8} {via 2 [column 2.6 8 0.13 $k] $op_p}
+    foreach k {0 2 4} {via 2 [column 7.8 5 0.4 $k] $op_p}
+    foreach k {1 3 5} {via 2 [column 7.8 5 0.4 $k] $xp}
+    foreach k {0 2 4} {via 2 [column 13.2 5 0.18 $k] $xp}
+    m2col 10.57 $yp [expr {$s * 10.45}]
+    m2col 11.13 $yp [expr {$s * 11.35}]
+    via 2 10.57 $op_p
+    via 2 11.13 $xp
 
     # pmos sources to the vdd rail on metal1
-    foreach {x w} [list [column 2.2 4 0.16 1] 4 [column 2.2 4 0.16 3] 4 [column 14.5 4 0.18 1] 5 [column 14.5 4 0.18 3] 5] {
-        m1line $x [expr {$yp + $s * ($w / 2.0 - 0.1)}] [expr {$s * 15.6}]
+    foreach {x nf l} {2.6 8 0.13 13.2 5 0.18} {
+        for {set k 1} {$k <= $nf} {incr k 2} {
+            m1line [column $x $nf $l $k] [expr {$yp + $s * 1.9}] [expr {$s * 15.6}]
+        }
     }
 
     # gates, m1 stubs to m2 tracks between the rows
@@ -130,35 +135,35 @@ proc half {s} {
     set t_vdd [expr {$s * 8.0}]
     set t_vss [expr {$s * 8.5}]
     set t_vf [expr {$s * 9.0}]
-    m1line 2.2 [expr {$s * 5.45}] [expr {$s * 10.15}]
-    m1line 5.4 [expr {$s * 5.95}] [expr {$s * 6.65}]
-    m1line 8.1 [expr {$s * 3.75}] [expr {$s * 8.15}]
-    m1line 9.8 [expr {$s * 5.95}] [expr {$s * 7.15}]
-    m1line 12.1 [expr {$s * 5.45}] [expr {$s * 6.15}]
-    m1line 7.9 [expr {$s * 9.65}] [expr {$s * 8.85}]
-    m1line 12.45 [expr {$s * 11.55}] [expr {$s * 8.35}]
-    m1line 14.5 [expr {$s * 9.65}] [expr {$s * 6.85}]
+    m1line 2.6 [expr {$s * 5.45}] [expr {$s * 10.15}]
+    m1line 14.9 [expr {$s * 5.45}] [expr {$s * 6.65}]
+    m1line 26.15 [expr {$s * 4.25}] [expr {$s * 8.15}]
+    m1line 28.45 [expr {$s * 5.575}] [expr {$s * 7.15}]
+    m1line $start_x [expr {$s * 5.45}] [expr {$s * 6.15}]
+    m1line 7.8 [expr {$s * 10.15}] [expr {$s * 8.85}]
+    m1line 10.85 [expr {$s * 10.55}] [expr {$s * 8.35}]
+    m1line 13.2 [expr {$s * 10.15}] [expr {$s * 6.85}]
     hline m2 $t_vr 0 $cell_width
     hline m2 $t_vf 0 $cell_width
-    hline m2 $t_on 9.65 17.75
-    hline m2 $t_ip 0.35 2.35
-    hline m2 $t_vdd 3.65 8.25
-    hline m2 $t_vss 11.35 12.6
-    via 1 2.2 $t_ip
-    via 1 5.4 $t_vr
-    via 1 8.1 $t_vdd
-    via 1 9.8 $t_on
-    via 1 7.9 $t_vf
-    via 1 12.45 $t_vss
-    via 1 14.5 $t_on
+    hline m2 $t_on 13.05 [expr {$other + 0.15}]
+    hline m2 $t_ip 0.35 2.75
+    hline m2 $t_vdd 25.25 26.3
+    hline m2 $t_vss 9.75 11.0
+    via 1 2.6 $t_ip
+    via 1 14.9 $t_vr
+    via 1 26.15 $t_vdd
+    via 1 28.45 $t_on
+    via 1 7.8 $t_vf
+    via 1 10.85 $t_vss
+    via 1 13.2 $t_on
 
     # vdd and vss ties for the fixed gates of the minimum-latch devices
-    stack 2 4 3.8 $t_vdd
-    m4line 3.8 $t_vdd [expr {$s * 15.6}]
-    stack 1 4 3.8 [expr {$s * 15.6}]
-    stack 2 4 11.5 $t_vss
-    m4line 11.5 $t_vss 0
-    stack 1 4 11.5 0
+    stack 2 4 25.4 $t_vdd
+    m4line 25.4 $t_vdd [expr {$s * 15.6}]
+    stack 1 4 25.4 [expr {$s * 15.6}]
+    stack 2 4 9.9 $t_vss
+    m4line 9.9 $t_vss 0
+    stack 1 4 9.9 0
 
     # output spine to its bars, the port and the other half's latch switches
     m4line $spine $op_p [expr {-$s * 7.0}]
@@ -176,8 +181,8 @@ proc half {s} {
     stack 2 4 0.5 $t_ip
 
     # start or dummy gate, brought out on m4 for the ring to tie to st or vss
-    stack 1 4 12.1 [expr {$s * 5.9}]
-    m4line 12.1 [expr {$s * 5.9}] [expr {$s * 1.2}]
+    stack 1 4 $start_x [expr {$s * 5.9}]
+    m4line $start_x [expr {$s * 5.9}] [expr {$s * 1.2}]
 
     # vdd rail with its n-well tap
     set yt [expr {$s * 15.6}]
@@ -188,7 +193,7 @@ proc half {s} {
 }
 
 proc vco_cell_draw {} {
-    global edit_cell cell_width port_y
+    global edit_cell cell_width port_y start_x
     set edit_cell vco_cell
     load vco_cell
     half 1
@@ -206,7 +211,7 @@ proc vco_cell_draw {} {
 
     foreach {name layer x y} [list ip m5 0.1 $port_y in m5 0.1 -$port_y op m5 [expr {$cell_width - 0.1}] $port_y \
             on m5 [expr {$cell_width - 0.1}] -$port_y vf m2 0.1 9.0 vr m2 0.1 6.5 vdd m1 0.1 15.6 \
-            vss m1 0.1 0 gp m4 12.1 1.2 gn m4 12.1 -1.2] {
+            vss m1 0.1 0 gp m4 $start_x 1.2 gn m4 $start_x -1.2] {
         box values $x $y $x $y
         label $name c $layer
         port make
@@ -277,12 +282,12 @@ proc vco_bank_draw {} {
     erase *
 
     # caps left to right as bit, w and l, and switches as bit, finger width and fingers
-    set caps {5 11.9 23.55  4 11.9 11.64  3 6.0 11.43  2 5.85 5.85  1 3.37 5.01  0 2.94 2.94}
+    set caps {5 12.27 24.29  4 12.4 12.13  3 6.34 12.07  2 6.31 6.31  1 3.76 5.59  0 3.39 3.39}
     set switches {0 {0.5 1} 1 {1 1} 2 {2 1} 3 {2 2} 4 {2 4} 5 {2 8}}
 
     # rows, bottom up. The top edge clears the tallest plate by 1 um, so abutted copies meet only at
     # the buses.
-    set height 34.6
+    set height 35.3
     set active_top 7.0
     set bar_y 7.4
     set vss_y1 7.9
@@ -386,18 +391,6 @@ proc vco_bank_draw {} {
     vco_bank_via via2 m2 m3 1.72 $ny
     vco_bank_box m2 0 [expr {$ny - 0.3}] 1.92 [expr {$ny + 0.3}]
 
-    # fixed load above bit 1. Its top plate joins bit 1's and the strap on topmetal1, and its
-    # bottom plate runs across to the vss bus on metal5.
-    set fixed_y 16.0
-    box values $plate_x(1)um ${fixed_y}um $plate_x(1)um ${fixed_y}um
-    magic::gencell sg13g2::cap_cmim cf w 4.4 l 4.4 doports 0
-    vco_bank_box m6 [expr {$plate_x(1) + 0.8}] $strap_y [expr {$plate_x(1) + 2.44}] [expr {$fixed_y + 1.4}]
-    set fixed_x [expr {$vss_x + 0.5}]
-    set fixed_bar [expr {$fixed_y + 2.8}]
-    vco_bank_box m5 [expr {$plate_x(1) + 5.0}] [expr {$fixed_bar - 0.3}] [expr {$fixed_x + 0.2}] [expr {$fixed_bar + 0.3}]
-    vco_bank_via via4 m4 m5 $fixed_x $fixed_bar
-    vco_bank_via via3 m3 m4 $fixed_x $fixed_bar
-
     # ports
     vco_bank_pin n m2 0 [expr {$ny - 0.3}] 0.6 [expr {$ny + 0.3}]
     for {set k 0} {$k < 6} {incr k} {
@@ -418,7 +411,7 @@ proc vco_bank_draw {} {
 }
 
 proc vco_draw {} {
-    global edit_cell cell_width pitch gap right centre port_y
+    global edit_cell cell_width pitch gap right centre port_y start_x
     vco_cell_draw
     set bank_box [vco_bank_draw]
     set bank_width [lindex $bank_box 2]
@@ -508,14 +501,14 @@ proc vco_draw {} {
 
     # st to the start devices of X0 and X3 on m5 over the cells, and the gate of every other start
     # device, a dummy, down to the vss rail
-    lassign [at 0 12.1 1.2] x0 y0
-    lassign [at 3 12.1 1.2] x3 y3
+    lassign [at 0 $start_x 1.2] x0 y0
+    lassign [at 3 $start_x 1.2] x3 y3
     via 4 $x0 $y0
     via 4 $x3 $y3
     rect m5 [expr {$x0 - 0.15}] $y0 [expr {$x0 + 0.15}] $y3
     hline m5 $y3 $x3 [expr {$x0 + 0.15}]
     foreach {k y} {0 -1.2 1 1.2 1 -1.2 2 1.2 2 -1.2 3 -1.2} {
-        lassign [at $k 12.1 $y] x y
+        lassign [at $k $start_x $y] x y
         set rail [expr {$y > $pitch / 2.0 ? $pitch : 0}]
         m4line $x $y $rail
         foreach n {1 2 3} {via $n $x $rail}

@@ -39,11 +39,6 @@ XMFnp op vdd xnp vss sg13_lv_nmos w=1.6u l=0.18u
 XMFnn on vdd xnn vss sg13_lv_nmos w=1.6u l=0.18u
 XMFpp op vss xpp vdd sg13_lv_pmos w=3.2u l=0.18u
 XMFpn on vss xpn vdd sg13_lv_pmos w=3.2u l=0.18u
-* wire
-Cw1 xnp vss 5f
-Cw2 xnn vss 5f
-Cw3 xpp vss 5f
-Cw4 xpn vss 5f
 .ends vco_cell
 
 * band bank on one node
@@ -64,13 +59,6 @@ XM2 x2 b2 vss vss sg13_lv_nmos w=2u l=0.13u
 XM3 x3 b3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM4 x4 b4 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM5 x5 b5 vss vss sg13_lv_nmos w=16u l=0.13u ng=8
-* wire
-Cx0 x0 vss 5f
-Cx1 x1 vss 5f
-Cx2 x2 vss 5f
-Cx3 x3 vss 5f
-Cx4 x4 vss 5f
-Cx5 x5 vss 5f
 .ends vco_bank
 
 * ring, crossed at cell 0
@@ -106,15 +94,5 @@ XMd3 n1n vss vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 XMd4 n2p vss vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 XMd5 n2n vss vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 XMd7 n3n vss vss vss sg13_lv_nmos w=24u l=0.13u ng=6
-
-* ring wire inside the block, 5 fF and 2 fF for each of the four gates a node drives
-Cl0 n0p vss 13f
-Cl1 n0n vss 13f
-Cl2 n1p vss 13f
-Cl3 n1n vss 13f
-Cl4 n2p vss 13f
-Cl5 n2n vss 13f
-Cl6 n3p vss 13f
-Cl7 n3n vss 13f
 
 .ends vco
