@@ -282,12 +282,12 @@ proc vco_bank_draw {} {
     erase *
 
     # caps left to right as bit, w and l, and switches as bit, finger width and fingers
-    set caps {5 12.27 24.29  4 12.4 12.13  3 6.34 12.07  2 6.31 6.31  1 3.76 5.59  0 3.39 3.39}
+    set caps {5 12.31 24.38  4 12.32 12.05  3 6.22 11.83  2 6.06 6.06  1 3.49 5.2  0 3.05 3.05}
     set switches {0 {0.5 1} 1 {1 1} 2 {2 1} 3 {2 2} 4 {2 4} 5 {2 8}}
 
     # rows, bottom up. The top edge clears the tallest plate by 1 um, so abutted copies meet only at
     # the buses.
-    set height 35.3
+    set height 35.4
     set active_top 7.0
     set bar_y 7.4
     set vss_y1 7.9

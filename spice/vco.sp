@@ -42,16 +42,15 @@ XMFpn on vss xpn vdd sg13_lv_pmos w=3.2u l=0.18u
 .ends vco_cell
 
 * band bank on one node
-* an off bit still hangs its mim in series with its bottom plate (5 fF of wire and the switch
-* junction), so each mim is sized for a binary step of 13.6 fF within 2 % on the schematic.
-* Resize on the drawn bank.
+* an off bit still hangs its mim in series with its drawn bottom plate and switch junction (2 to
+* 11 fF), so the mims are sized on the extracted bank for a binary step of 13.6 fF within 0.1 %.
 .subckt vco_bank n b0 b1 b2 b3 b4 b5 vss
-XC0 n x0 cap_cmim w=3.39u l=3.39u
-XC1 n x1 cap_cmim w=3.76u l=5.59u
-XC2 n x2 cap_cmim w=6.31u l=6.31u
-XC3 n x3 cap_cmim w=6.34u l=12.07u
-XC4 n x4 cap_cmim w=12.4u l=12.13u
-XC5 n x5 cap_cmim w=12.27u l=24.29u
+XC0 n x0 cap_cmim w=3.05u l=3.05u
+XC1 n x1 cap_cmim w=3.49u l=5.2u
+XC2 n x2 cap_cmim w=6.06u l=6.06u
+XC3 n x3 cap_cmim w=6.22u l=11.83u
+XC4 n x4 cap_cmim w=12.32u l=12.05u
+XC5 n x5 cap_cmim w=12.31u l=24.38u
 * switches
 XM0 x0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; 0.5 um a unit, ron x c about 15 ps against 1.8 ns at 0.55 GHz
 XM1 x1 b1 vss vss sg13_lv_nmos w=1u l=0.13u
