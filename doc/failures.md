@@ -181,6 +181,14 @@ moved a figure, the block's bench prints the figure now.
 - **Band step 4.19 % at the fast end.** The drawn ring carries less fixed capacitance a node than
   planned, so at ss_hot one LSB was a larger share of the node at code 0. A fixed 4.4 × 4.4 µm MIM
   (about 32 fF) on every ring node brings the step to 3.80 %.
+- **Latch switch sources open on the redrawn cell.** The rail ties were drawn on every odd column
+  below the finger count, which misses the last source of a device with an odd count (the 5-finger
+  pmos switch), and LVS found eight pmos that would not merge. The ties now run up to the finger
+  count itself.
+- **Re-sized bank stepped 24 % large at bit 0 once drawn.** Its MIMs had been set on the schematic
+  with 5 fF on every bottom plate, but the drawn plates carry 1.9 to 11.3 fF with their switch
+  junctions, so bit 0 stepped 16.8 fF for 13.6 fF and bit 5 was 0.7 % short. C0 to C5 were resized
+  on the extracted bank, which steps 13.59 fF a unit and is binary within 0.1 %.
 
 ## pfd
 
