@@ -68,8 +68,8 @@ X2 n1p n1n n2p n2n vf vr vdd vss vco_cell
 X3 n2p n2n n3p n3n vf vr vdd vss vco_cell
 
 * band banks
-* code 0 is the fastest band. Its reach at ss, 125 C (centre 0.64 GHz, 0.76 GHz at vd = +0.3 V)
-* is margin for the drawn ring's wiring.
+* code 0 is the fastest band. On the drawn ring at ss, 125 C and a 0.95 V supply it centres at
+* 0.62 GHz and reaches 0.73 GHz at vd = +0.3 V.
 XB0 n0p b0 b1 b2 b3 b4 b5 vss vco_bank
 XB1 n0n b0 b1 b2 b3 b4 b5 vss vco_bank
 XB2 n1p b0 b1 b2 b3 b4 b5 vss vco_bank

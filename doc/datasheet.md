@@ -94,7 +94,7 @@ to ckbyp without the reference domain, and no output pulse is shorter than 0.8 n
 
 | block | view | size |
 |---|---|---|
-| ring and band banks | drawn by layout/vco.tcl, DRC and LVS clean | 260 × 152 µm |
+| ring and band banks | drawn by layout/vco.tcl, DRC and LVS clean | 300 × 154 µm |
 | control logic | placed and routed by OpenROAD-flow-scripts | 3006 cells, 351 of them flip-flops, 47,314 µm² of cells in an 80,832 µm² core |
 | loop filter | schematic | 29,800 µm² of MIM, C1 (43 pF) 28,600 µm² of it |
 | detector, pump, divider, buffers, bias, output gate | schematic with junction areas and estimated wire loads | not drawn |
