@@ -190,8 +190,9 @@ moved a figure, the block's bench prints the figure now.
   junctions, so bit 0 stepped 16.8 fF for 13.6 fF and bit 5 was 0.7 % short. C0 to C5 were resized
   on the extracted bank, which steps 13.59 fF a unit and is binary within 0.1 %.
 - **Fixed MIM on the ring nodes dropped.** The re-sized ring's wider devices give each node enough
-  fixed capacitance, so the fast-end band step is 2.26 % at ss_hot and 1.23 % at tt on the drawn
-  ring without it, and the schematic no longer carries it.
+  fixed capacitance, so the fast-end band step on the drawn ring is at most 2.6 % without it
+  (2.11 to 2.63 % on a 0.95 V supply from ff_cold to ss_hot, 1.23 % at tt on 1.2 V), and the
+  schematic no longer carries it.
 
 ## pfd
 
