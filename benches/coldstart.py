@@ -69,15 +69,16 @@ def deck(code, bits, ports):
         else:
             text += f"V{bit} {bit} 0 0\n"
 
-    text += "Xb ibias vcm en vdd 0 bias\n"
+    text += "Xb ibias vcm vref ireg vreg en vdd 0 bias\n"
+    text += "Xr vref ireg vreg en st vdd 0 reg\n"
     text += "Xc up upb dn dnb ap an hold i0 i1 ibias vcm vdd 0 cp\n"
     text += "Xf ap an vf vr preset vcm vdd 0 lpf\n"
-    names = {"vdd": "vdd", "vss": "0"}
+    names = {"vdd": "vreg", "vss": "0"}
     text += "Xo " + " ".join(names.get(p, p) for p in ports) + " vco\n"
     text += "Xq n0p n0n n1p n1n n2p n2n n3p n3n q0 q90 q180 q270 ckdiv vdd 0 vco_buf\n"
 
     # wire between blocks, output loads
-    for net in ("ibias", "vcm", "ap", "an", "vf", "vr", "ckdiv"):
+    for net in ("ibias", "vcm", "vref", "ireg", "vreg", "ap", "an", "vf", "vr", "ckdiv"):
         text += f"Cw_{net} {net} 0 20f\n"
     for net in ("q0", "q90", "q180", "q270"):
         text += f"Cl_{net} {net} 0 50f\n"

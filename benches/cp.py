@@ -15,10 +15,14 @@ NOMINAL = {0: 50.0, 1: 100.0, 2: 150.0, 3: 200.0}
 # pump, filter and bias as wired at the top
 CELLS = """
 Vdd vdd 0 {vdd}
-Xb ibias vcm en vdd 0 bias
+Xb ibias vcm vref ireg vreg en vdd 0 bias
+Xr vref ireg vreg en vdd vdd 0 reg
 Xc up upb dn dnb ap an hold i0 i1 ibias vcm vdd 0 cp
 Cw_ibias ibias 0 20f
 Cw_vcm vcm 0 20f
+Cw_vref vref 0 20f
+Cw_ireg ireg 0 20f
+Cw_vreg vreg 0 20f
 Cw_up up 0 20f
 Cw_upb upb 0 20f
 Cw_dn dn 0 20f

@@ -251,7 +251,9 @@ def ring_gains(band, vf0, vr0, period):
 # pump, filter and bias
 def blocks(loads):
     lines = [
-        "xbias ibias vcm en vdd 0 bias",
+        "xbias ibias vcm vref ireg vreg en vdd 0 bias",
+        "xreg vref ireg vreg en vdd vdd 0 reg",
+        *[f"cw_{n} {n} 0 20f" for n in ("vref", "ireg", "vreg")],
         "xcp up upb dn dnb ap an hold icp0 icp1 ibias vcm vdd 0 cp",
         "xlpf ap an vf vr preset vcm vdd 0 lpf",
         "vhold hold 0 0", "vpreset preset 0 0", "vwin win 0 0", "vicp0 icp0 0 {vdd}", "vicp1 icp1 0 0",

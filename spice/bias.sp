@@ -1,15 +1,68 @@
-.subckt bias ibias vcm en vdd vss
+.subckt bias ibias vcm vref ireg vreg en vdd vss
 
-* enable and supply switch
+* enable
 XIE1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XIE2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Cw_enb enb vss 9f        ; wire and 2 gates
-XMH vt enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4  ; 60 ohm, under 1 mV on vcm
-Cw_vt vt vss 7f
+Cw_enb enb vss 13f      ; wire and 4 gates
+XMH vt enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   ; switched supply of the amplifier and xrc, 5 ua
+Cw_vt vt vss 5f
 
-* vcm and vq divider
+* ptat core
+* a beta multiplier in weak inversion sets ic = n vt ln(8) over rs, about 12 ua
+XM1  ng ng vss vss sg13_lv_nmos w=40u l=4u ng=4      ; unit
+XM2  nc ng ns vss sg13_lv_nmos w=320u l=4u ng=32     ; 8 units
+XRS  ns vss vss rppd w=1u l=25u                      ; 7 kohm
+XM3  pg pg vdd vdd sg13_lv_pmos w=96u l=3u ng=12     ; l = 3 um against vdd, short enough to settle in the bias wait
+XM4  nm pg vdd vdd sg13_lv_pmos w=96u l=3u ng=12
+XM4D ng ng nm vdd sg13_lv_pmos w=64u l=1u ng=8       ; holds xm4's drain near pg's level
+XM2C pg vb nc vss sg13_lv_nmos w=40u l=1u ng=4       ; holds xm2's drain near xm1's
+Cw_pg pg vss 17f
+Cw_ng ng vss 13f
+Cw_nm nm vss 5f
+Cw_nc nc vss 5f
+Cw_ns ns vss 5f
+
+* cascode gate
+* xm2c's gate has its own bias, because a gate taken from vref let the core rest at a tenth of
+* its current with the start-up already off
+XM8  vb pg vdd vdd sg13_lv_pmos w=96u l=3u ng=12     ; ic
+XRC  vt vb vss rhigh w=0.5u l=620u                   ; 1 mohm, starts xm2c before the core runs
+XMC1 vb vb vc vss sg13_lv_nmos w=8u l=1u ng=1        ; two vgs, about 0.65 v
+XMC2 vc vc vss vss sg13_lv_nmos w=8u l=1u ng=1
+Cw_vb vb vss 9f
+Cw_vc vc vss 7f
+
+* off with en = 0
+XOFP pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XOFN ng enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* start-up
+* sn stays high until the core carries current, and then xs3 holds it low
+XS1 pg sn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1    ; tens of ua, enough to start the core at ss, 125 c
+XS2 sn enb vdd vdd sg13_lv_pmos w=0.5u l=30u ng=1    ; under 1 ua pull-up
+XS3 sn ng vss vss sg13_lv_nmos w=20u l=4u ng=2       ; sinks ic / 2
+Cw_sn sn vss 7f
+
+* vref
+* vref is a ptat part, 4.5 ic across xr2 and ra || rb, on a ctat part, rb / (ra + rb) of the
+* bipolar's vbe. r2 / rs sets the level and ra / rb the slope (ra / rb = 0.25 gives about
+* +0.5 mV/C). 58 ua keeps vref's source near 5 kohm, so reg's filter charges within the bias wait.
+XM5  vref pg vdd vdd sg13_lv_pmos w=432u l=3u ng=54  ; 4.5 ic
+XR2  vref vm vss rppd w=1u l=6u                      ; 1.65 kohm
+XRA  vm q vss rppd w=1u l=14.6u                      ; 4.1 kohm
+XRB  vm vss vss rppd w=1u l=60u                      ; 16.3 kohm
+XM7  q pg vdd vdd sg13_lv_pmos w=96u l=3u ng=12      ; ic, and xra adds to it
+XQ1  q q vss vss npn13G2 Nx=1
+Cw_vm vm vss 5f
+Cw_q  q vss 7f
+
+* reg's bias
+* ptat, so reg's input pair keeps its transconductance over temperature
+XM9  ireg pg vdd vdd sg13_lv_pmos w=96u l=3u ng=12   ; ic
+
+* vcm and vq divider on the ring's supply
 * 10 kohm source presets the 1.5 pf common-mode load in tens of ns
-XRD1 vt  v34 vss rppd w=1u l=37u                    ; 10 kohm
+XRD1 vreg v34 vss rppd w=1u l=37u                   ; 10 kohm
 XRD2 v34 vcm vss rppd w=1u l=37u
 XRD3 vcm vq  vss rppd w=1u l=37u
 XRD4 vq  vss vss rppd w=1u l=37u
@@ -17,12 +70,13 @@ Cw_vq vq vss 7f
 Cw_v34 v34 vss 5f
 
 * reference current, vq over rref
-* rref is rppd like the filter's r1, so icp x r1 tracks over corners
+* rref is rppd like the filter's r1, and vq is a quarter of vreg, so icp x r1 tracks over corners
+* and does not follow vdd
 XMO  ibias g x vss sg13_lv_nmos w=4u l=0.5u ng=1    ; vgs 0.4 v at 10 ua
-XRR  x vss vss rppd w=1u l=112u                     ; 30 kohm, 10 ua from 0.3 v
+XRR  x vss vss rppd w=1u l=81u                      ; 21.7 kohm, 10 ua from 0.22 v
 Cw_x x vss 7f
 * amplifier
-* pmos inputs, since they sit at 0.3 v. the tail is a resistor from the switched supply, not a
+* pmos inputs, since they sit at 0.22 v. the tail is a resistor from the switched supply, not a
 * mirror of the amplifier's own output, so the reference has no zero-current state.
 XRT  vt tl vss rhigh w=0.5u l=62u                   ; 100 kohm, 4 ua
 XMA  da vq tl vdd sg13_lv_pmos w=4u l=0.5u ng=1

@@ -1,11 +1,12 @@
 .subckt pll ref ckbyp b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 hold preset win sel icp0 icp1 en st rstb
 + fb pe ack ck0 ck90 ck180 ck270 vf vr vdd vss
 
-xbias  ibias vcm en vdd vss bias
+xbias  ibias vcm vref ireg vreg en vdd vss bias
+xreg   vref ireg vreg en st vdd vss reg
 xpfd   ref fb up upb dn dnb pe win vdd vss pfd
 xcp    up upb dn dnb ap an hold icp0 icp1 ibias vcm vdd vss cp
 xlpf   ap an vf vr preset vcm vdd vss lpf
-xvco   vf vr b0 b1 b2 b3 b4 b5 st n0p n0n n1p n1n n2p n2n n3p n3n vdd vss vco
+xvco   vf vr b0 b1 b2 b3 b4 b5 st n0p n0n n1p n1n n2p n2n n3p n3n vreg vss vco
 xbuf   n0p n0n n1p n1n n2p n2n n3p n3n q0 q90 q180 q270 ckdiv vdd vss vco_buf
 xdiv   ckdiv p0 p1 p2 p3 fb vdd vss div
 xgate  q0 q90 q180 q270 ckbyp sel ack ck0 ck90 ck180 ck270 rstb vdd vss outgate
@@ -38,5 +39,8 @@ cw_pe   pe   vss 20f
 cw_ack  ack  vss 20f
 cw_ib   ibias vss 20f
 cw_vcm  vcm  vss 20f
+cw_vref vref vss 20f
+cw_ireg ireg vss 20f
+cw_vreg vreg vss 20f
 
 .ends pll

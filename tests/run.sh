@@ -14,6 +14,7 @@ step model make --no-print-directory -C model test
 step benches bash tests/benches/run.sh
 step model-bench python3 benches/model.py --self-test
 step spur-measures python3 benches/spur.py --self-test
+step reg-measures python3 benches/reg.py --self-test
 step loop-bench python3 benches/loop.py --self-test
 step loop-measures bash tests/loop/run.sh
 step crossings-table bash tests/crossings/run.sh

@@ -229,6 +229,54 @@ moved a figure, the block's bench prints the figure now.
   and vd = +0.4 V. Raising the upper poles barely helped, which showed that the zero set it. R1 and
   C1 went up by 10 and 20 % (14.5 kΩ, 43 pF).
 
+## reg and bias's reference
+
+- **vref followed vdd by 4 %/V.** The first beta multiplier used 1 µm NMOS and 2 µm PMOS, and
+  xm2's drain moved with vdd, so drain-induced barrier lowering and the mirror's output
+  conductance moved the core current. xm2 got a cascode and the mirror longer channels (see the
+  settling entry below for the length).
+- **The core rested at a tenth of its current.** The cascode's gate was first taken from vref's
+  own branch, which is low until the core runs, so the core settled at about 1 µA with the
+  start-up already off. The gate now has its own diode stack, fed by the core and a 1 MΩ start.
+- **vref took 1.5 µs to settle.** 8 µm PMOS put about 170 pF on pg, and the start-up kicked the
+  core 40 % high. At 4 µm vref still stood 90 mV short at ss_hot when st fell, and the filter kept
+  that error. The mirror's channels are 3 µm, a trade against vref's line regulation (0.45 % at
+  4 µm, 0.9 % at 2 µm, at ss_hot), and vref is within 15 mV at ss_hot and 2 mV at tt after 1 µs.
+- **A MOS temperature slope moved with process.** vgs of a diode in weak inversion, multiplied up
+  to give +0.5 mV/°C, spread vref by about ±50 mV over the process corners. The CTAT part is now a
+  fraction of the bipolar's vbe (ra / rb).
+- **Single loop's output resistance of 33–50 Ω.** With 0.7 nF and a loop crossing near 5 MHz, the
+  pass device's gate loop alone let vreg move 76 mV from 2 to 4.4 mA. A slow integrator on
+  vref − vreg now trims the pair's tail. Its output first sat against its lower limit at ss_hot,
+  because the tail's fixed part was larger than the lightest load needs at 125 °C and xmq was too
+  small; the fixed part is 15 × ireg and xmq is 400 µm wide.
+- **Slow loop's amplifier at the wrong operating point while boosted.** A 200 µA boost into
+  1 µm input devices put them in triode, and the integrator drove s the wrong way. The boost is
+  2 × ireg into 16 µm devices.
+- **Slow loop's tail far above its ratio.** xmb was degenerated for the tail's noise, and the
+  slow amplifier's undegenerated tail devices, mirrored from its gate, ran at hundreds of µA, so
+  its pair sat in triode and vreg stood 40 mV over vref through the bias wait. Every copy of xmb
+  is now degenerated alike. At its true 33 nA the wide pair sat 0.08 V under vref, s could not
+  fall far enough and vreg sagged 25 mV at 4 mA at ss_hot, so the pair is 1/8 µm.
+- **The present ring draws more while stopped than running.** At tt and 0.9 V it draws 2.5 mA
+  with st = 1 (st's pull-downs against the main inverters) and 1.7 mA running. With the dummy the
+  load falls by about 3.6 mA when st falls, vreg rises by about 0.1 V, and the slow loop brings it
+  back only over a fraction of a millisecond. Not fixed in reg: the dummy is sized for a ring that
+  draws nothing while stopped, and must equal the ring's running current less its stopped one.
+- **Start at ss_hot misses the bias wait (open).** With the present ring's stopped current and the
+  dummy, the load at start is about 2 mA at ss_hot, close to what the tail's fixed part can feed
+  until the slow loop lowers s, and ireg charges the tail filters' 20 pF from 12 µA, about 0.5 µs.
+  vreg is near 0.7 V when st falls (0.58 µs to settle at ff_cold, 0.83 µs at tt). Candidates: a
+  ring that draws nothing while stopped, a larger fixed tail during st = 1 only, and filters that
+  are charged from a stronger source during the wait.
+- **Reference filter not charged at st = 0.** A 1 µm switch charged the 20 pF filter through tens
+  of kΩ, rf stood 130 mV under vref when st fell, and vreg followed rf. The switch is 8 µm.
+- **Tail noise at full loop gain.** The pair's tail took the bias core's noise through a
+  22 × mirror, and vreg read 42 nV/√Hz at 100 kHz. Both tail mirrors are degenerated and filtered
+  at 8 kHz, and the pass device's mirror ratio went from 20 to 10, which gives 13–14 nV/√Hz at
+  100 kHz (tt). The filters are shorted while st = 1, because their 20 µs time constant held the
+  tail off through the bias wait.
+
 ## loop
 
 - **The whole transistor loop is too slow for one run.** About 700 devices at 25 ps steps would
