@@ -16,7 +16,9 @@ NOMINAL = {0: 50.0, 1: 100.0, 2: 150.0, 3: 200.0}
 CELLS = """
 Vdd vdd 0 {vdd}
 Xb ibias vcm vref ireg vreg en vdd 0 bias
-Xr vref ireg vreg en vdd vdd 0 reg
+* reg, held as in the bias wait, on its own source so the pump's power stays the pump's
+Xr vref ireg vreg en vdd vddr 0 reg
+Vddr vddr 0 {vdd}
 Xc up upb dn dnb ap an hold i0 i1 ibias vcm vdd 0 cp
 Cw_ibias ibias 0 20f
 Cw_vcm vcm 0 20f
