@@ -51,7 +51,7 @@ RTL = spicelib.ROOT / "rtl"
 MODEL = spicelib.ROOT / "model" / "build" / "hoira_model"
 RING = ["n0p", "n1n", "n2p", "n3n", "n0n", "n1p", "n2n", "n3p"]     # 0, 45, ... 315 degrees
 OUTPUTS = ["ck0", "ck90", "ck180", "ck270"]
-LOGIC_IN = ["go", "rst_n", "ref", "fb", "pe", "ack"]
+LOGIC_IN = ["dn", "go", "rst_n", "ref", "fb", "pe", "ack"]
 LOGIC_OUT = ["b5", "b4", "b3", "b2", "b1", "b0", "p3", "p2", "p1", "p0", "hold", "preset", "win", "sel",
              "en", "st", "icp1", "icp0", "lock", "cal_fail", "lor", "cfg_err"]
 TRACES = ["ref", "fb", "xpll.ckdiv", "vf", "vr", "ckbyp", *OUTPUTS, "sel", "lor", "lock", "ack", "pe", "xpll.q0"]
@@ -394,7 +394,7 @@ def settling_deck(coef, vd, c_f, c_r, stop, release, ref_start, clean):
         *[f"cw_{n} {n} 0 20f" for n in ("vref", "ireg", "vreg")],
         "xpfd ref fb up upb dn dnb pe win vdd 0 pfd",
         "xcp up upb dn dnb ap an hold icp0 icp1 ibias vcm vdd 0 cp",
-        "xlpf ap an vf vr preset vcm vdd 0 lpf",
+        "xlpf ap an vf vr preset vcm icp0 icp1 vdd 0 lpf",
         *[f"cw_{n} {n} 0 20f" for n in ("up", "upb", "dn", "dnb", "ap", "an", "vf", "vr", "fb", "pe", "ibias", "vcm")],
         "* fitted oscillator, its excess phase in cycles on phx (1 nF integrating f - F_OUT in GHz as amperes)",
         f"cvf vf 0 {c_f:.4e}",
@@ -488,7 +488,7 @@ def loop_deck(band, start, lock, stop, ref_edges, go, name):
         "cw_byp ckbyp 0 20f",
         go_line,
         "xpll ref ckbyp b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 hold preset win sel icp0 icp1 en st rst_n",
-        "+ fb pe ack ck0 ck90 ck180 ck270 vf vr vdd 0 pll",
+        "+ fb pe dn ack ck0 ck90 ck180 ck270 vf vr vdd 0 pll",
         *[f"cl_{o} {o} 0 50f" for o in OUTPUTS],
         *[f"cw_{o} {o} 0 20f" for o in OUTPUTS],
         "* logic",
@@ -767,7 +767,7 @@ def step_params(folder, osc, corner):
     figures = dict(icp_up_ua=p["up"] * 1e6, icp_dn_ua=p["dn"] * 1e6, icp_leak_na=p["leak"] * 1e9,
                    kvco_mhz_per_v=osc["kvco"] / 1e6, lock_vd_v=osc["vd"],
                    cload_vf_ff=osc["c_f"] * 1e15, cload_vr_ff=osc["c_r"] * 1e15,
-                   r1_kohm=flt["r1"] / 1e3, c1_pf=flt["c1"] * 1e12, c2_pf=flt["c2"] * 1e12,
+                   r1_kohm=flt["r1"][1] / 1e3, c1_pf=flt["c1"] * 1e12, c2_pf=flt["c2"] * 1e12,
                    r3_kohm=flt["r3"] / 1e3, c3_pf=flt["c3"] * 1e12,
                    pfd_reset_ps=d["reset"] * 1e12, pfd_offset_ps=d["offset"] * 1e12, div_delay_ps=found["div_delay"] * 1e12)
     for name, value in figures.items():

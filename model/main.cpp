@@ -18,9 +18,11 @@ struct UsageError : std::runtime_error {
 
 const char *const usage =
     "usage: hoira_model PARAMS lock --mode int|frac --n N [--icp C] [--limit-us T] [--seed S]\n"
+    "       hoira_model PARAMS search --mode int|frac --n N [--limit-us T] [--seed S]\n"
     "       hoira_model PARAMS step --n N --phase-ps P --vd V --band B [--cycles C] [--icp C] [--csv FILE]\n"
-    "       hoira_model PARAMS peaking [--icp C]\n"
-    "       hoira_model PARAMS noise --mode int|frac --n N [--band B] [--icp C] [--csv FILE]\n";
+    "       hoira_model PARAMS peaking [--icp C]   (every code without --icp)\n"
+    "       hoira_model PARAMS noise --mode int|frac --n N [--band B] [--icp C] [--csv FILE]\n"
+    "       hoira_model PARAMS lor [--icp C] [--n N] [--phases P] [--seed S] [--gate-ns G]\n";
 
 const char *const estimate_note =
     "note: jitter and phase noise are estimates from simulated sensitivities and device noise";
@@ -112,6 +114,29 @@ int lock(const Params &params, const Options &options) {
     return 0;
 }
 
+// the search alone: it runs with the control preset, so only each code's vd = 0 column counts
+int search(const Params &params, const Options &options) {
+    LockSetup setup;
+    setup.mode = options.mode();
+    setup.n = options.number("--n");
+    setup.limit_s = options.number("--limit-us", 40) * 1e-6;
+    setup.seed = options.whole("--seed", 1, 1u << 30);
+    check_n(setup.mode, setup.n);
+    SearchResult result = run_search(params, setup);
+    if (!result.done)
+        std::printf("note: the search did not end within %.6g us of simulated time\n", setup.limit_s * 1e6);
+    print("search_done", result.done);
+    print("search_time_us", result.time_s * 1e6);
+    print("cal_fail", result.cal_fail);
+    print("band", result.band);
+    print("n", setup.n);
+    std::printf("visited:");
+    for (unsigned band : result.visited)
+        std::printf(" %u", band);
+    std::printf("\n");
+    return 0;
+}
+
 int step(const Params &params, const Options &options) {
     StepSetup setup;
     setup.n = options.whole("--n", 10, 15);
@@ -147,12 +172,10 @@ int step(const Params &params, const Options &options) {
     return 0;
 }
 
-int peaking(const Params &params, const Options &options) {
-    unsigned icp = options.whole("--icp", 1, 3);
-    PeakingResult result = worst_peaking(params, icp);
-    std::printf("note: sampled loop, H = G(s) / (1 + L(z)) with L the impulse-invariant pump, filter and oscillator chain\n");
-    if (!result.stable)
-        std::printf("note: an unstable lock point was found; peaking_db is printed as 999\n");
+// the code's name as the datasheet writes it, icp1 icp0
+std::string code_name(unsigned code) { return std::to_string(code >> 1) + std::to_string(code & 1); }
+
+void print_worst(const PeakingResult &result) {
     print("peaking_db", result.stable ? result.peaking_db : 999.0);
     print("peaking_continuous_db", result.stable ? result.continuous_db : 999.0);
     print("worst_band", result.worst.band);
@@ -162,6 +185,44 @@ int peaking(const Params &params, const Options &options) {
     print("worst_kvco_hz_v", result.worst.kvco_hz_v);
     print("icp_a", result.worst.icp_a);
     print("points", result.points);
+}
+
+// every code at the 0.50 GHz lock point, and each code's worst peaking
+void print_code_table(const Params &params, const std::array<PeakingResult, icp_code_count> &codes) {
+    for (unsigned code = 0; code < icp_code_count; ++code) {
+        LockPoint point = lock_point(params, 10, code);
+        LinearLoop loop(params, code, point.icp_a, point.kvco_hz_v, point.n);
+        LoopFigures figures = loop_figures(loop);
+        std::string name = "code" + code_name(code);
+        print((name + "_icp_ua").c_str(), point.icp_a * 1e6);
+        print((name + "_r1_kohm").c_str(), loop.r1() / 1e3);
+        print((name + "_crossover_mhz").c_str(), figures.crossover_hz / 1e6);
+        print((name + "_phase_margin_deg").c_str(), figures.phase_margin_deg);
+        print(("peaking_" + name + "_db").c_str(), codes[code].stable ? codes[code].peaking_db : 999.0);
+    }
+}
+
+int peaking(const Params &params, const Options &options) {
+    std::printf("note: sampled loop, H = G(s) / (1 + L(z)) with L the impulse-invariant pump, filter and oscillator chain\n");
+    if (options.has("--icp")) {
+        PeakingResult result = worst_peaking(params, options.whole("--icp", 1, 3));
+        if (!result.stable)
+            std::printf("note: an unstable lock point was found; peaking_db is printed as 999\n");
+        print_worst(result);
+        return 0;
+    }
+
+    std::array<PeakingResult, icp_code_count> codes;
+    for (unsigned code = 0; code < icp_code_count; ++code)
+        codes[code] = worst_peaking(params, code);
+    unsigned worst = worst_code(codes);
+    std::printf("note: crossover and phase margin at the 0.50 GHz lock point (N = 10, the band nearest at vd = 0), "
+                "peaking the worst over every band and window point\n");
+    print_code_table(params, codes);
+    if (!codes[worst].stable)
+        std::printf("note: an unstable lock point was found; peaking_db is printed as 999\n");
+    print_worst(codes[worst]);
+    print("worst_code", std::stoi(code_name(worst)));
     return 0;
 }
 
@@ -224,6 +285,37 @@ int noise(const Params &params, const Options &options) {
     return 0;
 }
 
+int lor(const Params &params, const Options &options) {
+    LossSetup setup;
+    setup.icp = options.whole("--icp", 1, 3);
+    setup.n = options.whole("--n", 10, 11);
+    setup.phases = int(options.whole("--phases", 8, 1000));
+    setup.seed = options.whole("--seed", 1, 1u << 30);
+    setup.gate_s = options.number("--gate-ns", 0) * 1e-9;
+    check_n(Mode::integer, setup.n);
+    if (!(setup.gate_s >= 0 && setup.gate_s < 1e-6))
+        throw UsageError("option '--gate-ns' must lie in 0..1000");
+    if (setup.phases < 1)
+        throw UsageError("lor needs at least one phase");
+    LossResult result = run_loss(params, setup);
+    if (!result.locked)
+        throw std::runtime_error("lor: no lock within " + std::to_string(setup.lock_limit_s * 1e6) + " us");
+    const LossTimes &w = result.worst;
+    if (w.done < 0 || w.sel < 0)
+        throw std::runtime_error("lor: the outputs did not reach the bypass clock");
+    std::printf("note: periods from the first missing reference edge, worst of %d phases; lor_periods ends with the "
+                "first full bypass pulse on every output, at least %.6g ns after sel\n", result.phases, setup.gate_s * 1e9);
+    print("lor_periods", w.done);
+    print("sel_periods", w.sel);
+    print("lor_flag_periods", w.lor);
+    print("park_periods", w.park);
+    print("gate_switch_ns", w.gate_switch_s * 1e9);
+    print("droop_mhz", w.droop_hz * 1e-6);
+    print("icp", setup.icp);
+    print("n", setup.n);
+    return 0;
+}
+
 }
 
 int main(int argc, char **argv) {
@@ -235,6 +327,9 @@ int main(int argc, char **argv) {
         if (command == "lock")
             return lock(params, Options(argc, argv, 3, {{"--mode", true}, {"--n", true}, {"--icp", false},
                                                         {"--limit-us", false}, {"--seed", false}}));
+        if (command == "search")
+            return search(params, Options(argc, argv, 3, {{"--mode", true}, {"--n", true}, {"--limit-us", false},
+                                                          {"--seed", false}}));
         if (command == "step")
             return step(params, Options(argc, argv, 3, {{"--n", true}, {"--phase-ps", true}, {"--vd", true},
                                                         {"--band", true}, {"--cycles", false}, {"--icp", false},
@@ -244,6 +339,9 @@ int main(int argc, char **argv) {
         if (command == "noise")
             return noise(params, Options(argc, argv, 3, {{"--mode", true}, {"--n", true}, {"--band", false},
                                                          {"--icp", false}, {"--csv", false}}));
+        if (command == "lor")
+            return lor(params, Options(argc, argv, 3, {{"--icp", false}, {"--n", false}, {"--phases", false},
+                                                       {"--seed", false}, {"--gate-ns", false}}));
         throw UsageError("unknown sub-command '" + command + "'");
     } catch (const UsageError &e) {
         std::fprintf(stderr, "hoira_model: %s\n%s", e.what(), usage);

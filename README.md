@@ -89,7 +89,9 @@ everything that failed is on the pending list, signoff/pending, which CI prints.
 | `make flow` | the control logic through OpenROAD-flow-scripts into build/flow |
 | `make model` | the loop model and its unit tests |
 | `make params` | the corners' parameter sets in tests/cases/params/, from block simulations |
-| `make crossings` | each block's bench at the crossing corners, outside CI |
+| `make crossings` | each block's bench at the crossing corners, then `make drift-sweep`, outside CI |
+| `make drift-check CORNER=tt` | the model bench's drift_hold check alone (bands picked at the four corners of temperature and supply, ramped at the opposite one), on the committed parameter set |
+| `make drift-sweep` | every band at the four corners of temperature and supply, each picked band checked at every other corner (row drift_hold in full), outside CI |
 | `make docs` | the results tables, doc/datasheet.md and the plots, from a whole signoff run |
 
 CI (`.ci/run`) installs what the project uses, builds everything from source, runs `signoff run` on
@@ -106,7 +108,7 @@ identical parallel fingers merged into one device with m (tools/merge_fingers.py
 | div | spice/div.sp | TSPC 2/3 chain with range extension, N = 4..15, p applied one fb period after it is set |
 | pfd | spice/pfd.sp | tristate detector with reset delay and the pe flag |
 | cp | spice/cp.sp | fully differential current-steering pump, CMFB to vcm, hold, 50 to 200 µA |
-| lpf | spice/lpf.sp | third-order passive differential filter, floating MIM, rppd, preset to vcm |
+| lpf | spice/lpf.sp | third-order passive differential filter, floating MIM, rppd, R1 switched with the pump code (icp0, icp1), preset to vcm |
 | bias | spice/bias.sp | rppd reference current (so Icp·R1 tracks) and vcm = vdd/2 |
 | outgate | spice/outgate.sp | glitch-free switch per output between the PLL phase and the bypass clock |
 | top | spice/pll.sp | the blocks wired, with 20 fF on every net between blocks |

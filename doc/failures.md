@@ -247,6 +247,20 @@ moved a figure, the block's bench prints the figure now.
 - **Peaking over 2 dB at the fast end of the window.** The first filter gave 2.16 dB at N = 8.1
   and vd = +0.4 V. Raising the upper poles barely helped, which showed that the zero set it. R1 and
   C1 went up by 10 and 20 % (14.5 kΩ, 43 pF).
+- **Peaking over 2 dB at pump codes 00 and 11.** With one R1 the damping falls with the pump
+  current, and the model gave 2.75 dB at code 00 (tt, band 32, vd +0.4 V) and 2.41 dB at code 11
+  (ss_hot, band 0, vd −0.36 V). R1 is now switched with the code: rppd branches join it through
+  transmission gates, 24.4, 17.2, 14.0 and 12.3 kΩ for codes 00 to 11, each near the least
+  worst-case peaking of its code over the three corners on the loop model. Code 01's R1 rose by
+  18 % on the same search.
+- **Open branches as stubs.** With the branch switches at C1's end, an open branch hung from ap or
+  an through its own rppd capacitance, the five-element filter fitted only within 2.3 % at
+  code 00, and R3 and C3 moved by 5 % between codes. The switches sit at the pump's end, which
+  leaves 0.73 % at every code and R3 and C3 within 1 %.
+- **Transmission gates weak at vdd/2.** With its well at vdd, a 4/8 µm switch was 2.3 kΩ at tt
+  and 18 kΩ at ss, 1.14 V, −40 °C, because the body effect takes both devices to their threshold
+  near vdd/2. The pmos well is tied to ap or an, and at 8/8 µm the gate is 0.46 kΩ at tt and
+  2.1 kΩ at the slow and cold crossing.
 
 ## reg and bias's reference
 
@@ -350,6 +364,32 @@ moved a figure, the block's bench prints the figure now.
 - **The Verilated logic kept its power-up state.** Verilator applies an asynchronous reset only at
   an edge, and with rst_n low from the first call lor was 1 in up to 12 of 20 power-ups. The
   wrapper starts with rst_n high and two clock edges a domain.
+- **Integer mode cannot search for a quarter N.** The row drift_hold steps N by 0.25, but in integer
+  mode the search counts against W·nint and ignores frac, so N = 9.25 would pick the band for
+  0.450 GHz. The drift check searches whole N in integer mode and the rest in fractional mode, whose
+  count targets N·50 MHz exactly in quarter steps.
+- **The ramped ends were refused.** The vco bench's ramp reads its first whole period 0.11 to
+  0.13 V inside the window's lower end, so a first rule that asked for samples within 0.1 V of each
+  end refused most bands at the opposite corner and counted them as misses. A ramp now counts when
+  it reaches within 0.15 V of each end, and its cubic carries the rest, as in the vco bench's own
+  table.
+- **Band 0 settled late at −40 °C, 1.14 V.** Its periods after the first still spread 0.34 % in the
+  full sweep, where the check allows 0.2 %, and the rerun at 1.5 times the length kept the same early
+  periods. A centre is now read on the last three periods of its run.
+
+- **The behavioural output gate switched too fast.** Its flip-flops have no delay, so it reached
+  the first full bypass pulse 6 to 8 ns after sel, where the transistor gate takes about 11 ns
+  (sel at 2.45 and the switch done at 2.99 reference periods in the loop bench's run at tt). The
+  model's loss-of-reference switch counts at least 11.5 ns from sel (`lor --gate-ns`), the outgate
+  bench's switch_ns and one bypass period.
+- **The first park check read a lagging fb as late.** The logic bench asked for the park within
+  one fb period of the missing reference edge, but in lock fb lags the reference by 5 to 25 ps, so
+  every phase missed by that lag. The check now finds the fb rise that met the missing edge within
+  1 ns and asks for the park at the next one.
+- **A parameter check stopped the loop bench.** A check that the tuning grid reaches the pump's
+  limits was first put in the parameter reader, and the loop bench's step file, whose grid spans
+  −0.2 to +0.4 V for the held band, was refused. The check now belongs to the loss-of-reference run
+  alone, which drives vd to those limits.
 
 ## flow
 
@@ -367,8 +407,9 @@ moved a figure, the block's bench prints the figure now.
 - **jitter_frac, a stretch row: 95.6 ps against 40 ps at tt** (model bench, an estimate from
   simulated sensitivities and device noise). All but 0.1 % of the variance is the MASH 1-1-1's
   quantisation noise between about 3 and 25 MHz, which the loop (crossover 2.36 MHz, upper poles
-  near 12 and 25 MHz) passes. Three attempts were made with the loop model on the tt parameter set,
-  and the third on transistors.
+  near 12 and 25 MHz) passes. With R1 switched by the pump code, code 01's R1 is 18 % higher and
+  its crossover 2.59 MHz, and the figure is 102.1 ps. Three attempts were made with the loop model
+  on the tt parameter set of the first release, and the third on transistors.
   1. Pump code 00 in fractional mode halves the loop gain. It gave 47.1 ps, but the peaking rose to
      2.75 dB against the 2 dB limit.
   2. A lower third pole (the filter's C3, the ring's load included, at 2, 3 and 4 times) gave 69.9,
