@@ -8,14 +8,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib as sl  # noqa: E402
 
 # ring-like loads: the ring's current at vreg, as resistors for DC, AC and noise
-LOADS_MA = (1.5, 2.5, 4.0)
-VREG_NOMINAL = 0.9
-NOMINAL_MA = 2.5
+LOADS_MA = (2.9, 3.8, 5.5)
+VREG_NOMINAL = 0.95
+NOMINAL_MA = 3.8
 VDD_LOW, VDD_HIGH = 1.14, 1.26
 REJECTION_AT = (1e6, 2e6, 10e6, 25e6)
 NOISE_AT = (100e3, 1e6, 10e6)
 BAND = (100e3, 25e6)
 STEP_MA = 0.5
+
+# vreg's noise as the ring's jitter: pushing with vcm tracking, at 0.50 GHz, and a first-order
+# high-pass standing in for the loop
+PUSHING_PER_V = 2.5
+F_RING = 0.50e9
+F_LOOP = 1.75e6
 
 # start, stop and run with the ring from spice/vco.sp on vreg
 T_EN = 10e-9
@@ -24,7 +30,7 @@ WINDOW = 0.2e-6
 WIN_A = (T_ST + 0.1e-6, T_ST + 0.1e-6 + WINDOW)
 WIN_B = (T_ST + 1.0e-6, T_ST + 1.0e-6 + WINDOW)
 T_END = WIN_B[1]
-BAND_CODE = 32
+BAND_CODE = 24
 START_MV = 10
 OFF_UA = 10
 MIN_EDGES = 20
@@ -41,7 +47,8 @@ def blocks():
     return ("Xb ibias vcm vref ireg vreg en vdd 0 bias\n"
             "Xr vref ireg vreg en st vdd 0 reg\n"
             "Vib ibias 0 0.65\n"
-            "Cw_vref vref 0 20f\nCw_ireg ireg 0 20f\nCw_vreg vreg 0 20f\nCw_vcm vcm 0 20f\n")
+            "Cw_vref vref 0 20f\nCw_ireg ireg 0 20f\nCw_vreg vreg 0 20f\nCw_vcm vcm 0 20f\n"
+            "Cl_vcm vcm 0 1.5p\n")
 
 
 # DC, supply rejection and noise, each load a resistor
@@ -137,6 +144,19 @@ def band_density(freq, density, f_low, f_high):
     return math.sqrt(np.trapezoid(power, grid) / (f_high - f_low))
 
 
+def supply_jitter_s(freq, density, pushing, f_ring, f_loop, f_low, f_high):
+    # frequency noise pushing x f_ring x v, phase noise s_f / f^2 behind a first-order high-pass
+    freq, density = _series(freq, density)
+    if not freq[0] <= f_low < f_high <= freq[-1] or np.any(density <= 0):
+        raise ValueError("the band leaves the spectrum, or a density is not positive")
+    if not (pushing > 0 and f_ring > 0 and f_loop > 0):
+        raise ValueError("pushing, ring frequency and loop corner must be positive")
+    grid = np.logspace(math.log10(f_low), math.log10(f_high), 4000)
+    volts = np.exp(2 * np.interp(np.log(grid), np.log(freq), np.log(density)))
+    phase = (pushing * f_ring) ** 2 * volts / grid ** 2 * (grid / f_loop) ** 2 / (1 + (grid / f_loop) ** 2)
+    return math.sqrt(np.trapezoid(phase, grid)) / (2 * math.pi * f_ring)
+
+
 def settle_time(t, v, t_step, tolerance):
     # time from the step until v stays within tolerance of its final value
     t, v = _series(t, v)
@@ -219,6 +239,8 @@ def main():
         for f in NOISE_AT:
             noise[f] = max(noise[f], value_at(freq, density, f) * 1e9)
         noise_band = max(noise_band, band_density(freq, density, *BAND) * 1e9)
+        if ma == NOMINAL_MA:
+            jitter = supply_jitter_s(freq, density, PUSHING_PER_V, F_RING, F_LOOP, *BAND)
 
     sl.figure("line_reg_pct", worst_line)
     sl.figure("headroom_mv", worst_headroom * 1e3)
@@ -228,6 +250,10 @@ def main():
         name = f"{f / 1e6:g}mhz" if f >= 1e6 else f"{f / 1e3:g}khz"
         sl.figure(f"noise_{name}_nv", noise[f])
     sl.figure("noise_band_nv", noise_band)
+    sl.figure("noise_max_nv", max(noise.values()))
+    sl.figure("vreg_jitter_ps", jitter * 1e12)
+    print(f"jitter from vreg's noise at {NOMINAL_MA:g} mA through {PUSHING_PER_V * 100:g} %/V at "
+          f"{F_RING / 1e9:.2f} GHz, high-pass at {F_LOOP / 1e6:g} MHz, {BAND[0] / 1e3:g} kHz-{BAND[1] / 1e6:g} MHz")
     print("rejection from an ac source on vdd with resistive loads; noise from .noise at vreg; worst of the loads")
 
     # load step
@@ -265,7 +291,7 @@ def main():
         sys.exit(f"bench: the ring on vreg: {e}")
     shift = (rate_b - rate_a) / rate_a * 100
     print(f"en: supply {found['i_off'] * 1e6:.3f} uA before en, vreg within {START_MV:g} mV after {start * 1e6:.3f} us; "
-          f"wait {wait:.4f} V, {found['i_wait'] * 1e3:.3f} mA with the dummy and the stopped ring")
+          f"wait {wait:.4f} V, {found['i_wait'] * 1e3:.3f} mA with the stopped ring")
     print(f"st falls: vreg {droop * 1e3:+.1f} / {rise * 1e3:+.1f} mV in 0.5 us; ring {rate_a / 1e6:.2f} MHz "
           f"0.1 us after, {rate_b / 1e6:.2f} MHz 1 us after ({found['i_run'] * 1e3:.3f} mA)")
     check(abs(found["i_off"]) < OFF_UA * 1e-6, f"en = 0 draws under {OFF_UA:g} uA (leakage)")
@@ -317,6 +343,17 @@ def self_test(check):
         check(False, "band refuses a band past the spectrum")
     except ValueError:
         check(True, "band refuses a band past the spectrum")
+
+    # a flat 10 nV/rtHz: s_phi = (k f0 v)^2 / (f^2 + fc^2), integrated in closed form
+    k_f = PUSHING_PER_V * F_RING * 10e-9
+    want = math.sqrt(k_f ** 2 / F_LOOP * (math.atan(25e6 / F_LOOP) - math.atan(1e5 / F_LOOP))) / (2 * math.pi * F_RING)
+    got = supply_jitter_s(freq, flat, PUSHING_PER_V, F_RING, F_LOOP, 1e5, 25e6)
+    check(near(got, want, 0.01 * want), f"jitter: a flat 10 nV/rtHz gives {got * 1e12:.3f} ps ({want * 1e12:.3f})")
+    try:
+        supply_jitter_s(freq, flat, 0.0, F_RING, F_LOOP, 1e5, 25e6)
+        check(False, "jitter refuses a zero pushing")
+    except ValueError:
+        check(True, "jitter refuses a zero pushing")
 
     t = np.linspace(0, 1e-6, 10001)
     tau = 20e-9

@@ -49,19 +49,27 @@ def circuit(bare=False):
     lines += [
         "vvco vddv 0 {vdd}",
         "vbuf vddb 0 {vdd}",
+        "ven en 0 {vdd}",
+        "vib ibias 0 0.65",
+        "Xb ibias vcmr vref ireg vreg en vddv 0 bias",
+        "Xr vref ireg vreg en st vddv 0 reg",
+        "Cw_vref vref 0 20f",
+        "Cw_ireg ireg 0 20f",
+        "Cw_vreg vreg 0 20f",
+        "Cl_vcm vcmr 0 1.5p",
         "vtsc tsc 0 1",
         "vlo lo 0 -0.4",
         "vhi hi 0 0.4",
         f"Bvd vd 0 V = v(lo) + (v(hi) - v(lo)) * min(1, max(0, (time - {HOLD0}e-9 * v(tsc)) / ({RAMP}e-9 * v(tsc))))",
         "vcm cm 0 0",
-        "Bvf vf 0 V = {vdd/2} + v(cm) + v(vd)/2",
-        "Bvr vr 0 V = {vdd/2} + v(cm) - v(vd)/2",
+        "Bvf vf 0 V = v(vcmr) + v(cm) + v(vd)/2",
+        "Bvr vr 0 V = v(vcmr) + v(cm) - v(vd)/2",
         "vst st 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
     ]
     lines += [f"vb{k} b{k} 0 0" for k in range(NBITS)]
     bits = " ".join(f"b{k}" for k in range(NBITS))
     nodes = " ".join(RING)
-    lines.append(f"X1 vf vr {bits} st {nodes} vddv 0 " + ("bare_vco" if bare else "vco"))
+    lines.append(f"X1 vf vr {bits} st {nodes} vreg 0 " + ("bare_vco" if bare else "vco"))
     lines.append(f"X2 {nodes} q0 q90 q180 q270 ckdiv vddb 0 vco_buf")
 
     # the bare ring has no wire on its nodes (DR-4)

@@ -45,11 +45,13 @@ Cw_sn sn vss 7f
 
 * vref
 * vref is a ptat part, 4.5 ic across xr2 and ra || rb, on a ctat part, rb / (ra + rb) of the
-* bipolar's vbe. r2 / rs sets the level and ra / rb the slope (ra / rb = 0.25 gives about
-* +0.5 mV/C). 58 ua keeps vref's source near 5 kohm, so reg's filter charges within the bias wait.
+* bipolar's vbe. r2 / rs sets the level and ra / rb the slope. ra is nearly shorted, because vbe
+* and a ptat part cancel near 0.89 v only, so vref sits at 0.88 v with about -0.05 mV/C and reg
+* divides vreg down to it. 58 ua keeps vref's source near 5 kohm, so reg's filter charges within
+* the bias wait.
 XM5  vref pg vdd vdd sg13_lv_pmos w=432u l=3u ng=54  ; 4.5 ic
-XR2  vref vm vss rppd w=1u l=6u                      ; 1.65 kohm
-XRA  vm q vss rppd w=1u l=14.6u                      ; 4.1 kohm
+XR2  vref vm vss rppd w=1u l=8.25u                   ; 2.3 kohm
+XRA  vm q vss rppd w=1u l=1u                        ; 0.3 kohm
 XRB  vm vss vss rppd w=1u l=60u                      ; 16.3 kohm
 XM7  q pg vdd vdd sg13_lv_pmos w=96u l=3u ng=12      ; ic, and xra adds to it
 XQ1  q q vss vss npn13G2 Nx=1
@@ -61,13 +63,15 @@ Cw_q  q vss 7f
 XM9  ireg pg vdd vdd sg13_lv_pmos w=96u l=3u ng=12   ; ic
 
 * vcm and vq divider on the ring's supply
-* 10 kohm source presets the 1.5 pf common-mode load in tens of ns
-XRD1 vreg v34 vss rppd w=1u l=37u                   ; 10 kohm
-XRD2 v34 vcm vss rppd w=1u l=37u
-XRD3 vcm vq  vss rppd w=1u l=37u
-XRD4 vq  vss vss rppd w=1u l=37u
+* vcm = 0.65 vreg and vq = 0.25 vreg. the capacitors hold the same ratio as the resistors, cp's and
+* lpf's 1.5 pf included, so vcm follows vreg at every frequency and the divider's own noise
+* (9 kohm) is filtered above 0.9 mhz.
+XRD1 vreg vcm vss rppd w=1u l=51.8u                 ; 14 kohm
+XRD2 vcm vq vss rppd w=1u l=59.2u                   ; 16 kohm
+XRD3 vq vss vss rppd w=1u l=37u                     ; 10 kohm
+XCD1 vreg vcm cap_cmim w=93u l=93u                  ; 13 pf
+XCD2 vcm vss cap_cmim w=60.5u l=60.5u               ; 5.5 pf, and 1.5 pf of load
 Cw_vq vq vss 7f
-Cw_v34 v34 vss 5f
 
 * reference current, vq over rref
 * rref is rppd like the filter's r1, and vq is a quarter of vreg, so icp x r1 tracks over corners

@@ -17,28 +17,25 @@ XSF  vref stb rf vdd sg13_lv_pmos w=8u l=0.13u ng=2   ; 1 kohm
 Cw_rf rf vss 7f
 
 * tail
-* a fixed sink from ireg and a share from the slow loop. both mirrors drive the tail through
-* 8 khz filters, because the tail's noise reaches vreg at the loop's full gain, and both
-* filters are shorted while st = 1, so the tail starts within the bias wait.
+* a small fixed sink from ireg and a share from the slow loop. the share's mirror is filtered at
+* 8 khz, because the tail's noise reaches vreg at the loop's full gain, and the filter is shorted
+* while st = 1. the fixed sink has no filter, so ireg carries no filter capacitor through the start.
 XMB  ireg ireg bs vss sg13_lv_nmos w=4u l=1u ng=1
 XRB  bs vss vss rppd w=1u l=55u                       ; 15 kohm, 15 x xrt, and every copy of xmb is degenerated alike
-XRTG ireg tg vss rhigh w=0.5u l=1240u                 ; 2 mohm
-XCTG tg vss cap_cmim w=82u l=82u                      ; 10 pf
-XSTG ireg st tg vss sg13_lv_nmos w=10u l=0.13u ng=2     ; wide, since ireg sits near 0.7 v
-XMT  tl tg ts vss sg13_lv_nmos w=60u l=1u ng=6        ; 15 x ireg, 200 ua, under the lightest load's tail at 125 c
-XRT  ts vss vss rppd w=1u l=3.6u                      ; 1 kohm, cuts the mirror's noise gain fourfold
-XMQ  qn s vdd vdd sg13_lv_pmos w=1200u l=1u ng=120    ; weak inversion, so 40 ua needs under 0.4 v at ss, 125 c
+XMT  tl ireg ts vss sg13_lv_nmos w=12u l=1u ng=2      ; 3 x ireg
+XRT  ts vss vss rppd w=1u l=18u                       ; 5 kohm
+XMQ  qn s qp vdd sg13_lv_pmos w=1200u l=1u ng=120    ; weak inversion, so 30 ua needs under 0.4 v at ss, 125 c
+XRQP vdd qp vss rppd w=1u l=9u                       ; 2.5 kohm, bounds the share while vreg starts
 XMQD qn qn qs vss sg13_lv_nmos w=4u l=1u ng=1
-XRQS qs vss vss rppd w=1u l=11u                       ; 3 kohm, 20 x xrtq
+XRQS qs vss vss rppd w=1u l=11u                       ; 3 kohm, 40 x xrtq
 XRQ  qn qt vss rhigh w=0.5u l=1240u                   ; 2 mohm
 XCQ  qt vss cap_cmim w=82u l=82u                      ; 10 pf
 XSQ  qn st qt vss sg13_lv_nmos w=10u l=0.13u ng=2
-XMQT tl qt tq vss sg13_lv_nmos w=80u l=1u ng=8        ; 20 x xmq
-XRTQ tq vss vss rppd w=1u l=0.6u                      ; 150 ohm
+XSQP qn stb qt vdd sg13_lv_pmos w=10u l=0.13u ng=2    ; qn reaches 1.2 v while vreg starts
+XMQT tl qt tq vss sg13_lv_nmos w=160u l=1u ng=16      ; 40 x xmqd
+XRTQ tq vss vss rppd w=2u l=0.6u                      ; 75 ohm
 XMBO ireg enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMBT tg enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Cw_ireg ireg vss 11f
-Cw_tg tg vss 7f
 Cw_qn qn vss 7f
 Cw_qt qt vss 7f
 Cw_tl tl vss 5f
@@ -48,57 +45,65 @@ Cw_qs qs vss 5f
 Cw_tq tq vss 5f
 
 * slow loop
-* an integrator on vref - vreg trims the tail, so vreg sits on vref whatever the load. its tiny
-* tail keeps the zero at a few khz and its noise a few nV/rtHz at 100 khz. while st = 1 the
-* tail is raised 800 times, so the loop settles within the bias wait.
-XMS1 sa vreg sx vss sg13_lv_nmos w=1u l=8u ng=1       ; narrow and long, so sx sits low enough for s to reach 0.6 v
+* an integrator on vref - fb trims the tail, so vreg sits on vref / 0.927 whatever the load. its
+* tiny tail keeps the zero at a few khz and its noise a few nV/rtHz at 100 khz. while st = 1 a wide
+* pair with 8 x ireg takes over, so the loop settles within the bias wait. every path of that pair
+* into s is opened while the ring runs, because its leakage at 125 c outweighs the 33 na pair.
+XMS1 sa fb sx vss sg13_lv_nmos w=1u l=8u ng=1       ; narrow and long, so sx sits low enough for s to reach 0.6 v
 XMS2 s vref sx vss sg13_lv_nmos w=1u l=8u ng=1
 XMSA sa sa vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 XMSB s sa vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 XMSL sx ireg sl vss sg13_lv_nmos w=0.5u l=50u ng=1    ; ireg / 400, 33 na
 XRSL sl vss vss rhigh w=0.5u l=3720u                  ; 6 mohm
-XMSH sx ireg sh vss sg13_lv_nmos w=8u l=1u ng=1       ; 2 x ireg while st = 1
-XMSW sh st shr vss sg13_lv_nmos w=4u l=0.13u ng=1
-XRSH shr vss vss rppd w=1u l=27.5u                    ; 7.5 kohm
+XMS3 sc fb sb vss sg13_lv_nmos w=32u l=1u ng=4
+XMS4 se vref sb vss sg13_lv_nmos w=32u l=1u ng=4
+XMSF s st se vss sg13_lv_nmos w=4u l=0.5u ng=1
+XMSC sc sc vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10   ; own mirror, wide for the pair's headroom at 1.14 v
+XMSD sd sc vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
+XMSS s stb sd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XMSE sc st vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMSH sb ireg sh vss sg13_lv_nmos w=32u l=1u ng=4      ; 8 x ireg while st = 1
+XMSW sh st shr vss sg13_lv_nmos w=16u l=0.5u ng=2
+XRSH shr vss vss rppd w=1u l=6.85u                    ; 1.9 kohm
 XCS  s vdd cap_cmim w=163u l=163u                     ; 40 pf, to vdd, so xmq does not hear vdd
-XMSO s en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      ; s high while en = 0, so the tail starts at xmt alone
+XMSO s en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      ; s high while en = 0
 Cw_sa sa vss 9f
 Cw_sx sx vss 5f
 Cw_sh sh vss 5f
+Cw_sb sb vss 5f
+Cw_sc sc vss 7f
+Cw_sd sd vss 5f
+Cw_se se vss 5f
 Cw_sl sl vss 5f
 Cw_shr shr vss 5f
 Cw_s s vss 7f
 
 * error pair
-* the pass device's gate is a diode, so its pole sits far above the loop's crossing (near 6 mhz
-* at tt) and vreg's capacitor is the dominant pole. the pair's rf side sets the diode's current,
-* a tenth of the load.
-XMF1 g rf tl vss sg13_lv_nmos w=200u l=2u ng=20       ; l = 2 um against flicker noise
-XMF2 vdd vreg tl vss sg13_lv_nmos w=200u l=2u ng=20
-XMD  g g vdd vdd sg13_lv_pmos w=800u l=1u ng=80       ; 1/10 of the pass device, which halves its noise against 1/20
+* the pass device's gate is a diode, so vreg's capacitor is the dominant pole. the pair's rf side
+* sets the diode's current, a tenth of the load. the stopped ring draws 1.7 times its running
+* current at every corner, so while st = 1 part of the diode is switched out and the mirror
+* gives 17.2, and the pair's current does not step when st falls.
+XMF1 g rf tl vss sg13_lv_nmos w=400u l=1u ng=40       ; wide, for the loop's gain, with the area of 200/2 um against flicker
+XMF2 gr fb tl vss sg13_lv_nmos w=400u l=1u ng=40
+XMD  g g vdd vdd sg13_lv_pmos w=930u l=1u ng=93       ; 1/17.2 of the pass device while st = 1
+XMDB gb g vdd vdd sg13_lv_pmos w=670u l=1u ng=67      ; joins xmd while the ring runs, 1/10 in all
+XSD  gb st g vdd sg13_lv_pmos w=20u l=0.13u ng=2
+XMDR gr gr vdd vdd sg13_lv_pmos w=1600u l=1u ng=160    ; xmf2's drain follows vdd as xmf1's does, which cancels their output conductance
 XMOF g en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      ; pass device off while en = 0
 Cw_g g vss 9f
+Cw_gb gb vss 5f
+
+* feedback divider
+XRFT vreg fb vss rppd w=1u l=2.6u                     ; vreg = vref / 0.927
+XRFB fb vss vss rppd w=1u l=33u                       ; 100 ua, so its noise is 3.5 nV/rtHz at vreg
+Cw_fb fb vss 9f
 
 * pass device
-XMP  vreg g vdd vdd sg13_lv_pmos w=8000u l=1u ng=800  ; l = 1 um for its output resistance, saturated at 0.17 v
+XMP  vreg g vdd vdd sg13_lv_pmos w=16000u l=1u ng=1600  ; wide, so it stays saturated with 0.19 v across it at ss, 125 c
 
 * supply capacitor
-XCR  vreg vss cap_cmim w=683u l=683u                  ; 0.7 nf, vreg's rejection above the loop's crossing, 0.47 mm^2
-
-* dummy load while st = 1
-* about 2.5 mA at 0.9 v, so the load does not step when st falls. it must match the ring's
-* running current less what the ring draws while stopped.
-XDA1 da st da2 vss sg13_lv_nmos w=1u l=0.13u ng=1     ; da = nand(st, en)
-XDA2 da2 en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XDA3 da st vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XDA4 da en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XDB1 db da vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XDB2 db da vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XDP  dm da vreg vdd sg13_lv_pmos w=30u l=0.13u ng=6
-XDN  dm db vss vss sg13_lv_nmos w=15u l=0.13u ng=3
-Cw_da da vss 11f
-Cw_db db vss 7f
-Cw_da2 da2 vss 5f
-Cw_dm dm vss 5f
+* thin-oxide nmos in inversion, 12.5 ff/um^2 at 0.95 v, 45 pa/um^2 of gate leakage at tt. l = 4 um keeps
+* the channel's own rc near 1.5 ghz.
+XCR  vss vreg vss vss sg13_lv_nmos w=20000u l=4u ng=2000  ; 1 nf, 0.08 mm^2
 
 .ends reg

@@ -115,7 +115,7 @@ phase margin come from the sampled open loop, so the reference sampling is inclu
 | control logic | placed and routed by OpenROAD-flow-scripts | 3006 cells, 351 of them flip-flops, 47,314 µm² of cells in an 80,832 µm² core |
 | loop filter | schematic | 29,800 µm² of MIM, C1 (43 pF) 28,600 µm² of it |
 | detector, pump, divider, buffers, bias, output gate | schematic with junction areas and estimated wire loads | not drawn |
-| ring supply (reg) | schematic with junction areas and estimated wire loads | 0.51 mm² of MIM, the 0.7 nF supply capacitor 0.47 mm² of it |
+| ring supply (reg) | schematic with junction areas and estimated wire loads | 1 nF supply capacitor of thin-oxide NMOS, 0.08 mm² of gate; 0.04 mm² of MIM in the filters and the integrator |
 
 The control logic's figures come from the flow run of the CI run named under Performance. The
 flow meets timing at its slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a

@@ -310,6 +310,39 @@ moved a figure, the block's bench prints the figure now.
   100 kHz (tt). The filters are shorted while st = 1, because their 20 µs time constant held the
   tail off through the bias wait.
 
+- **A reference at 0.95 V with a flat slope does not exist in bias's topology.** vbe and a
+  PTAT part cancel near 0.89 V at best (curvature about 9 mV over −40 to 125 °C), and rb / (ra +
+  rb) can only divide it. vref is now 0.88 V at about −0.05 mV/°C (ra nearly shorted, r2 2.3 kΩ),
+  and reg divides vreg down to it (0.927). At 0.9 mA through a 10 kΩ divider its noise is
+  3.5 nV/√Hz at vreg.
+- **Rejection flat at 19.5 dB from 10 kHz to 1 MHz at ss_hot.** With 0.19 V across the pass
+  device its output conductance (about 2 mS) drove vreg through the fast loop's 57 Ω. A wider
+  pair alone did not help, because its drain sat closer to triode. The pass device is 16000 µm
+  wide and xmf2 drains into a replica diode, so both pair drains follow vdd: 24.0 dB at 1 MHz and
+  21.3 dB at its dip near 5 MHz, at ss_hot and 3.3 mA.
+- **The re-sized ring draws 1.7 times more while stopped than running** (24 µm start devices):
+  6.54 against 3.81 mA at tt, 5.04 against 3.00 at ss_hot, 8.84 against 5.01 at ff_cold, at
+  0.95 V and band 24. No dummy on vreg can level that, and the first cut's dummy is gone. The ratio
+  holds within 3 % over the corners, so part of the pass device's diode (xmdb) is switched out
+  while st = 1 and the mirror reads 17.2 instead of 10. The pair's current then does not step
+  when st falls: vreg rises 22 mV at tt and the ring's count moves 0.27 % from 0.1 to 1 µs after.
+  Keeping the slow loop boosted for 0.2 and 0.6 µs after st fell was tried first, but the tail
+  share's mirror needed a swing of s that the boosted integrator slewed in 0.3 to 0.5 µs, and it rang.
+- **Start slowed by ireg's filter.** The fixed tail's 8 kHz filter was shorted onto ireg through
+  the wait, and 12 µA charged its 10 pF, so vreg began to rise only 0.45 µs after en at tt and
+  0.6 µs at ss_hot. The fixed sink is now 3 × ireg without a filter.
+- **Slow loop wound up in the start.** s fell far while vreg rose, qn reached 1.19 V, where the
+  NMOS switch across the share's filter no longer conducted, and vreg stood 40 mV high through
+  the wait. xmq is degenerated (2.5 kΩ, bounding the share), a PMOS switch is added across the
+  filter, and the share's mirror is 40 × so the range still reaches ff_cold's 5.5 mA.
+- **Leakage of the boost pair outweighed the 33 nA slow pair at 125 °C.** With the ring running,
+  xmsd and the boost tail's switch leaked into s, and vreg stood 33 mV low, then 41 mV high, at
+  ss_hot. Both paths of the boost pair into s are opened while st = 0.
+- **Start at the bias wait still not settled within 10 mV (open).** The boosted loop rings
+  after vreg's rise, and at tt vreg is 0.947 V at the end of the wait against 0.952 V at DC, with
+  the ring's count within 0.3 % from 0.1 µs after st falls. The wait level is then carried by the
+  slow loop, which trims over milliseconds.
+
 ## loop
 
 - **The whole transistor loop is too slow for one run.** About 700 devices at 25 ps steps would
