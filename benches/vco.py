@@ -34,6 +34,7 @@ ST_HIGH = 0.1e-6
 CM_SHIFTS = (-0.2, 0.0, 0.2)
 SUPPLY_SHIFTS = (-0.05, 0.05)
 LOCK_RANGE = 0.3
+RING_SUPPLY = 0.95          # reg's level, to which the ring's nodes swing
 BARE_NAMES = re.compile(r"(?i)\b(vco|vco_cell|vco_bank)\b")
 
 
@@ -143,7 +144,7 @@ def _analyse(path, r):
     vdd = sl.vdd()
     data = np.loadtxt(path, skiprows=1)
     t, v, ivco, ibuf, vn = data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
-    rise = sl.crossings(t, v, vdd / 2)
+    rise = sl.crossings(t, v, RING_SUPPLY / 2)
     rise = rise[rise > 1.5 * r["tsc"] * 1e-9]
     res = {"code": r["code"], "cycles": max(len(rise) - 1, 0)}
     if len(rise) < 4:
@@ -179,7 +180,7 @@ def band_curve(r, check):
         check(False, f"code {c}: oscillates with at least {MIN_CYCLES} cycles in the run ({r['cycles']})")
         return np.full(len(VD), np.nan)
     lo, hi = r["swing"]
-    check(lo < 0.1 * vdd and hi > 0.9 * vdd, f"code {c}: ring node swings rail to rail ({lo:.3f}..{hi:.3f} V)")
+    check(lo < 0.1 * RING_SUPPLY and hi > 0.9 * RING_SUPPLY, f"code {c}: ring node swings rail to rail ({lo:.3f}..{hi:.3f} V)")
     return _fit(r, check)
 
 
@@ -260,7 +261,7 @@ def estimate(ends):
 def _start_runs(codes, period_ns, with_st=True):
     # from the equal-pair state (second review, case 1)
     vdd = sl.vdd()
-    hi = {n: (vdd if n[1] in "02" else 0.0) for n in RING}
+    hi = {n: (RING_SUPPLY if n[1] in "02" else 0.0) for n in RING}
     ic = ".ic " + " ".join(f"v({n})={hi[n]:.4g}" for n in RING)
     release = ST_HIGH + 1e-9
     st = f"pwl(0 {{vdd}} {ST_HIGH:.4g} {{vdd}} {release:.4g} 0)" if with_st else "0"
@@ -277,9 +278,9 @@ def _start_runs(codes, period_ns, with_st=True):
         data = np.loadtxt(sl.workdir() / f"{name}.txt", skiprows=1)
         t, v0p, v0n = data[:, 0], data[:, 1], data[:, 2]
         tail = t > release + 4 * tp
-        rises = sl.crossings(t[tail], v0p[tail], vdd / 2)
-        full = v0p[tail].min() < 0.1 * vdd and v0p[tail].max() > 0.9 * vdd
-        diff = np.mean(np.abs(v0p[tail] - v0n[tail])) > 0.5 * vdd
+        rises = sl.crossings(t[tail], v0p[tail], RING_SUPPLY / 2)
+        full = v0p[tail].min() < 0.1 * RING_SUPPLY and v0p[tail].max() > 0.9 * RING_SUPPLY
+        diff = np.mean(np.abs(v0p[tail] - v0n[tail])) > 0.5 * RING_SUPPLY
         found.append((code, len(rises), full and diff and len(rises) >= 6))
     return found
 
@@ -333,7 +334,7 @@ def running(res, vdd):
     if "f" not in res or res["cycles"] < 8:
         return False
     lo, hi = res["swing"]
-    return bool(lo < 0.1 * vdd and hi > 0.9 * vdd and res["pair"] > 0.5 * vdd)
+    return bool(lo < 0.1 * RING_SUPPLY and hi > 0.9 * RING_SUPPLY and res["pair"] > 0.5 * RING_SUPPLY)
 
 
 def _fixed(cases, name, tsc, bare=False):
@@ -464,7 +465,7 @@ def main():
     pres = res_cm[CM_SHIFTS.index(0.0)]
     print(f"code 0 at vd = 0: bare schematic {f_bare:.4f} GHz, netlist with its loads {f_loaded:.4f} GHz")
     print(f"band nearest 0.50 GHz: code {near}, {f_cm[0.0]:.4f} GHz at vd = 0")
-    print(f"code {near} at vd = 0, common mode from vdd/2: "
+    print(f"code {near} at vd = 0, common mode about vcm: "
           + ", ".join(f"{cm:+.2f} V {f:.4f} GHz" for cm, f in f_cm.items()))
     pushed[vdd] = f_cm[0.0]
     print(f"code {near} at vd = 0 against the supply: "

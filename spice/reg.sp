@@ -57,16 +57,16 @@ XMSL sx ireg sl vss sg13_lv_nmos w=0.5u l=50u ng=1    ; ireg / 400, 33 na
 XRSL sl vss vss rhigh w=0.5u l=3720u                  ; 6 mohm
 XMS3 sc fb sb vss sg13_lv_nmos w=32u l=1u ng=4
 XMS4 se vref sb vss sg13_lv_nmos w=32u l=1u ng=4
-XMSF s st se vss sg13_lv_nmos w=4u l=0.5u ng=1
+XMSF s st se vss sg13_lv_nmos w=4u l=1u ng=1
 XMSC sc sc vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10   ; own mirror, wide for the pair's headroom at 1.14 v
 XMSD sd sc vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
-XMSS s stb sd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XMSS s stb sd vdd sg13_lv_pmos w=4u l=1u ng=1
 XMSE sc st vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMSH sb ireg sh vss sg13_lv_nmos w=32u l=1u ng=4      ; 8 x ireg while st = 1
 XMSW sh st shr vss sg13_lv_nmos w=16u l=0.5u ng=2
 XRSH shr vss vss rppd w=1u l=6.85u                    ; 1.9 kohm
 XCS  s vdd cap_cmim w=163u l=163u                     ; 40 pf, to vdd, so xmq does not hear vdd
-XMSO s en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      ; s high while en = 0
+XMSO s en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1       ; s high while en = 0
 Cw_sa sa vss 9f
 Cw_sx sx vss 5f
 Cw_sh sh vss 5f

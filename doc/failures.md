@@ -337,11 +337,27 @@ moved a figure, the block's bench prints the figure now.
   filter, and the share's mirror is 40 × so the range still reaches ff_cold's 5.5 mA.
 - **Leakage of the boost pair outweighed the 33 nA slow pair at 125 °C.** With the ring running,
   xmsd and the boost tail's switch leaked into s, and vreg stood 33 mV low, then 41 mV high, at
-  ss_hot. Both paths of the boost pair into s are opened while st = 0.
-- **Start at the bias wait still not settled within 10 mV (open).** The boosted loop rings
-  after vreg's rise, and at tt vreg is 0.947 V at the end of the wait against 0.952 V at DC, with
-  the ring's count within 0.3 % from 0.1 µs after st falls. The wait level is then carried by the
-  slow loop, which trims over milliseconds.
+  ss_hot. Both paths of the boost pair into s are opened while st = 0. The switches and xmso
+  are 1 µm long, since their own leakage still pulled vreg 19 mV low at ff, 125 °C.
+- **vreg's temperature curve bends at the hot end.** With the 3.8 mA load vreg reads 0.9486,
+  0.9541, 0.9456 and 0.9333 V at −40, 15, 70 and 125 °C at tt (−0.093 mV/°C end to end, −0.035 at
+  ss and −0.143 at ff), the reference's curvature and what leakage is left into s at 125 °C.
+- **Noise over 13 nV/√Hz at ss_hot (open).** 14.0 nV/√Hz at 100 kHz at ss_hot (10.2 at tt, 8.7
+  at ff_cold). The share's mirror at 40 × and the divider added to it.
+- **Off current at ss_hot (open).** The 16000 µm pass device leaks 11.9 µA at 125 °C with en = 0
+  against the bench's 10 µA.
+- **The vco bench judged the ring against vdd.** On reg the ring's nodes swing 0 to 0.98 V, and
+  the rail-to-rail check (0.9 × vdd) missed in every band, then code 25 stopped in the
+  common-mode sweep at +0.2 V about vcm. The node checks, crossings and the equal-pair start
+  state are taken against reg's level (0.95 V) now, not rerun. Pushing measured directly on code
+  24, vd = 0, 100 ns after st falls, through reg: 0.4855, 0.4998 and 0.5040 GHz at 1.14, 1.20 and
+  1.26 V, 31 %/V, because vreg then still carries the unsettled wait (0.9458, 0.9574, 0.9608 V).
+- **Start at the bias wait not settled within 10 mV at ss_hot (open).** The boosted loop rings
+  after vreg's rise. With the 1 µm switches vreg settles within 10 mV in 0.85 µs at tt and 0.62 µs
+  at ff_cold, but at the end of the wait it reads 1.001 V at ss_hot (0.931 V at DC), and the ring's count then holds within 0.1 to 0.3 % from 0.1 to 1 µs
+  after st falls, because the slow loop trims that error only over milliseconds. The boosted loop
+  needs its damping set (its gain to vreg is about 8, through the share's mirror), or the share
+  held at its running level while vreg rises.
 
 ## loop
 
