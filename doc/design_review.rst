@@ -258,8 +258,10 @@ a clean clone) unless another run is named.
      - low
      - Each bench prints its CPU minutes; the whole .ci/run within 180 CPU-minutes.
      - ``/usr/bin/time -v bash .ci/run``.
-     - Partly shown: the whole run's CPU minutes are measured (see signoff/pending); the benches
-       still print wall minutes.
+     - Partly shown: every bench prints its own CPU minutes, children included (``cpu_minutes``),
+       and the run-time table sums them. In a clean-clone .ci/run of commit fb2c5a5 on a shared
+       machine the loop bench printed 30.7 CPU-minutes at tt, over the 25 allowed, and the whole
+       run is still over 180 (signoff/pending).
    * - RR-12
      - Peaking 2.75 dB at pump code 00 (tt) and 2.41 dB at code 11 (ss_hot).
      - medium
@@ -307,33 +309,40 @@ a clean clone) unless another run is named.
      - high
      - A regulated ring supply (block reg).
      - vco bench ``pushing_pct_per_v``; ``drift_hold``.
-     - Open: 142 %/V at tt. A regulator and a re-sized ring were designed outside the product
-       (doc/failures.md) and are not in the loop yet.
+     - Open: 142 %/V at tt. On a branch kept in the history, the ring fed by reg reads 9.9, 12.1
+       and 10.5 %/V at tt, ss_hot and ff_cold (vco bench runs, doc/failures.md); it is not in the
+       design yet.
    * - RR-19
      - ss, 1.14 V, 125 °C holds the slowest ring with the least headroom.
      - high
      - A supply near 0.95 V, at least 0.17 V across the pass device, the ring re-sized.
      - ``band_high`` and ``drift_hold`` at ss_hot; ``vco_pushing``.
-     - Open (doc/failures.md).
+     - Open. On the branch: 212 mV across the pass device at 5.5 mA, band_high 0.796 GHz and
+       drift_hold 0 misses at ss_hot (reg and vco bench runs, not CI).
    * - RR-20
      - The control's common mode follows vdd, and the ring hears it as strongly as vd.
      - high
      - vcm taken from the ring's supply.
      - vco bench ``cm_gain_ratio`` and ``vco_pushing``.
-     - Open: ``cm_gain_ratio`` 1.04 at tt.
+     - Open: ``cm_gain_ratio`` 1.04 at tt. On the branch, with vcm at 0.65 of reg's level, the
+       ring's common-mode gain is 1.7 times its differential gain and ``vco_cm`` misses (11.8 to
+       16.7 %).
    * - RR-21
      - The ring's supply is the loop's most sensitive node, and a stopped ring's load steps when
        st falls.
      - medium
      - Supply noise ≤ 13 nV/√Hz; a dummy load while st = 1.
      - ``jitter_int`` with the supply's share; the coldstart bench's count.
-     - Open (doc/failures.md).
+     - Open. On the branch reg reads 7.4 to 11.5 nV/√Hz at worst and lies within 6 mV of its
+       running level 1 µs after st falls; the mirror ratio is switched with st in place of a dummy,
+       because the stopped ring draws 1.7 times its running current.
    * - RR-22
      - Buffers on vdd fed from the ring's lower supply move the duty cycle by 4.5 to 5.5 %.
      - medium
      - A first stage that crosses at the ring's own crossing.
      - The quad bench's untrimmed duty cycle; ``duty_trim``.
-     - Open (doc/failures.md).
+     - Open. On the branch the buffers' first stage is a differential pair on each cell's nodes,
+       and the quad bench reads an untrimmed duty cycle within 1.3 % of 50 % at tt.
    * - RR-23
      - drift_hold over every band and control point would not fit CI.
      - low

@@ -335,6 +335,15 @@ moved a figure, the block's bench prints the figure now.
   global routing. The repair sequence leaves buffering out
   (`SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone`).
 
+## CI
+
+- **The model bench timed out on a busy machine.** A clean-clone .ci/run of commit fb2c5a5, run
+  while five other simulation jobs shared the eight cores, stopped the model bench at all three
+  corners after its 30-minute time-out, and every model row gave no value. The bench had taken 21
+  to 25 wall minutes in the CI run of commit 2f1a1d3. The time-outs are wall time and only guard
+  against a hung run, so they now allow about twice the longest run seen: model 60, vco 45,
+  mashdiv 30 and outgate 20 minutes. The budget itself is the CPU minutes each bench prints.
+
 ## Unmet rows and their attempts
 
 - **drift_hold: 26 of 52 checks missed at tt and ff_cold, 27 at ss_hot** (model bench, CI run of
@@ -369,6 +378,49 @@ moved a figure, the block's bench prints the figure now.
   5. The loop is not re-planned for 200 MHz/V. On a parameter set scaled to 330 MHz/V with 2 pF of
      control load a side, the model gives 1.34 dB worst peaking with Icp 18.8 µA at code 01, R1 of
      28.1, 19.8, 16.2 and 14.2 kΩ, C1 60 pF and R3 3.2 kΩ a side.
+
+  A second attempt took the regulated ring through every bench on a branch kept in the history
+  (its last commit is named in the merge that records it). The figures are from single bench
+  runs on that branch with `signoff sim` at each corner, not from a CI run.
+  6. reg meets its own rows at tt, ss_hot and ff_cold on the cascoded bias: 206 to 300 mV across
+     the pass device at 5.5 mA, 21.6 to 26.8 dB of rejection at 2 MHz, 7.4 to 11.6 nV/√Hz at
+     worst, settled 0.47 to 0.69 µs after en, 0.06 to 4.4 µA with en low, and within 7 mV of its
+     running level 1 µs after st falls. The stopped ring still draws 1.7 times its running current, so the pass device's
+     mirror ratio is switched with st instead of a dummy load.
+  7. On the drawn ring fed by reg, the vco bench meets band_low, band_high, band_overlap, vco_step
+     (2.46 to 3.24 %), vco_start, vco_checks, vco_compliance, vco_kvco_spread (1.09 to 1.17) and
+     the lock-range gain ratio (1.16 to 1.31). Pushing from vdd falls from 142 to 9.9, 12.1 and
+     10.5 %/V at tt, ss_hot and ff_cold. What is left is reg's level following vdd by 33 to
+     47 mV/V through vref's own line regulation, times the ring's 245 to 255 %/V from its supply.
+     With every PMOS on bias's mirror cascoded, reg's level moves 0.151, 0.010 and 0.220 % from
+     1.14 to 1.26 V (reg bench at tt, ss_hot and ff_cold; every reg row met), which at the ring's
+     gain to its supply is about 3.1, 0.2 and 4.5 %/V. The vco bench was not rerun on it.
+  8. vco_cm misses at every corner (14.3, 16.7 and 11.8 % against 10). With vcm at 0.65 of the
+     ring's supply the PMOS cascodes are nearly off at vd = 0, so only vr tunes the ring and its
+     common-mode gain is 1.7 times its differential gain. Two cells tried on the schematic (an NMOS
+     on vf beside each main inverter, and one on vf into each latch cascode's source) gave 6.1 times
+     and 12.3 to 16.3 %.
+  9. The ring loads vr ten times more than vf (3.3 to 3.4 pF against 0.33 to 0.36 pF). The model
+     now carries each control line with its own load. With the loop re-planned on the measured gain
+     (205, 234 and 165 MHz/V at tt, ss_hot and ff_cold): Icp 41.9 µA at code 01 (pump tails of 7
+     fingers), R1 20.4, 13.8, 11.75 and 10.15 kΩ, C1 72 pF, C2 0.1 pF, R3 3 kΩ and C3 0.2 pF. The
+     model then gives 0.67 to 1.18 dB of peaking at every code and corner, lock in 9.4 to 10.6 µs
+     and a loss-of-reference switch of 3.04 to 3.10 periods. The pump bench meets its rows at the
+     three corners with these values.
+  10. drift_hold on that ring misses 0 checks at ss_hot (largest |vd| 0.297 V), 1 at tt (band 41
+     reaches 0.4124 GHz against 0.4125 at N = 8.25) and 4 at ff_cold (band 63 reaches only
+     0.4057 GHz at 125 °C and 1.26 V, where N = 8 needs 0.4000). The slowest band needs a little
+     more reach at the fast corner.
+  11. On the new buffers quadrature first missed in 5 of 20 samples at tt (4.87° at worst). The
+     buffers' first stage latched its output until the ring node was within about 30 mV of its
+     rail, so small offsets became skew. Without the latch and with the pair and mirror at four
+     times the area, the 20 samples read 0.29 to 2.45° at q0..q270 and 0.40 to 2.76° at the pins.
+  12. It stays out of the design because two checks that the first release meets would miss:
+     vco_cm (item 8) and the model bench's own tuning-fit check at tt and ff_cold (0.30 to 0.37 %
+     rms against 0.3 % on the fastest bands, so no parameter set is written there). The
+     frozen-ring noise run of the model bench also stops on reg, the loop bench has not run
+     through at every corner, and the bench times grew (vco 23 to 30, model about 18, loop about
+     26 and quad 21 CPU-minutes).
 - **jitter_frac, a stretch row: 95.6 ps against 40 ps at tt** (model bench, an estimate from
   simulated sensitivities and device noise). All but 0.1 % of the variance is the MASH 1-1-1's
   quantisation noise between about 3 and 25 MHz, which the loop (crossover 2.36 MHz, upper poles
