@@ -338,7 +338,7 @@ moved a figure, the block's bench prints the figure now.
 ## CI
 
 - **The model bench timed out on a busy machine.** A clean-clone .ci/run of commit fb2c5a5, run
-  while five other simulation jobs shared the eight cores, stopped the model bench at all three
+  while other simulation jobs kept the load average near 10 on eight cores, stopped the model bench at all three
   corners after its 30-minute time-out, and every model row gave no value. The bench had taken 21
   to 25 wall minutes in the CI run of commit 2f1a1d3. The time-outs are wall time and only guard
   against a hung run, so they now allow about twice the longest run seen: model 60, vco 45,
