@@ -407,20 +407,25 @@ moved a figure, the block's bench prints the figure now.
      model then gives 0.67 to 1.18 dB of peaking at every code and corner, lock in 9.4 to 10.6 µs
      and a loss-of-reference switch of 3.04 to 3.10 periods. The pump bench meets its rows at the
      three corners with these values.
-  10. drift_hold on that ring misses 0 checks at ss_hot (largest |vd| 0.297 V), 1 at tt (band 41
-     reaches 0.4124 GHz against 0.4125 at N = 8.25) and 4 at ff_cold (band 63 reaches only
-     0.4057 GHz at 125 °C and 1.26 V, where N = 8 needs 0.4000). The slowest band needs a little
-     more reach at the fast corner.
+  10. drift_hold on that ring misses 0 checks at ss_hot (largest |vd| 0.297 V) and 4 at ff_cold
+     (band 63 reaches only 0.4057 GHz at 125 °C and 1.26 V, where N = 8 needs 0.4000), so the
+     slowest band needs a little more reach at the fast corner. At tt it missed 1 check (band 41
+     short by 0.1 MHz at N = 8.25) on a set whose fastest bands failed the fit check, and 0 of 52
+     (largest |vd| 0.104 V) on the set measured again with those bands ramped over twice the
+     periods. On that tt set the model bench, with the re-planned pump and filter in the
+     transistor blocks, gives 0.87 to 0.97 dB of peaking over the four codes, lock in 9.99 µs and a
+     loss-of-reference switch of 3.07 periods.
   11. On the new buffers quadrature first missed in 5 of 20 samples at tt (4.87° at worst). The
      buffers' first stage latched its output until the ring node was within about 30 mV of its
      rail, so small offsets became skew. Without the latch and with the pair and mirror at four
      times the area, the 20 samples read 0.29 to 2.45° at q0..q270 and 0.40 to 2.76° at the pins.
   12. It stays out of the design because two checks that the first release meets would miss:
      vco_cm (item 8) and the model bench's own tuning-fit check at tt and ff_cold (0.30 to 0.37 %
-     rms against 0.3 % on the fastest bands, so no parameter set is written there). The
-     frozen-ring noise run of the model bench also stops on reg, the loop bench has not run
-     through at every corner, and the bench times grew (vco 23 to 30, model about 18, loop about
-     26 and quad 21 CPU-minutes).
+     rms against 0.3 % on the fastest bands; with a band that misses ramped again over twice the
+     periods, tt passes and ss_hot and ff_cold are not rerun). The model bench's impulse-sensitivity
+     run does not match the table on reg (the ring runs 2.3 % fast there), so jitter_int is not
+     measured, the loop bench has not run through at every corner, and the bench times grew (vco
+     23 to 30, model about 32 at tt, loop about 26 and quad 21 CPU-minutes).
 - **jitter_frac, a stretch row: 95.6 ps against 40 ps at tt** (model bench, an estimate from
   simulated sensitivities and device noise). All but 0.1 % of the variance is the MASH 1-1-1's
   quantisation noise between about 3 and 25 MHz, which the loop (crossover 2.36 MHz, upper poles
