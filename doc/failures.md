@@ -131,6 +131,25 @@ moved a figure, the block's bench prints the figure now.
 - **Tuning flat at slow and cold.** At ss, 1.14 V, −40 °C the latch's cascodes cut off above
   vd = +0.3 V, so every band stops rising there and the central slope ratio is 1.91. This is
   listed as unmet (crossing-vco-ss_cold), with its attempts at the end of this file.
+- **Latch cut off on the regulated supply.** On a 0.95 V supply with vcm at half of it, both
+  latch cascodes sat near their thresholds (0.45 V nmos, 0.55 V pmos at ss, −40 °C), and the
+  fastest band's slope over vd = ±0.3 V varied 8.7:1 there. Their thresholds add up to more than
+  the supply, so no common mode keeps both on. vcm now sits at 0.65 of the ring's supply, where the
+  nmos cascodes stay in strong inversion over the window and set the tuning, and the pmos half adds
+  only below vd = 0.
+- **Band span shrank where the bank loads the ring.** With cascodes at L = 0.4 µm the fastest band
+  spanned ±11 % over vd = ±0.3 V, but the bands at 0.40 to 0.55 GHz only ±5 to ±6 %. Most of the
+  tuning is the nmos cascode's channel charge on the ring node, a fixed capacitance that the bank
+  dilutes. At L = 1.2 µm and the same width a 0.5 GHz band spans ±12 %.
+- **Fastest band rested with equal pairs at vd = +0.4 V.** With main inverters 1.5 times the first
+  release's width, the 0.6 µm minimum latch no longer held the pairs apart at ss, 125 °C. The
+  minimum latch is now 5 % of the main inverter.
+- **Slowest band short at the fast corner.** With a 12.8 fF bank unit the slowest band at ff,
+  −40 °C and the low supply centred at 0.412 GHz, so 0.40 GHz fell to it, and at ff, 125 °C and
+  the high supply it needed vd = −0.338 V. A 13.6 fF unit brings it to −0.233 V.
+- **Start device too weak for the wider ring.** The 8 µm st device held n0p at only 0.76 V
+  against the 32 µm main PMOS on a 1.2 V supply, and all four start runs rested with equal pairs.
+  It is now 24 µm (0.17 to 0.22 V held), with the dummies to match.
 - **Buffer-load spread read 9 %.** The mean current through each buffer's sense source was
   dominated by trapezoidal ringing. The bench now takes the signed charge over a half period
   centred on each rising edge, which reads 0.04 %.
@@ -242,6 +261,103 @@ moved a figure, the block's bench prints the figure now.
   and 18 kΩ at ss, 1.14 V, −40 °C, because the body effect takes both devices to their threshold
   near vdd/2. The pmos well is tied to ap or an, and at 8/8 µm the gate is 0.46 kΩ at tt and
   2.1 kΩ at the slow and cold crossing.
+
+## reg and bias's reference
+
+- **vref followed vdd by 4 %/V.** The first beta multiplier used 1 µm NMOS and 2 µm PMOS, and
+  xm2's drain moved with vdd, so drain-induced barrier lowering and the mirror's output
+  conductance moved the core current. xm2 got a cascode and the mirror longer channels (see the
+  settling entry below for the length).
+- **The core rested at a tenth of its current.** The cascode's gate was first taken from vref's
+  own branch, which is low until the core runs, so the core settled at about 1 µA with the
+  start-up already off. The gate now has its own diode stack, fed by the core and a 1 MΩ start.
+- **vref took 1.5 µs to settle.** 8 µm PMOS put about 170 pF on pg, and the start-up kicked the
+  core 40 % high. At 4 µm vref still stood 90 mV short at ss_hot when st fell, and the filter kept
+  that error. The mirror's channels are 3 µm, a trade against vref's line regulation (0.45 % at
+  4 µm, 0.9 % at 2 µm, at ss_hot), and vref is within 15 mV at ss_hot and 2 mV at tt after 1 µs.
+- **A MOS temperature slope moved with process.** vgs of a diode in weak inversion, multiplied up
+  to give +0.5 mV/°C, spread vref by about ±50 mV over the process corners. The CTAT part is now a
+  fraction of the bipolar's vbe (ra / rb).
+- **Single loop's output resistance of 33–50 Ω.** With 0.7 nF and a loop crossing near 5 MHz, the
+  pass device's gate loop alone let vreg move 76 mV from 2 to 4.4 mA. A slow integrator on
+  vref − vreg now trims the pair's tail. Its output first sat against its lower limit at ss_hot,
+  because the tail's fixed part was larger than the lightest load needs at 125 °C and xmq was too
+  small; the fixed part is 15 × ireg and xmq is 400 µm wide.
+- **Slow loop's amplifier at the wrong operating point while boosted.** A 200 µA boost into
+  1 µm input devices put them in triode, and the integrator drove s the wrong way. The boost is
+  2 × ireg into 16 µm devices.
+- **Slow loop's tail far above its ratio.** xmb was degenerated for the tail's noise, and the
+  slow amplifier's undegenerated tail devices, mirrored from its gate, ran at hundreds of µA, so
+  its pair sat in triode and vreg stood 40 mV over vref through the bias wait. Every copy of xmb
+  is now degenerated alike. At its true 33 nA the wide pair sat 0.08 V under vref, s could not
+  fall far enough and vreg sagged 25 mV at 4 mA at ss_hot, so the pair is 1/8 µm.
+- **The present ring draws more while stopped than running.** At tt and 0.9 V it draws 2.5 mA
+  with st = 1 (st's pull-downs against the main inverters) and 1.7 mA running. With the dummy the
+  load falls by about 3.6 mA when st falls, vreg rises by about 0.1 V, and the slow loop brings it
+  back only over a fraction of a millisecond. Not fixed in reg: the dummy is sized for a ring that
+  draws nothing while stopped, and must equal the ring's running current less its stopped one.
+- **Start at ss_hot misses the bias wait (open).** With the present ring's stopped current and the
+  dummy, the load at start is about 2 mA at ss_hot, close to what the tail's fixed part can feed
+  until the slow loop lowers s, and ireg charges the tail filters' 20 pF from 12 µA, about 0.5 µs.
+  vreg is near 0.7 V when st falls (0.58 µs to settle at ff_cold, 0.83 µs at tt). Candidates: a
+  ring that draws nothing while stopped, a larger fixed tail during st = 1 only, and filters that
+  are charged from a stronger source during the wait.
+- **Reference filter not charged at st = 0.** A 1 µm switch charged the 20 pF filter through tens
+  of kΩ, rf stood 130 mV under vref when st fell, and vreg followed rf. The switch is 8 µm.
+- **Tail noise at full loop gain.** The pair's tail took the bias core's noise through a
+  22 × mirror, and vreg read 42 nV/√Hz at 100 kHz. Both tail mirrors are degenerated and filtered
+  at 8 kHz, and the pass device's mirror ratio went from 20 to 10, which gives 13–14 nV/√Hz at
+  100 kHz (tt). The filters are shorted while st = 1, because their 20 µs time constant held the
+  tail off through the bias wait.
+
+- **A reference at 0.95 V with a flat slope does not exist in bias's topology.** vbe and a
+  PTAT part cancel near 0.89 V at best (curvature about 9 mV over −40 to 125 °C), and rb / (ra +
+  rb) can only divide it. vref is now 0.88 V at about −0.05 mV/°C (ra nearly shorted, r2 2.3 kΩ),
+  and reg divides vreg down to it (0.927). At 0.9 mA through a 10 kΩ divider its noise is
+  3.5 nV/√Hz at vreg.
+- **Rejection flat at 19.5 dB from 10 kHz to 1 MHz at ss_hot.** With 0.19 V across the pass
+  device its output conductance (about 2 mS) drove vreg through the fast loop's 57 Ω. A wider
+  pair alone did not help, because its drain sat closer to triode. The pass device is 16000 µm
+  wide and xmf2 drains into a replica diode, so both pair drains follow vdd: 24.0 dB at 1 MHz and
+  21.3 dB at its dip near 5 MHz, at ss_hot and 3.3 mA.
+- **The re-sized ring draws 1.7 times more while stopped than running** (24 µm start devices):
+  6.54 against 3.81 mA at tt, 5.04 against 3.00 at ss_hot, 8.84 against 5.01 at ff_cold, at
+  0.95 V and band 24. No dummy on vreg can level that, and the first cut's dummy is gone. The ratio
+  holds within 3 % over the corners, so part of the pass device's diode (xmdb) is switched out
+  while st = 1 and the mirror reads 17.2 instead of 10. The pair's current then does not step
+  when st falls: vreg rises 22 mV at tt and the ring's count moves 0.27 % from 0.1 to 1 µs after.
+  Keeping the slow loop boosted for 0.2 and 0.6 µs after st fell was tried first, but the tail
+  share's mirror needed a swing of s that the boosted integrator slewed in 0.3 to 0.5 µs, and it rang.
+- **Start slowed by ireg's filter.** The fixed tail's 8 kHz filter was shorted onto ireg through
+  the wait, and 12 µA charged its 10 pF, so vreg began to rise only 0.45 µs after en at tt and
+  0.6 µs at ss_hot. The fixed sink is now 3 × ireg without a filter.
+- **Slow loop wound up in the start.** s fell far while vreg rose, qn reached 1.19 V, where the
+  NMOS switch across the share's filter no longer conducted, and vreg stood 40 mV high through
+  the wait. xmq is degenerated (2.5 kΩ, bounding the share), a PMOS switch is added across the
+  filter, and the share's mirror is 40 × so the range still reaches ff_cold's 5.5 mA.
+- **Leakage of the boost pair outweighed the 33 nA slow pair at 125 °C.** With the ring running,
+  xmsd and the boost tail's switch leaked into s, and vreg stood 33 mV low, then 41 mV high, at
+  ss_hot. Both paths of the boost pair into s are opened while st = 0. The switches and xmso
+  are 1 µm long, since their own leakage still pulled vreg 19 mV low at ff, 125 °C.
+- **vreg's temperature curve bends at the hot end.** With the 3.8 mA load vreg reads 0.9486,
+  0.9541, 0.9456 and 0.9333 V at −40, 15, 70 and 125 °C at tt (−0.093 mV/°C end to end, −0.035 at
+  ss and −0.143 at ff), the reference's curvature and what leakage is left into s at 125 °C.
+- **Noise over 13 nV/√Hz at ss_hot (open).** 14.0 nV/√Hz at 100 kHz at ss_hot (10.2 at tt, 8.7
+  at ff_cold). The share's mirror at 40 × and the divider added to it.
+- **Off current at ss_hot (open).** The 16000 µm pass device leaks 11.9 µA at 125 °C with en = 0
+  against the bench's 10 µA.
+- **The vco bench judged the ring against vdd.** On reg the ring's nodes swing 0 to 0.98 V, and
+  the rail-to-rail check (0.9 × vdd) missed in every band, then code 25 stopped in the
+  common-mode sweep at +0.2 V about vcm. The node checks, crossings and the equal-pair start
+  state are taken against reg's level (0.95 V) now, not rerun. Pushing measured directly on code
+  24, vd = 0, 100 ns after st falls, through reg: 0.4855, 0.4998 and 0.5040 GHz at 1.14, 1.20 and
+  1.26 V, 31 %/V, because vreg then still carries the unsettled wait (0.9458, 0.9574, 0.9608 V).
+- **Start at the bias wait not settled within 10 mV at ss_hot (open).** The boosted loop rings
+  after vreg's rise. With the 1 µm switches vreg settles within 10 mV in 0.85 µs at tt and 0.62 µs
+  at ff_cold, but at the end of the wait it reads 1.001 V at ss_hot (0.931 V at DC), and the ring's count then holds within 0.1 to 0.3 % from 0.1 to 1 µs
+  after st falls, because the slow loop trims that error only over milliseconds. The boosted loop
+  needs its damping set (its gain to vreg is about 8, through the share's mirror), or the share
+  held at its running level while vreg rises.
 
 ## loop
 
