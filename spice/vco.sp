@@ -39,24 +39,18 @@ XMFnp op vdd xnp vss sg13_lv_nmos w=1.6u l=0.18u
 XMFnn on vdd xnn vss sg13_lv_nmos w=1.6u l=0.18u
 XMFpp op vss xpp vdd sg13_lv_pmos w=3.2u l=0.18u
 XMFpn on vss xpn vdd sg13_lv_pmos w=3.2u l=0.18u
-* wire
-Cw1 xnp vss 5f
-Cw2 xnn vss 5f
-Cw3 xpp vss 5f
-Cw4 xpn vss 5f
 .ends vco_cell
 
 * band bank on one node
-* an off bit still hangs its mim in series with its bottom plate (5 fF of wire and the switch
-* junction), so each mim is sized for a binary step of 13.6 fF within 2 % on the schematic.
-* Resize on the drawn bank.
+* an off bit still hangs its mim in series with its drawn bottom plate and switch junction (2 to
+* 11 fF), so the mims are sized on the extracted bank for a binary step of 13.6 fF within 0.1 %.
 .subckt vco_bank n b0 b1 b2 b3 b4 b5 vss
-XC0 n x0 cap_cmim w=3.39u l=3.39u
-XC1 n x1 cap_cmim w=3.76u l=5.59u
-XC2 n x2 cap_cmim w=6.31u l=6.31u
-XC3 n x3 cap_cmim w=6.34u l=12.07u
-XC4 n x4 cap_cmim w=12.4u l=12.13u
-XC5 n x5 cap_cmim w=12.27u l=24.29u
+XC0 n x0 cap_cmim w=3.05u l=3.05u
+XC1 n x1 cap_cmim w=3.49u l=5.2u
+XC2 n x2 cap_cmim w=6.06u l=6.06u
+XC3 n x3 cap_cmim w=6.22u l=11.83u
+XC4 n x4 cap_cmim w=12.32u l=12.05u
+XC5 n x5 cap_cmim w=12.31u l=24.38u
 * switches
 XM0 x0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; 0.5 um a unit, ron x c about 15 ps against 1.8 ns at 0.55 GHz
 XM1 x1 b1 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -64,13 +58,6 @@ XM2 x2 b2 vss vss sg13_lv_nmos w=2u l=0.13u
 XM3 x3 b3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM4 x4 b4 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM5 x5 b5 vss vss sg13_lv_nmos w=16u l=0.13u ng=8
-* wire
-Cx0 x0 vss 5f
-Cx1 x1 vss 5f
-Cx2 x2 vss 5f
-Cx3 x3 vss 5f
-Cx4 x4 vss 5f
-Cx5 x5 vss 5f
 .ends vco_bank
 
 * ring, crossed at cell 0
@@ -81,8 +68,8 @@ X2 n1p n1n n2p n2n vf vr vdd vss vco_cell
 X3 n2p n2n n3p n3n vf vr vdd vss vco_cell
 
 * band banks
-* code 0 is the fastest band. Its reach at ss, 125 C (centre 0.64 GHz, 0.76 GHz at vd = +0.3 V)
-* is margin for the drawn ring's wiring.
+* code 0 is the fastest band. On the drawn ring at ss, 125 C and a 0.95 V supply it centres at
+* 0.62 GHz and reaches 0.73 GHz at vd = +0.3 V.
 XB0 n0p b0 b1 b2 b3 b4 b5 vss vco_bank
 XB1 n0n b0 b1 b2 b3 b4 b5 vss vco_bank
 XB2 n1p b0 b1 b2 b3 b4 b5 vss vco_bank
@@ -106,15 +93,5 @@ XMd3 n1n vss vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 XMd4 n2p vss vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 XMd5 n2n vss vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 XMd7 n3n vss vss vss sg13_lv_nmos w=24u l=0.13u ng=6
-
-* ring wire inside the block, 5 fF and 2 fF for each of the four gates a node drives
-Cl0 n0p vss 13f
-Cl1 n0n vss 13f
-Cl2 n1p vss 13f
-Cl3 n1n vss 13f
-Cl4 n2p vss 13f
-Cl5 n2n vss 13f
-Cl6 n3p vss 13f
-Cl7 n3n vss 13f
 
 .ends vco
