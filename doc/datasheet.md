@@ -96,8 +96,9 @@ to ckbyp without the reference domain, and no output pulse is shorter than 0.8 n
 cfg_icp sets the pump current, and the filter's R1 switches with it, about as 1/√Icp, so the
 loop's damping holds at every code. The table gives each code's loop at the 0.50 GHz lock point
 (N = 10, band nearest at vd = 0) and its worst closed-loop peaking over every band and window
-point in 0.40–0.55 GHz. Figures are from the model bench at tt / ss_hot / ff_cold (the loop model
-fitted to block runs at the corner, schematic blocks with the extracted ring). The crossover and
+point in 0.40–0.55 GHz. Figures are from the model bench at tt / ss_hot / ff_cold in the CI run of
+commit 2f1a1d3 (the loop model fitted to block runs at the corner, schematic blocks with the
+extracted ring). The crossover and
 phase margin come from the sampled open loop, so the reference sampling is included.
 
 | cfg_icp | Icp (µA) | R1 (kΩ) | crossover (MHz) | phase margin (°) | peaking (dB) |
