@@ -1,5 +1,6 @@
 import math
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -41,6 +42,25 @@ T_STEP_END = 1.2e-6
 
 def load_ohms(ma):
     return VREG_NOMINAL / (ma * 1e-3)
+
+
+# gate area of the MOS capacitors between vreg and vss in reg, from the netlist the bench runs
+def supply_cap_mm2(netlist):
+    inside, area = False, 0.0
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            inside = words[1] == "reg"
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and words[0][0] in "xX" and len(words) >= 6:
+            nodes, model = words[1:5], words[5]
+            if model.endswith("nmos") and nodes[1] == "vreg" and {nodes[0], nodes[2], nodes[3]} == {"vss"}:
+                size = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+                area += float(size["w"].rstrip("u")) * float(size["l"].rstrip("u")) * 1e-6
+    if area <= 0:
+        raise ValueError("no MOS capacitor between vreg and vss in reg")
+    return area
 
 
 def blocks():
@@ -89,7 +109,8 @@ def ring_deck():
     for k in range(6):
         text += (f"Eb{k} b{k} 0 vdd 0 1\n" if (BAND_CODE >> k) & 1 else f"Vb{k} b{k} 0 0\n")
     # the ring on vreg, its control at vd = 0 about vcm
-    text += "Xo vcm vcm b0 b1 b2 b3 b4 b5 st n0p n0n n1p n1n n2p n2n n3p n3n vreg 0 vco\n"
+    text += "Vring vreg vring 0\n"
+    text += "Xo vcm vcm b0 b1 b2 b3 b4 b5 st n0p n0n n1p n1n n2p n2n n3p n3n vring 0 vco\n"
     for node in ("n0p", "n0n", "n1p", "n1n", "n2p", "n2n", "n3p", "n3n"):
         text += f"Cw_{node} {node} 0 20f\n"
     text += f".tran 20p {T_END:.4e} 0 40p\n.control\nrun\n"
@@ -97,6 +118,7 @@ def ring_deck():
     text += f"meas tran i_off avg i_supply from=1n to={T_EN - 1e-9:.4e}\n"
     text += f"meas tran i_wait avg i_supply from={T_ST - 0.1e-6:.4e} to={T_ST:.4e}\n"
     text += f"meas tran i_run avg i_supply from={WIN_B[0]:.4e} to={WIN_B[1]:.4e}\n"
+    text += f"meas tran i_ring avg i(vring) from={WIN_B[0]:.4e} to={WIN_B[1]:.4e}\n"
     text += "wrdata reg_ring.dat v(vreg) v(vref) v(n0p)\n.endc\n.end\n"
     return text
 
@@ -212,6 +234,7 @@ def main():
     rejection = {f: math.inf for f in REJECTION_AT}
     noise = {f: 0.0 for f in NOISE_AT}
     noise_band = 0.0
+    levels = []
     for ma in LOADS_MA:
         found = sl.measures(sl.run(small_signal_deck(ma), f"reg_ss_{ma:g}"))
         missing = [k for k in ("v_reg", "v_ref", "i_supply", "v_low", "v_high", "r_low", "r_high") if k not in found]
@@ -221,6 +244,7 @@ def main():
         line_ref = line_regulation_pct(found["r_low"], found["r_high"], found["v_ref"])
         headroom = vdd - found["v_reg"]
         load = found["v_reg"] / load_ohms(ma)
+        levels.append((load, found["v_reg"]))
         print(f"load {ma:g} mA: vreg {found['v_reg']:.4f} V (vref {found['v_ref']:.4f} V), "
               f"{load * 1e3:.3f} mA, line {line:+.3f} % (vref {line_ref:+.3f} %), "
               f"vdd - vreg {headroom * 1e3:.0f} mV, bias and reg draw {(found['i_supply'] - load) * 1e6:.0f} uA")
@@ -242,6 +266,11 @@ def main():
         if ma == NOMINAL_MA:
             jitter = supply_jitter_s(freq, density, PUSHING_PER_V, F_RING, F_LOOP, *BAND)
 
+    try:
+        area = supply_cap_mm2(sl.env("SIGNOFF_NETLIST"))
+    except (ValueError, KeyError) as e:
+        sys.exit(f"bench: supply capacitor: {e}")
+    sl.figure("supply_cap_mm2", area)
     sl.figure("line_reg_pct", worst_line)
     sl.figure("headroom_mv", worst_headroom * 1e3)
     for f in REJECTION_AT:
@@ -254,7 +283,8 @@ def main():
     sl.figure("vreg_jitter_ps", jitter * 1e12)
     print(f"jitter from vreg's noise at {NOMINAL_MA:g} mA through {PUSHING_PER_V * 100:g} %/V at "
           f"{F_RING / 1e9:.2f} GHz, high-pass at {F_LOOP / 1e6:g} MHz, {BAND[0] / 1e3:g} kHz-{BAND[1] / 1e6:g} MHz")
-    print("rejection from an ac source on vdd with resistive loads; noise from .noise at vreg; worst of the loads")
+    print("rejection from an ac source on vdd with resistive loads and reg's own supply capacitor; "
+          "noise from .noise at vreg; worst of the loads")
 
     # load step
     sl.run(step_deck(), "reg_step")
@@ -271,7 +301,7 @@ def main():
 
     # start, and the ring stopped and started
     found = sl.measures(sl.run(ring_deck(), "reg_ring"))
-    missing = [k for k in ("i_off", "i_wait", "i_run") if k not in found]
+    missing = [k for k in ("i_off", "i_wait", "i_run", "i_ring") if k not in found]
     if missing:
         sys.exit(f"bench: the ring run printed no {missing}")
     t, (v, ref, ring) = sl.read_wrdata(folder / "reg_ring.dat", 3)
@@ -290,10 +320,20 @@ def main():
     except ValueError as e:
         sys.exit(f"bench: the ring on vreg: {e}")
     shift = (rate_b - rate_a) / rate_a * 100
+
+    # the running level against the dc level at the ring's current, which the slow loop holds
+    # after milliseconds
+    running = v[(t >= WIN_B[0]) & (t < WIN_B[1])].mean()
+    currents, dc_levels = zip(*sorted(levels))
+    if not currents[0] * 0.8 <= found["i_ring"] <= currents[-1] * 1.2:
+        sys.exit(f"bench: the ring draws {found['i_ring'] * 1e3:.2f} mA, outside the dc loads")
+    level = running - float(np.interp(found["i_ring"], currents, dc_levels))
     print(f"en: supply {found['i_off'] * 1e6:.3f} uA before en, vreg within {START_MV:g} mV after {start * 1e6:.3f} us; "
           f"wait {wait:.4f} V, {found['i_wait'] * 1e3:.3f} mA with the stopped ring")
     print(f"st falls: vreg {droop * 1e3:+.1f} / {rise * 1e3:+.1f} mV in 0.5 us; ring {rate_a / 1e6:.2f} MHz "
           f"0.1 us after, {rate_b / 1e6:.2f} MHz 1 us after ({found['i_run'] * 1e3:.3f} mA)")
+    print(f"running: vreg {running:.4f} V with the ring at {found['i_ring'] * 1e3:.3f} mA, "
+          f"{level * 1e3:+.1f} mV from the dc level at that load")
     check(abs(found["i_off"]) < OFF_UA * 1e-6, f"en = 0 draws under {OFF_UA:g} uA (leakage)")
     check(start < T_ST - T_EN - 0.1e-6, f"vreg settles within {START_MV:g} mV of its level 0.1 us before st falls")
     sl.figure("off_current_ua", found["i_off"] * 1e6)
@@ -301,6 +341,7 @@ def main():
     sl.figure("st_droop_mv", droop * 1e3)
     sl.figure("st_rise_mv", rise * 1e3)
     sl.figure("st_count_shift_pct", shift)
+    sl.figure("st_level_mv", level * 1e3)
     check.report()
 
 
@@ -382,6 +423,20 @@ def self_test(check):
         check(False, "settle refuses a step at the end of the run")
     except ValueError:
         check(True, "settle refuses a step at the end of the run")
+
+    with tempfile.TemporaryDirectory() as folder:
+        netlist = Path(folder) / "cells.spice"
+        netlist.write_text(".subckt reg vref ireg vreg en st vdd vss\n"
+                           "XCR vss vreg vss vss sg13_lv_nmos w=20000u l=4u ng=2000\n"
+                           "XMP vreg g vdd vdd sg13_lv_pmos w=16000u l=1u ng=1600\n.ends reg\n"
+                           ".subckt vco a vreg vss\nXC vss vreg vss vss sg13_lv_nmos w=100u l=1u\n.ends vco\n")
+        check(near(supply_cap_mm2(netlist), 0.08, 1e-12), "capacitor: 20000 x 4 um in reg is 0.08 mm2, the ring's own not counted")
+        netlist.write_text(".subckt reg vreg vss\nR1 vreg vss 1k\n.ends reg\n")
+        try:
+            supply_cap_mm2(netlist)
+            check(False, "capacitor refuses a reg without one")
+        except ValueError:
+            check(True, "capacitor refuses a reg without one")
 
     clock = 0.45 + 0.45 * np.sin(2 * np.pi * 400e6 * np.linspace(0, 1e-6, 40001))
     tc = np.linspace(0, 1e-6, 40001)

@@ -9,11 +9,11 @@ Cw_vt vt vss 5f
 
 * ptat core
 * a beta multiplier in weak inversion sets ic = n vt ln(8) over rs, about 12 ua
-XM1  ng ng vss vss sg13_lv_nmos w=40u l=4u ng=4      ; unit
-XM2  nc ng ns vss sg13_lv_nmos w=320u l=4u ng=32     ; 8 units
+XM1  ng ng vss vss sg13_lv_nmos w=20u l=2u ng=2      ; unit
+XM2  nc ng ns vss sg13_lv_nmos w=160u l=2u ng=16     ; 8 units
 XRS  ns vss vss rppd w=1u l=25u                      ; 7 kohm
-XM3  pg pg vdd vdd sg13_lv_pmos w=96u l=3u ng=12     ; l = 3 um against vdd, short enough to settle in the bias wait
-XM4  nm pg vdd vdd sg13_lv_pmos w=96u l=3u ng=12
+XM3  pg pg vdd vdd sg13_lv_pmos w=48u l=1.5u ng=6    ; l = 1.5 um, so the core settles 0.5 us after en (0.25 us time constant at 3 um)
+XM4  nm pg vdd vdd sg13_lv_pmos w=48u l=1.5u ng=6
 XM4D ng ng nm vdd sg13_lv_pmos w=64u l=1u ng=8       ; holds xm4's drain near pg's level
 XM2C pg vb nc vss sg13_lv_nmos w=40u l=1u ng=4       ; holds xm2's drain near xm1's
 Cw_pg pg vss 17f
@@ -25,7 +25,7 @@ Cw_ns ns vss 5f
 * cascode gate
 * xm2c's gate has its own bias, because a gate taken from vref let the core rest at a tenth of
 * its current with the start-up already off
-XM8  vb pg vdd vdd sg13_lv_pmos w=96u l=3u ng=12     ; ic
+XM8  vb pg vdd vdd sg13_lv_pmos w=48u l=1.5u ng=6    ; ic
 XRC  vt vb vss rhigh w=0.5u l=620u                   ; 1 mohm, starts xm2c before the core runs
 XMC1 vb vb vc vss sg13_lv_nmos w=8u l=1u ng=1        ; two vgs, about 0.65 v
 XMC2 vc vc vss vss sg13_lv_nmos w=8u l=1u ng=1
@@ -49,18 +49,18 @@ Cw_sn sn vss 7f
 * and a ptat part cancel near 0.89 v only, so vref sits at 0.88 v with about -0.05 mV/C and reg
 * divides vreg down to it. 58 ua keeps vref's source near 5 kohm, so reg's filter charges within
 * the bias wait.
-XM5  vref pg vdd vdd sg13_lv_pmos w=432u l=3u ng=54  ; 4.5 ic
+XM5  vref pg vdd vdd sg13_lv_pmos w=216u l=1.5u ng=27 ; 4.5 ic
 XR2  vref vm vss rppd w=1u l=8.25u                   ; 2.3 kohm
 XRA  vm q vss rppd w=1u l=1u                        ; 0.3 kohm
 XRB  vm vss vss rppd w=1u l=60u                      ; 16.3 kohm
-XM7  q pg vdd vdd sg13_lv_pmos w=96u l=3u ng=12      ; ic, and xra adds to it
+XM7  q pg vdd vdd sg13_lv_pmos w=48u l=1.5u ng=6     ; ic, and xra adds to it
 XQ1  q q vss vss npn13G2 Nx=1
 Cw_vm vm vss 5f
 Cw_q  q vss 7f
 
 * reg's bias
 * ptat, so reg's input pair keeps its transconductance over temperature
-XM9  ireg pg vdd vdd sg13_lv_pmos w=96u l=3u ng=12   ; ic
+XM9  ireg pg vdd vdd sg13_lv_pmos w=48u l=1.5u ng=6  ; ic
 
 * vcm and vq divider on the ring's supply
 * vcm = 0.65 vreg and vq = 0.25 vreg. the capacitors hold the same ratio as the resistors, cp's and

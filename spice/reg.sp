@@ -18,23 +18,24 @@ Cw_rf rf vss 7f
 
 * tail
 * a small fixed sink from ireg and a share from the slow loop. the share's mirror is filtered at
-* 8 khz, because the tail's noise reaches vreg at the loop's full gain, and the filter is shorted
+* 4 khz, because the tail's noise reaches vreg at the loop's full gain, and the filter is shorted
 * while st = 1. the fixed sink has no filter, so ireg carries no filter capacitor through the start.
 XMB  ireg ireg bs vss sg13_lv_nmos w=4u l=1u ng=1
-XRB  bs vss vss rppd w=1u l=55u                       ; 15 kohm, 15 x xrt, and every copy of xmb is degenerated alike
-XMT  tl ireg ts vss sg13_lv_nmos w=12u l=1u ng=2      ; 3 x ireg
-XRT  ts vss vss rppd w=1u l=18u                       ; 5 kohm
-XMQ  qn s qp vdd sg13_lv_pmos w=1200u l=1u ng=120    ; weak inversion, so 30 ua needs under 0.4 v at ss, 125 c
-XRQP vdd qp vss rppd w=1u l=9u                       ; 2.5 kohm, bounds the share while vreg starts
-XMQD qn qn qs vss sg13_lv_nmos w=4u l=1u ng=1
-XRQS qs vss vss rppd w=1u l=11u                       ; 3 kohm, 40 x xrtq
+XRB  bs vss vss rppd w=1u l=55u                       ; 15 kohm, and every copy of xmb is degenerated alike
+XMT  tl ireg ts vss sg13_lv_nmos w=4u l=1u ng=1       ; 1 x ireg, since its noise is bias's core noise
+XRT  ts vss vss rppd w=1u l=55u                       ; 15 kohm
+XMQ  qn s qp vdd sg13_lv_pmos w=2400u l=1u ng=240    ; wide, so s stays above 0.75 v at 5.5 ma, ss, 125 c, and xms2 out of triode
+XRQP vdd qp vss rppd w=4u l=9u                       ; 625 ohm, bounds the share while vreg starts
+XMQD qn qn qs vss sg13_lv_nmos w=16u l=1u ng=2
+XRQS qs vss vss rppd w=4u l=11u                       ; 750 ohm, 10 x xrtq
 XRQ  qn qt vss rhigh w=0.5u l=1240u                   ; 2 mohm
-XCQ  qt vss cap_cmim w=82u l=82u                      ; 10 pf
+XCQ  qt vss cap_cmim w=116u l=116u                    ; 20 pf
 XSQ  qn st qt vss sg13_lv_nmos w=10u l=0.13u ng=2
-XSQP qn stb qt vdd sg13_lv_pmos w=10u l=0.13u ng=2    ; qn reaches 1.2 v while vreg starts
-XMQT tl qt tq vss sg13_lv_nmos w=160u l=1u ng=16      ; 40 x xmqd
+XSQP qn stb qt vdd sg13_lv_pmos w=10u l=0.13u ng=2    ; qn reaches 1.1 v while vreg starts
+XMQT tl qt tq vss sg13_lv_nmos w=160u l=1u ng=16      ; 10 x xmqd, so qn's pole with xcq stays near 6 mhz while st = 1
 XRTQ tq vss vss rppd w=2u l=0.6u                      ; 75 ohm
 XMBO ireg enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMQO qn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; xmq leaks at 125 c with s at vdd, and the mirror would pass it on ten times
 Cw_ireg ireg vss 11f
 Cw_qn qn vss 7f
 Cw_qt qt vss 7f
@@ -46,26 +47,30 @@ Cw_tq tq vss 5f
 
 * slow loop
 * an integrator on vref - fb trims the tail, so vreg sits on vref / 0.927 whatever the load. its
-* tiny tail keeps the zero at a few khz and its noise a few nV/rtHz at 100 khz. while st = 1 a wide
-* pair with 8 x ireg takes over, so the loop settles within the bias wait. every path of that pair
+* tiny tail keeps the loop near 1 khz and its noise a few nV/rtHz at 100 khz. while st = 1 a wide
+* pair with 6 x ireg takes over, so the loop settles within the bias wait. every path of that pair
 * into s is opened while the ring runs, because its leakage at 125 c outweighs the 33 na pair.
 XMS1 sa fb sx vss sg13_lv_nmos w=1u l=8u ng=1       ; narrow and long, so sx sits low enough for s to reach 0.6 v
 XMS2 s vref sx vss sg13_lv_nmos w=1u l=8u ng=1
-XMSA sa sa vdd vdd sg13_lv_pmos w=20u l=2u ng=2
-XMSB s sa vdd vdd sg13_lv_pmos w=20u l=2u ng=2
+XMSA sa sa vdd vdd sg13_lv_pmos w=1u l=12u ng=1     ; narrow and long, so sa sits near s (20/2 um left 3 to 7 mV of offset)
+XMSB s sa vdd vdd sg13_lv_pmos w=1u l=12u ng=1
 XMSL sx ireg sl vss sg13_lv_nmos w=0.5u l=50u ng=1    ; ireg / 400, 33 na
 XRSL sl vss vss rhigh w=0.5u l=3720u                  ; 6 mohm
 XMS3 sc fb sb vss sg13_lv_nmos w=32u l=1u ng=4
 XMS4 se vref sb vss sg13_lv_nmos w=32u l=1u ng=4
-XMSF s st se vss sg13_lv_nmos w=4u l=1u ng=1
+XMSF s st se vss sg13_lv_nmos w=40u l=1u ng=4       ; wide, so xms4 keeps its headroom at ss, 1.14 v
+XMSG se st vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; holds se above s while the ring runs, so xmsf is reverse biased
 XMSC sc sc vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10   ; own mirror, wide for the pair's headroom at 1.14 v
 XMSD sd sc vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
-XMSS s stb sd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMSS s stb sd vdd sg13_lv_pmos w=40u l=1u ng=4       ; wide, as at 4 um xmsd sat in triode at ss, 125 c and the pair stood 11 mV off
+XMSK sd stb vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; holds sd below s while the ring runs, so xmss is reverse biased
 XMSE sc st vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMSH sb ireg sh vss sg13_lv_nmos w=32u l=1u ng=4      ; 8 x ireg while st = 1
+XMSH sb ireg sh vss sg13_lv_nmos w=24u l=1u ng=3      ; 6 x ireg while st = 1, 1.6 to 2 mhz and 78 to 99 degrees
 XMSW sh st shr vss sg13_lv_nmos w=16u l=0.5u ng=2
-XRSH shr vss vss rppd w=1u l=6.85u                    ; 1.9 kohm
-XCS  s vdd cap_cmim w=163u l=163u                     ; 40 pf, to vdd, so xmq does not hear vdd
+XRSH shr vss vss rppd w=1u l=9.13u                    ; 2.5 kohm
+XRZ  s sz vss rppd w=1u l=6u                          ; 1.6 kohm, the boosted loop's zero, without which it rang for 0.5 us at ss, 125 c
+XSZ  s st sz vdd sg13_lv_pmos w=4u l=0.13u ng=1       ; shorts xrz while the ring runs
+XCS  sz vdd cap_cmim w=163u l=163u                    ; 40 pf, to vdd, so xmq does not hear vdd
 XMSO s en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1       ; s high while en = 0
 Cw_sa sa vss 9f
 Cw_sx sx vss 5f
@@ -77,6 +82,7 @@ Cw_se se vss 5f
 Cw_sl sl vss 5f
 Cw_shr shr vss 5f
 Cw_s s vss 7f
+Cw_sz sz vss 5f
 
 * error pair
 * the pass device's gate is a diode, so vreg's capacitor is the dominant pole. the pair's rf side
