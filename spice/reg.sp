@@ -22,7 +22,7 @@ Cw_rf rf vss 7f
 * while st = 1. the fixed sink has no filter, so ireg carries no filter capacitor through the start.
 XMB  ireg ireg bs vss sg13_lv_nmos w=4u l=1u ng=1
 XRB  bs vss vss rppd w=1u l=55u                       ; 15 kohm, and every copy of xmb is degenerated alike
-XMT  tl ireg ts vss sg13_lv_nmos w=4u l=1u ng=1       ; 1 x ireg, since its noise is bias's core noise
+XMT  tl ireg ts vss sg13_lv_nmos w=4u l=1u ng=1       ; 1 x ireg, since it passes bias's core noise to the tail
 XRT  ts vss vss rppd w=1u l=55u                       ; 15 kohm
 XMQ  qn s qp vdd sg13_lv_pmos w=2400u l=1u ng=240    ; wide, so s stays above 0.75 v at 5.5 ma, ss, 125 c, and xms2 out of triode
 XRQP vdd qp vss rppd w=4u l=9u                       ; 625 ohm, bounds the share while vreg starts
@@ -31,8 +31,8 @@ XRQS qs vss vss rppd w=4u l=11u                       ; 750 ohm, 10 x xrtq
 XRQ  qn qt vss rhigh w=0.5u l=1240u                   ; 2 mohm
 XCQ  qt vss cap_cmim w=116u l=116u                    ; 20 pf
 XSQ  qn st qt vss sg13_lv_nmos w=10u l=0.13u ng=2
-XSQP qn stb qt vdd sg13_lv_pmos w=10u l=0.13u ng=2    ; qn reaches 1.1 v while vreg starts
-XMQT tl qt tq vss sg13_lv_nmos w=160u l=1u ng=16      ; 10 x xmqd, so qn's pole with xcq stays near 6 mhz while st = 1
+XSQP qn stb qt vdd sg13_lv_pmos w=10u l=0.13u ng=2    ; qn rises past xsq's reach while vreg starts
+XMQT tl qt tq vss sg13_lv_nmos w=160u l=1u ng=16      ; 10 x xmqd, as at 40 x qn with xcq on it put a pole near 1.8 mhz in the boosted loop
 XRTQ tq vss vss rppd w=2u l=0.6u                      ; 75 ohm
 XMBO ireg enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMQO qn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; xmq leaks at 125 c with s at vdd, and the mirror would pass it on ten times
@@ -65,7 +65,7 @@ XMSD sd sc vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
 XMSS s stb sd vdd sg13_lv_pmos w=40u l=1u ng=4       ; wide, as at 4 um xmsd sat in triode at ss, 125 c and the pair stood 11 mV off
 XMSK sd stb vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; holds sd below s while the ring runs, so xmss is reverse biased
 XMSE sc st vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMSH sb ireg sh vss sg13_lv_nmos w=24u l=1u ng=3      ; 6 x ireg while st = 1, 1.6 to 2 mhz and 78 to 99 degrees
+XMSH sb ireg sh vss sg13_lv_nmos w=24u l=1u ng=3      ; 6 x ireg while st = 1, 1.6 to 2 mhz and 80 to 103 degrees
 XMSW sh st shr vss sg13_lv_nmos w=16u l=0.5u ng=2
 XRSH shr vss vss rppd w=1u l=9.13u                    ; 2.5 kohm
 XRZ  s sz vss rppd w=1u l=6u                          ; 1.6 kohm, the boosted loop's zero, without which it rang for 0.5 us at ss, 125 c

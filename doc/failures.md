@@ -285,8 +285,12 @@ moved a figure, the block's bench prints the figure now.
   start-up already off. The gate now has its own diode stack, fed by the core and a 1 MΩ start.
 - **vref took 1.5 µs to settle.** 8 µm PMOS put about 170 pF on pg, and the start-up kicked the
   core 40 % high. At 4 µm vref still stood 90 mV short at ss_hot when st fell, and the filter kept
-  that error. The mirror's channels are 3 µm, a trade against vref's line regulation (0.45 % at
-  4 µm, 0.9 % at 2 µm, at ss_hot), and vref is within 15 mV at ss_hot and 2 mV at tt after 1 µs.
+  that error. The mirror's channels went to 3 µm, a trade against vref's line regulation (0.45 %
+  at 4 µm, 0.9 % at 2 µm, at ss_hot). At 3 µm the core still settled with a time constant of
+  about 0.25 µs at ss_hot, and vreg followed vref's last 11 mV to the end of the wait. The core's
+  PMOS are now 1.5 µm and its NMOS 2 µm long at half the width, a quarter of the gate area on pg
+  and ng. vref is within 1 mV 0.6 µs after en at the three corners, and its line regulation is
+  0.58 % at ss_hot (0.38 % at 3 µm).
 - **A MOS temperature slope moved with process.** vgs of a diode in weak inversion, multiplied up
   to give +0.5 mV/°C, spread vref by about ±50 mV over the process corners. The CTAT part is now a
   fraction of the bipolar's vbe (ra / rb).
@@ -354,22 +358,50 @@ moved a figure, the block's bench prints the figure now.
 - **vreg's temperature curve bends at the hot end.** With the 3.8 mA load vreg reads 0.9486,
   0.9541, 0.9456 and 0.9333 V at −40, 15, 70 and 125 °C at tt (−0.093 mV/°C end to end, −0.035 at
   ss and −0.143 at ff), the reference's curvature and what leakage is left into s at 125 °C.
-- **Noise over 13 nV/√Hz at ss_hot (open).** 14.0 nV/√Hz at 100 kHz at ss_hot (10.2 at tt, 8.7
-  at ff_cold). The share's mirror at 40 × and the divider added to it.
-- **Off current at ss_hot (open).** The 16000 µm pass device leaks 11.9 µA at 125 °C with en = 0
-  against the bench's 10 µA.
 - **The vco bench judged the ring against vdd.** On reg the ring's nodes swing 0 to 0.98 V, and
   the rail-to-rail check (0.9 × vdd) missed in every band, then code 25 stopped in the
   common-mode sweep at +0.2 V about vcm. The node checks, crossings and the equal-pair start
   state are taken against reg's level (0.95 V) now, not rerun. Pushing measured directly on code
   24, vd = 0, 100 ns after st falls, through reg: 0.4855, 0.4998 and 0.5040 GHz at 1.14, 1.20 and
   1.26 V, 31 %/V, because vreg then still carries the unsettled wait (0.9458, 0.9574, 0.9608 V).
-- **Start at the bias wait not settled within 10 mV at ss_hot (open).** The boosted loop rings
-  after vreg's rise. With the 1 µm switches vreg settles within 10 mV in 0.85 µs at tt and 0.62 µs
-  at ff_cold, but at the end of the wait it reads 1.001 V at ss_hot (0.931 V at DC), and the ring's count then holds within 0.1 to 0.3 % from 0.1 to 1 µs
-  after st falls, because the slow loop trims that error only over milliseconds. The boosted loop
-  needs its damping set (its gain to vreg is about 8, through the share's mirror), or the share
-  held at its running level while vreg rises.
+- **Noise over 13 nV/√Hz at ss_hot.** 13.9 nV/√Hz at 100 kHz at 2.9 mA. The share filter's
+  2 MΩ gave 6.2 nV/√Hz of it and the pass device's diode about 9, and the fixed sink passed bias's
+  core noise on at 3 × ireg. The filter's capacitor is 20 pF (4 kHz, which leaves the slow loop
+  73 to 86° of phase margin) and the fixed sink is 1 × ireg. The reg bench reads 11.5 nV/√Hz at
+  ss_hot, 8.8 at tt and 7.4 at ff_cold, worst of the three loads at 100 kHz.
+- **Off current of 11.9 µA at ss_hot.** The pass device leaked only about 3 µA. With s at vdd,
+  xmq still leaked at 125 °C, the share's mirror passed that on 40 times into the tail, and the
+  tail pulled g and gr below vdd. qn is held low while en = 0. The reg bench reads 4.3 µA at
+  ss_hot, 0.14 µA at tt and 0.06 µA at ff_cold.
+- **Start not settled within 10 mV at ss_hot.** At the end of the wait vreg read 1.001 V
+  (0.931 V at DC), for three reasons. vref settled late (see above). The boosted pair's output had
+  no headroom: s sits about 0.3 V under vdd, and behind its 4 µm switch xmsd was in triode, so the
+  pair stood 11 mV off and slewed s at a fraction of its tail. Widened to 40 µm, the switches
+  leaked 15 mV worth into s at 125 °C, so while the ring runs their far ends are held apart from s
+  (sd at vss, se at vdd) and the switches are reverse biased. And the share's mirror at 40 × put
+  about 9 kΩ on qn, with the filter's 10 pF on it while st = 1, a pole near 1.8 MHz inside the
+  boosted loop, which then rang for 0.5 µs. The mirror is 10 × (xmq 2400 µm wide, so s stays
+  above 0.75 V at 5.5 mA and ss_hot), the boost is 6 × ireg, and a 1.6 kΩ zero in series with the
+  integrator's capacitor, shorted while the ring runs, gives the boosted loop 1.6 to 2 MHz with
+  80 to 103° at the three corners. The slow pair's mirror is 1/12 µm, so sa sits near s and the
+  two loops agree within 1 to 5 mV at DC. vreg settles within 10 mV of its level at st's fall
+  0.76, 0.58 and 0.41 µs after en at ss_hot, tt and ff_cold, and 1 µs after st falls it stands
+  5.9, 3.2 and 5.3 mV from its dc level (reg bench).
+- **The bench did not see the running level.** The start check compared vreg with its own level
+  when st fell, and the count check looks only 1 µs on, so at ss_hot the bench passed a vreg of
+  0.995 V after st fell against 0.931 V at DC, a step that the slow loop would have made over
+  milliseconds under the locked loop. The bench prints st_level_mv, vreg 1 µs after st falls
+  against the dc level at the ring's current, and the row reg_level holds it within 10 mV.
+- **Ring run longer than the bench's 10 minutes.** The start-and-run deck (2.21 µs at a 40 ps
+  step limit, the first 1.01 µs with the ring stopped) took 12.3 CPU-minutes at ss_hot on the
+  shared machine, with fewer time points than the deck before these changes, whose whole bench
+  had taken 7.3 minutes on a less loaded machine. The whole bench took 12.6, 12.2 and 14.8
+  minutes at ss_hot, tt and ff_cold, and its minutes are 20.
+- **Line regulation near 1 %.** With the faster core and the 10 × mirror, vreg moves by 1.0 %
+  from 1.14 to 1.26 V at tt and 1.06 % at ff_cold at 5.5 mA (0.61 and 0.92 % at 2.9 mA), against
+  0.65 % before. vref's own share is 0.55 and 0.82 %, and at 1.14 V and 5.5 mA s comes near the
+  level where xms2 leaves saturation. No row bounds it, and the rejection rows at 1 MHz and up
+  are the fast loop's.
 
 ## loop
 
@@ -489,11 +521,14 @@ moved a figure, the block's bench prints the figure now.
   4. The regulator is a PMOS pass device with a fast loop through a mirror and a slow integrator,
      fed from a reference in bias (vref 0.88 V, about −0.09 mV/°C at tt, divided up to 0.95 V) and
      decoupled by 1 nF of thin-oxide MOS capacitance (0.08 mm²; 0.7 nF of MIM took 0.47 mm²). It
-     regulates the line within 0.65 % and rejects vdd by 21 to 27 dB from 1 to 25 MHz at the three
-     corners, but at ss_hot it has not settled when st falls, its noise is 13.9 nV/√Hz at 100 kHz
-     against 13, and it leaks 11.9 µA with en low. The ring draws 1.7 times more while st holds it
-     than while it runs, so no dummy load can level the step, and the pass device's mirror ratio
-     is switched with st instead. The vco bench on the regulator was not run through.
+     regulates the line within 1.06 % and rejects vdd by 21 to 28 dB from 1 to 25 MHz at the three
+     corners. Its first cut had not settled at ss_hot when st fell, read 13.9 nV/√Hz at 100 kHz
+     against 13 and leaked 11.9 µA with en low. With the fixes in the reg section it meets the
+     rows reg_headroom, reg_psrr, reg_noise, reg_noise_band, reg_start, reg_level, reg_st_step
+     and reg_off_current at the three corners (reg bench, drawn ring, schematic bias and reg).
+     The ring draws 1.7 times more while st holds it than while it runs, so no dummy load can level
+     the step, and the pass device's mirror ratio is switched with st instead. The vco bench on
+     the regulator was not run through.
   5. The loop is not re-planned for 200 MHz/V. On a parameter set scaled to 330 MHz/V with 2 pF of
      control load a side, the model gives 1.34 dB worst peaking with Icp 18.8 µA at code 01, R1 of
      28.1, 19.8, 16.2 and 14.2 kΩ, C1 60 pF and R3 3.2 kΩ a side.
