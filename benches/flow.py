@@ -1,9 +1,9 @@
 import atexit
 import json
+import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -112,8 +112,8 @@ def read(path):
 
 
 def main():
-    started = time.time()
-    atexit.register(lambda: print(f"bench_minutes = {(time.time() - started) / 60:.3f}", flush=True))
+    # the flow's own processes are waited for, so their time is in the children's
+    atexit.register(lambda: print(f"cpu_minutes = {sum(os.times()[:4]) / 60:.3f}", flush=True))
 
     if stale():
         run_flow()

@@ -4,13 +4,18 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-_STARTED = time.time()
-atexit.register(lambda: print(f"bench_minutes = {(time.time() - _STARTED) / 60:.3f}", flush=True))
+
+def cpu_seconds():
+    # user and system time of this process and of every child it has waited for
+    done = os.times()
+    return done.user + done.system + done.children_user + done.children_system
+
+
+atexit.register(lambda: print(f"cpu_minutes = {cpu_seconds() / 60:.3f}", flush=True))
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent

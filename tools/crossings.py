@@ -39,7 +39,7 @@ def read_log(path):
             if found[1] in figures:
                 raise Unreadable(f"{path}:{number}: figure {found[1]} printed twice")
             figures[found[1]] = found[2].strip()
-    if failure is None and not set(figures) - {"bench_minutes"}:
+    if failure is None and not set(figures) - {"cpu_minutes"}:
         failure = "printed no figure"
     unmeasured = [name for name, value in figures.items() if math.isnan(float(value))]
     return {"figures": figures, "missed": missed, "unmeasured": unmeasured, "failure": failure}
@@ -110,7 +110,7 @@ def markdown(folders, declared, results):
         order = []
         for corner in names:
             order += [name for name in runs[corner]["figures"] if name not in order]
-        order.sort(key=lambda name: name == "bench_minutes")
+        order.sort(key=lambda name: name == "cpu_minutes")
         rows = [["state"] + [state(runs[corner]) for corner in names]]
         for name in order:
             row = [name]

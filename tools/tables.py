@@ -182,40 +182,54 @@ def performance(label, verdict, values, configs):
 
 def run_times(label, logs):
     lines = [f"<!-- RUNTIMES-BEGIN: written by tools/tables.py from {label}; do not edit by hand -->",
-             "Wall minutes of each bench run as the bench printed them (bench_minutes), one ngspice thread a run. "
-             "The flow runs on two cores, so its CPU-minutes are the flow's own (flow_cpu_minutes).",
-             "", "| bench | tt | ss_hot | ff_cold | minutes |", "|---|---|---|---|---|"]
-    total, longest = 0.0, (0.0, "")
+             "CPU minutes of each bench run as the bench printed them (cpu_minutes), user plus system time of the "
+             "bench and of every process it waited for, one ngspice thread a run. The flow reads its own tools' "
+             "CPU time from their logs as well (flow_cpu_minutes), and the larger of the two is counted, since a "
+             "flow whose results are current is not run again.",
+             "", "| bench | tt | ss_hot | ff_cold | CPU minutes |", "|---|---|---|---|---|"]
+    total, longest, missing = 0.0, (0.0, ""), []
+
+    def spent(got):
+        if "cpu_minutes" not in got:
+            return None
+        return max(got["cpu_minutes"], got.get("flow_cpu_minutes", 0.0))
+
     for bench in sorted(logs):
-        samples = [v.get("bench_minutes") for c, v in logs[bench].items() if sampled(c)]
+        samples = [spent(v) for c, v in logs[bench].items() if sampled(c)]
         if samples:
-            spent = sum(t for t in samples if t is not None)
-            total += spent
+            missing += [bench] if None in samples else []
+            used = sum(t for t in samples if t is not None)
+            total += used
             slowest = max((t for t in samples if t is not None), default=0.0)
             if slowest > longest[0]:
                 longest = (slowest, f"{bench} (one sample)")
-            lines.append(f"| {bench} | {spent:.1f} ({len(samples)} samples) | — | — | {spent:.1f} |")
+            lines.append(f"| {bench} | {used:.1f} ({len(samples)} samples) | — | — | {used:.1f} |")
             continue
-        times = [logs[bench].get(c, {}).get("bench_minutes") for c in CORNERS]
-        spent = sum(max(t, logs[bench][c].get("flow_cpu_minutes", 0.0)) for c, t in zip(CORNERS, times) if t is not None)
-        total += spent
+        times = [spent(logs[bench][c]) if c in logs[bench] else None for c in CORNERS]
+        missing += [f"{bench} at {c}" for c, t in zip(CORNERS, times) if t is None and c in logs[bench]]
+        used = sum(t for t in times if t is not None)
+        total += used
         for corner, t in zip(CORNERS, times):
             if t is not None and t > longest[0]:
                 longest = (t, f"{bench} at {corner}")
-        lines.append(f"| {bench} | " + " | ".join("—" if t is None else f"{t:.1f}" for t in times) + f" | {spent:.1f} |")
-    lines += ["", f"The benches' minutes add up to {total:.0f}, and the longest run, {longest[1]}, took "
-              f"{longest[0]:.1f} minutes against the {BUDGET_LONGEST_MINUTES} allowed. These are wall minutes with the "
-              "benches sharing the cores, so they read high against CPU time. The budget is "
-              f"{BUDGET_CPU_MINUTES} CPU-minutes for the whole of .ci/run (user plus system, as /usr/bin/time -v "
-              "reports it), and signoff/pending gives the measured figure while it is over.", ""]
+        lines.append(f"| {bench} | " + " | ".join("—" if t is None else f"{t:.1f}" for t in times) + f" | {used:.1f} |")
+    within = "within" if total <= BUDGET_CPU_MINUTES else "over"
+    lines += ["", f"The benches' CPU minutes add up to {total:.0f}, {within} the budget of {BUDGET_CPU_MINUTES} for the "
+              "whole of .ci/run (user plus system, as /usr/bin/time -v reports it), and the longest run, "
+              f"{longest[1]}, took {longest[0]:.1f} CPU minutes against the {BUDGET_LONGEST_MINUTES} allowed."]
+    if total > BUDGET_CPU_MINUTES or longest[0] > BUDGET_LONGEST_MINUTES:
+        lines.append("signoff/pending gives the measured figures while either is over.")
+    if missing:
+        lines.append(f"No CPU time was printed by {', '.join(missing)}, which the sum leaves out.")
+    lines.append("")
     loop = logs.get("loop", {})
     for corner in CORNERS:
         got = loop.get(corner, {})
-        if "transistor_run_ns" in got and "transistor_run_min" in got:
-            rate = got["transistor_run_min"] / got["transistor_run_ns"]
+        if "transistor_run_ns" in got and "transistor_cpu_minutes" in got:
+            rate = got["transistor_cpu_minutes"] / got["transistor_run_ns"]
             lines.append(f"At {corner} the transistor run simulated {got['transistor_run_ns']:.0f} ns of the whole loop in "
-                         f"{got['transistor_run_min']:.1f} minutes ({rate * 60:.2f} s a ns), so a whole run of about "
-                         f"{WHOLE_RUN_NS / 1000:.1f} µs would take about {rate * WHOLE_RUN_NS:.0f} minutes.")
+                         f"{got['transistor_cpu_minutes']:.1f} CPU minutes ({rate * 60:.2f} s a ns), so a whole run of "
+                         f"about {WHOLE_RUN_NS / 1000:.1f} µs would take about {rate * WHOLE_RUN_NS:.0f} minutes.")
     lines.append("<!-- RUNTIMES-END -->")
     return "\n".join(lines)
 
@@ -237,8 +251,8 @@ def bench_figures(label, logs, figures):
             continue
         present = [c for c in CORNERS if c in logs[bench]]
         if bench == "loop":
-            caption = ("The settling run (pfd, cp, lpf and bias as transistors, oscillator and divider fitted at the "
-                       "corner) gives phase_err_ps, settle_us and step_ps. The transistor run (every block and the "
+            caption = ("The settling run (pfd, cp, lpf, bias and reg as transistors, oscillator and divider fitted at "
+                       "the corner) gives phase_err_ps, settle_us and step_ps. The transistor run (every block and the "
                        "Verilated logic, started in lock) gives the others, and model_err_pct compares it with the model.")
         sheet += [f"### {bench}", "", caption, "",
                   "| figure | " + " | ".join(present) + " |", "|---|" + "---|" * len(present)]

@@ -32,12 +32,12 @@ hbt = "bcs"
 
 LOGS = {
     ("pump", "cold"): "code 00: up 42.87 uA\ncheck sign: ok\ncheck preset = 1 settles: MISSED\nfails = 1\n"
-                      "icp_ua = 82.0661\nbench_minutes = 1.6\n",
+                      "icp_ua = 82.0661\ncpu_minutes = 1.6\n",
     ("pump", "hot"): "check sign: ok\ncheck preset = 1 settles: ok\nfails = 0\nicp_ua = 106.412\n"
-                     "extra_ps = 12.5\nbench_minutes = 1.4\n",
+                     "extra_ps = 12.5\ncpu_minutes = 1.4\n",
     ("detector", "cold"): "bench: ngspice failed on pfd.sp (exit 1): ['Error: op failed']; see /tmp/x/pfd.log\n"
-                          "bench_minutes = 0.039\n",
-    ("detector", "hot"): "check up: ok\nfails = 0\nreset_ps = 303.9\nwin0_ns = nan\nbench_minutes = 4.6\n",
+                          "cpu_minutes = 0.039\n",
+    ("detector", "hot"): "check up: ok\nfails = 0\nreset_ps = 303.9\nwin0_ns = nan\ncpu_minutes = 4.6\n",
 }
 
 
@@ -78,7 +78,7 @@ def known_answer():
             "| fails | 1 | 0 |",
             "| icp_ua | 82.0661 | 106.412 |",
             "| extra_ps | - | 12.5 |",
-            "| bench_minutes | 1.6 | 1.4 |"], table_rows(out, "pump")
+            "| cpu_minutes | 1.6 | 1.4 |"], table_rows(out, "pump")
         assert "- cold: missed: preset = 1 settles." in out
         assert "- hot: missed" not in out
         assert "| reset_ps | not run | 303.9 |" in out

@@ -3,7 +3,6 @@ set -u
 cd "$(dirname "$0")/../.."
 out=build/logic/bench
 mkdir -p "$out"
-started=$(date +%s.%N)
 
 # model library, then the bench
 { make -C model && g++ -std=c++17 -O2 -Wall -Wextra -Imodel -o "$out/logic_bench" \
@@ -18,4 +17,8 @@ tail -n 1 "$out/bench.log" | grep -q '^failures = [0-9][0-9]*$' \
 
 bash tests/logic/reset.sh || { echo "logic: reset test failed" >&2; exit 1; }
 
-awk -v s="$started" -v e="$(date +%s.%N)" 'BEGIN { printf "bench_minutes = %.3f\n", (e - s) / 60 }'
+# the shell's own time and its children's, as two lines of user and system time
+times > "$out/times.txt"
+awk 'function seconds(x) { split(x, part, "m"); return part[1] * 60 + part[2] }
+     { total += seconds($1) + seconds($2) }
+     END { printf "cpu_minutes = %.3f\n", total / 60 }' "$out/times.txt"
