@@ -1,9 +1,7 @@
 import math
-import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -35,14 +33,18 @@ SEARCH_RUN = 10e-9
 # transistor run
 LEAD = 0.35e-9               # inside the smallest pe window (0.76 ns at ff_cold)
 STEP_RANGE = (0.30e-9, 0.40e-9)
-EDGES = {"tt": LAST_CYCLES + 1}
-EDGES_OTHER = 21
+EDGES = {"tt": LAST_CYCLES + 1}           # power's 40 locked cycles before the reference stops
+EDGES_OTHER = 21                          # at least ten, and the model's comparison
 CLAMP_END = 16e-9            # the clamps let go over the next 2 ns
-FIRST_EDGE = 38e-9           # the stepped fb edge comes after this
-PREP_STOP = 62e-9
-AFTER_STOP = 5 * T_REF
+PAUSE = 26e-9                # the run stops here to set vd and place the reference on fb
+RECLAMP = 6e-9               # seven time constants of C1 on the clamps, then 2 ns to let go
+RECLAMP_GM = 0.1
+PLAN_MARGIN = 18e-9          # the reclamp, four oscillator cycles to check the lock, then go
+FAR = 2e-6                   # beyond every run's end
+AFTER_STOP = 4.5 * T_REF     # lor_switch's 4 periods and the bypass pulses that show it
 PULSE_FROM = 5 * T_REF       # min_pulse looks from this long before the first missing edge
 CLAMP_GM = 0.01
+SUPPLY_GM = 1.0             # 1 ns on reg's 1 nF
 TRAN_STEP = (20e-12, 40e-12)
 R_SOURCE = 50
 VLNGGEN = "/usr/local/share/ngspice/scripts/vlnggen"
@@ -54,7 +56,8 @@ OUTPUTS = ["ck0", "ck90", "ck180", "ck270"]
 LOGIC_IN = ["dn", "go", "rst_n", "ref", "fb", "pe", "ack"]
 LOGIC_OUT = ["b5", "b4", "b3", "b2", "b1", "b0", "p3", "p2", "p1", "p0", "hold", "preset", "win", "sel",
              "en", "st", "icp1", "icp0", "lock", "cal_fail", "lor", "cfg_err"]
-TRACES = ["ref", "fb", "xpll.ckdiv", "vf", "vr", "ckbyp", *OUTPUTS, "sel", "lor", "lock", "ack", "pe", "xpll.q0"]
+TRACES = ["ref", "fb", "xpll.ckdiv", "vf", "vr", "ckbyp", *OUTPUTS, "sel", "lor", "lock", "ack", "pe", "xpll.q0",
+          "xpll.vreg"]
 SWITCH_TRACES = ["ref", "fb", "lor", "sel", "ack", "xpll.q0", "ck0"]
 SWITCH_SPAN = (40e-9, 70e-9)         # about the first missing reference edge
 
@@ -247,9 +250,29 @@ def hold_frequencies(edge_sets, windows, least=3):
     return np.array(out)
 
 
-def ring_runs(codes, corners, stop, step, name):
-    vdd = spicelib.vdd()
+def ring_deck(supply):
+    # The ring draws 1.7 times its running current while st holds it, so bias's and reg's nodes are
+    # held at their running operating point through the deck's own one, and let go when the run
+    # starts, 0.35 ns before st falls.
     text = vco_bench.circuit()
+    if len(re.findall(r"(?m)^X1 .* vreg 0 vco$", text)) != 1:
+        sys.exit("bench: the oscillator deck has no single ring line on vreg")
+    text = re.sub(r"(?m)^(X1 .*) vreg 0 vco$", r"\1 vregm 0 vco", text) + "vmeter vreg vregm 0\n"
+    if supply:
+        names = {"vcm": "vcmr"}
+        held = {}
+        for node, volts in supply.items():
+            if node.startswith(("xbias.", "xreg.")):
+                held["xb." + node[6:] if node.startswith("xbias.") else "xr." + node[5:]] = volts
+            elif node in ("vref", "ireg", "vreg", "vcm"):
+                held[names.get(node, node)] = volts
+        text += ".ic " + " ".join(f"v({n})={v:.6f}" for n, v in held.items()) + "\n"
+    return text
+
+
+def ring_runs(codes, corners, stop, step, name, supply=None):
+    vdd = spicelib.vdd()
+    text = ring_deck(supply)
     if len(re.findall(r"(?m)^Bvd ", text)) != 1:
         sys.exit("bench: the oscillator deck has no single Bvd line to drive")
     pwl = ", ".join(f"{t:.6e}, {v:.5f}" for t, v in corners)
@@ -258,26 +281,36 @@ def ring_runs(codes, corners, stop, step, name):
     for code in codes:
         lines += [f"alter vb{b} dc = {vdd * ((code >> b) & 1):.6g}" for b in range(vco_bench.NBITS)]
         lines += [f"tran {step[0]:.4g} {stop:.6g} 0 {step[1]:.4g}",
-                  f"wrdata {name}_{code:02d}.txt {' '.join(f'v({n})' for n in vco_bench.RING)}", "destroy all"]
+                  f"wrdata {name}_{code:02d}.txt {' '.join(f'v({n})' for n in vco_bench.RING)} v(vreg) i(vmeter)",
+                  "destroy all"]
     spicelib.run(text + "\n".join(lines + [".endc", ".end"]) + "\n", name)
-    out = []
+    out, drawn = [], []
     for code in codes:
         d = np.loadtxt(spicelib.workdir() / f"{name}_{code:02d}.txt")
-        if d.ndim != 2 or d.shape[1] != len(vco_bench.RING) + 1:
+        if d.ndim != 2 or d.shape[1] != len(vco_bench.RING) + 3:
             sys.exit(f"bench: {name}_{code:02d}.txt has an unexpected layout")
-        out.append([spicelib.crossings(d[:, 0], d[:, j + 1], vdd / 2, rising)
+        t, level = d[:, 0], np.mean(d[len(d) // 2:, -2]) / 2
+        out.append([spicelib.crossings(t, d[:, j + 1], level, rising)
                     for j in range(len(vco_bench.RING)) for rising in (True, False)])
-    return out
+        rises = out[-1][0]
+        rises = rises[rises > t[-1] / 4]
+        drawn.append(cycles_between(t, d[:, -1], rises, rises[0], rises[-1])[0] if len(rises) >= 3 else math.nan)
+    return out, drawn
 
 
 def pick_band():
     # the end codes first, then codes about where the period, near linear in the code,
     # puts F_OUT, until two adjacent codes straddle it
     window = [(SEARCH_RUN / 4, SEARCH_RUN)]
-    found = {}
+    found, drawn, state, held = {}, {}, {}, set()
 
     def measure(codes, name):
-        for code, edges in zip(codes, ring_runs(codes, [(0.0, 0.0), (SEARCH_RUN, 0.0)], SEARCH_RUN, TRAN_STEP, name)):
+        edge_sets, currents = ring_runs(codes, [(0.0, 0.0), (SEARCH_RUN, 0.0)], SEARCH_RUN, TRAN_STEP, name,
+                                        state.get("supply"))
+        for code, edges, current in zip(codes, edge_sets, currents):
+            drawn[code] = current
+            if "supply" in state:
+                held.add(code)
             try:
                 found[code] = hold_frequencies(edges, window, least=2)[0]
             except ValueError:
@@ -286,7 +319,15 @@ def pick_band():
                     sys.exit(f"bench: band {code} did not oscillate at vd = 0")
                 found[code] = 1 / (window[0][1] - window[0][0])
 
+    # The end codes run with reg's own start, only to bracket F_OUT and to give the ring's current
+    # for reg's running operating point, which every later ring run starts from.
     measure([0, vco_bench.NCODES - 1], "loop_search_ends")
+    ends = [c for c in (0, vco_bench.NCODES - 1) if math.isfinite(drawn[c])]
+    if not ends:
+        sys.exit("bench: the ring's current was not measured at the end codes")
+    guess = float(np.interp(F_OUT, sorted(found[c] for c in ends),
+                            [drawn[c] for c in sorted(ends, key=found.get)]))
+    state["supply"] = supply_point(guess)
     for attempt in range(8):
         fast = max(c for c, f in found.items() if f > F_OUT) if found[0] > F_OUT else None
         slow = min(c for c, f in found.items() if f <= F_OUT) if found[vco_bench.NCODES - 1] <= F_OUT else None
@@ -295,21 +336,27 @@ def pick_band():
                      f"({found[0] / 1e9:.3f} to {found[vco_bench.NCODES - 1] / 1e9:.3f} GHz)")
         if fast > slow:
             sys.exit(f"bench: band {fast} runs faster than band {slow} at vd = 0")
-        if slow - fast == 1:
+        if slow - fast == 1 and {fast, slow} <= held:
             band = min((fast, slow), key=lambda c: abs(found[c] - F_OUT))
-            return band, found[band]
-        share = (1 / F_OUT - 1 / found[fast]) / (1 / found[slow] - 1 / found[fast])
-        guess = fast + int(round(share * (slow - fast)))
-        codes = sorted({min(max(c, fast + 1), slow - 1) for c in (guess - 1, guess, guess + 1)} - set(found))
+            if not math.isfinite(drawn[band]):
+                sys.exit(f"bench: the ring's current was not measured in band {band}")
+            return band, found[band], drawn[band]
+        if slow - fast == 1:
+            codes = sorted({fast, slow} - held)
+        else:
+            share = (1 / F_OUT - 1 / found[fast]) / (1 / found[slow] - 1 / found[fast])
+            guess = fast + int(round(share * (slow - fast)))
+            codes = sorted({min(max(c, fast + 1), slow - 1) for c in (guess - 1, guess, guess + 1)} - set(found))
         measure(codes, f"loop_search_{attempt}")
     sys.exit("bench: the band search did not end")
 
 
 def oscillator():
-    band, f0 = pick_band()
+    band, f0, drawn = pick_band()
+    supply = supply_point(drawn)
     # margin for the slow end of the staircase
     corners, windows, stop = staircase(list(STAIR), 1.2 / f0)
-    edges = ring_runs([band], corners, stop, FINE_STEP, "loop_tune")[0]
+    edges = ring_runs([band], corners, stop, FINE_STEP, "loop_tune", supply)[0][0]
     try:
         f = hold_frequencies(edges, windows, least=2)
         vd, slope = table_lock(STAIR, f)
@@ -317,8 +364,8 @@ def oscillator():
         sys.exit(f"bench: band {band}'s tuning: {e}")
     if not np.all(np.diff(f) > 0):
         sys.exit(f"bench: band {band}'s frequency does not rise with vd over the window")
-    c_f, c_r = control_load(band, vd)
-    return dict(band=band, grid=STAIR.copy(), f=f, vd=vd, kvco=slope, c_f=c_f, c_r=c_r)
+    c_f, c_r = control_load(band, vd, supply)
+    return dict(band=band, grid=STAIR.copy(), f=f, vd=vd, kvco=slope, c_f=c_f, c_r=c_r, drawn=drawn, supply=supply)
 
 
 def fit_band(band, grid, f, c_f, c_r):
@@ -337,12 +384,12 @@ def fit_band(band, grid, f, c_f, c_r):
     return band, coef, vd, float(np.polyval(np.polyder(coef), vd)), resid, c_f, c_r
 
 
-def control_load(band, vd):
+def control_load(band, vd, supply):
     # each control ramps 20 mV over 20 ns in turn, and the mean current over whole
     # cycles is divided by the slope
     vdd = spicelib.vdd()
-    vf, vr = vdd / 2 + vd / 2, vdd / 2 - vd / 2
-    text = vco_bench.circuit()
+    vf, vr = supply["vcm"] + vd / 2, supply["vcm"] - vd / 2
+    text = ring_deck(supply)
     text = re.sub(r"(?m)^Bvf .*$", f"vvf vf 0 pwl(0 {vf} 10n {vf} 30n {vf + 0.02} 60n {vf + 0.02} 80n {vf + 0.04})", text)
     text = re.sub(r"(?m)^Bvr .*$", f"vvr vr 0 pwl(0 {vr} 40n {vr} 60n {vr + 0.02})", text)
     bits = "".join(f"alter vb{k} dc = {vdd * ((band >> k) & 1):.6g}\n" for k in range(vco_bench.NBITS))
@@ -351,7 +398,7 @@ def control_load(band, vd):
     spicelib.run(text, "loop_cload")
     d = np.loadtxt(spicelib.workdir() / "loop_cload.txt")
     t, v, i_f, i_r = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
-    rises = spicelib.crossings(t, v, vdd / 2)
+    rises = spicelib.crossings(t, v, supply["vreg"] / 2)
 
     # The charge is read at the edges themselves. A window cut at the nearest time points keeps part
     # of a cycle of the ring's large gate current, tens of nA in the mean.
@@ -377,25 +424,33 @@ def reference(ref_start, clean):
             f"vclean rclean 0 pulse(0 {{vdd}} {clean - 50e-12:.6e} 100p 100p 3n 1)"]
 
 
-def settling_deck(coef, vd, c_f, c_r, stop, release, ref_start, clean):
-    vdd = spicelib.vdd()
-    vf, vr = vdd / 2 + vd / 2, vdd / 2 - vd / 2
-    a3, a2, a1, a0 = (c / 1e9 for c in coef)
-    edge = 2.2 / (2 * math.pi * F_REF * 100e-12)               # tanh gain for 100 ps fb edges
-    return "\n".join([
-        "* Hoira loop bench, settling run: transistor pfd, cp, lpf, bias; behavioural oscillator and divider",
-        spicelib.header(),
+def blocks(drawn):
+    # reg runs (st = 0) into a sink for the ring's mean current, so vreg, vcm and reg's own nodes
+    # stand where the running ring holds them
+    return [
         "vdd vdd 0 {vdd}",
-        *reference(ref_start, clean),
-        f"vhold hold 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)",
-        "vpreset preset 0 0", "vwin win 0 0", "vicp0 icp0 0 {vdd}", "vicp1 icp1 0 0", "ven en 0 {vdd}",
+        "vpreset preset 0 0", "vwin win 0 0", "vicp0 icp0 0 {vdd}", "vicp1 icp1 0 0", "ven en 0 {vdd}", "vst st 0 0",
         "xbias ibias vcm vref ireg vreg en vdd 0 bias",
-        "xreg vref ireg vreg en vdd vdd 0 reg",
+        "xreg vref ireg vreg en st vdd 0 reg",
+        f"iring vreg 0 {drawn:.6e}",
         *[f"cw_{n} {n} 0 20f" for n in ("vref", "ireg", "vreg")],
         "xpfd ref fb up upb dn dnb pe win vdd 0 pfd",
         "xcp up upb dn dnb ap an hold icp0 icp1 ibias vcm vdd 0 cp",
         "xlpf ap an vf vr preset vcm icp0 icp1 vdd 0 lpf",
         *[f"cw_{n} {n} 0 20f" for n in ("up", "upb", "dn", "dnb", "ap", "an", "vf", "vr", "fb", "pe", "ibias", "vcm")],
+    ]
+
+
+def settling_deck(coef, vd, c_f, c_r, supply, stop, release, ref_start, clean):
+    vf, vr = supply["vcm"] + vd / 2, supply["vcm"] - vd / 2
+    a3, a2, a1, a0 = (c / 1e9 for c in coef)
+    edge = 2.2 / (2 * math.pi * F_REF * 100e-12)               # tanh gain for 100 ps fb edges
+    return "\n".join([
+        "* Hoira loop bench, settling run: transistor pfd, cp, lpf, bias, reg; behavioural oscillator and divider",
+        spicelib.header(),
+        *blocks(supply["drawn"]),
+        *reference(ref_start, clean),
+        f"vhold hold 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)",
         "* fitted oscillator, its excess phase in cycles on phx (1 nF integrating f - F_OUT in GHz as amperes)",
         f"cvf vf 0 {c_f:.4e}",
         f"cvr vr 0 {c_r:.4e}",
@@ -418,23 +473,36 @@ def settling_deck(coef, vd, c_f, c_r, stop, release, ref_start, clean):
     ]) + "\n"
 
 
-def bias_point(coef, vd, c_f, c_r):
+def supply_point(drawn, vd=0.0, name="loop_supply"):
     # vd held by a floating source, which leaves the common mode to the CMFB
-    text = settling_deck(coef, vd, c_f, c_r, 1e-9, 1.0, 1.0, 0.5)
-    text = re.sub(r"(?m)^(bphx|cphx|rphx|bfb|\.ic|\.tran) .*$", "", text)
-    text = re.sub(r"(?s)\.control.*\.endc", "", text).replace(".end\n", "")
-    text += f"vfb fb 0 0\nvfix vf vr {vd:.6f}\n.control\nop\nprint all\n.endc\n.end\n"
-    start = {}
-    for line in spicelib.run(text, "loop_op").splitlines():
+    text = "\n".join([
+        "* Hoira loop bench, operating point of bias, reg, pfd, cp and lpf with the ring's current on vreg",
+        spicelib.header(),
+        *blocks(drawn),
+        "vhold hold 0 {vdd}", "vref ref 0 0", "vfb fb 0 0", f"vfix vf vr {vd:.6f}",
+        ".control", "op", "print all", ".endc", ".end",
+    ]) + "\n"
+    found = {"drawn": drawn}
+    for line in spicelib.run(text, name).splitlines():
         m = re.match(r"\s*v\(([\w.]+)\)\s*=\s*([-+0-9.eE]+)", line) or re.match(r"\s*([\w.]+)\s*=\s*([-+0-9.eE]+)", line)
-        if not m:
-            continue
-        node, volts = m[1].lower(), float(m[2])
+        if m:
+            found[m[1].lower()] = float(m[2])
+    if not all(n in found for n in ("vf", "vr", "vcm", "vreg", "vref", "ireg")):
+        sys.exit(f"bench: the operating point of {name} lacks a control or supply node")
+    if not 0.8 < found["vreg"] < 1.1 or abs(found["vcm"] / found["vreg"] - 0.65) > 0.02:
+        sys.exit(f"bench: reg stands at {found['vreg']:.3f} V with vcm at {found['vcm']:.3f} V in {name}")
+    return found
+
+
+def bias_point(vd, drawn):
+    start = {}
+    for node, volts in supply_point(drawn, vd, "loop_op").items():
         if node in ("vf", "vr"):
             start[node] = volts
-        elif node.startswith(("xbias.", "xcp.", "xlpf.")) or node in ("ibias", "vcm", "ap", "an"):
+        elif node.startswith(("xbias.", "xreg.", "xcp.", "xlpf.")) or node in ("ibias", "vcm", "ap", "an", "vref",
+                                                                              "ireg", "vreg"):
             start["xpll." + node] = volts
-    if len(start) < 10 or "vf" not in start or "vr" not in start:
+    if len(start) < 10:
         sys.exit(f"bench: the operating point gave only {len(start)} nodes to start from")
     return start
 
@@ -452,41 +520,59 @@ def build_logic(folder, band):
         sys.exit(f"bench: vlnggen did not build loop_ctrl.so (exit {done.returncode}); see {log}")
 
 
-def pwl(edges, rise):
-    points = ["0 0"]
-    for t, level in edges:
-        a, b = (0, "{vdd}") if level else ("{vdd}", 0)
-        points.append(f"{t - rise / 2:.6e} {a} {t + rise / 2:.6e} {b}")
-    return " ".join(points)
-
-
-def loop_deck(band, start, lock, stop, ref_edges, go, name):
+def loop_deck(band, start, lock, kvco, stop, edges, name):
     # clamps hold vf, vr, ap and an at the lock point while the ring starts, and let go at
-    # CLAMP_END with the pump still held
+    # CLAMP_END with the pump still held. At the pause they take vf, vr and C1's plates to the
+    # lock point that the ring's frequency so far gives, for RECLAMP.
+    # uic starts the devices' own inner nodes at 0 V. The supply capacitor's pulled vreg to 0.24 V
+    # and the pair's gates pulled reg's 400 Hz reference filter, so the ring ran 2.3 % fast for
+    # good. Every node of bias and reg is clamped to its operating point too, through 1 S.
     vdd = spicelib.vdd()
     vd, cm = lock
     vp, vn = cm + vd / 2, cm - vd / 2
-    ic = {k: v for k, v in start.items() if k != "xpll.vcm"}
+    ic = dict(start)
     ic |= {"vf": vp, "vr": vn}
     ic |= {f"xpll.{n}": vp for n in ("ap", "xlpf.x", "xlpf.xc1.1", "xlpf.xc2.1", "xlpf.xcma.1", "xlpf.xc3.1")}
     ic |= {f"xpll.{n}": vn for n in ("an", "xlpf.y", "xlpf.xcmb.1")}
-    ic |= {f"xpll.{n}": vdd / 2 * (1 + 0.9 * math.sin(2 * math.pi * k / 8)) for k, n in enumerate(RING)}
+    ring = start["xpll.vreg"]
+    ic |= {f"xpll.{n}": ring / 2 * (1 + 0.9 * math.sin(2 * math.pi * k / 8)) for k, n in enumerate(RING)}
     release = f"min(1, max(0, ({CLAMP_END + 2e-9:.4e} - time) / 2n))"
-    clamps = (("vf", vp), ("vr", vn), ("xpll.ap", vp), ("xpll.an", vn))
-    go_line = f"vgo go 0 pwl(0 0 {go:.6e} 0 {go + 100e-12:.6e} {{vdd}})" if go < stop else "vgo go 0 0"
+    again = f"min(1, max(0, ({FAR:.1e}*v(trel) - time) / 2n))"
+    plus, minus = f"({cm:.6f} + v(dlock)/2)", f"({cm:.6f} - v(dlock)/2)"
+    clamps = [(n, target, f"({gm:g}*{release} + {RECLAMP_GM:g}*{again})") for n, target, gm in
+              (("vf", plus, CLAMP_GM), ("vr", minus, CLAMP_GM), ("xpll.ap", plus, CLAMP_GM), ("xpll.an", minus, CLAMP_GM),
+               ("xpll.xlpf.x", plus, 0), ("xpll.xlpf.y", minus, 0))]
+    clamps += [(n, f"{v:.6f}", f"{SUPPLY_GM:g}*{release}") for n, v in start.items()
+               if n.startswith(("xpll.xreg.", "xpll.xbias.")) and not n.endswith(".dt")
+               or n in ("xpll.vreg", "xpll.vref", "xpll.ireg", "xpll.vcm")]
+    # Reference, clean pulse and go are timed by three sources that the pause sets, each holding
+    # 1 - t / FAR. uic starts their nodes at 0 V, which must read as far off.
+    sharp = 2.2 / (2 * math.pi * F_REF * 100e-12)               # tanh gain for 100 ps edges
+    edge = 100e-12 / 2.2
+    ref_at, clean_at, go_at = (f"{FAR:.1e}*(1 - v({n}))" for n in ("tref", "tclean", "tgo"))
+
+    # a tanh of a far-off time overflows in its derivative, hence the limits
+    def step(x, width):
+        return f"0.5*(1 + tanh(min(max(({x})/{width:.4e}, -30), 30)))"
+
+    ref = (f"0.5*(1 + tanh({sharp:.4f}*sin({2 * math.pi / T_REF:.6e}*(time - {ref_at}))))"
+           f"*(time > {ref_at} - {T_REF / 4:.4e})*(time < {ref_at} + {(edges - 0.25) * T_REF:.6e})"
+           f" + {step('time - ' + clean_at, edge)}*{step(clean_at + ' + 3n - time', edge)}")
+    go = step(f"time - {go_at} - 50p", edge / 2)
     return "\n".join([
         "* Hoira loop bench, transistor run: the whole loop as transistors, hoira_ctrl in d_cosim",
         spicelib.header(),
         f'.include "{spicelib.ROOT / "spice" / "pll.sp"}"',
         "vdd vdd 0 {vdd}",
         "vrst rst_n 0 {vdd}",
-        f"vref refs 0 pwl({pwl(ref_edges, 100e-12)})" if ref_edges else "vref refs 0 0",
+        "vtref tref 0 0", "vtclean tclean 0 0", "vtgo tgo 0 0", "vtrel trel 0 0", f"vdlock dlock 0 {vd:.6f}",
+        f"bref refs 0 V = {{vdd}}*({ref})",
         f"rref refs ref {R_SOURCE}",
         "vbyp byps 0 pulse(0 {vdd} 0.3n 50p 50p 0.95n 2n)",
         f"rbyp byps ckbyp {R_SOURCE}",
         "cw_ref ref 0 20f",
         "cw_byp ckbyp 0 20f",
-        go_line,
+        f"bgo go 0 V = {{vdd}}*{go}",
         "xpll ref ckbyp b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 hold preset win sel icp0 icp1 en st rst_n",
         "+ fb pe dn ack ck0 ck90 ck180 ck270 vf vr vdd 0 pll",
         *[f"cl_{o} {o} 0 50f" for o in OUTPUTS],
@@ -499,7 +585,7 @@ def loop_deck(band, start, lock, stop, ref_edges, go, name):
         f"adac [{' '.join('q_' + n for n in LOGIC_OUT)}] [{' '.join(LOGIC_OUT)}] dacb",
         ".model dacb dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)",
         "* start clamps",
-        *[f"bcl{k} 0 {n} I = {CLAMP_GM}*({v:.6f} - v({n})) * {release}" for k, (n, v) in enumerate(clamps)],
+        *[f"bcl{k} 0 {n} I = {gain}*({target} - v({n}))" for k, (n, target, gain) in enumerate(clamps)],
         ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in ic.items()),
         # KLU gives Sparse 1.3's solution about 10 % sooner. A reltol of 3e-3 takes a quarter off the
         # run, and at ss_hot it moved the transistor run's phase errors by 2.3 ps rms (0.7 % of the step).
@@ -510,7 +596,21 @@ def loop_deck(band, start, lock, stop, ref_edges, go, name):
         "set xtrtol=7",
         "set wr_singlescale",
         f"save {' '.join(f'v({n})' for n in TRACES)} i(vdd)",
+        f"stop when time > {PAUSE:.4e}",
         "run",
+        f"wrdata {name}_head.txt v(fb) v(xpll.ckdiv) v(vf) v(vr)",
+        f"shell python3 {Path(__file__).resolve()} --plan {name} {vdd:.6g} {edges} {vd:.6f} {kvco:.6e}",
+        f"load {name}_plan.raw",
+        "alter vtref dc = $&tref",
+        "alter vtclean dc = $&tclean",
+        "alter vtgo dc = $&tgo",
+        "alter vtrel dc = $&trel",
+        "alter vdlock dc = $&dlock",
+        "let stopat = tstop",
+        "delete all",
+        "stop when time > $&stopat",
+        "setplot tran1",
+        "resume",
         f"wrdata {name}.txt {' '.join(f'v({n})' for n in TRACES)} i(vdd)",
         ".endc",
         ".end",
@@ -553,62 +653,72 @@ def model_errors(params, band, vd, step, cycles, name):
     return np.loadtxt(csv, delimiter=",", skiprows=1).reshape(-1, 2)[:, 1]
 
 
-def start_run(folder, band, start, vd, cm, name):
-    vdd = spicelib.vdd()
-    spicelib.run(loop_deck(band, start, (vd, cm), PREP_STOP, [], math.inf, name), name)
-    t, w = read_run(folder / f"{name}.txt")
-    fb = spicelib.crossings(t, w["fb"], vdd / 2)
-    if not np.any(fb > FIRST_EDGE) or np.min(fb[fb > FIRST_EDGE]) - 10e-9 < np.min(fb):
-        sys.exit(f"bench: no two fb edges 20 ns apart up to {PREP_STOP * 1e9:.0f} ns; the ring or the divider is dead")
-    f, vd_mean, cm_mean = lock_state(t, w, CLAMP_END + 4e-9, PREP_STOP)
-    print(f"start run: with vd at {vd_mean * 1e3:+.2f} mV (common mode {cm_mean * 1e3:.1f} mV) the ring runs "
-          f"{(f / F_OUT - 1) * 1e6:+.0f} ppm from {F_OUT / 1e9:.2f} GHz in the loop")
-    return f, vd_mean, fb
+def plan(name, vdd, edges, vd_set, kvco):
+    # At the pause the ring's frequency since the clamps let go gives the lock point, to which the
+    # clamps take vd again. The stepped fb edge is the first at least PLAN_MARGIN on, counted at that
+    # frequency up to the reclamp and at F_OUT after it. The clean pulse goes after the fb edge
+    # before it, and the reference leads it by LEAD.
+    d = np.loadtxt(f"{name}_head.txt")
+    t, pause = d[:, 0], d[-1, 0]
+    fb, ck = spicelib.crossings(t, d[:, 1], vdd / 2), spicelib.crossings(t, d[:, 2], vdd / 2)
+    recent = ck[ck > CLAMP_END + 3e-9]
+    if len(fb) == 0 or len(recent) < 3:
+        sys.exit(f"error: {len(fb)} fb and {len(recent)} oscillator edges up to {pause * 1e9:.1f} ns")
+    f_now = 1 / np.polyfit(np.arange(len(recent)), recent, 1)[0]
+    vd_now = cycles_between(t, d[:, 3] - d[:, 4], recent, recent[0], recent[-1])[0]
+    switch = pause + 1e-9
+    done = (switch - fb[-1]) * f_now
+    ahead = [fb[-1] + N_INT * k / f_now if N_INT * k <= done else switch + (N_INT * k - done) / F_OUT
+             for k in range(1, 5)]
+    ahead = [fb[-1]] + [a for a in ahead if a > pause]
+    k = next(k for k in range(1, len(ahead)) if ahead[k] - pause >= PLAN_MARGIN)
+    ref_start = ahead[k] - LEAD
+    times = dict(tref=ref_start, tclean=max(pause + 0.5e-9, ahead[k - 1] + 1e-9), tgo=ref_start - 1e-9)
+    found = dict(times, trel=pause + RECLAMP + 2e-9, dlock=vd_now + (F_OUT - f_now) / kvco,
+                 tstop=ref_start + edges * T_REF + AFTER_STOP, f_pause=f_now, vd_pause=vd_now)
+    sources = {n: f"{1 - v / FAR:.15f}" for n, v in times.items()}
+    sources |= dict(trel=f"{found['trel'] / FAR:.15f}", dlock=f"{found['dlock']:.9f}", tstop=f"{found['tstop']:.9e}")
+    Path(f"{name}_plan.raw").write_text(
+        f"Title: plan\nDate: none\nPlotname: plan\nFlags: real\nNo. Variables: {len(sources)}\nNo. Points: 1\n"
+        "Variables:\n" + "".join(f"\t{k}\t{n}\tnotype\n" for k, n in enumerate(sources)) + "Values:\n0"
+        + "".join(f"\t{v}\n" for v in sources.values()))
+    Path(f"{name}_plan.txt").write_text("".join(f"{n} = {v:.9e}\n" for n, v in found.items()))
 
 
 def transistor_run(folder, osc, start, corner):
     vdd = spicelib.vdd()
     band = osc["band"]
-    clock = time.time()
+    clock = spicelib.cpu_seconds()
     cm = (start["vf"] + start["vr"]) / 2
     build_logic(folder, band)
 
-    # lock point
-    # The start run at the table's lock point gives the ring's own frequency in the loop, and the
-    # table's slope takes it the rest of the way.
-    f_2, vd_2, fb = start_run(folder, band, start, osc["vd"], cm, "loop_start")
-    table_err = table_f(osc["grid"], osc["f"], vd_2) / f_2 - 1
-    vd_lock = vd_2 + (F_OUT - f_2) / osc["kvco"]
-    print(f"tuning table against the ring in the loop: at vd = {vd_2 * 1e3:+.2f} mV the table reads "
-          f"{table_err * 1e6:+.0f} ppm from the start run (table_err_ppm)")
-    print(f"lock point: vd = {vd_lock * 1e3:+.2f} mV in the loop, by the table's slope of {osc['kvco'] / 1e6:.1f} MHz/V; "
-          f"{osc['vd'] * 1e3:+.2f} mV by the table")
-    spicelib.figure("table_err_ppm", table_err * 1e6)
-    later = fb[fb > FIRST_EDGE][0]
-
     # transistor run
-    # The stepped fb edge moves by the frequency change since the start run.
-    target = later * f_2 / F_OUT
-    ref_start = target - LEAD
+    # It starts at the table's lock point and pauses after the clamps let go, where plan() sets vd
+    # by the ring's own frequency in the loop and places the reference on the fb edges so far.
     edges = EDGES.get(corner, EDGES_OTHER)
-    clean = fb[fb < later - 10e-9][-1] * f_2 / F_OUT + 1e-9
-    go = ref_start - 1e-9
-    ref_edges = [(clean, 1), (clean + 3e-9, 0)]
-    for k in range(edges):
-        ref_edges += [(ref_start + k * T_REF, 1), (ref_start + (k + 0.5) * T_REF, 0)]
+    t_prep = spicelib.cpu_seconds() - clock
+    clock = spicelib.cpu_seconds()
+    (folder / "loop_transistor_plan.txt").unlink(missing_ok=True)
+    spicelib.run(loop_deck(band, start, (osc["vd"], cm), osc["kvco"], PAUSE + PLAN_MARGIN + 2 * T_REF + edges * T_REF
+                           + AFTER_STOP, edges, "loop_transistor"), "loop_transistor")
+    t_tr = spicelib.cpu_seconds() - clock
+    planned = spicelib.measures((folder / "loop_transistor_plan.txt").read_text())
+    ref_start, go, stop = planned["tref"], planned["tgo"], planned["tstop"]
     missing = ref_start + edges * T_REF
-    stop = missing + AFTER_STOP
-    t_prep = time.time() - clock
-    clock = time.time()
-    spicelib.run(loop_deck(band, start, (vd_lock, cm), stop, ref_edges, go, "loop_transistor"), "loop_transistor")
-    t_tr = time.time() - clock
+    table_err = table_f(osc["grid"], osc["f"], planned["vd_pause"]) / planned["f_pause"] - 1
+    print(f"tuning table against the ring in the loop: at vd = {planned['vd_pause'] * 1e3:+.2f} mV the table reads "
+          f"{table_err * 1e6:+.0f} ppm from the ring at the pause (table_err_ppm)")
+    print(f"lock point: vd = {planned['dlock'] * 1e3:+.2f} mV in the loop, by the table's slope of "
+          f"{osc['kvco'] / 1e6:.1f} MHz/V; {osc['vd'] * 1e3:+.2f} mV by the table")
+    spicelib.figure("table_err_ppm", table_err * 1e6)
     t, w = read_run(folder / "loop_transistor.txt")
     ref = spicelib.crossings(t, w["ref"], vdd / 2)
     fb = spicelib.crossings(t, w["fb"], vdd / 2)
     ckdiv = spicelib.crossings(t, w["xpll.ckdiv"], vdd / 2)
-    f_start, vd_start, _ = lock_state(t, w, CLAMP_END + 4e-9, go)
+    f_start, vd_start, _ = lock_state(t, w, planned["trel"], go)
     print(f"transistor run: before release the ring runs {(f_start / F_OUT - 1) * 1e6:+.0f} ppm from "
           f"{F_OUT / 1e9:.2f} GHz with vd at {vd_start * 1e3:+.2f} mV")
+    spicelib.figure("start_err_ppm", (f_start / F_OUT - 1) * 1e6)
 
     err = phase_errors(ref, fb, go)
     if len(err) != edges:
@@ -679,10 +789,10 @@ def transistor_run(folder, osc, start, corner):
 
     print("made by: count_fails, sign_fails, tr_step_ps, tr_phase_err_ps, power_mw, lor_periods, min_pulse_ns: "
           "the transistor run (all eight blocks as transistors, hoira_ctrl in d_cosim)")
-    simulated = PREP_STOP + stop
-    print(f"transistor runs: {simulated * 1e9:.0f} ns simulated in {(t_prep + t_tr) / 60:.1f} min "
-          f"(start run {t_prep:.0f} s, transistor run {t_tr:.0f} s, {(t_prep + t_tr) / (simulated * 1e9):.2f} s a ns)")
-    spicelib.figure("transistor_run_min", (t_prep + t_tr) / 60)
+    simulated = stop
+    print(f"transistor run: {simulated * 1e9:.0f} ns simulated in {t_tr / 60:.1f} CPU-minutes ({t_tr / (simulated * 1e9):.2f} s "
+          f"a ns); the logic's build before it {t_prep:.0f} s")
+    spicelib.figure("transistor_cpu_minutes", t_tr / 60)
     spicelib.figure("transistor_run_ns", simulated * 1e9)
     return err, tr_step, vd_start, edges
 
@@ -693,11 +803,6 @@ def write_switch(path, t, w, missing):
     header = ",".join(["t_from_missing_s"] + [n.split(".")[-1] + "_v" for n in SWITCH_TRACES])
     np.savetxt(path, np.column_stack(columns), delimiter=",", header=header, comments="",
                fmt=["%.6e"] + ["%.4f"] * len(SWITCH_TRACES))
-
-
-def _children():
-    done = os.times()
-    return done.children_user + done.children_system
 
 
 def self_test(check):
@@ -787,7 +892,7 @@ def main():
     self_test(check)
     if check.failed:
         sys.exit(f"bench: {check.failed} of the bench's own checks missed")
-    cpu = time.process_time() + _children()
+    cpu = spicelib.cpu_seconds()
 
     # oscillator and block measurements
     # Should the block measurements stop, the transistor rows still get their runs and only
@@ -809,19 +914,19 @@ def main():
     except SystemExit as e:
         params, stopped = None, str(e)
         print(f"the block measurements stopped ({stopped})")
-    t_measure = time.process_time() + _children() - cpu
+    t_measure = spicelib.cpu_seconds() - cpu
     spicelib.figure("measure_cpu_minutes", t_measure / 60)
 
     # settling run, fb edges at k * 20 ns
-    clock = time.time()
+    clock = spicelib.cpu_seconds()
     fb_edge = 10 * T_REF
     ref_start = fb_edge - STEP
     clean = fb_edge - T_REF + 1e-9
     release = ref_start - 1e-9
-    spicelib.run(settling_deck(coef, vd0, c_f, c_r, release + SETTLE_RUN, release, ref_start, clean), "loop_settle")
+    spicelib.run(settling_deck(coef, vd0, c_f, c_r, osc["supply"], release + SETTLE_RUN, release, ref_start, clean), "loop_settle")
     t, (v_ref, v_fb) = spicelib.read_wrdata(folder / "settle_edges.txt", 2)
     err = phase_errors(spicelib.crossings(t, v_ref, vdd / 2), spicelib.crossings(t, v_fb, vdd / 2), release)
-    t_settle_run = time.time() - clock
+    t_settle_run = spicelib.cpu_seconds() - clock
     if len(err) < LAST_CYCLES + 10:
         sys.exit(f"bench: the settling run compared only {len(err)} reference cycles")
     np.savetxt(folder / "phase_error.csv", err, delimiter=",", header="t_ref_s,fb_minus_ref_s", comments="")
@@ -834,7 +939,7 @@ def main():
         print(f"the settling run had not settled to {SETTLE_TOL * 1e12:.0f} ps before its last {LAST_CYCLES} cycles")
     print(f"settling run: step fb - ref = {step * 1e12:+.0f} ps at the first compared edge; settled to "
           f"{SETTLE_TOL * 1e12:.0f} ps {(settled_at - release) * 1e6:.2f} us after release; largest error over "
-          f"the last {LAST_CYCLES} cycles {peak * 1e12:.1f} ps ({t_settle_run:.0f} s)")
+          f"the last {LAST_CYCLES} cycles {peak * 1e12:.1f} ps ({t_settle_run:.0f} s of CPU)")
     print("made by: phase_err_ps, settle_us, step_ps: the settling run (transistor pfd, cp, lpf, bias; "
           "behavioural oscillator and divider fitted at this corner)")
     spicelib.figure("step_ps", abs(step) * 1e12)
@@ -843,11 +948,11 @@ def main():
     if abs(step) < 2e-9:
         sys.exit(f"bench: the phase step was {abs(step) * 1e12:.0f} ps, under the 2 ns that the row asks")
 
-    err, tr_step, vd_start, edges = transistor_run(folder, osc, bias_point(coef, vd0, c_f, c_r), corner)
-    print(f"run times: block measurements {t_measure:.0f} s of CPU, settling run {t_settle_run:.0f} s")
+    err, tr_step, vd_start, edges = transistor_run(folder, osc, bias_point(vd0, osc["drawn"]), corner)
+    print(f"CPU time: block measurements {t_measure:.0f} s, settling run {t_settle_run:.0f} s")
 
     # model on the same step
-    clock = time.time()
+    clock = spicelib.cpu_seconds()
     if params is None:
         print(f"model_err_pct not measured: the block measurements stopped ({stopped})")
         return
@@ -865,10 +970,13 @@ def main():
     except ValueError as e:
         sys.exit(f"bench: model_err_pct: {e}")
     print(f"model against the transistor run over {edges} reference edges: rms difference {pct:.1f} % of the "
-          f"step; {other:.1f} % with the model started at the transistor run's vd instead ({time.time() - clock:.0f} s)")
+          f"step; {other:.1f} % with the model started at the transistor run's vd instead ({spicelib.cpu_seconds() - clock:.0f} s of CPU)")
     print("made by: model_err_pct: the C++ model and the transistor run, the same step from lock in the same band")
     spicelib.figure("model_err_pct", pct)
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:2] == ["--plan"]:
+        plan(sys.argv[2], float(sys.argv[3]), int(sys.argv[4]), float(sys.argv[5]), float(sys.argv[6]))
+    else:
+        main()

@@ -219,4 +219,41 @@ def switch_record_spans_the_loss():
         near(data[0, k + 1], loop.TRACES.index(name) / 10, 1e-9)
 
 
+# the pause's plan
+def head(folder, fb_first, ring_hz, vd, pause=loop.PAUSE):
+    t = np.arange(0, pause, 5e-12)
+    fb = np.where(((t - fb_first) % T) < 4e-9, 1.2, 0.0) * (t >= fb_first)
+    ck = 0.6 + 0.6 * np.sin(2 * np.pi * ring_hz * t)
+    np.savetxt(Path(folder) / "run_head.txt", np.column_stack([t, fb, ck, 0.62 + vd / 2 + 0 * t, 0.62 - vd / 2 + 0 * t]))
+
+
+def planned(folder):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in (Path(folder) / "run_plan.txt").read_text().splitlines()}
+
+
+@case
+def plan_leads_the_first_fb_edge_past_the_margin():
+    import os
+    for fb_first, ring_hz in ((3e-9, 5.01e8), (14.5e-9, 4.99e8), (25.9e-9, 5e8)):
+        with tempfile.TemporaryDirectory() as folder:
+            head(folder, fb_first, ring_hz, 0.01)
+            here = os.getcwd()
+            os.chdir(folder)
+            try:
+                loop.plan("run", 1.2, 21, 0.01, 2e8)
+            finally:
+                os.chdir(here)
+            got = planned(folder)
+            seen = fb_first + T * np.floor((loop.PAUSE - fb_first) / T)
+            assert got["tref"] + loop.LEAD - loop.PAUSE >= loop.PLAN_MARGIN, got
+            if ring_hz == loop.F_OUT:
+                near(((got["tref"] + loop.LEAD - seen) / T + 0.5) % 1 - 0.5, 0.0, 10e-12 / T)
+            assert got["tclean"] > loop.PAUSE and got["tclean"] + 3e-9 < got["tgo"], got
+            near(got["tgo"], got["tref"] - 1e-9, 1e-15)
+            near(got["tstop"], got["tref"] + 21 * T + loop.AFTER_STOP, 1e-15)
+            near(got["dlock"], 0.01 + (loop.F_OUT - ring_hz) / 2e8, 2e-5)
+            raw = (Path(folder) / "run_plan.raw").read_text()
+            assert "No. Variables: 6" in raw and raw.count("\t") >= 12, raw
+
+
 report()

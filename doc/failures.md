@@ -411,6 +411,49 @@ moved a figure, the block's bench prints the figure now.
   now its edge delay against a zero-charge run of the same deck, its phase comes from that run's
   edges, and each doubled kick follows its base kick at once. Kicks of 5 to 40 fC at phase 0.340
   gave 68 to 74 fs/fC, so the ring is linear there.
+- **The loop bench set the ring's controls about vdd / 2.** On reg the control load and the
+  settling run put vf and vr about 0.60 V, the ring's nodes were read at 0.60 V against a 0.95 V
+  swing, and the settling run held reg in its start state (st = 1) with nothing on vreg. Every deck
+  now takes vcm from bias (0.619 V at tt, 0.65 of vreg), reads the ring at half of vreg, and runs
+  reg with st = 0 and a sink for the ring's own mean current (3.85 mA in band 22 at tt).
+- **The ring ran on reg's start transient.** The vco bench's deck starts reg with st = 1, and in
+  the end-code search run vreg rose from 0.953 to 0.968 V within 10 ns of st falling, so the ring's
+  frequency moved through the run. The bench now finds reg's running operating point first (an operating
+  point of bias and reg with the ring's current drawn from vreg) and holds reg's and bias's nodes
+  there through each ring deck's own operating point, so vreg stays within 1 mV of 0.952 V.
+- **uic pulled vreg to 0.24 V.** uic starts the devices' inner nodes at 0 V, so the 1 nF supply
+  capacitor pulled vreg down and the pair's gates pulled reg's 400 Hz reference filter, which then
+  held vreg 23 mV high (0.976 V from 20 to 30 ns). At the table's lock point the ring ran 23100 ppm
+  from 0.50 GHz in the loop. Every node of bias and reg is clamped to its operating point through 1 S until the
+  other clamps let go, and vreg then reads 0.9525 V against 0.9525 V.
+- **A start run repeated the transistor run's first 40 to 60 ns.** It measured the ring's own
+  frequency in the loop and the fb edges, on which the reference was then placed in a second run
+  from time zero. The transistor run now pauses at 26 ns (stop when, resume), where a plan step
+  reads the ring's frequency since the clamps let go, the clamps take vf, vr, ap, an and C1's plates
+  to the lock point that it gives for 6 ns, and the reference, the clean pulse and go are set on
+  the fb edges so far. Without the reclamp the stepped fb edge landed within 1 ps of its
+  prediction.
+- **Three oscillator cycles do not give the ring's frequency (open).** The ring's period moves by
+  several hundred ppm from cycle to cycle within each fb period (at tt, 2-cycle windows from 20 to
+  60 ns read −363 to +497 ppm), so the 3 cycles between the clamps' release and the pause at 26 ns
+  read +559 ppm, and after the reclamp the ring still ran about +100 ppm off, against 11 to 36 ppm
+  from the former 42 ns start run. The frequency must be read over whole fb periods: a pause at
+  40 ns or later with the window from 20 ns, not yet run.
+- **The ring alone did not give the loop's frequency.** Taking the lock point from 30 ns of the
+  ring, bias and reg at the transistor run's step limit and tolerance, instead of from the loop,
+  left the ring 2180 ppm from 0.50 GHz in the loop at tt (the table read 1420 ppm from the ring
+  alone). The lock point is set inside the run, as above.
+- **Sourcing the plan restarted the paused run.** A command file read by source restarted the
+  analysis from time zero. The plan is written as a one-point rawfile and loaded, and its vectors
+  set the sources.
+- **A reference timed by node voltages failed at the first step.** uic starts the timing sources'
+  nodes at 0 V, so the reference and go read as already started, and the first time point failed
+  with NaN in bias's bipolar. The sources hold 1 - t / 2 µs, so 0 V reads as 2 µs.
+- **The filter fit misses on the re-sized ring's load (open).** The control load is 332 fF on vf
+  and 3337 fF on vr at tt in band 22 (the nmos latch cascodes at L = 1.2 µm). With that load the
+  fitted filter reproduces the AC responses within 8.9 % against 2 %, and C1, R3 and C3 move
+  5.4 % across the pump codes against 1 %, so the block measurements stop and model_match is not
+  measured. The fit belongs to the model bench and the filter to the loop's re-plan.
 
 ## logic
 
