@@ -23,6 +23,10 @@ STEP = 300e-12
 TRTOL = 1000
 MIN_EDGES = 20
 
+# KLU, because with Sparse 1.3 the run ended in a NaN at bias's bipolar while the ring ran (2.62 us
+# at tt with trap, 1.05 us with gear), and an adaptive step had not finished after 7 CPU-minutes.
+SOLVER = "klu"
+
 
 def vco_ports():
     text = (ROOT / "spice/vco.sp").read_text()
@@ -51,7 +55,7 @@ def count_shift_pct(before, after):
 
 def deck(code, bits, ports):
     text = header()
-    text += f".options trtol={TRTOL}\n"
+    text += f".options trtol={TRTOL} {SOLVER}\n"
     text += "Vdd vdd 0 {vdd}\n"
 
     # controls as 0/1 levels scaled to vdd
@@ -83,17 +87,24 @@ def deck(code, bits, ports):
     for net in ("q0", "q90", "q180", "q270"):
         text += f"Cl_{net} {net} 0 50f\n"
 
-    text += f".save v(ckdiv) v(vf) v(vr) v(vdd)\n.tran {STEP:.4g} {T_END:.4e} 0 {STEP:.4g} uic\n"
+    text += f".save v(ckdiv) v(vf) v(vr) v(vcm) v(vreg)\n.tran {STEP:.4g} {T_END:.4e} 0 {STEP:.4g} uic\n"
     text += ".control\nrun\n"
-    text += "let evf = abs(v(vf) - v(vdd) / 2)\nlet evr = abs(v(vr) - v(vdd) / 2)\n"
+
+    # control against the common mode that bias makes from vreg
+    text += "let evf = abs(v(vf) - v(vcm))\nlet evr = abs(v(vr) - v(vcm))\n"
     text += f"meas tran e_vf find evf at={T_WAIT:.4e}\nmeas tran e_vr find evr at={T_WAIT:.4e}\n"
-    text += "let vd = v(vf) - v(vr)\nlet cm = (v(vf) + v(vr)) / 2 - v(vdd) / 2\n"
+    text += f"meas tran vcm_wait find v(vcm) at={T_WAIT:.4e}\nmeas tran vreg_wait find v(vreg) at={T_WAIT:.4e}\n"
+    text += "let vd = v(vf) - v(vr)\nlet cm = (v(vf) + v(vr)) / 2 - v(vcm)\n"
+    text += "let evf_run = v(vf) - v(vcm)\nlet evr_run = v(vr) - v(vcm)\n"
     for tag, (a, b) in (("a", WIN_A), ("b", WIN_B)):
         text += f"meas tran vd_{tag} avg vd from={a:.4e} to={b:.4e}\n"
         text += f"meas tran cm_{tag} avg cm from={a:.4e} to={b:.4e}\n"
-    text += f"meas tran vf_a avg v(vf) from={WIN_A[0]:.4e} to={WIN_A[1]:.4e}\n"
-    text += f"meas tran vr_a avg v(vr) from={WIN_A[0]:.4e} to={WIN_A[1]:.4e}\n"
-    text += "wrdata coldstart.dat v(ckdiv)\n"
+        text += f"meas tran vreg_{tag} avg v(vreg) from={a:.4e} to={b:.4e}\n"
+    text += f"meas tran vf_a avg evf_run from={WIN_A[0]:.4e} to={WIN_A[1]:.4e}\n"
+    text += f"meas tran vr_a avg evr_run from={WIN_A[0]:.4e} to={WIN_A[1]:.4e}\n"
+    text += f"meas tran vreg_low min v(vreg) from={T_WAIT:.4e} to={WIN_B[1]:.4e}\n"
+    text += f"meas tran vreg_high max v(vreg) from={T_WAIT:.4e} to={WIN_B[1]:.4e}\n"
+    text += "wrdata coldstart.dat v(ckdiv) v(vreg) v(vcm) v(vf) v(vr)\n"
     text += ".endc\n.end\n"
     return text
 
@@ -107,7 +118,9 @@ def main():
 
     log = run(deck(code, bits, ports), "coldstart")
     m = measures(log)
-    missing = [k for k in ("e_vf", "e_vr", "vf_a", "vr_a", "vd_a", "vd_b", "cm_a", "cm_b") if k not in m]
+    names = ("e_vf", "e_vr", "vf_a", "vr_a", "vd_a", "vd_b", "cm_a", "cm_b", "vcm_wait", "vreg_wait",
+             "vreg_a", "vreg_b", "vreg_low", "vreg_high")
+    missing = [k for k in names if k not in m]
     if missing:
         sys.exit(f"bench: measures failed: {missing}")
 
@@ -121,13 +134,16 @@ def main():
         sys.exit(f"bench: oscillator count: {e} ({len(before)} edges before release, {len(after)} after)")
 
     # the wait's end with the ring stopped, then the first count with it running
-    errors = [m["e_vf"], m["e_vr"], abs(m["vf_a"] - level / 2), abs(m["vr_a"] - level / 2)]
-    print(f"control from vdd/2 at the end of the wait: vf {errors[0] * 1e3:.2f} mV, vr {errors[1] * 1e3:.2f} mV; "
+    errors = [m["e_vf"], m["e_vr"], abs(m["vf_a"]), abs(m["vr_a"])]
+    print(f"control from vcm ({m['vcm_wait']:.4f} V, vreg {m['vreg_wait']:.4f} V) at the end of the wait: "
+          f"vf {errors[0] * 1e3:.2f} mV, vr {errors[1] * 1e3:.2f} mV; "
           f"mean over the count before release: vf {errors[2] * 1e3:.2f} mV, vr {errors[3] * 1e3:.2f} mV")
+    print(f"vreg: {m['vreg_wait']:.4f} V as st falls, {m['vreg_low']:.4f} to {m['vreg_high']:.4f} V after it, "
+          f"mean {m['vreg_a']:.4f} V over the count before release and {m['vreg_b']:.4f} V over the one after")
     print(f"cycles a us: {rate(before) / 1e6:.3f} in {WIN_A[0] * 1e6:.2f}-{WIN_A[1] * 1e6:.2f} us "
           f"(before release), {rate(after) / 1e6:.3f} in {WIN_B[0] * 1e6:.2f}-{WIN_B[1] * 1e6:.2f} us")
     print(f"mean vd: {m['vd_a'] * 1e3:+.2f} mV before, {m['vd_b'] * 1e3:+.2f} mV after; "
-          f"mean common mode from vdd/2: {m['cm_a'] * 1e3:+.2f} mV before, {m['cm_b'] * 1e3:+.2f} mV after")
+          f"mean common mode from vcm: {m['cm_a'] * 1e3:+.2f} mV before, {m['cm_b'] * 1e3:+.2f} mV after")
     figure("cm_err_mv", max(errors) * 1e3)
     figure("count_shift_pct", shift)
 

@@ -52,7 +52,7 @@ def ring_period(band, vd, f):
              f"wrdata isf_period.txt v(n0p)\n.endc\n.end\n")
     sl.run(text, "model_isf_period")
     data = np.loadtxt(sl.workdir() / "isf_period.txt")
-    edges = sl.crossings(data[:, 0], data[:, 1], sl.vdd() / 2)
+    edges = sl.crossings(data[:, 0], data[:, 1], vco_bench.RING_SUPPLY / 2)
     edges = edges[edges > 3 / f]
     if len(edges) < 6:
         sys.exit(f"bench: the ring gave {len(edges)} edges in its period run at band {band}")
@@ -83,7 +83,7 @@ def edge_sets(path, period):
     sets = []
     for v in nodes[:2]:
         for rising in (True, False):
-            e = sl.crossings(t, v, sl.vdd() / 2, rising)
+            e = sl.crossings(t, v, vco_bench.RING_SUPPLY / 2, rising)
             sets.append(e[e > 3 * period])
     return t, nodes, sets
 
@@ -188,6 +188,7 @@ def ring_noise(check, band, vd, f_lock, grid):
         sys.exit(f"bench: the frozen ring gave {len(c_node)} node capacitances for {len(x)} points")
     white = np.zeros((len(x), len(grid)))
     flicker = {}
+    shared = np.zeros((len(x), len(grid)))
     for i in range(len(x)):
         f, devices, total = read_noise(sl.workdir() / f"frozen_{i:02d}.txt")
         if len(f) != len(grid) or not np.allclose(f, grid, rtol=1e-6):
@@ -198,16 +199,21 @@ def ring_noise(check, band, vd, f_lock, grid):
         for name, (w, fl) in devices.items():
             white[i] += w
             flicker.setdefault(name, np.zeros((len(x), len(grid))))[i] = fl
+            if not name.split(".")[1:2] == ["x1"]:
+                shared[i] += w + fl ** 2
     loud = [d for d in flicker.values() if d.max() > 1e-6 * max(v.max() for v in flicker.values())]
     l_ring, white_part, flicker_part = modelfit.ring_phase_noise(grid, x, lam, white, loud, len(RING))
     lam_rms = np.sqrt(modelfit.periodic_mean(x, lam ** 2))
     lam_dc = modelfit.periodic_mean(x, lam)
     k1 = int(np.argmin(np.abs(grid - 1e6)))
+    # bias and reg reach every node alike, but the sum below takes each node's noise as its own
+    share = modelfit.periodic_mean(x, shared[:, k1]) / modelfit.periodic_mean(x, white[:, k1] + sum(d[:, k1] ** 2 for d in flicker.values()))
+    print(f"ring noise: share of the noise into n0p at 1 MHz from devices outside the ring (bias, reg): {100 * share:.2f} %")
     print(f"ring noise: sensitivity rms {lam_rms:.3e} rad/C, mean {lam_dc:+.3e} rad/C; white noise into n0p "
           f"{modelfit.periodic_mean(x, white[:, -1]):.3e} A^2/Hz over the cycle; L(1 MHz) "
           f"{10 * np.log10(l_ring[k1]):.1f} dBc/Hz, flicker share there {flicker_part[k1] / (white_part[k1] + flicker_part[k1]):.2f}")
     check(bool(np.all(np.isfinite(l_ring)) and np.all(l_ring > 0)), "ring noise: L(f) positive and finite")
-    q_max = float(np.mean(c_node)) * sl.vdd()
+    q_max = float(np.mean(c_node)) * vco_bench.RING_SUPPLY
     gamma_rms, gamma_dc = lam_rms * q_max, lam_dc * q_max
     print(f"ring node n0p: {np.mean(c_node) * 1e15:.0f} fF mean ({min(c_node) * 1e15:.0f}..{max(c_node) * 1e15:.0f}), "
           f"q_max {q_max * 1e15:.0f} fC; ISF rms {gamma_rms:.3f}, dc {gamma_dc:+.3f}")
@@ -219,7 +225,7 @@ def pump_noise_deck():
     text = sl.header() + cp_bench.CELLS
     text += "Ven en 0 {vdd}\nVh hold 0 0\n" + cp_bench.logic("i0", 1) + cp_bench.logic("i1", 0)
     text += cp_bench.logic("up") + cp_bench.logic("dn")
-    text += "Vcm0 cm0 0 {vdd/2}\nVmap ap cm0 0\nVman an cm0 0\n"
+    text += "Ecm0 cm0 0 vcm 0 1\nVmap ap cm0 0\nVman an cm0 0\n"
     text += "hd d 0 poly(2) vmap vman 0 0.5 -0.5\nvnin nin 0 dc 0 ac 1\nrnin nin 0 1k noisy=0\n"
     text += ".control\nset wr_singlescale\n"
     for state, level in (("on", 1), ("idle", 0)):

@@ -25,14 +25,11 @@ END_PERIODS = {0: 1.2, vco.NCODES - 1: 3.9}   # ns at vd = 0
 END_STEPS = 20
 END_PERIODS_RUN = 5.5   # 1.5 periods of start, three counted
 
-# trim run
-# vd is held at its low end for the start (the first period is 6 % long, the second within
-# 0.1 %), then ramps to the high end over 4.4 periods. Each period is taken at the vd of its
-# middle, as the ring keeps no memory of vd beyond a cycle.
+# trim runs
+# vd is held at each side and q0 counted over the same cycles as in the measured run. On reg the
+# ring speeds up by about 2 % over those cycles after st, and a ramp of vd read that drift as slope
+# (259 MHz/V against 195 MHz/V held), so every sample took three measured runs to reach 0.2 %.
 TRIM_STEP = 0.12        # V either side, about one band step
-TRIM_SCALE = 0.625      # of a period, for the vco bench's vd ramp
-TRIM_SKIP = 1.3         # periods
-TRIM_PERIODS = 5.5
 
 OUTS = ["q0", "q90", "q180", "q270"]
 GATE = ["ck0", "ck90", "ck180", "ck270"]
@@ -73,6 +70,20 @@ def error_deg(deviations):
     return float(np.max(np.abs(deviations)))
 
 
+def duty_pct(rise, fall, cycles=CYCLES):
+    # high time over the period, from each of the first cycles' rising edges
+    rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
+    if len(rise) < cycles + 1:
+        raise ValueError(f"{len(rise)} rising edges, {cycles + 1} needed")
+    shares = []
+    for a, b in zip(rise[:cycles], rise[1:cycles + 1]):
+        inside = fall[(fall > a) & (fall < b)]
+        if len(inside) != 1:
+            raise ValueError(f"{len(inside)} falling edges in one cycle")
+        shares.append((inside[0] - a) / (b - a))
+    return 100 * float(np.mean(shares))
+
+
 def rate_ghz(rise, least=3):
     rise = np.asarray(rise, dtype=float)
     if len(rise) < least:
@@ -102,7 +113,7 @@ def target_vd(vds, fs):
     return (TARGET - offset) / slope, slope, spread
 
 
-def ring_runs(runs, name):
+def ring_runs(runs, name, node="n0p"):
     # times in ns
     vdd = sl.vdd()
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
@@ -111,19 +122,15 @@ def ring_runs(runs, name):
         control += [f"alter vtsc dc = {r['tsc']:.6g}", f"alter vlo dc = {r['lo']:.6g}",
                     f"alter vhi dc = {r['hi']:.6g}",
                     f"tran {r['step']:.4g}n {r['stop']:.6g}n 0 {r['step']:.4g}n",
-                    f"wrdata {name}_{i}.txt v(n0p)", "destroy all"]
+                    f"wrdata {name}_{i}.txt v({node})", "destroy all"]
     sl.run(vco.circuit() + FIXED_STEP + "\n" + "\n".join(control + [".endc", ".end"]) + "\n", name)
     found = []
     for i, r in enumerate(runs):
         data = np.loadtxt(sl.workdir() / f"{name}_{i}.txt", skiprows=1)
-        rise = sl.crossings(data[:, 0], data[:, 1], vdd / 2)
+        level = vco.RING_SUPPLY / 2 if node in vco.RING else vdd / 2
+        rise = sl.crossings(data[:, 0], data[:, 1], level)
         found.append(rise[rise > r["skip"] * 1e-9])
     return found
-
-
-def ramp_vd(r, t):
-    x = np.clip((t * 1e9 - vco.HOLD0 * r["tsc"]) / (vco.RAMP * r["tsc"]), 0.0, 1.0)
-    return r["lo"] + (r["hi"] - r["lo"]) * x
 
 
 def find_band():
@@ -154,21 +161,19 @@ def find_band():
 
 def find_vd(code, around=0.0):
     period = 1.0 / TARGET
-    run = dict(code=code, lo=around - TRIM_STEP, hi=around + TRIM_STEP, tsc=TRIM_SCALE * period,
-               step=period / STEPS, stop=TRIM_PERIODS * period, skip=TRIM_SKIP * period)
-    rise = ring_runs([run], f"trim_{code}_{round(around * 1000)}mv")[0]
-    if len(rise) < 4:
-        sys.exit(f"bench: band {code} rose {len(rise)} times after the start in its trim run")
-    vds = ramp_vd(run, (rise[1:] + rise[:-1]) / 2)
-    fs = 1e-9 / np.diff(rise)
+    vds = [around - TRIM_STEP, around + TRIM_STEP]
+    runs = [dict(code=code, lo=x, hi=x, tsc=1.0, step=period / STEPS, stop=(SKIP + CYCLES + 1.5) * period,
+                 skip=SKIP * period) for x in vds]
+    fs = []
+    for x, rise in zip(vds, ring_runs(runs, f"trim_{code}_{round(around * 1000)}mv", node="q0")):
+        if len(rise) < CYCLES + 1:
+            sys.exit(f"bench: band {code} at vd = {x:+.3f} V rose {len(rise)} times after the start, {CYCLES + 1} needed")
+        fs.append(CYCLES / (rise[CYCLES] - rise[0]) * 1e-9)
     try:
-        vd, slope, spread = target_vd(vds, fs)
+        vd, slope, _ = target_vd(vds, fs)
     except ValueError as e:
         sys.exit(f"bench: band {code}: {e}")
-    if spread > 0.002:
-        sys.exit(f"bench: band {code}: f(vd) is {100 * spread:.2f} % rms from a line over the trim run")
-    ends = [float(TARGET + slope * (x - vd)) for x in (run["lo"], run["hi"])]
-    return vd, slope, ends
+    return vd, slope, fs
 
 
 def tune_to_target():
@@ -241,6 +246,7 @@ def measure(code, vd, name):
             sys.exit(f"bench: {n} does not swing rail to rail ({lo:.3f}..{hi:.3f} V)")
     rise = {n: sl.crossings(t, v, vdd / 2) for n, v in wave.items()}
     rise = {n: r[r > start] for n, r in rise.items()}
+    fall = {n: sl.crossings(t, v, vdd / 2, rising=False) for n, v in wave.items()}
     first = rise["q0"]
     if len(first) < CYCLES + 1:
         sys.exit(f"bench: q0 rose {len(first)} times after the start, {CYCLES + 1} needed")
@@ -248,14 +254,18 @@ def measure(code, vd, name):
     buffered = spacing_deg([rise[n] for n in OUTS])
     # the gate's outputs from the edge after q0's first counted edge
     gated = spacing_deg([rise[n][rise[n] > first[0]] for n in GATE])
-    return f, buffered, gated
+    try:
+        duty = {n: duty_pct(rise[n][rise[n] >= first[0]], fall[n]) for n in OUTS + GATE}
+    except ValueError as e:
+        sys.exit(f"bench: duty cycle: {e}")
+    return f, buffered, gated, duty
 
 
 def main():
     code, vd, slope = tune_to_target()
     print(f"band {code}, vd for {TARGET} GHz: {vd:+.4f} V (slope {slope * 1e3:.1f} MHz/V)")
     for attempt in range(3):
-        f, buffered, gated = measure(code, vd, f"quad_{attempt}")
+        f, buffered, gated, duty = measure(code, vd, f"quad_{attempt}")
         print(f"run {attempt}: vd = {vd:+.4f} V, {f:.5f} GHz, {STEPS} steps a period")
         if abs(f / TARGET - 1) <= TOLERANCE:
             break
@@ -265,11 +275,14 @@ def main():
     names = ["0-90", "90-180", "180-270", "270-0"]
     print("spacing from 90 deg at q: " + ", ".join(f"{n} {d:+.3f}" for n, d in zip(names, buffered)))
     print("spacing from 90 deg at ck: " + ", ".join(f"{n} {d:+.3f}" for n, d in zip(names, gated)))
+    print("untrimmed duty cycle: " + ", ".join(f"{n} {duty[n]:.2f} %" for n in OUTS + GATE))
     sl.figure("f_ghz", f)
     sl.figure("vd_v", vd)
     sl.figure("band", code)
     sl.figure("error_deg", error_deg(buffered))
     sl.figure("gate_error_deg", error_deg(gated))
+    sl.figure("duty_error_pct", max(abs(duty[n] - 50) for n in OUTS))
+    sl.figure("gate_duty_error_pct", max(abs(duty[n] - 50) for n in GATE))
 
 
 if __name__ == "__main__":

@@ -136,18 +136,17 @@ def gain(mid, freq, control, centre):
     return slope, value + slope * (centre - np.mean(x))
 
 
-def mean_current(t, i, rises):
+def period_mean(t, x, rises):
     if len(rises) < 3:
         raise ValueError("fewer than two whole periods to average over")
-    charge = np.concatenate([[0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)])
-    return (np.interp(rises[-1], t, charge) - np.interp(rises[0], t, charge)) / (rises[-1] - rises[0])
+    area = np.concatenate([[0], np.cumsum(np.diff(t) * (x[1:] + x[:-1]) / 2)])
+    return (np.interp(rises[-1], t, area) - np.interp(rises[0], t, area)) / (rises[-1] - rises[0])
 
 
 # the ring
-def band_periods(runs, name, cm, again=True):
+def band_periods(runs, name, again=True):
     vdd = sl.vdd()
     text = vco_bench.circuit() + ".control\nset wr_singlescale\nalter vlo dc = 0\nalter vhi dc = 0\n"
-    text += f"alter vcm dc = {cm - vdd / 2:.6f}\n"
     for code, guess in runs:
         text += "".join(f"alter vb{k} dc = {vdd * ((code >> k) & 1):.6g}\n" for k in range(vco_bench.NBITS))
         span = 1.5e-9 + 6 * guess
@@ -157,7 +156,7 @@ def band_periods(runs, name, cm, again=True):
     for code, guess in runs:
         t, (v,) = sl.read_wrdata(sl.workdir() / f"{name}_{code}.txt", 1)
         try:
-            _, freq, rises = periods_at(t, v, vdd / 2, (1.5e-9, t[-1]))
+            _, freq, rises = periods_at(t, v, vco_bench.RING_SUPPLY / 2, (1.5e-9, t[-1]))
             if len(rises) < 4:
                 raise ValueError(f"only {len(rises)} rising edges")
             found[code] = 1 / np.mean(freq[-3:])
@@ -166,7 +165,7 @@ def band_periods(runs, name, cm, again=True):
                 sys.exit(f"bench: band {code} at vd = 0: {e}")
             short.append((code, 3 * guess))
     if short:
-        found |= band_periods(short, name + "_again", cm, again=False)
+        found |= band_periods(short, name + "_again", again=False)
     return found
 
 
@@ -186,9 +185,9 @@ def next_code(periods, target):
     return int(np.clip(round(code), 0, vco_bench.NCODES - 1))
 
 
-def find_band(cm):
+def find_band():
     # a secant over the codes, as the period is close to linear in the bank's capacitance
-    periods = band_periods([(0, 1e-9), (vco_bench.NCODES // 2 - 1, 2e-9)], "spur_band", cm)
+    periods = band_periods([(0, 1e-9), (vco_bench.NCODES // 2 - 1, 2e-9)], "spur_band")
     for k in range(4):
         try:
             code = next_code(periods, 1 / F_OUT)
@@ -197,7 +196,7 @@ def find_band(cm):
         if code in periods:
             break
         guess = np.interp(code, sorted(periods), [periods[c] for c in sorted(periods)])
-        periods |= band_periods([(code, guess)], f"spur_band{k}", cm)
+        periods |= band_periods([(code, guess)], f"spur_band{k}")
     band = min(periods, key=lambda c: abs(1 / periods[c] - F_OUT))
     print("bands at vd = 0: " + ", ".join(f"{c} {1e-9 / periods[c]:.4f}" for c in sorted(periods))
           + f" GHz; band {band} is nearest {F_OUT / 1e9:.2f} GHz")
@@ -205,20 +204,26 @@ def find_band(cm):
 
 
 def ring_deck(band, vf0, vr0, period):
+    # vf0 and vr0 are taken from the ring's own vcm, which bias makes from vreg
     p = period
     vf = [(0, vf0 - RAMP), (4.5 * p, vf0 - RAMP), (10.5 * p, vf0 + RAMP), (11.5 * p, vf0 + RAMP), (13 * p, vf0)]
     vr = [(0, vr0), (11.5 * p, vr0), (13 * p, vr0 - RAMP), (16 * p, vr0 - RAMP), (22 * p, vr0 + RAMP)]
     text = vco_bench.circuit()
     for name, points in (("vf", vf), ("vr", vr)):
         pwl = " ".join(f"{t:.5e} {v:.6f}" for t, v in points)
-        text, count = re.subn(rf"(?m)^B{name} .*$", f"v{name} {name} 0 pwl({pwl})", text)
+        source = f"B{name} {name}s 0 V = v(vcmr) + v(d{name})\nv{name} {name} {name}s 0\nvd{name} d{name} 0 pwl({pwl})"
+        text, count = re.subn(rf"(?m)^B{name} .*$", source, text)
         if count != 1:
             sys.exit(f"bench: the oscillator circuit has no single B{name} line to replace")
+    ring = re.compile(r"(?m)^(X1 vf vr .*) vreg 0 vco$")
+    text, count = ring.subn(r"\1 vsup 0 vco\nvsup vreg vsup 0", text)
+    if count != 1:
+        sys.exit("bench: the oscillator circuit has no single ring on vreg to sense")
     vdd = sl.vdd()
     bits = "".join(f"alter vb{k} dc = {vdd * ((band >> k) & 1):.6g}\n" for k in range(vco_bench.NBITS))
     step = period / STEPS
     text += (".control\nset wr_singlescale\n" + bits + f"tran {step:.4e} {23 * p:.5e} 0 {step:.4e}\n"
-             "wrdata spur_ring.txt v(n0p) i(vvf) i(vvr)\n.endc\n.end\n")
+             "wrdata spur_ring.txt v(n0p) i(vvf) i(vvr) i(vsup) v(vreg) v(vcmr)\n.endc\n.end\n")
     return text, vf, vr
 
 
@@ -226,8 +231,8 @@ def ring_gains(band, vf0, vr0, period):
     text, vf, vr = ring_deck(band, vf0, vr0, period)
     sl.run(text, "spur_ring")
     d = np.loadtxt(sl.workdir() / "spur_ring.txt")
-    t, v, i_f, i_r = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
-    level = sl.vdd() / 2
+    t, v, i_f, i_r, i_ring, v_reg, v_cm = (d[:, k] for k in range(7))
+    level = vco_bench.RING_SUPPLY / 2
     p = period
     control_f = lambda x: np.interp(x, *zip(*vf))
     control_r = lambda x: np.interp(x, *zip(*vr))
@@ -239,20 +244,26 @@ def ring_gains(band, vf0, vr0, period):
         rate = 2 * RAMP / (6 * p)
         loads = []
         for i, base, ramp in ((i_f, (1.5 * p, 4.5 * p), (5 * p, 10 * p)), (i_r, (13.2 * p, 16 * p), (16.5 * p, 21.5 * p))):
-            still = mean_current(t, i, periods_at(t, v, level, base)[2])
-            moving = mean_current(t, i, periods_at(t, v, level, ramp)[2])
+            still = period_mean(t, i, periods_at(t, v, level, base)[2])
+            moving = period_mean(t, i, periods_at(t, v, level, ramp)[2])
             # a source's current flows into its + node, so charging the load reads negative
             loads.append(-(moving - still) / rate)
+        whole = periods_at(t, v, level, (1.5 * p, 23 * p))[2]
+        supply = dict(current=period_mean(t, i_ring, whole), vreg=period_mean(t, v_reg, whole),
+                      vcm=period_mean(t, v_cm, whole), drift=np.interp(whole[-1], t, v_reg) - np.interp(whole[0], t, v_reg))
     except ValueError as e:
         sys.exit(f"bench: the oscillator's gain run: {e}")
-    return kvf, kvr, (f_a + f_b) / 2, abs(f_a - f_b), loads
+    return kvf, kvr, (f_a + f_b) / 2, abs(f_a - f_b), loads, supply
 
 
 # pump, filter and bias
-def blocks(loads):
+def blocks(loads, ring):
+    # reg runs as in lock (st = 0) with the ring's mean supply current as its load, so vcm is the
+    # one that the ring runs about
     lines = [
         "xbias ibias vcm vref ireg vreg en vdd 0 bias",
-        "xreg vref ireg vreg en vdd vdd 0 reg",
+        "xreg vref ireg vreg en 0 vdd 0 reg",
+        f"iring vreg 0 {ring:.5e}",
         *[f"cw_{n} {n} 0 20f" for n in ("vref", "ireg", "vreg")],
         "xcp up upb dn dnb ap an hold icp0 icp1 ibias vcm vdd 0 cp",
         "xlpf ap an vf vr preset vcm icp0 icp1 vdd 0 lpf",
@@ -265,27 +276,27 @@ def blocks(loads):
     return "\n".join(lines) + "\n"
 
 
-def pump_point(vd, loads, name, current=True):
+def pump_point(vd, loads, ring, name, current=True):
     vdd = sl.vdd()
     logic = "".join(f"v{n} {n} 0 {vdd if n.endswith('b') else 0}\n" for n in ("up", "upb", "dn", "dnb"))
-    text = "* pump operating point\n" + sl.header() + blocks(loads) + logic
+    text = "* pump operating point\n" + sl.header() + blocks(loads, ring) + logic
     text += "vref ref 0 0\nvfb fb 0 0\nvpe pe 0 0\n"
     text += f"vfix vf vr {vd:.6f}\n.control\nop\nprint all\nlet i_idle = i(vfix)\nprint i_idle\n.endc\n.end\n"
     log = sl.run(text, name)
     nodes = {}
     for line in log.splitlines():
         m = re.match(r"\s*v\(([\w.]+)\)\s*=\s*([-+0-9.eE]+)\s*$", line) or re.match(r"\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if m and (m[1].startswith(("xbias.", "xcp.", "xlpf.")) or m[1] in ("ap", "an", "vf", "vr", "ibias", "vcm")):
+        if m and (m[1].startswith(("xbias.", "xcp.", "xlpf.")) or m[1] in ("ap", "an", "vf", "vr", "ibias", "vcm", "vreg")):
             nodes.setdefault(m[1], float(m[2]))
     found = sl.measures(log)
-    if len(nodes) < 20 or not {"vf", "vr", "ap", "an", "vcm"} <= nodes.keys() or "i_idle" not in found:
+    if len(nodes) < 20 or not {"vf", "vr", "ap", "an", "vcm", "vreg"} <= nodes.keys() or "i_idle" not in found:
         sys.exit(f"bench: the pump's operating point gave {len(nodes)} nodes and {sorted(found)}")
     # the floating source carries the filter's differential current from vf round to vr
     leak = found["i_idle"]
     if not current:
         return nodes, leak, None
 
-    text = "* pump current\n" + sl.header() + blocks(loads) + logic
+    text = "* pump current\n" + sl.header() + blocks(loads, ring) + logic
     text += f"vref ref 0 0\nvfb fb 0 0\nvpe pe 0 0\nvap ap 0 {nodes['ap']:.6f}\nvan an 0 {nodes['an']:.6f}\n.control\n"
     for state, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
         text += (f"alter vup dc = {vdd * up}\nalter vupb dc = {vdd * (1 - up)}\n"
@@ -300,9 +311,9 @@ def pump_point(vd, loads, name, current=True):
     return nodes, leak, icp
 
 
-def spur_deck(phase, start, loads, name):
+def spur_deck(phase, start, loads, ring, name):
     stop = FIRST_EDGE + (SETTLE_PERIODS + FIT_PERIODS) * T_REF + 1e-9
-    lines = ["* reference spur: detector, pump, filter and bias in lock", sl.header(), blocks(loads),
+    lines = ["* reference spur: detector, pump, filter and bias in lock", sl.header(), blocks(loads, ring),
              "xpfd ref fb up upb dn dnb pe win vdd 0 pfd"]
     for net, at in (("ref", FIRST_EDGE), ("fb", FIRST_EDGE + phase)):
         lines.append(f"v{net}s {net}s 0 pulse(0 {{vdd}} {at - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
@@ -319,9 +330,9 @@ def spur_deck(phase, start, loads, name):
     return "\n".join(lines) + "\n"
 
 
-def spur_run(phase, start, loads, tag):
+def spur_run(phase, start, loads, ring, tag):
     name = f"spur_{tag}"
-    sl.run(spur_deck(phase, start, loads, name), name)
+    sl.run(spur_deck(phase, start, loads, ring, name), name)
     t, (v_f, v_r) = sl.read_wrdata(sl.workdir() / f"{name}.txt", 2)
     origin = FIRST_EDGE + SETTLE_PERIODS * T_REF
     try:
@@ -345,20 +356,19 @@ def main():
     vdd = sl.vdd()
     clock = time.time()
 
-    # oscillator band, gains and load
-    # the ring's load is not known yet and does not matter at DC
-    start0, _, _ = pump_point(0.0, (0.45e-12, 0.45e-12), "spur_op0", current=False)
-    cm = (start0["vf"] + start0["vr"]) / 2
-    band, f_band = find_band(cm)
+    # oscillator band, gains and load, with vf and vr about the ring's own vcm
+    band, f_band = find_band()
     vd = (F_OUT / f_band - 1) / REL_SLOPE
     for _ in range(2):
-        kvf, kvr, f_mid, f_gap, loads = ring_gains(band, cm + vd / 2, cm - vd / 2, 1 / f_band)
+        kvf, kvr, f_mid, f_gap, loads, supply = ring_gains(band, vd / 2, -vd / 2, 1 / f_band)
         if kvf <= 0 or kvr >= 0:
             sys.exit(f"bench: the ring's gains have the wrong sign (Kvf {kvf / 1e6:.1f}, Kvr {kvr / 1e6:.1f} MHz/V)")
         move = (F_OUT - f_mid) / (kvf - kvr) * 2
-        print(f"band {band}: {f_mid / 1e9:.4f} GHz at vd = {vd * 1e3:+.1f} mV (common mode {cm:.4f} V), "
+        print(f"band {band}: {f_mid / 1e9:.4f} GHz at vd = {vd * 1e3:+.1f} mV (vcm {supply['vcm']:.4f} V), "
               f"Kvf {kvf / 1e6:.2f} MHz/V, Kvr {kvr / 1e6:.2f} MHz/V, load on vf {loads[0] * 1e15:.0f} fF, "
-              f"on vr {loads[1] * 1e15:.0f} fF; the two ramps' centres differ by {f_gap / 1e3:.0f} kHz")
+              f"on vr {loads[1] * 1e15:.0f} fF; the two ramps' centres differ by {f_gap / 1e3:.0f} kHz; "
+              f"ring {supply['current'] * 1e3:.3f} mA from vreg {supply['vreg']:.4f} V, which moved "
+              f"{supply['drift'] * 1e3:+.2f} mV over the run")
         vd += move
         if abs(move) < 0.04:
             break
@@ -373,10 +383,13 @@ def main():
 
     # pump and lock phase
     clock = time.time()
-    start, leak, icp = pump_point(vd, loads, "spur_op")
+    ring = supply["current"]
+    start, leak, icp = pump_point(vd, loads, ring, "spur_op")
     if not 0.2 * 100e-6 < icp < 5 * 100e-6:
         sys.exit(f"bench: the pump current at the lock point is {icp * 1e6:.2f} uA")
     guess = -leak * T_REF / icp
+    print(f"reg loaded by the ring's {ring * 1e3:.3f} mA: vreg {start['vreg']:.4f} V, vcm {start['vcm']:.4f} V "
+          f"(the ring's run {supply['vreg']:.4f} and {supply['vcm']:.4f} V)")
     print(f"pump at vd = {vd * 1e3:+.1f} mV: Icp {icp * 1e6:.2f} uA, idle leak {leak * 1e9:+.3f} nA "
           f"(alone it would put fb {guess * 1e12:+.3f} ps after ref)")
     runs = {}
@@ -384,7 +397,7 @@ def main():
     while phase is not None:
         if len(runs) == MAX_RUNS:
             sys.exit(f"bench: no lock phase within {BRACKET * 1e12:.0f} ps after {MAX_RUNS} runs")
-        runs[phase] = spur_run(phase, start, loads, f"search{len(runs)}")
+        runs[phase] = spur_run(phase, start, loads, ring, f"search{len(runs)}")
         try:
             phase = next_phase({p: r[1] for p, r in runs.items()})
         except ValueError as e:
@@ -406,7 +419,7 @@ def main():
         pulse_part = runs[one][0] + (alone - one) * (runs[two][0] - runs[one][0]) / (two - one)
         how = f"on the line through the runs at {one * 1e12:+.3f} and {two * 1e12:+.3f} ps"
     else:
-        pulse_part = spur_run(alone, start, loads, "pulses")[0]
+        pulse_part = spur_run(alone, start, loads, ring, "pulses")[0]
         how = "a run of its own"
     leak_part = ph - pulse_part
     t_spur = time.time() - clock
@@ -424,10 +437,10 @@ def main():
           f"vr {abs(ph[1]) * 1e6:.3f} uV at {math.degrees(np.angle(ph[1])):+.1f} deg; differential "
           f"{abs(ph[0] - ph[1]) * 1e6:.3f} uV, common mode {abs(ph[0] + ph[1]) / 2 * 1e6:.3f} uV")
     print(f"the leak's part gives {spur_leak:.1f} dBc, the pulses' part {spur_pulse:.1f} dBc: set by {source}")
-    ring = "extracted" if re.search(r"(?m)^\* vco, extracted", Path(sl.env("SIGNOFF_NETLIST")).read_text()) else "schematic"
-    print("made by: ref_spur_dbc: detector, pump, filter and bias as transistors (schematic), fb and ref from 50 Ohm "
-          f"sources with 100 ps edges; the ring's gains and its load measured on the {ring} ring with its buffers; "
-          f"{vdd:.2f} V")
+    drawn = "extracted" if re.search(r"(?m)^\* vco, extracted", Path(sl.env("SIGNOFF_NETLIST")).read_text()) else "schematic"
+    print("made by: ref_spur_dbc: detector, pump, filter, bias and reg as transistors (schematic), reg loaded by the "
+          f"ring's mean current, fb and ref from 50 Ohm sources with 100 ps edges; the ring's gains and its load measured "
+          f"on the {drawn} ring with its buffers, on reg; {vdd:.2f} V")
     sl.figure("ref_spur_dbc", spur)
     sl.figure("spur_vf_dbc", part_f)
     sl.figure("spur_vr_dbc", part_r)
@@ -523,8 +536,8 @@ def self_test(check):
     check(abs(slope / kf - 1) < 0.01, f"gain of a ring at -37 MHz/V read as {slope / 1e6:.2f} MHz/V")
     check(abs(value - (f0 + kf * 0.03)) < 1e5, f"its frequency 30 mV up read as {value / 1e9:.5f} GHz")
     current = -c * rate * ((tt > 10e-9) & (tt < 30e-9)) + 30e-6 * np.cos(2 * np.pi * phase + 0.4)
-    moving = mean_current(tt, current, periods_at(tt, ring, 0.0, (12e-9, 28e-9))[2])
-    still = mean_current(tt, current, periods_at(tt, ring, 0.0, (1e-9, 9e-9))[2])
+    moving = period_mean(tt, current, periods_at(tt, ring, 0.0, (12e-9, 28e-9))[2])
+    still = period_mean(tt, current, periods_at(tt, ring, 0.0, (1e-9, 9e-9))[2])
     check(abs(-(moving - still) / rate / c - 1) < 0.02,
           f"load of 420 fF under a 30 uA gate current read as {-(moving - still) / rate * 1e15:.1f} fF")
 

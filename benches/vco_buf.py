@@ -96,7 +96,7 @@ def main():
     for n in vco.RING:
         v, i = node_v[n][keep], node_i[n][keep]
         tk = t[keep]
-        up = sl.crossings(tk, v, vdd / 2)
+        up = sl.crossings(tk, v, vco.RING_SUPPLY / 2)
         if len(up) < 4:
             sys.exit(f"bench: ring node {n} has too few edges")
         # the signed charge over half a period about the crossing lets ringing cancel

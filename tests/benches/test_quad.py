@@ -89,6 +89,26 @@ def refuses_bad_edges():
     raises([slow, good[1], good[2], good[3]])
 
 
+# duty cycle from rising and falling edges
+@case
+def duty_of_a_known_clock():
+    rise = 5e-9 + PERIOD * np.arange(30)
+    near(quad.duty_pct(rise, rise + 0.52 * PERIOD), 52.0, 1e-9)
+    near(quad.duty_pct(rise, rise - 0.45 * PERIOD), 55.0, 1e-9)
+    # a fall after the counted cycles is not seen
+    fall = rise + 0.5 * PERIOD
+    fall[quad.CYCLES + 1:] += 0.1 * PERIOD
+    near(quad.duty_pct(rise, fall), 50.0, 1e-9)
+
+
+@case
+def duty_refuses_bad_edges():
+    rise = 5e-9 + PERIOD * np.arange(30)
+    fall = rise + 0.5 * PERIOD
+    refused(quad.duty_pct, rise[:quad.CYCLES], fall)
+    refused(quad.duty_pct, rise, np.delete(fall, 2))
+    refused(quad.duty_pct, rise, np.sort(np.append(fall, fall[2] + 0.1e-9)))
+
 
 # the ring's rate from its edges, the first band from the end bands, vd from a trim run
 @case
@@ -137,19 +157,11 @@ def vd_from_a_line():
     refused(quad.target_vd, [0.1], [0.49])
 
 
-@case
-def vd_on_the_ramp():
-    run = dict(lo=-0.1, hi=0.3, tsc=1.25)
-    hold, ramp = quad.vco.HOLD0 * 1.25e-9, quad.vco.RAMP * 1.25e-9
-    t = np.array([0.0, hold, hold + ramp / 4, hold + ramp / 2, hold + ramp, hold + 2 * ramp])
-    assert np.allclose(quad.ramp_vd(run, t), [-0.1, -0.1, 0.0, 0.1, 0.3, 0.3], atol=1e-12), quad.ramp_vd(run, t)
-
-
 # stands in for quad.ring_runs, with too few edges for a code in short on the first call
 def fake_ends(periods, short=()):
     calls = []
 
-    def runs(spec, name):
+    def runs(spec, name, node="n0p"):
         calls.append([(r["code"], r["stop"]) for r in spec])
         found = []
         for r in spec:
@@ -157,6 +169,27 @@ def fake_ends(periods, short=()):
             found.append(r["skip"] * 1e-9 + periods[r["code"]] * 1e-9 * (0.5 + np.arange(count)))
         return found
     return runs, calls
+
+
+@case
+def vd_from_held_runs():
+    # q0 at 0.49 and 0.514 GHz at vd = -+0.12 V: 0.5 GHz at vd = -0.02 V
+    saved = quad.ring_runs
+    calls = []
+
+    def runs(spec, name, node="n0p"):
+        calls.append((node, [r["lo"] for r in spec], [r["hi"] for r in spec]))
+        f = {-quad.TRIM_STEP: 0.49, quad.TRIM_STEP: 0.514}
+        return [r["skip"] * 1e-9 + 0.1e-9 + np.arange(quad.CYCLES + 2) / f[r["lo"]] * 1e-9 for r in spec]
+    try:
+        quad.ring_runs = runs
+        vd, slope, fs = quad.find_vd(24)
+    finally:
+        quad.ring_runs = saved
+    near(vd, -0.02, 1e-9)
+    near(slope, 0.1, 1e-9)
+    assert np.allclose(fs, [0.49, 0.514], atol=1e-12), fs
+    assert calls == [("q0", [-quad.TRIM_STEP, quad.TRIM_STEP], [-quad.TRIM_STEP, quad.TRIM_STEP])], calls
 
 
 @case
