@@ -199,16 +199,18 @@ def ring_noise(check, band, vd, f_lock, grid):
         for name, (w, fl) in devices.items():
             white[i] += w
             flicker.setdefault(name, np.zeros((len(x), len(grid))))[i] = fl
-            if not name.split(".")[1:2] == ["x1"]:
+            if name.split(".")[1:2] != ["x1"]:
                 shared[i] += w + fl ** 2
     loud = [d for d in flicker.values() if d.max() > 1e-6 * max(v.max() for v in flicker.values())]
     l_ring, white_part, flicker_part = modelfit.ring_phase_noise(grid, x, lam, white, loud, len(RING))
     lam_rms = np.sqrt(modelfit.periodic_mean(x, lam ** 2))
     lam_dc = modelfit.periodic_mean(x, lam)
     k1 = int(np.argmin(np.abs(grid - 1e6)))
-    # bias and reg reach every node alike, but the sum below takes each node's noise as its own
-    share = modelfit.periodic_mean(x, shared[:, k1]) / modelfit.periodic_mean(x, white[:, k1] + sum(d[:, k1] ** 2 for d in flicker.values()))
-    print(f"ring noise: share of the noise into n0p at 1 MHz from devices outside the ring (bias, reg): {100 * share:.2f} %")
+    # bias and reg reach every node alike, but ring_phase_noise takes each node's noise as its own,
+    # so their share is printed
+    into_node = white[:, k1] + sum(d[:, k1] ** 2 for d in flicker.values())
+    share = modelfit.periodic_mean(x, shared[:, k1]) / modelfit.periodic_mean(x, into_node)
+    print(f"ring noise: {100 * share:.2f} % of the noise into n0p at 1 MHz is from bias and reg")
     print(f"ring noise: sensitivity rms {lam_rms:.3e} rad/C, mean {lam_dc:+.3e} rad/C; white noise into n0p "
           f"{modelfit.periodic_mean(x, white[:, -1]):.3e} A^2/Hz over the cycle; L(1 MHz) "
           f"{10 * np.log10(l_ring[k1]):.1f} dBc/Hz, flicker share there {flicker_part[k1] / (white_part[k1] + flicker_part[k1]):.2f}")

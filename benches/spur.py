@@ -258,12 +258,13 @@ def ring_gains(band, vf0, vr0, period):
 
 # pump, filter and bias
 def blocks(loads, ring):
-    # reg runs as in lock (st = 0) with the ring's mean supply current as its load, so vcm is the
-    # one that the ring runs about
+    # reg runs as in lock (st = 0), loaded by a resistor that draws the ring's mean supply current,
+    # so vcm is near the one that the ring runs about. A current sink took vreg to -3.1 V in the
+    # operating point at ff_cold.
     lines = [
         "xbias ibias vcm vref ireg vreg en vdd 0 bias",
         "xreg vref ireg vreg en 0 vdd 0 reg",
-        f"iring vreg 0 {ring:.5e}",
+        f"rring vreg 0 {ring:.5e}",
         *[f"cw_{n} {n} 0 20f" for n in ("vref", "ireg", "vreg")],
         "xcp up upb dn dnb ap an hold icp0 icp1 ibias vcm vdd 0 cp",
         "xlpf ap an vf vr preset vcm icp0 icp1 vdd 0 lpf",
@@ -383,12 +384,12 @@ def main():
 
     # pump and lock phase
     clock = time.time()
-    ring = supply["current"]
+    ring = supply["vreg"] / supply["current"]
     start, leak, icp = pump_point(vd, loads, ring, "spur_op")
     if not 0.2 * 100e-6 < icp < 5 * 100e-6:
         sys.exit(f"bench: the pump current at the lock point is {icp * 1e6:.2f} uA")
     guess = -leak * T_REF / icp
-    print(f"reg loaded by the ring's {ring * 1e3:.3f} mA: vreg {start['vreg']:.4f} V, vcm {start['vcm']:.4f} V "
+    print(f"reg loaded by {ring:.1f} Ohm for the ring: vreg {start['vreg']:.4f} V, vcm {start['vcm']:.4f} V "
           f"(the ring's run {supply['vreg']:.4f} and {supply['vcm']:.4f} V)")
     print(f"pump at vd = {vd * 1e3:+.1f} mV: Icp {icp * 1e6:.2f} uA, idle leak {leak * 1e9:+.3f} nA "
           f"(alone it would put fb {guess * 1e12:+.3f} ps after ref)")

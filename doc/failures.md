@@ -159,6 +159,20 @@ moved a figure, the block's bench prints the figure now.
   transistor, with widths and junction areas summed, was not equivalent, because the kit's model
   takes given junction areas without its finger adjustment. The ring then ran 12 % fast.
 
+- **The quad bench took three measured runs for every sample.** On reg the ring speeds up by
+  about 2 % over the six counted cycles after st (0.4947 to 0.5041 GHz, tt, sample 3), so the trim
+  run's ramp of vd read the drift as slope (259 MHz/V against about 195 MHz/V with vd held) and the
+  first measured run came out about 1 % fast at tt. The trim now holds vd at each side and counts
+  q0 over the same cycles as the measured run, and at tt (samples 1 and 2) the first measured run
+  lands within 0.012 % of 0.50 GHz with the spacings within 0.03° of the three-run figures. The
+  duty cycle of q0 to q270 and ck0 to ck270, untrimmed, is printed beside the spacing (RR-22).
+- **Quadrature over 3° on the regulated ring (open).** The quad bench's 20 samples at tt, run with
+  the ramped trim before the change above, gave 0.67 to 4.87° at q0 to q270 (5 samples over 3°)
+  and 0.29 to 4.65° at ck0 to ck270 (9 over), against 2.83 and 3.12° in the first release. Two
+  samples stay under 0.8°, so the spread is mismatch rather than the bench's start, and it is
+  larger than the first release's in the re-sized ring, its new buffers or both. In the same run
+  the untrimmed duty cycle of q0 to q270 stood at most 0.46 to 1.89 % from 50 % in each sample.
+
 ## vco layout
 
 - **Drains left open.** Tcl's `expr` turned the generator's via anchor "+45" into the number 45,
@@ -273,6 +287,18 @@ moved a figure, the block's bench prints the figure now.
   and 18 kΩ at ss, 1.14 V, −40 °C, because the body effect takes both devices to their threshold
   near vdd/2. The pmos well is tied to ap or an, and at 8/8 µm the gate is 0.46 kΩ at tt and
   2.1 kΩ at the slow and cold crossing.
+
+- **The spur bench ran the ring about the pump's common mode, on a reg held as in the wait.**
+  Its ring decks took vf and vr from the pump's operating point, where reg had st = 1 and no load,
+  and moved them by that point's distance from vdd/2. reg now runs with st = 0 in the pump's decks,
+  loaded by a resistor that draws the ring's mean supply current in the gain run (4.09 mA at tt),
+  and the ring's decks set vf and vr about the ring's own vcm. A current sink in the resistor's
+  place took vreg to −3.1 V in the pump's operating point at ff_cold.
+- **The ring's short runs see reg above its level (open).** Every ring deck of the vco bench's
+  circuit starts from the stopped ring's operating point, and reg's level steps up when st falls
+  (RR-21). In the spur bench's gain runs vreg read 0.969 V at tt and 0.970 V at ss_hot, against
+  0.952 and 0.932 V at DC with the ring's current, so the quad, spur and vcobuf benches pick band
+  and vd on a ring that runs fast by the pushing over 17 to 38 mV.
 
 ## reg and bias's reference
 
