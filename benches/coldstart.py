@@ -17,15 +17,14 @@ T_END = WIN_B[1]
 
 # The step is fixed (trtol so high that the error control never shortens it), so both counts carry
 # the same numerical error in the ring's period. An adaptive step shifted the count by up to 0.24 %
-# from its changing pattern alone. At 300 ps the slowest band keeps about 8 steps a cycle at ff_cold
-# and reads 3.5 % slow, but the shift stays within 0.02 % of the count at 175 ps.
-STEP = 300e-12
+# from its changing pattern alone, and on reg it had not finished after 7 CPU-minutes at tt.
+# 200 ps and KLU, because at 300 ps the runs ended in a NaN while the ring ran, at bias's bipolar or
+# its enable (tt with Sparse 1.3, ff_cold with KLU, whether trap, gear or xmu 0.45, and with the
+# bipolar's self-heating off).
+STEP = 200e-12
 TRTOL = 1000
-MIN_EDGES = 20
-
-# KLU, because with Sparse 1.3 the run ended in a NaN at bias's bipolar while the ring ran (2.62 us
-# at tt with trap, 1.05 us with gear), and an adaptive step had not finished after 7 CPU-minutes.
 SOLVER = "klu"
+MIN_EDGES = 20
 
 
 def vco_ports():

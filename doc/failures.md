@@ -396,6 +396,16 @@ moved a figure, the block's bench prints the figure now.
   after st falls, because the slow loop trims that error only over milliseconds. The boosted loop
   needs its damping set (its gain to vreg is about 8, through the share's mirror), or the share
   held at its running level while vreg rises.
+- **The cold-start bench judged vf and vr against vdd/2.** With vcm at 0.65 vreg, the filter held
+  vf and vr on vcm within 0.8 mV at tt, but over the count before release they sat 21.7 mV above
+  vdd/2, over coldstart_cm's 20 mV (the bench on reg at tt before this change). The bench reads them against
+  vcm now and prints vreg as st falls and over both counts.
+- **The cold-start run ended in a NaN while the ring ran.** At the bench's fixed 300 ps step ngspice
+  stopped with "timestep too small" at bias's bipolar (its temperature NaN) 2.62 µs into the run at
+  tt on Sparse 1.3, at 1.05 µs with gear, and at 1.25 µs at ff_cold on KLU, where xmu 0.45, a
+  larger Newton limit and the bipolar's self-heating off (on a copy of bias, where the failure moved
+  to bias's enable) did not help. An adaptive step had not finished after 7 CPU-minutes at tt.
+  KLU at a 200 ps step runs through at the three corners, at about 1.5 times the steps.
 
 ## loop
 
@@ -477,6 +487,10 @@ moved a figure, the block's bench prints the figure now.
   limits was first put in the parameter reader, and the loop bench's step file, whose grid spans
   −0.2 to +0.4 V for the held band, was refused. The check now belongs to the loss-of-reference run
   alone, which drives vd to those limits.
+- **The model bench's tuning judged the ring on reg against vdd (open).** At tt every band failed
+  the check "oscillates rail to rail from vd −0.99 to +0.99 V" with its swing at −0.01 to 0.98 V,
+  and the bench stopped with an incomplete tuning table after 17 minutes, before its noise part.
+  Its swing check must take reg's level, as the vco bench's does.
 
 ## flow
 
