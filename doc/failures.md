@@ -406,6 +406,11 @@ moved a figure, the block's bench prints the figure now.
   larger Newton limit and the bipolar's self-heating off (on a copy of bias, where the failure moved
   to bias's enable) did not help. An adaptive step had not finished after 7 CPU-minutes at tt.
   KLU at a 200 ps step runs through at the three corners, at about 1.5 times the steps.
+- **reg's level moves the cold-start count (RR-21, open).** In the cold-start runs at 200 ps vreg
+  stands at 0.941, 1.018 and 0.963 V as st falls (tt, ss_hot, ff_cold), peaks 22 to 24 mV higher,
+  and the count moves +0.25, −0.62 and +0.23 % from before release to 2 µs after. At ss_hot vreg
+  reads 1.024 V over the count before release against 0.932 V at DC with the ring's current (spur
+  bench), and its slow fall of 1.7 mV between the counts takes most of coldstart_count's 1 %.
 
 ## loop
 
