@@ -159,6 +159,20 @@ moved a figure, the block's bench prints the figure now.
   transistor, with widths and junction areas summed, was not equivalent, because the kit's model
   takes given junction areas without its finger adjustment. The ring then ran 12 % fast.
 
+- **The quad bench took three measured runs for every sample.** On reg the ring speeds up by
+  about 2 % over the six counted cycles after st (0.4947 to 0.5041 GHz, tt, sample 3), so the trim
+  run's ramp of vd read the drift as slope (259 MHz/V against about 195 MHz/V with vd held) and the
+  first measured run came out about 1 % fast at tt. The trim now holds vd at each side and counts
+  q0 over the same cycles as the measured run, and at tt (samples 1 and 2) the first measured run
+  lands within 0.012 % of 0.50 GHz with the spacings within 0.03° of the three-run figures. The
+  duty cycle of q0 to q270 and ck0 to ck270, untrimmed, is printed beside the spacing (RR-22).
+- **Quadrature over 3° on the regulated ring (open).** The quad bench's 20 samples at tt, run with
+  the ramped trim before the change above, gave 0.67 to 4.87° at q0 to q270 (5 samples over 3°)
+  and 0.29 to 4.65° at ck0 to ck270 (9 over), against 2.83 and 3.12° in the first release. Two
+  samples stay under 0.8°, so the spread is mismatch rather than the bench's start, and it is
+  larger than the first release's in the re-sized ring, its new buffers or both. In the same run
+  the untrimmed duty cycle of q0 to q270 stood at most 0.46 to 1.89 % from 50 % in each sample.
+
 ## vco layout
 
 - **Drains left open.** Tcl's `expr` turned the generator's via anchor "+45" into the number 45,
@@ -273,6 +287,18 @@ moved a figure, the block's bench prints the figure now.
   and 18 kΩ at ss, 1.14 V, −40 °C, because the body effect takes both devices to their threshold
   near vdd/2. The pmos well is tied to ap or an, and at 8/8 µm the gate is 0.46 kΩ at tt and
   2.1 kΩ at the slow and cold crossing.
+
+- **The spur bench ran the ring about the pump's common mode, on a reg held as in the wait.**
+  Its ring decks took vf and vr from the pump's operating point, where reg had st = 1 and no load,
+  and moved them by that point's distance from vdd/2. reg now runs with st = 0 in the pump's decks,
+  loaded by a resistor that draws the ring's mean supply current in the gain run (4.09 mA at tt),
+  and the ring's decks set vf and vr about the ring's own vcm. A current sink in the resistor's
+  place took vreg to −3.1 V in the pump's operating point at ff_cold.
+- **The ring's short runs see reg above its level (open).** Every ring deck of the vco bench's
+  circuit starts from the stopped ring's operating point, and reg's level steps up when st falls
+  (RR-21). In the spur bench's gain runs vreg read 0.969 V at tt and 0.970 V at ss_hot, against
+  0.952 and 0.932 V at DC with the ring's current, so the quad, spur and vcobuf benches pick band
+  and vd on a ring that runs fast by the pushing over 17 to 38 mV.
 
 ## reg and bias's reference
 
@@ -402,6 +428,21 @@ moved a figure, the block's bench prints the figure now.
   0.65 % before. vref's own share is 0.55 and 0.82 %, and at 1.14 V and 5.5 mA s comes near the
   level where xms2 leaves saturation. No row bounds it, and the rejection rows at 1 MHz and up
   are the fast loop's.
+- **The cold-start bench judged vf and vr against vdd/2.** With vcm at 0.65 vreg, the filter held
+  vf and vr on vcm within 0.8 mV at tt, but over the count before release they sat 21.7 mV above
+  vdd/2, over coldstart_cm's 20 mV (the bench on reg at tt before this change). The bench reads them against
+  vcm now and prints vreg as st falls and over both counts.
+- **The cold-start run ended in a NaN while the ring ran.** At the bench's fixed 300 ps step ngspice
+  stopped with "timestep too small" at bias's bipolar (its temperature NaN) 2.62 µs into the run at
+  tt on Sparse 1.3, at 1.05 µs with gear, and at 1.25 µs at ff_cold on KLU, where xmu 0.45, a
+  larger Newton limit and the bipolar's self-heating off (on a copy of bias, where the failure moved
+  to bias's enable) did not help. An adaptive step had not finished after 7 CPU-minutes at tt.
+  KLU at a 200 ps step runs through at the three corners, at about 1.5 times the steps.
+- **reg's level moves the cold-start count (RR-21, open).** In the cold-start runs at 200 ps vreg
+  stands at 0.941, 1.018 and 0.963 V as st falls (tt, ss_hot, ff_cold), peaks 22 to 24 mV higher,
+  and the count moves +0.25, −0.62 and +0.23 % from before release to 2 µs after. At ss_hot vreg
+  reads 1.024 V over the count before release against 0.932 V at DC with the ring's current (spur
+  bench), and its slow fall of 1.7 mV between the counts takes most of coldstart_count's 1 %.
 
 ## loop
 
@@ -526,6 +567,10 @@ moved a figure, the block's bench prints the figure now.
   limits was first put in the parameter reader, and the loop bench's step file, whose grid spans
   −0.2 to +0.4 V for the held band, was refused. The check now belongs to the loss-of-reference run
   alone, which drives vd to those limits.
+- **The model bench's tuning judged the ring on reg against vdd (open).** At tt every band failed
+  the check "oscillates rail to rail from vd −0.99 to +0.99 V" with its swing at −0.01 to 0.98 V,
+  and the bench stopped with an incomplete tuning table after 17 minutes, before its noise part.
+  Its swing check must take reg's level, as the vco bench's does.
 
 ## flow
 
