@@ -10,7 +10,7 @@ from spicelib import Checks, figure, header, measures, read_wrdata, run, vdd, wo
 VDD = vdd()
 CORNER = os.environ.get("SIGNOFF_CORNER", "")
 CHECK = Checks()
-NOMINAL = {0: 50.0, 1: 100.0, 2: 150.0, 3: 200.0}
+NOMINAL = {0: 20.0, 1: 40.0, 2: 60.0, 3: 80.0}
 
 # pump, filter and bias as wired at the top
 CELLS = """
@@ -112,15 +112,17 @@ T_KICK = 1.1e-6
 T_UP2 = 3.05e-6
 T_PRESET = 3.4e-6
 T_END = 4.4e-6
+# ten pulses of 0.3 pC at the nominal current move vd well past 20 mV across c1
+PULSE = 0.3e-12 / (NOMINAL[1] * 1e-6)
 
 
 def tr_deck():
     text = header() + CELLS + FILTER
     text += "Ven en 0 {vdd}\n" + logic("i0", 1) + logic("i1", 0)
-    up = [(UP_TRAIN[0] + 20e-9 * k, 2e-9) for k in range(UP_TRAIN[1])]
+    up = [(UP_TRAIN[0] + 20e-9 * k, PULSE) for k in range(UP_TRAIN[1])]
     up += [(T_HOLD + 10e-9, 1e-6 - 20e-9)]
-    up += [(T_UP2 + 20e-9 * k, 2e-9) for k in range(10)]
-    dn = [(DN_TRAIN[0] + 20e-9 * k, 2e-9) for k in range(DN_TRAIN[1])]
+    up += [(T_UP2 + 20e-9 * k, PULSE) for k in range(10)]
+    dn = [(DN_TRAIN[0] + 20e-9 * k, PULSE) for k in range(DN_TRAIN[1])]
     dn += [(T_HOLD + 1e-6 + 10e-9, 1e-6 - 20e-9)]
     text += complementary("up", up) + complementary("dn", dn)
     text += pwl("hold", [(T_RELEASE, 0), (T_HOLD, 1), (T_HOLD + 2e-6, 0)], initial=1)
@@ -217,8 +219,8 @@ def main():
     rise, fall = m["vd_up"] - m["vd_rel"], m["vd_dn"] - m["vd_up"]
     print(f"vd: after release {m['vd_rel'] * 1e3:.2f} mV, 10 up pulses {rise * 1e3:+.2f} mV, "
           f"10 dn pulses {fall * 1e3:+.2f} mV")
-    CHECK(rise > 20e-3, "10 up pulses of 2 ns raise vd (by more than 20 mV)")
-    CHECK(fall < -20e-3, "10 dn pulses of 2 ns lower vd (by more than 20 mV)")
+    CHECK(rise > 20e-3, f"10 up pulses of {PULSE * 1e9:g} ns raise vd (by more than 20 mV)")
+    CHECK(fall < -20e-3, f"10 dn pulses of {PULSE * 1e9:g} ns lower vd (by more than 20 mV)")
     drift_up, drift_dn = m["vd_h1"] - m["vd_h0"], m["vd_h2"] - m["vd_h1"]
     print(f"hold: vd drift {drift_up * 1e3:+.3f} mV with up active, {drift_dn * 1e3:+.3f} mV with dn active")
     CHECK(abs(drift_up) < 5e-3, "hold = 1 with up active: vd drifts less than 5 mV in 1 us")

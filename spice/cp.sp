@@ -11,9 +11,9 @@ XMG1  gpm   gnf   sg1 vss sg13_lv_nmos w=0.8u l=2u ng=2   ; 5 uA with icp0
 XMG2  gpm   gnf   sg2 vss sg13_lv_nmos w=1.6u l=2u ng=4   ; 10 uA with icp1
 XMS1  sg1   icp0  vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; under 5 mV at 5 uA, full gate drive
 XMS2  sg2   icp1  vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; under 5 mV at 10 uA
-XMPP  gpm   gpm   vdd vdd sg13_lv_pmos w=5.6u l=1u ng=2   ; 5-20 uA, a tenth of a pmos tail
+XMPP  gpm   gpm   vdd vdd sg13_lv_pmos w=5.6u l=1u ng=2   ; 5-20 uA, 2 of a pmos tail's 7 fingers
 XMPN  gnm   gpm   vdd vdd sg13_lv_pmos w=5.6u l=1u ng=2
-XMNM  gnm   gnm   vss vss sg13_lv_nmos w=1.6u l=2u ng=1   ; a tenth of an nmos tail
+XMNM  gnm   gnm   vss vss sg13_lv_nmos w=3.2u l=2u ng=2   ; 2 of an nmos tail's 7 fingers
 Cw_gnf gnf vss 21f   ; wire, diode, 3 segments and 4 cmfb tails
 Cw_gpm gpm vss 15f   ; wire, diode, copy and 2 tails
 Cw_gnm gnm vss 11f   ; wire, diode and 2 tails
@@ -21,17 +21,19 @@ Cw_sg1 sg1 vss 5f
 Cw_sg2 sg2 vss 5f
 
 * tails
-XMPU  spu gpm vdd vdd sg13_lv_pmos w=56u l=1u ng=20       ; 100 uA at vsg 0.55 V, vsd 0.4 V
-XMPD  spd gpm vdd vdd sg13_lv_pmos w=56u l=1u ng=20
-XMNU  snu gnm vss vss sg13_lv_nmos w=16u l=2u ng=10       ; l = 2 um holds icp within 3 % over +-0.2 V a side
-XMND  snd gnm vss vss sg13_lv_nmos w=16u l=2u ng=10
+* about 40 uA at code 01 against the first release's 100 uA, because the ring's gain about
+* doubled and the crossover must stay within 1.5-2 MHz. A larger pump would need c1 to grow with it.
+XMPU  spu gpm vdd vdd sg13_lv_pmos w=19.6u l=1u ng=7      ; 3.5 x gpm, 41.9 uA at code 01 (tt)
+XMPD  spd gpm vdd vdd sg13_lv_pmos w=19.6u l=1u ng=7
+XMNU  snu gnm vss vss sg13_lv_nmos w=11.2u l=2u ng=7      ; l = 2 um holds icp within 3 % over +-0.2 V a side
+XMND  snd gnm vss vss sg13_lv_nmos w=11.2u l=2u ng=7
 Cw_spu spu vss 5f
 Cw_spd spd vss 5f
 Cw_snu snu vss 5f
 Cw_snd snd vss 5f
 
 * steering switches
-* minimum length for speed, with a 0.2 V drop at 100 uA that leaves the tails saturated
+* minimum length for speed, with under 0.1 V drop at 40 uA that leaves the tails saturated
 XSPUO ap  upib spu vdd sg13_lv_pmos w=4u l=0.13u ng=1     ; up tail to ap while up
 XSPUD dmp upi  spu vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XSNUO an  upi  snu vss sg13_lv_nmos w=2u l=0.13u ng=1     ; an to up tail while up

@@ -3,29 +3,35 @@
 * loop values, differential
 * r1 is rppd, the bias's reference kind, so icp x r1 tracks. It falls with the pump code about as
 * 1 / sqrt(icp), so the damping holds, and each value is near its code's least worst-case peaking
-* over the three corners. c1 sits 20 % above a 2 MHz design, for the window's fast end (n = 8.1).
-.param r1code00=24.4k r1code01=17.15k r1code10=13.95k r1code11=12.3k
-.param c1=43p c2=0.78p r3=20.9k c3=65f
+* over the three corners. Code 01 sits 7 % below that, so its crossover stays near 1.9 MHz at tt.
+* c1 is set by the lowest-gain lock points (vd = +0.4 V, n near 8), where the crossover falls
+* closest to the zero. c2 is small because below 1 / (r3 c3) the ring's load on vr acts as c2,
+* and more lowers the pole that limits the highest-gain points (vd = -0.37 V at ss_hot).
+.param r1code00=22k r1code01=14.9k r1code10=12.7k r1code11=10.95k
+.param c1=72p c2=0.1p r3=4k
 
 * sizes from the values
-* rppd at w = 1 um is 257.1 Ohm/um and 50 Ohm of ends, cap_cmim 1.5 fF/um^2. A branch joins r1 at
-* each code step, and its switch's 0.46 kOhm at tt is taken off its rppd.
-.param rsquare=257.1 rends=50 rswitch=460 cmim=1.5f
+* rppd is 257.1 Ohm/um with 50 Ohm of ends at w = 1 um and 507.8 Ohm/um with 140 Ohm of ends at
+* w = 0.5 um, cap_cmim 1.5 fF/um^2. A branch joins r1 at each code step, and its switch's 2.6 kOhm
+* at tt is taken off its rppd.
+.param rsquare=257.1 rends=50 rnarrow=507.8 rnarrowends=140 rswitch=2.6k cmim=1.5f
 .param rbase={r1code00 / 2}
 .param rcode01={1 / (2 / r1code01 - 2 / r1code00) - rswitch}
 .param rcode10={1 / (2 / r1code10 - 2 / r1code01) - rswitch}
 .param rcode11={1 / (2 / r1code11 - 2 / r1code10) - rswitch}
 
 * zero branch
-XR1A  ap x  vss rppd w=1u l={(rbase - rends) / rsquare * 1u}     ; 12.2 kOhm, alone at code 00
-XR1AA xa x  vss rppd w=1u l={(rcode01 - rends) / rsquare * 1u}   ; 28.4 kOhm with code 01 and up
-XR1AB xb x  vss rppd w=1u l={(rcode10 - rends) / rsquare * 1u}   ; 36.9 kOhm with code 10 and up
-XR1AC xc x  vss rppd w=1u l={(rcode11 - rends) / rsquare * 1u}   ; 51.5 kOhm with code 11
+* the switched branches are narrow, a quarter the area of w = 1 um, because each one's capacitance
+* joins c2 with it and c2 is small
+XR1A  ap x  vss rppd w=1u l={(rbase - rends) / rsquare * 1u}             ; 11 kOhm, alone at code 00
+XR1AA xa x  vss rppd w=0.5u l={(rcode01 - rnarrowends) / rnarrow * 1u}   ; 20.5 kOhm with code 01 and up
+XR1AB xb x  vss rppd w=0.5u l={(rcode10 - rnarrowends) / rnarrow * 1u}   ; 40.4 kOhm with code 10 and up
+XR1AC xc x  vss rppd w=0.5u l={(rcode11 - rnarrowends) / rnarrow * 1u}   ; 37.1 kOhm with code 11
 XR1B  y  an vss rppd w=1u l={(rbase - rends) / rsquare * 1u}
-XR1BA y  ya vss rppd w=1u l={(rcode01 - rends) / rsquare * 1u}
-XR1BB y  yb vss rppd w=1u l={(rcode10 - rends) / rsquare * 1u}
-XR1BC y  yc vss rppd w=1u l={(rcode11 - rends) / rsquare * 1u}
-XC1   x  y  cap_cmim w={sqrt(c1 / cmim) * 1u} l={sqrt(c1 / cmim) * 1u}   ; 169 um square
+XR1BA y  ya vss rppd w=0.5u l={(rcode01 - rnarrowends) / rnarrow * 1u}
+XR1BB y  yb vss rppd w=0.5u l={(rcode10 - rnarrowends) / rnarrow * 1u}
+XR1BC y  yc vss rppd w=0.5u l={(rcode11 - rnarrowends) / rnarrow * 1u}
+XC1   x  y  cap_cmim w={sqrt(c1 / cmim) * 1u} l={sqrt(c1 / cmim) * 1u}   ; 219 um square
 Cw_x x vss 5f
 Cw_y y vss 5f
 Cw_xa xa vss 5f
@@ -38,23 +44,24 @@ Cw_yc yc vss 5f
 * branch switches
 * the switches sit at the pump's end, so an open branch hangs from c1's end, where its rppd
 * capacitance is lost in c1. At x and y they would leave the open branches as stubs on ap and an,
-* and the filter would fit its five values only within 2.3 %. Their junctions add 2 % to c2 a step.
+* and the filter would fit its five values only within 2.3 %. A branch adds under 2 % to c2 as it
+* joins, so the switches are small, to keep c2 within 5 % of code 01's (the loop model's) at every code.
 * ap and an sit near vdd/2, where either device alone is weak, so each switch is a transmission gate.
-XSAAN xa ena   ap vss sg13_lv_nmos w=8u l=0.13u ng=2   ; 0.46 kOhm at tt, 2.1 kOhm at ss, 1.14 V, -40 C
-XSAAP xa enab  ap ap  sg13_lv_pmos w=8u l=0.13u ng=2   ; well on ap, free of body effect; gate equal to the nmos's, so their charge cancels
-XSABN xb icp1  ap vss sg13_lv_nmos w=8u l=0.13u ng=2
-XSABP xb icp1b ap ap  sg13_lv_pmos w=8u l=0.13u ng=2
-XSACN xc enc   ap vss sg13_lv_nmos w=8u l=0.13u ng=2
-XSACP xc encb  ap ap  sg13_lv_pmos w=8u l=0.13u ng=2
-XSBAN ya ena   an vss sg13_lv_nmos w=8u l=0.13u ng=2
-XSBAP ya enab  an an  sg13_lv_pmos w=8u l=0.13u ng=2
-XSBBN yb icp1  an vss sg13_lv_nmos w=8u l=0.13u ng=2
-XSBBP yb icp1b an an  sg13_lv_pmos w=8u l=0.13u ng=2
-XSBCN yc enc   an vss sg13_lv_nmos w=8u l=0.13u ng=2
-XSBCP yc encb  an an  sg13_lv_pmos w=8u l=0.13u ng=2
+XSAAN xa ena   ap vss sg13_lv_nmos w=2u l=0.13u ng=2   ; 2.6 kOhm at tt, 4.0 kOhm at ss_hot, 8.8 kOhm at ss, 1.14 V, -40 C
+XSAAP xa enab  ap ap  sg13_lv_pmos w=2u l=0.13u ng=2   ; well on ap, free of body effect; gate equal to the nmos's, so their charge cancels
+XSABN xb icp1  ap vss sg13_lv_nmos w=2u l=0.13u ng=2
+XSABP xb icp1b ap ap  sg13_lv_pmos w=2u l=0.13u ng=2
+XSACN xc enc   ap vss sg13_lv_nmos w=2u l=0.13u ng=2
+XSACP xc encb  ap ap  sg13_lv_pmos w=2u l=0.13u ng=2
+XSBAN ya ena   an vss sg13_lv_nmos w=2u l=0.13u ng=2
+XSBAP ya enab  an an  sg13_lv_pmos w=2u l=0.13u ng=2
+XSBBN yb icp1  an vss sg13_lv_nmos w=2u l=0.13u ng=2
+XSBBP yb icp1b an an  sg13_lv_pmos w=2u l=0.13u ng=2
+XSBCN yc enc   an vss sg13_lv_nmos w=2u l=0.13u ng=2
+XSBCP yc encb  an an  sg13_lv_pmos w=2u l=0.13u ng=2
 * both sides switch together, so the charge left at a code change is common mode: from 01 to 11 at
-* vd = +0.2 V (tt) the common mode jumps 10 mV and vd moves 0.15 mV. No dc current flows in a
-* switch, so it adds only the thermal noise of its resistance, at most 7.5 % of a branch.
+* vd = +0.2 V (tt) the common mode jumps under 10 mV and vd moves under 0.15 mV. No dc current
+* flows in a switch, so it adds only the thermal noise of its resistance, at most 12 % of a branch.
 
 * code decode
 * enab = nor(icp0, icp1), low from code 01
@@ -87,11 +94,11 @@ XCMA ap vss cap_cmim w=18.2u l=18.2u            ; 0.5 pF, the cmfb's dominant po
 XCMB an vss cap_cmim w=18.2u l=18.2u            ; 0.5 pF
 
 * third pole
-* c3 is 0.32 pF differential in all, most of it the ring's own load on vf and vr. Trimming the
-* mim to 0.30 pF in all would move the peaking by under 0.01 dB, so it stays.
-XR3A ap vf vss rppd w=1u l={(r3 / 2 - rends) / rsquare * 1u}
+* c3 is the ring's own load, 0.35 pF on vf and 3.3 pF on vr, so there is no mim. The ring follows
+* vr far more than vf through its common-mode gain, so vr's pole is the one that counts: 2 kOhm x
+* 3.3 pF is 6.7 ns.
+XR3A ap vf vss rppd w=1u l={(r3 / 2 - rends) / rsquare * 1u}   ; 2 kOhm
 XR3B an vr vss rppd w=1u l={(r3 / 2 - rends) / rsquare * 1u}
-XC3  vf vr cap_cmim w={sqrt(c3 / cmim) * 1u} l={sqrt(c3 / cmim) * 1u}   ; floating
 
 * preset to vcm
 * the gates are alike on both sides, so their charge at release (1 fC each) is common mode
@@ -106,9 +113,9 @@ XTFN vf preset vcm  vss sg13_lv_nmos w=1u l=0.13u ng=1
 XTFP vf presetb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XTRN vr preset vcm  vss sg13_lv_nmos w=1u l=0.13u ng=1
 XTRP vr presetb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* c1 is shorted as well, because through r1 and the gates above it empties in 5 us at ss, 1.14 V,
+* c1 is shorted as well, because through r1 and the gates above it empties in 8 us at ss, 1.14 V,
 * -40 C, too slow for the bias wait
-XTSN x preset y vss sg13_lv_nmos w=12u l=0.13u ng=4   ; 6 kOhm at ss, 1.14 V, -40 C: c1 empties in 0.25 us
-XTSP x presetb y vdd sg13_lv_pmos w=12u l=0.13u ng=4  ; equal width, so the two channel charges about cancel
+XTSN x preset y vss sg13_lv_nmos w=18u l=0.13u ng=4   ; 4 kOhm at ss, 1.14 V, -40 C: c1 empties in 0.29 us
+XTSP x presetb y vdd sg13_lv_pmos w=18u l=0.13u ng=4  ; equal width, so the two channel charges about cancel
 
 .ends lpf

@@ -273,6 +273,28 @@ moved a figure, the block's bench prints the figure now.
   and 18 kΩ at ss, 1.14 V, −40 °C, because the body effect takes both devices to their threshold
   near vdd/2. The pmos well is tied to ap or an, and at 8/8 µm the gate is 0.46 kΩ at tt and
   2.1 kΩ at the slow and cold crossing.
+- **First release's loop on the regulated ring.** The ring's gain at the lock point rose from
+  104 to 207 MHz/V at tt (243 at ss_hot), and its control load is 0.35 pF on vf and 3.3 pF on vr.
+  With the old pump and filter the loop model gave 5.4 to 8.7 dB of peaking on the first
+  release's sets with the gain scaled 1.65 times and 2 pF a side, because R3 × C3 grew to about
+  22 ns and the crossover to 3.2 MHz. The pump is 40 µA at code 01, C1 72 pF, R3 4 kΩ (vr's pole 6.7 ns)
+  and R1 22.0, 14.9, 12.7 and 10.95 kΩ by code.
+- **The ring's load acts as C2.** Below 1/(R3·C3) the 3.3 pF on vr sits across C2, so a 0.5 pF
+  floating C2 lowered the pole that limits the highest-gain points (ss_hot, band 0, vd −0.37 V),
+  and the worst peaking was 1.6 dB against 1.37 dB with none (loop model, gain scaled 1.98 and
+  2.10 times, 3.3 pF on vr). C2 is 0.1 pF.
+- **C2 moved with the code.** With C2 that small, each branch switched into R1 added 3 % to it,
+  and code 11 sat 7 % above code 01 at ff_cold, against the 5 % the loop model allows. The branches
+  are rppd of w = 0.5 µm, a quarter of the area, and the switches 2/2 µm (2.6 kΩ at tt), which
+  leaves 3.6 % at worst.
+- **Pump 16 % above its finger ratio.** Tails of 8 and 4 fingers, 2/5 of the first release's,
+  gave 47.3 µA for 40 at tt. The pump's reference is high, not the tails: the first release's pump
+  gives 116.4 µA at code 01 on today's bias (cp bench at tt), against 100.8 µA when it was
+  released. Tails of 7 fingers on a 2-finger nmos diode give 41.9 µA (36.9 at ss_hot, 48.6 at
+  ff_cold), and the loop is planned on those currents.
+- **Pulse trains too small for the bench.** Ten 2 ns pulses at 40 µA moved vd by 16 mV across the
+  larger C1, below the bench's 20 mV. The pulses carry 0.3 pC at the nominal current (7.5 ns),
+  which moves vd by 30 mV at ss, 1.14 V, −40 °C, the smallest.
 
 ## reg and bias's reference
 
