@@ -2,13 +2,13 @@
 
 * loop values, differential
 * r1 is rppd, the bias's reference kind, so icp x r1 tracks. It falls with the pump code about as
-* 1 / sqrt(icp), so the damping holds, and each value is near its code's least worst-case peaking
-* over the three corners. Code 01 sits 7 % below that, so its crossover stays near 1.9 MHz at tt.
+* 1 / sqrt(icp), so the damping holds. Code 01's keeps its crossover under 2 MHz at ss_hot, where
+* the ring's gain is highest.
 * c1 is set by the lowest-gain lock points (vd = +0.4 V, n near 8), where the crossover falls
 * closest to the zero. c2 is small because below 1 / (r3 c3) the ring's load on vr acts as c2,
-* and more lowers the pole that limits the highest-gain points (vd = -0.37 V at ss_hot).
-.param r1code00=22k r1code01=14.9k r1code10=12.7k r1code11=10.95k
-.param c1=72p c2=0.1p r3=4k
+* and more lowers the pole that limits the highest-gain points.
+.param r1code00=20.4k r1code01=13.8k r1code10=11.75k r1code11=10.15k
+.param c1=72p c2=0.1p r3=3.2k c3=0.1p
 
 * sizes from the values
 * rppd is 257.1 Ohm/um with 50 Ohm of ends at w = 1 um and 507.8 Ohm/um with 140 Ohm of ends at
@@ -23,10 +23,10 @@
 * zero branch
 * the switched branches are narrow, a quarter the area of w = 1 um, because each one's capacitance
 * joins c2 with it and c2 is small
-XR1A  ap x  vss rppd w=1u l={(rbase - rends) / rsquare * 1u}             ; 11 kOhm, alone at code 00
-XR1AA xa x  vss rppd w=0.5u l={(rcode01 - rnarrowends) / rnarrow * 1u}   ; 20.5 kOhm with code 01 and up
-XR1AB xb x  vss rppd w=0.5u l={(rcode10 - rnarrowends) / rnarrow * 1u}   ; 40.4 kOhm with code 10 and up
-XR1AC xc x  vss rppd w=0.5u l={(rcode11 - rnarrowends) / rnarrow * 1u}   ; 37.1 kOhm with code 11
+XR1A  ap x  vss rppd w=1u l={(rbase - rends) / rsquare * 1u}             ; 10.2 kOhm, alone at code 00
+XR1AA xa x  vss rppd w=0.5u l={(rcode01 - rnarrowends) / rnarrow * 1u}   ; 18.7 kOhm with code 01 and up
+XR1AB xb x  vss rppd w=0.5u l={(rcode10 - rnarrowends) / rnarrow * 1u}   ; 37 kOhm with code 10 and up
+XR1AC xc x  vss rppd w=0.5u l={(rcode11 - rnarrowends) / rnarrow * 1u}   ; 34.7 kOhm with code 11
 XR1B  y  an vss rppd w=1u l={(rbase - rends) / rsquare * 1u}
 XR1BA y  ya vss rppd w=0.5u l={(rcode01 - rnarrowends) / rnarrow * 1u}
 XR1BB y  yb vss rppd w=0.5u l={(rcode10 - rnarrowends) / rnarrow * 1u}
@@ -61,7 +61,7 @@ XSBCN yc enc   an vss sg13_lv_nmos w=2u l=0.13u ng=2
 XSBCP yc encb  an an  sg13_lv_pmos w=2u l=0.13u ng=2
 * both sides switch together, so the charge left at a code change is common mode: from 01 to 11 at
 * vd = +0.2 V (tt) the common mode jumps under 10 mV and vd moves under 0.15 mV. No dc current
-* flows in a switch, so it adds only the thermal noise of its resistance, at most 12 % of a branch.
+* flows in a switch, so it adds only the thermal noise of its resistance, at most 13 % of a branch.
 
 * code decode
 * enab = nor(icp0, icp1), low from code 01
@@ -94,11 +94,12 @@ XCMA ap vss cap_cmim w=18.2u l=18.2u            ; 0.5 pF, the cmfb's dominant po
 XCMB an vss cap_cmim w=18.2u l=18.2u            ; 0.5 pF
 
 * third pole
-* c3 is the ring's own load, 0.35 pF on vf and 3.3 pF on vr, so there is no mim. The ring follows
-* vr far more than vf through its common-mode gain, so vr's pole is the one that counts: 2 kOhm x
-* 3.3 pF is 6.7 ns.
-XR3A ap vf vss rppd w=1u l={(r3 / 2 - rends) / rsquare * 1u}   ; 2 kOhm
+* most of c3 is the ring's own load, 0.35 pF on vf and 3.3 pF on vr. The ring follows vr far more
+* than vf through its common-mode gain, so vr's pole is the one that counts: 1.8 kOhm x 3.6 pF is
+* 6.6 ns at ss_hot. The mim is there so the filter's own c3 can be fitted apart from the ring's loads.
+XR3A ap vf vss rppd w=1u l={(r3 / 2 - rends) / rsquare * 1u}   ; 1.6 kOhm
 XR3B an vr vss rppd w=1u l={(r3 / 2 - rends) / rsquare * 1u}
+XC3  vf vr cap_cmim w={sqrt(c3 / cmim) * 1u} l={sqrt(c3 / cmim) * 1u}   ; floating, 0.1 pF
 
 * preset to vcm
 * the gates are alike on both sides, so their charge at release (1 fC each) is common mode

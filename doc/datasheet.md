@@ -38,8 +38,8 @@ reference, and sequences the modes.
 | output frequency | 0.40 to 0.55 GHz, N·50 MHz |
 | N | 8.0 to 11.0 (integer mode 8 to 11, fractional mode in steps of 2^-16) |
 | load on each output | 50 fF |
-| pump current (cfg_icp 00, 01, 10, 11) | 50, 100, 150, 200 µA |
-| filter R1 (cfg_icp 00, 01, 10, 11) | 24.4, 17.2, 14.0, 12.3 kΩ |
+| pump current (cfg_icp 00, 01, 10, 11) | 20, 40, 60, 80 µA |
+| filter R1 (cfg_icp 00, 01, 10, 11) | 20.4, 13.8, 11.75, 10.15 kΩ |
 
 ## Ports
 
@@ -96,17 +96,18 @@ to ckbyp without the reference domain, and no output pulse is shorter than 0.8 n
 cfg_icp sets the pump current, and the filter's R1 switches with it, about as 1/√Icp, so the
 loop's damping holds at every code. The table gives each code's loop at the 0.50 GHz lock point
 (N = 10, band nearest at vd = 0) and its worst closed-loop peaking over every band and window
-point in 0.40–0.55 GHz. Figures are from the model bench at tt / ss_hot / ff_cold in the CI run of
-commit 2f1a1d3 (the loop model fitted to block runs at the corner, schematic blocks with the
-extracted ring). The crossover and
-phase margin come from the sampled open loop, so the reference sampling is included.
+point in 0.40–0.55 GHz. The figures are from the loop model on the model bench's ss_hot set of the
+regulated ring (commit 361e8cc), with the cp bench's pump currents and the fit of this filter
+(R1, C1, C2, R3, C3, the ring's loads apart) put in place of the first release's. The model
+bench has not yet run at tt and ff_cold with these values. The crossover and phase margin come
+from the sampled open loop, so the reference sampling is included.
 
-| cfg_icp | Icp (µA) | R1 (kΩ) | crossover (MHz) | phase margin (°) | peaking (dB) |
+| cfg_icp | Icp at ss_hot (µA) | R1 at ss_hot (kΩ) | crossover (MHz) | phase margin (°) | peaking (dB) |
 |---|---|---|---|---|---|
-| 00 | 52.7 / 42.7 / 65.4 | 24.43 / 27.39 / 21.80 | 1.92 / 1.84 / 1.90 | 58.6 / 56.4 / 61.6 | 1.34 / 1.24 / 1.31 |
-| 01 | 100.8 / 81.4 / 124.7 | 17.18 / 19.23 / 15.30 | 2.59 / 2.48 / 2.56 | 57.7 / 55.6 / 60.6 | 1.41 / 1.35 / 1.39 |
-| 10 | 145.7 / 116.3 / 180.2 | 13.96 / 15.64 / 12.43 | 3.05 / 2.89 / 3.02 | 57.1 / 55.3 / 59.9 | 1.47 / 1.38 / 1.44 |
-| 11 | 189.2 / 145.6 / 235.6 | 12.30 / 13.79 / 10.96 | 3.48 / 3.20 / 3.47 | 55.9 / 54.8 / 58.6 | 1.47 / 1.45 / 1.44 |
+| 00 | 18.6 | 22.88 | 1.49 | 67.5 | 0.66 |
+| 01 | 35.5 | 15.54 | 1.94 | 67.8 | 0.73 |
+| 10 | 51.3 | 13.24 | 2.38 | 66.5 | 0.70 |
+| 11 | 66.9 | 11.44 | 2.69 | 66.0 | 0.72 |
 
 ## Implementation
 
@@ -114,7 +115,7 @@ phase margin come from the sampled open loop, so the reference sampling is inclu
 |---|---|---|
 | ring and band banks | drawn by layout/vco.tcl, DRC and LVS clean | 300 × 154 µm |
 | control logic | placed and routed by OpenROAD-flow-scripts | 3006 cells, 351 of them flip-flops, 47,314 µm² of cells in an 80,832 µm² core |
-| loop filter | schematic | 29,800 µm² of MIM, C1 (43 pF) 28,600 µm² of it |
+| loop filter | schematic | 48,800 µm² of MIM, C1 (72 pF) 48,000 µm² of it |
 | detector, pump, divider, buffers, bias, output gate | schematic with junction areas and estimated wire loads | not drawn |
 | ring supply (reg) | schematic with junction areas and estimated wire loads | 1 nF supply capacitor of thin-oxide NMOS, 0.08 mm² of gate; 0.04 mm² of MIM in the filters and the integrator |
 
