@@ -8,7 +8,7 @@
 * closest to the zero. c2 is small because below 1 / (r3 c3) the ring's load on vr acts as c2,
 * and more lowers the pole that limits the highest-gain points.
 .param r1code00=20.4k r1code01=13.8k r1code10=11.75k r1code11=10.15k
-.param c1=72p c2=0.1p r3=3.2k c3=0.1p
+.param c1=72p c2=0.1p r3=3k c3=0.2p
 
 * sizes from the values
 * rppd is 257.1 Ohm/um with 50 Ohm of ends at w = 1 um and 507.8 Ohm/um with 140 Ohm of ends at
@@ -95,11 +95,12 @@ XCMB an vss cap_cmim w=18.2u l=18.2u            ; 0.5 pF
 
 * third pole
 * most of c3 is the ring's own load, 0.35 pF on vf and 3.3 pF on vr. The ring follows vr far more
-* than vf through its common-mode gain, so vr's pole is the one that counts: 1.8 kOhm x 3.6 pF is
-* 6.6 ns at ss_hot. The mim is there so the filter's own c3 can be fitted apart from the ring's loads.
-XR3A ap vf vss rppd w=1u l={(r3 / 2 - rends) / rsquare * 1u}   ; 1.6 kOhm
+* than vf through its common-mode gain, so vr's pole is the one that counts: 1.7 kOhm x 3.8 pF is
+* 6.5 ns at ss_hot. The mim is there so the filter's own c3 can be fitted apart from the ring's
+* loads, within 1 % at every code.
+XR3A ap vf vss rppd w=1u l={(r3 / 2 - rends) / rsquare * 1u}   ; 1.5 kOhm
 XR3B an vr vss rppd w=1u l={(r3 / 2 - rends) / rsquare * 1u}
-XC3  vf vr cap_cmim w={sqrt(c3 / cmim) * 1u} l={sqrt(c3 / cmim) * 1u}   ; floating, 0.1 pF
+XC3  vf vr cap_cmim w={sqrt(c3 / cmim) * 1u} l={sqrt(c3 / cmim) * 1u}   ; floating, 0.2 pF
 
 * preset to vcm
 * the gates are alike on both sides, so their charge at release (1 fC each) is common mode

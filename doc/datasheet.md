@@ -96,18 +96,20 @@ to ckbyp without the reference domain, and no output pulse is shorter than 0.8 n
 cfg_icp sets the pump current, and the filter's R1 switches with it, about as 1/√Icp, so the
 loop's damping holds at every code. The table gives each code's loop at the 0.50 GHz lock point
 (N = 10, band nearest at vd = 0) and its worst closed-loop peaking over every band and window
-point in 0.40–0.55 GHz. The figures are from the loop model on the model bench's ss_hot set of the
-regulated ring (commit 361e8cc), with the cp bench's pump currents and the fit of this filter
-(R1, C1, C2, R3, C3, the ring's loads apart) put in place of the first release's. The model
-bench has not yet run at tt and ff_cold with these values. The crossover and phase margin come
-from the sampled open loop, so the reference sampling is included.
+point in 0.40–0.55 GHz, at tt / ss_hot / ff_cold. The figures are from the loop model on the
+model bench's sets of the regulated ring (commits ea7d4f3, 361e8cc and c0ee5bd; the bench
+rejected the tt and ff_cold sets on its tuning-fit check, with every value complete). Each set's
+pump current is scaled by the tails' finger count (7 of 20), the code ratios are the cp bench's,
+and the filter is this filter's fit (R1, C1, C2, R3, C3, the ring's loads apart) in place of the
+first release's. The model bench has not yet run with these values. The crossover and phase
+margin come from the sampled open loop, so the reference sampling is included.
 
-| cfg_icp | Icp at ss_hot (µA) | R1 at ss_hot (kΩ) | crossover (MHz) | phase margin (°) | peaking (dB) |
+| cfg_icp | Icp (µA) | R1 (kΩ) | crossover (MHz) | phase margin (°) | peaking (dB) |
 |---|---|---|---|---|---|
-| 00 | 18.6 | 22.88 | 1.49 | 67.5 | 0.66 |
-| 01 | 35.5 | 15.54 | 1.94 | 67.8 | 0.73 |
-| 10 | 51.3 | 13.24 | 2.38 | 66.5 | 0.70 |
-| 11 | 66.9 | 11.44 | 2.69 | 66.0 | 0.72 |
+| 00 | 21.3 / 18.6 / 24.8 | 20.41 / 22.88 / 18.21 | 1.35 / 1.47 / 1.15 | 69.0 / 66.4 / 71.0 | 0.86 / 0.67 / 1.04 |
+| 01 | 40.7 / 35.5 / 47.2 | 13.81 / 15.54 / 12.13 | 1.76 / 1.93 / 1.47 | 69.2 / 66.9 / 70.7 | 0.95 / 0.74 / 1.18 |
+| 10 | 59.0 / 51.3 / 68.2 | 11.76 / 13.24 / 10.31 | 2.16 / 2.36 / 1.80 | 68.0 / 65.5 / 69.9 | 0.92 / 0.71 / 1.15 |
+| 11 | 77.3 / 66.9 / 89.4 | 10.15 / 11.44 / 8.89 | 2.45 / 2.67 / 2.04 | 67.5 / 65.1 / 69.3 | 0.93 / 0.73 / 1.17 |
 
 ## Implementation
 
@@ -115,7 +117,7 @@ from the sampled open loop, so the reference sampling is included.
 |---|---|---|
 | ring and band banks | drawn by layout/vco.tcl, DRC and LVS clean | 300 × 154 µm |
 | control logic | placed and routed by OpenROAD-flow-scripts | 3006 cells, 351 of them flip-flops, 47,314 µm² of cells in an 80,832 µm² core |
-| loop filter | schematic | 48,800 µm² of MIM, C1 (72 pF) 48,000 µm² of it |
+| loop filter | schematic | 48,900 µm² of MIM, C1 (72 pF) 48,000 µm² of it |
 | detector, pump, divider, buffers, bias, output gate | schematic with junction areas and estimated wire loads | not drawn |
 | ring supply (reg) | schematic with junction areas and estimated wire loads | 1 nF supply capacitor of thin-oxide NMOS, 0.08 mm² of gate; 0.04 mm² of MIM in the filters and the integrator |
 

@@ -278,8 +278,9 @@ moved a figure, the block's bench prints the figure now.
   With the old pump and filter the loop model gave 5.4 to 8.7 dB of peaking on the first
   release's sets with the gain scaled 1.65 times and 2 pF a side, because R3 × C3 grew to about
   22 ns and the crossover to 3.2 MHz. On the model bench's ss_hot set of the regulated ring the
-  same loop gave 6.8 dB. The pump is 40 µA at code 01, C1 72 pF, R3 3.2 kΩ (vr's pole 6.6 ns at
-  ss_hot) and R1 20.4, 13.8, 11.75 and 10.15 kΩ by code, which leaves 0.73 dB on that set.
+  same loop gave 6.8 dB. The pump is 40 µA at code 01, C1 72 pF, R3 3 kΩ (vr's pole 6.5 ns at
+  ss_hot) and R1 20.4, 13.8, 11.75 and 10.15 kΩ by code, which leaves 0.95, 0.74 and 1.18 dB on
+  the tt, ss_hot and ff_cold sets.
 - **The ring's load acts as C2.** Below 1/(R3·C3) the 3.3 pF on vr sits across C2, so a 0.5 pF
   floating C2 lowered the pole that limits the highest-gain points (ss_hot, band 0, vd −0.37 V),
   and the worst peaking was 1.6 dB against 1.37 dB with none (loop model, gain scaled 1.98 and
@@ -290,10 +291,11 @@ moved a figure, the block's bench prints the figure now.
   leaves 3.6 % at worst.
 - **C3 too small to fit.** With no capacitor of its own between vf and vr, the filter's C3 in the
   model bench's fit (the ring's loads apart) was 4 fF and moved 13 % between codes, against 1 %.
-  A 0.1 pF floating C3 leaves 0.84 % and adds 0.2 pF to vr's pole, so R3 fell to 3.2 kΩ.
+  A 0.1 pF floating C3 left 1.6 % at ff_cold, and 0.2 pF leaves 0.9 %. It adds 0.4 pF to vr's
+  pole, so R3 fell to 3 kΩ.
 - **The R1 fault no longer failed the peaking row.** With the regulated ring's narrower gain
   spread, R1 at half its value at code 00 gave 1.88 dB on the model bench's ss_hot set, under the
-  2 dB limit. The filter's fault is now C1 entered as 7.2 pF (lpf_c1_tenth, 5.4 dB on that set).
+  2 dB limit. The filter's fault is now C1 entered as 7.2 pF (lpf_c1_tenth, 5.5 dB on that set).
 - **Pump 16 % above its finger ratio.** Tails of 8 and 4 fingers, 2/5 of the first release's,
   gave 47.3 µA for 40 at tt. The pump's reference is high, not the tails: the first release's pump
   gives 116.4 µA at code 01 on today's bias (cp bench at tt), against 100.8 µA when it was
