@@ -32,6 +32,7 @@ REACH_MARGIN = 1.02         # the estimate from the end bands is within 1 %, a c
 # tt), although the floating bottom plates of the off bits still drift.
 ST_HIGH = 0.1e-6
 CM_SHIFTS = (-0.2, 0.0, 0.2)
+INTEGRATOR_SHIFT = 0.03     # on reg's slow loop (xr.s), about -25 mV on vreg at tt
 SUPPLY_SHIFTS = (-0.05, 0.05)
 LOCK_RANGE = 0.3
 RING_SUPPLY = 0.95          # reg's level, to which the ring's nodes swing
@@ -51,8 +52,10 @@ def circuit(bare=False):
         "vvco vddv 0 {vdd}",
         "vbuf vddb 0 {vdd}",
         "ven en 0 {vdd}",
-        "vib ibias 0 0.65",
+        "vcp vddc 0 {vdd}",
         "Xb ibias vcmr vref ireg vreg en vddv 0 bias",
+        "XMib ibias ibias vddc vddc sg13_lv_pmos w=5.6u l=1u ng=2",     # the pump's reference diode
+        "Cw_ibias ibias 0 20f",
         "Xr vref ireg vreg en st vddv 0 reg",
         "Cw_vref vref 0 20f",
         "Cw_ireg ireg 0 20f",
@@ -63,8 +66,10 @@ def circuit(bare=False):
         "vhi hi 0 0.4",
         f"Bvd vd 0 V = v(lo) + (v(hi) - v(lo)) * min(1, max(0, (time - {HOLD0}e-9 * v(tsc)) / ({RAMP}e-9 * v(tsc))))",
         "vcm cm 0 0",
-        "Bvf vf 0 V = v(vcmr) + v(cm) + v(vd)/2",
-        "Bvr vr 0 V = v(vcmr) + v(cm) - v(vd)/2",
+        "Bvf vfs 0 V = v(vcmr) + v(cm) + v(vd)/2",
+        "Bvr vrs 0 V = v(vcmr) + v(cm) - v(vd)/2",
+        "vif vfs vf 0",
+        "vir vrs vr 0",
         "vst st 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
     ]
     lines += [f"vb{k} b{k} 0 0" for k in range(NBITS)]
@@ -124,15 +129,21 @@ def _control(runs, trtol=None, steps=STEPS):
         tstop = (HOLD0 + RAMP + HOLD1) * t * 1e-9
         out.append(f"tran {t / steps:.4g}n {tstop:.6g} 0 {t / steps:.4g}n")
         out.append(f"wrdata {r['file']} v(n0p) i(vvco) i(vbuf) v(n0n)")
+        out.append(f"wrdata {_side(r['file'])} v(vreg) v(xr.fb) v(vref) v(vf) v(vr) i(vif) i(vir) v(xr.s)")
         out.append("destroy all")
     out += [".endc", ".end"]
     return "\n".join(out) + "\n"
 
 
-def _simulate(runs, name, bare=False, trtol=None, steps=STEPS):
-    sl.run(circuit(bare) + _control(runs, trtol, steps), name)
+def _simulate(runs, name, bare=False, trtol=None, steps=STEPS, integrator=None):
+    held = "" if integrator is None else f".ic v(xr.s)={integrator:.6f}\n"
+    sl.run(circuit(bare) + held + _control(runs, trtol, steps), name)
     folder = sl.workdir()
-    return [_analyse(folder / r["file"], r) for r in runs]
+    return [_supply_and_load(folder / _side(r["file"]), r, _analyse(folder / r["file"], r)) for r in runs]
+
+
+def _side(name):
+    return name.replace(".txt", "_supply.txt")
 
 
 def _vd_at(t, r):
@@ -159,10 +170,36 @@ def _analyse(path, r):
 
     # power over the last whole cycles
     a, b = rise[-4], rise[-1]
-    sel = (t >= a) & (t <= b)
-    res["p_vco"] = -np.trapezoid(ivco[sel], t[sel]) / (b - a) * vdd * 1e3
-    res["p_buf"] = -np.trapezoid(ibuf[sel], t[sel]) / (b - a) * vdd * 1e3
+    res["p_vco"] = -_charge(t, ivco, a, b) / (b - a) * vdd * 1e3
+    res["p_buf"] = -_charge(t, ibuf, a, b) / (b - a) * vdd * 1e3
+    res["rise"] = rise
     return res
+
+
+def _supply_and_load(path, r, res):
+    if "f" not in res:
+        return res
+    data = np.loadtxt(path, skiprows=1)
+    t, vreg, fb, vref, vf, vr, i_f, i_r, integ = (data[:, k] for k in range(9))
+    rise = res["rise"]
+    a, b = rise[-4], rise[-1]
+    res["vreg"] = _charge(t, vreg, a, b) / (b - a)
+    res["slow_error"] = _charge(t, fb - vref, a, b) / (b - a)
+    res["integrator"] = _charge(t, integ, a, b) / (b - a)
+
+    # control load, charge between rising edges over the lock range, so the ring's own swing cancels
+    if r["lo"] != r["hi"]:
+        inside = rise[np.abs(_vd_at(rise, r)) <= LOCK_RANGE + 1e-9]
+        if len(inside) >= 3:
+            a, b = inside[0], inside[-1]
+            res["c_vf"] = _charge(t, i_f, a, b) / (np.interp(b, t, vf) - np.interp(a, t, vf))
+            res["c_vr"] = _charge(t, i_r, a, b) / (np.interp(b, t, vr) - np.interp(a, t, vr))
+    return res
+
+
+def _charge(t, i, a, b):
+    q = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+    return float(np.interp(b, t, q) - np.interp(a, t, q))
 
 
 def _fit(res, check=None):
@@ -285,6 +322,22 @@ def _start_runs(codes, period_ns, with_st=True):
     return found
 
 
+# reg at rest with st = 0 and the ring in place, where the slow loop has trimmed fb onto vref
+def settled_supply(vdds):
+    deck = circuit().replace("vst st 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)", "vst st 0 0")
+    deck += ".control\nalter vlo dc = 0\nalter vhi dc = 0\n"
+    for k, v in enumerate(vdds):
+        deck += f"alterparam vdd = {v:.6g}\nreset\nop\nprint v(vreg) v(vcmr) v(xr.fb) v(vref) > settled_{k}.txt\n"
+    deck += ".endc\n.end\n"
+    sl.run(deck, "settled")
+    found = {}
+    for k, v in enumerate(vdds):
+        text = (sl.workdir() / f"settled_{k}.txt").read_text()
+        values = {m[0].lower(): float(m[1]) for m in re.findall(r"(?m)^(v\([\w.]+\))\s*=\s*([-+0-9.eE]+)", text)}
+        found[v] = values
+    return found
+
+
 def cm_shift_pct(freqs):
     if 0.0 not in freqs or len(freqs) < 2 or not all(np.isfinite(f) and f > 0 for f in freqs.values()):
         raise ValueError(f"a common-mode sweep needs f > 0 at 0 and at another point: {freqs}")
@@ -323,6 +376,14 @@ def pushing_pct_per_v(freqs, vdd):
     return 100 * slope / f0
 
 
+def ring_supply_gain(f_level, vreg_level, f_moved, vreg_moved):
+    if not all(np.isfinite(x) and x > 0 for x in (f_level, vreg_level, f_moved, vreg_moved)):
+        raise ValueError("the supply gain needs two running points")
+    if abs(vreg_moved - vreg_level) < 2e-3:
+        raise ValueError(f"reg's integrator moved vreg by only {1e3 * (vreg_moved - vreg_level):.2f} mV")
+    return (f_moved - f_level) / (vreg_moved - vreg_level)
+
+
 def cm_gain_ratio(freqs, kvco):
     if not (np.isfinite(kvco) and kvco > 0):
         raise ValueError(f"the differential gain must be positive ({kvco})")
@@ -352,7 +413,7 @@ def _fixed(cases, name, tsc, bare=False):
 def bands(check):
     # end bands, which also set the period estimate
     ends = (0, NCODES - 1)
-    res = ramps({c: 1.6 * _guess(c) for c in ends}, "bands_ends")
+    res = ramps({c: 1.3 * _guess(c) for c in ends}, "bands_ends")
     for c in ends:
         if "f" not in res[c]:
             sys.exit(f"bench: band {c} does not oscillate")
@@ -387,13 +448,13 @@ def bands(check):
     coarse = sorted(set(range(NCODES)) - exact)
     print(f"full ramps: codes {sorted(exact)}; coarse ramps (trtol {COARSE_TRTOL}, {COARSE_STEPS} steps a period): "
           f"codes {coarse}")
-    return np.array([band_curve(res[c], check) for c in range(NCODES)])
+    return np.array([band_curve(res[c], check) for c in range(NCODES)]), res
 
 
 def main():
     check = sl.Checks("vco ")
     vdd = sl.vdd()
-    table = bands(check)
+    table, ramped = bands(check)
     with open(sl.workdir() / "tuning.csv", "w") as fh:
         fh.write("code,vd_v,f_ghz\n")
         for c in range(NCODES):
@@ -451,13 +512,21 @@ def main():
     if not all(running(r, vdd) for r in res_cm):
         sys.exit(f"bench: code {near} stopped in the common-mode sweep")
     # the supply moved, with every source of the deck following it
-    pushed = {}
+    pushed, regs = {}, {}
     for shift in SUPPLY_SHIFTS:
         with sl.conditions(vdd=vdd * (1 + shift)):
             r = _fixed([dict(code=near, lo=0.0, hi=0.0)], f"supply_{'low' if shift < 0 else 'high'}", period)[0]
             if not running(r, sl.vdd()):
                 sys.exit(f"bench: code {near} stopped with the supply at {sl.vdd():.3f} V")
             pushed[sl.vdd()] = float(np.mean(r["f"][-8:]))
+            regs[sl.vdd()] = r
+
+    # the ring's gain to its own supply, with reg's integrator set off its level (vcm follows vreg)
+    shifted = _simulate([dict(code=near, lo=0.0, hi=0.0, tsc=period(dict(code=near, lo=0.0)), file="shifted.txt")],
+                        "shifted", integrator=res_cm[CM_SHIFTS.index(0.0)]["integrator"] + INTEGRATOR_SHIFT)[0]
+    if not running(shifted, vdd):
+        sys.exit(f"bench: code {near} stopped with reg's integrator moved")
+    settled = settled_supply(sorted(regs) + [vdd])
 
     f_bare = float(np.mean(bres["f"][-8:]))
     f_loaded = float(np.mean(lres["f"][-8:]))
@@ -465,13 +534,32 @@ def main():
     pres = res_cm[CM_SHIFTS.index(0.0)]
     print(f"code 0 at vd = 0: bare schematic {f_bare:.4f} GHz, netlist with its loads {f_loaded:.4f} GHz")
     print(f"band nearest 0.50 GHz: code {near}, {f_cm[0.0]:.4f} GHz at vd = 0")
+    load = ramped[near]
+    if "c_vf" not in load:
+        sys.exit(f"bench: the control load of code {near} was not measured")
+    print(f"code {near} control load over |vd| <= {LOCK_RANGE} V: vf {load['c_vf'] * 1e12:.3f} pF, "
+          f"vr {load['c_vr'] * 1e12:.3f} pF")
     print(f"code {near} at vd = 0, common mode about vcm: "
           + ", ".join(f"{cm:+.2f} V {f:.4f} GHz" for cm, f in f_cm.items()))
     pushed[vdd] = f_cm[0.0]
-    print(f"code {near} at vd = 0 against the supply: "
-          + ", ".join(f"{v:.3f} V {f:.4f} GHz" for v, f in sorted(pushed.items()))
-          + "; one side at a time " + ", ".join(f"{100 * (f / f_cm[0.0] - 1) / (v - vdd):+.1f} %/V"
-                                                for v, f in sorted(pushed.items()) if v != vdd))
+    regs[vdd] = pres
+    f_shifted = float(np.mean(shifted["f"][-8:]))
+    try:
+        supply_gain = ring_supply_gain(f_cm[0.0], pres["vreg"], f_shifted, shifted["vreg"])
+    except ValueError as e:
+        sys.exit(f"bench: {e}")
+    at_rest = {v: pushed[v] + supply_gain * (settled[v]["v(vreg)"] - regs[v]["vreg"]) for v in pushed}
+    print(f"code {near} against its supply, reg's integrator moved {INTEGRATOR_SHIFT:+.3f} V: vreg "
+          f"{pres['vreg']:.4f} to {shifted['vreg']:.4f} V, {f_cm[0.0]:.4f} to {f_shifted:.4f} GHz, "
+          f"{supply_gain * 1e3:.0f} MHz/V ({100 * supply_gain / f_cm[0.0]:.0f} %/V)")
+    for v in sorted(pushed):
+        print(f"supply {v:.3f} V: in the run vreg {regs[v]['vreg']:.4f} V (fb - vref {regs[v]['slow_error'] * 1e3:+.2f} mV), "
+              f"{pushed[v]:.4f} GHz; reg at rest vreg {settled[v]['v(vreg)']:.4f} V, vcm {settled[v]['v(vcmr)']:.4f} V "
+              f"(fb - vref {(settled[v]['v(xr.fb)'] - settled[v]['v(vref)']) * 1e3:+.2f} mV), {at_rest[v]:.4f} GHz")
+    print(f"code {near} at vd = 0 against the supply, reg at rest: one side at a time "
+          + ", ".join(f"{100 * (f / at_rest[vdd] - 1) / (v - vdd):+.1f} %/V" for v, f in sorted(at_rest.items()) if v != vdd)
+          + "; in the runs " + ", ".join(f"{100 * (f / pushed[vdd] - 1) / (v - vdd):+.1f} %/V"
+                                          for v, f in sorted(pushed.items()) if v != vdd))
     kvco_ghz = kvco / 1e3
     print(f"code {near} common-mode gain, one side at a time: "
           + ", ".join(f"{(f - f_cm[0.0]) / cm * 1e3:+.1f} MHz/V" for cm, f in f_cm.items() if cm)
@@ -504,8 +592,10 @@ def main():
     sl.figure("kvco_ratio_window", float(ratio_w))
     if ratio_l is not None:
         sl.figure("kvco_ratio_lock", ratio_l)
-    sl.figure("pushing_pct_per_v", abs(pushing_pct_per_v(pushed, vdd)))
+    sl.figure("pushing_pct_per_v", abs(pushing_pct_per_v(at_rest, vdd)))
     sl.figure("cm_gain_ratio", cm_gain_ratio(f_cm, kvco_ghz))
+    sl.figure("ctrl_load_vf_pf", load["c_vf"] * 1e12)
+    sl.figure("ctrl_load_vr_pf", load["c_vr"] * 1e12)
     sl.figure("vco_power_mw", float(pres["p_vco"]))
     sl.figure("buf_power_mw", float(pres["p_buf"]))
     sl.figure("cm_shift_pct", cm_shift_pct(f_cm))

@@ -158,6 +158,27 @@ moved a figure, the block's bench prints the figure now.
   parallel fingers as one device with m (tools/merge_fingers.py). A first merge into one device a
   transistor, with widths and junction areas summed, was not equivalent, because the kit's model
   takes given junction areas without its finger adjustment. The ring then ran 12 % fast.
+- **Pushing read from a supply that had not settled.** On reg the bench's runs end 20 to 30 ns
+  after st falls. reg's slow loop trims vreg over milliseconds, and its fast loop still settles
+  from the st switch, so in those runs vreg stood 14 mV (tt) to 29 mV (ss_hot) of fb − vref over
+  its rest level and moved with vdd as that transient did. The ring read 52.5 %/V at tt and
+  73.9 %/V at ss_hot. Longer runs do not help, because vreg still drifts 0.4 mV/ns at 50 ns. The
+  bench now reads reg's rest level from an operating point with st = 0 and the ring in place,
+  measures the ring's gain to its own supply in one run with reg's integrator (xr.s) moved by
+  30 mV, and corrects each supply run to the rest level.
+- **Common-mode gain 1.7 times the differential gain on reg (open).** With vcm at 0.65 of vreg the
+  pmos cascodes are nearly off at vd = 0, and the tuning is the nmos cascodes' channel charge, so
+  the ring hears vr in full and vf hardly at all. At tt it is −358 MHz/V of common mode against
+  207 MHz/V of vd, and vco_cm reads 14.3 % at tt, 16.7 % at ss_hot and 11.8 % at ff_cold against
+  10. Two changes to the schematic cell were tried on band 25 at tt. An nmos pull-down branch on
+  vf beside each main inverter made it worse (common mode 6.1 times vd), because its own channel charge slows the
+  node as vf rises. An nmos device from the cell's supply on vf into each latch cascode's source,
+  which lets the cascode see vr − vf, gave 1.40 times at L = 1.2 µm and 1.20 times at L = 0.5 µm
+  (12.3 % over ±0.2 V), still short of the row, and it was not drawn.
+- **Bands read above reg's rest level (open).** The tuning table is read in the same window after
+  st, where vreg stands 14 to 29 mV over its rest level, and the ring's gain to its supply is about
+  255 %/V. Band 25 runs at 0.499 GHz there and at 0.478 GHz with reg at rest (tt), so a band picked
+  by the search drifts about 4 % slower over the slow loop's milliseconds.
 
 ## vco layout
 
