@@ -165,7 +165,12 @@ moved a figure, the block's bench prints the figure now.
   73.9 %/V at ss_hot. Longer runs do not help, because vreg still drifts 0.4 mV/ns at 50 ns. The
   bench now reads reg's rest level from an operating point with st = 0 and the ring in place,
   measures the ring's gain to its own supply in one run with reg's integrator (xr.s) moved by
-  30 mV, and corrects each supply run to the rest level.
+  30 mV (1.27 GHz/V, 255 %/V at tt), and corrects each supply run to the rest level.
+- **Pushing over 10 %/V at ss_hot (open).** With reg at rest the ring reads 9.9 %/V at tt and
+  12.1 %/V at ss_hot. Nearly all of it is reg's level, which follows vdd by 33 mV/V at tt and
+  47 mV/V at ss_hot (0.9337, 0.9368 and 0.9391 V at 1.083, 1.140 and 1.197 V) through vref's
+  own line regulation, times the ring's 245 %/V. The ring's other paths from vdd (buffers, band
+  bits) add under 1 %/V. The 5 %/V target needs reg's level within about 20 mV/V of vdd.
 - **Common-mode gain 1.7 times the differential gain on reg (open).** With vcm at 0.65 of vreg the
   pmos cascodes are nearly off at vd = 0, and the tuning is the nmos cascodes' channel charge, so
   the ring hears vr in full and vf hardly at all. At tt it is −358 MHz/V of common mode against
@@ -178,7 +183,10 @@ moved a figure, the block's bench prints the figure now.
 - **Bands read above reg's rest level (open).** The tuning table is read in the same window after
   st, where vreg stands 14 to 29 mV over its rest level, and the ring's gain to its supply is about
   255 %/V. Band 25 runs at 0.499 GHz there and at 0.478 GHz with reg at rest (tt), so a band picked
-  by the search drifts about 4 % slower over the slow loop's milliseconds.
+  by the search drifts about 4 % slower over the slow loop's milliseconds (9 % at ss_hot, where
+  vreg stands 35 mV over its rest level). The unsettled supply also moves the ramps: with the end
+  bands' runs cut from 1.6 to 1.3 times their period estimate, the fast-end step at ss_hot read
+  2.82 % instead of 3.24 %.
 
 ## vco layout
 
