@@ -413,7 +413,7 @@ def _fixed(cases, name, tsc, bare=False):
 def bands(check):
     # end bands, which also set the period estimate
     ends = (0, NCODES - 1)
-    res = ramps({c: 1.3 * _guess(c) for c in ends}, "bands_ends")
+    res = ramps({c: 1.6 * _guess(c) for c in ends}, "bands_ends")
     for c in ends:
         if "f" not in res[c]:
             sys.exit(f"bench: band {c} does not oscillate")
@@ -496,8 +496,8 @@ def main():
 
     # fixed vd: bare and drawn ring, common mode, vf and vr at the rails
     def period(r):
-        # with vf at vss the ring runs at about 0.7 of its speed
-        return 1.3 / centre[r["code"]] / (0.7 if r["lo"] < 0 else 1.0)
+        # with vf at vss the ring runs at about half its speed (0.49 to 0.54 of it on reg)
+        return 1.3 / centre[r["code"]] / (0.6 if r["lo"] < 0 else 1.0)
 
     bres = _fixed([dict(code=0, lo=0.0, hi=0.0)], "bare", period, bare=True)[0]
     ends = sorted({0, near, NCODES - 1})

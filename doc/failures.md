@@ -176,17 +176,20 @@ moved a figure, the block's bench prints the figure now.
   the ring hears vr in full and vf hardly at all. At tt it is −358 MHz/V of common mode against
   207 MHz/V of vd, and vco_cm reads 14.3 % at tt, 16.7 % at ss_hot and 11.8 % at ff_cold against
   10. Two changes to the schematic cell were tried on band 25 at tt. An nmos pull-down branch on
-  vf beside each main inverter made it worse (common mode 6.1 times vd), because its own channel charge slows the
-  node as vf rises. An nmos device from the cell's supply on vf into each latch cascode's source,
-  which lets the cascode see vr − vf, gave 1.40 times at L = 1.2 µm and 1.20 times at L = 0.5 µm
-  (12.3 % over ±0.2 V), still short of the row, and it was not drawn.
+  vf beside each main inverter made it worse (common mode 6.1 times vd), because its own channel
+  charge slows the node as vf rises. An nmos device from the cell's supply on vf into each latch
+  cascode's source, which lets the cascode see vr − vf, gave 1.40 times at L = 1.2 µm and 1.20
+  times at L = 0.5 µm (12.3 % over ±0.2 V). At ss_hot the same device gave 16.3 % against 18.4 % without it (band
+  10, schematic), partly through vreg, which followed its larger current. It was not drawn. A ring
+  that hears only vd needs its vf half as strong as its vr half at 0.65 of the supply.
 - **Bands read above reg's rest level (open).** The tuning table is read in the same window after
   st, where vreg stands 14 to 29 mV over its rest level, and the ring's gain to its supply is about
   255 %/V. Band 25 runs at 0.499 GHz there and at 0.478 GHz with reg at rest (tt), so a band picked
   by the search drifts about 4 % slower over the slow loop's milliseconds (9 % at ss_hot, where
-  vreg stands 35 mV over its rest level). The unsettled supply also moves the ramps: with the end
-  bands' runs cut from 1.6 to 1.3 times their period estimate, the fast-end step at ss_hot read
-  2.82 % instead of 3.24 %.
+  vreg stands 35 mV over its rest level). The unsettled supply also moves the ramps: a trial with
+  the end bands' runs at 1.3 instead of 1.6 times their period estimate read the fast-end step at
+  ss_hot as 2.82 % instead of 3.24 % and the step at ff_cold as 1.79 % instead of 2.74 %, so the
+  end bands keep their longer runs.
 
 ## vco layout
 
