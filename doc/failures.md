@@ -166,10 +166,11 @@ moved a figure, the block's bench prints the figure now.
   bench now reads reg's rest level from an operating point with st = 0 and the ring in place,
   measures the ring's gain to its own supply in one run with reg's integrator (xr.s) moved by
   30 mV (1.27 GHz/V, 255 %/V at tt), and corrects each supply run to the rest level.
-- **Pushing over 10 %/V at ss_hot (open).** With reg at rest the ring reads 9.9 %/V at tt and
-  12.1 %/V at ss_hot. Nearly all of it is reg's level, which follows vdd by 33 mV/V at tt and
-  47 mV/V at ss_hot (0.9337, 0.9368 and 0.9391 V at 1.083, 1.140 and 1.197 V) through vref's
-  own line regulation, times the ring's 245 %/V. The ring's other paths from vdd (buffers, band
+- **Pushing over 10 %/V at ss_hot and ff_cold (open).** With reg at rest the ring reads 9.9 %/V
+  at tt, 12.1 %/V at ss_hot and 10.4 %/V at ff_cold. Nearly all of it is reg's level, which
+  follows vdd by 33 mV/V at tt, 47 mV/V at ss_hot (0.9337, 0.9368 and 0.9391 V at 1.083, 1.140
+  and 1.197 V) and 44 mV/V at ff_cold through vref's own line regulation, times the ring's 245 to
+  255 %/V. The ring's other paths from vdd (buffers, band
   bits) add under 1 %/V. The 5 %/V target needs reg's level within about 20 mV/V of vdd.
 - **Common-mode gain 1.7 times the differential gain on reg (open).** With vcm at 0.65 of vreg the
   pmos cascodes are nearly off at vd = 0, and the tuning is the nmos cascodes' channel charge, so
