@@ -158,6 +158,39 @@ moved a figure, the block's bench prints the figure now.
   parallel fingers as one device with m (tools/merge_fingers.py). A first merge into one device a
   transistor, with widths and junction areas summed, was not equivalent, because the kit's model
   takes given junction areas without its finger adjustment. The ring then ran 12 % fast.
+- **Pushing read from a supply that had not settled.** On reg the bench's runs end 20 to 30 ns
+  after st falls. reg's slow loop trims vreg over milliseconds, and its fast loop still settles
+  from the st switch, so in those runs vreg stood 14 mV (tt) to 29 mV (ss_hot) of fb − vref over
+  its rest level and moved with vdd as that transient did. The ring read 52.5 %/V at tt and
+  73.9 %/V at ss_hot. Longer runs do not help, because vreg still drifts 0.4 mV/ns at 50 ns. The
+  bench now reads reg's rest level from an operating point with st = 0 and the ring in place,
+  measures the ring's gain to its own supply in one run with reg's integrator (xr.s) moved by
+  30 mV (1.27 GHz/V, 255 %/V at tt), and corrects each supply run to the rest level.
+- **Pushing over 10 %/V at ss_hot and ff_cold (open).** With reg at rest the ring reads 9.9 %/V
+  at tt, 12.1 %/V at ss_hot and 10.4 %/V at ff_cold. Nearly all of it is reg's level, which
+  follows vdd by 33 mV/V at tt, 47 mV/V at ss_hot (0.9337, 0.9368 and 0.9391 V at 1.083, 1.140
+  and 1.197 V) and 44 mV/V at ff_cold through vref's own line regulation, times the ring's 245 to
+  255 %/V. The ring's other paths from vdd (buffers, band
+  bits) add under 1 %/V. The 5 %/V target needs reg's level within about 20 mV/V of vdd.
+- **Common-mode gain 1.7 times the differential gain on reg (open).** With vcm at 0.65 of vreg the
+  pmos cascodes are nearly off at vd = 0, and the tuning is the nmos cascodes' channel charge, so
+  the ring hears vr in full and vf hardly at all. At tt it is −358 MHz/V of common mode against
+  207 MHz/V of vd, and vco_cm reads 14.3 % at tt, 16.7 % at ss_hot and 11.8 % at ff_cold against
+  10. Two changes to the schematic cell were tried on band 25 at tt. An nmos pull-down branch on
+  vf beside each main inverter made it worse (common mode 6.1 times vd), because its own channel
+  charge slows the node as vf rises. An nmos device from the cell's supply on vf into each latch
+  cascode's source, which lets the cascode see vr − vf, gave 1.40 times at L = 1.2 µm and 1.20
+  times at L = 0.5 µm (12.3 % over ±0.2 V). At ss_hot the same device gave 16.3 % against 18.4 % without it (band
+  10, schematic), partly through vreg, which followed its larger current. It was not drawn. A ring
+  that hears only vd needs its vf half as strong as its vr half at 0.65 of the supply.
+- **Bands read above reg's rest level (open).** The tuning table is read in the same window after
+  st, where vreg stands 14 to 29 mV over its rest level, and the ring's gain to its supply is about
+  255 %/V. Band 25 runs at 0.499 GHz there and at 0.478 GHz with reg at rest (tt), so a band picked
+  by the search drifts about 4 % slower over the slow loop's milliseconds (9 % at ss_hot, where
+  vreg stands 35 mV over its rest level). The unsettled supply also moves the ramps: a trial with
+  the end bands' runs at 1.3 instead of 1.6 times their period estimate read the fast-end step at
+  ss_hot as 2.82 % instead of 3.24 % and the step at ff_cold as 1.79 % instead of 2.74 %, so the
+  end bands keep their longer runs.
 
 - **The quad bench took three measured runs for every sample.** On reg the ring speeds up by
   about 2 % over the six counted cycles after st (0.4947 to 0.5041 GHz, tt, sample 3), so the trim
