@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib as sl  # noqa: E402
+import modelfit  # noqa: E402
 import vco as vco_bench  # noqa: E402
 
 F_REF = 50e6
@@ -23,6 +24,15 @@ CENTRE_PERIODS = 5.0        # the first period after st runs about 8 % long; the
 SETTLED = 2e-3
 COVER = 0.15
 SEARCH_ROUNDS = 8
+
+# Each band at a corner is measured once, by a short ramp of the window that also gives its
+# centre. The hold covers the ring's long first cycle after st falls.
+SKIP = 1.4
+HOLD, ACROSS, TAIL = 1.8, 3.0, 0.4          # periods at vd = 0
+RAMP_STEPS = 40
+# A trial counts fb over 32 reference periods, one count in 32 against its target, so a trial code
+# within 3.1 % of N x 50 MHz may go either way. The estimate between measured bands is within 1 %.
+MARGIN = 0.05
 
 
 def label(sub):
@@ -42,6 +52,16 @@ def search_mode(n):
     return "int" if n == int(n) else "frac"
 
 
+def ring_level(supply):
+    supply = np.asarray(supply, dtype=float)
+    if supply.ndim != 1 or not len(supply) or not np.all(np.isfinite(supply)):
+        raise ValueError("no ring supply samples")
+    level = float(np.median(supply))
+    if not 0.5 < level < 1.5 or np.ptp(supply) > 0.1 * level:
+        raise ValueError(f"the ring's supply is not regulated ({supply.min():.3f}..{supply.max():.3f} V)")
+    return level
+
+
 def cpu_seconds():
     t = os.times()
     return t.user + t.system + t.children_user + t.children_system
@@ -55,7 +75,7 @@ def centre_deck(runs):
         step = r["period"] / CENTRE_STEPS
         out += [f"alter vb{k} dc = {vdd * ((r['code'] >> k) & 1):.6g}" for k in range(vco_bench.NBITS)]
         out.append(f"tran {step:.4e} {ST_FALL + 0.05e-9 + CENTRE_PERIODS * r['period']:.6e} 0 {step:.4e}")
-        out.append(f"wrdata {r['file']} v(n0p)")
+        out.append(f"wrdata {r['file']} v(n0p) v(vreg)")
         out.append("destroy all")
     return vco_bench.circuit() + "\n".join(out + [".endc", ".end"]) + "\n"
 
@@ -71,13 +91,13 @@ def centre_of(rises):
     return 1.0 / float(np.mean(periods))
 
 
-def swings(v, vdd):
-    return bool(v.min() < 0.1 * vdd and v.max() > 0.9 * vdd)
+# against reg's level, to which the ring swings
+def swings(v, level):
+    return bool(v.min() < 0.1 * level and v.max() > 0.9 * level)
 
 
 def measure_centres(sub, periods, name):
     with sl.conditions(*sub):
-        vdd = sl.vdd()
         found, again = {}, {}
         for attempt in range(2):
             runs = [dict(code=c, period=p, file=f"{name}_{attempt}_{c:02d}.txt") for c, p in sorted(periods.items())]
@@ -86,11 +106,15 @@ def measure_centres(sub, periods, name):
             sl.run(centre_deck(runs), f"{name}_{attempt}")
             for r in runs:
                 d = np.loadtxt(sl.workdir() / r["file"])
-                t, v = d[:, 0], d[:, 1]
-                rises = sl.crossings(t, v, vdd / 2)
+                t, v, supply = d[:, 0], d[:, 1], d[:, 2]
+                try:
+                    level = ring_level(supply[t > ST_FALL])
+                except ValueError as e:
+                    sys.exit(f"bench: band {r['code']} at {label(sub)}: {e}")
+                rises = sl.crossings(t, v, level / 2)
                 rises = rises[rises > ST_FALL]
                 try:
-                    if not swings(v[t > rises[0]] if len(rises) else v, vdd):
+                    if not swings(v[t > rises[0]] if len(rises) else v, level):
                         raise ValueError("the ring does not swing rail to rail")
                     found[r["code"]] = centre_of(rises)
                 except ValueError as e:
@@ -101,6 +125,97 @@ def measure_centres(sub, periods, name):
                     again[r["code"]] = 1.5 * (float(np.median(span)) if len(span) else 3 * r["period"])
             periods, again = again, {}
     return found
+
+
+def ramp_profile(hold=HOLD):
+    return [(0.0, -WINDOW), (hold, -WINDOW), (hold + ACROSS, WINDOW), (hold + ACROSS + TAIL, WINDOW)]
+
+
+def ramp_deck(runs, hold=HOLD):
+    vdd = sl.vdd()
+    points = ramp_profile(hold)
+    pwl = ", ".join(f"{p:.4g}, {v:.5g}" for p, v in points)
+    text = re.sub(r"(?m)^Bvd .*$", f"Bvd vd 0 V = pwl(time / (v(tsc) * 1e-9), {pwl})", vco_bench.circuit())
+    out = [".control", "set wr_singlescale"]
+    for r in runs:
+        t = r["period"] * 1e9
+        out.append(f"alter vtsc dc = {t:.6g}")
+        out += [f"alter vb{k} dc = {vdd * ((r['code'] >> k) & 1):.6g}" for k in range(vco_bench.NBITS)]
+        out.append(f"tran {t / RAMP_STEPS:.4g}n {points[-1][0] * t * 1e-9:.6g} 0 {t / RAMP_STEPS:.4g}n")
+        out.append(f"wrdata {r['file']} {' '.join(f'v({n})' for n in vco_bench.RING)} v(vreg)")
+        out.append("destroy all")
+    return text + "\n".join(out + [".endc", ".end"]) + "\n"
+
+
+# the window's nine points from the periods of all sixteen edge kinds
+def ramp_fit(t, nodes, supply, period, hold=HOLD):
+    start = SKIP * period
+    level = ring_level(supply[t > start])
+    sets, low, high = [], np.inf, -np.inf
+    for v in nodes:
+        late = v[t > start]
+        low, high = min(low, late.min()), max(high, late.max())
+        for rising in (True, False):
+            e = sl.crossings(t, v, level / 2, rising)
+            sets.append(e[e > start])
+    if not swings(np.array([low, high]), level):
+        raise ValueError(f"the ring swings {low:.2f}..{high:.2f} V on a {level:.3f} V supply")
+    if min(len(e) for e in sets) < 3:
+        raise ValueError(f"{min(len(e) for e in sets)} edges of a kind")
+    points = ramp_profile(hold)
+    times = np.array([p for p, _ in points]) * period
+    # a cubic over the window, as the vco bench reads a band
+    f, resid, error = modelfit.fit_periods(sets, lambda x: np.interp(x, times, [v for _, v in points]), None, vco_bench.VD)
+    # the supply still rises by about 2 % while st's step settles, so the periods scatter by a few tenths of a percent
+    rms = float(np.sqrt(np.mean(resid ** 2)))
+    if rms > 1e-2 or error.max() > 5e-3:
+        raise ValueError(f"the fit misses the periods by {100 * rms:.2f} % rms, {100 * error.max():.2f} % at a point")
+    return f
+
+
+def measure_ramps(sub, periods, name):
+    if not periods:
+        return {}
+    found = {}
+    with sl.conditions(*sub):
+        for attempt in range(2):
+            runs = [dict(code=c, period=p, file=f"{name}_{attempt}_{c:02d}.txt") for c, p in sorted(periods.items())]
+            sl.run(ramp_deck(runs), f"{name}_{attempt}")
+            again = {}
+            for r in runs:
+                d = np.loadtxt(sl.workdir() / r["file"])
+                try:
+                    found[r["code"]] = (vco_bench.VD, ramp_fit(d[:, 0], d[:, 1:-1].T, d[:, -1], r["period"]))
+                except ValueError as e:
+                    rises = sl.crossings(d[:, 0], d[:, 1], np.median(d[:, -1]) / 2)
+                    if attempt or len(rises) < 3:
+                        found[r["code"]] = f"{e} in its ramp"
+                    else:
+                        # a band slower than its estimate runs again at the period it showed
+                        again[r["code"]] = 1.1 * float(np.median(np.diff(rises)))
+            if not again:
+                break
+            periods = again
+    return found
+
+
+def centre_from(ramp):
+    vd, f = ramp
+    return float(np.interp(0.0, vd, f))
+
+
+# The codes whose centres the searches depend on: a trial within the margin of its target, and
+# every code of the final count (the last trial, the kept code and its neighbours).
+def sensitive(visited, centres):
+    need = set()
+    for n, codes in visited.items():
+        target = n * F_REF
+        for k, c in enumerate(codes):
+            if not 0 <= c < len(centres) or not centres[c] > 0:
+                raise ValueError(f"code {c} has no centre")
+            if k >= vco_bench.NBITS - 1 or abs(centres[c] / target - 1) < MARGIN:
+                need.add(c)
+    return need
 
 
 # the model's own search on a table that holds only the centres
@@ -193,11 +308,10 @@ def ramp_bands(sub, periods, name):
     if not periods:
         return {}
     with sl.conditions(*sub):
-        vdd = sl.vdd()
         res = vco_bench.ramps({c: p * 1e9 for c, p in periods.items()}, name)
     out = {}
     for c, r in res.items():
-        if "f" not in r or r["cycles"] < vco_bench.MIN_CYCLES or not swings(np.array(r["swing"]), vdd):
+        if "f" not in r or r["cycles"] < vco_bench.MIN_CYCLES or not swings(np.array(r["swing"]), vco_bench.RING_SUPPLY):
             out[c] = f"does not oscillate rail to rail over the window ({r['cycles']} periods)"
         else:
             out[c] = (r["vd"], r["f"] * 1e9)
@@ -243,7 +357,7 @@ def describe(c):
 
 def nominal_centres(params_text):
     values = {}
-    for key, rest in re.findall(r"(?m)^\s*(vco_vd_v|vco_f_hz_\d+)\s*=\s*(.*)$", params_text):
+    for key, rest in re.findall(r"(?m)^\s*(vco_vd_v|vco_f_hz_\d+)\s*=\s*([^#\n]*)", params_text):
         values[key] = np.array(rest.split(), dtype=float)
     grid = values.get("vco_vd_v")
     if grid is None or 0.0 not in grid or any(f"vco_f_hz_{c}" not in values for c in range(vco_bench.NCODES)):
@@ -263,6 +377,15 @@ def write_checks(path, checks):
             fh.write(",".join(cells) + "\n")
 
 
+def searches(sub, centres, params_text, model, name):
+    table = sl.workdir() / f"{name}_centres.txt"
+    table.write_text(flat_params(params_text, centres, sub))
+    picks, visited = {}, {}
+    for n in N_GRID:
+        picks[n], visited[n] = model_search(model, table, n)
+    return picks, visited
+
+
 def drift_hold(params, model):
     start = cpu_seconds()
     text = Path(params).read_text()
@@ -271,32 +394,44 @@ def drift_hold(params, model):
     except ValueError as e:
         sys.exit(f"bench: {params}: {e}")
 
-    # every search starts at code 32, which also scales the corner's table for the first estimate
-    measured = {sub: measure_centres(sub, {32: 1.2 / nominal[32]}, f"drift_first_{k}")
-                for k, sub in enumerate(SUBCORNERS)}
-    picks = {}
-    for k, sub in enumerate(SUBCORNERS):
-        picks[sub], visited = pick_bands(sub, measured[sub], nominal, params, model, f"drift_centre_{k}")
-        print(f"drift: at {label(sub)} the search visits {len(visited)} codes, {len(measured[sub])} centres measured; "
-              "bands " + ", ".join(f"N {n:g}: {'none' if b is None else b}" for n, b in picks[sub].items()))
+    # the first band at each corner is the one nearest the middle of the range, which the checks need anyway
+    middle = int(np.argmin(np.abs(np.array(nominal) - 0.475e9)))
+    ramps = {sub: measure_ramps(sub, {middle: 1 / nominal[middle]}, f"drift_{k}_0") for k, sub in enumerate(SUBCORNERS)}
 
-    # each band picked at one corner, ramped once at the opposite one
-    ramps = {}
-    for k, sub in enumerate(SUBCORNERS):
-        there = opposite(sub)
-        bands = sorted({b for b in picks[sub].values() if b is not None})
-        guess = estimate(measured[there], nominal)
-        ramps[there] = ramp_bands(there, {b: 1 / guess[b] for b in bands}, f"drift_ramp_{k}")
+    def centres(sub):
+        known = {c: centre_from(r) for c, r in ramps[sub].items() if not isinstance(r, str)}
+        return estimate(known, nominal)
 
+    picks, visited = {}, {}
+    for step in range(1, SEARCH_ROUNDS + 1):
+        for k, sub in enumerate(SUBCORNERS):
+            try:
+                picks[sub], visited[sub] = searches(sub, centres(sub), text, model, f"drift_{k}")
+            except ValueError as e:
+                sys.exit(f"bench: drift at {label(sub)}: {e}")
+        need = {}
+        for sub in SUBCORNERS:
+            wanted = sensitive(visited[sub], centres(sub)) | {b for b in picks[opposite(sub)].values() if b is not None}
+            need[sub] = sorted(wanted - set(ramps[sub]))
+        if not any(need.values()):
+            break
+        for k, sub in enumerate(SUBCORNERS):
+            guess = centres(sub)
+            ramps[sub].update(measure_ramps(sub, {c: 1 / guess[c] for c in need[sub]}, f"drift_{k}_{step}"))
+    else:
+        sys.exit(f"bench: the searches still need unmeasured bands after {SEARCH_ROUNDS} rounds")
+
+    for sub in SUBCORNERS:
+        print(f"drift: at {label(sub)} {len(ramps[sub])} bands ramped; picks " +
+              ", ".join(f"N {n:g}: {'none' if b is None else b}" for n, b in picks[sub].items()))
     checks = judge(picks, ramps, [(sub, opposite(sub)) for sub in SUBCORNERS])
     write_checks(sl.workdir() / "drift.csv", checks)
     fails, vd_max = summary(checks)
     for c in checks:
         if c["vd"] is None:
             print(f"drift miss: {describe(c)}")
-    print(f"drift: {len(checks) - fails} of {len(checks)} checks held, "
-          f"{sum(len(r) for r in ramps.values())} ramps, "
-          f"{sum(len(m) for m in measured.values())} centres (the drawn ring as extracted, the buffers as schematic, the model's search)")
+    print(f"drift: {len(checks) - fails} of {len(checks)} checks held, {sum(len(r) for r in ramps.values())} short "
+          f"ramps in {step} rounds (the drawn ring as extracted on reg, the buffers as schematic, the model's search)")
     sl.figure("drift_fails", fails)
     if vd_max is None:
         print("drift_vd_max_v is not printed: no check holds")
@@ -352,6 +487,53 @@ def self_test(check):
           "drift check: each corner's opposite, both diagonals both ways")
     check(len(N_GRID) == 13 and N_GRID[0] == 8.0 and N_GRID[-1] == 11.0 and search_mode(10.0) == "int"
           and search_mode(9.25) == "frac", "drift check: 13 values of N, whole ones searched in integer mode")
+
+    # short ramp: a known f(vd) read from sixteen edge kinds at three start phases
+    for period in (2e-9, 1.6e-9):
+        f_true = lambda v: (1 + 0.4 * v - 0.3 * v ** 2) / period
+        points = ramp_profile()
+        times = np.array([q for q, _ in points]) * period
+        fine = np.linspace(0, times[-1], 100001)
+        vd_of_t = np.interp(fine, times, [v for _, v in points])
+        phase = np.concatenate([[0], np.cumsum(f_true(vd_of_t[1:]) * np.diff(fine))])
+        for start in (0.0, 0.4, 0.8):
+            nodes = [0.475 * (1 + np.sin(2 * np.pi * (phase + start + k / 8))) for k in range(8)]
+            f = ramp_fit(fine, nodes, np.full(len(fine), 0.95), period)
+            err = float(np.max(np.abs(f / f_true(vco_bench.VD) - 1)))
+            check(err < 2e-3, f"drift check: a short ramp of a {period * 1e9:g} ns ring from phase {start} reads the "
+                              f"window's nine points within 0.2 % ({100 * err:.3f} %)")
+    for what, args in (("a ring that stops halfway", (np.where(fine > times[-1] / 2, 0.0, nodes[0]),)),
+                       ("an unregulated supply", (None, np.linspace(0.8, 1.0, len(fine))))):
+        bad_nodes = [args[0]] * 8 if args[0] is not None else nodes
+        supply = args[1] if len(args) > 1 else np.full(len(fine), 0.95)
+        try:
+            ramp_fit(fine, bad_nodes, supply, period)
+            check(False, f"drift check: a short ramp refuses {what}")
+        except ValueError:
+            check(True, f"drift check: a short ramp refuses {what}")
+    check(abs(ring_level(np.array([0.951, 0.95, 0.972, 0.96])) - 0.9555) < 1e-9,
+          "drift check: the ring's level is its supply's median")
+    for what, bad in (("no samples", []), ("a NaN", [0.95, np.nan]), ("vdd", [1.2] * 3 + [0.9] * 2)):
+        try:
+            ring_level(np.array(bad))
+            check(False, f"drift check: the ring's level refuses {what}")
+        except ValueError:
+            check(True, f"drift check: the ring's level refuses {what}")
+
+    # the codes a search depends on: the trials near their target and the final count's
+    centres = [1e9 / (1 + c / 20) for c in range(vco_bench.NCODES)]
+    visited = [(10.0, [32, 16, 24, 20, 22, 21, 20, 19, 21]), (8.0, [32, 16, 24, 28, 30, 31, 30, 29, 31])]
+    want = {19, 20, 21, 22} | {28, 29, 30, 31, 32}
+    for order in (1, -1):
+        got = sensitive(dict(visited[::order]), centres)
+        check(got == want, f"drift check: the bands the searches at N = 10 and 8 depend on, "
+                           f"{'given' if order > 0 else 'reversed'} order ({sorted(got)})")
+    for what, bad in (("a code of 64", {10.0: [32, 64]}), ("a band without a centre", {10.0: [32, 5]})):
+        try:
+            sensitive(bad, centres[:5] + [0.0] + centres[6:])
+            check(False, f"drift check: the bands a search depends on refuse {what}")
+        except ValueError:
+            check(True, f"drift check: the bands a search depends on refuse {what}")
 
     # centre: a 2 ns clock after a long first period, and half that
     for period in (2e-9, 1e-9):

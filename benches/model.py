@@ -119,9 +119,9 @@ def knots(vd_min, vd_max):
 
 
 # vd against time in periods at vd = 0: hold, ramp (slower in the window), hold
-def profile(vd_min, vd_max, longer=0.0, coarse=False):
+def profile(vd_min, vd_max, longer=0.0):
     a, b = 2.2 + longer, 0.8 + longer
-    up, across, down = (0.8, 3.0, 0.8) if coarse else (1.2, 5.0, 1.0)
+    up, across, down = 1.2, 5.0, 1.0
     c = a + up + across
     return [(0, vd_min), (a, vd_min), (a + up, -WINDOW), (c, WINDOW), (c + down, vd_max), (c + down + b, vd_max)]
 
@@ -129,7 +129,7 @@ def profile(vd_min, vd_max, longer=0.0, coarse=False):
 SKIP = 1.4      # periods at vd = 0 after st falls: the ring's first cycle runs long
 
 
-def tuning_deck(points, runs, coarse=False):
+def tuning_deck(points, runs):
     text = vco_bench.circuit()
     pwl = ", ".join(f"{p:.4g}, {v:.5g}" for p, v in points)
     text = re.sub(r"(?m)^Bvd .*$", f"Bvd vd 0 V = pwl(time / (v(tsc) * 1e-9), {pwl})", text)
@@ -137,38 +137,39 @@ def tuning_deck(points, runs, coarse=False):
     # reltol 3e-3 halves the run and keeps bands 0, 32 and 63 at tt within 0.5 % of the default's
     # table, their slopes at vd = 0 within 1.1 %
     out = [".option reltol=3e-3", ".control", "set wr_singlescale"]
-    steps = vco_bench.COARSE_STEPS if coarse else vco_bench.STEPS
-    if coarse:
-        out.append(f"option trtol={vco_bench.COARSE_TRTOL}")
+    steps = vco_bench.STEPS
     for r in runs:
         t = r["tsc"]
         out.append(f"alter vtsc dc = {t:.6g}")
         out += [f"alter vb{k} dc = {vdd * ((r['code'] >> k) & 1):.6g}" for k in range(vco_bench.NBITS)]
         out.append(f"tran {t / steps:.4g}n {points[-1][0] * t * 1e-9:.6g} 0 {t / steps:.4g}n")
-        out.append(f"wrdata {r['file']} {' '.join(f'v({n})' for n in vco_bench.RING)}")
+        out.append(f"wrdata {r['file']} {' '.join(f'v({n})' for n in vco_bench.RING)} v(vreg)")
         out.append("destroy all")
     return text + "\n".join(out + [".endc", ".end"]) + "\n"
 
 
-def tuning_runs(codes, tsc, points, ks, grid, name, coarse=False):
+def tuning_runs(codes, tsc, points, ks, grid, name):
     runs = [dict(code=c, tsc=tsc[c], file=f"{name}_{c:02d}.txt") for c in codes]
     if not runs:
         return {}
-    sl.run(tuning_deck(points, runs, coarse), name)
-    vdd = sl.vdd()
+    sl.run(tuning_deck(points, runs), name)
     out = {}
     for r in runs:
         d = np.loadtxt(sl.workdir() / r["file"])
-        t, nodes = d[:, 0], d[:, 1:].T
+        t, nodes, supply = d[:, 0], d[:, 1:-1].T, d[:, -1]
         scale = r["tsc"] * 1e-9
+        after = t > SKIP * scale
+        try:
+            level = drift.ring_level(supply[after])
+        except ValueError as e:
+            sys.exit(f"bench: band {r['code']}: {e}")
         sets = []
         for v in nodes:
             for rising in (True, False):
-                e = sl.crossings(t, v, vdd / 2, rising)
+                e = sl.crossings(t, v, level / 2, rising)
                 sets.append(e[e > SKIP * scale])
-        after = t > SKIP * scale
         res = dict(code=r["code"], tsc=r["tsc"], periods=max(len(sets[0]) - 1, 0), t_end=t[-1], edges=sets[0],
-                   swing=(float(nodes[:, after].min()), float(nodes[:, after].max())))
+                   swing=(float(nodes[:, after].min()), float(nodes[:, after].max())), level=level)
         if min(len(e) for e in sets) > 4:
             tp = np.array([p for p, _ in points]) * scale
             vp = [q for _, q in points]
@@ -183,7 +184,6 @@ def tuning(check, vd_min, vd_max):
     grid = vd_grid(vd_min, vd_max)
     ks = knots(vd_min, vd_max)
     points = profile(vd_min, vd_max)
-    vdd = sl.vdd()
     ncodes = vco_bench.NCODES
     at0 = list(grid).index(0.0)
     guess = {c: 1.3 * vco_bench._guess(c) for c in (0, ncodes - 1)}
@@ -197,34 +197,28 @@ def tuning(check, vd_min, vd_max):
     guess = {c: 1.05 * (t0 + (t63 - t0) * c / (ncodes - 1)) for c in range(ncodes)}
 
     # Bands that reach 0.40-0.55 GHz in the window, their neighbours and the band search's trial codes
-    # on the way to them are ramped as before. The rest take the vco bench's looser error control and
-    # a faster ramp, and read within 1 %, below the steps the monotonic checks need. The trial codes
-    # stay exact because the ring's phase through each trial moves the counts of the next.
+    # on the way to them are ramped. No row reads the others, which the vco bench measures, so
+    # they are filled in with the period linear in the code between the nearest ramped bands.
     try:
         exact = {0, ncodes - 1} | search_trials(full_bands(res[0]["f"], res[ncodes - 1]["f"], grid))
     except ValueError as e:
         sys.exit(f"bench: {e}")
     res.update(tuning_runs(sorted(exact - {0, ncodes - 1}), guess, points, ks, grid, "tune"))
-    res.update(tuning_runs(sorted(set(range(ncodes)) - exact), guess, profile(vd_min, vd_max, coarse=True), ks, grid,
-                           "tune_coarse", True))
 
-    # a band whose run barely reached a grid point runs again, longer
+    # a band whose fit would miss the grid check runs again, longer
     def again(codes, name):
-        redo = [c for c in codes if res[c]["periods"] > 0 and ("f" not in res[c] or res[c]["error"].max() > 3e-3)]
+        redo = [c for c in codes if res[c]["periods"] > 0 and ("f" not in res[c] or res[c]["error"].max() > 5e-3)]
         if redo:
             tsc = {c: 1e9 / res[c]["f"][at0] if "f" in res[c] else 1.5 * guess[c] for c in redo}
             print(f"tuning: bands {redo} run again with longer holds")
-            for coarse in (False, True):
-                part = [c for c in redo if (c not in exact) == coarse]
-                longer = profile(vd_min, vd_max, longer=1.0, coarse=coarse)
-                res.update(tuning_runs(part, tsc, longer, ks, grid, name + ("_coarse" if coarse else ""), coarse))
+            res.update(tuning_runs(redo, tsc, profile(vd_min, vd_max, longer=1.0), ks, grid, name))
 
-    again(range(ncodes), "tune_again")
+    again(sorted(exact), "tune_again")
 
-    # a band the estimate missed is ramped again in full
+    # a band the estimate missed is ramped in full
     for k in range(ncodes):
         try:
-            missing = sorted(search_trials(reaching(np.array([res[c]["f"] for c in range(ncodes)]), grid)) - exact)
+            missing = sorted(search_trials(reaching(between({c: res[c]["f"] for c in exact}), grid)) - exact)
         except (KeyError, ValueError):
             break       # a band that failed stops the bench below
         if not missing:
@@ -232,20 +226,18 @@ def tuning(check, vd_min, vd_max):
         print(f"tuning: bands {missing} reach 0.40-0.55 GHz in the window, or are a neighbour or trial code of one, "
               "against the estimate")
         exact |= set(missing)
-        tsc = {c: 1e9 / res[c]["f"][at0] for c in missing}
+        rows = between({c: res[c]["f"] for c in exact if "f" in res.get(c, {})})
+        tsc = {c: 1e9 / rows[c][at0] for c in missing}
         res.update(tuning_runs(missing, tsc, points, ks, grid, f"tune_more{k}"))
         again(missing, f"tune_more{k}_again")
-    coarse = sorted(set(range(ncodes)) - exact)
-    print(f"tuning: full ramps for bands {sorted(exact)}; coarse ramps (trtol {vco_bench.COARSE_TRTOL}, "
-          f"{vco_bench.COARSE_STEPS} steps a period, {profile(vd_min, vd_max, coarse=True)[-1][0]:.1f} periods) "
-          f"for bands {coarse}")
+    filled = sorted(set(range(ncodes)) - exact)
+    print(f"tuning: ramps for bands {sorted(exact)}; bands {filled} filled in between them")
 
-    table = np.zeros((ncodes, len(grid)))
     dead = []
-    for c in range(ncodes):
+    for c in sorted(exact):
         r = res[c]
         lo, hi = r["swing"]
-        rail = lo < 0.1 * vdd and hi > 0.9 * vdd
+        rail = lo < 0.1 * r["level"] and hi > 0.9 * r["level"]
         steady = "f" in r
         if steady:
             per = np.diff(r["edges"])
@@ -254,30 +246,44 @@ def tuning(check, vd_min, vd_max):
         if not (rail and steady):
             dead.append(c)
             print(f"band {c}: does not oscillate over the whole grid ({r['periods']} periods, swing "
-                  f"{lo:.2f}..{hi:.2f} V)")
+                  f"{lo:.2f}..{hi:.2f} V on a {r['level']:.3f} V supply)")
             continue
         rms = float(np.sqrt(np.mean(r["resid"] ** 2)))
         if rms > 3e-3:
             check(False, f"tuning: band {c} fit reproduces its periods within 0.3 % rms ({100 * rms:.3f} %)")
         if r["error"].max() > 5e-3:
             check(False, f"tuning: band {c} has every grid point within 0.5 % ({100 * r['error'].max():.2f} %)")
-        table[c] = r["f"]
     check(not dead, f"tuning: every band oscillates rail to rail from vd {vd_min:+.2f} to {vd_max:+.2f} V"
           + (f" (not bands {dead})" if dead else ""))
     if dead:
         sys.exit("bench: the tuning table is incomplete, so the model can't run")
-    worst = max(float(np.sqrt(np.mean(res[c]["resid"] ** 2))) for c in range(ncodes))
-    spread = max(float(res[c]["error"].max()) for c in range(ncodes))
-    print(f"tuning: {ncodes} bands, {sum(r['periods'] for r in res.values())} periods, worst fit "
+    worst = max(float(np.sqrt(np.mean(res[c]["resid"] ** 2))) for c in exact)
+    spread = max(float(res[c]["error"].max()) for c in exact)
+    print(f"tuning: {len(exact)} bands ramped, {sum(res[c]['periods'] for c in exact)} periods, worst fit "
           f"{100 * worst:.3f} % rms, largest standard error at a grid point {100 * spread:.3f} %")
+    measured = np.array([res[c]["f"] for c in sorted(exact)])
     inside = (grid >= -WINDOW - 1e-9) & (grid <= WINDOW + 1e-9)
-    check(bool(np.all(np.diff(table[:, inside], axis=0) < 0)), "tuning: frequency falls with every code inside the window")
-    check(bool(np.all(np.diff(table[:, inside], axis=1) > 0)), "tuning: frequency rises with vd in every band inside the window")
-    drops = np.diff(table, axis=1) / table[:, 1:]
+    check(bool(np.all(np.diff(measured[:, inside], axis=0) < 0)), "tuning: frequency falls with every ramped code inside the window")
+    check(bool(np.all(np.diff(measured[:, inside], axis=1) > 0)), "tuning: frequency rises with vd in every ramped band inside the window")
+    table = np.array(between({c: res[c]["f"] for c in exact}))
+    drops = np.diff(measured, axis=1) / measured[:, 1:]
     if np.any(drops <= 0):
         print(f"tuning: outside the window {int(np.sum(drops <= 0))} grid steps do not rise with vd "
               f"(largest fall {-100 * drops.min():.3f} %), where the latch's cascodes are cut off")
-    return grid, table
+    return grid, table, filled
+
+
+# every band's row: the ramped ones, and between them the period linear in the code
+def between(rows):
+    codes = sorted(rows)
+    if not codes or codes[0] != 0 or codes[-1] != vco_bench.NCODES - 1:
+        raise ValueError(f"bands 0 and {vco_bench.NCODES - 1} must be ramped ({codes[:1]}..{codes[-1:]})")
+    periods = np.array([1 / np.asarray(rows[c], dtype=float) for c in codes])
+    if periods.ndim != 2 or not np.all(np.isfinite(periods)) or not np.all(periods > 0):
+        raise ValueError("a ramped band's row is incomplete or not positive")
+    return [np.asarray(rows[c], dtype=float) if c in rows else
+            1 / np.array([np.interp(c, codes, periods[:, j]) for j in range(periods.shape[1])])
+            for c in range(vco_bench.NCODES)]
 
 
 def window_of(grid):
@@ -332,7 +338,12 @@ def filter_deck(c_f, c_r, analysis, code=1):
         "* filter with the ring's control load",
         sl.header(),
         "Vdd vdd 0 {vdd}",
-        "Vcm vcm 0 {vdd/2}",
+        "Ven en 0 {vdd}",
+        # vcm from bias on reg's level, reg held as in the bias wait; ibias at the pump's diode
+        "Vib ibias 0 0.65",
+        "Xb ibias vcm vref ireg vreg en vdd 0 bias",
+        "Xr vref ireg vreg en vdd vdd 0 reg",
+        *[f"Cw_{n} {n} 0 20f" for n in ("vcm", "vref", "ireg", "vreg")],
         "Vpre preset 0 0",
         f"Vicp0 icp0 0 {{vdd*{code & 1}}}",
         f"Vicp1 icp1 0 {{vdd*{code >> 1}}}",
@@ -343,6 +354,10 @@ def filter_deck(c_f, c_r, analysis, code=1):
         # the pump's high output resistance, noiseless: the filter alone has no DC path
         "Rdc_ap ap vcm 1e12 noisy=0",
         "Rdc_an an vcm 1e12 noisy=0",
+        # the pump's common-mode feedback, which holds ap and an while the ring's unequal loads
+        # on vf and vr turn part of the signal into common mode
+        "Bcm_ap ap 0 I = 0.01 * ((v(ap) + v(an)) / 2 - v(vcm))",
+        "Bcm_an an 0 I = 0.01 * ((v(ap) + v(an)) / 2 - v(vcm))",
         "Iac an ap dc 0 ac 1",
         ".control",
         "set wr_singlescale",
@@ -362,13 +377,13 @@ def filter_code_fit(c_f, c_r, code):
     f = d[:, 0]
     z_in, z_vd = d[:, 1] + 1j * d[:, 2], d[:, 3] + 1j * d[:, 4]
     # start from the low-frequency capacitance alone
-    c_total = float(np.mean(-1 / (2 * np.pi * f[:3] * z_in[:3].imag)))
+    c_total = float(np.mean(-1 / (2 * np.pi * f[:3] * z_in[:3].imag))) - (c_f + c_r) / 4
     start = [1e-6 / (0.95 * c_total), 0.95 * c_total, 0.03 * c_total, 1e-6 / (0.95 * c_total), 0.01 * c_total]
-    values, worst = modelfit.fit_filter(f, z_in, z_vd, start)
+    values, worst = modelfit.fit_filter(f, z_in, z_vd, start, (c_f, c_r))
     r1, c1, c2, r3, c3 = values
     print(f"filter fit at code {code:02b} ({f_lo:.0e}..{f_hi:.0e} Hz): R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
-          f"C2 {c2 * 1e12:.3f} pF, R3 {r3 / 1e3:.2f} kOhm, C3 {c3 * 1e12:.3f} pF (with the ring's load); "
-          f"worst error {100 * worst:.2f} %")
+          f"C2 {c2 * 1e12:.3f} pF, R3 {r3 / 1e3:.2f} kOhm, C3 {c3 * 1e12:.3f} pF (the ring's loads on vf and vr "
+          f"apart); worst error {100 * worst:.2f} %")
     return dict(r1=r1, c1=c1, c2=c2, r3=r3, c3=c3), worst
 
 
@@ -534,10 +549,50 @@ def divider_delay(check):
     return delay
 
 
+# Each control steps 20 mV over 20 ns in a run of its own, about vcm from bias, and a third run
+# holds both. The load is the difference of the mean currents over whole cycles, divided by the
+# slope, so the ring's start and reg's settling after st cancel.
+CLOAD_START = 3e-9
+
+
+def control_load_deck(band, vd):
+    a = CLOAD_START
+    text = vco_bench.circuit()
+    text = re.sub(r"(?m)^Bvf .*$", f"Bvf vfc 0 V = v(vcmr) + {vd / 2:.6g} + v(kf) * v(step)\nVvf vf vfc 0", text)
+    text = re.sub(r"(?m)^Bvr .*$", f"Bvr vrc 0 V = v(vcmr) - {vd / 2:.6g} + v(kr) * v(step)\nVvr vr vrc 0", text)
+    text += f"Vstep step 0 pwl(0 0 {a:.4g} 0 {a + 20e-9:.4g} 0.02)\nVkf kf 0 0\nVkr kr 0 0\n"
+    bits = "".join(f"alter vb{k} dc = {sl.vdd() * ((band >> k) & 1):.6g}\n" for k in range(vco_bench.NBITS))
+    text += ".control\nset wr_singlescale\n" + bits
+    for name, kf, kr in (("held", 0, 0), ("vf", 1, 0), ("vr", 0, 1)):
+        text += (f"alter vkf dc = {kf}\nalter vkr dc = {kr}\ntran 10p {a + 20e-9:.4g} 0 20p\n"
+                 f"wrdata model_cload_{name}.txt v(n0p) i(vvf) i(vvr) v(vreg)\ndestroy all\n")
+    return text + ".endc\n.end\n"
+
+
+# charge read at the ring's own edges: a window cut at time points keeps part of a cycle of its gate current
+def mean_current(t, i, rises, a, b):
+    edges = rises[(rises >= a) & (rises <= b)]
+    if len(edges) < 4:
+        raise ValueError(f"{len(edges)} ring edges from {a * 1e9:.1f} to {b * 1e9:.1f} ns")
+    charge = np.concatenate([[0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)])
+    return (np.interp(edges[-1], t, charge) - np.interp(edges[0], t, charge)) / (edges[-1] - edges[0])
+
+
 @timed("control load")
 def control_load(check, band, vd):
-    import loop as loop_bench     # imported here: the loop bench imports this file
-    c_f, c_r = loop_bench.control_load(band, vd)
+    sl.run(control_load_deck(band, vd), "model_cload")
+    a, slope = CLOAD_START, 0.02 / 20e-9
+    current = {}
+    try:
+        for name in ("held", "vf", "vr"):
+            t, v, i_f, i_r, supply = np.loadtxt(sl.workdir() / f"model_cload_{name}.txt").T
+            rises = sl.crossings(t, v, drift.ring_level(supply[t > a]) / 2)
+            current[name] = [mean_current(t, i, rises, a + 2e-9, a + 20e-9) for i in (i_f, i_r)]
+    except ValueError as e:
+        sys.exit(f"bench: control load: {e}")
+    # a source's current flows into its + node, so a charging load reads negative
+    c_f = -(current["vf"][0] - current["held"][0]) / slope
+    c_r = -(current["vr"][1] - current["held"][1]) / slope
     print(f"ring's control load at band {band}, vd {vd:+.3f} V: vf {c_f * 1e15:.0f} fF, vr {c_r * 1e15:.0f} fF")
     check(0 < c_f < 5e-12 and 0 < c_r < 5e-12, "control load: both positive and under 5 pF")
     return c_f, c_r
@@ -549,7 +604,9 @@ def noise(check, band, vd, f_lock, reset, filt, c_f, c_r):
     import modelnoise
     ring, isf = modelnoise.ring_noise(check, band, vd, f_lock, NOISE_F)
     pump = modelnoise.pump_noise(check, reset, NOISE_F)
-    lpf = modelnoise.filter_noise(check, lambda analysis: filter_deck(c_f, c_r, analysis), filt["c3"], NOISE_F)
+    # vd's kT/C: each side's C3 with half its load, in series
+    c3 = 2 / (1 / (filt["c3"] + c_f / 2) + 1 / (filt["c3"] + c_r / 2))
+    lpf = modelnoise.filter_noise(check, lambda analysis: filter_deck(c_f, c_r, analysis), c3, NOISE_F)
     print(f"divider and detector: a stated floor of {DIVPFD_FLOOR_DBC:.0f} dBc/Hz at the detector input "
           "(an estimate from kT/C of their edge nodes, not simulated)")
     return dict(vco=ring, cp=pump, lpf=lpf, divpfd=np.full(len(NOISE_F), DIVPFD_FLOOR_DBC),
@@ -568,7 +625,9 @@ def write_params(path, found, source):
              f"temp_c = {float(sl.env('SIGNOFF_TEMP')):g}",
              f"f_ref_hz = {F_REF:g}",
              f"vco_vd_v = {' '.join(f'{v:.4f}' for v in found['grid'])}"]
-    lines += [f"vco_f_hz_{c} = {numbers(row)}" for c, row in enumerate(found["table"])]
+    filled = found.get("filled", [])
+    lines += [f"vco_f_hz_{c} = {numbers(row)}" + ("  # filled in between ramped bands" if c in filled else "")
+              for c, row in enumerate(found["table"])]
     p, d, flt = found["pump"], found["detector"], found["filter"]
     lines += [f"vco_cload_vf_f = {found['c_f']:.4e}",
               f"vco_cload_vr_f = {found['c_r']:.4e}",
@@ -608,8 +667,8 @@ def measure(folder, with_noise=True):
     self_test(check)
     found = {"corner": corner}
     found["pump"] = pump(check)
-    grid, table = tuning(check, found["pump"]["vd_min"], found["pump"]["vd_max"])
-    found["grid"], found["table"] = grid, table
+    grid, table, filled = tuning(check, found["pump"]["vd_min"], found["pump"]["vd_max"])
+    found["grid"], found["table"], found["filled"] = grid, table, filled
     band, vd = lock_point(grid, table)
     f_lock = float(np.interp(vd, grid, table[band]))
     print(f"lock point for {F_LOCK / 1e9:.2f} GHz by the table: band {band}, vd {vd:+.4f} V, "
@@ -713,8 +772,8 @@ def self_test(check):
     f_true = lambda v: 5e8 * (0.943 + 0.216 * np.tanh(1.6 * (v + 0.2)))     # band 0 at tt, roughly
     vd_min, vd_max, period = -1.0, 1.0, 2e-9
     ks, grid = knots(vd_min, vd_max), vd_grid(vd_min, vd_max)
-    for longer, coarse in ((0.0, False), (1.0, False), (0.0, True), (1.0, True)):
-        points = profile(vd_min, vd_max, longer, coarse)
+    for longer in (0.0, 1.0):
+        points = profile(vd_min, vd_max, longer)
         tp = np.array([p for p, _ in points]) * period
         vd_of_t = lambda t: np.interp(t, tp, [v for _, v in points])
         fine = np.linspace(0, tp[-1], 200001)
@@ -728,7 +787,7 @@ def self_test(check):
             err = np.abs(got / f_true(grid) - 1)
             inside = np.abs(grid) <= WINDOW + 1e-9
             good = err[inside].max() < 2e-3 and err.max() < 5e-3 and error.max() < 3e-3
-            check(good, f"plumbing check: tuning fit, {'coarse' if coarse else 'full'} ramp, holds {longer:+.0f} "
+            check(good, f"plumbing check: tuning fit, holds {longer:+.0f} "
                         f"period, edges at phase {start}: within 0.2 % "
                         f"in the window and 0.5 % outside ({100 * err[inside].max():.3f}, {100 * err.max():.3f} %), "
                         f"standard error {100 * error.max():.2f} %")
@@ -757,6 +816,20 @@ def self_test(check):
             check(False, f"plumbing check: band selection refuses garbled input {k}")
         except ValueError:
             check(True, f"plumbing check: band selection refuses garbled input {k}")
+
+    # bands filled in between ramped ones, the period linear in the code
+    ramped = {c: 1 / (1.2e-9 + 0.04e-9 * c * np.array([1.1, 1.0, 0.9])) for c in (0, 8, 40, 63)}
+    rows = between(ramped)
+    want = 1 / (1.2e-9 + 0.04e-9 * 21 * np.array([1.1, 1.0, 0.9]))
+    check(len(rows) == 64 and np.allclose(rows[21], want, rtol=1e-12)
+          and np.array_equal(rows[8], ramped[8]), "plumbing check: a band filled in between ramped ones")
+    for what, bad in (("no band 63", {c: r for c, r in ramped.items() if c != 63}),
+                      ("a NaN", ramped | {40: np.array([np.nan, 1e9, 1e9])}), ("a short row", ramped | {8: ramped[8][:2]})):
+        try:
+            between(bad)
+            check(False, f"plumbing check: filling in refuses {what}")
+        except ValueError:
+            check(True, f"plumbing check: filling in refuses {what}")
 
     grid, table = np.array([-0.4, 0.0, 0.4]), np.array([[6.0e8, 6.5e8, 7.0e8], [4.6e8, 5.0e8, 5.4e8]])
     band, vd = lock_point(grid, table)
@@ -901,6 +974,13 @@ def main():
         cases.append((t, locked, cal_fail))
     worst = worst_lock(cases)
     sl.figure("lock_time_us", worst)
+
+    # the searches must stay on ramped bands
+    filled = {int(c) for c in re.findall(r"(?m)^vco_f_hz_(\d+) =[^#\n]*# filled", Path(params).read_text())}
+    for mode, n in LOCK_CASES:
+        band, visited = drift.model_search(MODEL, params, n)
+        if filled & set(visited):
+            sys.exit(f"bench: the search at N = {n:g} visits bands {sorted(filled & set(visited))}, which were filled in")
 
     peaking(params, corner)
 

@@ -24,21 +24,28 @@ def spline_basis(knots, x):
     return out
 
 
+def cubic_basis(vd):
+    vd = np.atleast_1d(np.asarray(vd, float))
+    return np.stack([np.ones_like(vd), vd, vd ** 2, vd ** 3], axis=1)
+
+
 # between two edges of one kind the integral of f(vd(t)) is one cycle, linear in the spline's values
+# (or, with knots None, in a cubic's coefficients)
 def fit_periods(edge_sets, vd_of_t, knots, at, samples=64):
+    shape = cubic_basis if knots is None else lambda x: spline_basis(knots, x)
     rows = []
     for edges in edge_sets:
         for a, b in zip(edges[:-1], edges[1:]):
             s = np.linspace(a, b, samples + 1)
             w = np.full(samples + 1, (b - a) / samples)
             w[[0, -1]] /= 2
-            rows.append(w @ spline_basis(knots, vd_of_t(s)))
+            rows.append(w @ shape(vd_of_t(s)))
     rows = np.array(rows)
     values, *_ = np.linalg.lstsq(rows, np.ones(len(rows)), rcond=None)
     resid = rows @ values - 1
-    spare = max(len(rows) - len(knots), 1)
+    spare = max(len(rows) - rows.shape[1], 1)
     sigma = max(float(np.sqrt(resid @ resid / spare)), 1e-4)
-    basis = spline_basis(knots, at)
+    basis = shape(at)
     cov = np.linalg.pinv(rows.T @ rows)
     f = basis @ values
     error = sigma * np.sqrt(np.maximum(np.einsum("ij,jk,ik->i", basis, cov, basis), 0)) / np.abs(f)
@@ -61,19 +68,24 @@ def half_point(vd, current, outward):
     return outward * x0
 
 
-# pump impedance and transimpedance to vd
-def filter_response(params, f):
+# Pump impedance and transimpedance to vd, differential, with ap and an held at vcm in common mode.
+# The ring loads vf and vr unequally, so each side is a node of its own, 2 vf and -2 vr, reached
+# through 2 R3. The floating C3 puts C3 / 4 between them and C3 / 4 with a quarter of the load on each.
+def filter_response(params, f, loads=(0.0, 0.0)):
     r1, c1, c2, r3, c3 = params
     s = 2j * np.pi * np.asarray(f, float)
-    y_in = s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3)
-    z_in = 1 / y_in
-    return z_in, z_in / (1 + s * r3 * c3)
+    g3 = 0.5 / r3
+    a, b, d = g3 + s * (c3 + loads[0]) / 4, s * c3 / 4, g3 + s * (c3 + loads[1]) / 4
+    det = a * d - b * b
+    sides = g3 * (d - b) / det + g3 * (a - b) / det
+    z_in = 1 / (s * c2 + s * c1 / (1 + s * r1 * c1) + g3 * (2 - sides))
+    return z_in, z_in * sides / 2
 
 
 # Levenberg-Marquardt on log values
-def fit_filter(f, z_in, z_vd, start):
+def fit_filter(f, z_in, z_vd, start, loads=(0.0, 0.0)):
     def residual(p):
-        z, h = filter_response(np.exp(p), f)
+        z, h = filter_response(np.exp(p), f, loads)
         e = np.concatenate([z / z_in - 1, h / z_vd - 1])
         return np.concatenate([e.real, e.imag])
 
@@ -98,7 +110,7 @@ def fit_filter(f, z_in, z_vd, start):
             damping *= 4
             if damping > 1e8:
                 break
-    z, h = filter_response(np.exp(p), f)
+    z, h = filter_response(np.exp(p), f, loads)
     worst = max(np.max(np.abs(z / z_in - 1)), np.max(np.abs(h / z_vd - 1)))
     return np.exp(p), worst
 
@@ -186,6 +198,15 @@ def self_test(check):
     got, worst = fit_filter(f, z, h, true * np.array([2, 0.5, 2, 0.5, 2]))
     err = np.max(np.abs(got / true - 1))
     check(err < 1e-3 and worst < 1e-3, f"fit check: filter fit recovers R1, C1, C2, R3, C3 within 0.1 % ({100 * err:.4f} %)")
+    for loads in ((0.34e-12, 3.3e-12), (3.3e-12, 0.34e-12)):
+        z, h = filter_response(true, f, loads)
+        got, worst = fit_filter(f, z, h, true * np.array([2, 0.5, 2, 0.5, 2]), loads)
+        err = np.max(np.abs(got / true - 1))
+        check(err < 1e-3 and worst < 1e-3, f"fit check: and under unequal loads of {loads[0] * 1e12:g} and "
+                                           f"{loads[1] * 1e12:g} pF ({100 * err:.4f} %)")
+    z, h = filter_response(true, f, (0.34e-12, 3.3e-12))
+    _, worst = fit_filter(f, z, h, true, (1.8e-12, 1.8e-12))
+    check(worst > 0.05, f"fit check: equal loads of their mean miss an unequal pair ({100 * worst:.1f} %)")
 
     # phase jumps: a drifting 2 ns ring delayed 3 ps and advanced 5 ps, a tail inside the guard
     kicks = [20.3e-9, 60.7e-9]

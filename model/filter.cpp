@@ -18,29 +18,52 @@ double charge_gain(double lambda, double t) {
 
 Filter::Filter(const Params &params, unsigned icp_code)
     : r1(params.lpf_r1_ohm[icp_code & 3u]), c1(params.lpf_c1_f), c2(params.lpf_c2_f), r3(params.lpf_r3_ohm),
-      c3(params.lpf_c3_f), v_min(params.cp_vd_min_v), v_max(params.cp_vd_max_v), code_(icp_code & 3u) {
-    double g1 = 1 / r1, g3 = 1 / r3;
-    Eigen::Matrix3d conductance;
-    conductance << g1, -g1, 0,
-                   -g1, g1 + g3, -g3,
-                   0, -g3, g3;
-    Eigen::Vector3d root(std::sqrt(c1), std::sqrt(c2), std::sqrt(c3));
-    Eigen::Matrix3d symmetric = root.cwiseInverse().asDiagonal() * conductance * root.cwiseInverse().asDiagonal();
-    Eigen::SelfAdjointEigenSolver<Eigen::Matrix3d> modes(symmetric);
-    Eigen::Vector3d lambda = modes.eigenvalues();
-    Eigen::Matrix3d u = modes.eigenvectors();
+      c3(params.lpf_c3_f), c3f(params.lpf_c3_f + params.vco_cload_vf_f / 2),
+      c3r(params.lpf_c3_f + params.vco_cload_vr_f / 2), v_min(params.cp_vd_min_v), v_max(params.cp_vd_max_v),
+      code_(icp_code & 3u) {
+    using Matrix = Eigen::Matrix<double, filter_nodes, filter_nodes>;
+    double g1 = 1 / r1, g3 = 0.5 / r3;
+    Matrix conductance, farads;
+    conductance << g1, -g1, 0, 0,
+                   -g1, g1 + 2 * g3, -g3, -g3,
+                   0, -g3, g3, 0,
+                   0, -g3, 0, g3;
+    double load_f = params.vco_cload_vf_f, load_r = params.vco_cload_vr_f;
+    farads << c1, 0, 0, 0,
+              0, c2, 0, 0,
+              0, 0, (c3 + load_f) / 4, c3 / 4,
+              0, 0, c3 / 4, (c3 + load_r) / 4;
+    for (int k = 0; k < filter_nodes; ++k)
+        for (int m = 0; m < filter_nodes; ++m)
+            farads_[k][m] = farads(k, m);
+    Matrix lower = farads.llt().matrixL();
+    Matrix lower_inverse = lower.inverse();
+    Matrix symmetric = lower_inverse * conductance * lower_inverse.transpose();
+    Eigen::SelfAdjointEigenSolver<Matrix> modes(0.5 * (symmetric + symmetric.transpose()));
+    Eigen::Matrix<double, filter_nodes, 1> lambda = modes.eigenvalues();
+    Matrix u = modes.eigenvectors();
+    Matrix nodes = lower_inverse.transpose() * u, into_modes = u.transpose() * lower.transpose();
+    Eigen::Matrix<double, filter_nodes, 1> gain = u.transpose() * lower_inverse.col(1);
 
     // the charge mode is lossless, so its rate is set to 0 exactly
     lambda(0) = 0;
-    for (int i = 0; i < 3; ++i) {
+    for (int i = 0; i < filter_nodes; ++i) {
         lambda_[i] = lambda(i);
-        mode_gain_[i] = u(1, i) / root(1);
-        for (int k = 0; k < 3; ++k) {
-            to_nodes_[k][i] = u(k, i) / root(k);
-            to_modes_[i][k] = u(k, i) * root(k);
+        mode_gain_[i] = gain(i);
+        for (int k = 0; k < filter_nodes; ++k) {
+            to_nodes_[k][i] = nodes(k, i);
+            to_modes_[i][k] = into_modes(i, k);
         }
     }
-    tau_min_ = 1 / lambda_[2];
+    tau_min_ = 1 / lambda_[filter_nodes - 1];
+}
+
+std::array<double, filter_nodes> Filter::nodes(const FilterState &state) {
+    return {state.v1, state.v2, state.v3 + state.skew, state.v3 - state.skew};
+}
+
+FilterState Filter::state_of(const std::array<double, filter_nodes> &x) {
+    return {x[0], x[1], 0.5 * (x[2] + x[3]), 0.5 * (x[2] - x[3])};
 }
 
 void Filter::set_state(const FilterState &state) {
@@ -52,12 +75,13 @@ void Filter::begin(double current_a, bool preset) {
     current_ = current_a;
     if (preset) {
         mode_ = FilterMode::preset;
-        state_.v2 = state_.v3 = 0;
+        state_.v2 = state_.v3 = state_.skew = 0;
         return;
     }
 
     // held at the limit while the pump can supply what the filter draws there
-    auto drawn = [&](double v) { return (v - state_.v1) / r1 + (v - state_.v3) / r3; };
+    auto x = nodes(state_);
+    auto drawn = [&](double v) { return (v - x[0]) / r1 + (v - x[2]) / (2 * r3) + (v - x[3]) / (2 * r3); };
     const double margin = 1e-9;
     if (state_.v2 >= v_max - margin && current_ >= drawn(v_max)) {
         mode_ = FilterMode::clamped;
@@ -73,26 +97,30 @@ void Filter::begin(double current_a, bool preset) {
     }
 
     mode_ = FilterMode::linear;
-    double x[3] = {state_.v1, state_.v2, state_.v3};
-    for (int i = 0; i < 3; ++i)
-        modes_start_[i] = to_modes_[i][0] * x[0] + to_modes_[i][1] * x[1] + to_modes_[i][2] * x[2];
+    for (int i = 0; i < filter_nodes; ++i) {
+        modes_start_[i] = 0;
+        for (int k = 0; k < filter_nodes; ++k)
+            modes_start_[i] += to_modes_[i][k] * x[k];
+    }
 }
 
 double Filter::node_at(int node, double dt) const {
     switch (mode_) {
     case FilterMode::preset:
         return node == 0 ? state_.v1 * std::exp(-dt / (r1 * c1)) : 0.0;
-    case FilterMode::clamped:
+    case FilterMode::clamped: {
         if (node == 1)
             return clamp_v_;
         if (node == 0)
             return clamp_v_ + (state_.v1 - clamp_v_) * std::exp(-dt / (r1 * c1));
-        return clamp_v_ + (state_.v3 - clamp_v_) * std::exp(-dt / (r3 * c3));
+        double start = nodes(state_)[node], tau = r3 * (node == 2 ? c3f : c3r);
+        return clamp_v_ + (start - clamp_v_) * std::exp(-dt / tau);
+    }
     case FilterMode::linear:
         break;
     }
     double v = to_nodes_[node][0] * (modes_start_[0] + mode_gain_[0] * current_ * dt);
-    for (int i = 1; i < 3; ++i) {
+    for (int i = 1; i < filter_nodes; ++i) {
         double fall = std::expm1(-lambda_[i] * dt);
         v += to_nodes_[node][i] * ((1 + fall) * modes_start_[i] - mode_gain_[i] * current_ * fall / lambda_[i]);
     }
@@ -100,10 +128,10 @@ double Filter::node_at(int node, double dt) const {
 }
 
 FilterState Filter::at(double dt) const {
-    return {node_at(0, dt), node_at(1, dt), node_at(2, dt)};
+    return state_of({node_at(0, dt), node_at(1, dt), node_at(2, dt), node_at(3, dt)});
 }
 
-double Filter::vd_at(double dt) const { return node_at(2, dt); }
+double Filter::vd_at(double dt) const { return 0.5 * (node_at(2, dt) + node_at(3, dt)); }
 
 void Filter::advance(double dt) {
     FilterState next = at(dt);
@@ -145,17 +173,18 @@ void Filter::clamp() {
     mode_ = FilterMode::clamped;
 }
 
-void Filter::transition(double t, double phi[3][3], double vd_integral[3]) const {
-    for (int k = 0; k < 3; ++k) {
+void Filter::transition(double t, double phi[filter_nodes][filter_nodes], double vd_integral[filter_nodes]) const {
+    for (int k = 0; k < filter_nodes; ++k) {
         vd_integral[k] = 0;
-        for (int m = 0; m < 3; ++m)
+        for (int m = 0; m < filter_nodes; ++m)
             phi[k][m] = 0;
     }
-    for (int i = 0; i < 3; ++i) {
+    for (int i = 0; i < filter_nodes; ++i) {
         double decay = std::exp(-lambda_[i] * t), gain = charge_gain(lambda_[i], t);
-        for (int k = 0; k < 3; ++k) {
-            vd_integral[k] += to_nodes_[2][i] * gain * to_modes_[i][k];
-            for (int m = 0; m < 3; ++m)
+        double vd_node = 0.5 * (to_nodes_[2][i] + to_nodes_[3][i]);
+        for (int k = 0; k < filter_nodes; ++k) {
+            vd_integral[k] += vd_node * gain * to_modes_[i][k];
+            for (int m = 0; m < filter_nodes; ++m)
                 phi[k][m] += to_nodes_[k][i] * decay * to_modes_[i][m];
         }
     }

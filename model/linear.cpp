@@ -37,25 +37,29 @@ std::vector<double> log10_of(const std::vector<double> &values) {
 
 LinearLoop::LinearLoop(const Params &params, unsigned icp_code, double icp_a, double kvco_hz_v, double n)
     : filter_(params, icp_code), icp_(icp_a), kvco_(kvco_hz_v), n_(n), f_ref_(params.f_ref_hz) {
-    // state v1 v2 v3 and the divider's advance y, y' = Kvco v3 / (N f_ref)
-    double phi[3][3], vd_integral[3];
+    // the filter's nodes and the divider's advance y, y' = Kvco vd / (N f_ref)
+    constexpr int y = filter_nodes;
+    double phi[filter_nodes][filter_nodes], vd_integral[filter_nodes];
     filter_.transition(1 / f_ref_, phi, vd_integral);
     double advance = kvco_ / (n_ * f_ref_);
-    for (int r = 0; r < 3; ++r)
-        for (int c = 0; c < 3; ++c)
+    for (int r = 0; r < filter_nodes; ++r)
+        for (int c = 0; c < filter_nodes; ++c)
             phi_[r][c] = phi[r][c];
-    for (int c = 0; c < 3; ++c)
-        phi_[3][c] = advance * vd_integral[c];
-    phi_[3][3] = 1;
+    for (int c = 0; c < filter_nodes; ++c)
+        phi_[y][c] = advance * vd_integral[c];
+    phi_[y][y] = 1;
 }
 
 complex LinearLoop::filter_z(double f_hz) const {
     complex s(0, 2 * pi * f_hz);
     const Filter &lpf = filter_;
     complex zero_branch = 1.0 / (lpf.r1 + 1.0 / (s * lpf.c1));
-    complex pole_branch = 1.0 / (lpf.r3 + 1.0 / (s * lpf.c3));
-    complex node = 1.0 / (s * lpf.c2 + zero_branch + pole_branch);
-    return node / (1.0 + s * lpf.r3 * lpf.c3);
+    // the side nodes per volt of v2
+    const auto &c = lpf.capacitance();
+    complex g3 = 0.5 / lpf.r3, a = g3 + s * c[2][2], b = s * c[2][3], d = g3 + s * c[3][3];
+    complex det = a * d - b * b, side_f = g3 * (d - b) / det, side_r = g3 * (a - b) / det;
+    complex node = 1.0 / (s * lpf.c2 + zero_branch + g3 * (2.0 - side_f - side_r));
+    return node * 0.5 * (side_f + side_r);
 }
 
 complex LinearLoop::open_loop(double f_hz) const {
@@ -65,15 +69,15 @@ complex LinearLoop::open_loop(double f_hz) const {
 
 complex LinearLoop::sampled_open_loop(double f_hz) const {
     complex z = std::exp(complex(0, 2 * pi * f_hz / f_ref_));
-    Eigen::Matrix4cd z_minus_phi;
-    Eigen::Vector4cd b;
-    for (int r = 0; r < 4; ++r) {
-        for (int c = 0; c < 4; ++c)
+    Eigen::Matrix<complex, states, states> z_minus_phi;
+    Eigen::Matrix<complex, states, 1> b;
+    for (int r = 0; r < states; ++r) {
+        for (int c = 0; c < states; ++c)
             z_minus_phi(r, c) = (r == c ? z : 0.0) - phi_[r][c];
         b(r) = phi_[r][1] / filter_.c2;
     }
-    Eigen::Vector4cd x = z_minus_phi.partialPivLu().solve(b);
-    return icp_ * x(3);
+    Eigen::Matrix<complex, states, 1> x = z_minus_phi.partialPivLu().solve(b);
+    return icp_ * x(states - 1);
 }
 
 complex LinearLoop::aliased_open_loop(double f_hz, int terms) const {
@@ -94,13 +98,14 @@ complex LinearLoop::closed_loop_continuous(double f_hz) const {
 
 bool LinearLoop::stable() const {
     // x[k+1] = Phi (I - Icp b c) x[k]
-    Eigen::Matrix4d phi, charge = Eigen::Matrix4d::Identity();
-    for (int r = 0; r < 4; ++r)
-        for (int c = 0; c < 4; ++c)
+    using Matrix = Eigen::Matrix<double, states, states>;
+    Matrix phi, charge = Matrix::Identity();
+    for (int r = 0; r < states; ++r)
+        for (int c = 0; c < states; ++c)
             phi(r, c) = phi_[r][c];
-    charge(1, 3) = -icp_ / filter_.c2;
-    Eigen::EigenSolver<Eigen::Matrix4d> poles(phi * charge);
-    for (int i = 0; i < 4; ++i)
+    charge(1, states - 1) = -icp_ / filter_.c2;
+    Eigen::EigenSolver<Matrix> poles(phi * charge);
+    for (int i = 0; i < states; ++i)
         if (std::abs(poles.eigenvalues()(i)) >= 1 - 1e-12)
             return false;
     return true;
@@ -108,14 +113,14 @@ bool LinearLoop::stable() const {
 
 std::vector<double> LinearLoop::step_errors(double step_s, size_t cycles) const {
     std::vector<double> errors;
-    std::array<double, 4> x{};
+    std::array<double, states> x{};
     for (size_t k = 0; k < cycles; ++k) {
-        double error = step_s - x[3];
+        double error = step_s - x[states - 1];
         errors.push_back(error);
         x[1] += icp_ * error / filter_.c2;
-        std::array<double, 4> next{};
-        for (int r = 0; r < 4; ++r)
-            for (int c = 0; c < 4; ++c)
+        std::array<double, states> next{};
+        for (int r = 0; r < states; ++r)
+            for (int c = 0; c < states; ++c)
                 next[r] += phi_[r][c] * x[c];
         x = next;
     }

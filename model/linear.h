@@ -49,7 +49,8 @@ public:
 private:
     Filter filter_;
     double icp_, kvco_, n_, f_ref_;
-    std::array<std::array<double, 4>, 4> phi_{};
+    static constexpr int states = filter_nodes + 1;     // the filter's nodes and the divider's advance
+    std::array<std::array<double, states>, states> phi_{};
 };
 
 // largest |H(f)| in dB

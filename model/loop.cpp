@@ -300,7 +300,7 @@ double Loop::phase_gain(double from, double to) const {
     double span = to - from;
     if (span == 0)
         return 0;
-    double max_width = std::min(filter_.shortest_time_constant(), filter_.r3 * filter_.c3);
+    double max_width = std::min(filter_.shortest_time_constant(), filter_.shorter_pole());
     int segments = std::max(1, int(std::ceil(std::fabs(span) / max_width)));
     double width = span / segments, sum = 0;
     for (int j = 0; j < segments; ++j) {

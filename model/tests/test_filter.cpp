@@ -2,10 +2,13 @@
 
 #include "check.h"
 #include "filter.h"
+#include "linear.h"
 
 using namespace hoira;
 
 namespace {
+
+constexpr double pi = 3.14159265358979323846;
 
 Params wide_compliance() {
     Params p = load_params(check::data("synthetic.params"));
@@ -14,11 +17,18 @@ Params wide_compliance() {
     return p;
 }
 
+// C3 with half of each side's load, for the synthetic set's equal loads
+double c3_seen(const Params &p) {
+    check::that(p.vco_cload_vf_f == p.vco_cload_vr_f, "equal loads in the closed form");
+    return p.lpf_c3_f + p.vco_cload_vf_f / 2;
+}
+
 // partial fractions of I (1 + s R1 C1) / (s^2 D(s)), D(s) = Ct + a1 s + a2 s^2
 double vd_step(const Params &p, double current, double t, unsigned code = 1) {
-    double r1c1 = p.lpf_r1_ohm[code] * p.lpf_c1_f, r3c3 = p.lpf_r3_ohm * p.lpf_c3_f;
-    double ct = p.lpf_c1_f + p.lpf_c2_f + p.lpf_c3_f;
-    double a1 = r1c1 * (p.lpf_c2_f + p.lpf_c3_f) + r3c3 * (p.lpf_c1_f + p.lpf_c2_f);
+    double c3 = c3_seen(p);
+    double r1c1 = p.lpf_r1_ohm[code] * p.lpf_c1_f, r3c3 = p.lpf_r3_ohm * c3;
+    double ct = p.lpf_c1_f + p.lpf_c2_f + c3;
+    double a1 = r1c1 * (p.lpf_c2_f + c3) + r3c3 * (p.lpf_c1_f + p.lpf_c2_f);
     double a2 = r1c1 * r3c3 * p.lpf_c2_f;
     double root = std::sqrt(a1 * a1 - 4 * a2 * ct);
     double poles[2] = {(-a1 + root) / (2 * a2), (-a1 - root) / (2 * a2)};
@@ -67,12 +77,70 @@ TEST(filter_conserves_charge) {
     Params p = wide_compliance();
     Filter f(p, 1);
     f.set_state({0.1, -0.2, 0.3});
-    double q0 = p.lpf_c1_f * 0.1 - p.lpf_c2_f * 0.2 + p.lpf_c3_f * 0.3;
+    double q0 = p.lpf_c1_f * 0.1 - p.lpf_c2_f * 0.2 + c3_seen(p) * 0.3;
     f.begin(40e-6, false);
     f.advance(7e-9);
     const FilterState &x = f.state();
-    double q = p.lpf_c1_f * x.v1 + p.lpf_c2_f * x.v2 + p.lpf_c3_f * x.v3;
+    double q = p.lpf_c1_f * x.v1 + p.lpf_c2_f * x.v2 + c3_seen(p) * x.v3;
     check::near(q - q0, 40e-6 * 7e-9, 1e-9, "charge gained equals I t");
+
+    // unequal loads: each side's branch holds its own charge
+    p.vco_cload_vf_f = 0.3e-12;
+    p.vco_cload_vr_f = 3.3e-12;
+    Filter g(p, 1);
+    g.set_state({0.1, -0.2, 0.3, 0.05});
+    auto charge = [&g](const FilterState &state) {
+        auto x = Filter::nodes(state);
+        double q = 0;
+        for (int k = 0; k < filter_nodes; ++k)
+            for (int m = 0; m < filter_nodes; ++m)
+                q += g.capacitance()[k][m] * x[m];
+        return q;
+    };
+    double before = charge(g.state());
+    g.begin(40e-6, false);
+    g.advance(7e-9);
+    check::near(charge(g.state()) - before, 40e-6 * 7e-9, 1e-9, "and with unequal loads");
+}
+
+TEST(filter_unequal_loads_pole_on_each_side) {
+    Params p = wide_compliance();
+    auto step = [&p](double load_f, double load_r) {
+        p.vco_cload_vf_f = load_f;
+        p.vco_cload_vr_f = load_r;
+        Filter f(p, 1);
+        f.begin(100e-6, false);
+        f.advance(20e-9);
+        return f.state();
+    };
+    FilterState ab = step(0.3e-12, 3.3e-12), ba = step(3.3e-12, 0.3e-12);
+    FilterState light = step(0.3e-12, 0.3e-12), heavy = step(3.3e-12, 3.3e-12);
+    check::near(ab.v3, ba.v3, 1e-9, "vd the same with the loads swapped");
+    check::near(ab.skew, -ba.skew, 1e-9, "and the skew reversed");
+    check::that(ab.skew > 0, "the lighter side runs ahead");
+    check::that(heavy.v3 < ab.v3 && ab.v3 < light.v3, "vd between the equal light and equal heavy loads");
+
+    // a sine of current through the solver against the closed form's impedance
+    p.vco_cload_vf_f = 0.3e-12;
+    p.vco_cload_vr_f = 3.3e-12;
+    LinearLoop loop(p, 1, 100e-6, 200e6, 10);
+    for (double hz : {0.3e6, 2e6, 8e6}) {
+        Filter f(p, 1);
+        double h = 1 / hz / 400, amplitude = 1e-6;
+        int periods = 40;
+        complex sum = 0;
+        for (int k = 0; k < 400 * periods; ++k) {
+            double mid = (k + 0.5) * h;
+            f.begin(amplitude * std::cos(2 * pi * hz * mid), false);
+            f.advance(h);
+            if (k >= 400 * (periods - 2))
+                sum += f.state().v3 * std::exp(complex(0, -2 * pi * hz * (k + 1) * h));
+        }
+        complex measured = sum / (0.5 * 800 * amplitude);
+        complex expected = loop.filter_z(hz);
+        check::near(std::abs(measured), std::abs(expected), 2e-3, "|Z| at " + std::to_string(hz / 1e6) + " MHz");
+        check::within(std::arg(measured / expected), 0.0, 2e-3, "and its phase");
+    }
 }
 
 TEST(filter_clamps_at_compliance) {

@@ -126,6 +126,7 @@ TEST(loop_figures_match_second_order_closed_form) {
     Params p = synthetic();
     p.f_ref_hz = 50e9;
     p.lpf_c2_f = p.lpf_c3_f = 1e-16;
+    p.vco_cload_vf_f = p.vco_cload_vr_f = 0;
     p.lpf_r3_ohm = 1;
     double icp = 100e-6, kvco = 120e6, n = 10;
     LinearLoop loop(p, 1, icp, kvco, n);
