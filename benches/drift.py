@@ -30,9 +30,11 @@ SEARCH_ROUNDS = 8
 SKIP = 1.4
 HOLD, ACROSS, TAIL = 1.8, 3.0, 0.4          # periods at vd = 0
 RAMP_STEPS = 40
-# A trial counts fb over 32 reference periods, one count in 32 against its target, so a trial code
-# within 3.1 % of N x 50 MHz may go either way. The estimate between measured bands is within 1 %.
-MARGIN = 0.05
+# A band's centre is estimated from the measured ones where no search turns on it. The estimate's
+# error is read by leaving each measured band out, and a band is measured where twice that error,
+# and at least SHIFT, moves a search.
+SHIFT = 3e-3
+ANCHORS = 3
 
 
 def label(sub):
@@ -204,17 +206,29 @@ def centre_from(ramp):
     return float(np.interp(0.0, vd, f))
 
 
-# The codes whose centres the searches depend on: a trial within the margin of its target, and
-# every code of the final count (the last trial, the kept code and its neighbours).
-def sensitive(visited, centres):
+# the largest error of the estimate at a measured band from the others, interior bands only
+def leave_one_out(measured, nominal):
+    codes = sorted(measured)
+    if len(codes) < ANCHORS:
+        raise ValueError(f"{len(codes)} measured bands, {ANCHORS} needed")
+    return max(abs(estimate({k: f for k, f in measured.items() if k != c}, nominal)[c] / measured[c] - 1)
+               for c in codes[1:-1])
+
+
+# the bands a search turns on: unmeasured ones visited for some N whose centre, moved by the shift,
+# changes the visited codes or the pick
+def turning(search, centres, measured, visited, picks, shift):
+    if not 0 < shift < 0.1:
+        raise ValueError(f"a shift of {shift}")
     need = set()
     for n, codes in visited.items():
-        target = n * F_REF
-        for k, c in enumerate(codes):
-            if not 0 <= c < len(centres) or not centres[c] > 0:
-                raise ValueError(f"code {c} has no centre")
-            if k >= vco_bench.NBITS - 1 or abs(centres[c] / target - 1) < MARGIN:
-                need.add(c)
+        free = sorted(set(codes) - set(measured))
+        for c in free:
+            for sign in (1, -1):
+                table = list(centres)
+                table[c] *= 1 + sign * shift
+                if search(table, n) != (picks[n], visited[n]):
+                    need.add(c)
     return need
 
 
@@ -377,11 +391,11 @@ def write_checks(path, checks):
             fh.write(",".join(cells) + "\n")
 
 
-def searches(sub, centres, params_text, model, name):
+def searches(sub, centres, params_text, model, name, grid=N_GRID):
     table = sl.workdir() / f"{name}_centres.txt"
     table.write_text(flat_params(params_text, centres, sub))
     picks, visited = {}, {}
-    for n in N_GRID:
+    for n in grid:
         picks[n], visited[n] = model_search(model, table, n)
     return picks, visited
 
@@ -402,7 +416,7 @@ def drift_hold(params, model):
         known = {c: centre_from(r) for c, r in ramps[sub].items() if not isinstance(r, str)}
         return estimate(known, nominal)
 
-    picks, visited = {}, {}
+    picks, visited, shifts = {}, {}, {}
     for step in range(1, SEARCH_ROUNDS + 1):
         for k, sub in enumerate(SUBCORNERS):
             try:
@@ -410,8 +424,18 @@ def drift_hold(params, model):
             except ValueError as e:
                 sys.exit(f"bench: drift at {label(sub)}: {e}")
         need = {}
-        for sub in SUBCORNERS:
-            wanted = sensitive(visited[sub], centres(sub)) | {b for b in picks[opposite(sub)].values() if b is not None}
+        for k, sub in enumerate(SUBCORNERS):
+            # the opposite corner's picks first, which also anchor the estimate
+            wanted = {b for b in picks[opposite(sub)].values() if b is not None}
+            measured = {c: centre_from(r) for c, r in ramps[sub].items() if not isinstance(r, str)}
+            if len(measured) >= ANCHORS:
+                shifts[sub] = max(SHIFT, 2 * leave_one_out(measured, nominal))
+
+                def search(table, n, sub=sub, k=k):
+                    picked, seen = searches(sub, table, text, model, f"drift_{k}_moved", [n])
+                    return picked[n], seen[n]
+
+                wanted |= turning(search, centres(sub), measured, visited[sub], picks[sub], shifts[sub])
             need[sub] = sorted(wanted - set(ramps[sub]))
         if not any(need.values()):
             break
@@ -422,7 +446,8 @@ def drift_hold(params, model):
         sys.exit(f"bench: the searches still need unmeasured bands after {SEARCH_ROUNDS} rounds")
 
     for sub in SUBCORNERS:
-        print(f"drift: at {label(sub)} {len(ramps[sub])} bands ramped; picks " +
+        print(f"drift: at {label(sub)} {len(ramps[sub])} bands ramped, the others' centres estimated, every "
+              f"search unmoved by {100 * shifts.get(sub, SHIFT):.2f} %; picks " +
               ", ".join(f"N {n:g}: {'none' if b is None else b}" for n, b in picks[sub].items()))
     checks = judge(picks, ramps, [(sub, opposite(sub)) for sub in SUBCORNERS])
     write_checks(sl.workdir() / "drift.csv", checks)
@@ -520,20 +545,43 @@ def self_test(check):
         except ValueError:
             check(True, f"drift check: the ring's level refuses {what}")
 
-    # the codes a search depends on: the trials near their target and the final count's
-    centres = [1e9 / (1 + c / 20) for c in range(vco_bench.NCODES)]
-    visited = [(10.0, [32, 16, 24, 20, 22, 21, 20, 19, 21]), (8.0, [32, 16, 24, 28, 30, 31, 30, 29, 31])]
-    want = {19, 20, 21, 22} | {28, 29, 30, 31, 32}
-    for order in (1, -1):
-        got = sensitive(dict(visited[::order]), centres)
-        check(got == want, f"drift check: the bands the searches at N = 10 and 8 depend on, "
-                           f"{'given' if order > 0 else 'reversed'} order ({sorted(got)})")
-    for what, bad in (("a code of 64", {10.0: [32, 64]}), ("a band without a centre", {10.0: [32, 5]})):
+    # the estimate's error by leaving each measured band out
+    nominal = [1e9 / (1 + c / 20) for c in range(vco_bench.NCODES)]
+    smooth = {c: nominal[c] * (0.95 + 0.001 * c) for c in (10, 20, 30, 40)}
+    check(leave_one_out(smooth, nominal) < 1e-12, "drift check: a ratio linear in the code is estimated exactly")
+    for odd in (20, 30):
+        bent = dict(smooth) | {odd: smooth[odd] * 1.01}
+        err = leave_one_out(bent, nominal)
+        check(0.009 < err < 0.0101, f"drift check: a band 1 % off the others' line, at {odd} ({100 * err:.3f} %)")
+    try:
+        leave_one_out({10: 1e9, 20: 1e9}, nominal)
+        check(False, "drift check: two measured bands give no error estimate")
+    except ValueError:
+        check(True, "drift check: two measured bands give no error estimate")
+
+    # the bands a search turns on: the nearer of two codes is picked
+    def nearest(table, n):
+        seen = [32, 16, 20]
+        return min(seen, key=lambda c: abs(table[c] - n * F_REF)), seen
+
+    for lead in (16, 20):
+        other = 36 - lead
+        table = [6e8] * 64
+        table[lead], table[other] = 5e8 * (1 + 0.0005), 5e8 * (1 - 0.001)
+        picks, visited = {10.0: nearest(table, 10.0)[0]}, {10.0: [32, 16, 20]}
+        got = turning(nearest, table, {}, visited, picks, 3e-3)
+        check(picks[10.0] == lead and got == {lead}, f"drift check: of a near tie of bands 16 and 20, the nearer "
+                                                     f"({lead}) turns the pick ({sorted(got)})")
+        got = turning(nearest, table, {lead: table[lead]}, visited, picks, 3e-3)
+        check(got == set(), f"drift check: and nothing once it is measured ({sorted(got)})")
+        got = turning(nearest, table, {}, visited, picks, 1e-4)
+        check(got == set(), f"drift check: and nothing for a shift of 0.01 % ({sorted(got)})")
+    for shift in (0.0, -3e-3, 0.5):
         try:
-            sensitive(bad, centres[:5] + [0.0] + centres[6:])
-            check(False, f"drift check: the bands a search depends on refuse {what}")
+            turning(nearest, table, {}, visited, picks, shift)
+            check(False, f"drift check: a shift of {shift} is refused")
         except ValueError:
-            check(True, f"drift check: the bands a search depends on refuse {what}")
+            check(True, f"drift check: a shift of {shift} is refused")
 
     # centre: a 2 ns clock after a long first period, and half that
     for period in (2e-9, 1e-9):

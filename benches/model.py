@@ -118,10 +118,11 @@ def knots(vd_min, vd_max):
     return [vd_min] + lo + [-0.1, 0.2] + hi + [vd_max]
 
 
-# vd against time in periods at vd = 0: hold, ramp (slower in the window), hold
+# vd against time in periods at vd = 0: hold, ramp (slower in the window), hold. With sixteen edge
+# kinds three periods across the window read it as closely as five did (the plumbing check).
 def profile(vd_min, vd_max, longer=0.0):
     a, b = 2.2 + longer, 0.8 + longer
-    up, across, down = 1.2, 5.0, 1.0
+    up, across, down = 1.2, 3.0, 1.0
     c = a + up + across
     return [(0, vd_min), (a, vd_min), (a + up, -WINDOW), (c, WINDOW), (c + down, vd_max), (c + down + b, vd_max)]
 
