@@ -149,8 +149,8 @@ def ramp_deck(runs, hold=HOLD):
     return text + "\n".join(out + [".endc", ".end"]) + "\n"
 
 
-# the window's nine points from the periods of all sixteen edge kinds
-def ramp_fit(t, nodes, supply, period, hold=HOLD):
+# the window's nine points from the periods of all sixteen edge kinds, on vreg as it stood at the start
+def ramp_fit(t, nodes, supply, period, gain, hold=HOLD):
     start = SKIP * period
     level = ring_level(supply[t > start])
     sets, low, high = [], np.inf, -np.inf
@@ -167,7 +167,9 @@ def ramp_fit(t, nodes, supply, period, hold=HOLD):
     points = ramp_profile(hold)
     times = np.array([p for p, _ in points]) * period
     # a cubic over the window, as the vco bench reads a band
-    f, resid, error = modelfit.fit_periods(sets, lambda x: np.interp(x, times, [v for _, v in points]), None, vco_bench.VD)
+    f, resid, error = modelfit.fit_periods(sets, lambda x: np.interp(x, times, [v for _, v in points]), None, vco_bench.VD,
+                                           scale=lambda x: (np.interp(x, t, supply) / supply[0]) ** gain,
+                                           signs=[1, -1] * len(nodes))
     # the supply still rises by about 2 % while st's step settles, so the periods scatter by a few tenths of a percent
     rms = float(np.sqrt(np.mean(resid ** 2)))
     if rms > 1e-2 or error.max() > 5e-3:
@@ -175,7 +177,7 @@ def ramp_fit(t, nodes, supply, period, hold=HOLD):
     return f
 
 
-def measure_ramps(sub, periods, name):
+def measure_ramps(sub, periods, name, gain):
     if not periods:
         return {}
     found = {}
@@ -187,7 +189,7 @@ def measure_ramps(sub, periods, name):
             for r in runs:
                 d = np.loadtxt(sl.workdir() / r["file"])
                 try:
-                    found[r["code"]] = (vco_bench.VD, ramp_fit(d[:, 0], d[:, 1:-1].T, d[:, -1], r["period"]))
+                    found[r["code"]] = (vco_bench.VD, ramp_fit(d[:, 0], d[:, 1:-1].T, d[:, -1], r["period"], gain))
                 except ValueError as e:
                     rises = sl.crossings(d[:, 0], d[:, 1], np.median(d[:, -1]) / 2)
                     if attempt or len(rises) < 3:
@@ -408,9 +410,16 @@ def drift_hold(params, model):
     except ValueError as e:
         sys.exit(f"bench: {params}: {e}")
 
+    # the ring's gain to vreg, read at the parameter set's own corner
+    found = re.search(r"(?m)^vco_supply_gain\s*=\s*([-+0-9.eE]+)", text)
+    if found is None:
+        sys.exit(f"bench: {params} has no vco_supply_gain")
+    gain = float(found.group(1))
+
     # the first band at each corner is the one nearest the middle of the range, which the checks need anyway
     middle = int(np.argmin(np.abs(np.array(nominal) - 0.475e9)))
-    ramps = {sub: measure_ramps(sub, {middle: 1 / nominal[middle]}, f"drift_{k}_0") for k, sub in enumerate(SUBCORNERS)}
+    ramps = {sub: measure_ramps(sub, {middle: 1 / nominal[middle]}, f"drift_{k}_0", gain)
+             for k, sub in enumerate(SUBCORNERS)}
 
     def centres(sub):
         known = {c: centre_from(r) for c, r in ramps[sub].items() if not isinstance(r, str)}
@@ -441,7 +450,7 @@ def drift_hold(params, model):
             break
         for k, sub in enumerate(SUBCORNERS):
             guess = centres(sub)
-            ramps[sub].update(measure_ramps(sub, {c: 1 / guess[c] for c in need[sub]}, f"drift_{k}_{step}"))
+            ramps[sub].update(measure_ramps(sub, {c: 1 / guess[c] for c in need[sub]}, f"drift_{k}_{step}", gain))
     else:
         sys.exit(f"bench: the searches still need unmeasured bands after {SEARCH_ROUNDS} rounds")
 
@@ -523,7 +532,7 @@ def self_test(check):
         phase = np.concatenate([[0], np.cumsum(f_true(vd_of_t[1:]) * np.diff(fine))])
         for start in (0.0, 0.4, 0.8):
             nodes = [0.475 * (1 + np.sin(2 * np.pi * (phase + start + k / 8))) for k in range(8)]
-            f = ramp_fit(fine, nodes, np.full(len(fine), 0.95), period)
+            f = ramp_fit(fine, nodes, np.full(len(fine), 0.95), period, 2.4)
             err = float(np.max(np.abs(f / f_true(vco_bench.VD) - 1)))
             check(err < 2e-3, f"drift check: a short ramp of a {period * 1e9:g} ns ring from phase {start} reads the "
                               f"window's nine points within 0.2 % ({100 * err:.3f} %)")
@@ -532,7 +541,7 @@ def self_test(check):
         bad_nodes = [args[0]] * 8 if args[0] is not None else nodes
         supply = args[1] if len(args) > 1 else np.full(len(fine), 0.95)
         try:
-            ramp_fit(fine, bad_nodes, supply, period)
+            ramp_fit(fine, bad_nodes, supply, period, 2.4)
             check(False, f"drift check: a short ramp refuses {what}")
         except ValueError:
             check(True, f"drift check: a short ramp refuses {what}")

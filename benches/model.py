@@ -118,16 +118,47 @@ def knots(vd_min, vd_max):
     return [vd_min] + lo + [-0.1, 0.2] + hi + [vd_max]
 
 
-# vd against time in periods at vd = 0: hold, ramp (slower in the window), hold. With sixteen edge
-# kinds three periods across the window read it as closely as five did (the plumbing check).
+# vd against time in periods at vd = 0: hold, ramp (slower in the window), hold
 def profile(vd_min, vd_max, longer=0.0):
     a, b = 2.2 + longer, 0.8 + longer
-    up, across, down = 1.2, 3.0, 1.0
+    up, across, down = 1.2, 5.0, 1.0
     c = a + up + across
     return [(0, vd_min), (a, vd_min), (a + up, -WINDOW), (c, WINDOW), (c + down, vd_max), (c + down + b, vd_max)]
 
 
 SKIP = 1.4      # periods at vd = 0 after st falls: the ring's first cycle runs long
+
+
+# When st falls the ring's current drops and vreg rises by about 2 % over 25 ns, then reg's slow
+# loop brings it back to its operating point over about 100 ns, and the ring follows vreg at about
+# 2.4 times (ss_hot, bands 0 and 10). The table is the ring on the settled vreg, so every run's
+# periods are scaled by its own vreg against that at its start, to the gain read here on band 32.
+SUPPLY_NS = 60
+
+
+@timed("supply")
+def ring_supply_gain(check):
+    band = vco_bench.NCODES // 2
+    step = vco_bench._guess(band) / vco_bench.STEPS
+    text = vco_bench.circuit() + ".option reltol=3e-3\n.control\nset wr_singlescale\nalter vlo dc = 0\nalter vhi dc = 0\n"
+    text += "".join(f"alter vb{k} dc = {sl.vdd() * ((band >> k) & 1):.6g}\n" for k in range(vco_bench.NBITS))
+    text += f"tran {step:.4g}n {SUPPLY_NS}n 0 {step:.4g}n\nwrdata model_supply.txt v(n0p) v(vreg)\n.endc\n.end\n"
+    sl.run(text, "model_supply")
+    t, v, supply = np.loadtxt(sl.workdir() / "model_supply.txt").T
+    rises = sl.crossings(t, v, supply[0] / 2)
+    try:
+        gain, misfit = modelfit.supply_gain(rises[rises > 5e-9], lambda x: np.interp(x, t, supply))
+    except ValueError as e:
+        sys.exit(f"bench: band {band}: {e}")
+    print(f"ring's frequency against vreg at band {band}, vd = 0: gain {gain:.3f} (d ln f / d ln vreg), "
+          f"misfit {100 * misfit:.3f} % rms; vreg {supply[0]:.4f} V at the start, {supply.max():.4f} V at most")
+    check(0 < gain < 5 and misfit < 1e-3, f"supply: the ring follows vreg by one gain within 0.1 % "
+                                           f"({gain:.3f}, {100 * misfit:.3f} %)")
+    return gain
+
+
+def settled(t, supply, gain):
+    return lambda x: (np.interp(x, t, supply) / supply[0]) ** gain
 
 
 def tuning_deck(points, runs):
@@ -149,7 +180,7 @@ def tuning_deck(points, runs):
     return text + "\n".join(out + [".endc", ".end"]) + "\n"
 
 
-def tuning_runs(codes, tsc, points, ks, grid, name):
+def tuning_runs(codes, tsc, points, ks, grid, name, gain):
     runs = [dict(code=c, tsc=tsc[c], file=f"{name}_{c:02d}.txt") for c in codes]
     if not runs:
         return {}
@@ -174,24 +205,25 @@ def tuning_runs(codes, tsc, points, ks, grid, name):
         if min(len(e) for e in sets) > 4:
             tp = np.array([p for p, _ in points]) * scale
             vp = [q for _, q in points]
-            f, resid, error = modelfit.fit_periods(sets, lambda s: np.interp(s, tp, vp), ks, grid)
+            f, resid, error = modelfit.fit_periods(sets, lambda s: np.interp(s, tp, vp), ks, grid,
+                                                   scale=settled(t, supply, gain), signs=[1, -1] * len(nodes))
             res.update(f=f, resid=resid, error=error)
         out[r["code"]] = res
     return out
 
 
 @timed("tuning")
-def tuning(check, vd_min, vd_max):
+def tuning(check, vd_min, vd_max, gain):
     grid = vd_grid(vd_min, vd_max)
     ks = knots(vd_min, vd_max)
     points = profile(vd_min, vd_max)
     ncodes = vco_bench.NCODES
     at0 = list(grid).index(0.0)
     guess = {c: 1.3 * vco_bench._guess(c) for c in (0, ncodes - 1)}
-    res = tuning_runs([0, ncodes - 1], guess, points, ks, grid, "tune_ends")
+    res = tuning_runs([0, ncodes - 1], guess, points, ks, grid, "tune_ends", gain)
     for c in (0, ncodes - 1):
         if "f" not in res[c]:
-            res.update(tuning_runs([c], {c: 3 * guess[c]}, points, ks, grid, f"tune_end_{c}"))
+            res.update(tuning_runs([c], {c: 3 * guess[c]}, points, ks, grid, f"tune_end_{c}", gain))
         if "f" not in res[c]:
             sys.exit(f"bench: band {c} gave {res[c]['periods']} periods over vd {vd_min:+.2f}..{vd_max:+.2f} V")
     t0, t63 = 1e9 / res[0]["f"][at0], 1e9 / res[ncodes - 1]["f"][at0]
@@ -204,7 +236,7 @@ def tuning(check, vd_min, vd_max):
         exact = {0, ncodes - 1} | search_trials(full_bands(res[0]["f"], res[ncodes - 1]["f"], grid))
     except ValueError as e:
         sys.exit(f"bench: {e}")
-    res.update(tuning_runs(sorted(exact - {0, ncodes - 1}), guess, points, ks, grid, "tune"))
+    res.update(tuning_runs(sorted(exact - {0, ncodes - 1}), guess, points, ks, grid, "tune", gain))
 
     # a band whose fit would miss the grid check runs again, longer
     def again(codes, name):
@@ -212,7 +244,7 @@ def tuning(check, vd_min, vd_max):
         if redo:
             tsc = {c: 1e9 / res[c]["f"][at0] if "f" in res[c] else 1.5 * guess[c] for c in redo}
             print(f"tuning: bands {redo} run again with longer holds")
-            res.update(tuning_runs(redo, tsc, profile(vd_min, vd_max, longer=1.0), ks, grid, name))
+            res.update(tuning_runs(redo, tsc, profile(vd_min, vd_max, longer=1.0), ks, grid, name, gain))
 
     again(sorted(exact), "tune_again")
 
@@ -229,7 +261,7 @@ def tuning(check, vd_min, vd_max):
         exact |= set(missing)
         rows = between({c: res[c]["f"] for c in exact if "f" in res.get(c, {})})
         tsc = {c: 1e9 / rows[c][at0] for c in missing}
-        res.update(tuning_runs(missing, tsc, points, ks, grid, f"tune_more{k}"))
+        res.update(tuning_runs(missing, tsc, points, ks, grid, f"tune_more{k}", gain))
         again(missing, f"tune_more{k}_again")
     filled = sorted(set(range(ncodes)) - exact)
     print(f"tuning: ramps for bands {sorted(exact)}; bands {filled} filled in between them")
@@ -630,6 +662,8 @@ def write_params(path, found, source):
     lines += [f"vco_f_hz_{c} = {numbers(row)}" + ("  # filled in between ramped bands" if c in filled else "")
               for c, row in enumerate(found["table"])]
     p, d, flt = found["pump"], found["detector"], found["filter"]
+    if "supply_gain" in found:
+        lines.append(f"vco_supply_gain = {found['supply_gain']:.4f}")
     lines += [f"vco_cload_vf_f = {found['c_f']:.4e}",
               f"vco_cload_vr_f = {found['c_r']:.4e}",
               f"cp_up_a = {p['up']:.5e}",
@@ -668,7 +702,8 @@ def measure(folder, with_noise=True):
     self_test(check)
     found = {"corner": corner}
     found["pump"] = pump(check)
-    grid, table, filled = tuning(check, found["pump"]["vd_min"], found["pump"]["vd_max"])
+    found["supply_gain"] = ring_supply_gain(check)
+    grid, table, filled = tuning(check, found["pump"]["vd_min"], found["pump"]["vd_max"], found["supply_gain"])
     found["grid"], found["table"], found["filled"] = grid, table, filled
     band, vd = lock_point(grid, table)
     f_lock = float(np.interp(vd, grid, table[band]))
@@ -695,6 +730,7 @@ def measure(folder, with_noise=True):
                    cp_vd_min_v=p["vd_min"], cp_vd_max_v=p["vd_max"],
                    table_f_low_ghz=table.min() / 1e9, table_f_high_ghz=table.max() / 1e9,
                    lock_band=band, lock_vd_v=vd, kvco_mhz_per_v=kvco(grid, table, band, vd) / 1e6,
+                   ring_supply_gain=found["supply_gain"],
                    cload_vf_ff=found["c_f"] * 1e15, cload_vr_ff=found["c_r"] * 1e15,
                    **{f"r1_code{code:02b}_kohm": r / 1e3 for code, r in enumerate(flt["r1"])},
                    c1_pf=flt["c1"] * 1e12, c2_pf=flt["c2"] * 1e12, r3_kohm=flt["r3"] / 1e3, c3_pf=flt["c3"] * 1e12,
@@ -1000,6 +1036,7 @@ def main():
             sl.figure(name, jitter)
 
     drift.drift_hold(params, MODEL)
+    sl.figure("bench_cpu_minutes", drift.cpu_seconds() / 60)
 
 
 if __name__ == "__main__":

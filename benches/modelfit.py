@@ -29,17 +29,25 @@ def cubic_basis(vd):
     return np.stack([np.ones_like(vd), vd, vd ** 2, vd ** 3], axis=1)
 
 
-# between two edges of one kind the integral of f(vd(t)) is one cycle, linear in the spline's values
-# (or, with knots None, in a cubic's coefficients)
-def fit_periods(edge_sets, vd_of_t, knots, at, samples=64):
+# Between two edges of one kind the integral of f(vd(t)) is one cycle, linear in the spline's values
+# (or, with knots None, in a cubic's coefficients). scale(t), where given, is the ring's frequency
+# against the table's at the same vd, from its supply. With signs (+1 for each rising kind, -1 for
+# each falling one) a duty cycle that moves at a steady rate is fitted too, which would otherwise
+# part the rising and falling kinds' periods.
+def fit_periods(edge_sets, vd_of_t, knots, at, samples=64, scale=None, signs=None):
     shape = cubic_basis if knots is None else lambda x: spline_basis(knots, x)
+    if signs is not None and len(signs) != len(edge_sets):
+        raise ValueError(f"{len(signs)} signs for {len(edge_sets)} edge kinds")
     rows = []
-    for edges in edge_sets:
+    for k, edges in enumerate(edge_sets):
         for a, b in zip(edges[:-1], edges[1:]):
             s = np.linspace(a, b, samples + 1)
             w = np.full(samples + 1, (b - a) / samples)
             w[[0, -1]] /= 2
-            rows.append(w @ shape(vd_of_t(s)))
+            if scale is not None:
+                w = w * scale(s)
+            row = w @ shape(vd_of_t(s))
+            rows.append(row if signs is None else np.append(row, -signs[k] * (b - a)))
     rows = np.array(rows)
     values, *_ = np.linalg.lstsq(rows, np.ones(len(rows)), rcond=None)
     resid = rows @ values - 1
@@ -47,6 +55,8 @@ def fit_periods(edge_sets, vd_of_t, knots, at, samples=64):
     sigma = max(float(np.sqrt(resid @ resid / spare)), 1e-4)
     basis = shape(at)
     cov = np.linalg.pinv(rows.T @ rows)
+    if signs is not None:
+        values, cov = values[:-1], cov[:-1, :-1]
     f = basis @ values
     error = sigma * np.sqrt(np.maximum(np.einsum("ij,jk,ik->i", basis, cov, basis), 0)) / np.abs(f)
     return f, resid, error
@@ -113,6 +123,19 @@ def fit_filter(f, z_in, z_vd, start, loads=(0.0, 0.0)):
     z, h = filter_response(np.exp(p), f, loads)
     worst = max(np.max(np.abs(z / z_in - 1)), np.max(np.abs(h / z_vd - 1)))
     return np.exp(p), worst
+
+
+# d ln f / d ln vreg over a run at fixed vd, and the rms misfit of the line
+def supply_gain(rises, supply_at):
+    rises = np.asarray(rises, float)
+    if rises.ndim != 1 or len(rises) < 8 or np.any(np.diff(rises) <= 0) or not np.all(np.isfinite(rises)):
+        raise ValueError(f"supply gain: {len(np.atleast_1d(rises))} rising edges, eight or more in order needed")
+    periods, middle = np.diff(rises), 0.5 * (rises[1:] + rises[:-1])
+    x, y = np.log(supply_at(middle)), -np.log(periods)
+    if np.ptp(x) < 2e-3:
+        raise ValueError(f"supply gain: the supply moved by {100 * np.ptp(x):.2f} % only")
+    gain, offset = np.polyfit(x, y, 1)
+    return float(gain), float(np.sqrt(np.mean((np.polyval([gain, offset], x) - y) ** 2)))
 
 
 # edge delays against a reference run of the same deck, settled edges only
@@ -183,6 +206,32 @@ def self_test(check):
     err = np.max(np.abs(got / f_true(grid) - 1))
     check(err < 2e-3, f"fit check: tuning fit recovers a known f(vd) within 0.2 % ({100 * err:.3f} %)")
 
+    # the same on a supply that rises 2 % and falls back, with the frequency as its square
+    supply = lambda t: 1 + 0.02 * np.sin(np.pi * t / t_profile[-1])
+    phase = np.concatenate([[0], np.cumsum(f_true(vd_of_t(fine[1:])) * supply(fine[1:]) ** 2 * np.diff(fine))])
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, fine)
+    got, _, _ = fit_periods([edges], vd_of_t, knots, grid, scale=lambda t: supply(t) ** 2)
+    err = np.max(np.abs(got / f_true(grid) - 1))
+    plain, _, _ = fit_periods([edges], vd_of_t, knots, grid)
+    check(err < 2e-3 < np.max(np.abs(plain / f_true(grid) - 1)),
+          f"fit check: a drifting supply is taken out of the table ({100 * err:.3f} %, "
+          f"{100 * np.max(np.abs(plain / f_true(grid) - 1)):.3f} % left in)")
+
+    # a duty cycle moving by 0.3 % of a cycle each cycle, both ways round
+    falls_late = lambda d: np.interp(np.arange(1, int(phase[-1])) + 0.5 + d * np.arange(1, int(phase[-1])), phase, fine)
+    for drift in (3e-3, -3e-3):
+        sets = [edges, falls_late(drift)]
+        got, resid, _ = fit_periods(sets, vd_of_t, knots, grid, scale=lambda t: supply(t) ** 2, signs=[1, -1])
+        err = np.max(np.abs(got / f_true(grid) - 1))
+        check(err < 2e-3 and np.sqrt(np.mean(resid ** 2)) < 2e-4,
+              f"fit check: a duty cycle moving by {100 * drift:+.1f} % a cycle leaves the table and the fit "
+              f"({100 * err:.3f} %, {100 * np.sqrt(np.mean(resid ** 2)):.3f} % rms)")
+    try:
+        fit_periods(sets, vd_of_t, knots, grid, signs=[1])
+        check(False, "fit check: one sign for two edge kinds is refused")
+    except ValueError:
+        check(True, "fit check: one sign for two edge kinds is refused")
+
     # compliance: a current that halves at +0.9 V and -0.8 V
     v = np.linspace(-1.2, 1.2, 97)
     current = 1e-4 / (1 + np.exp((v - 0.9) / 0.03)) / (1 + np.exp(-(v + 0.8) / 0.03))
@@ -207,6 +256,23 @@ def self_test(check):
     z, h = filter_response(true, f, (0.34e-12, 3.3e-12))
     _, worst = fit_filter(f, z, h, true, (1.8e-12, 1.8e-12))
     check(worst > 0.05, f"fit check: equal loads of their mean miss an unequal pair ({100 * worst:.1f} %)")
+
+    # supply gain: f as vreg to the 2.4, vreg up and back, either way round
+    for sign in (1, -1):
+        vreg = lambda t: 0.95 * (1 + sign * 0.02 * np.sin(np.pi * t / 100e-9))
+        fine = np.linspace(0, 100e-9, 100001)
+        phase = np.concatenate([[0], np.cumsum(0.5e9 * (vreg(fine[1:]) / 0.95) ** 2.4 * np.diff(fine))])
+        rises = np.interp(np.arange(1, int(phase[-1])), phase, fine)
+        gain, misfit = supply_gain(rises, vreg)
+        check(abs(gain - 2.4) < 0.01 and misfit < 1e-4, f"fit check: supply gain 2.4 read with the supply "
+                                                          f"{'rising' if sign > 0 else 'falling'} first ({gain:.4f})")
+    for what, bad in (("a flat supply", (rises, lambda t: np.full(len(t), 0.95))), ("seven edges", (rises[:7], vreg)),
+                      ("edges out of order", (rises[::-1], vreg))):
+        try:
+            supply_gain(*bad)
+            check(False, f"fit check: supply gain refuses {what}")
+        except ValueError:
+            check(True, f"fit check: supply gain refuses {what}")
 
     # phase jumps: a drifting 2 ns ring delayed 3 ps and advanced 5 ps, a tail inside the guard
     kicks = [20.3e-9, 60.7e-9]

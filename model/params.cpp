@@ -134,7 +134,9 @@ const char *const plain_keys[] = {
     "corner", "vdd_v", "temp_c", "f_ref_hz", "vco_vd_v", "vco_cload_vf_f", "vco_cload_vr_f",
     "cp_up_a", "cp_dn_a", "cp_code_scale", "cp_leak_a", "cp_vd_min_v", "cp_vd_max_v",
     "pfd_reset_s", "pfd_offset_s", "pfd_win0_s", "pfd_win1_s", "lpf_r1_ohm", "lpf_c1_f",
-    "lpf_c2_f", "lpf_r3_ohm", "lpf_c3_f", "div_delay_s"};
+    "lpf_c2_f", "lpf_r3_ohm", "lpf_c3_f", "div_delay_s",
+    // read by the drift check alone
+    "vco_supply_gain"};
 
 bool known(const std::string &key) {
     for (const char *plain : plain_keys)

@@ -437,6 +437,32 @@ moved a figure, the block's bench prints the figure now.
 - **Band 0 settled late at −40 °C, 1.14 V.** Its periods after the first still spread 0.34 % in the
   full sweep, where the check allows 0.2 %, and the rerun at 1.5 times the length kept the same early
   periods. A centre is now read on the last three periods of its run.
+- **Every band read as stopped on reg.** The model bench took the ring's edges at vdd / 2 and asked
+  for a swing past 0.1 and 0.9 of vdd, which the ring on reg's 0.95 V never reaches. Each run now
+  records vreg, and the edges and the swing are read against its level.
+- **The control load drifted with reg.** After st falls vreg rises by about 2 % in 25 ns (0.952 to
+  0.973 V at tt) and then sinks slowly, and vcm follows it, so the currents into vf and vr drifted
+  between the windows before and during the 20 mV step. The load is now the difference between a run
+  with the step and one without it, over each run's own whole cycles.
+- **The filter fit missed by 8.7 % at ss_hot.** The ring loads vr about ten times as heavily as vf
+  (0.34 and 3.29 pF at band 10, ss_hot), because the latch cascodes hang on vr, and one R3-C3 pole
+  cannot carry both sides. With the pump's common-mode feedback left out, the filter also turned part
+  of the differential signal into common mode. The filter deck now holds ap and an at vcm in common
+  mode, and the fit and the loop model give each side a node of its own, coupled by the floating C3.
+  lpf_c3_f is now the filter's own C3, and the model adds each side's load from vco_cload_vf_f and
+  vco_cload_vr_f. The fit holds within 0.71 % at ss_hot.
+- **The tuning ran half its bands twice.** A band whose standard error passed 0.3 % at any grid
+  point ran again with longer holds, which the scatter of the runs while reg settles (about 0.25 %
+  rms) set off for 30 bands at ss_hot and 35 at tt. Tuning took 8.4 CPU-minutes at ss_hot. A band
+  now runs again only where it would miss the grid check (0.5 %), the ramp crosses the window in
+  three periods instead of five, and the bands that no row reads are filled in between the ramped
+  ones, the period linear in the code, where they took coarse ramps before.
+- **drift_hold measured most bands twice.** The search's centres and the opposite corner's ramps
+  were separate runs of the same bands at the same corner, and every code the searches visited had
+  its centre measured. A band is now measured once at a corner, by a short ramp that gives its centre
+  too: the opposite corner's picks, and the bands whose centre, moved by twice the estimate's error
+  when each measured band is left out (at least 0.3 %), changes a search. The others are estimated
+  from the corner's committed table, scaled by the measured bands.
 
 - **The behavioural output gate switched too fast.** Its flip-flops have no delay, so it reached
   the first full bypass pulse 6 to 8 ns after sel, where the transistor gate takes about 11 ns
