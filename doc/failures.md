@@ -451,12 +451,24 @@ moved a figure, the block's bench prints the figure now.
   mode, and the fit and the loop model give each side a node of its own, coupled by the floating C3.
   lpf_c3_f is now the filter's own C3, and the model adds each side's load from vco_cload_vf_f and
   vco_cload_vr_f. The fit holds within 0.71 % at ss_hot.
+- **The ring was read 2 to 6 % fast on reg.** When st falls the ring's current drops, vreg rises by
+  about 2 % within 25 ns (0.9535 to 0.9722 V at ss_hot) and reg's slow loop brings it back to its
+  operating point over about 100 ns. The ring follows vreg at d ln f / d ln vreg of 2.33, 2.39 and
+  2.43 (bands 0, 10 and 63, ss_hot), so band 10 ran at 0.505 GHz at 23 ns and 0.481 GHz at 97 ns,
+  and every short run read it fast by as much as vreg stood high. The model bench now reads that
+  gain once a corner on band 32 over 60 ns and scales each run's periods by its own vreg against its
+  start, so the table is the ring on the settled vreg, as it runs through the search and in lock.
+  The vco bench's runs have the same start.
+- **Rising and falling edges gave different periods.** The ring's duty cycle moves steadily after st
+  falls, so the rising edges' periods read about 0.25 % short and the falling edges' 0.25 % long,
+  and the tuning fit missed its 0.3 % rms check on most bands at ss_hot. The fit now takes a steady
+  duty drift as one more unknown (band 0 at ss_hot: 0.32 to 0.27 % rms).
 - **The tuning ran half its bands twice.** A band whose standard error passed 0.3 % at any grid
-  point ran again with longer holds, which the scatter of the runs while reg settles (about 0.25 %
-  rms) set off for 30 bands at ss_hot and 35 at tt. Tuning took 8.4 CPU-minutes at ss_hot. A band
-  now runs again only where it would miss the grid check (0.5 %), the ramp crosses the window in
-  three periods instead of five, and the bands that no row reads are filled in between the ramped
-  ones, the period linear in the code, where they took coarse ramps before.
+  point ran again with longer holds, which 30 bands at ss_hot and 35 at tt did, and tuning took
+  8.4 CPU-minutes at ss_hot. A band now runs again only where it would miss the grid check (0.5 %),
+  and the bands that no row reads are filled in between the ramped ones, the period linear in the
+  code, where they took coarse ramps before. A ramp that crossed the window in three periods
+  instead of five left 0.30 to 0.39 % rms at ss_hot, so the five stay.
 - **drift_hold measured most bands twice.** The search's centres and the opposite corner's ramps
   were separate runs of the same bands at the same corner, and every code the searches visited had
   its centre measured. A band is now measured once at a corner, by a short ramp that gives its centre
