@@ -18,10 +18,6 @@ N_GRID = [8.0 + 0.25 * k for k in range(13)]
 TEMPS = (-40.0, 125.0)
 SUPPLIES = (1.14, 1.26)
 SUBCORNERS = [(temp, vdd) for temp in TEMPS for vdd in SUPPLIES]
-ST_FALL = 0.35e-9           # vco bench's st release
-CENTRE_STEPS = 40
-CENTRE_PERIODS = 5.0        # the first period after st runs about 8 % long; the next three agree within 0.05 % (tt, band 20)
-SETTLED = 2e-3
 COVER = 0.15
 SEARCH_ROUNDS = 8
 
@@ -69,73 +65,18 @@ def cpu_seconds():
     return t.user + t.system + t.children_user + t.children_system
 
 
-# band centres from short fixed runs at vd = 0
-def centre_deck(runs):
-    vdd = sl.vdd()
-    out = [".control", "set wr_singlescale", "alter vlo dc = 0", "alter vhi dc = 0"]
-    for r in runs:
-        step = r["period"] / CENTRE_STEPS
-        out += [f"alter vb{k} dc = {vdd * ((r['code'] >> k) & 1):.6g}" for k in range(vco_bench.NBITS)]
-        out.append(f"tran {step:.4e} {ST_FALL + 0.05e-9 + CENTRE_PERIODS * r['period']:.6e} 0 {step:.4e}")
-        out.append(f"wrdata {r['file']} v(n0p) v(vreg)")
-        out.append("destroy all")
-    return vco_bench.circuit() + "\n".join(out + [".endc", ".end"]) + "\n"
-
-
-def centre_of(rises):
-    rises = np.asarray(rises, dtype=float)
-    if rises.ndim != 1 or len(rises) < 5 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
-        raise ValueError(f"a centre needs five or more rising edges in order ({len(np.atleast_1d(rises))})")
-    periods = np.diff(rises)[1:][-3:]
-    spread = float(np.ptp(periods) / np.mean(periods))
-    if spread > SETTLED:
-        raise ValueError(f"the periods after the first spread {100 * spread:.2f} %")
-    return 1.0 / float(np.mean(periods))
-
-
 # against reg's level, to which the ring swings
 def swings(v, level):
     return bool(v.min() < 0.1 * level and v.max() > 0.9 * level)
 
 
-def measure_centres(sub, periods, name):
-    with sl.conditions(*sub):
-        found, again = {}, {}
-        for attempt in range(2):
-            runs = [dict(code=c, period=p, file=f"{name}_{attempt}_{c:02d}.txt") for c, p in sorted(periods.items())]
-            if not runs:
-                break
-            sl.run(centre_deck(runs), f"{name}_{attempt}")
-            for r in runs:
-                d = np.loadtxt(sl.workdir() / r["file"])
-                t, v, supply = d[:, 0], d[:, 1], d[:, 2]
-                try:
-                    level = ring_level(supply[t > ST_FALL])
-                except ValueError as e:
-                    sys.exit(f"bench: band {r['code']} at {label(sub)}: {e}")
-                rises = sl.crossings(t, v, level / 2)
-                rises = rises[rises > ST_FALL]
-                try:
-                    if not swings(v[t > rises[0]] if len(rises) else v, level):
-                        raise ValueError("the ring does not swing rail to rail")
-                    found[r["code"]] = centre_of(rises)
-                except ValueError as e:
-                    if attempt:
-                        sys.exit(f"bench: band {r['code']} at {label(sub)}, vd = 0: {e}")
-                    # a run short of edges goes again, longer
-                    span = np.diff(rises)
-                    again[r["code"]] = 1.5 * (float(np.median(span)) if len(span) else 3 * r["period"])
-            periods, again = again, {}
-    return found
+def ramp_profile():
+    return [(0.0, -WINDOW), (HOLD, -WINDOW), (HOLD + ACROSS, WINDOW), (HOLD + ACROSS + TAIL, WINDOW)]
 
 
-def ramp_profile(hold=HOLD):
-    return [(0.0, -WINDOW), (hold, -WINDOW), (hold + ACROSS, WINDOW), (hold + ACROSS + TAIL, WINDOW)]
-
-
-def ramp_deck(runs, hold=HOLD):
+def ramp_deck(runs):
     vdd = sl.vdd()
-    points = ramp_profile(hold)
+    points = ramp_profile()
     pwl = ", ".join(f"{p:.4g}, {v:.5g}" for p, v in points)
     text = re.sub(r"(?m)^Bvd .*$", f"Bvd vd 0 V = pwl(time / (v(tsc) * 1e-9), {pwl})", vco_bench.circuit())
     out = [".control", "set wr_singlescale"]
@@ -150,7 +91,7 @@ def ramp_deck(runs, hold=HOLD):
 
 
 # the window's nine points from the periods of all sixteen edge kinds, on vreg as it stood at the start
-def ramp_fit(t, nodes, supply, period, gain, hold=HOLD):
+def ramp_fit(t, nodes, supply, period, gain):
     start = SKIP * period
     level = ring_level(supply[t > start])
     sets, low, high = [], np.inf, -np.inf
@@ -164,7 +105,7 @@ def ramp_fit(t, nodes, supply, period, gain, hold=HOLD):
         raise ValueError(f"the ring swings {low:.2f}..{high:.2f} V on a {level:.3f} V supply")
     if min(len(e) for e in sets) < 3:
         raise ValueError(f"{min(len(e) for e in sets)} edges of a kind")
-    points = ramp_profile(hold)
+    points = ramp_profile()
     times = np.array([p for p, _ in points]) * period
     # a cubic over the window, as the vco bench reads a band
     f, resid, error = modelfit.fit_periods(sets, lambda x: np.interp(x, times, [v for _, v in points]), None, vco_bench.VD,
@@ -277,24 +218,6 @@ def estimate(measured, nominal):
     return [measured.get(c, nominal[c] * ratio[c]) for c in range(len(nominal))]
 
 
-def pick_bands(sub, measured, nominal, params, model, name):
-    text = Path(params).read_text()
-    folder = sl.workdir()
-    for k in range(SEARCH_ROUNDS):
-        table = folder / f"{name}_centres.txt"
-        table.write_text(flat_params(text, estimate(measured, nominal), sub))
-        picks, visited = {}, set()
-        for n in N_GRID:
-            picks[n], seen = model_search(model, table, n)
-            visited |= set(seen)
-        missing = sorted(visited - set(measured))
-        if not missing:
-            return picks, visited
-        guess = estimate(measured, nominal)
-        measured.update(measure_centres(sub, {c: 1 / guess[c] for c in missing}, f"{name}_{k}"))
-    sys.exit(f"bench: the search at {label(sub)} still visits unmeasured codes after {SEARCH_ROUNDS} rounds")
-
-
 # vd at which a ramped band reaches the target, by the vco bench's cubic fit
 def reach(vd, f, target):
     vd, f = np.asarray(vd, dtype=float), np.asarray(f, dtype=float)
@@ -318,20 +241,6 @@ def reach(vd, f, target):
     a, b = curve[j] - target, curve[j + 1] - target
     at = fine[j] if a == b else fine[j] + (fine[j + 1] - fine[j]) * a / (a - b)
     return float(at), float(curve.min()), float(curve.max())
-
-
-def ramp_bands(sub, periods, name):
-    if not periods:
-        return {}
-    with sl.conditions(*sub):
-        res = vco_bench.ramps({c: p * 1e9 for c, p in periods.items()}, name)
-    out = {}
-    for c, r in res.items():
-        if "f" not in r or r["cycles"] < vco_bench.MIN_CYCLES or not swings(np.array(r["swing"]), vco_bench.RING_SUPPLY):
-            out[c] = f"does not oscillate rail to rail over the window ({r['cycles']} periods)"
-        else:
-            out[c] = (r["vd"], r["f"] * 1e9)
-    return out
 
 
 def judge(picks, ramps, pairs):
@@ -402,6 +311,14 @@ def searches(sub, centres, params_text, model, name, grid=N_GRID):
     return picks, visited
 
 
+# the ring's gain to vreg, read at the parameter set's own corner
+def supply_gain_of(params, text):
+    found = re.search(r"(?m)^vco_supply_gain\s*=\s*([-+0-9.eE]+)", text)
+    if found is None:
+        sys.exit(f"bench: {params} has no vco_supply_gain")
+    return float(found.group(1))
+
+
 def drift_hold(params, model):
     start = cpu_seconds()
     text = Path(params).read_text()
@@ -410,11 +327,7 @@ def drift_hold(params, model):
     except ValueError as e:
         sys.exit(f"bench: {params}: {e}")
 
-    # the ring's gain to vreg, read at the parameter set's own corner
-    found = re.search(r"(?m)^vco_supply_gain\s*=\s*([-+0-9.eE]+)", text)
-    if found is None:
-        sys.exit(f"bench: {params} has no vco_supply_gain")
-    gain = float(found.group(1))
+    gain = supply_gain_of(params, text)
 
     # the first band at each corner is the one nearest the middle of the range, which the checks need anyway
     middle = int(np.argmin(np.abs(np.array(nominal) - 0.475e9)))
@@ -478,16 +391,23 @@ def drift_hold(params, model):
 # every band at the four corners of temperature and supply, checked at every other corner
 def sweep(params, model):
     start = cpu_seconds()
-    nominal = nominal_centres(Path(params).read_text())
+    text = Path(params).read_text()
+    nominal = nominal_centres(text)
+    gain = supply_gain_of(params, text)
     folder = sl.workdir()
     centres, ramps, picks = {}, {}, {}
     for k, sub in enumerate(SUBCORNERS):
-        first = measure_centres(sub, {32: 1.2 / nominal[32]}, f"sweep_first_{k}")
-        guess = estimate(first, nominal)
-        centres[sub] = measure_centres(sub, {c: 1.2 / guess[c] for c in range(vco_bench.NCODES)}, f"sweep_centre_{k}")
-        ramps[sub] = ramp_bands(sub, {c: 1 / centres[sub][c] for c in range(vco_bench.NCODES)}, f"sweep_ramp_{k}")
+        middle = int(np.argmin(np.abs(np.array(nominal) - 0.475e9)))
+        first = measure_ramps(sub, {middle: 1 / nominal[middle]}, f"sweep_first_{k}", gain)
+        guess = estimate({c: centre_from(r) for c, r in first.items() if not isinstance(r, str)}, nominal)
+        ramps[sub] = first | measure_ramps(sub, {c: 1 / guess[c] for c in range(vco_bench.NCODES) if c != middle},
+                                           f"sweep_ramp_{k}", gain)
+        failed = sorted(c for c, r in ramps[sub].items() if isinstance(r, str))
+        if failed:
+            sys.exit(f"bench: bands {failed} gave no centre at {label(sub)}")
+        centres[sub] = {c: centre_from(r) for c, r in ramps[sub].items()}
         table = folder / f"sweep_centres_{k}.txt"
-        table.write_text(flat_params(Path(params).read_text(), [centres[sub][c] for c in range(vco_bench.NCODES)], sub))
+        table.write_text(flat_params(text, [centres[sub][c] for c in range(vco_bench.NCODES)], sub))
         picks[sub] = {n: model_search(model, table, n)[0] for n in N_GRID}
 
     with open(folder / "drift_tuning.csv", "w") as fh:
@@ -495,7 +415,7 @@ def sweep(params, model):
         for sub in SUBCORNERS:
             for c in range(vco_bench.NCODES):
                 r = ramps[sub][c]
-                row = np.polyval(np.polyfit(*r, 3), vco_bench.VD) if not isinstance(r, str) else [np.nan] * 9
+                row = r[1]
                 fh.write(f"{sub[0]:g},{sub[1]:g},{c},{centres[sub][c]:.6e}," + ",".join(f"{f:.6e}" for f in row) + "\n")
 
     pairs = [(a, b) for a in SUBCORNERS for b in SUBCORNERS if a != b]
@@ -591,24 +511,6 @@ def self_test(check):
             check(False, f"drift check: a shift of {shift} is refused")
         except ValueError:
             check(True, f"drift check: a shift of {shift} is refused")
-
-    # centre: a 2 ns clock after a long first period, and half that
-    for period in (2e-9, 1e-9):
-        rises = 0.49e-9 + np.concatenate([[0], 1.08 * period + period * np.arange(5)])
-        f = centre_of(rises)
-        check(abs(f * period - 1) < 1e-9, f"drift check: centre of a {period * 1e9:g} ns clock ({f / 1e9:.6f} GHz)")
-    late = 0.49e-9 + np.cumsum([0, 2.2e-9, 2.01e-9, 2.004e-9, 2e-9, 2e-9, 2e-9])
-    f = centre_of(late)
-    check(abs(f * 2e-9 - 1) < 1e-9, f"drift check: a ring that settles late is read on its last three periods "
-                                    f"({f / 1e9:.6f} GHz)")
-    good = 0.49e-9 + np.concatenate([[0], 2.16e-9 + 2e-9 * np.arange(6)])
-    for what, bad in (("a lost edge", np.delete(good, 4)), ("four edges", good[:4]), ("a NaN", np.where(good > 5e-9, np.nan, good)),
-                      ("edges out of order", good[::-1])):
-        try:
-            centre_of(bad)
-            check(False, f"drift check: centre refuses {what}")
-        except ValueError:
-            check(True, f"drift check: centre refuses {what}")
 
     # reach: rising and falling tuning, both sides, and out of reach
     vd = np.linspace(-0.42, 0.42, 15)
