@@ -120,13 +120,15 @@ def knots(vd_min, vd_max):
 
 # vd against time in periods at vd = 0: hold, ramp (slower in the window), hold
 def profile(vd_min, vd_max, longer=0.0):
-    a, b = 2.2 + longer, 0.8 + longer
+    a, b = 2.6 + longer, 0.8 + longer
     up, across, down = 1.2, 5.0, 1.0
     c = a + up + across
     return [(0, vd_min), (a, vd_min), (a + up, -WINDOW), (c, WINDOW), (c + down, vd_max), (c + down + b, vd_max)]
 
 
-SKIP = 1.4      # periods at vd = 0 after st falls: the ring's first cycle runs long
+# periods after st falls that are left out: the ring's first cycle runs long, and on reg the next
+# one still reads 0.5 to 0.8 % off the rest (tt, bands 0, 4 and 20)
+SKIP = 1.8
 
 
 # When st falls the ring's current drops and vreg rises by about 2 % over 25 ns, then reg's slow
