@@ -42,12 +42,12 @@ hbt = "wcs"
 [[bench]]
 name = "drift"
 command = "python3 benches/drift.py"
-cell = ["vco", "vco_buf"]
+cell = ["vco", "vco_buf", "bias", "reg"]
 minutes = 90
 
 # the model bench's drift check alone, on the committed parameter set
 [[bench]]
 name = "drift_check"
 command = "python3 benches/drift.py --check"
-cell = ["vco", "vco_buf"]
+cell = ["vco", "vco_buf", "bias", "reg"]
 minutes = 30

@@ -462,7 +462,11 @@ moved a figure, the block's bench prints the figure now.
 - **Rising and falling edges gave different periods.** The ring's duty cycle moves steadily after st
   falls, so the rising edges' periods read about 0.25 % short and the falling edges' 0.25 % long,
   and the tuning fit missed its 0.3 % rms check on most bands at ss_hot. The fit now takes a steady
-  duty drift as one more unknown (band 0 at ss_hot: 0.32 to 0.27 % rms).
+  duty drift as one more unknown (band 0 at ss_hot: 0.32 to 0.27 % rms). Bands 0 to 8 at tt still
+  read 0.30 to 0.32 % rms, because on reg the second cycle after st is still 0.5 to 0.8 % off the
+  rest. The ramp holds its start 0.4 period longer and leaves out 1.8 periods, not 1.4.
+- **drift_check had no regulator.** Its benches listed the ring and its buffers alone, so the decks
+  that feed the ring through bias and reg found no bias. Both drift benches list bias and reg.
 - **The tuning ran half its bands twice.** A band whose standard error passed 0.3 % at any grid
   point ran again with longer holds, which 30 bands at ss_hot and 35 at tt did, and tuning took
   8.4 CPU-minutes at ss_hot. A band now runs again only where it would miss the grid check (0.5 %),
