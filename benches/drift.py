@@ -79,7 +79,7 @@ def ramp_deck(runs):
     points = ramp_profile()
     pwl = ", ".join(f"{p:.4g}, {v:.5g}" for p, v in points)
     text = re.sub(r"(?m)^Bvd .*$", f"Bvd vd 0 V = pwl(time / (v(tsc) * 1e-9), {pwl})", vco_bench.circuit())
-    # the model bench's tuning tolerance, which reads within 0.5 % of the default's and takes a third of the time
+    # the model bench's tuning tolerance, which reads within 0.5 % of the default's in about half the time
     out = [".option reltol=3e-3", ".control", "set wr_singlescale"]
     for r in runs:
         t = r["period"] * 1e9

@@ -479,7 +479,7 @@ moved a figure, the block's bench prints the figure now.
   too: the opposite corner's picks, and the bands whose centre, moved by twice the estimate's error
   when each measured band is left out (at least 0.3 %), changes a search. The others are estimated
   from the corner's parameter set, scaled by the measured bands. The ramps run at the tuning's
-  reltol of 3e-3, since at the default one took about 16 s at −40 °C and 1.14 V.
+  reltol of 3e-3, which halves their time (about 16 s a ramp at −40 °C and 1.14 V at the default).
 
 - **The behavioural output gate switched too fast.** Its flip-flops have no delay, so it reached
   the first full bypass pulse 6 to 8 ns after sel, where the transistor gate takes about 11 ns
