@@ -718,8 +718,12 @@ def measure(folder, with_noise=True):
     if corner == "tt" and with_noise:
         # a missed noise check voids only the noise tables, so lock time and peaking are still judged
         noise_check = sl.Checks("model ")
-        found["noise"] = noise(noise_check, band, vd, f_lock, found["detector"]["reset"], found["filter"],
-                               found["c_f"], found["c_r"])
+        try:
+            found["noise"] = noise(noise_check, band, vd, f_lock, found["detector"]["reset"], found["filter"],
+                                   found["c_f"], found["c_r"])
+        except (KeyError, ValueError, IndexError) as e:
+            noise_check(False, f"noise: the noise analysis ran through ({type(e).__name__}: {e})")
+            found["noise"] = None
         if noise_check.failed:
             del found["noise"]
             print(f"noise: {noise_check.failed} measurement checks missed; no noise tables are written, so "
