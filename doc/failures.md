@@ -465,6 +465,17 @@ moved a figure, the block's bench prints the figure now.
   duty drift as one more unknown (band 0 at ss_hot: 0.32 to 0.27 % rms). Bands 0 to 8 at tt still
   read 0.30 to 0.32 % rms, because on reg the second cycle after st is still 0.5 to 0.8 % off the
   rest. The ramp holds its start 0.4 period longer and leaves out 1.8 periods, not 1.4.
+- **The fastest bands at tt miss the tuning fit's rms check (open).** Bands 0 to 9 at tt read 0.301
+  to 0.323 % rms against 0.3 %, after the supply, the duty drift and the longer skip were taken out.
+  What is left has no order in time and none between edge kinds (a drift for each of the sixteen
+  kinds brings band 0 from 0.322 to 0.318 %), so it is the scatter of the edges at 40 steps a period
+  and reltol 3e-3, which grows with the band's frequency. The bench writes no parameter set at tt.
+  Candidates: the default reltol for bands above about 0.65 GHz, or a check of the fit's misfit
+  against that scatter instead of a fixed rms.
+- **The noise analysis stopped the bench at tt.** The frozen ring's noise file on reg has no
+  onoise_spectrum column, and the KeyError in modelnoise stopped the model bench before its checks.
+  A noise analysis that stops now counts as a missed noise check, which voids only the noise tables.
+  The cause in modelnoise is open.
 - **drift_check had no regulator.** Its benches listed the ring and its buffers alone, so the decks
   that feed the ring through bias and reg found no bias. Both drift benches list bias and reg.
 - **The tuning ran half its bands twice.** A band whose standard error passed 0.3 % at any grid
