@@ -519,6 +519,11 @@ moved a figure, the block's bench prints the figure now.
 
 ## Unmet rows and their attempts
 
+- **drift_hold on the regulated ring: 0 of 52 checks missed at ss_hot, 4 at ff_cold** (model bench at
+  ss_hot on commit b462e9a, largest |vd| 0.297 V; drift_check at ff_cold on its committed set,
+  largest |vd| 0.386 V). At ff_cold the ring is too fast for N = 8 at 125 °C: band 63 picked at
+  −40 °C and 1.14 V reaches only 0.4057 GHz at 125 °C and 1.26 V, and the search ends with cal_fail
+  at 125 °C for N = 8 (both supplies) and 8.25 (1.26 V).
 - **drift_hold: 26 of 52 checks missed at tt and ff_cold, 27 at ss_hot** (model bench, CI run of
   commit 2f1a1d3). The ring runs from vdd, pushed at 142 %/V at tt, and its temperature drift adds
   to the supply's on one diagonal: band 28, picked for N = 10 at −40 °C and 1.26 V, reaches only
