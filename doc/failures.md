@@ -519,9 +519,10 @@ moved a figure, the block's bench prints the figure now.
 
 ## Unmet rows and their attempts
 
-- **drift_hold on the regulated ring: 0 of 52 checks missed at ss_hot, 4 at ff_cold** (model bench at
-  ss_hot on commit b462e9a, largest |vd| 0.297 V; drift_check at ff_cold on its committed set,
-  largest |vd| 0.386 V). At ff_cold the ring is too fast for N = 8 at 125 °C: band 63 picked at
+- **drift_hold on the regulated ring: 0 of 52 checks missed at ss_hot, 1 at tt, 4 at ff_cold** (model
+  bench at ss_hot on commit b462e9a, largest |vd| 0.297 V; drift_check at tt and ff_cold on their
+  committed sets, largest |vd| 0.399 and 0.386 V). At tt band 41, picked for N = 8.25 at 125 °C and
+  1.26 V, reaches 0.4124 GHz at −40 °C and 1.14 V for 0.4125. At ff_cold the ring is too fast for N = 8 at 125 °C: band 63 picked at
   −40 °C and 1.14 V reaches only 0.4057 GHz at 125 °C and 1.26 V, and the search ends with cal_fail
   at 125 °C for N = 8 (both supplies) and 8.25 (1.26 V).
 - **drift_hold: 26 of 52 checks missed at tt and ff_cold, 27 at ss_hot** (model bench, CI run of
