@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib as sl  # noqa: E402
+import modelfit  # noqa: E402
 import vco as vco_bench  # noqa: E402
 
 F_REF = 50e6
@@ -17,12 +18,19 @@ N_GRID = [8.0 + 0.25 * k for k in range(13)]
 TEMPS = (-40.0, 125.0)
 SUPPLIES = (1.14, 1.26)
 SUBCORNERS = [(temp, vdd) for temp in TEMPS for vdd in SUPPLIES]
-ST_FALL = 0.35e-9           # vco bench's st release
-CENTRE_STEPS = 40
-CENTRE_PERIODS = 5.0        # the first period after st runs about 8 % long; the next three agree within 0.05 % (tt, band 20)
-SETTLED = 2e-3
 COVER = 0.15
 SEARCH_ROUNDS = 8
+
+# Each band at a corner is measured once, by a short ramp of the window that also gives its
+# centre. The hold covers the ring's long first cycle after st falls.
+SKIP = 1.4
+HOLD, ACROSS, TAIL = 1.8, 3.0, 0.4          # periods at vd = 0
+RAMP_STEPS = 40
+# A band's centre is estimated from the measured ones where no search turns on it. The estimate's
+# error is read by leaving each measured band out, and a band is measured where twice that error,
+# and at least SHIFT, moves a search.
+SHIFT = 3e-3
+ANCHORS = 3
 
 
 def label(sub):
@@ -42,65 +50,130 @@ def search_mode(n):
     return "int" if n == int(n) else "frac"
 
 
+def ring_level(supply):
+    supply = np.asarray(supply, dtype=float)
+    if supply.ndim != 1 or not len(supply) or not np.all(np.isfinite(supply)):
+        raise ValueError("no ring supply samples")
+    level = float(np.median(supply))
+    if not 0.5 < level < 1.5 or np.ptp(supply) > 0.1 * level:
+        raise ValueError(f"the ring's supply is not regulated ({supply.min():.3f}..{supply.max():.3f} V)")
+    return level
+
+
 def cpu_seconds():
     t = os.times()
     return t.user + t.system + t.children_user + t.children_system
 
 
-# band centres from short fixed runs at vd = 0
-def centre_deck(runs):
+# against reg's level, to which the ring swings
+def swings(v, level):
+    return bool(v.min() < 0.1 * level and v.max() > 0.9 * level)
+
+
+def ramp_profile():
+    return [(0.0, -WINDOW), (HOLD, -WINDOW), (HOLD + ACROSS, WINDOW), (HOLD + ACROSS + TAIL, WINDOW)]
+
+
+def ramp_deck(runs):
     vdd = sl.vdd()
-    out = [".control", "set wr_singlescale", "alter vlo dc = 0", "alter vhi dc = 0"]
+    points = ramp_profile()
+    pwl = ", ".join(f"{p:.4g}, {v:.5g}" for p, v in points)
+    text = re.sub(r"(?m)^Bvd .*$", f"Bvd vd 0 V = pwl(time / (v(tsc) * 1e-9), {pwl})", vco_bench.circuit())
+    # the model bench's tuning tolerance, which reads within 0.5 % of the default's in about half the time
+    out = [".option reltol=3e-3", ".control", "set wr_singlescale"]
     for r in runs:
-        step = r["period"] / CENTRE_STEPS
+        t = r["period"] * 1e9
+        out.append(f"alter vtsc dc = {t:.6g}")
         out += [f"alter vb{k} dc = {vdd * ((r['code'] >> k) & 1):.6g}" for k in range(vco_bench.NBITS)]
-        out.append(f"tran {step:.4e} {ST_FALL + 0.05e-9 + CENTRE_PERIODS * r['period']:.6e} 0 {step:.4e}")
-        out.append(f"wrdata {r['file']} v(n0p)")
+        out.append(f"tran {t / RAMP_STEPS:.4g}n {points[-1][0] * t * 1e-9:.6g} 0 {t / RAMP_STEPS:.4g}n")
+        out.append(f"wrdata {r['file']} {' '.join(f'v({n})' for n in vco_bench.RING)} v(vreg)")
         out.append("destroy all")
-    return vco_bench.circuit() + "\n".join(out + [".endc", ".end"]) + "\n"
+    return text + "\n".join(out + [".endc", ".end"]) + "\n"
 
 
-def centre_of(rises):
-    rises = np.asarray(rises, dtype=float)
-    if rises.ndim != 1 or len(rises) < 5 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
-        raise ValueError(f"a centre needs five or more rising edges in order ({len(np.atleast_1d(rises))})")
-    periods = np.diff(rises)[1:][-3:]
-    spread = float(np.ptp(periods) / np.mean(periods))
-    if spread > SETTLED:
-        raise ValueError(f"the periods after the first spread {100 * spread:.2f} %")
-    return 1.0 / float(np.mean(periods))
+# the window's nine points from the periods of all sixteen edge kinds, on vreg as it stood at the start
+def ramp_fit(t, nodes, supply, period, gain):
+    start = SKIP * period
+    level = ring_level(supply[t > start])
+    sets, low, high = [], np.inf, -np.inf
+    for v in nodes:
+        late = v[t > start]
+        low, high = min(low, late.min()), max(high, late.max())
+        for rising in (True, False):
+            e = sl.crossings(t, v, level / 2, rising)
+            sets.append(e[e > start])
+    if not swings(np.array([low, high]), level):
+        raise ValueError(f"the ring swings {low:.2f}..{high:.2f} V on a {level:.3f} V supply")
+    if min(len(e) for e in sets) < 3:
+        raise ValueError(f"{min(len(e) for e in sets)} edges of a kind")
+    points = ramp_profile()
+    times = np.array([p for p, _ in points]) * period
+    # a cubic over the window, as the vco bench reads a band
+    f, resid, error = modelfit.fit_periods(sets, lambda x: np.interp(x, times, [v for _, v in points]), None, vco_bench.VD,
+                                           scale=lambda x: (np.interp(x, t, supply) / supply[0]) ** gain,
+                                           signs=[1, -1] * len(nodes))
+    # the supply still rises by about 2 % while st's step settles, so the periods scatter by a few tenths of a percent
+    rms = float(np.sqrt(np.mean(resid ** 2)))
+    if rms > 1e-2 or error.max() > 5e-3:
+        raise ValueError(f"the fit misses the periods by {100 * rms:.2f} % rms, {100 * error.max():.2f} % at a point")
+    return f
 
 
-def swings(v, vdd):
-    return bool(v.min() < 0.1 * vdd and v.max() > 0.9 * vdd)
-
-
-def measure_centres(sub, periods, name):
+def measure_ramps(sub, periods, name, gain):
+    if not periods:
+        return {}
+    found = {}
     with sl.conditions(*sub):
-        vdd = sl.vdd()
-        found, again = {}, {}
         for attempt in range(2):
             runs = [dict(code=c, period=p, file=f"{name}_{attempt}_{c:02d}.txt") for c, p in sorted(periods.items())]
-            if not runs:
-                break
-            sl.run(centre_deck(runs), f"{name}_{attempt}")
+            sl.run(ramp_deck(runs), f"{name}_{attempt}")
+            again = {}
             for r in runs:
                 d = np.loadtxt(sl.workdir() / r["file"])
-                t, v = d[:, 0], d[:, 1]
-                rises = sl.crossings(t, v, vdd / 2)
-                rises = rises[rises > ST_FALL]
                 try:
-                    if not swings(v[t > rises[0]] if len(rises) else v, vdd):
-                        raise ValueError("the ring does not swing rail to rail")
-                    found[r["code"]] = centre_of(rises)
+                    found[r["code"]] = (vco_bench.VD, ramp_fit(d[:, 0], d[:, 1:-1].T, d[:, -1], r["period"], gain))
                 except ValueError as e:
-                    if attempt:
-                        sys.exit(f"bench: band {r['code']} at {label(sub)}, vd = 0: {e}")
-                    # a run short of edges goes again, longer
-                    span = np.diff(rises)
-                    again[r["code"]] = 1.5 * (float(np.median(span)) if len(span) else 3 * r["period"])
-            periods, again = again, {}
+                    rises = sl.crossings(d[:, 0], d[:, 1], np.median(d[:, -1]) / 2)
+                    if attempt or len(rises) < 3:
+                        found[r["code"]] = f"{e} in its ramp"
+                    else:
+                        # a band slower than its estimate runs again at the period it showed
+                        again[r["code"]] = 1.1 * float(np.median(np.diff(rises)))
+            if not again:
+                break
+            periods = again
     return found
+
+
+def centre_from(ramp):
+    vd, f = ramp
+    return float(np.interp(0.0, vd, f))
+
+
+# the largest error of the estimate at a measured band from the others, interior bands only
+def leave_one_out(measured, nominal):
+    codes = sorted(measured)
+    if len(codes) < ANCHORS:
+        raise ValueError(f"{len(codes)} measured bands, {ANCHORS} needed")
+    return max(abs(estimate({k: f for k, f in measured.items() if k != c}, nominal)[c] / measured[c] - 1)
+               for c in codes[1:-1])
+
+
+# the bands a search turns on: unmeasured ones visited for some N whose centre, moved by the shift,
+# changes the visited codes or the pick
+def turning(search, centres, measured, visited, picks, shift):
+    if not 0 < shift < 0.1:
+        raise ValueError(f"a shift of {shift}")
+    need = set()
+    for n, codes in visited.items():
+        free = sorted(set(codes) - set(measured))
+        for c in free:
+            for sign in (1, -1):
+                table = list(centres)
+                table[c] *= 1 + sign * shift
+                if search(table, n) != (picks[n], visited[n]):
+                    need.add(c)
+    return need
 
 
 # the model's own search on a table that holds only the centres
@@ -146,24 +219,6 @@ def estimate(measured, nominal):
     return [measured.get(c, nominal[c] * ratio[c]) for c in range(len(nominal))]
 
 
-def pick_bands(sub, measured, nominal, params, model, name):
-    text = Path(params).read_text()
-    folder = sl.workdir()
-    for k in range(SEARCH_ROUNDS):
-        table = folder / f"{name}_centres.txt"
-        table.write_text(flat_params(text, estimate(measured, nominal), sub))
-        picks, visited = {}, set()
-        for n in N_GRID:
-            picks[n], seen = model_search(model, table, n)
-            visited |= set(seen)
-        missing = sorted(visited - set(measured))
-        if not missing:
-            return picks, visited
-        guess = estimate(measured, nominal)
-        measured.update(measure_centres(sub, {c: 1 / guess[c] for c in missing}, f"{name}_{k}"))
-    sys.exit(f"bench: the search at {label(sub)} still visits unmeasured codes after {SEARCH_ROUNDS} rounds")
-
-
 # vd at which a ramped band reaches the target, by the vco bench's cubic fit
 def reach(vd, f, target):
     vd, f = np.asarray(vd, dtype=float), np.asarray(f, dtype=float)
@@ -187,21 +242,6 @@ def reach(vd, f, target):
     a, b = curve[j] - target, curve[j + 1] - target
     at = fine[j] if a == b else fine[j] + (fine[j + 1] - fine[j]) * a / (a - b)
     return float(at), float(curve.min()), float(curve.max())
-
-
-def ramp_bands(sub, periods, name):
-    if not periods:
-        return {}
-    with sl.conditions(*sub):
-        vdd = sl.vdd()
-        res = vco_bench.ramps({c: p * 1e9 for c, p in periods.items()}, name)
-    out = {}
-    for c, r in res.items():
-        if "f" not in r or r["cycles"] < vco_bench.MIN_CYCLES or not swings(np.array(r["swing"]), vdd):
-            out[c] = f"does not oscillate rail to rail over the window ({r['cycles']} periods)"
-        else:
-            out[c] = (r["vd"], r["f"] * 1e9)
-    return out
 
 
 def judge(picks, ramps, pairs):
@@ -243,7 +283,7 @@ def describe(c):
 
 def nominal_centres(params_text):
     values = {}
-    for key, rest in re.findall(r"(?m)^\s*(vco_vd_v|vco_f_hz_\d+)\s*=\s*(.*)$", params_text):
+    for key, rest in re.findall(r"(?m)^\s*(vco_vd_v|vco_f_hz_\d+)\s*=\s*([^#\n]*)", params_text):
         values[key] = np.array(rest.split(), dtype=float)
     grid = values.get("vco_vd_v")
     if grid is None or 0.0 not in grid or any(f"vco_f_hz_{c}" not in values for c in range(vco_bench.NCODES)):
@@ -263,6 +303,23 @@ def write_checks(path, checks):
             fh.write(",".join(cells) + "\n")
 
 
+def searches(sub, centres, params_text, model, name, grid=N_GRID):
+    table = sl.workdir() / f"{name}_centres.txt"
+    table.write_text(flat_params(params_text, centres, sub))
+    picks, visited = {}, {}
+    for n in grid:
+        picks[n], visited[n] = model_search(model, table, n)
+    return picks, visited
+
+
+# the ring's gain to vreg, read at the parameter set's own corner
+def supply_gain_of(params, text):
+    found = re.search(r"(?m)^vco_supply_gain\s*=\s*([-+0-9.eE]+)", text)
+    if found is None:
+        sys.exit(f"bench: {params} has no vco_supply_gain")
+    return float(found.group(1))
+
+
 def drift_hold(params, model):
     start = cpu_seconds()
     text = Path(params).read_text()
@@ -271,32 +328,58 @@ def drift_hold(params, model):
     except ValueError as e:
         sys.exit(f"bench: {params}: {e}")
 
-    # every search starts at code 32, which also scales the corner's table for the first estimate
-    measured = {sub: measure_centres(sub, {32: 1.2 / nominal[32]}, f"drift_first_{k}")
-                for k, sub in enumerate(SUBCORNERS)}
-    picks = {}
-    for k, sub in enumerate(SUBCORNERS):
-        picks[sub], visited = pick_bands(sub, measured[sub], nominal, params, model, f"drift_centre_{k}")
-        print(f"drift: at {label(sub)} the search visits {len(visited)} codes, {len(measured[sub])} centres measured; "
-              "bands " + ", ".join(f"N {n:g}: {'none' if b is None else b}" for n, b in picks[sub].items()))
+    gain = supply_gain_of(params, text)
 
-    # each band picked at one corner, ramped once at the opposite one
-    ramps = {}
-    for k, sub in enumerate(SUBCORNERS):
-        there = opposite(sub)
-        bands = sorted({b for b in picks[sub].values() if b is not None})
-        guess = estimate(measured[there], nominal)
-        ramps[there] = ramp_bands(there, {b: 1 / guess[b] for b in bands}, f"drift_ramp_{k}")
+    # the first band at each corner is the one nearest the middle of the range, which the checks need anyway
+    middle = int(np.argmin(np.abs(np.array(nominal) - 0.475e9)))
+    ramps = {sub: measure_ramps(sub, {middle: 1 / nominal[middle]}, f"drift_{k}_0", gain)
+             for k, sub in enumerate(SUBCORNERS)}
 
+    def centres(sub):
+        known = {c: centre_from(r) for c, r in ramps[sub].items() if not isinstance(r, str)}
+        return estimate(known, nominal)
+
+    picks, visited, shifts = {}, {}, {}
+    for step in range(1, SEARCH_ROUNDS + 1):
+        for k, sub in enumerate(SUBCORNERS):
+            try:
+                picks[sub], visited[sub] = searches(sub, centres(sub), text, model, f"drift_{k}")
+            except ValueError as e:
+                sys.exit(f"bench: drift at {label(sub)}: {e}")
+        need = {}
+        for k, sub in enumerate(SUBCORNERS):
+            # the opposite corner's picks first, which also anchor the estimate
+            wanted = {b for b in picks[opposite(sub)].values() if b is not None}
+            measured = {c: centre_from(r) for c, r in ramps[sub].items() if not isinstance(r, str)}
+            if len(measured) >= ANCHORS:
+                shifts[sub] = max(SHIFT, 2 * leave_one_out(measured, nominal))
+
+                def search(table, n, sub=sub, k=k):
+                    picked, seen = searches(sub, table, text, model, f"drift_{k}_moved", [n])
+                    return picked[n], seen[n]
+
+                wanted |= turning(search, centres(sub), measured, visited[sub], picks[sub], shifts[sub])
+            need[sub] = sorted(wanted - set(ramps[sub]))
+        if not any(need.values()):
+            break
+        for k, sub in enumerate(SUBCORNERS):
+            guess = centres(sub)
+            ramps[sub].update(measure_ramps(sub, {c: 1 / guess[c] for c in need[sub]}, f"drift_{k}_{step}", gain))
+    else:
+        sys.exit(f"bench: the searches still need unmeasured bands after {SEARCH_ROUNDS} rounds")
+
+    for sub in SUBCORNERS:
+        print(f"drift: at {label(sub)} {len(ramps[sub])} bands ramped, the others' centres estimated, every "
+              f"search unmoved by {100 * shifts.get(sub, SHIFT):.2f} %; picks " +
+              ", ".join(f"N {n:g}: {'none' if b is None else b}" for n, b in picks[sub].items()))
     checks = judge(picks, ramps, [(sub, opposite(sub)) for sub in SUBCORNERS])
     write_checks(sl.workdir() / "drift.csv", checks)
     fails, vd_max = summary(checks)
     for c in checks:
         if c["vd"] is None:
             print(f"drift miss: {describe(c)}")
-    print(f"drift: {len(checks) - fails} of {len(checks)} checks held, "
-          f"{sum(len(r) for r in ramps.values())} ramps, "
-          f"{sum(len(m) for m in measured.values())} centres (the drawn ring as extracted, the buffers as schematic, the model's search)")
+    print(f"drift: {len(checks) - fails} of {len(checks)} checks held, {sum(len(r) for r in ramps.values())} short "
+          f"ramps in {step} rounds (the drawn ring as extracted on reg, the buffers as schematic, the model's search)")
     sl.figure("drift_fails", fails)
     if vd_max is None:
         print("drift_vd_max_v is not printed: no check holds")
@@ -309,16 +392,23 @@ def drift_hold(params, model):
 # every band at the four corners of temperature and supply, checked at every other corner
 def sweep(params, model):
     start = cpu_seconds()
-    nominal = nominal_centres(Path(params).read_text())
+    text = Path(params).read_text()
+    nominal = nominal_centres(text)
+    gain = supply_gain_of(params, text)
     folder = sl.workdir()
     centres, ramps, picks = {}, {}, {}
     for k, sub in enumerate(SUBCORNERS):
-        first = measure_centres(sub, {32: 1.2 / nominal[32]}, f"sweep_first_{k}")
-        guess = estimate(first, nominal)
-        centres[sub] = measure_centres(sub, {c: 1.2 / guess[c] for c in range(vco_bench.NCODES)}, f"sweep_centre_{k}")
-        ramps[sub] = ramp_bands(sub, {c: 1 / centres[sub][c] for c in range(vco_bench.NCODES)}, f"sweep_ramp_{k}")
+        middle = int(np.argmin(np.abs(np.array(nominal) - 0.475e9)))
+        first = measure_ramps(sub, {middle: 1 / nominal[middle]}, f"sweep_first_{k}", gain)
+        guess = estimate({c: centre_from(r) for c, r in first.items() if not isinstance(r, str)}, nominal)
+        ramps[sub] = first | measure_ramps(sub, {c: 1 / guess[c] for c in range(vco_bench.NCODES) if c != middle},
+                                           f"sweep_ramp_{k}", gain)
+        failed = sorted(c for c, r in ramps[sub].items() if isinstance(r, str))
+        if failed:
+            sys.exit(f"bench: bands {failed} gave no centre at {label(sub)}")
+        centres[sub] = {c: centre_from(r) for c, r in ramps[sub].items()}
         table = folder / f"sweep_centres_{k}.txt"
-        table.write_text(flat_params(Path(params).read_text(), [centres[sub][c] for c in range(vco_bench.NCODES)], sub))
+        table.write_text(flat_params(text, [centres[sub][c] for c in range(vco_bench.NCODES)], sub))
         picks[sub] = {n: model_search(model, table, n)[0] for n in N_GRID}
 
     with open(folder / "drift_tuning.csv", "w") as fh:
@@ -326,7 +416,7 @@ def sweep(params, model):
         for sub in SUBCORNERS:
             for c in range(vco_bench.NCODES):
                 r = ramps[sub][c]
-                row = np.polyval(np.polyfit(*r, 3), vco_bench.VD) if not isinstance(r, str) else [np.nan] * 9
+                row = r[1]
                 fh.write(f"{sub[0]:g},{sub[1]:g},{c},{centres[sub][c]:.6e}," + ",".join(f"{f:.6e}" for f in row) + "\n")
 
     pairs = [(a, b) for a in SUBCORNERS for b in SUBCORNERS if a != b]
@@ -353,23 +443,75 @@ def self_test(check):
     check(len(N_GRID) == 13 and N_GRID[0] == 8.0 and N_GRID[-1] == 11.0 and search_mode(10.0) == "int"
           and search_mode(9.25) == "frac", "drift check: 13 values of N, whole ones searched in integer mode")
 
-    # centre: a 2 ns clock after a long first period, and half that
-    for period in (2e-9, 1e-9):
-        rises = 0.49e-9 + np.concatenate([[0], 1.08 * period + period * np.arange(5)])
-        f = centre_of(rises)
-        check(abs(f * period - 1) < 1e-9, f"drift check: centre of a {period * 1e9:g} ns clock ({f / 1e9:.6f} GHz)")
-    late = 0.49e-9 + np.cumsum([0, 2.2e-9, 2.01e-9, 2.004e-9, 2e-9, 2e-9, 2e-9])
-    f = centre_of(late)
-    check(abs(f * 2e-9 - 1) < 1e-9, f"drift check: a ring that settles late is read on its last three periods "
-                                    f"({f / 1e9:.6f} GHz)")
-    good = 0.49e-9 + np.concatenate([[0], 2.16e-9 + 2e-9 * np.arange(6)])
-    for what, bad in (("a lost edge", np.delete(good, 4)), ("four edges", good[:4]), ("a NaN", np.where(good > 5e-9, np.nan, good)),
-                      ("edges out of order", good[::-1])):
+    # short ramp: a known f(vd) read from sixteen edge kinds at three start phases
+    for period in (2e-9, 1.6e-9):
+        f_true = lambda v: (1 + 0.4 * v - 0.3 * v ** 2) / period
+        points = ramp_profile()
+        times = np.array([q for q, _ in points]) * period
+        fine = np.linspace(0, times[-1], 100001)
+        vd_of_t = np.interp(fine, times, [v for _, v in points])
+        phase = np.concatenate([[0], np.cumsum(f_true(vd_of_t[1:]) * np.diff(fine))])
+        for start in (0.0, 0.4, 0.8):
+            nodes = [0.475 * (1 + np.sin(2 * np.pi * (phase + start + k / 8))) for k in range(8)]
+            f = ramp_fit(fine, nodes, np.full(len(fine), 0.95), period, 2.4)
+            err = float(np.max(np.abs(f / f_true(vco_bench.VD) - 1)))
+            check(err < 2e-3, f"drift check: a short ramp of a {period * 1e9:g} ns ring from phase {start} reads the "
+                              f"window's nine points within 0.2 % ({100 * err:.3f} %)")
+    for what, args in (("a ring that stops halfway", (np.where(fine > times[-1] / 2, 0.0, nodes[0]),)),
+                       ("an unregulated supply", (None, np.linspace(0.8, 1.0, len(fine))))):
+        bad_nodes = [args[0]] * 8 if args[0] is not None else nodes
+        supply = args[1] if len(args) > 1 else np.full(len(fine), 0.95)
         try:
-            centre_of(bad)
-            check(False, f"drift check: centre refuses {what}")
+            ramp_fit(fine, bad_nodes, supply, period, 2.4)
+            check(False, f"drift check: a short ramp refuses {what}")
         except ValueError:
-            check(True, f"drift check: centre refuses {what}")
+            check(True, f"drift check: a short ramp refuses {what}")
+    check(abs(ring_level(np.array([0.951, 0.95, 0.972, 0.96])) - 0.9555) < 1e-9,
+          "drift check: the ring's level is its supply's median")
+    for what, bad in (("no samples", []), ("a NaN", [0.95, np.nan]), ("vdd", [1.2] * 3 + [0.9] * 2)):
+        try:
+            ring_level(np.array(bad))
+            check(False, f"drift check: the ring's level refuses {what}")
+        except ValueError:
+            check(True, f"drift check: the ring's level refuses {what}")
+
+    # the estimate's error by leaving each measured band out
+    nominal = [1e9 / (1 + c / 20) for c in range(vco_bench.NCODES)]
+    smooth = {c: nominal[c] * (0.95 + 0.001 * c) for c in (10, 20, 30, 40)}
+    check(leave_one_out(smooth, nominal) < 1e-12, "drift check: a ratio linear in the code is estimated exactly")
+    for odd in (20, 30):
+        bent = dict(smooth) | {odd: smooth[odd] * 1.01}
+        err = leave_one_out(bent, nominal)
+        check(0.009 < err < 0.0101, f"drift check: a band 1 % off the others' line, at {odd} ({100 * err:.3f} %)")
+    try:
+        leave_one_out({10: 1e9, 20: 1e9}, nominal)
+        check(False, "drift check: two measured bands give no error estimate")
+    except ValueError:
+        check(True, "drift check: two measured bands give no error estimate")
+
+    # the bands a search turns on: the nearer of two codes is picked
+    def nearest(table, n):
+        seen = [32, 16, 20]
+        return min(seen, key=lambda c: abs(table[c] - n * F_REF)), seen
+
+    for lead in (16, 20):
+        other = 36 - lead
+        table = [6e8] * 64
+        table[lead], table[other] = 5e8 * (1 + 0.0005), 5e8 * (1 - 0.001)
+        picks, visited = {10.0: nearest(table, 10.0)[0]}, {10.0: [32, 16, 20]}
+        got = turning(nearest, table, {}, visited, picks, 3e-3)
+        check(picks[10.0] == lead and got == {lead}, f"drift check: of a near tie of bands 16 and 20, the nearer "
+                                                     f"({lead}) turns the pick ({sorted(got)})")
+        got = turning(nearest, table, {lead: table[lead]}, visited, picks, 3e-3)
+        check(got == set(), f"drift check: and nothing once it is measured ({sorted(got)})")
+        got = turning(nearest, table, {}, visited, picks, 1e-4)
+        check(got == set(), f"drift check: and nothing for a shift of 0.01 % ({sorted(got)})")
+    for shift in (0.0, -3e-3, 0.5):
+        try:
+            turning(nearest, table, {}, visited, picks, shift)
+            check(False, f"drift check: a shift of {shift} is refused")
+        except ValueError:
+            check(True, f"drift check: a shift of {shift} is refused")
 
     # reach: rising and falling tuning, both sides, and out of reach
     vd = np.linspace(-0.42, 0.42, 15)

@@ -617,6 +617,60 @@ moved a figure, the block's bench prints the figure now.
 - **Band 0 settled late at −40 °C, 1.14 V.** Its periods after the first still spread 0.34 % in the
   full sweep, where the check allows 0.2 %, and the rerun at 1.5 times the length kept the same early
   periods. A centre is now read on the last three periods of its run.
+- **Every band read as stopped on reg.** The model bench took the ring's edges at vdd / 2 and asked
+  for a swing past 0.1 and 0.9 of vdd, which the ring on reg's 0.95 V never reaches. Each run now
+  records vreg, and the edges and the swing are read against its level.
+- **The control load drifted with reg.** After st falls vreg rises by about 2 % in 25 ns (0.952 to
+  0.973 V at tt) and then sinks slowly, and vcm follows it, so the currents into vf and vr drifted
+  between the windows before and during the 20 mV step. The load is now the difference between a run
+  with the step and one without it, over each run's own whole cycles.
+- **The filter fit missed by 8.7 % at ss_hot.** The ring loads vr about ten times as heavily as vf
+  (0.34 and 3.29 pF at band 10, ss_hot), because the latch cascodes hang on vr, and one R3-C3 pole
+  cannot carry both sides. With the pump's common-mode feedback left out, the filter also turned part
+  of the differential signal into common mode. The filter deck now holds ap and an at vcm in common
+  mode, and the fit and the loop model give each side a node of its own, coupled by the floating C3.
+  lpf_c3_f is now the filter's own C3, and the model adds each side's load from vco_cload_vf_f and
+  vco_cload_vr_f. The fit holds within 0.71 % at ss_hot.
+- **The ring was read 2 to 6 % fast on reg.** When st falls the ring's current drops, vreg rises by
+  about 2 % within 25 ns (0.9535 to 0.9722 V at ss_hot) and reg's slow loop brings it back to its
+  operating point over about 100 ns. The ring follows vreg at d ln f / d ln vreg of 2.33, 2.39 and
+  2.43 (bands 0, 10 and 63, ss_hot), so band 10 ran at 0.505 GHz at 23 ns and 0.481 GHz at 97 ns,
+  and every short run read it fast by as much as vreg stood high. The model bench now reads that
+  gain once a corner on band 32 over 60 ns and scales each run's periods by its own vreg against its
+  start, so the table is the ring on the settled vreg, as it runs through the search and in lock.
+  The vco bench's runs have the same start.
+- **Rising and falling edges gave different periods.** The ring's duty cycle moves steadily after st
+  falls, so the rising edges' periods read about 0.25 % short and the falling edges' 0.25 % long,
+  and the tuning fit missed its 0.3 % rms check on most bands at ss_hot. The fit now takes a steady
+  duty drift as one more unknown (band 0 at ss_hot: 0.32 to 0.27 % rms). Bands 0 to 8 at tt still
+  read 0.30 to 0.32 % rms, because on reg the second cycle after st is still 0.5 to 0.8 % off the
+  rest. The ramp holds its start 0.4 period longer and leaves out 1.8 periods, not 1.4.
+- **The fastest bands at tt miss the tuning fit's rms check (open).** Bands 0 to 9 at tt read 0.301
+  to 0.323 % rms against 0.3 %, after the supply, the duty drift and the longer skip were taken out.
+  What is left has no order in time and none between edge kinds (a drift for each of the sixteen
+  kinds brings band 0 from 0.322 to 0.318 %), so it is the scatter of the edges at 40 steps a period
+  and reltol 3e-3, which grows with the band's frequency. The bench writes no parameter set at tt.
+  Candidates: the default reltol for bands above about 0.65 GHz, or a check of the fit's misfit
+  against that scatter instead of a fixed rms.
+- **The noise analysis stopped the bench at tt.** The frozen ring's noise file on reg has no
+  onoise_spectrum column, and the KeyError in modelnoise stopped the model bench before its checks.
+  A noise analysis that stops now counts as a missed noise check, which voids only the noise tables.
+  The cause in modelnoise is open.
+- **drift_check had no regulator.** Its benches listed the ring and its buffers alone, so the decks
+  that feed the ring through bias and reg found no bias. Both drift benches list bias and reg.
+- **The tuning ran half its bands twice.** A band whose standard error passed 0.3 % at any grid
+  point ran again with longer holds, which 30 bands at ss_hot and 35 at tt did, and tuning took
+  8.4 CPU-minutes at ss_hot. A band now runs again only where it would miss the grid check (0.5 %),
+  and the bands that no row reads are filled in between the ramped ones, the period linear in the
+  code, where they took coarse ramps before. A ramp that crossed the window in three periods
+  instead of five left 0.30 to 0.39 % rms at ss_hot, so the five stay.
+- **drift_hold measured most bands twice.** The search's centres and the opposite corner's ramps
+  were separate runs of the same bands at the same corner, and every code the searches visited had
+  its centre measured. A band is now measured once at a corner, by a short ramp that gives its centre
+  too: the opposite corner's picks, and the bands whose centre, moved by twice the estimate's error
+  when each measured band is left out (at least 0.3 %), changes a search. The others are estimated
+  from the corner's parameter set, scaled by the measured bands. The ramps run at the tuning's
+  reltol of 3e-3, which halves their time (about 16 s a ramp at −40 °C and 1.14 V at the default).
 
 - **The behavioural output gate switched too fast.** Its flip-flops have no delay, so it reached
   the first full bypass pulse 6 to 8 ns after sel, where the transistor gate takes about 11 ns
@@ -649,6 +703,12 @@ moved a figure, the block's bench prints the figure now.
 
 ## Unmet rows and their attempts
 
+- **drift_hold on the regulated ring: 0 of 52 checks missed at ss_hot, 1 at tt, 4 at ff_cold** (model
+  bench at ss_hot on commit b462e9a, largest |vd| 0.297 V; drift_check at tt and ff_cold on their
+  committed sets, largest |vd| 0.399 and 0.386 V). At tt band 41, picked for N = 8.25 at 125 °C and
+  1.26 V, reaches 0.4124 GHz at −40 °C and 1.14 V for 0.4125. At ff_cold the ring is too fast for N = 8 at 125 °C: band 63 picked at
+  −40 °C and 1.14 V reaches only 0.4057 GHz at 125 °C and 1.26 V, and the search ends with cal_fail
+  at 125 °C for N = 8 (both supplies) and 8.25 (1.26 V).
 - **drift_hold: 26 of 52 checks missed at tt and ff_cold, 27 at ss_hot** (model bench, CI run of
   commit 2f1a1d3). The ring runs from vdd, pushed at 142 %/V at tt, and its temperature drift adds
   to the supply's on one diagonal: band 28, picked for N = 10 at −40 °C and 1.26 V, reaches only
