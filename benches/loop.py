@@ -425,14 +425,15 @@ def reference(ref_start, clean):
 
 
 def blocks(drawn):
-    # reg runs (st = 0) into a sink for the ring's mean current, so vreg, vcm and reg's own nodes
-    # stand where the running ring holds them
+    # reg runs (st = 0) into the ring's mean current, so vreg, vcm and reg's own nodes stand where
+    # the running ring holds them. A resistor draws it, since a current sink let the operating point
+    # settle at vreg = -3.09 V at ff_cold (5.38 mA).
     return [
         "vdd vdd 0 {vdd}",
         "vpreset preset 0 0", "vwin win 0 0", "vicp0 icp0 0 {vdd}", "vicp1 icp1 0 0", "ven en 0 {vdd}", "vst st 0 0",
         "xbias ibias vcm vref ireg vreg en vdd 0 bias",
         "xreg vref ireg vreg en st vdd 0 reg",
-        f"iring vreg 0 {drawn:.6e}",
+        f"rring vreg 0 {vco_bench.RING_SUPPLY / drawn:.6g}",
         *[f"cw_{n} {n} 0 20f" for n in ("vref", "ireg", "vreg")],
         "xpfd ref fb up upb dn dnb pe win vdd 0 pfd",
         "xcp up upb dn dnb ap an hold icp0 icp1 ibias vcm vdd 0 cp",

@@ -449,6 +449,10 @@ moved a figure, the block's bench prints the figure now.
 - **A reference timed by node voltages failed at the first step.** uic starts the timing sources'
   nodes at 0 V, so the reference and go read as already started, and the first time point failed
   with NaN in bias's bipolar. The sources hold 1 - t / 2 µs, so 0 V reads as 2 µs.
+- **reg's operating point at vreg = -3.09 V.** At ff_cold a 5.38 mA current sink on vreg let the
+  operating point of bias and reg settle far below ground. The ring's current is drawn through a
+  resistor (0.95 V over the current), and the operating point gives 0.958, 0.929 and 0.951 V at
+  ff_cold, ss_hot and tt with 3.85 to 5.38 mA.
 - **The filter fit misses on the re-sized ring's load (open).** The control load is 332 fF on vf
   and 3337 fF on vr at tt in band 22 (the nmos latch cascodes at L = 1.2 µm). With that load the
   fitted filter reproduces the AC responses within 8.9 % against 2 %, and C1, R3 and C3 move
