@@ -6,28 +6,26 @@
 * stage that decides where p and n cross, whatever the two supplies.
 .subckt vco_buf2 p n yp yn vdd vss
 * p side, op falls as p rises
-XMAp op p vss vss sg13_lv_nmos w=2u l=0.13u      ; p and n each drive one XMA and one XMB
-XMBp dp n vss vss sg13_lv_nmos w=2u l=0.13u
-XMDp dp dp vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMOp op dp vdd vdd sg13_lv_pmos w=4u l=0.13u
+* the pair decides near mid-swing, where the ring's gates sit close to threshold and a small offset
+* moves the edge by picoseconds, so the pair and mirror are sized for area. The worst of 20 mismatch
+* samples read 4.9 deg at 2/0.13 um with a latch, and 2.5 deg as sized here.
+XMAp op p vss vss sg13_lv_nmos w=4u l=0.26u      ; p and n each drive one XMA and one XMB
+XMBp dp n vss vss sg13_lv_nmos w=4u l=0.26u
+XMDp dp dp vdd vdd sg13_lv_pmos w=8u l=0.26u
+XMOp op dp vdd vdd sg13_lv_pmos w=12u l=0.26u   ; 1.5 times XMD, see outputs
 * n side
-XMAn on n vss vss sg13_lv_nmos w=2u l=0.13u
-XMBn dn p vss vss sg13_lv_nmos w=2u l=0.13u
-XMDn dn dn vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMOn on dn vdd vdd sg13_lv_pmos w=4u l=0.13u
-* latch
-* the mirror's rising edge is one node later than the direct falling one. The latch lets each
-* output's fast fall pull its partner up.
-XMLp1 op on vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMLn1 op on vss vss sg13_lv_nmos w=1u l=0.13u
-XMLp2 on op vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMLn2 on op vss vss sg13_lv_nmos w=1u l=0.13u
+XMAn on n vss vss sg13_lv_nmos w=4u l=0.26u
+XMBn dn p vss vss sg13_lv_nmos w=4u l=0.26u
+XMDn dn dn vdd vdd sg13_lv_pmos w=8u l=0.26u
+XMOn on dn vdd vdd sg13_lv_pmos w=12u l=0.26u
+* no latch between op and on. A latch held each side until the ring's node was nearly at its
+* rail, where it slews slowly, so the pair's offset became a large time skew.
 * outputs
-* p/n = 1.4 rather than 2 takes out the rest of that skew (duty cycle 51.6 % at p/n = 2 and
-* 0.93 GHz)
-XMP1 yp op vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2
+* op falls through XMA directly but rises through the mirror, a node later, which made q 53.3 %
+* high. The mirror's gain of 1.5 and p/n = 1 bring it to 50.2 to 51.3 % (20 samples at tt).
+XMP1 yp op vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
 XMN1 yp op vss vss sg13_lv_nmos w=5u l=0.13u ng=2
-XMP2 yn on vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2
+XMP2 yn on vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
 XMN2 yn on vss vss sg13_lv_nmos w=5u l=0.13u ng=2
 * wire
 Cop op vss 21f

@@ -166,12 +166,29 @@ moved a figure, the block's bench prints the figure now.
   q0 over the same cycles as the measured run, and at tt (samples 1 and 2) the first measured run
   lands within 0.012 % of 0.50 GHz with the spacings within 0.03° of the three-run figures. The
   duty cycle of q0 to q270 and ck0 to ck270, untrimmed, is printed beside the spacing (RR-22).
-- **Quadrature over 3° on the regulated ring (open).** The quad bench's 20 samples at tt, run with
-  the ramped trim before the change above, gave 0.67 to 4.87° at q0 to q270 (5 samples over 3°)
-  and 0.29 to 4.65° at ck0 to ck270 (9 over), against 2.83 and 3.12° in the first release. Two
-  samples stay under 0.8°, so the spread is mismatch rather than the bench's start, and it is
-  larger than the first release's in the re-sized ring, its new buffers or both. In the same run
-  the untrimmed duty cycle of q0 to q270 stood at most 0.46 to 1.89 % from 50 % in each sample.
+- **Quadrature over 3° on the regulated ring.** The quad bench's 20 samples at tt, run with the
+  ramped trim before the change above, gave 0.67 to 4.87° at q0 to q270 (5 samples over 3°) and
+  0.29 to 4.65° at ck0 to ck270 (9 over), against 2.83 and 3.12° in the first release. Rerun on
+  the worst sample (12) with the buffers' mismatch removed, it read 0.32° against 4.87° with all. The first stage's latch held op and on until the
+  ring's node was within about 30 mV of its rail, where it slews slowly, so the 2/0.13 µm pair and
+  mirror (2.5 and 1.9° of that sample) turned small offsets into 15 ps of skew, and the stage took
+  360 ps. Without the latch and with the pair at 4/0.26 µm and the mirror at 8/0.26 µm, sample 12
+  read 0.94° and the stage 218 ps, and the 20 samples 0.35 to 2.13° at q and 0.36 to 2.37° at
+  the pins (build/sim/quad_tt_h1).
+- **Duty cycle 53.3 % without the latch.** op falls through the pair directly but rises through
+  the mirror, and the latch had hidden that. Every q and ck output ran 52.9 to 54.0 % high, beyond
+  the trim's ±3 %. The mirror's output device is now 1.5 times its diode and the output inverters
+  are p/n = 1, which gives 50.2 to 51.3 % at q and 49.5 to 50.9 % at ck. The decision moves off the
+  crossing with that gain, so quadrature rose to 0.29 to 2.45° at q and 0.40 to 2.76° at the pins
+  (20 samples at tt, build/sim/quad_tt_h2), worst in sample 3. Before the gain was added, the pair,
+  the output inverters and everything outside the buffers each moved sample 3 by about 0.5° when
+  the others were matched, and the three together by 2.1°. With the gain, sample 3 reads 0.52° with
+  only the ring's mismatch and 0.58° with the ring matched and everything else as sampled, so its
+  2.45° comes from the ring's and the buffers' mismatch together.
+- **Ring loaded more by the buffers.** The larger pair carries about four times the gate area on
+  every ring node, and the ring ran 1.9 % slower at the same band and vd (sample 12, 0.4906 against
+  0.5004 GHz). The quad bench picks its band again. The vco bench, which loads the ring with these
+  buffers, was not rerun.
 
 ## vco layout
 
