@@ -50,8 +50,8 @@ Cw_tq tq vss 5f
 * tiny tail keeps the loop near 1 khz and its noise a few nV/rtHz at 100 khz. while st = 1 a wide
 * pair with 6 x ireg takes over, so the loop settles within the bias wait. every path of that pair
 * into s is opened while the ring runs, because its leakage at 125 c outweighs the 33 na pair.
-XMS1 sa fb sx vss sg13_lv_nmos w=1u l=8u ng=1       ; narrow and long, so sx sits low enough for s to reach 0.6 v
-XMS2 s vref sx vss sg13_lv_nmos w=1u l=8u ng=1
+XMS1 sa fb sx vss sg13_lv_nmos w=0.3u l=8u ng=1     ; narrow, so sx sits low and xms2 stays saturated with s near 0.7 v at 1.14 v (at 1 um it left saturation and vreg moved 0.45 % with vdd)
+XMS2 s vref sx vss sg13_lv_nmos w=0.3u l=8u ng=1
 XMSA sa sa vdd vdd sg13_lv_pmos w=1u l=12u ng=1     ; narrow and long, so sa sits near s (20/2 um left 3 to 7 mV of offset)
 XMSB s sa vdd vdd sg13_lv_pmos w=1u l=12u ng=1
 XMSL sx ireg sl vss sg13_lv_nmos w=0.5u l=50u ng=1    ; ireg / 400, 33 na

@@ -397,12 +397,25 @@ moved a figure, the block's bench prints the figure now.
   shared machine, with fewer time points than the deck before these changes, whose whole bench
   had taken 7.3 minutes on a less loaded machine. The whole bench took 12.6, 12.2 and 14.8
   minutes at ss_hot, tt and ff_cold, and its minutes are 20.
-- **Line regulation near 1 %.** With the faster core and the 10 × mirror, vreg moves by 1.0 %
-  from 1.14 to 1.26 V at tt and 1.06 % at ff_cold at 5.5 mA (0.61 and 0.92 % at 2.9 mA), against
-  0.65 % before. vref's own share is 0.55 and 0.82 %, and at 1.14 V and 5.5 mA s comes near the
-  level where xms2 leaves saturation. No row bounds it, and the rejection rows at 1 MHz and up
-  are the fast loop's.
-
+- **Line regulation near 1 % (open).** With the faster core and the 10 × mirror, vreg moved by
+  1.0 % from 1.14 to 1.26 V at tt and 1.06 % at ff_cold at 5.5 mA, against the 0.4 % that the
+  ring's pushing from vdd allows (row reg_line). DC sweeps of bias and reg alone, outside the
+  bench, split it in two. vref moves 0.55 to 0.82 %. Holding the drain-source voltage of one PMOS
+  on pg at a time constant shows that xm5 (0.26 V across it at 1.14 V) gives 0.35 to 0.5 % of it
+  and xm4 0.17 to 0.25 %, because xm4's drain sits at a fixed level above vss while xm3's follows
+  vdd. With an ideal vref, reg itself still moved vreg by 0.49 % at tt and 0.28 % at ff_cold at
+  5.5 mA. At 1.14 V s stood only 57 mV above sx, xms2 left saturation and the slow loop's error
+  grew by 4 mV. Narrow NMOS have the lower threshold here (4 and 16 µm pairs raised sx and made it
+  worse), so the slow pair is 0.3 µm wide. The reg bench at tt then reads 0.81 % at 5.5 mA (0.61 %
+  at 2.9 mA).
+- **Cascoded bias mirror not taken.** With a cascode on every PMOS on pg, gated from pc, and
+  8.6 kΩ between pg and pc so the mirror devices all run at about 0.12 V, vref's line regulation
+  falls to 0.08 to 0.11 % at the three corners (96 µm cascodes, 0.5 µm long, DC sweeps outside
+  the bench). With that bias, reg's DC solution at st = 0 has s at vdd and vreg near 0 at tt and
+  ff_cold and none at ss_hot, from a plain operating point and from one reached with st = 1 and
+  then st = 0. The same happens with rf tied to vref, so it is the slow loop and not the
+  reference filter. The cause is not yet found. reg may have an off state at DC that the present
+  bias only misses by chance, and it must be understood before the cascodes go in.
 ## loop
 
 - **The whole transistor loop is too slow for one run.** About 700 devices at 25 ps steps would
