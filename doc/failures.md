@@ -406,8 +406,8 @@ moved a figure, the block's bench prints the figure now.
   vdd. With an ideal vref, reg itself still moved vreg by 0.49 % at tt and 0.28 % at ff_cold at
   5.5 mA. At 1.14 V s stood only 57 mV above sx, xms2 left saturation and the slow loop's error
   grew by 4 mV. Narrow NMOS have the lower threshold here (4 and 16 µm pairs raised sx and made it
-  worse), so the slow pair is 0.3 µm wide. The reg bench at tt then reads 0.81 % at 5.5 mA (0.61 %
-  at 2.9 mA).
+  worse), so the slow pair is 0.3 µm wide. The reg bench then reads 0.81, 0.49 and 1.06 % at tt, ss_hot
+  and ff_cold (worst load), with every other reg row met. At ff_cold vref's own share is left.
 - **Cascoded bias mirror not taken.** With a cascode on every PMOS on pg, gated from pc, and
   8.6 kΩ between pg and pc so the mirror devices all run at about 0.12 V, vref's line regulation
   falls to 0.08 to 0.11 % at the three corners (96 µm cascodes, 0.5 µm long, DC sweeps outside
