@@ -40,6 +40,15 @@ T_STEP = 200e-9
 T_STEP_END = 1.2e-6
 
 
+# ngspice falls back to a transient operating point when gmin and source stepping fail, and that
+# run ends long before the slow loop's 40 pF settles, so its point is read as a failed run
+def run(deck_text, name):
+    log = sl.run(deck_text, name)
+    if "transient op" in log.lower():
+        sys.exit(f"bench: {name} has no dc operating point (ngspice fell back to a transient one)")
+    return log
+
+
 def load_ohms(ma):
     return VREG_NOMINAL / (ma * 1e-3)
 
@@ -236,7 +245,7 @@ def main():
     noise_band = 0.0
     levels = []
     for ma in LOADS_MA:
-        found = sl.measures(sl.run(small_signal_deck(ma), f"reg_ss_{ma:g}"))
+        found = sl.measures(run(small_signal_deck(ma), f"reg_ss_{ma:g}"))
         missing = [k for k in ("v_reg", "v_ref", "i_supply", "v_low", "v_high", "r_low", "r_high") if k not in found]
         if missing:
             sys.exit(f"bench: the dc run at {ma:g} mA printed no {missing}")
@@ -287,7 +296,7 @@ def main():
           "noise from .noise at vreg; worst of the loads")
 
     # load step
-    sl.run(step_deck(), "reg_step")
+    run(step_deck(), "reg_step")
     t, (v,) = sl.read_wrdata(folder / "reg_step.dat", 1)
     try:
         peak, final, beyond = step_response(t, v, T_STEP)
@@ -300,7 +309,7 @@ def main():
     sl.figure("step_settle_ns", settle * 1e9)
 
     # start, and the ring stopped and started
-    found = sl.measures(sl.run(ring_deck(), "reg_ring"))
+    found = sl.measures(run(ring_deck(), "reg_ring"))
     missing = [k for k in ("i_off", "i_wait", "i_run", "i_ring") if k not in found]
     if missing:
         sys.exit(f"bench: the ring run printed no {missing}")

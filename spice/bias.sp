@@ -12,20 +12,23 @@ Cw_vt vt vss 5f
 XM1  ng ng vss vss sg13_lv_nmos w=20u l=2u ng=2      ; unit
 XM2  nc ng ns vss sg13_lv_nmos w=160u l=2u ng=16     ; 8 units
 XRS  ns vss vss rppd w=1u l=25u                      ; 7 kohm
-XM3  pg pg vdd vdd sg13_lv_pmos w=48u l=1.5u ng=6    ; l = 1.5 um, so the core settles 0.5 us after en (0.25 us time constant at 3 um)
-XM4  nm pg vdd vdd sg13_lv_pmos w=48u l=1.5u ng=6
-XM4D ng ng nm vdd sg13_lv_pmos w=64u l=1u ng=8       ; holds xm4's drain near pg's level
-XM2C pg vb nc vss sg13_lv_nmos w=40u l=1u ng=4       ; holds xm2's drain near xm1's
+XM3  p3 pg vdd vdd sg13_lv_pmos w=48u l=1.5u ng=6    ; l = 1.5 um, so the core settles 0.5 us after en (0.25 us time constant at 3 um)
+XM3C pg pc p3 vdd sg13_lv_pmos w=96u l=0.5u ng=6    ; every mirror on pg is cascoded from pc, so the core and vref do not follow vdd
+XM4  p4 pg vdd vdd sg13_lv_pmos w=48u l=1.5u ng=6
+XM4C ng pc p4 vdd sg13_lv_pmos w=96u l=0.5u ng=6    ; wide and short, for xm4's headroom
+XRP  pg pc vss rppd w=1u l=30u                       ; 8.6 kohm, 0.1 v at ic, so the mirror devices keep about 0.12 v across them
+XM2C pc vb nc vss sg13_lv_nmos w=40u l=1u ng=4       ; holds xm2's drain near xm1's
 Cw_pg pg vss 17f
+Cw_pc pc vss 17f
 Cw_ng ng vss 13f
-Cw_nm nm vss 5f
 Cw_nc nc vss 5f
 Cw_ns ns vss 5f
 
 * cascode gate
 * xm2c's gate has its own bias, because a gate taken from vref let the core rest at a tenth of
 * its current with the start-up already off
-XM8  vb pg vdd vdd sg13_lv_pmos w=48u l=1.5u ng=6    ; ic
+XM8  p8 pg vdd vdd sg13_lv_pmos w=48u l=1.5u ng=6    ; ic
+XM8C vb pc p8 vdd sg13_lv_pmos w=96u l=0.5u ng=6
 XRC  vt vb vss rhigh w=0.5u l=620u                   ; 1 mohm, starts xm2c before the core runs
 XMC1 vb vb vc vss sg13_lv_nmos w=8u l=1u ng=1        ; two vgs, about 0.65 v
 XMC2 vc vc vss vss sg13_lv_nmos w=8u l=1u ng=1
@@ -49,18 +52,21 @@ Cw_sn sn vss 7f
 * and a ptat part cancel near 0.89 v only, so vref sits at 0.88 v with about -0.05 mV/C and reg
 * divides vreg down to it. 58 ua keeps vref's source near 5 kohm, so reg's filter charges within
 * the bias wait.
-XM5  vref pg vdd vdd sg13_lv_pmos w=216u l=1.5u ng=27 ; 4.5 ic
+XM5  p5 pg vdd vdd sg13_lv_pmos w=216u l=1.5u ng=27 ; 4.5 ic
+XM5C vref pc p5 vdd sg13_lv_pmos w=432u l=0.5u ng=27
 XR2  vref vm vss rppd w=1u l=8.25u                   ; 2.3 kohm
 XRA  vm q vss rppd w=1u l=1u                        ; 0.3 kohm
 XRB  vm vss vss rppd w=1u l=60u                      ; 16.3 kohm
-XM7  q pg vdd vdd sg13_lv_pmos w=48u l=1.5u ng=6     ; ic, and xra adds to it
+XM7  p7 pg vdd vdd sg13_lv_pmos w=48u l=1.5u ng=6    ; ic, and xra adds to it
+XM7C q pc p7 vdd sg13_lv_pmos w=96u l=0.5u ng=6
 XQ1  q q vss vss npn13G2 Nx=1
 Cw_vm vm vss 5f
 Cw_q  q vss 7f
 
 * reg's bias
 * ptat, so reg's input pair keeps its transconductance over temperature
-XM9  ireg pg vdd vdd sg13_lv_pmos w=48u l=1.5u ng=6  ; ic
+XM9  p9 pg vdd vdd sg13_lv_pmos w=48u l=1.5u ng=6    ; ic
+XM9C ireg pc p9 vdd sg13_lv_pmos w=96u l=0.5u ng=6
 
 * vcm and vq divider on the ring's supply
 * vcm = 0.65 vreg and vq = 0.25 vreg. the capacitors hold the same ratio as the resistors, cp's and

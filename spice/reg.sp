@@ -25,7 +25,7 @@ XRB  bs vss vss rppd w=1u l=55u                       ; 15 kohm, and every copy 
 XMT  tl ireg ts vss sg13_lv_nmos w=4u l=1u ng=1       ; 1 x ireg, since it passes bias's core noise to the tail
 XRT  ts vss vss rppd w=1u l=55u                       ; 15 kohm
 XMQ  qn s qp vdd sg13_lv_pmos w=2400u l=1u ng=240    ; wide, so s stays above 0.75 v at 5.5 ma, ss, 125 c, and xms2 out of triode
-XRQP vdd qp vss rppd w=4u l=9u                       ; 625 ohm, bounds the share while vreg starts
+XRQP vdd qp vss rppd w=4u l=4.3u                     ; 300 ohm, bounds the share while vreg starts. 625 ohm dropped 0.1 v at 5.5 ma, and xms2 left saturation at 1.14 v
 XMQD qn qn qs vss sg13_lv_nmos w=16u l=1u ng=2
 XRQS qs vss vss rppd w=4u l=11u                       ; 750 ohm, 10 x xrtq
 XRQ  qn qt vss rhigh w=0.5u l=1240u                   ; 2 mohm
