@@ -504,7 +504,7 @@ moved a figure, the block's bench prints the figure now.
   shared machine, with fewer time points than the deck before these changes, whose whole bench
   had taken 7.3 minutes on a less loaded machine. The whole bench took 12.6, 12.2 and 14.8
   minutes at ss_hot, tt and ff_cold, and its minutes are 20.
-- **Line regulation near 1 % (open).** With the faster core and the 10 × mirror, vreg moved by
+- **Line regulation near 1 %.** With the faster core and the 10 × mirror, vreg moved by
   1.0 % from 1.14 to 1.26 V at tt and 1.06 % at ff_cold at 5.5 mA, against the 0.4 % that the
   ring's pushing from vdd allows (row reg_line). DC sweeps of bias and reg alone, outside the
   bench, split it in two. vref moves 0.55 to 0.82 %. Holding the drain-source voltage of one PMOS
@@ -514,15 +514,27 @@ moved a figure, the block's bench prints the figure now.
   5.5 mA. At 1.14 V s stood only 57 mV above sx, xms2 left saturation and the slow loop's error
   grew by 4 mV. Narrow NMOS have the lower threshold here (4 and 16 µm pairs raised sx and made it
   worse), so the slow pair is 0.3 µm wide. The reg bench then reads 0.81, 0.49 and 1.06 % at tt, ss_hot
-  and ff_cold (worst load), with every other reg row met. At ff_cold vref's own share is left.
-- **Cascoded bias mirror not taken.** With a cascode on every PMOS on pg, gated from pc, and
-  8.6 kΩ between pg and pc so the mirror devices all run at about 0.12 V, vref's line regulation
-  falls to 0.08 to 0.11 % at the three corners (96 µm cascodes, 0.5 µm long, DC sweeps outside
-  the bench). With that bias, reg's DC solution at st = 0 has s at vdd and vreg near 0 at tt and
-  ff_cold and none at ss_hot, from a plain operating point and from one reached with st = 1 and
-  then st = 0. The same happens with rf tied to vref, so it is the slow loop and not the
-  reference filter. The cause is not yet found. reg may have an off state at DC that the present
-  bias only misses by chance, and it must be understood before the cascodes go in.
+  and ff_cold (worst load), with every other reg row met. At ff_cold vref's own share was left,
+  and the next two entries close it.
+- **Cascoded bias mirror seemed to leave reg without a DC solution.** With a cascode on every
+  PMOS on pg, gated from pc, and 8.6 kΩ between pg and pc so the mirror devices all run at about
+  0.12 V, vref's line regulation falls to 0.08 to 0.17 % at the three corners (96 µm cascodes,
+  0.5 µm long). The first netlist with it gave s at vdd and vreg near 0 at tt and ff_cold, and no
+  operating point at ss_hot. reg was not the cause. xm4d had been removed with its node nm, but
+  nm's wire capacitor was left in, so nm had no DC path and the matrix was singular. gmin and
+  source stepping failed, and ngspice fell back to its transient operating point, which ends long
+  before the slow pair's 33 nA has moved the 40 pF on s, so s was still near vdd. Without
+  the stray capacitor the plain operating point converges at the three corners with vreg at its
+  level, and the cascodes are in (xm9 for ireg as well). A log line "Transient op started" means
+  the operating point is not a DC solution, and the reg bench now fails such a run.
+- **xms2 left saturation at 5.5 mA and 1.14 V.** With the cascoded bias, DC sweeps outside the
+  bench read 0.38 % at tt and ff_cold at 5.5 mA. xmq's share of 154 µA (tt) dropped
+  93 mV across xrqp's 625 Ω, s stood 80 mV above sx (64 mV at ff_cold), and the slow pair's error
+  moved by 2.6 mV between 1.14 and 1.26 V. xrqp is 300 Ω now, and s stands 129 mV above sx at tt
+  and 116 mV at ff_cold. A 16 µm long slow pair (0.34 %, and its error at ss_hot grew to 10 mV)
+  and a 4800 µm xmq (0.31 % at ff_cold) did less. The reg bench (schematic bias and reg, one run a corner)
+  reads 0.151, 0.010 and 0.220 % at tt, ss_hot and ff_cold (worst load), vref 0.084, 0.165 and 0.102 %, and every other reg row is
+  met (start 0.49, 0.69 and 0.47 µs, level 3.2, 6.9 and 5.7 mV).
 - **The cold-start bench judged vf and vr against vdd/2.** With vcm at 0.65 vreg, the filter held
   vf and vr on vcm within 0.8 mV at tt, but over the count before release they sat 21.7 mV above
   vdd/2, over coldstart_cm's 20 mV (the bench on reg at tt before this change). The bench reads them against
