@@ -214,6 +214,10 @@ def tuning_runs(codes, tsc, points, ks, grid, name, gain):
     return out
 
 
+def fit_rms(run):
+    return float(np.sqrt(np.mean(run["resid"] ** 2)))
+
+
 @timed("tuning")
 def tuning(check, vd_min, vd_max, gain):
     grid = vd_grid(vd_min, vd_max)
@@ -240,13 +244,20 @@ def tuning(check, vd_min, vd_max, gain):
         sys.exit(f"bench: {e}")
     res.update(tuning_runs(sorted(exact - {0, ncodes - 1}), guess, points, ks, grid, "tune", gain))
 
-    # a band whose fit would miss the grid check runs again, longer
+    # A band whose fit would miss the grid check runs again with longer holds. One that would miss the
+    # rms check runs its ramp over twice the periods instead, because a tighter reltol or step limit
+    # leaves its misfit where it was (band 0 at tt, 0.31 to 0.32 %) and the slower ramp takes it to 0.24 %.
     def again(codes, name):
         redo = [c for c in codes if res[c]["periods"] > 0 and ("f" not in res[c] or res[c]["error"].max() > 5e-3)]
         if redo:
             tsc = {c: 1e9 / res[c]["f"][at0] if "f" in res[c] else 1.5 * guess[c] for c in redo}
             print(f"tuning: bands {redo} run again with longer holds")
             res.update(tuning_runs(redo, tsc, profile(vd_min, vd_max, longer=1.0), ks, grid, name, gain))
+        slow = [c for c in codes if "f" in res[c] and fit_rms(res[c]) > 3e-3]
+        if slow:
+            print(f"tuning: bands {slow} run again with their ramps over twice the periods")
+            tsc = {c: 2e9 / res[c]["f"][at0] for c in slow}
+            res.update(tuning_runs(slow, tsc, points, ks, grid, f"{name}_slow", gain))
 
     again(sorted(exact), "tune_again")
 
@@ -283,7 +294,7 @@ def tuning(check, vd_min, vd_max, gain):
             print(f"band {c}: does not oscillate over the whole grid ({r['periods']} periods, swing "
                   f"{lo:.2f}..{hi:.2f} V on a {r['level']:.3f} V supply)")
             continue
-        rms = float(np.sqrt(np.mean(r["resid"] ** 2)))
+        rms = fit_rms(r)
         if rms > 3e-3:
             check(False, f"tuning: band {c} fit reproduces its periods within 0.3 % rms ({100 * rms:.3f} %)")
         if r["error"].max() > 5e-3:
@@ -292,7 +303,7 @@ def tuning(check, vd_min, vd_max, gain):
           + (f" (not bands {dead})" if dead else ""))
     if dead:
         sys.exit("bench: the tuning table is incomplete, so the model can't run")
-    worst = max(float(np.sqrt(np.mean(res[c]["resid"] ** 2))) for c in exact)
+    worst = max(fit_rms(res[c]) for c in exact)
     spread = max(float(res[c]["error"].max()) for c in exact)
     print(f"tuning: {len(exact)} bands ramped, {sum(res[c]['periods'] for c in exact)} periods, worst fit "
           f"{100 * worst:.3f} % rms, largest standard error at a grid point {100 * spread:.3f} %")
@@ -368,6 +379,9 @@ def kvco(grid, table, band, vd):
 
 
 # filter, R1 at the pump code's own value
+WIRE = 20e-15
+
+
 def filter_deck(c_f, c_r, analysis, code=1):
     lines = [
         "* filter with the ring's control load",
@@ -383,7 +397,7 @@ def filter_deck(c_f, c_r, analysis, code=1):
         f"Vicp0 icp0 0 {{vdd*{code & 1}}}",
         f"Vicp1 icp1 0 {{vdd*{code >> 1}}}",
         "Xf ap an vf vr preset vcm icp0 icp1 vdd 0 lpf",
-        *[f"Cw_{n} {n} 0 20f" for n in ("ap", "an", "vf", "vr")],
+        *[f"Cw_{n} {n} 0 {WIRE:g}" for n in ("ap", "an", "vf", "vr")],
         f"Cload_vf vf 0 {c_f:.5e}",
         f"Cload_vr vr 0 {c_r:.5e}",
         # the pump's high output resistance, noiseless: the filter alone has no DC path
@@ -639,8 +653,9 @@ def noise(check, band, vd, f_lock, reset, filt, c_f, c_r):
     import modelnoise
     ring, isf = modelnoise.ring_noise(check, band, vd, f_lock, NOISE_F)
     pump = modelnoise.pump_noise(check, reset, NOISE_F)
-    # vd's kT/C: each side's C3 with half its load, in series
-    c3 = 2 / (1 / (filt["c3"] + c_f / 2) + 1 / (filt["c3"] + c_r / 2))
+    # vd's kT/C: the floating C3 and the two sides' loads to ground in series, wire included
+    load_f, load_r = c_f + WIRE, c_r + WIRE
+    c3 = filt["c3"] + load_f * load_r / (load_f + load_r)
     lpf = modelnoise.filter_noise(check, lambda analysis: filter_deck(c_f, c_r, analysis), c3, NOISE_F)
     print(f"divider and detector: a stated floor of {DIVPFD_FLOOR_DBC:.0f} dBc/Hz at the detector input "
           "(an estimate from kT/C of their edge nodes, not simulated)")

@@ -149,9 +149,21 @@ def frozen_deck(band, vd, states):
     return text + ".endc\n.end\n"
 
 
+# The kit's resistors (r3_cmc) name their sources with spaces ("nr1_body 1/f noise"), so a word
+# that starts no vector is read as part of the name before it.
+def vector_names(header):
+    names = []
+    for word in header.split():
+        if names and not re.match(r"(frequency|[io]noise_)", word):
+            names[-1] += " " + word
+        else:
+            names.append(word)
+    return names
+
+
 # ngspice lists each device's total and each of its sources; only the sources are summed
 def read_noise(path):
-    names = open(path).readline().split()
+    names = vector_names(open(path).readline())
     data = np.loadtxt(path, skiprows=1)
     f = data[:, 0]
     columns = dict(zip(names[1:], data[:, 1:].T))
@@ -169,7 +181,7 @@ def read_noise(path):
             continue
         device = owners[name] or name
         white, flicker = devices.setdefault(device[len("onoise_"):], [np.zeros(len(f)), np.zeros(len(f))])
-        if owners[name] and name[len(device) + 1:] == "flicker":
+        if owners[name] and ("flicker" in name[len(device) + 1:] or "1/f" in name[len(device) + 1:]):
             flicker += column ** 2
         else:
             white += column ** 2

@@ -680,17 +680,33 @@ moved a figure, the block's bench prints the figure now.
   duty drift as one more unknown (band 0 at ss_hot: 0.32 to 0.27 % rms). Bands 0 to 8 at tt still
   read 0.30 to 0.32 % rms, because on reg the second cycle after st is still 0.5 to 0.8 % off the
   rest. The ramp holds its start 0.4 period longer and leaves out 1.8 periods, not 1.4.
-- **The fastest bands at tt miss the tuning fit's rms check (open).** Bands 0 to 9 at tt read 0.301
-  to 0.323 % rms against 0.3 %, after the supply, the duty drift and the longer skip were taken out.
-  What is left has no order in time and none between edge kinds (a drift for each of the sixteen
-  kinds brings band 0 from 0.322 to 0.318 %), so it is the scatter of the edges at 40 steps a period
-  and reltol 3e-3, which grows with the band's frequency. The bench writes no parameter set at tt.
-  Candidates: the default reltol for bands above about 0.65 GHz, or a check of the fit's misfit
-  against that scatter instead of a fixed rms.
+- **The fastest bands at tt missed the tuning fit's rms check.** Bands 0 to 9 at tt read 0.301 to
+  0.323 % rms against 0.3 %, after the supply, the duty drift and the longer skip were taken out.
+  The simulator was not the cause. Band 0 read 0.311 % at reltol 3e-3 and 40 steps a period, 0.318 %
+  at the default reltol, 0.321 % at 80 steps and 0.323 % at reltol 3e-4, which took 2.9 times the
+  CPU. The misfit follows the ramp's rate instead: the same band ramped over twice the periods read
+  0.243 %. A band that misses the rms check now runs again with its ramp over twice the periods
+  (tsc of two periods at vd = 0), and the check is applied to that run. At tt (model bench on the
+  regulated ring) bands 0 and 2 to 10 ran again, the worst fit was 0.296 % rms and the tuning took
+  12.9 CPU-minutes.
 - **The noise analysis stopped the bench at tt.** The frozen ring's noise file on reg has no
   onoise_spectrum column, and the KeyError in modelnoise stopped the model bench before its checks.
-  A noise analysis that stops now counts as a missed noise check, which voids only the noise tables.
-  The cause in modelnoise is open.
+  The kit's resistors in bias and reg (r3_cmc) name their noise sources with spaces
+  (`onoise_n.xb.xr2.nr1_body 1/f noise`), so the file's first line held 6432 names over 5992
+  columns, and the names near its end, onoise_spectrum among them, were dropped. A word that starts
+  no vector is now read as part of the name before it, and a source whose name holds `1/f` counts
+  as flicker. The devices' sources then add up to the total within 1e-10.
+- **The filter's noise read 18 % above kT/C.** The check took vd's capacitance as each side's C3
+  with half its load, in series (0.608 pF at tt), and the filter's 90.0 µV rms read 1.18 times its
+  kT/C. The floating C3 sees the two sides' loads to ground in series, the 20 fF of wire on vf and
+  vr included (0.512 pF at tt), which gives 89.9 µV.
+- **The impulse sensitivity ran on reg's start transient (open).** The kick decks start the ring
+  with st, and their six warm-up cycles end while vreg still stands high, so at tt the ring ran at
+  0.5116 GHz where the table gives 0.5000 GHz at band 21. Its period moved through the kicks, so a
+  doubled kick landed 0.089 cycle from its base kick, kicks of no charge moved the phase by
+  0.689 mrad (9 % of the largest) and the doubled kicks gave 1.97 to 2.11 times the phase and 0.22
+  at one phase. These checks void the noise tables, so jitter_int and jitter_frac are not measured.
+  The kick and frozen-ring decks must start the ring on reg's settled level, as the loop bench does.
 - **drift_check had no regulator.** Its benches listed the ring and its buffers alone, so the decks
   that feed the ring through bias and reg found no bias. Both drift benches list bias and reg.
 - **The tuning ran half its bands twice.** A band whose standard error passed 0.3 % at any grid
