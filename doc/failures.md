@@ -706,7 +706,15 @@ moved a figure, the block's bench prints the figure now.
   doubled kick landed 0.089 cycle from its base kick, kicks of no charge moved the phase by
   0.689 mrad (9 % of the largest) and the doubled kicks gave 1.97 to 2.11 times the phase and 0.22
   at one phase. These checks void the noise tables, so jitter_int and jitter_frac are not measured.
-  The kick and frozen-ring decks must start the ring on reg's settled level, as the loop bench does.
+  Starting bias and reg at their running point with the ring's own mean current (4.195 mA, vreg
+  0.9553 V, the loop bench's held start) was tried on its own at tt and not kept. The ring still ran
+  at 0.5091 GHz, a doubled kick landed 0.020 cycle from its base kick and kicks of no charge moved
+  the phase by 1.082 mrad, so the ring's level in these decks is not yet the table's.
+- **The model bench ran past its 30 minutes at tt (open).** On the regulated ring the measurement
+  takes 22.4 CPU-minutes (tuning 12.9, of which about 3 are the slower ramps of bands 0 and 2 to 10,
+  and noise 6.0), and signoff stopped the bench 7 minutes into drift_hold's searches, so none of its
+  rows was recorded. The bench had printed peaking of 0.872, 0.968, 0.934 and 0.950 dB at pump codes
+  00 to 11, lock_time 9.99 µs and lor_model 3.072 periods by then.
 - **drift_check had no regulator.** Its benches listed the ring and its buffers alone, so the decks
   that feed the ring through bias and reg found no bias. Both drift benches list bias and reg.
 - **The tuning ran half its bands twice.** A band whose standard error passed 0.3 % at any grid
