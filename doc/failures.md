@@ -714,7 +714,9 @@ moved a figure, the block's bench prints the figure now.
   takes 22.4 CPU-minutes (tuning 12.9, of which about 3 are the slower ramps of bands 0 and 2 to 10,
   and noise 6.0), and signoff stopped the bench 7 minutes into drift_hold's searches, so none of its
   rows was recorded. The bench had printed peaking of 0.872, 0.968, 0.934 and 0.950 dB at pump codes
-  00 to 11, lock_time 9.99 µs and lor_model 3.072 periods by then.
+  00 to 11, lock_time 9.99 µs and lor_model 3.072 periods by then. drift_check at tt on the set
+  that this run wrote gave 0 of 52 checks missed, largest |vd| 0.104 V, in 9.3 CPU-minutes, so the
+  whole bench needs about 32 CPU-minutes at tt.
 - **drift_check had no regulator.** Its benches listed the ring and its buffers alone, so the decks
   that feed the ring through bias and reg found no bias. Both drift benches list bias and reg.
 - **The tuning ran half its bands twice.** A band whose standard error passed 0.3 % at any grid
