@@ -567,7 +567,7 @@ def start_run(folder, band, start, vd, cm, name):
 def transistor_run(folder, osc, start, corner):
     vdd = spicelib.vdd()
     band = osc["band"]
-    clock = time.time()
+    clock = spicelib.cpu_seconds()
     cm = (start["vf"] + start["vr"]) / 2
     build_logic(folder, band)
 
@@ -596,10 +596,10 @@ def transistor_run(folder, osc, start, corner):
         ref_edges += [(ref_start + k * T_REF, 1), (ref_start + (k + 0.5) * T_REF, 0)]
     missing = ref_start + edges * T_REF
     stop = missing + AFTER_STOP
-    t_prep = time.time() - clock
-    clock = time.time()
+    t_prep = spicelib.cpu_seconds() - clock
+    clock = spicelib.cpu_seconds()
     spicelib.run(loop_deck(band, start, (vd_lock, cm), stop, ref_edges, go, "loop_transistor"), "loop_transistor")
-    t_tr = time.time() - clock
+    t_tr = spicelib.cpu_seconds() - clock
     t, w = read_run(folder / "loop_transistor.txt")
     ref = spicelib.crossings(t, w["ref"], vdd / 2)
     fb = spicelib.crossings(t, w["fb"], vdd / 2)
@@ -678,9 +678,9 @@ def transistor_run(folder, osc, start, corner):
     print("made by: count_fails, sign_fails, tr_step_ps, tr_phase_err_ps, power_mw, lor_periods, min_pulse_ns: "
           "the transistor run (all eight blocks as transistors, hoira_ctrl in d_cosim)")
     simulated = PREP_STOP + stop
-    print(f"transistor runs: {simulated * 1e9:.0f} ns simulated in {(t_prep + t_tr) / 60:.1f} min "
+    print(f"transistor runs: {simulated * 1e9:.0f} ns simulated in {(t_prep + t_tr) / 60:.1f} CPU minutes "
           f"(start run {t_prep:.0f} s, transistor run {t_tr:.0f} s, {(t_prep + t_tr) / (simulated * 1e9):.2f} s a ns)")
-    spicelib.figure("transistor_run_min", (t_prep + t_tr) / 60)
+    spicelib.figure("transistor_cpu_minutes", (t_prep + t_tr) / 60)
     spicelib.figure("transistor_run_ns", simulated * 1e9)
     return err, tr_step, vd_start, edges
 

@@ -251,8 +251,8 @@ def bench_figures(label, logs, figures):
             continue
         present = [c for c in CORNERS if c in logs[bench]]
         if bench == "loop":
-            caption = ("The settling run (pfd, cp, lpf, bias and reg as transistors, oscillator and divider fitted at "
-                       "the corner) gives phase_err_ps, settle_us and step_ps. The transistor run (every block and the "
+            caption = ("The settling run (pfd, cp, lpf and bias as transistors, oscillator and divider fitted at the "
+                       "corner) gives phase_err_ps, settle_us and step_ps. The transistor run (every block and the "
                        "Verilated logic, started in lock) gives the others, and model_err_pct compares it with the model.")
         sheet += [f"### {bench}", "", caption, "",
                   "| figure | " + " | ".join(present) + " |", "|---|" + "---|" * len(present)]
