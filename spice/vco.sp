@@ -75,8 +75,10 @@ XB7 n3n b0 b1 b2 b3 b4 b5 vss vco_bank
 
 * start
 * the eight inverters also form an even ring, which can rest with equal pairs. While st = 1 n0p and
-* n3p are held low, which leaves cell 0 at n0p = 0 and n0n = 1, and the ring starts on st = 0.
-XMs0 n0p st vss vss sg13_lv_nmos w=8u l=0.13u ng=2   ; under 0.1 V against a 16 um main pmos
+* n3p are pulled low, which leaves cell 0 at n0p = 0 and n0n = 1, and the ring starts on st = 0.
+* each st device fights a main inverter and the latch, so the held ring is not at rest and draws
+* more supply current than the running one.
+XMs0 n0p st vss vss sg13_lv_nmos w=8u l=0.13u ng=2   ; against a 16 um main pmos
 XMs3 n3p st vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 * dummies, for the same junction on every node
 XMd1 n0n vss vss vss sg13_lv_nmos w=8u l=0.13u ng=2

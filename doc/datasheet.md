@@ -72,7 +72,7 @@ at any N needs only the cfg inputs set and rst_n released.
 |---|---|---|
 | 00 | integer | cfg_nint 8 to 11, cfg_frac ignored |
 | 01 | fractional | cfg_nint 8 to 10, or 11 with cfg_frac 0 |
-| 10 | bypass | any, the outputs follow ckbyp and the loop is powered down |
+| 10 | bypass | any, the outputs follow ckbyp, the bias is off and the oscillator is held stopped, but the held oscillator and the pump still draw supply current (more than the running oscillator) |
 | 11 | refused | none, cfg_err is set |
 
 A valid write in integer or fractional mode moves the outputs to ckbyp, loads the setting,

@@ -109,9 +109,11 @@ cycles after the code changes before its window opens, and the first trial waits
 for the ring to start.
 
 A count equal to the target can come from a band up to one count slower than the target, never
-faster, so the kept code is the last band faster than the target or the one after it. The kept
-code and its two neighbours are then each counted over 64 reference cycles and compared with
-64·nint + (64·frac >> 16), and the nearest is kept. The last trial's window is extended to 64
+faster. The kept code is therefore the last band faster than the target or the one after it, or,
+where a band step is under 1/32 (the fast corner), one of the two after it. The kept code and its
+two neighbours are then each counted over 64 reference cycles and compared with
+64·nint + (64·frac >> 16), and the nearest of the three counted is kept. Where band steps are
+under 1/32 that code can lie two bands from the band nearest the target. The last trial's window is extended to 64
 cycles, because its code is the kept code or its slower neighbour. If the nearest count is more
 than 4 counts from the target, cal_fail is set and the outputs stay on bypass.
 
