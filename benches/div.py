@@ -14,6 +14,12 @@ WARM = 2
 TPWR = 2e-9
 PATTERN = [5, 15, 9, 12, 7, 15, 5, 11]
 
+# cell 0 with a0 low, s0, m0, fb and w0 high, r0 set, as a floating start left it
+HELD = {"xdut.a0": "0", "xdut.s0": "vdd", "xdut.s0b": "0", "xdut.m0": "vdd", "xdut.m0b": "0",
+        "xdut.w0": "vdd", "xdut.r0b": "0", "xdut.fq": "vdd", "xdut.fqb": "0", "fb": "vdd"}
+HELD_RATIOS = (9, 10, 11)
+HELD_CYCLES = 60
+
 
 def bits(n):
     return [(n >> b) & 1 for b in range(4)]
@@ -31,17 +37,19 @@ def state_file(name, seq):
     return path.name
 
 
-def deck(name, f_in, edge, seq=None, static=None, tstop=None, power=None):
+def deck(name, f_in, edge, seq=None, static=None, tstop=None, power=None, held=False):
     period = 1.0 / f_in
     lines = [f"* div bench run '{name}'", sl.header().rstrip(),
-             f".param tin={period:.6e} tedge={edge:.3e} tpwr={TPWR:.3e}",
-             "Vdd vdd 0 pwl(0 0 {tpwr} {vdd})",
-             "Vss vss 0 0",
-             "* input",
-             "Vck ck 0 pulse(0 {vdd} {tpwr} {tedge} {tedge} {tin/2-tedge} {tin})",
-             "Cck ck 0 20f      $ wire between blocks",
-             "Xdut ck p0 p1 p2 p3 fb vdd vss div",
-             "Cfb fb 0 30f      $ wire 20 fF, detector and logic 10 fF"]
+             f".param tin={period:.6e} tedge={edge:.3e} tpwr={TPWR:.3e}"]
+    # the held state is set at full supply with uic, because with the clock parked the operating
+    # point does not converge at every corner
+    lines += ["Vdd vdd 0 {vdd}"] if held else ["Vdd vdd 0 pwl(0 0 {tpwr} {vdd})"]
+    lines += ["Vss vss 0 0",
+              "* input",
+              "Vck ck 0 pulse(0 {vdd} {tpwr} {tedge} {tedge} {tin/2-tedge} {tin})",
+              "Cck ck 0 20f      $ wire between blocks",
+              "Xdut ck p0 p1 p2 p3 fb vdd vss div",
+              "Cfb fb 0 30f      $ wire 20 fF, detector and logic 10 fF"]
     if static is not None:
         for b, v in enumerate(bits(static)):
             lines.append(f"Vp{b} p{b} 0 {{{'vdd' if v else '0'}}}")
@@ -57,11 +65,13 @@ def deck(name, f_in, edge, seq=None, static=None, tstop=None, power=None):
             "Ada [d0 d1 d2 d3] [p0 p1 p2 p3] toana",
             f".model toana dac_bridge(out_low=0 out_high={VDD:.4f} out_undef={VDD / 2:.4f} t_rise=100p t_fall=100p)",
             "Cp0 p0 0 20f", "Cp1 p1 0 20f", "Cp2 p2 0 20f", "Cp3 p3 0 20f"]
+    if held:
+        lines.append(".ic " + " ".join(f"v({n})={{{v}}}" for n, v in HELD.items()))
     # A step limit of 25 points an input period is the fastest, because a longer one costs more
     # Newton iterations than it saves. xtrtol keeps the usual 7, because the A devices would cut
     # trtol to 1, which costs up to 40 % more time points and moves fb by under 0.003 input periods.
     step = period / 25
-    lines += [f".tran {step:.4e} {TPWR + tstop:.4e}", ".control", "set xtrtol=7", "run"]
+    lines += [f".tran {step:.4e} {TPWR + tstop:.4e}" + (" uic" if held else ""), ".control", "set xtrtol=7", "run"]
     if power:
         t0, t1 = TPWR + power[0], TPWR + power[1]
         lines += [f"meas tran ivdd avg i(vdd) from={t0:.4e} to={t1:.4e}"]
@@ -117,6 +127,14 @@ def analyse(name, f_in, check, highs, lows, sampled):
     return seen
 
 
+def held_counts(name, f_in, n):
+    t, (fb, *_) = sl.read_wrdata(sl.workdir() / f"{name}.txt", 6)
+    rise = sl.crossings(t, fb, VDD / 2, rising=True)
+    counts = [round(float(c), 2) for c in np.diff(rise) * f_in]
+    print(f"note: {name}: fb rises {len(rise)} times in {HELD_CYCLES} input periods, periods {counts}")
+    return sl.counts_ratio(counts, n)
+
+
 def main():
     check = sl.Checks("div ")
     highs, lows, sampled = [], [], []
@@ -148,6 +166,14 @@ def main():
     seen = analyse("slow", f4, check, highs, lows, sampled)
     check(seen.count(15) >= 2 and seen.count(4) >= 2, "slow: ratios 15 and 4 at 0.25 GHz, 2 or more periods each")
 
+    # started from the held state with the clock running
+    held = sl.Checks("div ")
+    f5 = 0.50e9
+    for n in HELD_RATIOS:
+        name = f"held_{n}"
+        sl.run(deck(name, f5, 50e-12, static=n, tstop=HELD_CYCLES / f5, held=True), name)
+        held(held_counts(name, f5, n), f"{name}: from a0 low with s0, m0, w0 and fb high, fb counts {n}")
+
     # power
     f3 = 0.50e9
     tfb = 10 / f3
@@ -162,6 +188,7 @@ def main():
     check(bool(sampled) and min(sampled) >= 3.0,
           "p sampled once in every fb period, at least 3 input periods after fb rises (DR-2)")
     check.report("fails")
+    held.report("held_fails")
     sl.figure("fb_high_min", min(highs) if highs else 0)
     sl.figure("fb_low_min", min(lows) if lows else 0)
     if RAW:

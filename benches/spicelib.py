@@ -122,6 +122,13 @@ def crossings(time, values, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def counts_ratio(counts, n, least=2):
+    # divider periods in input cycles: every period after the first, which runs on whatever ratio
+    # the registers held, must be n, and at least `least` of them
+    later = list(counts)[1:]
+    return len(later) >= least and all(abs(c - n) < 0.05 for c in later)
+
+
 class Checks:
     def __init__(self, prefix=""):
         self.prefix, self.failed, self.done = prefix, 0, 0

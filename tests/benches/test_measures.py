@@ -10,6 +10,8 @@ os.environ.setdefault("SIGNOFF_VDD", "1.2")
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import coldstart  # noqa: E402
+import powerup  # noqa: E402
+import spicelib  # noqa: E402
 import vco  # noqa: E402
 from harness import case, raises, report  # noqa: E402
 
@@ -260,6 +262,44 @@ def conditions_follow_the_deck_and_restore():
     near(supply, 1.14, 1e-12)
     assert vco.sl.header() == plain and vco.sl.vdd() == float(os.environ["SIGNOFF_VDD"])
     raises(lambda: vco.sl.conditions(vdd=0).__enter__())
+
+
+# divider start: counts after the first period
+@case
+def ratio_held_after_the_first_period():
+    assert spicelib.counts_ratio([7, 11, 11, 11], 11)
+    assert spicelib.counts_ratio([9.01, 9.0, 8.99], 9)
+    assert not spicelib.counts_ratio([11, 11, 10], 11)
+    assert not spicelib.counts_ratio([10, 10, 10], 11)
+    assert not spicelib.counts_ratio([11, 11, 11], 10)
+    assert not spicelib.counts_ratio([5, 9], 9)
+    assert not spicelib.counts_ratio([], 9)
+
+
+def clock_and_divider(period, starts, stop):
+    # a square clock and a divider output one clock period high at the given clock cycles
+    t = np.arange(0, stop, period / 40)
+    ck = ((t / period) % 1.0 < 0.5) * 1.2
+    fb = np.zeros_like(t)
+    for k in starts:
+        fb[(t >= (k + 0.3) * period) & (t < (k + 1.3) * period)] = 1.2
+    return t, ck, fb
+
+
+@case
+def powerup_counts_clock_cycles():
+    t, ck, fb = clock_and_divider(2e-9, [3, 10, 21, 32, 43], 100e-9)
+    assert powerup.counts(t, ck, fb, 0.6, 0.0) == [7, 11, 11, 11]
+    assert powerup.counts(t, ck, fb, 0.6, 15e-9) == [11, 11, 11]
+    t, ck, fb = clock_and_divider(2e-9, [3, 13, 22, 32], 100e-9)
+    assert powerup.counts(t, ck, fb, 0.6, 0.0) == [10, 9, 10]
+
+
+@case
+def powerup_counts_nothing_from_a_stuck_divider():
+    t, ck, _ = clock_and_divider(2e-9, [], 100e-9)
+    assert powerup.counts(t, ck, np.full_like(t, 1.2), 0.6, 0.0) == []
+    assert not spicelib.counts_ratio(powerup.counts(t, ck, np.zeros_like(t), 0.6, 0.0), 9)
 
 
 report()
