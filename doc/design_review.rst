@@ -352,6 +352,13 @@ a clean clone) unless another run is named.
      - Partly shown: in CI the drift part took 10.2 to 11.9 CPU-minutes a corner, 32.9 over the
        three corners against the 24 that the review left for it, and the filter fault runs it
        again. The full sweep (``make drift-sweep``, 40.9 CPU-minutes at tt) runs outside CI.
+   * - div start
+     - Cell 0 held with a0 low and s0, m0, fb, w0 high under a running clock: no fb edge after
+       power-up at N = 9 and 11.
+     - high
+     - m0 cleared after one high period.
+     - ``div_held``; ``powerup_count``.
+     - Shown by signoff sim at the three corners.
 
 Departures from the plan
 ------------------------

@@ -33,14 +33,19 @@ XS0n5 s0d2 ck vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XS0p6 s0 s0y vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1     ; light load, settles in half a period
 XS0n6 s0 s0y s0d3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XS0n7 s0d3 ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* m0+ = s0
-XM0p1 m0u1 s0b vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
-XM0p3 m0x ck m0u1 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+* m0+ = s0 & !m0
+* m0 falls after one high period, because with a0 low and s0, m0, fb and w0 all high a0 would never
+* rise again and the running clock would hold cell 0 there. In normal counting m0 is high for one
+* input period only, so the count is unchanged.
+XM0p1 m0u1 s0b vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   ; 3-high stack, m0x charged within half a period at 1.5 GHz
+XM0p2 m0u2 m0 m0u1 vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+XM0p3 m0x ck m0u2 vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
 XM0n1 m0x s0b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+XM0n2 m0x m0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 XM0p5 m0y ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XM0n4 m0y m0x m0d2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XM0n5 m0d2 ck vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XM0p6 m0 m0y vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1     ; a0 stage 1, I4 and the w3 latch
+XM0p6 m0 m0y vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1     ; a0 and m0 stage 1, I4 and the w3 latch
 XM0n6 m0 m0y m0d3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XM0n7 m0d3 ck vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 * inverters and clock buffers
@@ -249,7 +254,7 @@ Cw_a0 a0 vss 11f      ; a0 and s0 stage 1, I1
 Cw_s0 s0 vss 7f       ; I0
 Cw_s0b s0b vss 15f    ; m0 stage 1, I9, 3 latch clocks
 Cw_s0d s0d vss 11f    ; 3 latch clocks
-Cw_m0 m0 vss 11f      ; a0 stage 1, I4, w3 latch clock
+Cw_m0 m0 vss 13f      ; a0 and m0 stage 1, I4, w3 latch clock
 Cw_a0b a0b vss 7f     ; c1 driver
 Cw_c1 c1 vss 23f      ; 9 clocked stages
 Cw_a1 a1 vss 11f      ; a1 and fb stage 1, I3

@@ -62,6 +62,22 @@ moved a figure, the block's bench prints the figure now.
   0.003 input periods and every check held at the three corners.
 - **The cut bench missed at ff_cold.** With 15 and 4 held for two fb periods in the slow run, one
   period fell short of the check's count at ff_cold. Three periods each are held again.
+- **Cell 0 held under a running clock after power-up.** With a0 low and s0, m0, fb and the ratio
+  latch w0 high, a0+ = nor(a0, m0·w0) stayed low while s0 and m0 stayed high, so c1, fb and the
+  ratio registers never moved. While st holds the ring, ckdiv rests low and cell 0's outputs float
+  near mid-rail, and the first ckdiv edges can settle there wherever w0 powers up high (odd N). A
+  run of the whole top at tt found it at N = 9 and 11. Started in that state with the clock running,
+  the divider gave no fb edge at p = 9, 10 and 11 at the three corners (div bench, held_fails 3).
+  m0 is now cleared after one high period (m0+ = s0·!m0), which normal counting never needs; a
+  cycle model of the chain, run outside the project over every one of its 2^16 register states at
+  every ratio, left no state that does not count. The third series device first slowed m0x at
+  ss_hot and 1.5 GHz, so m0b dipped only to 0.36 V, r missed the new ratio and the step from 10 to
+  5 counted 8, 4.1 and 4.9. With that stage's p devices at 2.0 µm in place of 1.5 µm the div bench
+  is met at the three corners. Neither chain holds above 1.5 GHz at ss_hot: at 1.55 GHz the old
+  one stopped and the new one missed one ratio step. Taking m0's clear from a0b in place of m0 stopped fb at 1.5 GHz and was dropped. The
+  powerup bench (ring, buffers and divider from a supply ramp, st falling after the bias wait)
+  counted on the old divider too, at all three corners, because the floating levels settled the
+  other way there, so the held-state runs are the ones that show the fault.
 
 ## outgate
 
