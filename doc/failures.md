@@ -77,7 +77,9 @@ moved a figure, the block's bench prints the figure now.
   one stopped and the new one missed one ratio step. Taking m0's clear from a0b in place of m0 stopped fb at 1.5 GHz and was dropped. The
   powerup bench (ring, buffers and divider from a supply ramp, st falling after the bias wait)
   counted on the old divider too, at all three corners, because the floating levels settled the
-  other way there, so the held-state runs are the ones that show the fault.
+  other way there, so the held-state runs are the ones that show the fault. Both benches were run
+  once on the new chain at the four crossing corners (signoff sim tests/cases/crossings.toml div
+  powerup), and every check was met there.
 
 ## outgate
 
