@@ -209,8 +209,9 @@ a clean clone) unless another run is named.
      - medium
      - 20 cycles from a settled start; a row at the pins; buffers and gate drawn alike.
      - ``quadrature``, ``quadrature_pins``, ``buf_skew``.
-     - Open: ``quadrature_pins`` is missed (3.12° in sample 18), and the quad bench still reads
-       6 cycles.
+     - Open: ``quadrature_pins`` is met since the buffers' first stage was enlarged (row quad
+       ss_hot below), but the quad bench still reads 6 cycles and the buffers and gate are not
+       drawn.
    * - RR-4
      - model_match scores a model with twice the pump current 11.5 %.
      - high
@@ -359,6 +360,12 @@ a clean clone) unless another run is named.
      - m0 cleared after one high period.
      - ``div_held``; ``powerup_count``.
      - Shown by signoff sim at the three corners.
+   * - quad ss_hot
+     - Sample 12 at ss_hot: 3.10° at q0..q270, the buffers' first stage adding all but 0.85°.
+     - medium
+     - First stage at 7/3 µm, L = 0.26 µm.
+     - ``quadrature``, ``quadrature_pins_corners``.
+     - Shown by signoff sim: 1.69° at q, 2.14° at the pins, worst of three corners.
 
 Departures from the plan
 ------------------------

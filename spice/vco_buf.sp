@@ -3,8 +3,8 @@
 * one buffer
 * two inverters, so an output keeps its node's phase
 .subckt vco_buf1 a y vdd vss
-XMP1 m a vdd vdd sg13_lv_pmos w=3u l=0.13u       ; small, 8.9 fF on a 0.3-1 pF ring node
-XMN1 m a vss vss sg13_lv_nmos w=1.5u l=0.13u     ; p/n = 2, threshold near vdd/2 for 50 % duty
+XMP1 m a vdd vdd sg13_lv_pmos w=7u l=0.26u       ; 2 x lmin, 4 x the area, since its offset turns the ring's slow edges into skew
+XMN1 m a vss vss sg13_lv_nmos w=3u l=0.26u       ; p/n = 2.33 for 50 % duty at this length, 32 fF on a 0.3-1 pF node
 XMP2 y m vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; fan-out 5, 0.14 ns edges into 80 fF at ss_hot
 XMN2 y m vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 Cm m vss 9f                                      ; wire and 2 gates

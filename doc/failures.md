@@ -157,6 +157,20 @@ moved a figure, the block's bench prints the figure now.
   parallel fingers as one device with m (tools/merge_fingers.py). A first merge into one device a
   transistor, with widths and junction areas summed, was not equivalent, because the kit's model
   takes given junction areas without its finger adjustment. The ring then ran 12 % fast.
+- **Quadrature missed at ss_hot.** With the quadrature row's 20 mismatch samples run at every
+  corner, sample 12 read 3.10° at q0..q270 at ss_hot and 3.56° at the pins (quad bench, 6 cycles;
+  3.06° and 3.51° over 20 cycles), while its ring nodes lay within 0.85° of quadrature. The
+  buffers' first stage (3/0.13 µm pmos, 1.5/0.13 µm nmos) added nearly all the rest. Its threshold
+  offset, turned into skew by ring edges of about 3.2 V/ns at ss_hot, was the dominant term, and
+  the kit's fixed length spread weighs most at minimum length. The first stage is now
+  7/0.26 µm pmos and 3/0.26 µm nmos, 4.4 times the gate area. p/n = 2.33 holds the threshold near
+  vdd/2 at this length, where p/n = 2 set it at 0.45 vdd. The worst sample now reads 1.62 to 1.69°
+  at q and 1.65 to 2.14° at the pins at the three corners (quad bench by signoff sim). Each ring node
+  carries 30 to 34 fF of buffer in place of about 9 fF, so the fastest band runs 4 to 7 % slower
+  and the buffers draw about 9 % more. Sizes tried on the same 20 samples at ss_hot, without
+  re-tuning the ring: 4.6/2.3 µm at 0.20 µm gave 1.93° and 2.39°, 6/2.25 µm at 0.26 µm 1.78° and
+  2.27°, and 9/4.5 µm at 0.39 µm 1.29° and 1.70° with the ring 10 % slower, which was too slow. A
+  wider second stage at 0.16 µm gained nothing.
 
 ## vco layout
 
