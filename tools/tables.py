@@ -60,6 +60,10 @@ def sampled(corner):
     return "_sample_" in corner
 
 
+def sample_corner(corner):
+    return corner.partition("_sample_")[0]
+
+
 def pending():
     table = {}
     for line in (ROOT / "signoff" / "pending").read_text().splitlines():
@@ -195,15 +199,22 @@ def run_times(label, logs):
         return max(got["cpu_minutes"], got.get("flow_cpu_minutes", 0.0))
 
     for bench in sorted(logs):
-        samples = [spent(v) for c, v in logs[bench].items() if sampled(c)]
-        if samples:
-            missing += [bench] if None in samples else []
-            used = sum(t for t in samples if t is not None)
+        if any(sampled(c) for c in logs[bench]):
+            cells, used = [], 0.0
+            for corner in CORNERS:
+                times = [spent(v) for c, v in logs[bench].items() if sampled(c) and sample_corner(c) == corner]
+                if not times:
+                    cells.append("—")
+                    continue
+                missing += [f"{bench} at {corner}"] if None in times else []
+                here = sum(t for t in times if t is not None)
+                used += here
+                slowest = max((t for t in times if t is not None), default=0.0)
+                if slowest > longest[0]:
+                    longest = (slowest, f"{bench} (one sample at {corner})")
+                cells.append(f"{here:.1f} ({len(times)} samples)")
             total += used
-            slowest = max((t for t in samples if t is not None), default=0.0)
-            if slowest > longest[0]:
-                longest = (slowest, f"{bench} (one sample)")
-            lines.append(f"| {bench} | {used:.1f} ({len(samples)} samples) | — | — | {used:.1f} |")
+            lines.append(f"| {bench} | " + " | ".join(cells) + f" | {used:.1f} |")
             continue
         times = [spent(logs[bench][c]) if c in logs[bench] else None for c in CORNERS]
         missing += [f"{bench} at {c}" for c, t in zip(CORNERS, times) if t is None and c in logs[bench]]
@@ -242,11 +253,15 @@ def bench_figures(label, logs, figures):
         caption = f"{bench_name}, {kind}." if kind else f"{bench_name}."
         if samples:
             sheet += [f"### {bench}", "", caption, "",
-                      "| figure | largest | mean | least | samples |", "|---|---|---|---|---|"]
+                      "| figure | corner | largest | mean | least | samples |", "|---|---|---|---|---|---|"]
             names = list(dict.fromkeys(name for c in samples for name in logs[bench][c]))
             for name in names:
-                got = [logs[bench][c][name] for c in samples if name in logs[bench][c]]
-                sheet.append(f"| {name} | {max(got):.4g} | {sum(got) / len(got):.4g} | {min(got):.4g} | {len(got)} |")
+                for corner in CORNERS:
+                    got = [logs[bench][c][name] for c in samples
+                           if sample_corner(c) == corner and name in logs[bench][c]]
+                    if got:
+                        sheet.append(f"| {name} | {corner} | {max(got):.4g} | {sum(got) / len(got):.4g} | "
+                                     f"{min(got):.4g} | {len(got)} |")
             sheet.append("")
             continue
         present = [c for c in CORNERS if c in logs[bench]]
