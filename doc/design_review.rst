@@ -260,9 +260,9 @@ a clean clone) unless another run is named.
      - Each bench prints its CPU minutes; the whole .ci/run within 180 CPU-minutes.
      - ``/usr/bin/time -v bash .ci/run``.
      - Partly shown: every bench prints its own CPU minutes, children included (``cpu_minutes``),
-       and the run-time table sums them. In a clean-clone .ci/run of commit fb2c5a5 on a shared
-       machine the loop bench printed 30.7 CPU-minutes at tt, over the 25 allowed, and the whole
-       run is still over 180 (signoff/pending).
+       and the run-time table sums them. In the CI run of commit c340315 the longest bench (loop
+       at tt) printed 14.0 CPU-minutes, and the whole run took 186 CPU-minutes, still over 180
+       (signoff/pending).
    * - RR-12
      - Peaking 2.75 dB at pump code 00 (tt) and 2.41 dB at code 11 (ss_hot).
      - medium
@@ -354,18 +354,18 @@ a clean clone) unless another run is named.
        three corners against the 24 that the review left for it, and the filter fault runs it
        again. The full sweep (``make drift-sweep``, 40.9 CPU-minutes at tt) runs outside CI.
    * - div start
-     - Cell 0 held with a0 low and s0, m0, fb, w0 high under a running clock: no fb edge after
-       power-up at N = 9 and 11.
+     - Cell 0 held (a0 low; s0, m0, fb, w0 high) under a running clock: no fb after power-up at
+       N = 9, 11.
      - high
      - m0 cleared after one high period.
-     - ``div_held``; ``powerup_count``.
-     - Shown by signoff sim at the three corners.
+     - ``div_held``, ``powerup_count``.
+     - Shown: met at every corner, CI run of commit c340315.
    * - quad ss_hot
      - Sample 12 at ss_hot: 3.10° at q0..q270, the buffers' first stage adding all but 0.85°.
      - medium
      - First stage at 7/3 µm, L = 0.26 µm.
      - ``quadrature``, ``quadrature_pins_corners``.
-     - Shown by signoff sim: 1.69° at q, 2.14° at the pins, worst of three corners.
+     - Shown: 1.69° and 2.14° at worst, CI run of commit c340315.
 
 Departures from the plan
 ------------------------

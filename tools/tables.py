@@ -226,12 +226,12 @@ def run_times(label, logs):
             if t is not None and t > longest[0]:
                 longest = (t, f"{bench} at {corner}")
         lines.append(f"| {bench} | " + " | ".join("—" if t is None else f"{t:.1f}" for t in times) + f" | {used:.1f} |")
-    within = "within" if total <= BUDGET_CPU_MINUTES else "over"
-    lines += ["", f"The benches' CPU minutes add up to {total:.0f}, {within} the budget of {BUDGET_CPU_MINUTES} for the "
-              "whole of .ci/run (user plus system, as /usr/bin/time -v reports it), and the longest run, "
-              f"{longest[1]}, took {longest[0]:.1f} CPU minutes against the {BUDGET_LONGEST_MINUTES} allowed."]
-    if total > BUDGET_CPU_MINUTES or longest[0] > BUDGET_LONGEST_MINUTES:
-        lines.append("signoff/pending gives the measured figures while either is over.")
+    lines += ["", f"The benches' CPU minutes add up to {total:.0f}. The budget of {BUDGET_CPU_MINUTES} CPU minutes holds "
+              "the whole of .ci/run (user plus system, as /usr/bin/time -v reports it), with the faults' reruns, the "
+              "builds and the tests, and signoff/pending gives the whole run's figure while it is over. The longest "
+              f"run, {longest[1]}, took {longest[0]:.1f} CPU minutes against the {BUDGET_LONGEST_MINUTES} allowed."]
+    if longest[0] > BUDGET_LONGEST_MINUTES:
+        lines.append("signoff/pending gives the longest run's figure while it is over.")
     if missing:
         lines.append(f"No CPU time was printed by {', '.join(missing)}, which the sum leaves out.")
     lines.append("")

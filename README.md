@@ -31,37 +31,37 @@ extraction. The control logic is placed and routed by the kit's stock OpenROAD f
 
 ## Results
 
-<!-- RESULTS-BEGIN: written by tools/tables.py from the CI run of commit 2f1a1d3 (.ci/run on a clean clone, 2026-12-21 09:12-10:26 UTC); do not edit by hand -->
-Figures from the CI run of commit 2f1a1d3 (.ci/run on a clean clone, 2026-12-21 09:12-10:26 UTC) (hoira: SIGNOFF OPEN, vco: SIGNOFF PASS). Margin is the distance to the limit at the worst corner, negative where the row is missed.
+<!-- RESULTS-BEGIN: written by tools/tables.py from the CI run of commit c340315 (.ci/run on a clean clone, 2026-12-22 06:37-07:22 UTC); do not edit by hand -->
+Figures from the CI run of commit c340315 (.ci/run on a clean clone, 2026-12-22 06:37-07:22 UTC) (hoira: SIGNOFF OPEN, vco: SIGNOFF PASS). Margin is the distance to the limit at the worst corner, negative where the row is missed.
 
 | row | limit | tt | ss_hot | ff_cold | margin | from |
 |---|---|---|---|---|---|---|
-| band_low | ≤ 0.4 GHz | 0.2466 | 0.1626 | 0.3718 | 0.02818 GHz | transistors, drawn ring extracted |
-| band_high | ≥ 0.55 GHz | 0.9437 | 0.6589 | 1.319 | 0.1089 GHz | transistors, drawn ring extracted |
-| band_overlap | ≥ 10 % | 82.47 | 80.46 | 85.15 | 70.46 % | transistors, drawn ring extracted |
-| quadrature | ≤ 3 deg | 2.828 | — | — | 0.1723 deg | transistors, drawn ring extracted, 20 mismatch samples |
-| quadrature_pins | ≤ 3 deg | 3.118 (missed) | — | — | -0.1179 deg | transistors, drawn ring extracted, 20 mismatch samples |
-| ref_spur | ≤ -35 dBc | -82.38 | -81.15 | -66.71 | 31.71 dB | transistors, with the extracted ring's gains |
-| lock_time | ≤ 20 us | 9.81 | 9.61 | 9.93 | 10.07 us | model fitted to block runs at the corner |
-| peaking | ≤ 2 dB | 1.469 | 1.446 | 1.444 | 0.531 dB | model fitted to block runs at the corner |
-| jitter_int | ≤ 12 ps | 2.51 | — | — | 9.49 ps | model fitted to block runs at the corner |
-| jitter_frac (stretch) | ≤ 40 ps | 102.1 (missed) | — | — | -62.14 ps | model fitted to block runs at the corner |
-| loop_lock | ≤ 100 ps | 37.9 | 29.4 | 32.48 | 62.1 ps | pfd, cp, lpf and bias as transistors, oscillator and divider fitted |
+| band_low | ≤ 0.4 GHz | 0.2418 | 0.1599 | 0.3637 | 0.0363 GHz | transistors, drawn ring extracted |
+| band_high | ≥ 0.55 GHz | 0.8824 | 0.6184 | 1.229 | 0.06835 GHz | transistors, drawn ring extracted |
+| band_overlap | ≥ 10 % | 82.13 | 80.85 | 84.73 | 70.85 % | transistors, drawn ring extracted |
+| quadrature | ≤ 3 deg | 1.624 | 1.641 | 1.685 | 1.315 deg | transistors, drawn ring extracted, 20 mismatch samples |
+| quadrature_pins | ≤ 3 deg | 2.139 | — | — | 0.8609 deg | transistors, drawn ring extracted, 20 mismatch samples |
+| ref_spur | ≤ -35 dBc | -84.75 | -74.56 | -65.71 | 30.71 dB | transistors, with the extracted ring's gains |
+| lock_time | ≤ 20 us | 9.69 | 9.59 | 9.69 | 10.31 us | model fitted to block runs at the corner |
+| peaking | ≤ 2 dB | 1.473 | 1.337 | 1.485 | 0.5153 dB | model fitted to block runs at the corner |
+| jitter_int | ≤ 12 ps | 2.509 | — | — | 9.491 ps | model fitted to block runs at the corner |
+| jitter_frac (stretch) | ≤ 40 ps | 97.5 (missed) | — | — | -57.5 ps | model fitted to block runs at the corner |
+| loop_lock | ≤ 100 ps | 39.51 | 38.08 | 28.51 | 60.49 ps | pfd, cp, lpf and bias as transistors, oscillator and divider fitted |
 | loop_count | ≤ 0 | 0 | 0 | 0 | 0 | transistors, drawn ring extracted, every block, with the Verilated logic |
 | loop_sign | ≤ 0 | 0 | 0 | 0 | 0 | transistors, drawn ring extracted, every block, with the Verilated logic |
-| model_match | ≤ 20 % | 7.77 | 3.159 | 2.518 | 12.23 % | transistor run against the model |
-| lor_switch | ≤ 4 | 2.89 | 2.972 | 2.904 | 1.028 | transistors, drawn ring extracted, every block, with the Verilated logic |
-| min_pulse | ≥ 0.8 ns | 0.9483 | 0.9618 | 0.9501 | 0.1483 ns | transistors, drawn ring extracted, every block, with the Verilated logic |
-| power | ≤ 15 mW | 6.249 | — | — | 8.751 mW | transistors, drawn ring extracted, every block, with the Verilated logic |
+| model_match | ≤ 20 % | 8.419 | 6.602 | 4.698 | 11.58 % | transistor run against the model |
+| lor_switch | ≤ 4 | 2.892 | 2.873 | 2.906 | 1.094 | transistors, drawn ring extracted, every block, with the Verilated logic |
+| min_pulse | ≥ 0.8 ns | 0.99 | 0.9872 | 0.9841 | 0.1841 ns | transistors, drawn ring extracted, every block, with the Verilated logic |
+| power | ≤ 15 mW | 6.314 | — | — | 8.686 mW | transistors, drawn ring extracted, every block, with the Verilated logic |
 | logic_bench | ≤ 0 | 0 | — | — | 0 | Verilated logic around the model, Icarus |
 | logic_reset | ≤ 0 | 0 | — | — | 0 | Verilated logic around the model, Icarus |
 | flow_setup | ≥ 0 ns | 0.473 | — | — | 0.473 ns | routed layout, OpenROAD |
 | flow_hold | ≥ 0 ns | 0.088 | — | — | 0.088 ns | routed layout, OpenROAD |
 | flow_route | ≤ 0 | 0 | — | — | 0 | routed layout, OpenROAD |
-| drift_hold | ≤ 0 | 26 (missed) | 27 (missed) | 26 (missed) | -27 | model fitted to block runs at the corner |
+| drift_hold | ≤ 0 | 26 (missed) | 26 (missed) | 26 (missed) | -26 | model fitted to block runs at the corner |
 | duty_trim | ≤ 0.5 % | pending | pending | pending | — | pending, see signoff/pending |
 | relock_time | ≤ 5 us | pending | pending | pending | — | pending, see signoff/pending |
-| ring_top | ≥ 0.55 GHz | 0.9433 | 0.659 | 1.318 | 0.109 GHz | transistors, drawn ring extracted |
+| ring_top | ≥ 0.55 GHz | 0.8822 | 0.6185 | 1.228 | 0.06845 GHz | transistors, drawn ring extracted |
 <!-- RESULTS-END -->
 
 Rows marked (project) are the project's own. Every jitter and phase-noise figure is an estimate
